@@ -1,0 +1,80 @@
+BUILD := build/cmake
+HOP := $(BUILD)/hopdelay
+JOBS ?= $(shell nproc)
+CORNER ?= typ
+CASE ?= line2k
+LIB := build/lib/$(CORNER)/hopdelay_$(CORNER).lib
+APT_PACKAGES := cmake g++ make pkg-config rsync libgtest-dev libeigen3-dev libtomlplusplus-dev \
+	libcli11-dev libssl-dev libfmt-dev
+SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)
+STAMP = date +'%H:%M:%S'
+
+.PHONY: deps build test lib grids cases delay reference compare run read-all signoff check
+
+deps:
+	@missing=""; \
+	for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing$$missing"; \
+	  $(SUDO) apt-get update -qq && $(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+	@for tool in ngspice sta yosys signoff; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; \
+	done
+	@[ -n "$$PDK_ROOT" ] || { echo "error: PDK_ROOT is not set"; exit 1; }
+
+build:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD) -j $(JOBS)
+
+test: build
+	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+
+lib: build
+	@echo "characterisation of $(CORNER) started at $$($(STAMP))"
+	@start=$$(date +%s); \
+	$(HOP) characterize --corner $(CORNER) --out $(LIB) --jobs $(JOBS) && \
+	echo "characterisation of $(CORNER) took $$(( $$(date +%s) - start )) s"
+
+# refinement is run at review and its grid files are committed; CI characterises at them
+grids: build
+	$(HOP) characterize --corner typ --refine --out $(LIB) --jobs $(JOBS)
+
+cases: build
+	$(HOP) cases tests/cases/$(CASE).toml
+	@changed=$$(git status --porcelain -- tests/cases); \
+	if [ -n "$$changed" ]; then echo "error: regenerated cases differ from the committed ones:"; echo "$$changed"; git diff --stat -- tests/cases; exit 1; fi
+
+delay: build
+	@mkdir -p build/delay
+	$(HOP) delay --lib $(LIB) --verilog tests/cases/$(CASE)/design.v --sdc tests/cases/$(CASE)/design.sdc \
+	  --spef tests/cases/$(CASE)/design.spef --sdf build/delay/$(CASE).sdf --csv build/delay/$(CASE).csv
+
+reference: build
+	@echo "reference started at $$($(STAMP))"
+	@start=$$(date +%s); \
+	$(HOP) reference --case tests/cases/$(CASE).toml --corner $(CORNER) --out build/reference/$(CASE).csv --jobs $(JOBS) && \
+	echo "reference took $$(( $$(date +%s) - start )) s"
+
+compare:
+	$(HOP) compare --hopdelay build/delay/$(CASE).csv --reference build/reference/$(CASE).csv
+
+read-all:
+	sta -no_init -exit sta/read_all.tcl
+
+signoff:
+	@echo "signoff started at $$($(STAMP))"
+	@start=$$(date +%s); status=0; \
+	signoff run signoff/hopdelay.toml || status=$$?; \
+	echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
+
+run: deps build
+	@[ -f $(LIB) ] || $(MAKE) --no-print-directory lib
+	$(HOP) cases tests/cases/$(CASE).toml
+	$(MAKE) --no-print-directory delay reference compare
+
+check: deps
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory lib
+	$(MAKE) --no-print-directory cases delay read-all
+	$(MAKE) --no-print-directory signoff

@@ -1,0 +1,104 @@
+#pragma once
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace hop {
+
+// in memory every quantity is SI: seconds, farads, volts, amperes, ohms
+
+// a two-axis NLDM table; values are row-major over index_1 (input slew) then index_2 (load)
+struct Table2 {
+  std::vector<double> index_1;
+  std::vector<double> index_2;
+  std::vector<double> values;
+
+  bool empty() const { return values.empty(); }
+  double value(size_t i, size_t j) const { return values.at(i * index_2.size() + j); }
+};
+
+// how a look-up fell on the table's axes
+struct LookupNote {
+  bool extrapolated = false;
+};
+
+// bilinear inside the grid, linear beyond it; past twice the last index (or below the first by as
+// much as the last interval reaches) it throws
+double lookup(const Table2& table, double x1, double x2, LookupNote* note = nullptr);
+
+// one-axis variant for tables with a single index
+double lookup1(const std::vector<double>& index, const std::vector<double>& values, double x,
+               LookupNote* note = nullptr);
+
+// quasi-static output current I(V_in, V_out) of one arc and side state, positive into the output net
+struct DcCurrent {
+  std::string group;                  // ccsn_first_stage, or the library's own group for multi-stage cells
+  std::vector<double> input_voltage;  // index_1
+  std::vector<double> output_voltage; // index_2
+  std::vector<double> current;        // row-major, amperes
+  bool empty() const { return current.empty(); }
+  double at(double v_in, double v_out) const;
+};
+
+struct TimingArc {
+  std::string related_pin;
+  std::string timing_sense;  // positive_unate, negative_unate, non_unate
+  std::string timing_type;   // combinational
+  std::string when;          // empty for the default group
+  std::string sdf_cond;
+  Table2 cell_rise;
+  Table2 cell_fall;
+  Table2 rise_transition;
+  Table2 fall_transition;
+  DcCurrent dc_current;
+};
+
+struct Pin {
+  std::string name;
+  std::string direction;  // input, output
+  std::string function;
+  double capacitance = 0;
+  double rise_capacitance = 0;
+  double fall_capacitance = 0;
+  std::optional<double> max_capacitance;
+  std::vector<TimingArc> timing;
+};
+
+struct Cell {
+  std::string name;
+  double area = 0;
+  std::vector<Pin> pins;
+  const Pin* pin(const std::string& name) const;
+};
+
+// header figures that the method uses; percentages as fractions
+struct LibraryHeader {
+  double time_unit = 0;               // seconds per library time unit
+  double capacitive_load_unit = 0;    // farads per unit
+  double voltage_unit = 0;            // volts per unit
+  double current_unit = 0;            // amperes per unit
+  double pulling_resistance_unit = 0; // ohms per unit
+  double nom_voltage = 0;             // volts
+  double nom_temperature = 0;
+  double nom_process = 1;
+  double input_threshold_rise = 0;
+  double input_threshold_fall = 0;
+  double output_threshold_rise = 0;
+  double output_threshold_fall = 0;
+  double slew_lower_rise = 0;
+  double slew_lower_fall = 0;
+  double slew_upper_rise = 0;
+  double slew_upper_fall = 0;
+  double slew_derate = 1;
+};
+
+struct Library {
+  std::string name;
+  std::string source;  // the file it was read from
+  LibraryHeader header;
+  std::vector<Cell> cells;
+  const Cell* cell(const std::string& name) const;
+};
+
+}  // namespace hop

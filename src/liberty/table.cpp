@@ -1,0 +1,96 @@
+#include <algorithm>
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "liberty/library.h"
+#include "util/error.h"
+
+namespace hop {
+
+namespace {
+
+// the interval used for x and whether x lies outside the index
+struct Bracket {
+  size_t low = 0;
+  double fraction = 0;
+  bool outside = false;
+};
+
+Bracket bracket(const std::vector<double>& index, double x, const char* axis) {
+  if (index.size() < 2) throw Error(fmt::format("table {} has fewer than two index values", axis));
+  if (!std::isfinite(x)) throw Error(fmt::format("look-up at a non-finite {} value", axis));
+  double last = index.back();
+  if (x > 2 * last) {
+    throw Error(fmt::format("look-up at {} = {:.6g} is beyond twice the last index value {:.6g}", axis,
+                            x, last));
+  }
+  if (x < 0 && index.front() >= 0) throw Error(fmt::format("look-up at negative {} = {:.6g}", axis, x));
+
+  Bracket b;
+  size_t n = index.size();
+  if (x <= index.front()) {
+    b.low = 0;
+    b.outside = x < index.front();
+  } else if (x >= last) {
+    b.low = n - 2;
+    b.outside = x > last;
+  } else {
+    b.low = static_cast<size_t>(std::upper_bound(index.begin(), index.end(), x) - index.begin()) - 1;
+  }
+  b.fraction = (x - index[b.low]) / (index[b.low + 1] - index[b.low]);
+  return b;
+}
+
+}  // namespace
+
+double lookup(const Table2& table, double x1, double x2, LookupNote* note) {
+  if (table.values.size() != table.index_1.size() * table.index_2.size() || table.values.empty()) {
+    throw Error("table values do not match its index sizes");
+  }
+  Bracket a = bracket(table.index_1, x1, "index_1");
+  Bracket b = bracket(table.index_2, x2, "index_2");
+  if (note) note->extrapolated = note->extrapolated || a.outside || b.outside;
+
+  double v00 = table.value(a.low, b.low);
+  double v01 = table.value(a.low, b.low + 1);
+  double v10 = table.value(a.low + 1, b.low);
+  double v11 = table.value(a.low + 1, b.low + 1);
+  double low = v00 + (v01 - v00) * b.fraction;
+  double high = v10 + (v11 - v10) * b.fraction;
+  return low + (high - low) * a.fraction;
+}
+
+double lookup1(const std::vector<double>& index, const std::vector<double>& values, double x,
+               LookupNote* note) {
+  if (values.size() != index.size()) throw Error("table values do not match its index size");
+  Bracket a = bracket(index, x, "index_1");
+  if (note) note->extrapolated = note->extrapolated || a.outside;
+  return values[a.low] + (values[a.low + 1] - values[a.low]) * a.fraction;
+}
+
+// the current table is bounded by the rails, so it clamps rather than extrapolates
+double DcCurrent::at(double v_in, double v_out) const {
+  if (empty()) throw Error("arc has no DC current table");
+  auto clamp_to = [](const std::vector<double>& index, double x) {
+    return std::min(std::max(x, index.front()), index.back());
+  };
+  Table2 table{input_voltage, output_voltage, current};
+  return lookup(table, clamp_to(input_voltage, v_in), clamp_to(output_voltage, v_out));
+}
+
+const Pin* Cell::pin(const std::string& pin_name) const {
+  for (const auto& p : pins) {
+    if (p.name == pin_name) return &p;
+  }
+  return nullptr;
+}
+
+const Cell* Library::cell(const std::string& cell_name) const {
+  for (const auto& c : cells) {
+    if (c.name == cell_name) return &c;
+  }
+  return nullptr;
+}
+
+}  // namespace hop

@@ -1,0 +1,74 @@
+#include <gtest/gtest.h>
+
+#include "liberty/library.h"
+#include "util/error.h"
+
+namespace hop {
+namespace {
+
+// corners all differ, so a swapped axis or a wrong interval shows
+Table2 sample_table() {
+  Table2 t;
+  t.index_1 = {1.0, 2.0, 4.0};
+  t.index_2 = {10.0, 20.0, 40.0};
+  t.values = {1.0, 2.0, 5.0,
+              3.0, 7.0, 11.0,
+              6.0, 13.0, 29.0};
+  return t;
+}
+
+TEST(Lookup, OffGridBothAxes) {
+  // x1 = 1.5 between rows 0 and 1, x2 = 15 between columns 0 and 1
+  // row 0 at 15: 1.5, row 1 at 15: 5.0, halfway: 3.25
+  EXPECT_DOUBLE_EQ(lookup(sample_table(), 1.5, 15.0), 3.25);
+}
+
+TEST(Lookup, LastIntervalBothAxes) {
+  // x1 = 3 (row 1 to 2, fraction 0.5), x2 = 30 (column 1 to 2, fraction 0.5)
+  // row 1 at 30: 9, row 2 at 30: 21, halfway: 15
+  EXPECT_DOUBLE_EQ(lookup(sample_table(), 3.0, 30.0), 15.0);
+}
+
+TEST(Lookup, AxesAreNotSwapped) {
+  // the transposed reading of (1.5, 15) would give a different number
+  EXPECT_NE(lookup(sample_table(), 1.5, 30.0), lookup(sample_table(), 3.0, 15.0));
+  EXPECT_DOUBLE_EQ(lookup(sample_table(), 2.0, 30.0), 9.0);
+  EXPECT_DOUBLE_EQ(lookup(sample_table(), 3.0, 20.0), 10.0);
+}
+
+TEST(Lookup, OnGridPoint) {
+  EXPECT_DOUBLE_EQ(lookup(sample_table(), 4.0, 20.0), 13.0);
+}
+
+TEST(Lookup, ExtrapolatesLinearlyAndCounts) {
+  LookupNote note;
+  // x2 = 60 on row 2: 29 + (29 - 13) * 20 / 20 = 45
+  EXPECT_DOUBLE_EQ(lookup(sample_table(), 4.0, 60.0, &note), 45.0);
+  EXPECT_TRUE(note.extrapolated);
+
+  LookupNote inside;
+  lookup(sample_table(), 3.0, 30.0, &inside);
+  EXPECT_FALSE(inside.extrapolated);
+}
+
+TEST(Lookup, JustInsideTwiceTheLastIndex) {
+  EXPECT_NO_THROW(lookup(sample_table(), 7.999, 20.0));
+  EXPECT_NO_THROW(lookup(sample_table(), 2.0, 79.99));
+}
+
+TEST(Lookup, JustPastTwiceTheLastIndexFails) {
+  EXPECT_THROW(lookup(sample_table(), 8.001, 20.0), Error);
+  EXPECT_THROW(lookup(sample_table(), 2.0, 80.01), Error);
+}
+
+TEST(Lookup, GarbledTableFails) {
+  Table2 t = sample_table();
+  t.values.pop_back();
+  EXPECT_THROW(lookup(t, 2.0, 20.0), Error);
+  Table2 one = sample_table();
+  one.index_1 = {1.0};
+  EXPECT_THROW(lookup(one, 1.0, 20.0), Error);
+}
+
+}  // namespace
+}  // namespace hop

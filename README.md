@@ -1,0 +1,28 @@
+# HopDelay
+
+HopDelay is a delay calculator for the IHP SG13G2 kit, built for one hard stage: a gate driving a long resistive line whose far-end edge is slow and distorted. It reads Liberty, a gate-level Verilog netlist, a small SDC file and SPEF, reduces each net to a pi model, iterates an effective capacitance against the driver's NLDM tables, drives the whole RC network with a two-region driver model (the linear output estimate of "A Decoupling Technique for CMOS Strong-Coupled Structures" followed by the cell's DC current table) and writes SDF. It characterises its own Liberty with ngspice from the kit's transistor netlists and compares every stage against transistor-level ngspice runs of the same network.
+
+## Set-up
+
+Two commands set up a fresh machine and run everything. Both install missing apt packages first.
+
+| command | what it does |
+|---|---|
+| `make run` | builds, characterises the typical library if it is missing, writes the line2k case, runs HopDelay and the ngspice reference on it and prints the side-by-side table with error histograms |
+| `make check` | builds, runs every unit test, characterises the typical library afresh, regenerates the cases and fails on any difference, reads every written file in OpenSTA, and runs `signoff run signoff/hopdelay.toml` |
+
+The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool and is needed by `make check`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every part of the specification not built yet.
+
+Other targets are `make lib` (the typical library into build/lib/typ), `make grids` (refines the characterisation grids to a 3% midpoint bound and rewrites decks/grids, which are committed), `make test`, `make delay`, `make reference` and `make compare`.
+
+## Commands
+
+| subcommand | reads | writes |
+|---|---|---|
+| `hopdelay characterize` | kit netlists, decks/, decks/grids | build/lib/CORNER/hopdelay_CORNER.lib |
+| `hopdelay cases` | tests/cases/NAME.toml | tests/cases/NAME/design.v, design.spef, design.sdc |
+| `hopdelay delay` | Liberty, Verilog, SDC, SPEF | SDF (TIMESCALE 1ps), per-sink CSV |
+| `hopdelay reference` | a case, kit netlists | build/reference/NAME.csv from ngspice |
+| `hopdelay compare` | the two CSV files | side-by-side table, error histograms, bench figures |
+
+The method, the characterisation and the accuracy figures are described under doc/.
