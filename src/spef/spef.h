@@ -1,0 +1,75 @@
+#pragma once
+#include <string>
+#include <vector>
+
+namespace hop {
+
+// node names use ':' between net and node index or between instance and pin ("line0:3", "u1:A");
+// a top-level port keeps its own name; *N references are resolved
+
+struct SpefPort {
+  std::string name;
+  char direction = 'B';  // I, O, B
+};
+
+struct SpefConnection {
+  std::string name;       // "inst:pin" for *I, port name for *P
+  bool is_port = false;   // *P
+  char direction = 'B';   // I, O, B
+  double load = 0;        // *L, farads (0 if absent)
+  std::string driving_cell;  // *D
+  int line = 0;
+};
+
+struct SpefCapacitor {
+  std::string id;
+  std::string node_1;
+  std::string node_2;     // empty for a grounded capacitor
+  double value = 0;       // farads
+  bool coupling = false;  // true when node_2 is set
+  int line = 0;
+};
+
+struct SpefResistor {
+  std::string id;
+  std::string node_1;
+  std::string node_2;
+  double value = 0;  // ohms
+  int line = 0;
+};
+
+struct SpefNet {
+  std::string name;
+  double total_cap = 0;  // farads
+  std::vector<SpefConnection> connections;
+  std::vector<SpefCapacitor> capacitors;
+  std::vector<SpefResistor> resistors;
+  int line = 0;
+  bool has_coupling() const;
+};
+
+struct Parasitics {
+  std::string source;
+  std::string spef_version;
+  std::string design;
+  std::string date;
+  std::string vendor;
+  std::string program;
+  std::string version;
+  std::vector<std::string> design_flow;
+  char divider = '/';
+  char delimiter = ':';
+  std::string bus_delimiter;
+  double time_unit = 0;         // seconds per SPEF time unit
+  double capacitance_unit = 0;  // farads
+  double resistance_unit = 0;   // ohms
+  double inductance_unit = 0;   // henries
+  std::vector<SpefPort> ports;
+  std::vector<SpefNet> nets;
+  const SpefNet* net(const std::string& name) const;
+};
+
+Parasitics read_spef(const std::string& path);
+Parasitics parse_spef(const std::string& text, const std::string& source);
+
+}  // namespace hop

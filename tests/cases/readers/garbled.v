@@ -1,0 +1,5 @@
+module top (in, out);
+  input in;
+  output out;
+  assign out = in;
+endmodule
