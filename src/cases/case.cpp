@@ -1,0 +1,480 @@
+#include "cases/case.h"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <optional>
+#include <set>
+#include <sstream>
+#include <toml++/toml.hpp>
+
+#include "util/error.h"
+
+namespace hop {
+
+namespace {
+
+// toml helpers
+int line_of(const toml::node& node) { return static_cast<int>(node.source().begin.line); }
+
+void refuse_unknown_keys(const toml::table& table, const std::set<std::string>& known, const std::string& source) {
+  for (const auto& [key, value] : table) {
+    if (!known.count(std::string(key.str()))) {
+      throw file_error(source, line_of(value), "unknown key " + std::string(key.str()));
+    }
+  }
+}
+
+const toml::node& required(const toml::table& table, const std::string& key, const std::string& source,
+                           int line) {
+  const toml::node* node = table.get(key);
+  if (!node) throw file_error(source, line, "missing key " + key);
+  return *node;
+}
+
+double number(const toml::node& node, const std::string& key, const std::string& source) {
+  if (auto value = node.value<double>()) return *value;
+  throw file_error(source, line_of(node), key + " must be a number");
+}
+
+std::string text(const toml::node& node, const std::string& key, const std::string& source) {
+  if (auto value = node.value<std::string>()) return *value;
+  throw file_error(source, line_of(node), key + " must be a string");
+}
+
+const toml::table& table_at(const toml::node& node, const std::string& key, const std::string& source) {
+  if (const auto* table = node.as_table()) return *table;
+  throw file_error(source, line_of(node), key + " must be a table");
+}
+
+const toml::array& array_at(const toml::node& node, const std::string& key, const std::string& source) {
+  if (const auto* array = node.as_array()) return *array;
+  throw file_error(source, line_of(node), key + " must be an array");
+}
+
+// "p/q", "p" or a decimal fraction
+double tap_fraction(const std::string& tap) {
+  try {
+    size_t slash = tap.find('/');
+    size_t used = 0;
+    if (slash == std::string::npos) {
+      double value = std::stod(tap, &used);
+      if (used != tap.size()) throw std::invalid_argument(tap);
+      return value;
+    }
+    std::string top = tap.substr(0, slash), bottom = tap.substr(slash + 1);
+    double numerator = std::stod(top, &used);
+    if (used != top.size()) throw std::invalid_argument(tap);
+    double denominator = std::stod(bottom, &used);
+    if (used != bottom.size() || denominator == 0) throw std::invalid_argument(tap);
+    return numerator / denominator;
+  } catch (const std::logic_error&) {
+    throw Error("tap " + tap + " is not a fraction of the line (p/q or a decimal)");
+  }
+}
+
+std::string cell_tag(const std::string& cell) {
+  std::string tag = cell.rfind("sg13g2_", 0) == 0 ? cell.substr(7) : cell;
+  std::string out;
+  for (char c : tag) {
+    if (c != '_') out += c;
+  }
+  return out;
+}
+
+std::string slew_tag(double slew_ns) {
+  std::string tag = fmt::format("{:g}", slew_ns);
+  for (char& c : tag) {
+    if (c == '.') c = 'p';
+  }
+  return tag;
+}
+
+std::string format_value(double value) { return fmt::format("{:.9g}", value); }
+
+std::string generator_line(const Case& design, const std::string& comment) {
+  return comment + " written by hopdelay cases from " + design.file + "\n";
+}
+
+}  // namespace
+
+Case read_case(const std::string& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw Error("cannot read case file " + path);
+  std::ostringstream buffer;
+  buffer << in.rdbuf();
+  return parse_case(buffer.str(), path);
+}
+
+Case parse_case(const std::string& content, const std::string& source) {
+  toml::table root;
+  try {
+    root = toml::parse(content, source);
+  } catch (const toml::parse_error& e) {
+    throw file_error(source, static_cast<int>(e.source().begin.line), std::string(e.description()));
+  }
+  refuse_unknown_keys(root, {"name", "input_slews_ns", "line", "receivers", "driver"}, source);
+
+  Case design;
+  design.file = source;
+  design.name = text(required(root, "name", source, 1), "name", source);
+  if (design.name.empty()) throw file_error(source, 1, "name is empty");
+
+  const auto& slews = array_at(required(root, "input_slews_ns", source, 1), "input_slews_ns", source);
+  for (const auto& slew : slews) {
+    double value = number(slew, "input_slews_ns", source);
+    if (!(value > 0)) throw file_error(source, line_of(slew), "an input slew must be positive");
+    design.input_slews_ns.push_back(value);
+  }
+  if (design.input_slews_ns.empty()) throw file_error(source, line_of(slews), "input_slews_ns is empty");
+
+  // line
+  const auto& line_node = required(root, "line", source, 1);
+  const auto& line = table_at(line_node, "line", source);
+  int line_no = line_of(line_node);
+  refuse_unknown_keys(line, {"resistance_ohm", "capacitance_pf", "segments", "taps"}, source);
+  design.line.resistance_ohm = number(required(line, "resistance_ohm", source, line_no), "resistance_ohm", source);
+  design.line.capacitance_pf = number(required(line, "capacitance_pf", source, line_no), "capacitance_pf", source);
+  const auto& segments = required(line, "segments", source, line_no);
+  auto count = segments.value<int64_t>();
+  if (!count || *count < 1) throw file_error(source, line_of(segments), "segments must be a positive integer");
+  design.line.segments = static_cast<int>(*count);
+  if (!(design.line.resistance_ohm > 0) || !(design.line.capacitance_pf > 0)) {
+    throw file_error(source, line_no, "the line needs a positive resistance and capacitance");
+  }
+  const auto& taps = array_at(required(line, "taps", source, line_no), "taps", source);
+  for (const auto& tap : taps) design.line.taps.push_back(text(tap, "taps", source));
+  if (design.line.taps.empty()) throw file_error(source, line_of(taps), "taps is empty");
+  try {
+    tap_nodes(design.line);
+  } catch (const Error& e) {
+    throw file_error(source, line_of(taps), e.what());
+  }
+
+  // receivers
+  const auto& receivers_node = required(root, "receivers", source, 1);
+  const auto& receivers = table_at(receivers_node, "receivers", source);
+  refuse_unknown_keys(receivers, {"load_pf"}, source);
+  design.receiver_load_pf =
+      number(required(receivers, "load_pf", source, line_of(receivers_node)), "load_pf", source);
+  if (design.receiver_load_pf < 0) throw file_error(source, line_of(receivers_node), "load_pf is negative");
+
+  // drivers
+  const auto& drivers = array_at(required(root, "driver", source, 1), "driver", source);
+  for (const auto& entry : drivers) {
+    const auto& table = table_at(entry, "driver", source);
+    int at = line_of(entry);
+    refuse_unknown_keys(table, {"cell", "input", "output", "side_inputs"}, source);
+    CaseDriver driver;
+    driver.cell = text(required(table, "cell", source, at), "cell", source);
+    driver.input = text(required(table, "input", source, at), "input", source);
+    driver.output = text(required(table, "output", source, at), "output", source);
+    if (const toml::node* side = table.get("side_inputs")) {
+      for (const auto& [pin, level] : table_at(*side, "side_inputs", source)) {
+        auto value = level.value<int64_t>();
+        if (!value || (*value != 0 && *value != 1)) {
+          throw file_error(source, line_of(level), "side input " + std::string(pin.str()) + " must be 0 or 1");
+        }
+        driver.side_inputs.emplace_back(std::string(pin.str()), static_cast<int>(*value));
+      }
+    }
+    design.drivers.push_back(driver);
+  }
+  if (design.drivers.empty()) throw file_error(source, 1, "no [[driver]]");
+
+  case_stages(design);
+  return design;
+}
+
+std::vector<int> tap_nodes(const CaseLine& line) {
+  std::vector<int> nodes;
+  for (const auto& tap : line.taps) {
+    double fraction = tap_fraction(tap);
+    if (!(fraction > 0) || fraction > 1) throw Error("tap " + tap + " lies outside the line");
+    double position = fraction * line.segments;
+    double node = std::round(position);
+    if (std::fabs(position - node) > 1e-9 * line.segments) {
+      throw Error(fmt::format("tap {} is not a node of a line of {} segments", tap, line.segments));
+    }
+    int index = static_cast<int>(node);
+    for (int other : nodes) {
+      if (other == index) throw Error("tap " + tap + " repeats node " + std::to_string(index));
+    }
+    nodes.push_back(index);
+  }
+  return nodes;
+}
+
+LineElements line_elements(const CaseLine& line) {
+  LineElements elements;
+  const double segment_ohms = line.resistance_ohm / line.segments;
+  const double end_pf = line.capacitance_pf / (2.0 * line.segments);
+
+  // pi segments: half a segment's capacitance at each of its ends
+  for (int k = 1; k <= line.segments; ++k) elements.resistors.push_back({k - 1, k, format_value(segment_ohms)});
+  for (int node = 0; node <= line.segments; ++node) {
+    bool end = node == 0 || node == line.segments;
+    elements.capacitors.push_back({node, format_value(end ? end_pf : 2.0 * end_pf)});
+  }
+  return elements;
+}
+
+std::vector<Stage> case_stages(const Case& design) {
+  std::vector<int> nodes = tap_nodes(design.line);
+  std::vector<Stage> stages;
+  std::set<std::string> names;
+  for (const auto& driver : design.drivers) {
+    for (double slew : design.input_slews_ns) {
+      std::string tag = cell_tag(driver.cell) + "_" + slew_tag(slew);
+      if (!names.insert(tag).second) {
+        throw Error("case " + design.name + " names stage " + tag + " twice (same cell and input slew)");
+      }
+      Stage stage;
+      stage.driver = &driver;
+      stage.input_slew_ns = slew;
+      stage.input_port = "in_" + tag;
+      stage.instance = "d_" + tag;
+      stage.line_net = "w_" + tag;
+      for (size_t k = 0; k < nodes.size(); ++k) {
+        std::string index = std::to_string(k + 1);
+        stage.receivers.push_back({"r_" + tag + "_" + index, "o_" + tag + "_" + index, nodes[k]});
+      }
+      stages.push_back(stage);
+    }
+  }
+  return stages;
+}
+
+std::string case_verilog(const Case& design) {
+  std::vector<Stage> stages = case_stages(design);
+  std::string out = generator_line(design, "//");
+
+  std::string ports;
+  for (size_t i = 0; i < stages.size(); ++i) ports += (i ? ", " : "") + stages[i].input_port;
+  out += "module " + design.name + " (" + ports + ");\n";
+  for (const auto& stage : stages) out += "  input " + stage.input_port + ";\n";
+  for (const auto& stage : stages) {
+    out += "  wire " + stage.line_net + ";\n";
+    for (const auto& receiver : stage.receivers) out += "  wire " + receiver.load_net + ";\n";
+  }
+
+  auto instance = [](const Stage& stage, const std::string& name, const std::string& input_net,
+                     const std::string& output_net) {
+    std::string pins = "." + stage.driver->input + "(" + input_net + ")";
+    for (const auto& [pin, level] : stage.driver->side_inputs) pins += ", ." + pin + "(1'b" + std::to_string(level) + ")";
+    pins += ", ." + stage.driver->output + "(" + output_net + ")";
+    return "  " + stage.driver->cell + " " + name + " (" + pins + ");\n";
+  };
+  for (const auto& stage : stages) {
+    out += instance(stage, stage.instance, stage.input_port, stage.line_net);
+    for (const auto& receiver : stage.receivers) {
+      out += instance(stage, receiver.instance, stage.line_net, receiver.load_net);
+    }
+  }
+  out += "endmodule\n";
+  return out;
+}
+
+std::string case_spef(const Case& design) {
+  std::vector<Stage> stages = case_stages(design);
+  LineElements elements = line_elements(design.line);
+
+  // name map: ports and their nets share an entry
+  std::vector<std::string> names;
+  auto map_name = [&names](const std::string& name) {
+    names.push_back(name);
+    return "*" + std::to_string(names.size());
+  };
+  struct Mapped {
+    std::string port, instance, line;
+    std::vector<std::string> receivers, loads;
+  };
+  std::vector<Mapped> mapped;
+  for (const auto& stage : stages) {
+    Mapped entry;
+    entry.port = map_name(stage.input_port);
+    entry.instance = map_name(stage.instance);
+    entry.line = map_name(stage.line_net);
+    for (const auto& receiver : stage.receivers) {
+      entry.receivers.push_back(map_name(receiver.instance));
+      entry.loads.push_back(map_name(receiver.load_net));
+    }
+    mapped.push_back(entry);
+  }
+
+  std::string out = generator_line(design, "//");
+  out += "*SPEF \"IEEE 1481-1998\"\n";
+  out += "*DESIGN \"" + design.name + "\"\n";
+  out += "*DATE \"\"\n";
+  out += "*VENDOR \"hopdelay\"\n";
+  out += "*PROGRAM \"hopdelay cases\"\n";
+  out += "*VERSION \"1\"\n";
+  out += "*DESIGN_FLOW \"PIN_CAP NONE\"\n";
+  out += "*DIVIDER /\n*DELIMITER :\n*BUS_DELIMITER [ ]\n";
+  out += "*T_UNIT 1 NS\n*C_UNIT 1 PF\n*R_UNIT 1 OHM\n*L_UNIT 1 HENRY\n\n";
+
+  out += "*NAME_MAP\n";
+  for (size_t i = 0; i < names.size(); ++i) out += "*" + std::to_string(i + 1) + " " + names[i] + "\n";
+  out += "\n*PORTS\n";
+  for (const auto& entry : mapped) out += entry.port + " I\n";
+
+  const std::string load_pf = format_value(design.receiver_load_pf);
+  for (size_t s = 0; s < stages.size(); ++s) {
+    const Stage& stage = stages[s];
+    const Mapped& entry = mapped[s];
+    const std::string& input = stage.driver->input;
+    const std::string& output = stage.driver->output;
+
+    // the line: pins sit on their nodes, inner nodes are net:k
+    std::vector<std::string> node_names;
+    for (int k = 0; k <= design.line.segments; ++k) node_names.push_back(entry.line + ":" + std::to_string(k));
+    node_names[0] = entry.instance + ":" + output;
+    for (size_t r = 0; r < stage.receivers.size(); ++r) {
+      node_names[stage.receivers[r].node] = entry.receivers[r] + ":" + input;
+    }
+
+    out += "\n*D_NET " + entry.line + " " + format_value(design.line.capacitance_pf) + "\n";
+    out += "*CONN\n";
+    out += "*I " + entry.instance + ":" + output + " O *D " + stage.driver->cell + "\n";
+    for (size_t r = 0; r < stage.receivers.size(); ++r) out += "*I " + entry.receivers[r] + ":" + input + " I\n";
+    out += "*CAP\n";
+    int id = 1;
+    for (const auto& capacitor : elements.capacitors) {
+      out += std::to_string(id++) + " " + node_names[capacitor.node] + " " + capacitor.picofarads + "\n";
+    }
+    out += "*RES\n";
+    id = 1;
+    for (const auto& resistor : elements.resistors) {
+      out += std::to_string(id++) + " " + node_names[resistor.from] + " " + node_names[resistor.to] + " " +
+             resistor.ohms + "\n";
+    }
+    out += "*END\n";
+
+    // capacitor-only receiver loads
+    for (size_t r = 0; r < stage.receivers.size(); ++r) {
+      std::string pin = entry.receivers[r] + ":" + output;
+      out += "\n*D_NET " + entry.loads[r] + " " + load_pf + "\n";
+      out += "*CONN\n*I " + pin + " O *D " + stage.driver->cell + "\n";
+      out += "*CAP\n1 " + pin + " " + load_pf + "\n";
+      out += "*END\n";
+    }
+  }
+  return out;
+}
+
+std::string case_sdc(const Case& design) {
+  std::string out = generator_line(design, "#");
+  for (const auto& stage : case_stages(design)) {
+    out += "set_input_transition " + format_value(stage.input_slew_ns) + " [get_ports " + stage.input_port + "]\n";
+  }
+  return out;
+}
+
+namespace {
+
+struct Range {
+  double low = 0;
+  double high = 0;
+  bool contains(double value) const { return value >= low * (1 - 1e-9) && value <= high * (1 + 1e-9); }
+};
+
+void narrow(std::optional<Range>& range, const std::vector<double>& index) {
+  if (index.empty()) return;
+  if (!range) {
+    range = Range{index.front(), index.back()};
+  } else {
+    range->low = std::max(range->low, index.front());
+    range->high = std::min(range->high, index.back());
+  }
+}
+
+}  // namespace
+
+std::vector<std::string> check_case_against_library(const Case& design, const Library& library) {
+  std::vector<std::string> problems;
+  const LibraryHeader& header = library.header;
+  const std::vector<int> nodes = tap_nodes(design.line);
+  const double derate = header.slew_derate > 0 ? header.slew_derate : 1.0;
+
+  for (const auto& stage : case_stages(design)) {
+    const CaseDriver& driver = *stage.driver;
+    const std::string where = "case " + design.name + " stage " + stage.instance;
+    const Cell* cell = library.cell(driver.cell);
+    const Pin* input = cell ? cell->pin(driver.input) : nullptr;
+    const Pin* output = cell ? cell->pin(driver.output) : nullptr;
+    if (!cell || !input || !output) {
+      problems.push_back(where + ": " + library.name + " has no " + driver.cell + " with pins " + driver.input +
+                         " and " + driver.output);
+      continue;
+    }
+
+    // the common index range of every table of the arc
+    std::optional<Range> slews, loads;
+    int arcs = 0;
+    for (const auto& arc : output->timing) {
+      if (arc.related_pin != driver.input) continue;
+      ++arcs;
+      for (const Table2* table : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition}) {
+        if (table->empty()) continue;
+        narrow(slews, table->index_1);
+        narrow(loads, table->index_2);
+      }
+    }
+    if (!arcs || !slews || !loads) {
+      problems.push_back(where + ": " + driver.cell + " has no tables for " + driver.input + " -> " + driver.output);
+      continue;
+    }
+
+    // total capacitance: line plus receiver pins; it is the largest value Ceff can take
+    const double line_c = design.line.capacitance_pf * 1e-12;
+    const double pin_c = input->capacitance;
+    const double total_c = line_c + pin_c * static_cast<double>(nodes.size());
+    const double input_slew = stage.input_slew_ns * 1e-9;
+    bool inside = true;
+    if (!slews->contains(input_slew)) {
+      problems.push_back(fmt::format("{}: input slew {:g} ns lies outside the slew index {:g} .. {:g} ns", where,
+                                     stage.input_slew_ns, slews->low * 1e9, slews->high * 1e9));
+      inside = false;
+    }
+    if (!loads->contains(total_c)) {
+      problems.push_back(fmt::format("{}: Ceff up to the total {:.4g} pF lies outside the load index {:g} .. {:g} pF",
+                                     where, total_c * 1e12, loads->low * 1e12, loads->high * 1e12));
+      inside = false;
+    }
+    if (!inside) continue;
+
+    // Elmore delay from the driver pin to every node, receiver pins included
+    const int n = design.line.segments;
+    const double segment_r = design.line.resistance_ohm / n;
+    std::vector<double> node_c(n + 1, line_c / n);
+    node_c[0] = node_c[n] = line_c / (2.0 * n);
+    for (int node : nodes) node_c[node] += pin_c;
+    std::vector<double> downstream(n + 2, 0.0);
+    for (int k = n; k >= 0; --k) downstream[k] = downstream[k + 1] + node_c[k];
+    std::vector<double> elmore(n + 1, 0.0);
+    for (int k = 1; k <= n; ++k) elmore[k] = elmore[k - 1] + segment_r * downstream[k];
+
+    // sink slew: driver ramp and the line's single-pole 20-80% time ln(4)*Elmore, root sum of squares
+    for (const auto& arc : output->timing) {
+      if (arc.related_pin != driver.input) continue;
+      for (const Table2* table : {&arc.rise_transition, &arc.fall_transition}) {
+        if (table->empty()) continue;
+        const double driver_slew = derate * lookup(*table, input_slew, total_c);
+        for (size_t r = 0; r < nodes.size(); ++r) {
+          const double line_slew = std::log(4.0) * elmore[nodes[r]];
+          const double sink_slew = std::sqrt(driver_slew * driver_slew + line_slew * line_slew) / derate;
+          if (!slews->contains(sink_slew)) {
+            problems.push_back(fmt::format(
+                "{}: predicted slew {:.4g} ns at {} lies outside the receiver's slew index {:g} .. {:g} ns", where,
+                sink_slew * 1e9, stage.sink(stage.receivers[r]), slews->low * 1e9, slews->high * 1e9));
+          }
+        }
+      }
+    }
+  }
+  return problems;
+}
+
+}  // namespace hop

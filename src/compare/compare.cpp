@@ -1,0 +1,265 @@
+#include "compare/compare.h"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <tuple>
+
+#include "util/error.h"
+
+namespace hop {
+
+namespace {
+
+std::vector<std::string> split(const std::string& line) {
+  std::vector<std::string> fields;
+  std::string field;
+  std::istringstream in(line);
+  while (std::getline(in, field, ',')) fields.push_back(field);
+  if (!line.empty() && line.back() == ',') fields.emplace_back();
+  for (auto& f : fields) {
+    size_t first = f.find_first_not_of(" \t");
+    size_t last = f.find_last_not_of(" \t");
+    f = first == std::string::npos ? std::string() : f.substr(first, last - first + 1);
+  }
+  return fields;
+}
+
+double number(const CsvTable& table, size_t row, size_t column) {
+  const std::string& text = table.rows[row][column];
+  size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::logic_error&) {
+    used = 0;
+  }
+  if (text.empty() || used != text.size() || !std::isfinite(value)) {
+    throw file_error(table.source, table.lines[row],
+                     "column " + table.columns[column] + " holds " + (text.empty() ? "nothing" : text) +
+                         ", not a number");
+  }
+  return value;
+}
+
+}  // namespace
+
+size_t CsvTable::column(const std::string& name) const {
+  auto found = std::find(columns.begin(), columns.end(), name);
+  if (found == columns.end()) throw file_error(source, 1, "no column " + name);
+  return static_cast<size_t>(found - columns.begin());
+}
+
+CsvTable read_csv(const std::string& path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw Error("cannot read " + path);
+  std::ostringstream buffer;
+  buffer << in.rdbuf();
+  return parse_csv(buffer.str(), path);
+}
+
+CsvTable parse_csv(const std::string& text, const std::string& source) {
+  CsvTable table;
+  table.source = source;
+  std::istringstream in(text);
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    if (line.find_first_not_of(" \t") == std::string::npos) continue;
+    if (line.find('"') != std::string::npos) throw file_error(source, number, "quoted fields are not read");
+    std::vector<std::string> fields = split(line);
+    if (table.columns.empty()) {
+      table.columns = fields;
+      continue;
+    }
+    if (fields.size() != table.columns.size()) {
+      throw file_error(source, number,
+                       fmt::format("{} fields where the header has {}", fields.size(), table.columns.size()));
+    }
+    table.rows.push_back(fields);
+    table.lines.push_back(number);
+  }
+  if (table.columns.empty()) throw file_error(source, 1, "empty file, no header line");
+  return table;
+}
+
+std::vector<ComparePoint> join_points(const CsvTable& hopdelay, const CsvTable& reference,
+                                      const std::set<std::string>& cells) {
+  using Key = std::tuple<std::string, std::string, std::string>;
+
+  // index each side by its key, refusing repeats
+  auto index = [&cells](const CsvTable& table) {
+    const size_t instance = table.column("instance"), edge = table.column("output_edge"), sink = table.column("sink"),
+                 cell = table.column("cell");
+    std::map<Key, size_t> rows;
+    for (size_t r = 0; r < table.rows.size(); ++r) {
+      const auto& row = table.rows[r];
+      if (row[edge] != "rise" && row[edge] != "fall") {
+        throw file_error(table.source, table.lines[r], "output_edge " + row[edge] + " is neither rise nor fall");
+      }
+      if (!cells.empty() && !cells.count(row[cell])) continue;
+      Key key{row[instance], row[edge], row[sink]};
+      if (!rows.emplace(key, r).second) {
+        throw file_error(table.source, table.lines[r],
+                         "second row for " + row[instance] + " " + row[edge] + " " + row[sink]);
+      }
+    }
+    return rows;
+  };
+  const auto ours = index(hopdelay);
+  const auto theirs = index(reference);
+
+  for (const auto& [key, r] : ours) {
+    if (!theirs.count(key)) {
+      throw file_error(hopdelay.source, hopdelay.lines[r],
+                       fmt::format("{} {} {} has no row in {}", std::get<0>(key), std::get<1>(key), std::get<2>(key),
+                                   reference.source));
+    }
+  }
+  for (const auto& [key, r] : theirs) {
+    if (!ours.count(key)) {
+      throw file_error(reference.source, reference.lines[r],
+                       fmt::format("{} {} {} has no row in {}", std::get<0>(key), std::get<1>(key), std::get<2>(key),
+                                   hopdelay.source));
+    }
+  }
+  if (ours.empty()) {
+    throw Error("no rows to compare in " + hopdelay.source + " and " + reference.source +
+                (cells.empty() ? std::string() : " for the named cells"));
+  }
+
+  const size_t h_cell = hopdelay.column("cell"), h_slew = hopdelay.column("input_slew_ps"),
+               h_delay = hopdelay.column("sink_delay_ps"), h_sink_slew = hopdelay.column("sink_slew_ps"),
+               h_iopath = hopdelay.column("iopath_ps"), h_interconnect = hopdelay.column("interconnect_ps");
+  const size_t r_cell = reference.column("cell"), r_slew = reference.column("input_slew_ps"),
+               r_pin = reference.column("driver_pin_ps"), r_delay = reference.column("sink_delay_ps"),
+               r_sink_slew = reference.column("sink_slew_ps");
+
+  std::vector<ComparePoint> points;
+  for (const auto& [key, h] : ours) {
+    const size_t r = theirs.at(key);
+    ComparePoint point;
+    std::tie(point.instance, point.output_edge, point.sink) = key;
+    point.cell = hopdelay.rows[h][h_cell];
+    if (point.cell != reference.rows[r][r_cell]) {
+      throw file_error(reference.source, reference.lines[r],
+                       "cell " + reference.rows[r][r_cell] + " where " + hopdelay.source + " has " + point.cell);
+    }
+    point.input_slew_ps = number(hopdelay, h, h_slew);
+    if (std::fabs(point.input_slew_ps - number(reference, r, r_slew)) > 0.5) {
+      throw file_error(reference.source, reference.lines[r],
+                       fmt::format("input slew {} ps where {} has {} ps", reference.rows[r][r_slew], hopdelay.source,
+                                   hopdelay.rows[h][h_slew]));
+    }
+    point.delay = number(hopdelay, h, h_delay);
+    point.delay_reference = number(reference, r, r_delay);
+    point.slew = number(hopdelay, h, h_sink_slew);
+    point.slew_reference = number(reference, r, r_sink_slew);
+    point.iopath = number(hopdelay, h, h_iopath);
+    point.iopath_reference = number(reference, r, r_pin);
+    point.interconnect = number(hopdelay, h, h_interconnect);
+    point.interconnect_reference = point.delay_reference - point.iopath_reference;
+    points.push_back(point);
+  }
+
+  // report in file order of the reference
+  std::sort(points.begin(), points.end(), [&](const ComparePoint& a, const ComparePoint& b) {
+    return theirs.at(Key{a.instance, a.output_edge, a.sink}) < theirs.at(Key{b.instance, b.output_edge, b.sink});
+  });
+  return points;
+}
+
+double error_pct(double value, double reference) {
+  return 100.0 * (value - reference) / std::max(std::fabs(reference), error_floor_ps);
+}
+
+double worst_error_pct(const std::vector<std::pair<double, double>>& pairs) {
+  if (pairs.empty()) throw Error("no points to take the worst error of");
+  double worst = 0;
+  for (const auto& [value, reference] : pairs) worst = std::max(worst, std::fabs(error_pct(value, reference)));
+  return worst;
+}
+
+std::string histogram(const std::string& title, const std::vector<double>& errors) {
+  std::string out = title + "\n";
+  if (errors.empty()) return out + "  (no points)\n";
+  const double low = *std::min_element(errors.begin(), errors.end());
+  const double high = *std::max_element(errors.begin(), errors.end());
+
+  // bin width from 1, 2, 5 steps so that about ten bins cover the spread
+  double width = 0.1;
+  bool found = false;
+  for (double decade = 0.1; !found; decade *= 10) {
+    for (double step : {1.0, 2.0, 5.0}) {
+      width = step * decade;
+      if (width * 10 >= high - low) {
+        found = true;
+        break;
+      }
+    }
+  }
+  const double first = std::floor(low / width) * width;
+  const int bins = std::max(1, static_cast<int>(std::floor((high - first) / width)) + 1);
+  std::vector<int> counts(bins, 0);
+  for (double error : errors) {
+    int bin = std::min(bins - 1, std::max(0, static_cast<int>(std::floor((error - first) / width))));
+    ++counts[bin];
+  }
+  for (int b = 0; b < bins; ++b) {
+    out += fmt::format("  {:8.2f} to {:8.2f} % | {:<40} {}\n", first + b * width, first + (b + 1) * width,
+                       std::string(std::min(counts[b], 40), '#'), counts[b]);
+  }
+  return out;
+}
+
+std::string compare_report(const std::vector<ComparePoint>& points) {
+  std::string out;
+  out += fmt::format("{:<14} {:<5} {:<18} | {:>9} {:>9} {:>7} | {:>9} {:>9} {:>7} | {:>9} {:>9} {:>7} | {:>9} {:>9} {:>7}\n",
+                     "instance", "edge", "sink", "delay", "ngspice", "err %", "slew", "ngspice", "err %", "iopath",
+                     "pin", "err %", "intercon", "ngspice", "err %");
+  std::vector<double> delay_errors, slew_errors, iopath_errors, interconnect_errors;
+  for (const auto& p : points) {
+    const double delay_error = error_pct(p.delay, p.delay_reference);
+    const double slew_error = error_pct(p.slew, p.slew_reference);
+    const double iopath_error = error_pct(p.iopath, p.iopath_reference);
+    const double interconnect_error = error_pct(p.interconnect, p.interconnect_reference);
+    delay_errors.push_back(delay_error);
+    slew_errors.push_back(slew_error);
+    iopath_errors.push_back(iopath_error);
+    interconnect_errors.push_back(interconnect_error);
+    out += fmt::format(
+        "{:<14} {:<5} {:<18} | {:9.1f} {:9.1f} {:7.2f} | {:9.1f} {:9.1f} {:7.2f} | {:9.1f} {:9.1f} {:7.2f} | {:9.1f} "
+        "{:9.1f} {:7.2f}\n",
+        p.instance, p.output_edge, p.sink, p.delay, p.delay_reference, delay_error, p.slew, p.slew_reference,
+        slew_error, p.iopath, p.iopath_reference, iopath_error, p.interconnect, p.interconnect_reference,
+        interconnect_error);
+  }
+  out += "times in ps; errors are 100 (HopDelay - ngspice) / max(|ngspice|, 40 ps)\n\n";
+  out += histogram("stage delay error, driver input to sink", delay_errors) + "\n";
+  out += histogram("sink slew error", slew_errors) + "\n";
+  out += histogram("IOPATH error against the driver pin crossing (not gated)", iopath_errors) + "\n";
+  out += histogram("INTERCONNECT error against the pin-to-sink time (not gated)", interconnect_errors) + "\n";
+
+  auto pairs = [&points](double ComparePoint::*value, double ComparePoint::*reference) {
+    std::vector<std::pair<double, double>> list;
+    for (const auto& p : points) list.emplace_back(p.*value, p.*reference);
+    return list;
+  };
+  out += fmt::format("stage_delay_error_pct = {:.4f}\n",
+                     worst_error_pct(pairs(&ComparePoint::delay, &ComparePoint::delay_reference)));
+  out += fmt::format("sink_slew_error_pct = {:.4f}\n",
+                     worst_error_pct(pairs(&ComparePoint::slew, &ComparePoint::slew_reference)));
+  out += fmt::format("iopath_error_pct = {:.4f}\n",
+                     worst_error_pct(pairs(&ComparePoint::iopath, &ComparePoint::iopath_reference)));
+  out += fmt::format("interconnect_error_pct = {:.4f}\n",
+                     worst_error_pct(pairs(&ComparePoint::interconnect, &ComparePoint::interconnect_reference)));
+  return out;
+}
+
+}  // namespace hop

@@ -1,0 +1,287 @@
+#include "reference/reference.h"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <regex>
+#include <sstream>
+
+#include "util/error.h"
+
+namespace hop {
+
+namespace {
+
+std::string lower(std::string text) {
+  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+std::string seconds(double value) { return fmt::format("{:.6g}", value); }
+
+std::string volts(double value) { return fmt::format("{:.6g}", value); }
+
+std::string tap_node(int node) { return "line_" + std::to_string(node); }
+
+// measurement names of one point: slew index s, input edge e (1 rising, 2 falling), receiver k
+std::string point_name(const std::string& what, size_t s, int e) { return fmt::format("{}_s{}_e{}", what, s + 1, e); }
+
+std::string point_name(const std::string& what, size_t s, int e, size_t k) {
+  return fmt::format("{}_s{}_e{}_k{}", what, s + 1, e, k + 1);
+}
+
+}  // namespace
+
+DeckTiming deck_timing(const Case& design) {
+  double slowest = *std::max_element(design.input_slews_ns.begin(), design.input_slews_ns.end()) * 1e-9;
+  double total_c = design.line.capacitance_pf * 1e-12 + design.receiver_load_pf * 1e-12 * design.line.taps.size();
+
+  // five line time constants leave every sink settled well inside 1% of the rail; the deck checks it
+  double settle = 5.0 * design.line.resistance_ohm * total_c;
+  DeckTiming timing;
+  timing.first_edge = 0.2e-9;
+  timing.second_edge = timing.first_edge + slowest / 0.6 + settle;
+  timing.settled = timing.second_edge + slowest / 0.6 + settle;
+  timing.stop = timing.settled + 0.1e-9;
+  return timing;
+}
+
+double deck_max_step(double slew) { return std::min(20e-12, slew / 0.6 / 33.0); }
+
+double corner_vdd(const std::string& corner) {
+  if (corner == "typ") return 1.2;
+  if (corner == "slow") return 1.08;
+  if (corner == "fast") return 1.32;
+  throw Error("unknown corner " + corner + " (typ, slow or fast)");
+}
+
+double header_vdd(const std::string& header, const std::string& source) {
+  static const std::regex param(R"(^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$)", std::regex::icase);
+  std::istringstream in(header);
+  std::string line;
+  double vdd = 0;
+  bool found = false;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    std::smatch match;
+    if (std::regex_match(line, match, param)) {
+      try {
+        vdd = std::stod(match[1].str());
+      } catch (const std::logic_error&) {
+        throw file_error(source, number, "unreadable supply " + match[1].str());
+      }
+      found = true;
+    }
+  }
+  if (!found) throw Error(source + " sets no .param vdd");
+  if (!(vdd > 0)) throw Error(source + " sets a supply of " + std::to_string(vdd) + " V");
+  return vdd;
+}
+
+std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell,
+                                      const std::string& source) {
+  std::istringstream in(netlist);
+  std::string line;
+  std::vector<std::string> ports;
+  bool inside = false;
+  while (std::getline(in, line)) {
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    std::istringstream words(line);
+    std::string word;
+    if (inside) {
+      std::string first;
+      if (!(words >> first) || first[0] != '+') return ports;
+      first = first.substr(1);
+      if (!first.empty()) {
+        if (first.find('=') != std::string::npos) return ports;
+        ports.push_back(first);
+      }
+      while (words >> word) {
+        if (word.find('=') != std::string::npos) return ports;
+        ports.push_back(word);
+      }
+      continue;
+    }
+    std::string keyword, name;
+    words >> keyword >> name;
+    if (lower(keyword) != ".subckt" || name != cell) continue;
+    inside = true;
+    while (words >> word) {
+      if (word.find('=') != std::string::npos) return ports;
+      ports.push_back(word);
+    }
+  }
+  if (inside) return ports;
+  throw Error(source + " has no .subckt " + cell);
+}
+
+SpiceJob reference_job(const Case& design, const CaseDriver& driver, const std::string& header,
+                       const std::string& netlist, const std::string& netlist_source, double vdd) {
+  const DeckTiming timing = deck_timing(design);
+  const std::vector<int> taps = tap_nodes(design.line);
+  const std::vector<std::string> ports = subckt_ports(netlist, driver.cell, netlist_source);
+
+  // one subcircuit call, with the input and output nets given and the side inputs tied
+  auto call = [&](const std::string& name, const std::string& input_net, const std::string& output_net) {
+    std::string line = name;
+    for (const auto& port : ports) {
+      std::string net;
+      if (port == driver.input) {
+        net = input_net;
+      } else if (port == driver.output) {
+        net = output_net;
+      } else if (lower(port) == "vdd") {
+        net = "vdd";
+      } else if (lower(port) == "vss") {
+        net = "0";
+      } else {
+        for (const auto& [pin, level] : driver.side_inputs) {
+          if (pin == port) net = level ? "vdd" : "0";
+        }
+      }
+      if (net.empty()) {
+        throw Error(fmt::format("port {} of {} in {} is not the arc's, a supply or a side input of case {}", port,
+                                driver.cell, netlist_source, design.name));
+      }
+      line += " " + net;
+    }
+    return line + " " + driver.cell + "\n";
+  };
+
+  std::string deck = "* " + design.name + " reference, " + driver.cell + "\n";
+  deck += ".include header.spice\n.include cells.spice\n\n";
+  deck += fmt::format(".param slew={}\n", seconds(design.input_slews_ns.front() * 1e-9));
+  deck += ".param ramp={slew/0.6}\n";
+  deck += "vsupply vdd 0 {vdd}\n";
+  deck += fmt::format("vin in 0 pwl(0 0 {0} 0 {{{0}+ramp}} {{vdd}} {1} {{vdd}} {{{1}+ramp}} 0)\n\n",
+                      seconds(timing.first_edge), seconds(timing.second_edge));
+  deck += call("xdriver", "in", tap_node(0));
+
+  // the case's line, element for element as in its SPEF
+  const LineElements elements = line_elements(design.line);
+  for (size_t k = 0; k < elements.resistors.size(); ++k) {
+    const auto& resistor = elements.resistors[k];
+    deck += fmt::format("r{} {} {} {}\n", k + 1, tap_node(resistor.from), tap_node(resistor.to), resistor.ohms);
+  }
+  for (const auto& capacitor : elements.capacitors) {
+    deck += fmt::format("c{} {} 0 {}p\n", capacitor.node, tap_node(capacitor.node), capacitor.picofarads);
+  }
+
+  // receivers and their loads
+  const std::string load = fmt::format("{:.9g}p", design.receiver_load_pf);
+  for (size_t k = 0; k < taps.size(); ++k) {
+    std::string out = "out_" + std::to_string(k + 1);
+    deck += call("xreceiver" + std::to_string(k + 1), tap_node(taps[k]), out);
+    deck += fmt::format("cload{} {} 0 {}\n", k + 1, out, load);
+  }
+
+  // both input edges in one transient per input slew
+  const std::string half = volts(0.5 * vdd), low = volts(0.2 * vdd), high = volts(0.8 * vdd);
+  const std::string second = seconds(timing.second_edge);
+  deck += "\n.control\nset num_threads=1\n";
+  for (size_t s = 0; s < design.input_slews_ns.size(); ++s) {
+    deck += fmt::format("alterparam slew={}\nreset\n", seconds(design.input_slews_ns[s] * 1e-9));
+    deck += fmt::format("tran 1p {} 0 {}\n", seconds(timing.stop), seconds(deck_max_step(design.input_slews_ns[s] * 1e-9)));
+    for (int e = 1; e <= 2; ++e) {
+      const std::string trigger = e == 1 ? fmt::format("trig v(in) val={} rise=1", half)
+                                         : fmt::format("trig v(in) val={} fall=1", half);
+      const std::string after = e == 1 ? "0" : second;
+      const std::string settled = seconds(e == 1 ? timing.second_edge : timing.settled);
+      deck += fmt::format("meas tran {} {} targ v({}) val={} td={} cross=1\n", point_name("pin", s, e), trigger,
+                          tap_node(0), half, after);
+      for (size_t k = 0; k < taps.size(); ++k) {
+        const std::string node = "v(" + tap_node(taps[k]) + ")";
+        deck += fmt::format("meas tran {} {} targ {} val={} td={} cross=1\n", point_name("delay", s, e, k), trigger,
+                            node, half, after);
+        // signed: positive on a rising edge
+        deck += fmt::format("meas tran {} trig {} val={} td={} cross=1 targ {} val={} td={} cross=1\n",
+                            point_name("slew", s, e, k), node, low, after, node, high, after);
+        deck += fmt::format("meas tran {} find {} at={}\n", point_name("final", s, e, k), node, settled);
+      }
+    }
+  }
+  deck += ".endc\n\n.end\n";
+
+  SpiceJob job;
+  job.name = design.name + "_" + driver.cell;
+  job.deck = deck;
+  job.inputs["header.spice"] = header;
+  job.inputs["cells.spice"] = netlist;
+  return job;
+}
+
+std::vector<ReferenceRow> reference_rows(const Case& design, const CaseDriver& driver,
+                                         const std::map<std::string, double>& measurements, double vdd,
+                                         const std::string& job) {
+  std::map<std::string, double> values;
+  for (const auto& [name, value] : measurements) values[lower(name)] = value;
+  auto value = [&](const std::string& name, const std::string& point) {
+    auto found = values.find(name);
+    if (found == values.end()) throw Error("run " + job + " has no measurement " + name + " (" + point + ")");
+    if (!std::isfinite(found->second)) throw Error("run " + job + " measured " + name + " as not finite (" + point + ")");
+    return found->second;
+  };
+
+  std::vector<ReferenceRow> rows;
+  for (const auto& stage : case_stages(design)) {
+    if (stage.driver->cell != driver.cell || stage.driver->input != driver.input ||
+        stage.driver->output != driver.output) {
+      continue;
+    }
+    size_t s = std::find(design.input_slews_ns.begin(), design.input_slews_ns.end(), stage.input_slew_ns) -
+               design.input_slews_ns.begin();
+    std::string first_edge;
+    for (int e = 1; e <= 2; ++e) {
+      const std::string input_edge = e == 1 ? "rising input" : "falling input";
+      const std::string where = fmt::format("{} {} at {:g} ns", stage.instance, input_edge, stage.input_slew_ns);
+      const double pin = value(point_name("pin", s, e), where);
+      std::string edge;
+      for (size_t k = 0; k < stage.receivers.size(); ++k) {
+        const std::string point = where + ", sink " + stage.sink(stage.receivers[k]);
+        const double slew = value(point_name("slew", s, e, k), point);
+        const double delay = value(point_name("delay", s, e, k), point);
+        const double final = value(point_name("final", s, e, k), point);
+        const std::string sink_edge = slew > 0 ? "rise" : "fall";
+        if (edge.empty()) edge = sink_edge;
+        if (sink_edge != edge) throw Error("run " + job + ": sinks of one edge moved apart (" + point + ")");
+        const double rail = sink_edge == "rise" ? vdd : 0.0;
+        if (std::fabs(final - rail) > 0.01 * vdd) {
+          throw Error(fmt::format("run {}: sink at {:.4g} V, not within 1% of the rail before the next edge ({})", job,
+                                  final, point));
+        }
+        ReferenceRow row;
+        row.instance = stage.instance;
+        row.cell = driver.cell;
+        row.output_edge = sink_edge;
+        row.input_slew_ps = stage.input_slew_ns * 1e3;
+        row.sink = stage.sink(stage.receivers[k]);
+        row.driver_pin_ps = pin * 1e12;
+        row.sink_delay_ps = delay * 1e12;
+        row.sink_slew_ps = std::fabs(slew) * 1e12;
+        rows.push_back(row);
+      }
+      if (e == 1) {
+        first_edge = edge;
+      } else if (edge == first_edge) {
+        throw Error("run " + job + ": both input edges of " + stage.instance + " gave a " + edge + " output");
+      }
+    }
+  }
+  if (rows.empty()) throw Error("case " + design.name + " has no stage driven by " + driver.cell);
+  return rows;
+}
+
+std::string reference_csv(const std::vector<ReferenceRow>& rows) {
+  std::string out = "instance,cell,output_edge,input_slew_ps,sink,driver_pin_ps,sink_delay_ps,sink_slew_ps\n";
+  for (const auto& row : rows) {
+    out += fmt::format("{},{},{},{:g},{},{:.3f},{:.3f},{:.3f}\n", row.instance, row.cell, row.output_edge,
+                       row.input_slew_ps, row.sink, row.driver_pin_ps, row.sink_delay_ps, row.sink_slew_ps);
+  }
+  return out;
+}
+
+}  // namespace hop
