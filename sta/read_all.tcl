@@ -40,7 +40,7 @@ set cases [lsort [glob -nocomplain -type d tests/cases/*]]
 set linked 0
 foreach case $cases {
   set name [file tail $case]
-  if {![file exists $case/design.v]} continue
+  if {![file exists $case/design.v] || ![file exists tests/cases/$name.toml]} continue
   set sdf build/delay/$name.sdf
   if {![file exists $sdf]} {
     puts "FAIL $name: $sdf is missing"

@@ -1,12 +1,80 @@
+#include <fstream>
+#include <iostream>
+#include <memory>
+
+#include <fmt/format.h>
+
 #include "commands.h"
+#include "dcalc/design.h"
+#include "liberty/reader.h"
 #include "util/error.h"
 
 namespace hop {
 
-// placeholder until the subcommand is built
+namespace {
+
+struct DelayArguments {
+  std::vector<std::string> libraries;
+  std::string verilog;
+  std::string sdc;
+  std::string spef;
+  std::string sdf;
+  std::string csv;
+  std::string report;
+  std::string handover = "t_o";
+  int max_steps = 20000;
+};
+
+std::ofstream open_output(const std::string& path) {
+  std::ofstream out(path);
+  if (!out) throw Error(fmt::format("cannot write {}", path));
+  return out;
+}
+
+void run_delay(const DelayArguments& args) {
+  StageOptions options;
+  options.handover = parse_handover(args.handover);
+  if (args.max_steps < 1) throw Error("--max-steps must be at least 1");
+  options.max_steps = args.max_steps;
+
+  std::vector<Library> libraries;
+  for (const auto& path : args.libraries) libraries.push_back(read_liberty(path));
+  Netlist netlist = read_verilog(args.verilog);
+  Constraints constraints = read_sdc(args.sdc);
+  Parasitics parasitics = read_spef(args.spef);
+
+  // every output is built in full before a file is opened, so a failed net leaves nothing behind
+  DelayResult result = calculate_delays(libraries, netlist, constraints, parasitics, options);
+
+  write_sdf(result.sdf, args.sdf);
+  {
+    std::ofstream csv = open_output(args.csv);
+    write_sink_csv(result.rows, csv);
+    if (!csv) throw Error(fmt::format("cannot write {}", args.csv));
+  }
+  write_delay_report(result.report, options, std::cout);
+  if (!args.report.empty()) {
+    std::ofstream report = open_output(args.report);
+    write_delay_report(result.report, options, report);
+    if (!report) throw Error(fmt::format("cannot write {}", args.report));
+  }
+}
+
+}  // namespace
+
 void add_delay_command(CLI::App& app) {
-  auto* sub = app.add_subcommand("delay", "not built yet");
-  sub->callback([] { throw Error("delay: not built yet"); });
+  auto args = std::make_shared<DelayArguments>();
+  auto* sub = app.add_subcommand("delay", "time every net of a netlist and write SDF and the per-sink CSV");
+  sub->add_option("--lib", args->libraries, "Liberty file (repeatable)")->required();
+  sub->add_option("--verilog", args->verilog, "gate-level netlist")->required();
+  sub->add_option("--sdc", args->sdc, "constraints with the input transitions")->required();
+  sub->add_option("--spef", args->spef, "parasitics")->required();
+  sub->add_option("--sdf", args->sdf, "SDF to write")->required();
+  sub->add_option("--csv", args->csv, "per-sink CSV to write")->required();
+  sub->add_option("--report", args->report, "copy of the summary to write");
+  sub->add_option("--handover", args->handover, "driver model handover: t50 or t_o")->capture_default_str();
+  sub->add_option("--max-steps", args->max_steps, "time step limit per transient")->capture_default_str();
+  sub->callback([args] { run_delay(*args); });
 }
 
 }  // namespace hop

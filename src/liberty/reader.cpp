@@ -513,9 +513,9 @@ class Extractor {
     return t;
   }
 
-  // dc_current follows Liberty's CCS sign, positive for current into the cell through the pin,
-  // so it is negated to give the current out of the cell into the net
-  // (see the characterisation chapter of doc/ for the convention the library is written in)
+  // dc_current is positive for current leaving the cell through the output pin, as in Liberty's
+  // own inverter example (pull-up on, output below ground, positive current), which is also the
+  // sense of hop::DcCurrent
   DcCurrent dc_current(const Group& stage) const {
     const Group* table = nullptr;
     for (const auto& g : stage.groups) {
@@ -533,7 +533,7 @@ class Extractor {
     d.group = stage.type;
     for (double x : r.index_1) d.input_voltage.push_back(x * header_.voltage_unit);
     for (double x : r.index_2) d.output_voltage.push_back(x * header_.voltage_unit);
-    for (double x : r.values) d.current.push_back(-x * header_.current_unit);
+    for (double x : r.values) d.current.push_back(x * header_.current_unit);
     return d;
   }
 

@@ -182,7 +182,7 @@ TEST(LibertyReader, DcCurrentSignAndGroups) {
   ASSERT_EQ(first.current.size(), 9u);
   EXPECT_DOUBLE_EQ(first.input_voltage[1], 0.6);
   EXPECT_DOUBLE_EQ(first.output_voltage[2], 1.2);
-  // Liberty -2.0 mA into the pin is 2 mA out into the net
+  // 2.0 mA in the file leaves the cell into the net
   EXPECT_DOUBLE_EQ(first.current[0], 2.0e-3);
   EXPECT_DOUBLE_EQ(first.current[8], -2.5e-3);
   EXPECT_DOUBLE_EQ(first.at(1.2, 1.2), -2.5e-3);

@@ -78,7 +78,7 @@ library (readers_small) {
           miller_cap_rise : 0.001;
           miller_cap_fall : 0.001;
           dc_current (current_3x3) {
-            values ("-2.0, -1.0, 0.0", "-0.5, 0.0, 0.5", "0.0, 1.0, 2.5");
+            values ("2.0, 1.0, 0.0", "0.5, 0.0, -0.5", "0.0, -1.0, -2.5");
           }
         }
       }
@@ -111,7 +111,7 @@ library (readers_small) {
         hopdelay_pin_current () {
           related_input : "A";
           dc_current (current_3x3) {
-            values ("0.3, 0.2, 0.1", "0.0, 0.0, 0.0", "-0.1, -0.2, -0.3");
+            values ("-0.3, -0.2, -0.1", "0.0, 0.0, 0.0", "0.1, 0.2, 0.3");
           }
         }
       }

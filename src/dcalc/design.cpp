@@ -1,0 +1,408 @@
+#include "dcalc/design.h"
+
+#include <algorithm>
+#include <array>
+#include <deque>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "util/error.h"
+
+namespace hop {
+
+void keep_larger(std::optional<double>& held, double value) {
+  if (!held || value > *held) held = value;
+}
+
+RcNet build_rc_net(const SpefNet& spef, const std::string& driver_node, const std::vector<NetSink>& sinks,
+                   double extra_driver_load, bool* coupled) {
+  RcNet net(spef.name);
+  std::set<std::string> own;
+  for (const auto& connection : spef.connections) own.insert(connection.name);
+  for (const auto& c : spef.capacitors) {
+    if (!c.coupling) own.insert(c.node_1);
+  }
+  for (const auto& r : spef.resistors) {
+    own.insert(r.node_1);
+    own.insert(r.node_2);
+  }
+  auto node_of = [&](const std::string& name) { return net.node(name); };
+
+  net.driver = node_of(driver_node);
+  for (const auto& connection : spef.connections) node_of(connection.name);
+  if (coupled) *coupled = false;
+  for (const auto& c : spef.capacitors) {
+    if (!c.coupling) {
+      net.add_capacitance(node_of(c.node_1), c.value);
+      continue;
+    }
+    // coupling capacitors are grounded at this net's end
+    if (coupled) *coupled = true;
+    bool first = own.count(c.node_1) > 0;
+    bool second = own.count(c.node_2) > 0;
+    if (!first && !second) {
+      throw Error(fmt::format("net {}: coupling capacitor {} joins {} and {}, neither on this net", spef.name, c.id,
+                              c.node_1, c.node_2));
+    }
+    net.add_capacitance(node_of(first ? c.node_1 : c.node_2), c.value);
+  }
+  for (const auto& r : spef.resistors) net.add_resistor(node_of(r.node_1), node_of(r.node_2), r.value);
+
+  for (const auto& sink : sinks) {
+    if (!own.count(sink.node)) {
+      throw Error(fmt::format("net {}: sink {} does not appear in the parasitics", spef.name, sink.name));
+    }
+    size_t node = node_of(sink.node);
+    net.add_capacitance(node, sink.capacitance);
+    net.add_sink(sink.name, node);
+  }
+  if (!own.count(driver_node)) {
+    throw Error(fmt::format("net {}: driver pin {} does not appear in the parasitics", spef.name, driver_node));
+  }
+  net.add_capacitance(net.driver, extra_driver_load);
+  return net;
+}
+
+namespace {
+
+struct Placed {
+  const Instance* instance = nullptr;
+  const Cell* cell = nullptr;
+  const Library* library = nullptr;
+};
+
+struct PinRef {
+  long instance = -1;  // -1 for a top-level port
+  std::string pin;     // the port's name for a port
+};
+
+struct NetNode {
+  std::optional<PinRef> driver;
+  std::vector<PinRef> sinks;
+};
+
+std::vector<std::string> split_words(const std::string& text) {
+  std::vector<std::string> words;
+  std::istringstream in(text);
+  std::string word;
+  while (in >> word) words.push_back(word);
+  return words;
+}
+
+double pin_capacitance(const Pin& pin, bool rising) {
+  double edge = rising ? pin.rise_capacitance : pin.fall_capacitance;
+  return edge > 0 ? edge : pin.capacitance;
+}
+
+SinkLevels sink_levels(const LibraryHeader& header, bool rising) {
+  SinkLevels levels;
+  levels.threshold = rising ? header.input_threshold_rise : header.input_threshold_fall;
+  levels.lower = rising ? header.slew_lower_rise : header.slew_lower_fall;
+  levels.upper = rising ? header.slew_upper_rise : header.slew_upper_fall;
+  levels.derate = header.slew_derate;
+  return levels;
+}
+
+using EdgeSlews = std::array<std::optional<double>, 2>;  // fall, rise
+
+// the arcs of an output pin to time: a related pin with side states is timed per state and its
+// default group, which repeats the slowest state, is left out
+std::vector<const TimingArc*> arcs_to_time(const Cell& cell, const Pin& pin) {
+  std::set<std::string> with_states;
+  for (const auto& arc : pin.timing) {
+    if (!arc.when.empty()) with_states.insert(arc.related_pin);
+  }
+  std::vector<const TimingArc*> arcs;
+  for (const auto& arc : pin.timing) {
+    if (!arc.timing_type.empty() && arc.timing_type != "combinational") {
+      throw Error(fmt::format("cell {} pin {}: timing_type {} is not supported", cell.name, pin.name,
+                              arc.timing_type));
+    }
+    if (arc.when.empty() && with_states.count(arc.related_pin)) continue;
+    arcs.push_back(&arc);
+  }
+  return arcs;
+}
+
+}  // namespace
+
+DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlist& netlist,
+                             const Constraints& constraints, const Parasitics& parasitics,
+                             const StageOptions& options) {
+  if (libraries.empty()) throw Error("no Liberty library given");
+  const Module& top = netlist.top();
+  const LibraryHeader& units = libraries.front().header;
+
+  // link
+  std::vector<Placed> placed;
+  for (const auto& instance : top.instances) {
+    Placed p;
+    p.instance = &instance;
+    for (const auto& library : libraries) {
+      if (const Cell* cell = library.cell(instance.cell)) {
+        p.cell = cell;
+        p.library = &library;
+        break;
+      }
+    }
+    if (!p.cell) {
+      throw file_error(netlist.source, instance.line,
+                       fmt::format("instance {}: cell {} is in no library given", instance.name, instance.cell));
+    }
+    placed.push_back(p);
+  }
+
+  // connectivity
+  std::map<std::string, NetNode> nets;
+  for (const auto& port : top.inputs) nets[port].driver = PinRef{-1, port};
+  for (const auto& port : top.outputs) nets[port].sinks.push_back(PinRef{-1, port});
+  for (size_t i = 0; i < placed.size(); ++i) {
+    const Instance& instance = *placed[i].instance;
+    for (const auto& [pin_name, net_name] : instance.connections) {
+      const Pin* pin = placed[i].cell->pin(pin_name);
+      if (!pin) {
+        throw file_error(netlist.source, instance.line,
+                         fmt::format("instance {}: cell {} has no pin {}", instance.name, instance.cell, pin_name));
+      }
+      if (net_name.empty()) continue;
+      NetNode& net = nets[net_name];
+      if (pin->direction == "output") {
+        if (net.driver) {
+          throw file_error(netlist.source, instance.line, fmt::format("net {} has more than one driver", net_name));
+        }
+        net.driver = PinRef{static_cast<long>(i), pin_name};
+      } else if (pin->direction == "input") {
+        net.sinks.push_back(PinRef{static_cast<long>(i), pin_name});
+      } else {
+        throw file_error(netlist.source, instance.line,
+                         fmt::format("instance {}: pin {} of direction '{}' is not supported", instance.name,
+                                     pin_name, pin->direction));
+      }
+    }
+  }
+  for (const auto& [name, net] : nets) {
+    if (!net.driver && !net.sinks.empty()) throw Error(fmt::format("net {} has sinks but no driver", name));
+  }
+
+  auto sink_name = [&](const PinRef& ref) {
+    return ref.instance < 0 ? ref.pin : placed[static_cast<size_t>(ref.instance)].instance->name + "/" + ref.pin;
+  };
+  auto spef_node = [&](const PinRef& ref) {
+    return ref.instance < 0 ? ref.pin : placed[static_cast<size_t>(ref.instance)].instance->name + ":" + ref.pin;
+  };
+
+  // input ports, arrival 0
+  std::map<std::string, EdgeSlews> slews;
+  for (const auto& port : top.inputs) {
+    const NetNode& net = nets[port];
+    if (net.sinks.empty()) continue;
+    EdgeSlews edge;
+    for (int rising = 0; rising < 2; ++rising) {
+      auto value = constraints.input_transition(port, rising == 1);
+      if (!value) {
+        throw Error(fmt::format("{}: input port {} has no {} input transition", constraints.source, port,
+                                rising ? "rise" : "fall"));
+      }
+      edge[rising] = sdc_seconds(*value, units);
+    }
+    for (const auto& sink : net.sinks) slews[sink_name(sink)] = edge;
+  }
+
+  // order instances from the ports
+  std::vector<int> waiting(placed.size(), 0);
+  std::vector<std::vector<size_t>> fanout(placed.size());
+  for (const auto& [name, net] : nets) {
+    if (!net.driver || net.driver->instance < 0) continue;
+    for (const auto& sink : net.sinks) {
+      if (sink.instance < 0) continue;
+      ++waiting[static_cast<size_t>(sink.instance)];
+      fanout[static_cast<size_t>(net.driver->instance)].push_back(static_cast<size_t>(sink.instance));
+    }
+  }
+  std::deque<size_t> ready;
+  for (size_t i = 0; i < placed.size(); ++i) {
+    if (waiting[i] == 0) ready.push_back(i);
+  }
+
+  DelayResult result;
+  result.sdf.design = top.name;
+  std::map<std::pair<std::string, std::string>, SdfInterconnect> interconnects;
+  std::set<std::string> lumped, coupled, timed;
+  LookupCount count;
+  size_t done = 0;
+
+  while (!ready.empty()) {
+    size_t index = ready.front();
+    ready.pop_front();
+    ++done;
+    const Placed& p = placed[index];
+    const Instance& instance = *p.instance;
+    const LibraryHeader& header = p.library->header;
+
+    SdfCell sdf_cell;
+    sdf_cell.cell_type = p.cell->name;
+    sdf_cell.instance = instance.name;
+    std::map<std::pair<std::string, std::string>, SdfIopath> iopaths;  // (from, cond)
+
+    for (const auto& pin : p.cell->pins) {
+      if (pin.direction != "output") continue;
+      const std::string* net_name = instance.net(pin.name);
+      if (!net_name || net_name->empty()) continue;
+      const NetNode& net = nets[*net_name];
+      const SpefNet* spef = parasitics.net(*net_name);
+      if (!spef) {
+        throw Error(fmt::format("{}: net {} driven by {}/{} has no parasitics", parasitics.source, *net_name,
+                                instance.name, pin.name));
+      }
+
+      for (const TimingArc* arc : arcs_to_time(*p.cell, pin)) {
+        for (const std::string& related : split_words(arc->related_pin)) {
+          const std::string* input_net = instance.net(related);
+          if (!input_net || input_net->empty()) continue;
+          std::string cond = arc->when.empty() ? "" : (arc->sdf_cond.empty() ? arc->when : arc->sdf_cond);
+
+          for (int rising = 0; rising < 2; ++rising) {
+            const Table2& delay_table = rising ? arc->cell_rise : arc->cell_fall;
+            const Table2& transition_table = rising ? arc->rise_transition : arc->fall_transition;
+            if (delay_table.empty() && transition_table.empty()) continue;
+
+            bool input_rising = input_rises(*arc, rising == 1);
+            auto slew = slews.find(instance.name + "/" + related);
+            if (slew == slews.end() || !slew->second[input_rising]) {
+              throw Error(fmt::format("instance {}: no input slew reached pin {}", instance.name, related));
+            }
+            double input_slew = *slew->second[input_rising];
+
+            // sinks with this edge's pin capacitance
+            std::vector<NetSink> sinks;
+            std::vector<SinkLevels> levels;
+            for (const auto& ref : net.sinks) {
+              NetSink sink;
+              sink.name = sink_name(ref);
+              sink.node = spef_node(ref);
+              if (ref.instance >= 0) {
+                const Placed& receiver = placed[static_cast<size_t>(ref.instance)];
+                sink.capacitance = pin_capacitance(*receiver.cell->pin(ref.pin), rising == 1);
+                levels.push_back(sink_levels(receiver.library->header, rising == 1));
+              } else {
+                sink.capacitance = constraints.port_load(ref.pin) ? sdc_farads(*constraints.port_load(ref.pin), units)
+                                                                  : 0.0;
+                levels.push_back(sink_levels(header, rising == 1));
+              }
+              sinks.push_back(sink);
+            }
+            double net_load = constraints.net_load(*net_name) ? sdc_farads(*constraints.net_load(*net_name), units)
+                                                             : 0.0;
+            bool has_coupling = false;
+            RcNet rc = build_rc_net(*spef, instance.name + ":" + pin.name, sinks, net_load, &has_coupling);
+            if (has_coupling) coupled.insert(*net_name);
+
+            StageRequest request;
+            request.arc = arc;
+            request.header = &header;
+            request.rising = rising == 1;
+            request.input_slew = input_slew;
+            request.sink_levels = levels;
+            request.arc_name = fmt::format("{}/{} -> {} {}{}", instance.name, related, pin.name,
+                                           rising ? "rise" : "fall", cond.empty() ? "" : " when " + arc->when);
+            StageResult stage = time_stage(rc, request, options, count);
+            ++result.report.arcs_timed;
+            timed.insert(*net_name);
+            if (stage.pi.lumped) lumped.insert(*net_name);
+            result.report.most_passes = std::max(result.report.most_passes, stage.ceff.passes);
+            result.report.most_steps = std::max(result.report.most_steps, stage.steps);
+
+            // IOPATH, and the default entry as the slowest state
+            double t50 = stage.ceff.estimate.t50;
+            double iopath = stage.ceff.tables.delay;
+            auto& entry = iopaths[{related, cond}];
+            entry.from = related;
+            entry.to = pin.name;
+            entry.cond = cond;
+            keep_larger(rising ? entry.rise : entry.fall, iopath);
+            if (!cond.empty()) {
+              auto& fallback = iopaths[{related, ""}];
+              fallback.from = related;
+              fallback.to = pin.name;
+              keep_larger(rising ? fallback.rise : fallback.fall, iopath);
+            }
+
+            for (size_t s = 0; s < net.sinks.size(); ++s) {
+              const SinkWaveform& wave = stage.sinks[s];
+              SinkRow row;
+              row.instance = instance.name;
+              row.cell = p.cell->name;
+              row.related_pin = related;
+              row.pin = pin.name;
+              row.rising = rising == 1;
+              row.input_slew = input_slew;
+              row.net = *net_name;
+              row.sink = sinks[s].name;
+              row.ceff = stage.ceff.ceff;
+              row.iopath = iopath;
+              row.t50 = t50;
+              row.driver_pin = stage.driver_crossing;
+              row.sink_delay = wave.crossing;
+              row.sink_slew = wave.slew;
+              row.interconnect = wave.crossing - t50;
+              result.rows.push_back(row);
+
+              // the next stage sees the largest slew of any arc into this sink
+              keep_larger(slews[row.sink][rising], wave.slew);
+              auto& wire = interconnects[{instance.name + "/" + pin.name, row.sink}];
+              wire.from = instance.name + "/" + pin.name;
+              wire.to = row.sink;
+              keep_larger(rising ? wire.rise : wire.fall, row.interconnect);
+            }
+          }
+        }
+      }
+    }
+
+    for (auto& [key, iopath] : iopaths) sdf_cell.iopaths.push_back(iopath);
+    if (!sdf_cell.iopaths.empty()) result.sdf.cells.push_back(sdf_cell);
+    for (size_t next : fanout[index]) {
+      if (--waiting[next] == 0) ready.push_back(next);
+    }
+  }
+  if (done != placed.size()) throw Error(fmt::format("netlist {} has a combinational loop", netlist.source));
+
+  for (auto& [key, wire] : interconnects) result.sdf.interconnects.push_back(wire);
+  result.report.nets_timed = static_cast<int>(timed.size());
+  result.report.lumped_nets.assign(lumped.begin(), lumped.end());
+  result.report.coupled_nets.assign(coupled.begin(), coupled.end());
+  result.report.lookups = count.lookups;
+  result.report.extrapolated_lookups = count.extrapolated;
+  return result;
+}
+
+void write_sink_csv(const std::vector<SinkRow>& rows, std::ostream& out) {
+  out << "instance,cell,related_pin,pin,output_edge,input_slew_ps,net,sink,ceff_ff,iopath_ps,t50_ps,"
+         "driver_pin_ps,sink_delay_ps,sink_slew_ps,interconnect_ps\n";
+  for (const auto& r : rows) {
+    out << fmt::format("{},{},{},{},{},{:.3f},{},{},{:.4f},{:.3f},{:.3f},{:.3f},{:.3f},{:.3f},{:.3f}\n", r.instance,
+                       r.cell, r.related_pin, r.pin, r.rising ? "rise" : "fall", r.input_slew * 1e12, r.net, r.sink,
+                       r.ceff * 1e15, r.iopath * 1e12, r.t50 * 1e12, r.driver_pin * 1e12, r.sink_delay * 1e12,
+                       r.sink_slew * 1e12, r.interconnect * 1e12);
+  }
+}
+
+void write_delay_report(const DelayReport& report, const StageOptions& options, std::ostream& out) {
+  auto names = [](const std::vector<std::string>& list) {
+    std::string text;
+    for (const auto& name : list) text += (text.empty() ? "" : " ") + name;
+    return text.empty() ? std::string("none") : text;
+  };
+  out << fmt::format("handover: {}\n", handover_name(options.handover));
+  out << fmt::format("nets timed: {}\n", report.nets_timed);
+  out << fmt::format("arcs timed: {}\n", report.arcs_timed);
+  out << fmt::format("lumped nets: {} ({})\n", report.lumped_nets.size(), names(report.lumped_nets));
+  out << fmt::format("table look-ups: {}, extrapolated: {}\n", report.lookups, report.extrapolated_lookups);
+  out << fmt::format("most Ceff passes: {}, most time steps: {}\n", report.most_passes, report.most_steps);
+  out << fmt::format("coupled nets grounded: {} ({})\n", report.coupled_nets.size(), names(report.coupled_nets));
+}
+
+}  // namespace hop

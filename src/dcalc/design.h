@@ -1,0 +1,74 @@
+#pragma once
+#include <optional>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "dcalc/stage.h"
+#include "liberty/library.h"
+#include "sdc/sdc.h"
+#include "sdf/sdf.h"
+#include "spef/spef.h"
+#include "verilog/verilog.h"
+
+namespace hop {
+
+// one row of the per-sink CSV, in SI units
+struct SinkRow {
+  std::string instance;
+  std::string cell;
+  std::string related_pin;
+  std::string pin;
+  bool rising = false;
+  double input_slew = 0;
+  std::string net;
+  std::string sink;
+  double ceff = 0;
+  double iopath = 0;
+  double t50 = 0;
+  double driver_pin = 0;
+  double sink_delay = 0;
+  double sink_slew = 0;
+  double interconnect = 0;
+};
+
+struct DelayReport {
+  int nets_timed = 0;
+  std::vector<std::string> lumped_nets;
+  std::vector<std::string> coupled_nets;
+  int arcs_timed = 0;
+  int lookups = 0;
+  int extrapolated_lookups = 0;
+  int most_passes = 0;
+  int most_steps = 0;
+};
+
+struct DelayResult {
+  std::vector<SinkRow> rows;
+  SdfDesign sdf;
+  DelayReport report;
+};
+
+// the larger of the value held and a new one; empty takes the new one
+void keep_larger(std::optional<double>& held, double value);
+
+// the net as an RC network for one output edge: every sink pin's Liberty capacitance is added at its
+// node and coupling capacitors are grounded at this net's end
+struct NetSink {
+  std::string name;  // "inst/pin" or a port
+  std::string node;  // SPEF node name
+  double capacitance = 0;
+};
+RcNet build_rc_net(const SpefNet& spef, const std::string& driver_node, const std::vector<NetSink>& sinks,
+                   double extra_driver_load, bool* coupled);
+
+// links the top module against the libraries, takes the input ports' slews from the constraints
+// (arrival 0) and times every instance output net from its inputs onward
+DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlist& netlist,
+                             const Constraints& constraints, const Parasitics& parasitics,
+                             const StageOptions& options);
+
+void write_sink_csv(const std::vector<SinkRow>& rows, std::ostream& out);
+void write_delay_report(const DelayReport& report, const StageOptions& options, std::ostream& out);
+
+}  // namespace hop

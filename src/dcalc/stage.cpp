@@ -1,0 +1,133 @@
+#include "dcalc/stage.h"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+#include <fmt/format.h>
+
+#include "util/error.h"
+
+namespace hop {
+
+Handover parse_handover(const std::string& text) {
+  if (text == "t50") return Handover::t50;
+  if (text == "t_o") return Handover::anchor;
+  throw Error(fmt::format("handover must be t50 or t_o, not '{}'", text));
+}
+
+const char* handover_name(Handover handover) { return handover == Handover::t50 ? "t50" : "t_o"; }
+
+EdgeLookup arc_lookup(const TimingArc& arc, bool rising, double input_slew, LookupCount& count) {
+  const Table2& delay = rising ? arc.cell_rise : arc.cell_fall;
+  const Table2& transition = rising ? arc.rise_transition : arc.fall_transition;
+  if (delay.empty() || transition.empty()) {
+    throw Error(fmt::format("arc {} -> output has no {} tables", arc.related_pin, rising ? "rise" : "fall"));
+  }
+  // a repeated load is answered from the last look-up, so the count holds distinct points
+  double last_load = std::numeric_limits<double>::quiet_NaN();
+  EdgeTables last;
+  return [&delay, &transition, input_slew, &count, last_load, last](double load) mutable {
+    if (load == last_load) return last;
+    LookupNote note;
+    last.delay = lookup(delay, input_slew, load, &note);
+    last.transition = lookup(transition, input_slew, load, &note);
+    last_load = load;
+    ++count.lookups;
+    if (note.extrapolated) ++count.extrapolated;
+    return last;
+  };
+}
+
+bool input_rises(const TimingArc& arc, bool output_rising) {
+  if (arc.timing_sense == "positive_unate") return output_rising;
+  if (arc.timing_sense == "negative_unate") return !output_rising;
+  throw Error(fmt::format("arc from {} is {}; only unate arcs can be timed", arc.related_pin,
+                          arc.timing_sense.empty() ? "without timing_sense" : arc.timing_sense));
+}
+
+Ramp input_ramp(const LibraryHeader& header, bool rising, double input_slew, double input_time) {
+  double threshold = rising ? header.input_threshold_rise : header.input_threshold_fall;
+  double lower = rising ? header.slew_lower_rise : header.slew_lower_fall;
+  double upper = rising ? header.slew_upper_rise : header.slew_upper_fall;
+  if (!(upper > lower) || !(header.slew_derate > 0) || !(header.nom_voltage > 0)) {
+    throw Error("library slew thresholds, derate or supply do not define an input ramp");
+  }
+  if (!(input_slew >= 0) || !std::isfinite(input_slew)) {
+    throw Error(fmt::format("input slew {:.6g} s is not a non-negative number", input_slew));
+  }
+
+  double full = header.slew_derate * input_slew / (upper - lower);
+  Ramp ramp;
+  ramp.supply = header.nom_voltage;
+  ramp.rising = rising;
+  ramp.slope = full > 0 ? header.nom_voltage / full : std::numeric_limits<double>::infinity();
+  ramp.start = input_time - (rising ? threshold : 1 - threshold) * full;
+  return ramp;
+}
+
+StageResult time_stage(const RcNet& net, const StageRequest& request, const StageOptions& options,
+                       LookupCount& count) {
+  if (request.arc == nullptr || request.header == nullptr) throw Error("stage request without an arc or library");
+  const TimingArc& arc = *request.arc;
+  const LibraryHeader& header = *request.header;
+  const double input_time = 0;
+
+  StageResult result;
+  EdgeLookup tables = arc_lookup(arc, request.rising, request.input_slew, count);
+  EdgeLevels levels = output_levels(header, request.rising);
+
+  RcTree tree = build_tree(net);
+  Moments moments = admittance_moments(tree);
+  EdgeTables at_total = tables(moments.y1);
+  result.pi = pi_model(moments, at_total.transition, net.name);
+  result.ceff = iterate_ceff(result.pi, tables, input_time, request.rising, levels, net.name, request.arc_name,
+                             options.limits);
+  const LinearEstimate& estimate = result.ceff.estimate;
+
+  // a lumped net switches with its driver pin
+  if (result.pi.lumped) {
+    result.driver_crossing = estimate.t50;
+    for (size_t s = 0; s < net.sinks.size(); ++s) {
+      result.sinks.push_back({estimate.t50, result.ceff.tables.transition});
+    }
+    return result;
+  }
+
+  std::vector<double> elmore = elmore_delays(tree);
+  double wire = *std::max_element(elmore.begin(), elmore.end());
+  result.window_end = estimate.t50 + options.window_factor * (at_total.transition + wire);
+
+  DriverModel driver;
+  driver.output.supply = levels.supply;
+  driver.output.rising = request.rising;
+  driver.output.start = estimate.ramp_start;
+  driver.output.slope = estimate.slope;
+  driver.handover = options.handover == Handover::t50 ? estimate.t50 : estimate.anchor;
+  driver.current = &arc.dc_current;
+  driver.input = input_ramp(header, input_rises(arc, request.rising), request.input_slew, input_time);
+  if (arc.dc_current.empty()) {
+    throw Error(fmt::format("net {}, arc {}: the arc has no DC current table", net.name, request.arc_name));
+  }
+
+  // a table of the wrong sign would hold the net at its starting rail until the window ends
+  double settled_input = driver.input.rising ? levels.supply : 0.0;
+  double midway = arc.dc_current.at(settled_input, 0.5 * levels.supply);
+  if (request.rising ? !(midway > 0) : !(midway < 0)) {
+    throw Error(fmt::format("net {}, arc {}: the DC current table gives {:.4g} A at input {:g} V and output {:g} V, "
+                            "which does not drive the output {}", net.name, request.arc_name, midway, settled_input,
+                            0.5 * levels.supply, request.rising ? "up" : "down"));
+  }
+
+  TransientOptions transient;
+  transient.end = result.window_end;
+  transient.max_steps = options.max_steps;
+  TransientResult run = simulate(net, driver, request.sink_levels, levels.output, transient);
+  result.simulated = true;
+  result.steps = run.steps;
+  result.driver_crossing = run.driver_crossing;
+  result.sinks = run.sinks;
+  return result;
+}
+
+}  // namespace hop

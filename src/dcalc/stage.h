@@ -1,0 +1,64 @@
+#pragma once
+#include <string>
+#include <vector>
+
+#include "dcalc/ceff.h"
+#include "liberty/library.h"
+#include "net/rc_net.h"
+#include "net/transient.h"
+
+namespace hop {
+
+// when the DC current model takes over from the linear estimate: at the estimate's anchor t_o (the
+// 0.9 or 0.1 Vdd crossing), or at t50. t_o is the default because it was the more accurate of the two
+// on line2k (doc/accuracy.rst) and leaves the whole slew to the device model on capacitive lines.
+enum class Handover { t50, anchor };
+
+Handover parse_handover(const std::string& text);
+const char* handover_name(Handover handover);
+
+struct StageOptions {
+  Handover handover = Handover::anchor;
+  CeffLimits limits;
+  int max_steps = 20000;
+  double window_factor = 8;
+};
+
+struct LookupCount {
+  int lookups = 0;
+  int extrapolated = 0;
+};
+
+// the arc's delay and transition tables for one output edge at a fixed input slew
+EdgeLookup arc_lookup(const TimingArc& arc, bool rising, double input_slew, LookupCount& count);
+
+// whether the arc's input switches the same way as its output
+bool input_rises(const TimingArc& arc, bool output_rising);
+
+// the rail-to-rail input edge of the arc, threshold crossing at input_time
+Ramp input_ramp(const LibraryHeader& header, bool rising, double input_slew, double input_time);
+
+struct StageRequest {
+  const TimingArc* arc = nullptr;
+  const LibraryHeader* header = nullptr;  // the driver's library
+  bool rising = false;                    // output edge
+  double input_slew = 0;
+  std::vector<SinkLevels> sink_levels;    // in the net's sink order
+  std::string arc_name;                   // for messages
+};
+
+struct StageResult {
+  PiModel pi;
+  CeffResult ceff;
+  double window_end = 0;
+  double driver_crossing = 0;
+  std::vector<SinkWaveform> sinks;
+  bool simulated = false;
+  int steps = 0;
+};
+
+// the input's threshold crossing is the time origin; a lumped net takes the table figures at its pins
+StageResult time_stage(const RcNet& net, const StageRequest& request, const StageOptions& options,
+                       LookupCount& count);
+
+}  // namespace hop

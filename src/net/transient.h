@@ -1,0 +1,63 @@
+#pragma once
+#include <limits>
+#include <string>
+#include <vector>
+
+#include "liberty/library.h"
+#include "net/rc_net.h"
+
+namespace hop {
+
+// a straight ramp from one rail to the other that leaves its rail at start
+struct Ramp {
+  double supply = 0;
+  bool rising = true;
+  double start = 0;
+  double slope = 0;  // V/s, magnitude
+  double at(double t) const;
+  double end() const { return start + supply / slope; }
+};
+
+// the driver pin in two regions: the ramp until handover, then the arc's DC current table driven by
+// the arc's input waveform
+struct DriverModel {
+  Ramp output;
+  double handover = std::numeric_limits<double>::infinity();
+  const DcCurrent* current = nullptr;
+  Ramp input;
+};
+
+// levels as fractions of the supply
+struct SinkLevels {
+  double threshold = 0.5;
+  double lower = 0.2;
+  double upper = 0.8;
+  double derate = 1;
+};
+
+struct TransientOptions {
+  double end = 0;          // the window's end
+  int max_steps = 20000;   // accepted time steps
+  double step_voltage = 0; // largest node change in one step; 0 takes supply / 256
+};
+
+struct SinkWaveform {
+  double crossing = 0;  // at the sink's threshold
+  double slew = 0;      // between its slew levels, divided by the derate
+};
+
+struct TransientResult {
+  std::vector<SinkWaveform> sinks;  // in the net's sink order
+  double driver_crossing = 0;       // the driver pin at driver_threshold
+  int steps = 0;
+  int newton_iterations = 0;
+};
+
+// trapezoidal integration of the whole network from rest at the driver's starting rail; stops once
+// every sink has passed its far slew level and the driver pin its threshold. Running out of steps, a
+// Newton solve that does not converge or a sink still short of its far level at the window's end
+// throws naming the net.
+TransientResult simulate(const RcNet& net, const DriverModel& driver, const std::vector<SinkLevels>& levels,
+                         double driver_threshold, const TransientOptions& options);
+
+}  // namespace hop

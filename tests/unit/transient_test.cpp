@@ -1,0 +1,296 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <functional>
+#include <string>
+
+#include "dcalc/stage.h"
+#include "net/rc_net.h"
+#include "net/transient.h"
+#include "util/error.h"
+
+namespace hop {
+namespace {
+
+constexpr double kSupply = 1.2;
+
+// driver -R- sink with C at the sink
+RcNet single_rc(double r, double c) {
+  RcNet net("rc");
+  size_t d = net.node("d");
+  size_t s = net.node("s");
+  net.driver = d;
+  net.add_resistor(d, s, r);
+  net.add_capacitance(s, c);
+  net.add_sink("u1/A", s);
+  return net;
+}
+
+// response of an RC to a ramp of slope k from 0 at t = 0 that stops at the supply
+double rc_ramp_response(double t, double tau, double slope) {
+  double ramp_end = kSupply / slope;
+  if (t <= 0) return 0;
+  if (t <= ramp_end) return slope * (t - tau * (1 - std::exp(-t / tau)));
+  return kSupply - slope * tau * std::expm1(ramp_end / tau) * std::exp(-t / tau);
+}
+
+// first time a rising function reaches a level, by bisection
+double crossing(const std::function<double(double)>& f, double level, double high) {
+  double low = 0;
+  for (int i = 0; i < 200; ++i) {
+    double middle = 0.5 * (low + high);
+    if (f(middle) < level) low = middle;
+    else high = middle;
+  }
+  return 0.5 * (low + high);
+}
+
+DriverModel ramp_only(double slope, bool rising = true) {
+  DriverModel driver;
+  driver.output = Ramp{kSupply, rising, 0, slope};
+  return driver;
+}
+
+TEST(Transient, RcUnderARampMatchesTheExponential) {
+  const double tau = 1e-9;
+  const double slope = kSupply / 0.5e-9;
+  RcNet net = single_rc(1000, 1e-12);
+  TransientOptions options;
+  options.end = 20e-9;
+  TransientResult run = simulate(net, ramp_only(slope), {SinkLevels{}}, 0.5, options);
+
+  auto v = [&](double t) { return rc_ramp_response(t, tau, slope); };
+  double t50 = crossing(v, 0.5 * kSupply, 20e-9);
+  double t20 = crossing(v, 0.2 * kSupply, 20e-9);
+  double t80 = crossing(v, 0.8 * kSupply, 20e-9);
+  ASSERT_EQ(run.sinks.size(), 1u);
+  EXPECT_NEAR(run.sinks[0].crossing / t50, 1, 1e-4);
+  EXPECT_NEAR(run.sinks[0].slew / (t80 - t20), 1, 1e-4);
+  EXPECT_NEAR(run.driver_crossing, 0.25e-9, 1e-15);
+}
+
+TEST(Transient, RcUnderAStepMatchesTheExponential) {
+  // a ramp a thousandth of tau long stands in for the step
+  const double tau = 1e-9;
+  const double slope = kSupply / 1e-12;
+  RcNet net = single_rc(1000, 1e-12);
+  TransientOptions options;
+  options.end = 20e-9;
+  TransientResult run = simulate(net, ramp_only(slope), {SinkLevels{}}, 0.5, options);
+  auto v = [&](double t) { return rc_ramp_response(t, tau, slope); };
+  double t50 = crossing(v, 0.5 * kSupply, 20e-9);
+  EXPECT_NEAR(t50, tau * std::log(2.0) + 0.5e-12, 1e-14);
+  EXPECT_NEAR(run.sinks[0].crossing / t50, 1, 1e-4);
+  EXPECT_NEAR(run.sinks[0].slew / (tau * std::log(4.0)), 1, 1e-4);
+}
+
+TEST(Transient, FallingRcAndDerate) {
+  const double tau = 1e-9;
+  const double slope = kSupply / 0.5e-9;
+  RcNet net = single_rc(1000, 1e-12);
+  TransientOptions options;
+  options.end = 20e-9;
+  SinkLevels levels{0.4, 0.1, 0.7, 0.5};
+  TransientResult run = simulate(net, ramp_only(slope, false), {levels}, 0.5, options);
+
+  // the falling response is the rising one mirrored about half the supply
+  auto fall = [&](double t) { return kSupply - rc_ramp_response(t, tau, slope); };
+  auto rise_of_drop = [&](double t) { return kSupply - fall(t); };
+  double t40 = crossing(rise_of_drop, 0.6 * kSupply, 20e-9);
+  double t70 = crossing(rise_of_drop, 0.3 * kSupply, 20e-9);
+  double t10 = crossing(rise_of_drop, 0.9 * kSupply, 20e-9);
+  EXPECT_NEAR(run.sinks[0].crossing / t40, 1, 1e-4);
+  EXPECT_NEAR(run.sinks[0].slew / ((t10 - t70) / 0.5), 1, 1e-4);
+}
+
+// I = (rail - V) / R: a resistor to the rail, whatever the input
+DcCurrent resistor_table(double rail, double r) {
+  DcCurrent table;
+  table.input_voltage = {0, kSupply};
+  table.output_voltage = {0, 0.6, kSupply};
+  for (double vin : table.input_voltage) {
+    (void)vin;
+    for (double vout : table.output_voltage) table.current.push_back((rail - vout) / r);
+  }
+  return table;
+}
+
+TEST(Transient, CurrentRegionIsAnRcExponential) {
+  // one node of 1 pF; the ramp reaches 0.6 V at the handover (0.3 ns), then 2 kohm to the supply
+  const double c = 1e-12;
+  const double r = 2000;
+  RcNet net("lumped");
+  net.add_capacitance(net.node("d"), c);
+  net.add_sink("u1/A", 0);
+
+  DcCurrent table = resistor_table(kSupply, r);
+  DriverModel driver = ramp_only(2e9);
+  driver.handover = 0.3e-9;
+  driver.current = &table;
+  driver.input = Ramp{kSupply, false, -0.1e-9, kSupply / 0.2e-9};
+
+  SinkLevels levels{0.7, 0.6, 0.9, 1};
+  TransientOptions options;
+  options.end = 40e-9;
+  TransientResult run = simulate(net, driver, {levels}, 0.5, options);
+
+  // v = V - (V - 0.6) exp(-(t - 0.3 ns) / 2 ns)
+  auto time_of = [&](double fraction) { return 0.3e-9 + r * c * std::log(0.6 / (kSupply * (1 - fraction))); };
+  EXPECT_NEAR(run.sinks[0].crossing / time_of(0.7), 1, 1e-3);
+  EXPECT_NEAR(run.sinks[0].slew / (time_of(0.9) - time_of(0.6)), 1, 1e-3);
+  EXPECT_NEAR(run.driver_crossing, 0.3e-9, 1e-15);
+  EXPECT_GT(run.newton_iterations, 0);
+}
+
+TEST(Transient, CurrentRegionFalling) {
+  const double c = 1e-12;
+  const double r = 2000;
+  RcNet net("lumped");
+  net.add_capacitance(net.node("d"), c);
+  net.add_sink("u1/A", 0);
+
+  DcCurrent table = resistor_table(0, r);
+  DriverModel driver = ramp_only(2e9, false);
+  driver.handover = 0.3e-9;
+  driver.current = &table;
+  driver.input = Ramp{kSupply, true, -0.1e-9, kSupply / 0.2e-9};
+
+  SinkLevels levels{0.3, 0.1, 0.4, 1};
+  TransientOptions options;
+  options.end = 40e-9;
+  TransientResult run = simulate(net, driver, {levels}, 0.5, options);
+
+  // v = 0.6 exp(-(t - 0.3 ns) / 2 ns)
+  auto time_of = [&](double fraction) { return 0.3e-9 + r * c * std::log(0.6 / (kSupply * fraction)); };
+  EXPECT_NEAR(run.sinks[0].crossing / time_of(0.3), 1, 1e-3);
+  EXPECT_NEAR(run.sinks[0].slew / (time_of(0.1) - time_of(0.4)), 1, 1e-3);
+}
+
+TEST(Transient, StepLimitJustEnoughAndOneShort) {
+  RcNet net = single_rc(1000, 1e-12);
+  TransientOptions options;
+  options.end = 20e-9;
+  DriverModel driver = ramp_only(kSupply / 0.5e-9);
+  int needed = simulate(net, driver, {SinkLevels{}}, 0.5, options).steps;
+  ASSERT_GT(needed, 10);
+
+  options.max_steps = needed;
+  EXPECT_EQ(simulate(net, driver, {SinkLevels{}}, 0.5, options).steps, needed);
+  options.max_steps = needed - 1;
+  try {
+    simulate(net, driver, {SinkLevels{}}, 0.5, options);
+    FAIL() << "no error";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("ran out of"), std::string::npos);
+    EXPECT_NE(std::string(e.what()).find("rc"), std::string::npos);
+  }
+}
+
+TEST(Transient, SinkThatNeverCrossesIsAnError) {
+  // the driver holds the net at half the supply after the handover, short of the 80% level
+  RcNet net = single_rc(1000, 1e-12);
+  DcCurrent table = resistor_table(0.6, 500);
+  DriverModel driver = ramp_only(2e9);
+  driver.handover = 0.3e-9;
+  driver.current = &table;
+  driver.input = Ramp{kSupply, false, -0.1e-9, kSupply / 0.2e-9};
+  TransientOptions options;
+  options.end = 30e-9;
+  try {
+    simulate(net, driver, {SinkLevels{}}, 0.5, options);
+    FAIL() << "no error";
+  } catch (const Error& e) {
+    std::string message = e.what();
+    EXPECT_NE(message.find("u1/A"), std::string::npos);
+    EXPECT_NE(message.find("window"), std::string::npos);
+  }
+}
+
+TEST(Transient, CurrentRegionNeedsATable) {
+  RcNet net = single_rc(1000, 1e-12);
+  DriverModel driver = ramp_only(2e9);
+  driver.handover = 0.3e-9;
+  TransientOptions options;
+  options.end = 30e-9;
+  EXPECT_THROW(simulate(net, driver, {SinkLevels{}}, 0.5, options), Error);
+}
+
+TEST(Transient, LevelCountMustMatchSinks) {
+  RcNet net = single_rc(1000, 1e-12);
+  TransientOptions options;
+  options.end = 30e-9;
+  EXPECT_THROW(simulate(net, ramp_only(2e9), {}, 0.5, options), Error);
+}
+
+// a weak driver (10 kohm behind its tables) on 100 ohm and 10 pF in 20 segments: the far end
+// crosses near 69 ns, more than a hundred times the wire's Elmore delay of 0.5 ns
+TEST(Transient, WeakDriverOnACapacitiveLineCompletes) {
+  const double rd = 10e3;
+  const double r = 100;
+  const double c = 10e-12;
+  RcNet net("line100");
+  size_t previous = net.node("n0");
+  for (int k = 1; k <= 20; ++k) {
+    size_t node = net.node("n" + std::to_string(k));
+    net.add_resistor(previous, node, r / 20);
+    net.add_capacitance(previous, c / 40);
+    net.add_capacitance(node, c / 40);
+    previous = node;
+  }
+  net.add_sink("r1/A", previous);
+
+  TimingArc arc;
+  arc.related_pin = "A";
+  arc.timing_sense = "positive_unate";
+  Table2 delay{{10e-12, 1e-9}, {1e-12, 5e-12, 10e-12, 20e-12}, {}};
+  Table2 transition = delay;
+  for (int i = 0; i < 2; ++i) {
+    for (double load : delay.index_2) {
+      delay.values.push_back(std::log(2.0) * rd * load);
+      transition.values.push_back(std::log(4.0) * rd * load);
+    }
+  }
+  arc.cell_rise = delay;
+  arc.rise_transition = transition;
+  arc.dc_current = resistor_table(kSupply, rd);
+
+  LibraryHeader header;
+  header.nom_voltage = kSupply;
+  header.input_threshold_rise = header.input_threshold_fall = 0.5;
+  header.output_threshold_rise = header.output_threshold_fall = 0.5;
+  header.slew_lower_rise = header.slew_lower_fall = 0.2;
+  header.slew_upper_rise = header.slew_upper_fall = 0.8;
+  header.slew_derate = 1;
+
+  StageRequest request;
+  request.arc = &arc;
+  request.header = &header;
+  request.rising = true;
+  request.input_slew = 0.1e-9;
+  request.sink_levels = {SinkLevels{}};
+  request.arc_name = "A->X rise";
+  LookupCount count;
+  // the hand figures below assume the hand-over at t50
+  StageOptions options;
+  options.handover = Handover::t50;
+  StageResult stage = time_stage(net, request, options, count);
+
+  ASSERT_TRUE(stage.simulated);
+  ASSERT_EQ(stage.sinks.size(), 1u);
+  double t50 = stage.ceff.estimate.t50;
+  double wire = 0.5e-9;
+  EXPECT_GT(stage.sinks[0].crossing, 100 * wire);
+  EXPECT_GT(stage.window_end, stage.sinks[0].crossing);
+
+  // the ramp passes 20% at t50 - 0.3 V / |k_o| and the current region 80% at t50 + Rd C ln 2.5;
+  // the wire adds about the same lag to both
+  double slope = 0.6 * kSupply / stage.ceff.tables.transition;
+  double hand_slew = 0.3 * kSupply / slope + rd * c * std::log(2.5);
+  EXPECT_NEAR(stage.sinks[0].slew / hand_slew, 1, 0.01);
+  EXPECT_NEAR(stage.sinks[0].crossing - t50, wire, 0.25e-9);
+  EXPECT_NEAR(stage.ceff.ceff / c, 1, 0.01);
+  EXPECT_EQ(count.extrapolated, 0);
+}
+
+}  // namespace
+}  // namespace hop
