@@ -1,0 +1,148 @@
+Design review findings
+======================
+
+The plan was reviewed three times. The first round (R1 to R10) worked cases in ngspice on the first plan. The second (S1 to S6) read the plan and the specification and simulated nothing. The third (P1 to P5) worked cases in ngspice and small Python models against the plan as changed for the first cells. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the later part that will carry it, and that part stands in signoff/pending.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - sg13g2_inv_4 on the 2 kOhm, 3 pF line in 20 segments with a 0.1 ns input. A ramp behind one linear drive resistance puts the taps 9% to 20% late and the sink slews 15% to 28% wide, and no single resistance brings both delay and slew within 5%.
+     - high
+     - Two-region driver: the linear estimate at Ceff until the hand-over, then the DC current table I(V_in, V_out) solved by Newton in the trapezoidal integration of the whole net.
+     - Bench r1 on line2k for both cells and edges (spec rows r1_inv_4_stage_delay, r1_inv_4_sink_slew, r1_buf_8_stage_delay, r1_buf_8_sink_slew). The ngspice playback of the current tables (Cells/Playback in tests/unit/playback_test.cpp).
+   * - R2
+     - Weak cells into 10 pF give edges of 40 ns to 120 ns, beyond twice a 20 ns last slew index, so look-ups on line100 would be errors.
+     - high
+     - Slew index to 200 ns and loads to 12 pF (decks/grids). ``hopdelay cases --lib`` fails a case whose predicted sink slew or Ceff lies outside the index.
+     - Lookup.JustInsideTwiceTheLastIndex, Lookup.JustPastTwiceTheLastIndexFails, Design.LoadPastTwiceTheLastIndexIsAnError, Cases.LibraryIndexMustCoverCeffAndSinkSlew. The line100 cases come with step 4 (roadmap:cases:line100).
+   * - R3
+     - The locked slow and fast corners have no library in release 1, and signoff holds every spec row at every corner, so r1 would fail there.
+     - high
+     - The r1 rows carry ``corners = ["typ"]`` with the reason. The corners stand as ``hopdelay:liberty:slow/present`` and ``fast/present``.
+     - ``signoff run signoff/hopdelay.toml`` in CI.
+   * - R4
+     - The kit's .spiceinit resolves paths through PDK and PDK_ROOT, so a shell with another PDK fails on the OSDI files.
+     - medium
+     - The runner sets PDK=ihp-sg13g2 and PDK_ROOT for every ngspice child and fails naming a missing PDK_ROOT.
+     - SpiceTest.ParentWithWrongPdkStillSimulates (parent PDK=nokit), SpiceTest.MissingPdkRootNamesTheVariable.
+   * - R5
+     - The kit's versions.txt is not its revision, so a changed model file kept the cache key.
+     - medium
+     - The key hashes the deck with the bytes of every loaded file (followed through .lib and .include), the .spiceinit, the OSDI files, the ngspice banner and the kit variables.
+     - SpiceTest.OneByteOfACopiedModelChangesTheKey, SpiceTest.NestedIncludeAndInputsChangeTheKey, SpiceTest.UnreadableLoadedFileFails.
+   * - R6
+     - A net with no resistance has y2 = y3 = 0, so the pi formula is 0/0.
+     - medium
+     - Such nets, and nets with \|y2\| below 1e-9 of y1 times the driver transition, are lumped with Ceff = y1.
+     - PiModel.CapacitorOnlyNetIsLumped, PiModel.MilliohmNetConvergesToTheTotal, PiModel.LumpedRatioJustBelowAndAbove. The 16 receiver output nets of line2k are lumped in every run.
+   * - R7
+     - Segment counts of 5, 10 and 50 put no node at 1/4, 1/2 and 3/4.
+     - medium
+     - Segment counts are multiples of four, and the generator refuses a tap that is not a node.
+     - Cases.TapBetweenNodesIsRefused, Cases.CaseFileWithTapOffNodeFailsWithFileAndLine. The sweep's segment counts come with step 4 (roadmap:sweep:full).
+   * - R8
+     - A 1.5% midpoint bound with unlimited refinement rounds would not fit CI.
+     - medium
+     - ``make grids`` refines to a 3% midpoint bound with limits by count and commits decks/grids. CI characterises at the committed grids.
+     - The CI log's timing of the characterisation step (doc/accuracy.rst).
+   * - R9
+     - CMake writes absolute paths, so a fault build in signoff's copy rebuilt the original tree.
+     - medium
+     - Each fault's build removes build/cmake in the copy and configures afresh from the copy's root. build/cache is kept.
+     - The [[fault]] entries pi_swap and ceff_total in ``signoff run``.
+   * - R10
+     - A window set from the wire's Elmore delay ends long before a weak driver's crossing on line100.
+     - medium
+     - The window ends at t50 plus eight times the sum of the table transition at the total capacitance and the largest Elmore delay. The step count is limited and a sink that has not crossed is an error.
+     - Transient.WeakDriverOnACapacitiveLineCompletes, Transient.StepLimitJustEnoughAndOneShort, Transient.SinkThatNeverCrossesIsAnError. The line100 cases come with step 4.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The hand-over at t50 put the first tap of sg13g2_buf_8 falling at 0.1 ns on line2k outside 5%, and a wider bound for a class of arcs was offered as the way out. The hand-over had been chosen so that the planted faults move the sinks.
+     - high
+     - The hand-over was chosen on accuracy alone. On line2k the built model gives a worst stage delay error of 5.39% with the hand-over at t50 and 4.04% at t_o, so t_o is the default. The wider bound is not used. Both faults still fail the stage delay row of r1_inv_4 on a value at t_o (doc/accuracy.rst). An independent Ceff row is P1.
+     - Bench r1 rows and the two [[fault]] entries in ``signoff run``. The comparison of both hand-overs is in doc/accuracy.rst.
+   * - S2
+     - A linear half joined to a device half at t50 makes sink slews too wide on nearly capacitive nets (sg13g2_nand3_1 falling on line100).
+     - medium
+     - With the hand-over at t_o the whole slew comes from the device region (P2). The line100 case and sg13g2_nand3_1 come with steps 3 and 4.
+     - roadmap:cases:line100 and roadmap:cells:sg13g2_nand3_1 in signoff/pending.
+   * - S3
+     - With r1 and r2 at typ only, the slow and fast corners could pass sign-off without any stage accuracy check once their libraries are written.
+     - medium
+     - The change that writes a corner's library widens r1 and r2 to that corner. P4 shows that a pending row can't hold this rule, so a check of the project's own must.
+     - Rule written in the pending rows of the slow and fast corners. The CI check of P4 comes with step 7.
+   * - S4
+     - One SDF INTERCONNECT value can't serve a driver whose input arcs differ.
+     - medium
+     - One reference arc for each INTERCONNECT edge, the other arcs' differences in their IOPATH, gated on sums read back from the SDF. Release 1 cells have one input each, so nothing here reaches it.
+     - roadmap:sdf:multi_arc_interconnect in signoff/pending, with the remaining four cells.
+   * - S5
+     - A pin-to-output current table written under ccsn_last_stage tells a reader the wrong polarity for a multi-stage cell, since that group is indexed by the last stage's own input.
+     - medium
+     - sg13g2_inv_4 (one stage) carries ccsn_first_stage. sg13g2_buf_8 carries the group hopdelay_pin_current, declared with define_group and define in the library header. OpenSTA and Yosys read both with no warning.
+     - sta/read_all.tcl, signoff's liberty check, LibertyReader.DcCurrentSignAndGroups, LibertyReader.PinCurrentGroupNeedsDefineGroup.
+   * - S6
+     - Three corners at the planned 25 minutes each can't fit the 60-minute CI, and the partial-library fallback would drop cells.
+     - medium
+     - The fallback is deleted. Each corner's library must be characterised in about 10 minutes on two cores. The measured time of the typical library is in doc/accuracy.rst.
+     - The CI log's timing of the characterisation step.
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A Ceff row that drives HopDelay's own pi model in ngspice can't catch pi_swap, because both sides use the swapped pi (2.785 pF on both sides for sg13g2_buf_8 falling at 0.1 ns). Driving the 20-segment line instead fails the clean build (0.412 pF of charge against 0.603 pF).
+     - high
+     - The independent side builds its own pi from the SPEF in code that shares nothing with src/net (benches/ceff_check.py), drives it in ngspice with the ramp at HopDelay's Ceff and compares D(s, Ceff) in time at 5% or 2 ps.
+     - Spec rows r1_inv_4_ceff and r1_buf_8_ceff, and tests/bench/test_ceff_check.py.
+   * - P2
+     - On line100 the sinks see the pin waveform, and a hand-over at t50 makes the far-end slews 5.1% to 8.2% wide for sg13g2_inv_4 and sg13g2_buf_8 (ngspice waveforms with an exact device after t50).
+     - high
+     - The hand-over is at t_o, before the first slew threshold, so the slew is taken wholly from the device region. The line100 case itself comes with step 4.
+     - roadmap:cases:line100 in signoff/pending.
+   * - P3
+     - Three corners with r1 and r2 at each, with the plan's own figures, total about 59 of 60 minutes, and the slow corner needs longer windows (26 of 120 measurements lost at mos_ss with typ windows).
+     - medium
+     - The budget is recomputed from measured costs when step 7 lands, and each corner's windows are sized from that corner's own expected slew.
+     - The CI log's timing of each step. The slow-corner window test comes with step 7 (hopdelay:liberty:slow/present).
+   * - P4
+     - A pending row under which nothing fails must be removed, so the corner's present row can't hold the rule of S3.
+     - medium
+     - .ci/run will fail when the configuration gives a corner a library while an r1 or r2 row leaves it out. Built with step 7, when a second corner gets a library.
+     - hopdelay:liberty:slow/present and fast/present in signoff/pending carry the rule until then.
+   * - P5
+     - The anchor was written both as 0.9 V and as 0.9 of the supply, which moves t_o by 58 ps for sg13g2_buf_8.
+     - low
+     - The anchor is 0.9 (falling) or 0.1 (rising) of nom_voltage, as in "A Decoupling Technique for CMOS Strong-Coupled Structures", Section 3.2, eq. (4). doc/method.rst states it.
+     - LinearEstimate.FallingEdgeOddThresholds and LinearEstimate.RisingEdgeOddThresholds.

@@ -1,0 +1,530 @@
+#include "characterize/characterize.h"
+
+#include <fmt/format.h>
+
+#include <algorithm>
+#include <array>
+#include <chrono>
+#include <cmath>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "spice/kit.h"
+#include "spice/runner.h"
+#include "util/error.h"
+
+namespace hop {
+
+Corner corner_by_name(const std::string& name) {
+  if (name == "typ") return {"typ", 1.2, 25};
+  if (name == "slow") return {"slow", 1.08, 125};
+  if (name == "fast") return {"fast", 1.32, -40};
+  throw Error("unknown corner " + name + " (typ, slow or fast)");
+}
+
+const CellSpec& cell_spec(const std::string& name) {
+  static const std::vector<CellSpec> cells = {
+      {"sg13g2_inv_4", "A", "Y", "!A", "negative_unate", 1},
+      {"sg13g2_buf_8", "A", "X", "A", "positive_unate", 2},
+  };
+  for (const auto& c : cells) {
+    if (c.name == name) return c;
+  }
+  throw Error("cell " + name + " is not characterised in this release (sg13g2_inv_4, sg13g2_buf_8)");
+}
+
+double lef_area(const std::filesystem::path& lef, const std::string& cell) {
+  std::ifstream in(lef);
+  if (!in) throw Error("cannot read " + lef.string());
+  std::string line;
+  int number = 0;
+  bool inside = false;
+  while (std::getline(in, line)) {
+    ++number;
+    std::istringstream words(line);
+    std::string keyword;
+    words >> keyword;
+    if (keyword == "MACRO") {
+      std::string name;
+      words >> name;
+      inside = name == cell;
+    } else if (inside && keyword == "SIZE") {
+      double width = 0, height = 0;
+      std::string by;
+      if (!(words >> width >> by >> height) || by != "BY") throw file_error(lef.string(), number, "garbled SIZE");
+      return width * height;
+    } else if (inside && keyword == "END") {
+      std::string name;
+      words >> name;
+      if (name == cell) throw file_error(lef.string(), number, "macro " + cell + " has no SIZE");
+    }
+  }
+  throw Error("macro " + cell + " is not in " + lef.string());
+}
+
+DcGrid dc_grid(double vdd) {
+  DcGrid grid;
+  for (int k = 0; k <= 48; ++k) grid.input.push_back(vdd * k / 48.0);
+  for (int k = 0; k <= 24; ++k) grid.output.push_back(-0.1 * vdd + 1.2 * vdd * k / 24.0);
+  return grid;
+}
+
+namespace {
+
+using Clock = std::chrono::steady_clock;
+
+std::string num(double value) { return fmt::format("{:.6g}", value); }
+
+std::string read_text(const std::filesystem::path& file) {
+  std::ifstream in(file);
+  if (!in) throw Error("cannot read deck template " + file.string());
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+// the cell's ports in subcircuit order, mapped onto the deck's nodes
+std::string port_nodes(const CellSpec& spec, const std::string& netlist) {
+  std::istringstream in(netlist);
+  std::string keyword, name, port, nodes;
+  in >> keyword >> name;
+  while (in >> port) {
+    if (port.find('\n') != std::string::npos) break;
+    std::string node;
+    if (port == spec.input) node = "in";
+    else if (port == spec.output) node = "out";
+    else if (port == "VDD") node = "vdd";
+    else if (port == "VSS") node = "vss";
+    else throw Error("cell " + spec.name + " has port " + port + ", which this release cannot bias");
+    nodes += (nodes.empty() ? "" : " ") + node;
+  }
+  return nodes;
+}
+
+std::string first_line(const std::string& text) { return text.substr(0, text.find('\n')); }
+
+struct Thresholds {
+  double input_rise, input_fall, output_rise, output_fall, lower, upper;
+};
+
+struct ArcRun {
+  const CellSpec* spec = nullptr;
+  std::string job_stem;
+  std::string netlist;
+  std::string ports;
+  DcResult dc;
+  double drive_rise = 0;  // output current at half swing with the input at the level that lets it rise, amperes
+  double drive_fall = 0;
+  std::map<std::pair<double, double>, PointResult> known;
+};
+
+class Characterizer {
+ public:
+  explicit Characterizer(const CharacterizeOptions& options)
+      : options_(options), corner_(corner_by_name(options.corner)) {
+    transient_ = read_text(options.decks / "transient.sp");
+    point_ = read_text(options.decks / "transient_point.sp");
+    dc_ = read_text(options.decks / "dc.sp");
+    thresholds_ = {0.5, 0.5, 0.5, 0.5, 0.2, 0.8};
+    spice_.workers = std::max(1, options.jobs);
+    spice_.corner = corner_.name;
+    spice_.work_dir = "build/run/characterize";
+  }
+
+  std::string run() {
+    auto start = Clock::now();
+    for (const auto& name : options_.cells) {
+      ArcRun arc;
+      arc.spec = &cell_spec(name);
+      arc.job_stem = fmt::format("{}_{}_{}_{}", corner_.name, name, arc.spec->input, arc.spec->output);
+      arc.netlist = kit_cell_netlist(name);
+      arc.ports = port_nodes(*arc.spec, first_line(arc.netlist));
+      arcs_.push_back(std::move(arc));
+    }
+
+    run_dc();
+    log_ += fmt::format("DC sweeps: {:.1f} s\n", seconds(start));
+
+    std::vector<Grid> grids;
+    if (options_.refine) {
+      grids = refine();
+    } else {
+      for (auto& arc : arcs_) grids.push_back(committed_grid(arc));
+      std::vector<std::vector<Point>> batch;
+      for (size_t a = 0; a < arcs_.size(); ++a) {
+        batch.push_back(grid_points(grids[a]));
+        batch.back().push_back(capacitance_point_);
+      }
+      simulate(batch, "grid");
+    }
+
+    Library lib = assemble(grids);
+    std::filesystem::create_directories(options_.out.parent_path());
+    std::ofstream out(options_.out);
+    if (!out) throw Error("cannot write " + options_.out.string());
+    LibertyExtras extras = extras_;
+    extras.generator = "generated by " + options_.command + " from ngspice runs on the kit's transistor netlists";
+    write_liberty(lib, out, extras);
+    out.close();
+    if (!out) throw Error("cannot write " + options_.out.string());
+
+    size_t points = 0;
+    for (size_t a = 0; a < arcs_.size(); ++a) {
+      size_t n = grids[a].slews.size() * grids[a].loads.size();
+      points += n;
+      log_ += fmt::format("{}: {} slews x {} loads = {} points, {} transients run\n", arcs_[a].spec->name,
+                          grids[a].slews.size(), grids[a].loads.size(), n, arcs_[a].known.size());
+    }
+    log_ += fmt::format("{} grid points, {} sessions, {:.1f} s wall with {} workers; wrote {}\n", points, sessions_,
+                        seconds(start), spice_.workers, options_.out.string());
+    return log_;
+  }
+
+ private:
+  static double seconds(Clock::time_point start) {
+    return std::chrono::duration<double>(Clock::now() - start).count();
+  }
+
+  std::map<std::string, std::string> common(const ArcRun& arc) const {
+    return {{"CELL", arc.spec->name},
+            {"INPUT", arc.spec->input},
+            {"OUTPUT", arc.spec->output},
+            {"STATE", "none"},
+            {"MODELS", kit_model_header(corner_.name)},
+            {"VDD", num(corner_.vdd)},
+            {"NETLIST", arc.netlist},
+            {"PORTS", arc.ports}};
+  }
+
+  void run_dc() {
+    DcGrid grid = dc_grid(corner_.vdd);
+    std::vector<SpiceJob> jobs;
+    for (const auto& arc : arcs_) {
+      auto values = common(arc);
+      double in_step = grid.input[1] - grid.input[0];
+      double out_step = grid.output[1] - grid.output[0];
+      values["IN_FROM"] = num(grid.input.front());
+      values["IN_TO"] = num(grid.input.back() + 0.25 * in_step);
+      values["IN_STEP"] = num(in_step);
+      values["OUT_FROM"] = num(grid.output.front());
+      values["OUT_TO"] = num(grid.output.back() + 0.25 * out_step);
+      values["OUT_STEP"] = num(out_step);
+      bool inverting = arc.spec->timing_sense == "negative_unate";
+      values["HOLD_RISE"] = num(inverting ? 0 : corner_.vdd);
+      values["HOLD_FALL"] = num(inverting ? corner_.vdd : 0);
+      SpiceJob job;
+      job.name = arc.job_stem + "_dc";
+      job.deck = fill_template(dc_, values, (options_.decks / "dc.sp").string());
+      jobs.push_back(job);
+    }
+    auto results = spice(jobs);
+    for (size_t a = 0; a < arcs_.size(); ++a) {
+      auto& arc = arcs_[a];
+      arc.dc = parse_dc(results[a].output, grid, jobs[a].name);
+      arc.dc.current.group = arc.spec->stages == 1 ? "ccsn_first_stage" : "hopdelay_pin_current";
+      bool inverting = arc.spec->timing_sense == "negative_unate";
+      double half = 0.5 * corner_.vdd;
+      arc.drive_rise = arc.dc.current.at(inverting ? 0 : corner_.vdd, half);
+      arc.drive_fall = -arc.dc.current.at(inverting ? corner_.vdd : 0, half);
+      if (arc.drive_rise <= 0 || arc.drive_fall <= 0) {
+        throw Error(fmt::format("{}: the DC sweep shows no drive at half swing ({:g} A rising, {:g} A falling)",
+                                jobs[a].name, arc.drive_rise, arc.drive_fall));
+      }
+    }
+  }
+
+  std::vector<SpiceResult> spice(const std::vector<SpiceJob>& jobs) {
+    sessions_ += jobs.size();
+    return run_spice(jobs, spice_);
+  }
+
+  std::string point_block(const ArcRun& arc, size_t index, const Point& p) const {
+    const auto& t = thresholds_;
+    double vdd = corner_.vdd;
+    double swing = t.upper - t.lower;
+    double ramp = p.slew / swing;
+    bool inverting = arc.spec->timing_sense == "negative_unate";
+
+    // expected output edges set the window and the maximum step; ngspice would otherwise take the
+    // print step as its maximum step
+    double edge_rise = swing * vdd * p.load / arc.drive_rise + ramp / 150 + 5e-12;
+    double edge_fall = swing * vdd * p.load / arc.drive_fall + ramp / 150 + 5e-12;
+    double first = inverting ? edge_fall : edge_rise;
+    double second = inverting ? edge_rise : edge_fall;
+    double t_fall = rise_start_ + ramp + 10 * first + 50e-12;
+    double stop = t_fall + ramp + 10 * second + 50e-12;
+    double max_step = std::min(edge_rise, edge_fall) / 25;
+
+    std::string fall_text = num(t_fall);
+    std::map<std::string, std::string> values = {
+        {"INDEX", std::to_string(index)},
+        {"RAMP", num(ramp)},
+        {"LOAD", num(p.load)},
+        {"T_FALL", fall_text},
+        {"STOP", num(stop)},
+        {"MAX_STEP", num(max_step)},
+        {"IN_RISE_EDGE", inverting ? "fall" : "rise"},
+        {"IN_FALL_EDGE", inverting ? "rise" : "fall"},
+        {"IN_RISE_V", num((inverting ? t.input_fall : t.input_rise) * vdd)},
+        {"IN_FALL_V", num((inverting ? t.input_rise : t.input_fall) * vdd)},
+        {"OUT_RISE_V", num(t.output_rise * vdd)},
+        {"OUT_FALL_V", num(t.output_fall * vdd)},
+        {"SLEW_LOW_RISE_V", num(t.lower * vdd)},
+        {"SLEW_HIGH_RISE_V", num(t.upper * vdd)},
+        {"SLEW_LOW_FALL_V", num(t.lower * vdd)},
+        {"SLEW_HIGH_FALL_V", num(t.upper * vdd)},
+        {"RISE_TD", inverting ? fall_text : "0"},
+        {"FALL_TD", inverting ? "0" : fall_text},
+    };
+    return fill_template(point_, values, (options_.decks / "transient_point.sp").string());
+  }
+
+  // one batch: for each arc a list of points; each arc's list is split over the workers
+  void simulate(const std::vector<std::vector<Point>>& batch, const std::string& label) {
+    std::vector<SpiceJob> jobs;
+    std::vector<std::pair<size_t, std::vector<Point>>> owners;
+    for (size_t a = 0; a < arcs_.size(); ++a) {
+      std::vector<Point> missing;
+      for (const auto& p : batch[a]) {
+        if (!arcs_[a].known.count({p.slew, p.load})) missing.push_back(p);
+      }
+      std::sort(missing.begin(), missing.end(), [](const Point& x, const Point& y) {
+        return x.slew != y.slew ? x.slew < y.slew : x.load < y.load;
+      });
+      missing.erase(std::unique(missing.begin(), missing.end(),
+                             [](const Point& x, const Point& y) { return x.slew == y.slew && x.load == y.load; }),
+                 missing.end());
+      if (missing.empty()) continue;
+      size_t chunks = std::min(missing.size(), static_cast<size_t>(spice_.workers));
+      for (size_t c = 0; c < chunks; ++c) {
+        std::vector<Point> part;
+        for (size_t k = c; k < missing.size(); k += chunks) part.push_back(missing[k]);
+        std::string blocks;
+        for (size_t k = 0; k < part.size(); ++k) blocks += point_block(arcs_[a], k, part[k]);
+        auto values = common(arcs_[a]);
+        values["T_RISE"] = num(rise_start_);
+        values["POINTS"] = blocks;
+        SpiceJob job;
+        job.name = fmt::format("{}_{}_{}_{}", arcs_[a].job_stem, label, batch_count_, c);
+        job.deck = fill_template(transient_, values, (options_.decks / "transient.sp").string());
+        jobs.push_back(job);
+        owners.push_back({a, part});
+      }
+    }
+    ++batch_count_;
+    if (jobs.empty()) return;
+    auto results = spice(jobs);
+    for (size_t k = 0; k < jobs.size(); ++k) {
+      auto& [a, part] = owners[k];
+      auto measured = parse_points(results[k].output, part.size(), jobs[k].name);
+      for (size_t i = 0; i < part.size(); ++i) arcs_[a].known[{part[i].slew, part[i].load}] = measured[i];
+    }
+  }
+
+  static std::vector<Point> grid_points(const Grid& grid) {
+    std::vector<Point> list;
+    for (double s : grid.slews) {
+      for (double c : grid.loads) list.push_back({s, c});
+    }
+    return list;
+  }
+
+  ArcGrid arc_grid(const ArcRun& arc, const Grid& grid) const {
+    return {arc.spec->input, arc.spec->output, "", grid};
+  }
+
+  Grid committed_grid(const ArcRun& arc) const {
+    auto file = options_.grids / (arc.spec->name + ".toml");
+    for (const auto& g : read_grid_file(file)) {
+      if (g.related_pin == arc.spec->input && g.pin == arc.spec->output && g.when.empty()) return g.grid;
+    }
+    throw Error(fmt::format("{}: no arc {} -> {}", file.string(), arc.spec->input, arc.spec->output));
+  }
+
+  std::array<Table2, 4> tables(const ArcRun& arc, const Grid& grid) const {
+    std::array<Table2, 4> list;
+    for (auto& t : list) {
+      t.index_1 = grid.slews;
+      t.index_2 = grid.loads;
+    }
+    for (double s : grid.slews) {
+      for (double c : grid.loads) {
+        auto found = arc.known.find({s, c});
+        if (found == arc.known.end()) {
+          throw Error(fmt::format("{}: no result at {:g} s, {:g} F", arc.spec->name, s, c));
+        }
+        const auto& r = found->second;
+        list[0].values.push_back(r.cell_rise);
+        list[1].values.push_back(r.cell_fall);
+        list[2].values.push_back(r.rise_transition);
+        list[3].values.push_back(r.fall_transition);
+      }
+    }
+    return list;
+  }
+
+  std::vector<Grid> refine() {
+    std::vector<Grid> grids(arcs_.size(), initial_grid());
+    std::vector<bool> done(arcs_.size(), false);
+    for (int round = 0; round < options_.limits.max_rounds; ++round) {
+      auto start = Clock::now();
+      std::vector<std::vector<Midpoint>> mids(arcs_.size());
+      std::vector<std::vector<Point>> batch(arcs_.size());
+      for (size_t a = 0; a < arcs_.size(); ++a) {
+        batch[a] = grid_points(grids[a]);
+        if (done[a]) continue;
+        mids[a] = midpoints(grids[a]);
+        for (const auto& m : mids[a]) batch[a].push_back(m.point);
+      }
+      simulate(batch, "refine");
+
+      bool any = false;
+      for (size_t a = 0; a < arcs_.size(); ++a) {
+        if (done[a]) continue;
+        auto t = tables(arcs_[a], grids[a]);
+        std::vector<double> excesses;
+        size_t failing = 0;
+        double worst_excess = 0;
+        std::string worst_text;
+        static const char* names[4] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+        for (const auto& m : mids[a]) {
+          const auto& r = arcs_[a].known.at({m.point.slew, m.point.load});
+          double figures[4] = {r.cell_rise, r.cell_fall, r.rise_transition, r.fall_transition};
+          double e = 0;
+          for (int k = 0; k < 4; ++k) {
+            double table = lookup(t[k], m.point.slew, m.point.load);
+            double x = excess(table, figures[k], options_.tolerance);
+            e = std::max(e, x);
+            if (x > worst_excess) {
+              worst_excess = x;
+              worst_text = fmt::format("{} at {:g} ns, {:g} pF: table {:.4g} ns, ngspice {:.4g} ns", names[k],
+                                       m.point.slew * 1e9, m.point.load * 1e12, table * 1e9, figures[k] * 1e9);
+            }
+          }
+          excesses.push_back(e);
+          if (e > 1) ++failing;
+        }
+        Grid next = refine_grid(grids[a], mids[a], excesses, options_.limits);
+        log_ += fmt::format("round {} {}: {}x{} grid, {} midpoints, {} above the bound, worst {:.2f} times it ({}), {:.1f} s\n",
+                            round + 1, arcs_[a].spec->name, grids[a].slews.size(), grids[a].loads.size(),
+                            mids[a].size(), failing, worst_excess, worst_text, seconds(start));
+        if (failing == 0) {
+          done[a] = true;
+        } else if (next.slews == grids[a].slews && next.loads == grids[a].loads) {
+          done[a] = true;
+          log_ += fmt::format("{}: the point limit is reached with {} midpoints above the bound\n",
+                              arcs_[a].spec->name, failing);
+        } else {
+          grids[a] = next;
+          any = true;
+        }
+      }
+      if (!any) break;
+    }
+
+    // grids that grew in the last round still need their new points
+    std::vector<std::vector<Point>> batch;
+    for (size_t a = 0; a < arcs_.size(); ++a) {
+      batch.push_back(grid_points(grids[a]));
+      batch.back().push_back(capacitance_point_);
+    }
+    simulate(batch, "final");
+
+    std::string note = fmt::format(
+        "midpoint check: cell_rise, cell_fall, rise_transition and fall_transition within {:g}% or {:g} ps of "
+        "ngspice, at most {} slews, {} loads and {} rounds",
+        100 * options_.tolerance.fraction, options_.tolerance.floor * 1e12, options_.limits.max_slews,
+        options_.limits.max_loads, options_.limits.max_rounds);
+    for (size_t a = 0; a < arcs_.size(); ++a) {
+      write_grid_file(options_.grids / (arcs_[a].spec->name + ".toml"), {arc_grid(arcs_[a], grids[a])},
+                      options_.command, note);
+    }
+    return grids;
+  }
+
+  Library assemble(const std::vector<Grid>& grids) {
+    Library lib;
+    lib.name = "hopdelay_" + corner_.name;
+    auto& h = lib.header;
+    h.time_unit = 1e-9;
+    h.capacitive_load_unit = 1e-12;
+    h.voltage_unit = 1;
+    h.current_unit = 1e-3;
+    h.pulling_resistance_unit = 1e3;
+    h.nom_voltage = corner_.vdd;
+    h.nom_temperature = corner_.temperature;
+    h.nom_process = 1;
+    h.input_threshold_rise = thresholds_.input_rise;
+    h.input_threshold_fall = thresholds_.input_fall;
+    h.output_threshold_rise = thresholds_.output_rise;
+    h.output_threshold_fall = thresholds_.output_fall;
+    h.slew_lower_rise = h.slew_lower_fall = thresholds_.lower;
+    h.slew_upper_rise = h.slew_upper_fall = thresholds_.upper;
+    h.slew_derate = 1;
+
+    auto lef = pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+    for (size_t a = 0; a < arcs_.size(); ++a) {
+      const auto& arc = arcs_[a];
+      Cell cell;
+      cell.name = arc.spec->name;
+      cell.area = lef_area(lef, cell.name);
+
+      // charge over swing at one light point, because the steps at heavy loads are too coarse for the
+      // input current's integral
+      Pin input;
+      input.name = arc.spec->input;
+      input.direction = "input";
+      auto caps = edge_capacitances(arc.known.at({capacitance_point_.slew, capacitance_point_.load}), corner_.vdd);
+      input.rise_capacitance = caps.rise;
+      input.fall_capacitance = caps.fall;
+      input.capacitance = worst(caps.rise, caps.fall);
+
+      Pin output;
+      output.name = arc.spec->output;
+      output.direction = "output";
+      output.function = arc.spec->function;
+      output.max_capacitance = grids[a].loads.back();
+      TimingArc timing;
+      timing.related_pin = arc.spec->input;
+      timing.timing_sense = arc.spec->timing_sense;
+      timing.timing_type = "combinational";
+      auto t = tables(arc, grids[a]);
+      timing.cell_rise = t[0];
+      timing.cell_fall = t[1];
+      timing.rise_transition = t[2];
+      timing.fall_transition = t[3];
+      timing.dc_current = arc.dc.current;
+      extras_.miller[miller_key(cell.name, output.name, timing)] = {
+          charge_capacitance(arc.dc.miller_charge_rise, corner_.vdd),
+          charge_capacitance(arc.dc.miller_charge_fall, corner_.vdd)};
+      output.timing.push_back(timing);
+
+      cell.pins = {input, output};
+      lib.cells.push_back(cell);
+    }
+    return lib;
+  }
+
+  const CharacterizeOptions& options_;
+  Corner corner_;
+  std::string transient_, point_, dc_;
+  Thresholds thresholds_;
+  SpiceOptions spice_;
+  std::vector<ArcRun> arcs_;
+  LibertyExtras extras_;
+  std::string log_;
+  size_t sessions_ = 0;
+  int batch_count_ = 0;
+  double rise_start_ = 20e-12;
+  Point capacitance_point_{0.1e-9, 0.01e-12};
+};
+
+}  // namespace
+
+std::string characterize(const CharacterizeOptions& options) {
+  if (options.cells.empty()) throw Error("characterize: no cells given");
+  return Characterizer(options).run();
+}
+
+}  // namespace hop

@@ -1,0 +1,145 @@
+#pragma once
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "liberty/library.h"
+#include "liberty/writer.h"
+
+namespace hop {
+
+// operating point of a corner
+struct Corner {
+  std::string name;     // typ, slow, fast
+  double vdd = 0;       // volts
+  double temperature = 0;
+};
+Corner corner_by_name(const std::string& name);
+
+// one cell of this release with its single arc
+struct CellSpec {
+  std::string name;
+  std::string input;
+  std::string output;
+  std::string function;
+  std::string timing_sense;  // positive_unate, negative_unate
+  int stages = 1;
+};
+const CellSpec& cell_spec(const std::string& name);
+
+// cell area in square microns from the SIZE of its LEF macro
+double lef_area(const std::filesystem::path& lef, const std::string& cell);
+
+// a characterisation point and its measured figures, SI
+struct Point {
+  double slew = 0;  // input 20%-80% time, seconds
+  double load = 0;  // farads
+};
+
+struct PointResult {
+  double cell_rise = 0;
+  double cell_fall = 0;
+  double rise_transition = 0;
+  double fall_transition = 0;
+  double charge_rise = 0;  // input source charge over the rising input edge, coulombs (negative when charging)
+  double charge_fall = 0;
+};
+
+// index vectors of one arc, SI
+struct Grid {
+  std::vector<double> slews;
+  std::vector<double> loads;
+};
+
+// a DC sweep's grid, volts
+struct DcGrid {
+  std::vector<double> input;
+  std::vector<double> output;
+};
+DcGrid dc_grid(double vdd);
+
+// deck text with every @NAME@ replaced; a placeholder left without a value, or a value for none, throws
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
+                          const std::string& source);
+
+// "point K ..." lines of a transient session; every index 0..count-1 exactly once, six numbers each
+std::vector<PointResult> parse_points(const std::string& output, size_t count, const std::string& job);
+
+// "dc K V_IN V_OUT I" lines and the "miller rise Q" and "miller fall Q" lines of a DC session
+struct DcResult {
+  DcCurrent current;
+  double miller_charge_rise = 0;
+  double miller_charge_fall = 0;
+};
+DcResult parse_dc(const std::string& output, const DcGrid& grid, const std::string& job);
+
+// capacitance from the charge that a source delivers over one edge of the given swing
+double charge_capacitance(double charge, double swing);
+
+// input edge capacitances of one point, farads, rise then fall; a charge of the wrong sign throws
+MillerCap edge_capacitances(const PointResult& result, double vdd);
+
+// the slower (greater) of two figures, and the greater of two capacitances
+double worst(double a, double b);
+
+// interpolation error check against a simulated figure
+struct Tolerance {
+  double fraction = 0.03;
+  double floor = 1e-12;  // seconds
+};
+bool exceeds(double table, double simulated, const Tolerance& tolerance);
+double excess(double table, double simulated, const Tolerance& tolerance);  // error over its allowance
+
+// the midpoints checked between grid points: along each slew interval at every load, along each
+// load interval at every slew, and the centre of every cell
+struct Midpoint {
+  Point point;
+  int slew_interval = -1;  // index of the interval's lower point, -1 when on a grid line
+  int load_interval = -1;
+};
+std::vector<Midpoint> midpoints(const Grid& grid);
+
+// a grid value rounded as the grid file writes it (six significant digits in ns or pF)
+double grid_round(double value, double unit);
+
+struct RefineLimits {
+  size_t max_slews = 24;
+  size_t max_loads = 20;
+  int max_rounds = 6;
+};
+
+// adds the midpoint of every interval whose check failed, worst first, up to the limits; the excess
+// of each midpoint is its largest error over the allowance among the four figures
+Grid refine_grid(const Grid& grid, const std::vector<Midpoint>& checked, const std::vector<double>& excesses,
+                 const RefineLimits& limits);
+
+// grid file of one cell, one [[arc]] per arc
+struct ArcGrid {
+  std::string related_pin;
+  std::string pin;
+  std::string when;
+  Grid grid;
+};
+std::vector<ArcGrid> read_grid_file(const std::filesystem::path& file);
+void write_grid_file(const std::filesystem::path& file, const std::vector<ArcGrid>& arcs,
+                     const std::string& command, const std::string& note);
+Grid initial_grid();
+
+struct CharacterizeOptions {
+  std::string corner = "typ";
+  std::vector<std::string> cells;
+  std::filesystem::path out;
+  std::filesystem::path grids = "decks/grids";
+  std::filesystem::path decks = "decks";
+  int jobs = 2;
+  bool refine = false;
+  std::string command;  // the command line, for the files' first lines
+  Tolerance tolerance;
+  RefineLimits limits;
+};
+
+// runs the characterisation and writes the library; returns a short log
+std::string characterize(const CharacterizeOptions& options);
+
+}  // namespace hop
