@@ -61,6 +61,7 @@ compare:
 
 read-all:
 	sta -no_init -exit sta/read_all.tcl
+	HOP_LIBERTY=committed sta -no_init -exit sta/read_all.tcl
 
 signoff:
 	@echo "signoff started at $$($(STAMP))"

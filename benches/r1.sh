@@ -20,6 +20,10 @@ mkdir -p "$out"
 "$hopdelay" delay --lib "$library" --verilog $design/design.v --sdc $design/design.sdc \
   --spef $design/design.spef --sdf "$out/line2k.sdf" --csv "$out/line2k.delay.csv" >"$out/delay.log"
 
+# the pi model and Ceff again, from code that shares nothing with HopDelay's
+python3 benches/ceff_check.py --lib "$library" --spef $design/design.spef --delay-csv "$out/line2k.delay.csv" \
+  --cells "$cell" --work "$out/ceff"
+
 "$hopdelay" reference --case tests/cases/line2k.toml --cells "$cell" --corner "$SIGNOFF_CORNER" \
   --header "$SIGNOFF_HEADER" --netlist "$SIGNOFF_NETLIST" --out "$out/line2k.reference.csv" \
   --work "$out/run" --jobs 1 >"$out/reference.log"

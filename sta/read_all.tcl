@@ -25,18 +25,24 @@ proc read_checked {what script} {
   }
 }
 
-set libs [concat [lsort [glob -nocomplain build/lib/*/*.lib]] [lsort [glob -nocomplain liberty/*.lib]]]
+# the committed copies carry the same library names as the built ones, so OpenSTA reads them in a
+# session of their own (HOP_LIBERTY=committed) with no cases
+set committed [expr {[info exists ::env(HOP_LIBERTY)] && $::env(HOP_LIBERTY) eq "committed"}]
+if {$committed} {
+  set libs [lsort [glob -nocomplain liberty/*.lib]]
+} else {
+  set libs [lsort [glob -nocomplain build/lib/*/*.lib]]
+}
 if {[llength $libs] == 0} {
-  puts "FAIL no Liberty file under build/lib or liberty"
+  puts "FAIL no Liberty file to read"
   exit 1
 }
 foreach lib $libs {
   read_checked $lib [list read_liberty $lib]
 }
 
-# each case is linked against the typical library that was just built
-set typ build/lib/typ/hopdelay_typ.lib
-set cases [lsort [glob -nocomplain -type d tests/cases/*]]
+# each case is linked against the libraries that were just built
+set cases [expr {$committed ? {} : [lsort [glob -nocomplain -type d tests/cases/*]]}]
 set linked 0
 foreach case $cases {
   set name [file tail $case]
@@ -53,7 +59,7 @@ foreach case $cases {
   read_checked $sdf [list read_sdf $sdf]
   incr linked
 }
-if {$linked == 0} {
+if {!$committed && $linked == 0} {
   puts "FAIL no case with design.v under tests/cases"
   incr failures
 }
