@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= typ
 CASE ?= line2k
 LIB := build/lib/$(CORNER)/hopdelay_$(CORNER).lib
-APT_PACKAGES := cmake g++ make pkg-config rsync libgtest-dev libeigen3-dev libtomlplusplus-dev \
+APT_PACKAGES := cmake g++ make pkg-config rsync git patch python3 libgtest-dev libeigen3-dev libtomlplusplus-dev \
 	libcli11-dev libssl-dev libfmt-dev
 SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)
 STAMP = date +'%H:%M:%S'

@@ -3,6 +3,7 @@
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <fstream>
 #include <map>
@@ -218,6 +219,35 @@ std::string histogram(const std::string& title, const std::vector<double>& error
   return out;
 }
 
+double signed_worst(const std::vector<double>& errors) {
+  if (errors.empty()) throw Error("no errors to take the worst of");
+  double worst = errors.front();
+  for (double error : errors) {
+    if (std::fabs(error) > std::fabs(worst)) worst = error;
+  }
+  return worst;
+}
+
+std::string worst_by_cell_and_edge(const std::vector<ComparePoint>& points) {
+  std::map<std::pair<std::string, std::string>, std::array<std::vector<double>, 4>> groups;
+  for (const auto& p : points) {
+    auto& group = groups[{p.cell, p.output_edge}];
+    group[0].push_back(error_pct(p.delay, p.delay_reference));
+    group[1].push_back(error_pct(p.slew, p.slew_reference));
+    group[2].push_back(error_pct(p.iopath, p.iopath_reference));
+    group[3].push_back(error_pct(p.interconnect, p.interconnect_reference));
+  }
+  std::string out = "worst error by cell and output edge, in %\n";
+  out += fmt::format("  {:<14} {:<5} {:>11} {:>11} {:>11} {:>13}\n", "cell", "edge", "stage delay", "sink slew",
+                     "iopath", "interconnect");
+  for (const auto& [key, errors] : groups) {
+    out += fmt::format("  {:<14} {:<5} {:11.2f} {:11.2f} {:11.2f} {:13.2f}\n", key.first, key.second,
+                       signed_worst(errors[0]), signed_worst(errors[1]), signed_worst(errors[2]),
+                       signed_worst(errors[3]));
+  }
+  return out;
+}
+
 std::string compare_report(const std::vector<ComparePoint>& points) {
   std::string out;
   out += fmt::format("{:<14} {:<5} {:<18} | {:>9} {:>9} {:>7} | {:>9} {:>9} {:>7} | {:>9} {:>9} {:>7} | {:>9} {:>9} {:>7}\n",
@@ -245,6 +275,8 @@ std::string compare_report(const std::vector<ComparePoint>& points) {
   out += histogram("sink slew error", slew_errors) + "\n";
   out += histogram("IOPATH error against the driver pin crossing (not gated)", iopath_errors) + "\n";
   out += histogram("INTERCONNECT error against the pin-to-sink time (not gated)", interconnect_errors) + "\n";
+
+  out += worst_by_cell_and_edge(points) + "\n";
 
   auto pairs = [&points](double ComparePoint::*value, double ComparePoint::*reference) {
     std::vector<std::pair<double, double>> list;

@@ -46,6 +46,12 @@ double worst_error_pct(const std::vector<std::pair<double, double>>& pairs);
 // a text histogram of percentages, one line a bin
 std::string histogram(const std::string& title, const std::vector<double>& errors);
 
+// the error of largest magnitude, with its sign; an empty list throws
+double signed_worst(const std::vector<double>& errors);
+
+// one line of signed worst errors for each cell and output edge
+std::string worst_by_cell_and_edge(const std::vector<ComparePoint>& points);
+
 // the side-by-side table, the histograms and the "name = value" figures
 std::string compare_report(const std::vector<ComparePoint>& points);
 

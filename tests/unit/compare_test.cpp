@@ -145,3 +145,25 @@ TEST(Compare, HistogramCountsEveryPoint) {
   }
   EXPECT_EQ(total, 4);
 }
+
+namespace hop {
+namespace {
+
+TEST(Compare, SignedWorstInBothOrders) {
+  EXPECT_DOUBLE_EQ(signed_worst({1.0, -3.0, 2.0}), -3.0);
+  EXPECT_DOUBLE_EQ(signed_worst({2.0, -3.0, 1.0}), -3.0);
+  EXPECT_DOUBLE_EQ(signed_worst({-1.0, 4.0}), 4.0);
+  EXPECT_DOUBLE_EQ(signed_worst({4.0, -1.0}), 4.0);
+  EXPECT_THROW(signed_worst({}), Error);
+}
+
+TEST(Compare, WorstByCellAndEdgeKeepsGroupsApart) {
+  ComparePoint a{"d1", "sg13g2_inv_4", "rise", "r1/A", 100, 105, 100, 50, 50, 10, 10, 40, 40};
+  ComparePoint b{"d1", "sg13g2_inv_4", "fall", "r1/A", 100, 97, 100, 50, 50, 10, 10, 40, 40};
+  std::string text = worst_by_cell_and_edge({a, b});
+  EXPECT_NE(text.find("sg13g2_inv_4   rise         5.00"), std::string::npos) << text;
+  EXPECT_NE(text.find("sg13g2_inv_4   fall        -3.00"), std::string::npos) << text;
+}
+
+}  // namespace
+}  // namespace hop
