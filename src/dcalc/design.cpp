@@ -314,6 +314,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
             if (stage.pi.lumped) lumped.insert(*net_name);
             result.report.most_passes = std::max(result.report.most_passes, stage.ceff.passes);
             result.report.most_steps = std::max(result.report.most_steps, stage.steps);
+            if (stage.handover_clamped) ++result.report.clamped_handovers;
 
             // IOPATH, and the default entry as the slowest state
             double t50 = stage.ceff.estimate.t50;
@@ -402,6 +403,7 @@ void write_delay_report(const DelayReport& report, const StageOptions& options, 
   out << fmt::format("lumped nets: {} ({})\n", report.lumped_nets.size(), names(report.lumped_nets));
   out << fmt::format("table look-ups: {}, extrapolated: {}\n", report.lookups, report.extrapolated_lookups);
   out << fmt::format("most Ceff passes: {}, most time steps: {}\n", report.most_passes, report.most_steps);
+  out << fmt::format("hand-overs clamped to the earliest start searched: {}\n", report.clamped_handovers);
   out << fmt::format("coupled nets grounded: {} ({})\n", report.coupled_nets.size(), names(report.coupled_nets));
 }
 

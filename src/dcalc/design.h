@@ -41,6 +41,7 @@ struct DelayReport {
   int extrapolated_lookups = 0;
   int most_passes = 0;
   int most_steps = 0;
+  int clamped_handovers = 0;
 };
 
 struct DelayResult {

@@ -13,10 +13,71 @@ namespace hop {
 Handover parse_handover(const std::string& text) {
   if (text == "t50") return Handover::t50;
   if (text == "t_o") return Handover::anchor;
-  throw Error(fmt::format("handover must be t50 or t_o, not '{}'", text));
+  if (text == "matched") return Handover::matched;
+  throw Error(fmt::format("handover must be matched, t50 or t_o, not '{}'", text));
 }
 
-const char* handover_name(Handover handover) { return handover == Handover::t50 ? "t50" : "t_o"; }
+const char* handover_name(Handover handover) {
+  switch (handover) {
+    case Handover::t50: return "t50";
+    case Handover::anchor: return "t_o";
+    case Handover::matched: return "matched";
+  }
+  return "?";
+}
+
+namespace {
+
+// the device alone into a lumped capacitor, from the anchor level at start: the time it crosses
+// the output threshold, by fourth-order Runge-Kutta on a fixed step
+double lumped_crossing(const LinearEstimate& estimate, const EdgeLevels& levels, double ceff, const DcCurrent& current,
+                       const Ramp& input, double start) {
+  const double from = (estimate.rising ? 0.1 : 0.9) * levels.supply;
+  const double to = levels.output * levels.supply;
+  const double step = estimate.window / 400;
+  const int max_steps = 400 * 200;
+
+  auto slope = [&](double t, double v) { return current.at(input.at(t), v) / ceff; };
+  double t = start;
+  double v = from;
+  for (int n = 0; n < max_steps; ++n) {
+    double k1 = slope(t, v);
+    double k2 = slope(t + step / 2, v + step / 2 * k1);
+    double k3 = slope(t + step / 2, v + step / 2 * k2);
+    double k4 = slope(t + step, v + step * k3);
+    double next = v + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4);
+    bool crossed = estimate.rising ? next >= to : next <= to;
+    if (crossed) return t + step * (to - v) / (next - v);
+    v = next;
+    t += step;
+  }
+  throw Error(fmt::format("the DC current table does not take a lumped {:.4g} F across the output threshold "
+                          "within {} steps",
+                          ceff, max_steps));
+}
+
+}  // namespace
+
+double matched_handover(const LinearEstimate& estimate, const EdgeLevels& levels, double ceff,
+                        const DcCurrent& current, const Ramp& input, bool& clamped) {
+  // a later start gives a later crossing, because two solutions of the one-node equation never cross
+  double late = estimate.t50;
+  double early = estimate.ramp_start - 4 * estimate.window;
+  clamped = false;
+  if (lumped_crossing(estimate, levels, ceff, current, input, early) > estimate.t50) {
+    clamped = true;
+    return early;
+  }
+  for (int pass = 0; pass < 60; ++pass) {
+    double middle = 0.5 * (early + late);
+    if (lumped_crossing(estimate, levels, ceff, current, input, middle) > estimate.t50) {
+      late = middle;
+    } else {
+      early = middle;
+    }
+  }
+  return 0.5 * (early + late);
+}
 
 EdgeLookup arc_lookup(const TimingArc& arc, bool rising, double input_slew, LookupCount& count) {
   const Table2& delay = rising ? arc.cell_rise : arc.cell_fall;
@@ -103,7 +164,6 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   driver.output.rising = request.rising;
   driver.output.start = estimate.ramp_start;
   driver.output.slope = estimate.slope;
-  driver.handover = options.handover == Handover::t50 ? estimate.t50 : estimate.anchor;
   driver.current = &arc.dc_current;
   driver.input = input_ramp(header, input_rises(arc, request.rising), request.input_slew, input_time);
   if (arc.dc_current.empty()) {
@@ -118,6 +178,22 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
                             "which does not drive the output {}", net.name, request.arc_name, midway, settled_input,
                             0.5 * levels.supply, request.rising ? "up" : "down"));
   }
+
+  switch (options.handover) {
+    case Handover::t50:
+      driver.handover = estimate.t50;
+      break;
+    case Handover::anchor:
+      driver.handover = estimate.anchor;
+      break;
+    case Handover::matched:
+      // the ramp keeps its slope and is moved to reach the anchor level at the hand-over
+      driver.handover = matched_handover(estimate, levels, result.ceff.ceff, arc.dc_current, driver.input,
+                                         result.handover_clamped);
+      driver.output.start = estimate.ramp_start + (driver.handover - estimate.anchor);
+      break;
+  }
+  result.handover = driver.handover;
 
   TransientOptions transient;
   transient.end = result.window_end;

@@ -9,20 +9,26 @@
 
 namespace hop {
 
-// when the DC current model takes over from the linear estimate: at the estimate's anchor t_o (the
-// 0.9 or 0.1 Vdd crossing), or at t50. t_o is the default because it was the more accurate of the two
-// on line2k (doc/accuracy.rst) and leaves the whole slew to the device model on capacitive lines.
-enum class Handover { t50, anchor };
+// when the DC current model takes over from the linear estimate. matched starts it at the anchor
+// level at the time that makes the same device, into a lumped Ceff, cross the output threshold at
+// t50; t50 and t_o (the estimate's own anchor crossing) are the two fixed choices it replaced
+// (doc/accuracy.rst)
+enum class Handover { t50, anchor, matched };
 
 Handover parse_handover(const std::string& text);
 const char* handover_name(Handover handover);
 
 struct StageOptions {
-  Handover handover = Handover::anchor;
+  Handover handover = Handover::matched;
   CeffLimits limits;
   int max_steps = 20000;
   double window_factor = 8;
 };
+
+// start of the device region for Handover::matched; clamped is set when even the earliest start
+// searched leaves the lumped crossing after t50
+double matched_handover(const LinearEstimate& estimate, const EdgeLevels& levels, double ceff,
+                        const DcCurrent& current, const Ramp& input, bool& clamped);
 
 struct LookupCount {
   int lookups = 0;
@@ -55,6 +61,8 @@ struct StageResult {
   std::vector<SinkWaveform> sinks;
   bool simulated = false;
   int steps = 0;
+  double handover = 0;
+  bool handover_clamped = false;
 };
 
 // the input's threshold crossing is the time origin; a lumped net takes the table figures at its pins

@@ -224,7 +224,9 @@ TEST(Transient, LevelCountMustMatchSinks) {
 
 // a weak driver (10 kohm behind its tables) on 100 ohm and 10 pF in 20 segments: the far end
 // crosses near 69 ns, more than a hundred times the wire's Elmore delay of 0.5 ns
-TEST(Transient, WeakDriverOnACapacitiveLineCompletes) {
+// a 10 kohm linear driver on 100 ohm and 10 pF in 20 segments: the crossing lies near 69 ns, far past
+// the wire's Elmore delay
+StageResult weak_driver_stage(const StageOptions& options, LookupCount& count) {
   const double rd = 10e3;
   const double r = 100;
   const double c = 10e-12;
@@ -269,11 +271,17 @@ TEST(Transient, WeakDriverOnACapacitiveLineCompletes) {
   request.input_slew = 0.1e-9;
   request.sink_levels = {SinkLevels{}};
   request.arc_name = "A->X rise";
+  return time_stage(net, request, options, count);
+}
+
+TEST(Transient, WeakDriverOnACapacitiveLineCompletes) {
+  const double rd = 10e3;
+  const double c = 10e-12;
   LookupCount count;
   // the hand figures below assume the hand-over at t50
   StageOptions options;
   options.handover = Handover::t50;
-  StageResult stage = time_stage(net, request, options, count);
+  StageResult stage = weak_driver_stage(options, count);
 
   ASSERT_TRUE(stage.simulated);
   ASSERT_EQ(stage.sinks.size(), 1u);
@@ -290,6 +298,22 @@ TEST(Transient, WeakDriverOnACapacitiveLineCompletes) {
   EXPECT_NEAR(stage.sinks[0].crossing - t50, wire, 0.25e-9);
   EXPECT_NEAR(stage.ceff.ceff / c, 1, 0.01);
   EXPECT_EQ(count.extrapolated, 0);
+}
+
+TEST(Transient, WeakDriverWithTheMatchedHandoverIsTheExponential) {
+  const double rd = 10e3;
+  const double c = 10e-12;
+  LookupCount count;
+  StageResult stage = weak_driver_stage(StageOptions(), count);
+
+  // the device takes over at 0.1 Vdd when the exponential itself passes it, so the sink sees the
+  // exponential crossing (Rd C ln 2) and its 20%-80% time (Rd C ln 4) behind the wire
+  ASSERT_TRUE(stage.simulated);
+  EXPECT_FALSE(stage.handover_clamped);
+  EXPECT_NEAR(stage.handover, rd * c * std::log(1 / 0.9), 0.1e-9);
+  EXPECT_NEAR(stage.sinks[0].crossing - rd * c * std::log(2.0), 0.5e-9, 0.25e-9);
+  EXPECT_NEAR(stage.sinks[0].slew / (rd * c * std::log(4.0)), 1, 0.01);
+  EXPECT_GT(stage.window_end, stage.sinks[0].crossing);
 }
 
 }  // namespace
