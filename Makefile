@@ -77,5 +77,5 @@ run: deps build
 check: deps
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory lib
-	$(MAKE) --no-print-directory cases delay read-all
+	$(MAKE) --no-print-directory cases delay reference compare read-all
 	$(MAKE) --no-print-directory signoff

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed three times. The first round (R1 to R10) worked cases in ngspice on the first plan. The second (S1 to S6) read the plan and the specification and simulated nothing. The third (P1 to P5) worked cases in ngspice and small Python models against the plan as changed for the first cells. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the later part that will carry it, and that part stands in signoff/pending.
+The plan was reviewed four times. The first round (R1 to R10) worked cases in ngspice on the first plan. The second (S1 to S6) read the plan and the specification and simulated nothing. The third (P1 to P5) worked cases in ngspice and small Python models against the plan as changed for the first cells. The fourth (Q1 to Q4) did the same for the matched hand-over, with ngspice references and a Python model of the driver. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the later part that will carry it, and that part stands in signoff/pending.
 
 First round
 -----------
@@ -81,12 +81,12 @@ Second round
    * - S1
      - The hand-over at t50 put the first tap of sg13g2_buf_8 falling at 0.1 ns on line2k outside 5%, and a wider bound for a class of arcs was offered as the way out. The hand-over had been chosen so that the planted faults move the sinks.
      - high
-     - The hand-over was chosen on accuracy alone. On line2k the built model gives a worst stage delay error of 5.39% with the hand-over at t50 and 4.04% at t_o, so t_o is the default. The wider bound is not used. Both faults still fail the stage delay row of r1_inv_4 on a value at t_o (doc/accuracy.rst). An independent Ceff row is P1.
-     - Bench r1 rows and the two [[fault]] entries in ``signoff run``. The comparison of both hand-overs is in doc/accuracy.rst.
+     - The hand-over was chosen on accuracy alone, over line2k and a scratch line100. The device region now starts at the anchor level at the time that makes the device, into a lumped Ceff, cross at t50 (the matched start). Worst stage delay on line2k is 3.28% matched, 5.39% at t50 and 4.00% at t_o. The wider bound is not used. Both faults fail the stage delay row of r1_inv_4 on a value, and the Ceff rows of P1 as well.
+     - Bench r1 rows and the four [[fault]] entries in ``signoff run``. The comparison of the hand-overs is in doc/accuracy.rst.
    * - S2
      - A linear half joined to a device half at t50 makes sink slews too wide on nearly capacitive nets (sg13g2_nand3_1 falling on line100).
      - medium
-     - With the hand-over at t_o the whole slew comes from the device region (P2). The line100 case and sg13g2_nand3_1 come with steps 3 and 4.
+     - The matched start hands over at the anchor level, before the first slew threshold, so the slew comes wholly from the device region. On the scratch line100 run the sink slews of the release 1 cells were within 0.2% with it, against 4.39% with the hand-over at t50. sg13g2_nand3_1 and the line100 case come with steps 3 and 4.
      - roadmap:cases:line100 and roadmap:cells:sg13g2_nand3_1 in signoff/pending.
    * - S3
      - With r1 and r2 at typ only, the slow and fast corners could pass sign-off without any stage accuracy check once their libraries are written.
@@ -129,8 +129,8 @@ Third round
    * - P2
      - On line100 the sinks see the pin waveform, and a hand-over at t50 makes the far-end slews 5.1% to 8.2% wide for sg13g2_inv_4 and sg13g2_buf_8 (ngspice waveforms with an exact device after t50).
      - high
-     - The hand-over is at t_o, before the first slew threshold, so the slew is taken wholly from the device region. The line100 case itself comes with step 4.
-     - roadmap:cases:line100 in signoff/pending.
+     - The hand-over was chosen on both lines (doc/accuracy.rst). The hand-over at t_o fixed the slews on line100 but put its stage delays up to 11.8% early, so the device start is matched instead. With it the line100 slews are within 0.2% and the stage delays within 4.0% for sg13g2_inv_4, but up to 6.2% for sg13g2_buf_8, whose quasi-static table misses its first-stage delay. The line100 case itself comes with step 4.
+     - roadmap:cases:line100 in signoff/pending, with the measured scratch figures.
    * - P3
      - Three corners with r1 and r2 at each, with the plan's own figures, total about 59 of 60 minutes, and the slow corner needs longer windows (26 of 120 measurements lost at mos_ss with typ windows).
      - medium
@@ -146,3 +146,36 @@ Third round
      - low
      - The anchor is 0.9 (falling) or 0.1 (rising) of nom_voltage, as in "A Decoupling Technique for CMOS Strong-Coupled Structures", Section 3.2, eq. (4). doc/method.rst states it.
      - LinearEstimate.FallingEdgeOddThresholds and LinearEstimate.RisingEdgeOddThresholds.
+
+Fourth round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - The matched start was adopted before it had a figure of its own. A Python model of the driver on simulated tables put the first tap of sg13g2_inv_4 rising on line2k at +5.1% (0.1 ns input) and +4.8% (1 ns) with it.
+     - high
+     - Measured with the built model before it became the default. On line2k the worst stage delay is 3.28% (sg13g2_inv_4 falling) and that arc is at +3.26% rising, so the model's figure did not occur in the built one. Every hand-over was measured on line2k and the scratch line100 and short lines (doc/accuracy.rst).
+     - Bench r1 in ``signoff run``, with the signed worst error of each cell and edge printed by ``hopdelay compare``.
+   * - Q2
+     - After the hand-over the whole swing comes from the DC current model, which has no output capacitance of its own and, for sg13g2_buf_8, no first-stage delay. On the short line the far-end slews come out too narrow. The scratch run of the built model gave 5.5% to 14.7% too narrow with the matched start and 5.9% to 11.6% with the hand-over at t50.
+     - high
+     - Not built in this step. At each point, fit an added driver-node capacitance together with t_h, so that the lumped run meets both D and tau of the tables. Lumped nets (R6) already take D and tau straight from the tables.
+     - roadmap:cases:short in signoff/pending, with the measured figures.
+   * - Q3
+     - A D(s, Ceff) row whose deck uses HopDelay's own pi values can't see pi_swap.
+     - medium
+     - benches/ceff_check.py builds its pi model from the SPEF with its own reader and path tracing, drives it in ngspice with the ramp at HopDelay's Ceff, and compares D(s, Ceff) in time at 5% or 2 ps. The clean build gave 0.002% and the faults 123% to 161% (benches/ceff_check.py on line2k, clean and patched builds).
+     - Spec rows r1_inv_4_ceff and r1_buf_8_ceff, the [[fault]] entries pi_swap_ceff and ceff_total_ceff, and tests/bench/test_ceff_check.py.
+   * - Q4
+     - With the matched start the faults move the sinks less than with the hand-over at t50, and the architecture's quoted 16% to 63% no longer holds.
+     - low
+     - The measured figures are in doc/accuracy.rst (13.6% to 17.6% at the worst tap of each cell and edge). signoff prints the value on which each fault is caught.
+     - The four [[fault]] entries in ``signoff run``.

@@ -42,9 +42,11 @@ The loop starts at C1 + C2 and stops when the change is below 1e-4 of Ceff. A ne
 Driver and propagation
 ----------------------
 
-The driver pin follows the linear estimate at the converged Ceff until the hand-over at t_o. From then on the driver is the arc's DC current table I(V_in, V_out), driven by the arc's own input ramp. The whole RC network, not the pi model, is integrated by the trapezoidal rule, with Newton iterations at the driver node after the hand-over. Steps adapt to the waveform and their number is limited (20,000 by default). Running out of steps is an error.
+The driver pin follows a ramp of the estimate's slope until the hand-over time t_h. From then on the driver is the arc's DC current table I(V_in, V_out), driven by the arc's own input ramp. The device region starts at the anchor level (0.9 of nom_voltage for a falling output, 0.1 for a rising one), and t_h is chosen so that the same device model, charging or discharging a lumped capacitor equal to the converged Ceff from that level, crosses the output threshold exactly at t50. The ramp before t_h keeps the estimate's slope and is moved in time to reach the anchor level at t_h. A later start gives a later crossing, so t_h is found by bisection between t50 and four estimate windows before the ramp start. A driver that is too weak to cross by t50 even from the earliest start is held at that start and counted in the report.
 
-The hand-over was chosen on accuracy. With the hand-over at t50 the worst stage delay error on line2k is 5.39%, and at t_o it is 4.04% (doc/accuracy.rst). A hand-over before the first slew threshold also leaves the whole slew to the device model, which matters on nearly capacitive nets where every sink sees the pin waveform. ``hopdelay delay --handover t50`` keeps the other choice for such comparisons.
+The whole RC network, not the pi model, is integrated by the trapezoidal rule, with Newton iterations at the driver node after the hand-over. Steps adapt to the waveform and their number is limited (20,000 by default). Running out of steps is an error.
+
+The matched start was chosen on accuracy against two fixed choices, the hand-over at t50 and at the estimate's own anchor crossing t_o (doc/accuracy.rst). On line2k the hand-over at t50 leaves the first taps late, because the real pin crosses well before D(s, Ceff) on a resistive net. On a nearly capacitive net the estimate's ramp reaches the anchor level earlier than the real waveform, so a hand-over at t_o makes every sink early. The matched start keeps the table's own t50 on a lumped load and leaves the slew to the device model. ``hopdelay delay --handover t50`` and ``--handover t_o`` keep the fixed choices for such comparisons.
 
 The window ends at t50 plus eight times the sum of the driver's table transition at the total net capacitance and the largest Elmore delay of the wire. A sink that has not passed its far slew threshold by then is an error. Each sink's crossing of the receiving pin's input threshold and its slew between the slew thresholds, divided by the derate, are read from the solution. The slew handed to the next stage is the sink slew.
 

@@ -115,7 +115,7 @@ Case parse_case(const std::string& content, const std::string& source) {
   } catch (const toml::parse_error& e) {
     throw file_error(source, static_cast<int>(e.source().begin.line), std::string(e.description()));
   }
-  refuse_unknown_keys(root, {"name", "input_slews_ns", "line", "receivers", "driver"}, source);
+  refuse_unknown_keys(root, {"name", "input_slews_ns", "settle_ns", "line", "receivers", "driver"}, source);
 
   Case design;
   design.file = source;
@@ -129,6 +129,11 @@ Case parse_case(const std::string& content, const std::string& source) {
     design.input_slews_ns.push_back(value);
   }
   if (design.input_slews_ns.empty()) throw file_error(source, line_of(slews), "input_slews_ns is empty");
+
+  if (const toml::node* settle = root.get("settle_ns")) {
+    design.settle_ns = number(*settle, "settle_ns", source);
+    if (design.settle_ns < 0) throw file_error(source, line_of(*settle), "settle_ns is negative");
+  }
 
   // line
   const auto& line_node = required(root, "line", source, 1);

@@ -29,6 +29,7 @@ struct Case {
   CaseLine line;
   double receiver_load_pf = 0;
   std::vector<double> input_slews_ns;
+  double settle_ns = 0;  // added to the reference's settling window, for drivers slower than the line
 };
 
 // one driver at one input slew, with its own input port, line and receivers

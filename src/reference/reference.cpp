@@ -38,8 +38,9 @@ DeckTiming deck_timing(const Case& design) {
   double slowest = *std::max_element(design.input_slews_ns.begin(), design.input_slews_ns.end()) * 1e-9;
   double total_c = design.line.capacitance_pf * 1e-12 + design.receiver_load_pf * 1e-12 * design.line.taps.size();
 
-  // five line time constants leave every sink settled well inside 1% of the rail; the deck checks it
-  double settle = 5.0 * design.line.resistance_ohm * total_c;
+  // five line time constants settle the line itself; a driver slower than the line needs the case's
+  // settle_ns on top. The deck checks every sink against 1% of its rail, so a short window fails.
+  double settle = 5.0 * design.line.resistance_ohm * total_c + design.settle_ns * 1e-9;
   DeckTiming timing;
   timing.first_edge = 0.2e-9;
   timing.second_edge = timing.first_edge + slowest / 0.6 + settle;

@@ -185,3 +185,14 @@ TEST(Reference, MissingOrUnsettledPointsFail) {
   not_finite["slew_s1_e1_k1"] = std::nan("");
   EXPECT_THROW(hop::reference_rows(design, design.drivers[0], not_finite, 1.2, "job"), hop::Error);
 }
+
+TEST(Reference, SettleTimeOfTheCaseLengthensTheWindow) {
+  hop::Case plain = hop::parse_case(case_text, "line2k.toml");
+  hop::Case slow = hop::parse_case(std::string("settle_ns = 60\n") + case_text, "line2k.toml");
+  EXPECT_DOUBLE_EQ(slow.settle_ns, 60);
+  hop::DeckTiming before = hop::deck_timing(plain);
+  hop::DeckTiming after = hop::deck_timing(slow);
+  // the settling time stands after each of the two edges
+  EXPECT_NEAR(after.settled - before.settled, 120e-9, 1e-15);
+  EXPECT_THROW(hop::parse_case(std::string("settle_ns = -1\n") + case_text, "line2k.toml"), hop::Error);
+}
