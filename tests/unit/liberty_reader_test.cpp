@@ -5,24 +5,11 @@
 #include <gtest/gtest.h>
 
 #include "liberty/reader.h"
+#include "reader_checks.h"
 #include "util/error.h"
 
 namespace hop {
 namespace {
-
-std::string case_file(const std::string& name) { return std::string(HOP_SOURCE_DIR) + "/tests/cases/readers/" + name; }
-
-// the message must start with "FILE:LINE:" and contain the text
-void expect_error(const std::function<void()>& run, const std::string& file, int line, const std::string& text) {
-  try {
-    run();
-    FAIL() << "no error for " << file;
-  } catch (const Error& e) {
-    std::string message = e.what();
-    EXPECT_EQ(message.rfind(file + ":" + std::to_string(line) + ":", 0), 0u) << message;
-    EXPECT_NE(message.find(text), std::string::npos) << message;
-  }
-}
 
 std::string header(const std::string& time, const std::string& cap, const std::string& voltage,
                    const std::string& current, const std::string& resistance, const std::string& nom_voltage) {

@@ -3,24 +3,12 @@
 
 #include <gtest/gtest.h>
 
+#include "reader_checks.h"
 #include "util/error.h"
 #include "verilog/verilog.h"
 
 namespace hop {
 namespace {
-
-std::string case_file(const std::string& name) { return std::string(HOP_SOURCE_DIR) + "/tests/cases/readers/" + name; }
-
-void expect_error(const std::function<void()>& run, const std::string& file, int line, const std::string& text) {
-  try {
-    run();
-    FAIL() << "no error for " << file;
-  } catch (const Error& e) {
-    std::string message = e.what();
-    EXPECT_EQ(message.rfind(file + ":" + std::to_string(line) + ":", 0), 0u) << message;
-    EXPECT_NE(message.find(text), std::string::npos) << message;
-  }
-}
 
 TEST(Verilog, TwoInstances) {
   Netlist n = read_verilog(case_file("design.v"));

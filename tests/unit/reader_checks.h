@@ -1,0 +1,28 @@
+#pragma once
+#include <functional>
+#include <string>
+
+#include <gtest/gtest.h>
+
+#include "util/error.h"
+
+namespace hop {
+
+inline std::string case_file(const std::string& name) {
+  return std::string(HOP_SOURCE_DIR) + "/tests/cases/readers/" + name;
+}
+
+// the message must start with "FILE:LINE:" and contain the text
+inline void expect_error(const std::function<void()>& run, const std::string& file, int line,
+                         const std::string& text) {
+  try {
+    run();
+    FAIL() << "no error for " << file;
+  } catch (const Error& e) {
+    std::string message = e.what();
+    EXPECT_EQ(message.rfind(file + ":" + std::to_string(line) + ":", 0), 0u) << message;
+    EXPECT_NE(message.find(text), std::string::npos) << message;
+  }
+}
+
+}  // namespace hop
