@@ -6,7 +6,31 @@ Every figure below names the run that made it. Errors are 100 (HopDelay - ngspic
 Bench r1 on line2k
 ------------------
 
-RESULTS_R1
+The figures below come from ``.ci/run`` on a clean clone of commit 8885add, restricted to two cores, which runs ``make check``. Its ``make compare`` step joined HopDelay's CSV with ``hopdelay reference`` on line2k (32 sinks), and ``signoff run signoff/hopdelay.toml`` ran the bench r1 rows on signoff's own header and netlist with the same result. Each entry is the signed worst error of its cell and output edge, over both input slews and all four taps.
+
+==============  =====  ===========  =========  ======  ============
+cell            edge   stage delay  sink slew  iopath  interconnect
+==============  =====  ===========  =========  ======  ============
+sg13g2_inv_4    fall   +3.28        +0.33      +2.40   +6.06
+sg13g2_inv_4    rise   +3.26        -0.29      -9.01   +11.23
+sg13g2_buf_8    fall   +2.36        +0.14      +32.15  -6.53
+sg13g2_buf_8    rise   +2.39        -0.20      +23.89  -3.97
+==============  =====  ===========  =========  ======  ============
+
+The stage delay runs from the driver input's 50% crossing to the sink's 50% crossing, and the sink slew is its 20% to 80% time. Both are gated at 5 by the spec rows r1_inv_4_stage_delay, r1_inv_4_sink_slew, r1_buf_8_stage_delay and r1_buf_8_sink_slew. IOPATH is D(s, Ceff) against the driver pin's own 50% crossing in ngspice, and INTERCONNECT is the sink crossing minus t50 against the pin-to-sink time in ngspice. Their split is a convention, so they are printed and not gated. On the resistive line the real pin crosses well before D(s, Ceff) for sg13g2_buf_8, which is why its IOPATH error is large while the sum to each sink holds.
+
+The rows r1_inv_4_ceff and r1_buf_8_ceff compare D(s, Ceff) at HopDelay's Ceff with D at the Ceff that benches/ceff_check.py finds by driving its own pi model of the SPEF in ngspice with the same ramp. They gave 0.0019 and 0.0005. In the same signoff run the faults were caught as follows.
+
+==================  =======================  ==========
+fault               row                      value
+==================  =======================  ==========
+pi_swap             r1_inv_4_stage_delay     16.69
+ceff_total          r1_inv_4_stage_delay     17.55
+pi_swap_ceff        r1_buf_8_ceff            148.97
+ceff_total_ceff     r1_buf_8_ceff            161.42
+==================  =======================  ==========
+
+signoff's own checks passed in that run: liberty, logic, arcs (18 items, between-point errors at most 1.3% in delay and 1.8% in slew), reference (median 8.59% against the kit's typical tables over 988 entries, bound 25%) and rebuilt.
 
 Choice of the hand-over
 -----------------------
@@ -30,7 +54,7 @@ With the matched start, the worst stage delay error of each cell and edge on lin
 Playback of the current tables
 ------------------------------
 
-``Cells/Playback`` in tests/unit/playback_test.cpp drives the transistor netlist and a behavioural source that plays back the DC current table from the same 1 ns input ramp into 1 pF.
+``Cells/Playback`` in tests/unit/playback_test.cpp drives the transistor netlist and a behavioural source that plays back the DC current table from the same 1 ns input ramp into 1 pF. The figures below were printed by one run of that test on this machine.
 
 ==============  ==========================  ==========================
 cell            delay error                 slew error
@@ -44,4 +68,4 @@ sg13g2_buf_8's table is swept from pin A to the output, so it has no delay of th
 Characterisation
 ----------------
 
-CHAR_FIGURES
+In the same CI run ``hopdelay characterize`` wrote the typical library in 174 s on two cores, at the committed grids of 24 slews by 20 loads for sg13g2_inv_4 and 22 by 20 for sg13g2_buf_8 (920 points, both edges in each transient). The reference on line2k took 6 s, signoff 345 s (337 s of it for the four faults, each a fresh build of ``hopdelay`` in signoff's copy), and the whole of ``.ci/run`` 706 s.

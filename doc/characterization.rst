@@ -141,8 +141,12 @@ ns), where the delay passes through zero as the slow input moves the switching p
 Run time
 --------
 
-``hopdelay characterize --jobs 2`` at the committed grids (920 points, 6 sessions) took 134 s of
-wall time on two workers. ``hopdelay characterize --refine --jobs 3`` took 356 s.
+At the committed grids (920 points, 6 sessions) ``hopdelay characterize`` took 174 s in the CI run
+of doc/accuracy.rst, on two cores. ``make grids`` (``hopdelay characterize --refine``) took 356 s with
+three workers. A trial of the refinement with the limits raised to 32 slews, 26 loads and eight rounds
+left 3 of 2381 midpoints of sg13g2_inv_4 above the bound, the worst 1.25 times it at cell_rise,
+113.75 ns and 0.05625 pF, in the same region where the delay passes through zero. The committed grids
+were kept, and the miss stands in signoff/pending (own:grids:sg13g2_inv_4).
 
 Liberty output
 --------------
@@ -162,15 +166,17 @@ Playback of the DC current tables
 ``tests/unit/playback_test.cpp`` runs one DC sweep of each cell, writes its table as an ngspice B
 source (bilinear, clamped at the table's edges) and drives it and the transistor cell with the same
 1 ns input ramp into 1 pF. The test holds the output's 50% crossing and its 20% to 80% slew to 5% of
-the transistor run on both output edges.
+the transistor run on both output edges. sg13g2_buf_8's delays are listed misses: the test requires
+them to stay beyond 5%, so that a model that mends them forces the list to change, and they stand in
+signoff/pending (own:playback:sg13g2_buf_8).
 
 ==============  ===========  ============  ============  ===========
 cell            edge         delay error   slew error    result
 ==============  ===========  ============  ============  ===========
 sg13g2_inv_4    falling      -0.65%        -0.20%        pass
 sg13g2_inv_4    rising       -0.67%        -0.29%        pass
-sg13g2_buf_8    rising       -33.9%        -1.4%         miss
-sg13g2_buf_8    falling      -41.4%        -2.3%         miss
+sg13g2_buf_8    rising       -33.9%        -1.4%         listed miss
+sg13g2_buf_8    falling      -41.4%        -2.3%         listed miss
 ==============  ===========  ============  ============  ===========
 
 The quasi-static table of sg13g2_buf_8 has no first-stage delay, so its output leaves about 0.2 ns
