@@ -32,11 +32,9 @@ LinearEstimate linear_estimate(double input_time, double delay, double transitio
   e.rising = rising;
   e.t50 = input_time + delay;
   e.slope = (levels.upper - levels.lower) * v / (levels.derate * transition);
-  if (rising) {
-    e.anchor = e.t50 - (levels.output - 0.1) * v / e.slope;
-  } else {
-    e.anchor = e.t50 - (0.9 - levels.output) * v / e.slope;
-  }
+  e.anchor_level = (rising ? 0.1 : 0.9) * v;
+  double to_threshold = rising ? levels.output * v - e.anchor_level : e.anchor_level - levels.output * v;
+  e.anchor = e.t50 - to_threshold / e.slope;
   e.ramp_start = e.anchor - 0.1 * v / e.slope;
   e.window = e.t50 - e.ramp_start;
   return e;

@@ -25,6 +25,7 @@ struct LinearEstimate {
   double t50 = 0;
   double slope = 0;  // |k_o|, V/s
   double anchor = 0;
+  double anchor_level = 0;  // volts, 0.9 Vdd falling or 0.1 Vdd rising
   double ramp_start = 0;
   double window = 0;  // t50 - ramp_start
 };

@@ -32,7 +32,7 @@ namespace {
 // the output threshold, by fourth-order Runge-Kutta on a fixed step
 double lumped_crossing(const LinearEstimate& estimate, const EdgeLevels& levels, double ceff, const DcCurrent& current,
                        const Ramp& input, double start) {
-  const double from = (estimate.rising ? 0.1 : 0.9) * levels.supply;
+  const double from = estimate.anchor_level;
   const double to = levels.output * levels.supply;
   const double step = estimate.window / 400;
   const int max_steps = 400 * 200;

@@ -5,29 +5,14 @@
 #include <map>
 #include <sstream>
 
+#include "case_fixtures.h"
 #include "cases/case.h"
 #include "spef/spef.h"
 #include "util/error.h"
 
 namespace {
 
-const char* line2k_text = R"(name = "line2k"
-input_slews_ns = [0.1, 1.0]
 
-[line]
-resistance_ohm = 2000
-capacitance_pf = 3.0
-segments = 20
-taps = ["1/4", "1/2", "3/4", "1"]
-
-[receivers]
-load_pf = 0.01
-
-[[driver]]
-cell = "sg13g2_inv_4"
-input = "A"
-output = "Y"
-)";
 
 std::string replaced(std::string text, const std::string& from, const std::string& to) {
   size_t at = text.find(from);
@@ -71,27 +56,27 @@ TEST(Cases, TapBetweenNodesIsRefused) {
 }
 
 TEST(Cases, CaseFileWithTapOffNodeFailsWithFileAndLine) {
-  std::string text = replaced(line2k_text, "segments = 20", "segments = 10");
+  std::string text = replaced(one_driver_case, "segments = 20", "segments = 10");
   std::string message = error_of([&] { hop::parse_case(text, "bad.toml"); });
   EXPECT_NE(message.find("bad.toml:8:"), std::string::npos) << message;
   EXPECT_NE(message.find("tap 1/4"), std::string::npos) << message;
 }
 
 TEST(Cases, GarbledCaseFilesFail) {
-  EXPECT_NE(error_of([&] { hop::parse_case(replaced(line2k_text, "segments = 20\n", ""), "a.toml"); })
+  EXPECT_NE(error_of([&] { hop::parse_case(replaced(one_driver_case, "segments = 20\n", ""), "a.toml"); })
                 .find("a.toml:4: missing key segments"),
             std::string::npos);
-  EXPECT_NE(error_of([&] { hop::parse_case(replaced(line2k_text, "load_pf", "load_ff"), "b.toml"); })
+  EXPECT_NE(error_of([&] { hop::parse_case(replaced(one_driver_case, "load_pf", "load_ff"), "b.toml"); })
                 .find("b.toml:11: unknown key load_ff"),
             std::string::npos);
-  EXPECT_NE(error_of([&] { hop::parse_case(replaced(line2k_text, "[line]", "[line"), "c.toml"); }).find("c.toml:4:"),
+  EXPECT_NE(error_of([&] { hop::parse_case(replaced(one_driver_case, "[line]", "[line"), "c.toml"); }).find("c.toml:4:"),
             std::string::npos);
-  EXPECT_THROW(hop::parse_case(replaced(line2k_text, "segments = 20", "segments = 0"), "d.toml"), hop::Error);
+  EXPECT_THROW(hop::parse_case(replaced(one_driver_case, "segments = 20", "segments = 0"), "d.toml"), hop::Error);
   EXPECT_THROW(hop::read_case("tests/cases/nokit_absent.toml"), hop::Error);
 }
 
 TEST(Cases, SpefCarriesTheLineTotals) {
-  hop::Case design = hop::parse_case(line2k_text, "line2k.toml");
+  hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
   hop::Parasitics spef = hop::parse_spef(hop::case_spef(design), "line2k.spef");
   EXPECT_DOUBLE_EQ(spef.capacitance_unit, 1e-12);
   EXPECT_DOUBLE_EQ(spef.resistance_unit, 1.0);
@@ -122,7 +107,7 @@ TEST(Cases, SpefCarriesTheLineTotals) {
 }
 
 TEST(Cases, ReceiversSitAtTheTaps) {
-  hop::Case design = hop::parse_case(line2k_text, "line2k.toml");
+  hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
   hop::Parasitics spef = hop::parse_spef(hop::case_spef(design), "line2k.spef");
   const hop::SpefNet* net = spef.net("w_inv4_1");
   ASSERT_NE(net, nullptr);
@@ -143,7 +128,7 @@ TEST(Cases, ReceiversSitAtTheTaps) {
 }
 
 TEST(Cases, GeneratedFilesNameTheirGeneratorAndSlews) {
-  hop::Case design = hop::parse_case(line2k_text, "tests/cases/line2k.toml");
+  hop::Case design = hop::parse_case(one_driver_case, "tests/cases/line2k.toml");
   const std::string first = "written by hopdelay cases from tests/cases/line2k.toml\n";
   EXPECT_EQ(hop::case_verilog(design).rfind("// " + first, 0), 0u);
   EXPECT_EQ(hop::case_spef(design).rfind("// " + first, 0), 0u);
@@ -193,7 +178,7 @@ hop::Library library_with(double last_load, double last_slew) {
 }  // namespace
 
 TEST(Cases, LibraryIndexMustCoverCeffAndSinkSlew) {
-  hop::Case design = hop::parse_case(line2k_text, "line2k.toml");
+  hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
   const double total = 3e-12 + 4 * 10e-15;
 
   // the load index just short of and just past the total capacitance

@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include "net/rc_net.h"
+#include "net_fixtures.h"
 #include "util/error.h"
 
 namespace hop {
@@ -29,16 +30,8 @@ TEST(Moments, TwoSegmentLadderByPathTracing) {
 
 TEST(Moments, DriverNodeChoiceMatters) {
   // the same ladder seen from n2 gives other moments
-  RcNet net("ladder");
-  size_t d = net.node("d");
-  size_t n1 = net.node("n1");
-  size_t n2 = net.node("n2");
-  net.add_capacitance(d, 1e-15);
-  net.add_capacitance(n1, 2e-15);
-  net.add_capacitance(n2, 3e-15);
-  net.add_resistor(d, n1, 100);
-  net.add_resistor(n1, n2, 200);
-  net.driver = n2;
+  RcNet net = two_segment_ladder();
+  net.driver = net.node("n2");
   // m1(n1) = -200 * 3 = -600, m1(d) = -600 - 100 * 1 = -700; y2 = 2 * -600 + 1 * -700 = -1900
   Moments y = admittance_moments(build_tree(net));
   EXPECT_NEAR(y.y2 / -1900e-30, 1, 1e-12);

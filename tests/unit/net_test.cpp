@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include "net/rc_net.h"
+#include "net_fixtures.h"
 #include "util/error.h"
 
 namespace hop {
@@ -130,19 +131,11 @@ TEST(RcTree, EmptyNetIsAnError) {
 TEST(Elmore, TwoSegmentLadder) {
   // d (1 fF) -100 ohm- n1 (2 fF) -200 ohm- n2 (3 fF)
   // n1: 100 * 5 fF = 0.5 ps, n2: 0.5 ps + 200 * 3 fF = 1.1 ps
-  RcNet net("ladder");
-  size_t d = net.node("d");
-  size_t n1 = net.node("n1");
-  size_t n2 = net.node("n2");
-  net.add_capacitance(d, 1e-15);
-  net.add_capacitance(n1, 2e-15);
-  net.add_capacitance(n2, 3e-15);
-  net.add_resistor(d, n1, 100);
-  net.add_resistor(n1, n2, 200);
+  RcNet net = two_segment_ladder();
   std::vector<double> elmore = elmore_delays(build_tree(net));
-  EXPECT_DOUBLE_EQ(elmore[d], 0);
-  EXPECT_NEAR(elmore[n1], 0.5e-12, 1e-27);
-  EXPECT_NEAR(elmore[n2], 1.1e-12, 1e-27);
+  EXPECT_DOUBLE_EQ(elmore[net.node("d")], 0);
+  EXPECT_NEAR(elmore[net.node("n1")], 0.5e-12, 1e-27);
+  EXPECT_NEAR(elmore[net.node("n2")], 1.1e-12, 1e-27);
 }
 
 }  // namespace

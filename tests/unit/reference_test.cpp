@@ -4,6 +4,7 @@
 #include <map>
 #include <sstream>
 
+#include "case_fixtures.h"
 #include "cases/case.h"
 #include "reference/reference.h"
 #include "spef/spef.h"
@@ -11,23 +12,7 @@
 
 namespace {
 
-const char* case_text = R"(name = "line2k"
-input_slews_ns = [0.1, 1.0]
 
-[line]
-resistance_ohm = 2000
-capacitance_pf = 3.0
-segments = 20
-taps = ["1/4", "1/2", "3/4", "1"]
-
-[receivers]
-load_pf = 0.01
-
-[[driver]]
-cell = "sg13g2_inv_4"
-input = "A"
-output = "Y"
-)";
 
 const char* netlist = ".subckt sg13g2_inv_4 Y A VDD VSS\nXP0 Y A VDD VDD sg13_lv_pmos w=4.48u l=130.00n\n.ends\n";
 
@@ -61,7 +46,7 @@ std::map<std::string, double> session(double vdd) {
 }  // namespace
 
 TEST(Reference, DeckLineEqualsTheSpefLine) {
-  hop::Case design = hop::parse_case(case_text, "line2k.toml");
+  hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
   hop::SpiceJob job = hop::reference_job(design, design.drivers[0], ".param vdd=1.2\n", netlist, "cells", 1.2);
 
   // deck: r<k> line_a line_b ohms, c<k> line_n 0 farads
@@ -108,7 +93,7 @@ TEST(Reference, DeckLineEqualsTheSpefLine) {
 }
 
 TEST(Reference, DeckLoopsOverSlewsInOneSession) {
-  hop::Case design = hop::parse_case(case_text, "line2k.toml");
+  hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
   hop::SpiceJob job = hop::reference_job(design, design.drivers[0], ".param vdd=1.2\n", netlist, "cells", 1.2);
   EXPECT_NE(job.deck.find("set num_threads=1\n"), std::string::npos);
   EXPECT_NE(job.deck.find("alterparam slew=1e-10\nreset\n"), std::string::npos);
@@ -120,7 +105,7 @@ TEST(Reference, DeckLoopsOverSlewsInOneSession) {
 }
 
 TEST(Reference, PortsOutsideTheArcFail) {
-  hop::Case design = hop::parse_case(case_text, "line2k.toml");
+  hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
   std::string extra = ".subckt sg13g2_inv_4 Y A\n+ B VDD VSS\n.ends\n";
   EXPECT_EQ(hop::subckt_ports(extra, "sg13g2_inv_4", "x"), (std::vector<std::string>{"Y", "A", "B", "VDD", "VSS"}));
   EXPECT_THROW(hop::reference_job(design, design.drivers[0], "", extra, "x", 1.2), hop::Error);
@@ -135,7 +120,7 @@ TEST(Reference, HeaderSupply) {
 }
 
 TEST(Reference, RowsFromMeasurements) {
-  hop::Case design = hop::parse_case(case_text, "line2k.toml");
+  hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
   auto rows = hop::reference_rows(design, design.drivers[0], session(1.2), 1.2, "job");
   ASSERT_EQ(rows.size(), 16u);
   EXPECT_EQ(rows[0].instance, "d_inv4_0p1");
@@ -154,7 +139,7 @@ TEST(Reference, RowsFromMeasurements) {
 }
 
 TEST(Reference, MissingOrUnsettledPointsFail) {
-  hop::Case design = hop::parse_case(case_text, "line2k.toml");
+  hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
 
   auto missing = session(1.2);
   missing.erase("delay_s2_e1_k3");
@@ -187,12 +172,12 @@ TEST(Reference, MissingOrUnsettledPointsFail) {
 }
 
 TEST(Reference, SettleTimeOfTheCaseLengthensTheWindow) {
-  hop::Case plain = hop::parse_case(case_text, "line2k.toml");
-  hop::Case slow = hop::parse_case(std::string("settle_ns = 60\n") + case_text, "line2k.toml");
+  hop::Case plain = hop::parse_case(one_driver_case, "line2k.toml");
+  hop::Case slow = hop::parse_case(std::string("settle_ns = 60\n") + one_driver_case, "line2k.toml");
   EXPECT_DOUBLE_EQ(slow.settle_ns, 60);
   hop::DeckTiming before = hop::deck_timing(plain);
   hop::DeckTiming after = hop::deck_timing(slow);
   // the settling time stands after each of the two edges
   EXPECT_NEAR(after.settled - before.settled, 120e-9, 1e-15);
-  EXPECT_THROW(hop::parse_case(std::string("settle_ns = -1\n") + case_text, "line2k.toml"), hop::Error);
+  EXPECT_THROW(hop::parse_case(std::string("settle_ns = -1\n") + one_driver_case, "line2k.toml"), hop::Error);
 }
