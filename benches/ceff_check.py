@@ -409,12 +409,22 @@ class Library:
         return parse_number(pin.simple[name], self.path, pin.line) * self.capacitance
 
     def arc(self, cell_name, related_pin, pin_name, edge):
+        if edge not in ("rise", "fall"):
+            raise CheckError(f"output edge '{edge}' is not rise or fall")
         pin = self.pin(cell_name, pin_name)
-        for timing in pin.children("timing"):
-            if timing.simple.get("related_pin", "").split() == [related_pin]:
-                return (self.table(timing, f"cell_{edge}", self.time),
-                        self.table(timing, f"{edge}_transition", self.time))
-        raise file_error(self.path, pin.line, f"{cell_name}/{pin_name} has no timing arc from {related_pin}")
+        found = [timing for timing in pin.children("timing")
+                 if related_pin in timing.simple.get("related_pin", "").split()
+                 and timing.simple.get("timing_type", "combinational") == "combinational"]
+        if not found:
+            raise file_error(self.path, pin.line, f"{cell_name}/{pin_name} has no timing arc from {related_pin}")
+
+        # the delay CSV carries no side state, so a state arc can't be matched to its row
+        if len(found) > 1:
+            raise file_error(self.path, found[1].line,
+                             f"{cell_name}/{pin_name} has {len(found)} timing groups from {related_pin}")
+        timing = found[0]
+        return (self.table(timing, f"cell_{edge}", self.time),
+                self.table(timing, f"{edge}_transition", self.time))
 
     def table(self, timing, kind, unit):
         found = timing.children(kind)
@@ -498,12 +508,94 @@ def pi_model(y1, y2, y3):
     return y1 - c2, -(y3 * y3) / (y2 ** 3), c2
 
 
+LUMPED_RATIO = 1e-9
+
+
+def is_lumped(y1, y2, y3, transition):
+    return (y2 == 0 and y3 == 0) or abs(y2) < LUMPED_RATIO * y1 * transition
+
+
 def closed_form_ceff(c1, r, c2, window):
     tau = r * c2
     if tau <= 0:
         return c1 + c2
+    if not window > 0:
+        raise CheckError(f"window {window:.6g} s is not positive")
     x = window / tau
-    return c1 + c2 * (1 - (1 - math.exp(-x)) / x)
+    return c1 + c2 * (1 + math.expm1(-x) / x)
+
+
+# second ceff
+
+MAX_PASSES = 30
+TOLERANCE = 1e-4
+
+
+class Estimate:
+    pass
+
+
+def linear_estimate(input_time, delay, transition, edge, levels, supply, derate):
+    output, lower, upper = levels
+    if not (transition > 0 and math.isfinite(transition)):
+        raise CheckError(f"output transition {transition:.6g} s is not positive")
+    if not (upper > lower and derate > 0 and supply > 0):
+        raise CheckError("slew thresholds, derate or supply give no slope")
+
+    estimate = Estimate()
+    estimate.t50 = input_time + delay
+    estimate.slope = (upper - lower) * supply / (derate * transition)
+    if edge == "fall":
+        estimate.anchor = estimate.t50 - (0.9 - output) * supply / estimate.slope
+    elif edge == "rise":
+        estimate.anchor = estimate.t50 - (output - 0.1) * supply / estimate.slope
+    else:
+        raise CheckError(f"output edge '{edge}' is not rise or fall")
+    estimate.ramp_start = estimate.anchor - 0.1 * supply / estimate.slope
+    estimate.window = estimate.t50 - estimate.ramp_start
+    return estimate
+
+
+def start_load(total, arc):
+    return min([total] + [table.index_2[-1] for table in (arc.delay, arc.transition)])
+
+
+def estimate_at(arc, library, load):
+    delay = arc.delay.lookup(arc.slew, load)
+    transition = arc.transition.lookup(arc.slew, load)
+    return linear_estimate(0.0, delay, transition, arc.edge, library.levels[arc.edge], library.supply,
+                           library.derate)
+
+
+def iterate_ceff(arc, library, max_passes=MAX_PASSES, tolerance=TOLERANCE):
+    """converged Ceff and the passes it took, 0 for a lumped net"""
+    label = f"{arc.instance} {arc.edge}"
+    tables = (arc.delay, arc.transition)
+    if any(arc.slew > 2 * table.index_1[-1] for table in tables):
+        raise CheckError(f"{label}: input slew {arc.slew:.6g} s is beyond twice the table's last slew")
+    if arc.lumped:
+        ceff, passes = arc.c1 + arc.c2, 0
+    else:
+        ceff, passes = converge(arc, library, max_passes, tolerance, label)
+    if any(ceff > 2 * table.index_2[-1] for table in tables):
+        raise CheckError(f"{label}: Ceff {ceff:.6g} F is beyond twice the table's last load")
+    return ceff, passes
+
+
+def converge(arc, library, max_passes, tolerance, label):
+    if max_passes < 1:
+        raise CheckError(f"{label}: the Ceff loop has no passes")
+    ceff = start_load(arc.c1 + arc.c2, arc)
+    for number in range(1, max_passes + 1):
+        estimate = estimate_at(arc, library, ceff)
+        updated = closed_form_ceff(arc.c1, arc.r, arc.c2, estimate.window)
+        if not math.isfinite(updated):
+            raise CheckError(f"{label}: Ceff is not a number on pass {number}")
+        if abs(updated - ceff) < tolerance * updated:
+            return updated, number
+        previous, ceff = ceff, updated
+    raise CheckError(f"{label}: Ceff did not converge in {max_passes} passes (last two values "
+                     f"{previous:.6g} F and {ceff:.6g} F)")
 
 
 def worst(values):
@@ -517,7 +609,8 @@ def worst(values):
 # hopdelay csv
 
 COLUMNS = ["instance", "cell", "related_pin", "pin", "output_edge", "input_slew_ps", "net", "sink",
-           "ceff_ff", "t50_ps"]
+           "ceff_ff", "iopath_ps"]
+SAME_IN_GROUP = ["cell", "net", "input_slew_ps", "ceff_ff", "iopath_ps"]
 
 
 def read_groups(path, cells):
@@ -540,13 +633,15 @@ def read_groups(path, cells):
             continue
         if item["output_edge"] not in ("rise", "fall"):
             raise file_error(path, number, f"output_edge '{item['output_edge']}' is not rise or fall")
-        for name in ("input_slew_ps", "ceff_ff", "t50_ps"):
+        for name in ("input_slew_ps", "ceff_ff", "iopath_ps"):
             item[name] = parse_number(item[name], path, number)
-        key = (item["instance"], item["output_edge"])
+        key = (item["instance"], item["related_pin"], item["pin"], item["output_edge"])
         group = groups.setdefault(key, dict(item, sinks=[], line=number))
-        for name in ("cell", "related_pin", "pin", "net", "input_slew_ps", "ceff_ff", "t50_ps"):
+        for name in SAME_IN_GROUP:
             if group[name] != item[name]:
-                raise file_error(path, number, f"{name} differs from line {group['line']} for {key}")
+                raise file_error(path, number, f"{name} differs from line {group['line']} for {' '.join(key)}")
+        if item["sink"] in group["sinks"]:
+            raise file_error(path, number, f"sink {item['sink']} appears twice for {' '.join(key)}")
         group["sinks"].append(item["sink"])
     for cell in cells:
         if not any(group["cell"] == cell for group in groups.values()):
@@ -564,15 +659,20 @@ def build_arc(group, spef, library):
     arc = Arc()
     arc.instance = group["instance"]
     arc.cell = group["cell"]
+    arc.related_pin = group["related_pin"]
     arc.edge = group["output_edge"]
     arc.slew = group["input_slew_ps"] * 1e-12
     arc.ceff_hop = group["ceff_ff"] * 1e-15
-    arc.t50_hop = group["t50_ps"] * 1e-12
+    arc.delay_hop = group["iopath_ps"] * 1e-12
+    arc.supply = library.supply
 
     if group["net"] not in spef.nets:
         raise CheckError(f"net {group['net']} is not in the SPEF")
     net = spef.nets[group["net"]]
     delimiter = spef.delimiter
+    driver = delimiter.join([arc.instance, group["pin"]])
+    if net.driver != driver:
+        raise CheckError(f"net {net.name}: SPEF driver {net.driver} is not {driver} of the CSV")
     expected = sorted(delimiter.join(sink.rsplit("/", 1)) for sink in group["sinks"])
     if sorted(net.sinks) != expected:
         raise CheckError(f"net {net.name}: SPEF sinks {sorted(net.sinks)} differ from the CSV sinks {expected}")
@@ -582,27 +682,30 @@ def build_arc(group, spef, library):
         if instance not in spef.cells:
             raise CheckError(f"net {net.name}: no *D cell for sink instance {instance} in the SPEF")
         capacitance[sink] += library.pin_capacitance(spef.cells[instance], pin, arc.edge)
+    arc.delay, arc.transition = library.arc(arc.cell, arc.related_pin, group["pin"], arc.edge)
 
-    arc.moments = tree_moments(net.driver, capacitance, net.resistors)
-    arc.c1, arc.r, arc.c2 = pi_model(*arc.moments)
-    arc.delay, arc.transition = library.arc(arc.cell, group["related_pin"], group["pin"], arc.edge)
-
-    # linear estimate at HopDelay's Ceff
-    output, lower, upper = library.levels[arc.edge]
-    arc.supply = library.supply
-    arc.t50 = arc.delay.lookup(arc.slew, arc.ceff_hop)
-    tau = arc.transition.lookup(arc.slew, arc.ceff_hop)
-    if not tau > 0:
-        raise CheckError(f"{arc.instance} {arc.edge}: transition {tau:.6g} s is not positive")
-    arc.slope = (upper - lower) * arc.supply / (library.derate * tau)
-    share = output if arc.edge == "rise" else 1 - output
-    arc.window = share * arc.supply / arc.slope
-    arc.swing = share * arc.supply
+    y1, y2, y3 = arc.moments = tree_moments(net.driver, capacitance, net.resistors)
+    arc.lumped = is_lumped(y1, y2, y3, arc.transition.lookup(arc.slew, start_load(y1, arc)))
+    if arc.lumped:
+        arc.c1, arc.r, arc.c2 = y1, 0.0, 0.0
+    else:
+        arc.c1, arc.r, arc.c2 = pi_model(y1, y2, y3)
     return arc
 
 
+def second_ceff(arc, library):
+    arc.ceff_check, arc.passes = iterate_ceff(arc, library)
+    arc.estimate = estimate_at(arc, library, arc.ceff_check)
+    arc.delay_check = arc.estimate.t50
+    arc.slope = arc.estimate.slope
+    arc.window = arc.estimate.window
+    arc.swing = arc.slope * arc.window
+
+
+# ngspice
+
 def deck(arcs):
-    lines = ["* ceff check: pi models driven by the linear estimate", ""]
+    lines = ["* ceff check: pi models driven by the converged linear estimate", ""]
     for k, arc in enumerate(arcs):
         start, end = (0.0, arc.supply) if arc.edge == "rise" else (arc.supply, 0.0)
         full = arc.supply / arc.slope
@@ -653,34 +756,44 @@ def run_ngspice(arcs, work, name):
         if k not in charges or not math.isfinite(charges[k]):
             raise CheckError(f"{log}: no charge measured for {arc.instance} {arc.edge}")
         arc.charge = abs(charges[k])
-        arc.ceff_check = arc.charge / arc.swing
+        arc.ceff_spice = arc.charge / arc.swing
+
+
+# figures
+
+def errors(arc):
+    arc.ceff_error = 100 * abs(arc.ceff_hop - arc.ceff_check) / arc.ceff_check
+    arc.delay_error = 100 * abs(arc.delay_hop - arc.delay_check) / max(abs(arc.delay_check), 40e-12)
+    arc.charge_error = 100 * abs(arc.ceff_check - arc.ceff_spice) / arc.ceff_spice
 
 
 def evaluate(arcs):
     for arc in arcs:
-        arc.ceff_error = 100 * abs(arc.ceff_hop - arc.ceff_check) / arc.ceff_check
-        arc.delay_hop = arc.delay.lookup(arc.slew, arc.ceff_hop)
-        arc.delay_check = arc.delay.lookup(arc.slew, arc.ceff_check)
-        arc.delay_error = 100 * abs(arc.delay_hop - arc.delay_check) / max(arc.delay_check, 40e-12)
-    return worst([arc.ceff_error for arc in arcs])[0], worst([arc.delay_error for arc in arcs])[0]
+        errors(arc)
+    return {
+        "ceff_error_pct": worst([arc.ceff_error for arc in arcs])[0],
+        "ceff_delay_error_pct": worst([arc.delay_error for arc in arcs])[0],
+        "ceff_charge_error_pct": worst([arc.charge_error for arc in arcs])[0],
+    }
 
 
 def report(arcs):
-    lines = ["instance,cell,output_edge,input_slew_ps,c1_ff,r_ohm,c2_ff,window_ps,ceff_hop_ff,ceff_check_ff,"
-             "closed_form_ff,ceff_error_pct,delay_hop_ps,delay_check_ps,delay_error_pct,t50_csv_ps"]
+    lines = ["instance,cell,related_pin,output_edge,input_slew_ps,c1_ff,r_ohm,c2_ff,passes,window_ps,"
+             "ceff_hop_ff,ceff_check_ff,ceff_error_pct,delay_hop_ps,delay_check_ps,delay_error_pct,"
+             "ceff_spice_ff,charge_error_pct"]
     for arc in arcs:
-        closed = closed_form_ceff(arc.c1, arc.r, arc.c2, arc.window)
-        lines.append(",".join([arc.instance, arc.cell, arc.edge, f"{arc.slew * 1e12:.3f}", f"{arc.c1 * 1e15:.4f}",
-                               f"{arc.r:.3f}", f"{arc.c2 * 1e15:.4f}", f"{arc.window * 1e12:.3f}",
-                               f"{arc.ceff_hop * 1e15:.4f}", f"{arc.ceff_check * 1e15:.4f}",
-                               f"{closed * 1e15:.4f}", f"{arc.ceff_error:.4f}", f"{arc.delay_hop * 1e12:.3f}",
-                               f"{arc.delay_check * 1e12:.3f}", f"{arc.delay_error:.4f}",
-                               f"{arc.t50_hop * 1e12:.3f}"]))
+        lines.append(",".join([arc.instance, arc.cell, arc.related_pin, arc.edge, f"{arc.slew * 1e12:.3f}",
+                               f"{arc.c1 * 1e15:.4f}", f"{arc.r:.3f}", f"{arc.c2 * 1e15:.4f}", str(arc.passes),
+                               f"{arc.window * 1e12:.3f}", f"{arc.ceff_hop * 1e15:.4f}",
+                               f"{arc.ceff_check * 1e15:.4f}", f"{arc.ceff_error:.4f}",
+                               f"{arc.delay_hop * 1e12:.3f}", f"{arc.delay_check * 1e12:.3f}",
+                               f"{arc.delay_error:.4f}", f"{arc.ceff_spice * 1e15:.4f}",
+                               f"{arc.charge_error:.4f}"]))
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="HopDelay Ceff against an independent pi model in ngspice")
+    parser = argparse.ArgumentParser(description="a second Ceff from the library and SPEF, against HopDelay's CSV")
     parser.add_argument("--lib", required=True)
     parser.add_argument("--spef", required=True)
     parser.add_argument("--delay-csv", required=True)
@@ -700,10 +813,12 @@ def main(argv=None):
         arcs = []
         for cell in cells:
             cell_arcs = [build_arc(group, spef, library) for group in groups if group["cell"] == cell]
+            for arc in cell_arcs:
+                second_ceff(arc, library)
             run_ngspice(cell_arcs, options.work, f"ceff_{cell}")
             arcs += cell_arcs
 
-        ceff_error, delay_error = evaluate(arcs)
+        figures = evaluate(arcs)
         table = report(arcs)
         with open(os.path.join(options.work, "ceff_check.csv"), "w", encoding="utf-8") as handle:
             handle.write(table)
@@ -712,8 +827,8 @@ def main(argv=None):
         print(f"ceff_check: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"ceff_error_pct = {ceff_error:.4f}")
-    print(f"ceff_delay_error_pct = {delay_error:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -20,7 +20,8 @@ mkdir -p "$out"
 "$hopdelay" delay --lib "$library" --verilog $design/design.v --sdc $design/design.sdc \
   --spef $design/design.spef --sdf "$out/line2k.sdf" --csv "$out/line2k.delay.csv" >"$out/delay.log"
 
-# the pi model and Ceff again, from code that shares nothing with HopDelay's
+# a second pi model and Ceff loop in Python. It shares only its inputs with HopDelay: the written
+# library, the SPEF, and the delay CSV, which names the arcs and input slews and holds the values compared.
 python3 benches/ceff_check.py --lib "$library" --spef $design/design.spef --delay-csv "$out/line2k.delay.csv" \
   --cells "$cell" --work "$out/ceff"
 

@@ -3,8 +3,9 @@ import io
 import math
 import os
 import tempfile
+import types
 import unittest
-from contextlib import redirect_stderr
+from contextlib import redirect_stderr, redirect_stdout
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SPEC = importlib.util.spec_from_file_location("ceff_check", os.path.join(ROOT, "benches", "ceff_check.py"))
@@ -41,7 +42,7 @@ SPEF = """*SPEF "IEEE 1481-1998"
 *D_NET *1 0.3
 *CONN
 *I *2:Y O *D sg13g2_inv_4
-*I *3:A I
+*I *3:A I *D sg13g2_inv_4
 *CAP
 1 *2:Y 0.1
 2 *1:1 0.1
@@ -173,26 +174,493 @@ class LookupTest(unittest.TestCase):
         self.assertAlmostEqual(self.table.lookup(0.5, 5.0), low + u * (high - low), places=12)
 
 
-class WorstTest(unittest.TestCase):
-    def test_unequal_both_orders(self):
+ARCS_LIBERTY = """library (arcs) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  nom_voltage : 1.2;
+  slew_derate_from_library : 1;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  lu_table_template (t2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 1");
+    index_2 ("0.01, 1");
+  }
+  cell (sg13g2_nand2_1) {
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        cell_rise (t2x2) { values ("0.031, 0.53", "0.23, 0.93"); }
+        rise_transition (t2x2) { values ("0.041, 1.03", "0.33, 1.43"); }
+        cell_fall (t2x2) { values ("0.032, 0.43", "0.24, 0.83"); }
+        fall_transition (t2x2) { values ("0.042, 0.93", "0.34, 1.33"); }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (t2x2) { values ("0.011, 0.51", "0.21, 0.91"); }
+        rise_transition (t2x2) { values ("0.021, 1.01", "0.31, 1.41"); }
+        cell_fall (t2x2) { values ("0.012, 0.41", "0.22, 0.81"); }
+        fall_transition (t2x2) { values ("0.022, 0.91", "0.32, 1.31"); }
+      }
+    }
+  }
+}
+"""
+
+LEVELS = types.SimpleNamespace(levels={"rise": (0.5, 0.2, 0.8), "fall": (0.5, 0.2, 0.8)}, supply=1.2, derate=1.0)
+
+SLEW_INDEX = [0.1e-9, 1e-9]
+LOAD_INDEX = [0.1e-12, 2e-12]
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    return path
+
+
+def line_of(text, marker):
+    return text[:text.index(marker)].count("\n") + 1
+
+
+def table_arc(delay, transition, c1, r, c2, slew=0.4e-9, edge="fall", lumped=False):
+    arc = check.Arc()
+    arc.instance, arc.edge, arc.slew, arc.lumped = "d", edge, slew, lumped
+    arc.delay = check.Table(SLEW_INDEX, LOAD_INDEX, delay)
+    arc.transition = check.Table(SLEW_INDEX, LOAD_INDEX, transition)
+    arc.c1, arc.r, arc.c2 = c1, r, c2
+    return arc
+
+
+def bilinear(rows, slew, load):
+    u = (slew - SLEW_INDEX[0]) / (SLEW_INDEX[1] - SLEW_INDEX[0])
+    v = (load - LOAD_INDEX[0]) / (LOAD_INDEX[1] - LOAD_INDEX[0])
+    low = rows[0][0] + v * (rows[0][1] - rows[0][0])
+    high = rows[1][0] + v * (rows[1][1] - rows[1][0])
+    return low + u * (high - low)
+
+
+def fixed_point(arc):
+    """root of Ceff(window(C)) - C by bisection, falling edge at 50%, 20% to 80%, derate 1"""
+    def excess(load):
+        window = 0.5 * bilinear(arc.transition.values, arc.slew, load) / 0.6
+        tau = arc.r * arc.c2
+        return arc.c1 + arc.c2 * (1 - tau / window * (1 - math.exp(-window / tau))) - load
+
+    low, high = arc.c1, arc.c1 + arc.c2
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+class RecordingTable(check.Table):
+    def __init__(self, *args):
+        super().__init__(*args)
+        self.loads = []
+
+    def lookup(self, x, y):
+        self.loads.append(y)
+        return super().lookup(x, y)
+
+
+class EstimateTest(unittest.TestCase):
+    # output threshold 30% so that the falling and rising windows differ
+    levels = (0.3, 0.2, 0.8)
+
+    def estimate(self, edge):
+        return check.linear_estimate(5e-12, 50e-12, 100e-12, edge, self.levels, 1.2, 0.6)
+
+    def test_falling_by_value(self):
+        # slope 0.6 * 1.2 / (0.6 * 100 ps) = 12 V/ns, anchor 0.6 V before t50, ramp start 0.12 V before that
+        estimate = self.estimate("fall")
+        self.assertAlmostEqual(estimate.slope / 1.2e10, 1.0, delta=1e-12)
+        self.assertAlmostEqual(estimate.t50 * 1e12, 55.0, delta=1e-9)
+        self.assertAlmostEqual(estimate.anchor * 1e12, -5.0, delta=1e-9)
+        self.assertAlmostEqual(estimate.ramp_start * 1e12, -15.0, delta=1e-9)
+        self.assertAlmostEqual(estimate.window * 1e12, 70.0, delta=1e-9)
+
+    def test_rising_by_value(self):
+        estimate = self.estimate("rise")
+        self.assertAlmostEqual(estimate.anchor * 1e12, 35.0, delta=1e-9)
+        self.assertAlmostEqual(estimate.ramp_start * 1e12, 25.0, delta=1e-9)
+        self.assertAlmostEqual(estimate.window * 1e12, 30.0, delta=1e-9)
+
+    def test_falling_ceff_by_value(self):
+        # 0.2 + 0.8 (1 - (1 - exp(-0.175)) / 0.175) pF for the 70 ps window and tau2 = 400 ps; the
+        # rising window of 30 ps would give 0.22926 pF
+        ceff = check.closed_form_ceff(0.2e-12, 500.0, 0.8e-12, self.estimate("fall").window)
+        self.assertAlmostEqual(ceff / 0.2660892378e-12, 1.0, delta=1e-9)
+
+    def test_short_window_keeps_precision(self):
+        ceff = check.closed_form_ceff(0.2e-12, 500.0, 0.8e-12, 4e-18)
+        self.assertAlmostEqual((ceff - 0.2e-12) / (0.8e-12 * 0.5e-8), 1.0, delta=1e-6)
+
+    def test_unknown_edge_fails(self):
+        with self.assertRaisesRegex(check.CheckError, "not rise or fall"):
+            self.estimate("both")
+
+    def test_transition_not_positive_fails(self):
+        for transition in (0.0, -1e-12, math.nan):
+            with self.assertRaisesRegex(check.CheckError, "not positive"):
+                check.linear_estimate(0.0, 50e-12, transition, "fall", self.levels, 1.2, 0.6)
+
+
+class LoopTest(unittest.TestCase):
+    delay = [[20e-12, 300e-12], [60e-12, 400e-12]]
+    transition = [[30e-12, 500e-12], [80e-12, 600e-12]]
+
+    def test_converges_to_the_fixed_point(self):
+        arc = table_arc(self.delay, self.transition, 0.3e-12, 800.0, 1.5e-12)
+        ceff, passes = check.iterate_ceff(arc, LEVELS)
+        self.assertGreater(passes, 2)
+        self.assertAlmostEqual(ceff / fixed_point(arc), 1.0, delta=2e-5)
+
+    def test_start_is_clamped_to_the_last_load(self):
+        for c2, first in ((1.5e-12, 1.8e-12), (2.7e-12, 2e-12)):
+            arc = table_arc(self.delay, self.transition, 0.3e-12, 800.0, c2)
+            arc.delay = RecordingTable(SLEW_INDEX, LOAD_INDEX, self.delay)
+            check.iterate_ceff(arc, LEVELS)
+            self.assertAlmostEqual(arc.delay.loads[0] / first, 1.0, delta=1e-12)
+
+    def test_start_load_takes_the_least(self):
+        arc = table_arc(self.delay, self.transition, 0.0, 0.0, 0.0)
+        self.assertEqual(check.start_load(1.8e-12, arc), 1.8e-12)
+        self.assertEqual(check.start_load(2.5e-12, arc), 2e-12)
+        arc.transition = check.Table(SLEW_INDEX, [0.1e-12, 1.5e-12], self.transition)
+        self.assertEqual(check.start_load(1.8e-12, arc), 1.5e-12)
+        arc.delay, arc.transition = arc.transition, arc.delay
+        self.assertEqual(check.start_load(1.8e-12, arc), 1.5e-12)
+
+    # transition rises about 1.6 ps/fF against R = 1 kOhm, so each pass shrinks the change only by about 0.8
+    def slow_arc(self, last):
+        transition = [[last / 20, last], [last / 20 + 22e-12, last + 40e-12]]
+        return table_arc(self.delay, transition, 0.01e-12, 1000.0, 20e-12)
+
+    def test_thirty_passes_converge(self):
+        arc = self.slow_arc(3.16e-9)
+        ceff, passes = check.iterate_ceff(arc, LEVELS)
+        self.assertEqual(passes, 30)
+        self.assertAlmostEqual(ceff / fixed_point(arc), 1.0, delta=5e-4)
+
+    def test_thirty_one_passes_fail(self):
+        arc = self.slow_arc(3.2e-9)
+        with self.assertRaisesRegex(check.CheckError, "did not converge in 30 passes"):
+            check.iterate_ceff(arc, LEVELS)
+        self.assertEqual(check.iterate_ceff(arc, LEVELS, max_passes=31)[1], 31)
+
+    def test_lumped_net_is_its_total(self):
+        arc = table_arc(self.delay, self.transition, 0.7e-12, 0.0, 0.0, lumped=True)
+        self.assertEqual(check.iterate_ceff(arc, LEVELS), (0.7e-12, 0))
+
+    def test_ceff_just_past_twice_the_last_load_fails(self):
+        arc = table_arc(self.delay, self.transition, 3.999e-12, 0.0, 0.0, lumped=True)
+        self.assertEqual(check.iterate_ceff(arc, LEVELS)[0], 3.999e-12)
+        arc.c1 = 4.001e-12
+        with self.assertRaisesRegex(check.CheckError, "twice the table's last load"):
+            check.iterate_ceff(arc, LEVELS)
+
+    def test_slew_just_past_twice_the_last_slew_fails(self):
+        arc = table_arc(self.delay, self.transition, 0.3e-12, 800.0, 1.5e-12, slew=1.999e-9)
+        check.iterate_ceff(arc, LEVELS)
+        arc.slew = 2.001e-9
+        with self.assertRaisesRegex(check.CheckError, "twice the table's last slew"):
+            check.iterate_ceff(arc, LEVELS)
+
+    def test_lumped_ratio_limit(self):
+        # |y2| against 1e-9 of y1 times the transition, 1e-12 * 100e-12 * 1e-9 = 1e-31
+        self.assertTrue(check.is_lumped(1e-12, -0.999e-31, 1e-50, 100e-12))
+        self.assertFalse(check.is_lumped(1e-12, -1.001e-31, 1e-50, 100e-12))
+        self.assertTrue(check.is_lumped(1e-12, 0.0, 0.0, 100e-12))
+
+
+class LibertyGroupTest(unittest.TestCase):
+    def test_nested_groups(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = check.parse_liberty(write(folder, "a.lib", ARCS_LIBERTY))
+        cell = root.children("cell")[0]
+        self.assertEqual(cell.args, ["sg13g2_nand2_1"])
+        timings = cell.children("pin")[0].children("timing")
+        self.assertEqual([timing.simple["related_pin"] for timing in timings], ["B", "A"])
+        table = timings[1].children("cell_fall")[0]
+        self.assertEqual(table.args, ["t2x2"])
+        self.assertEqual(table.complex["values"], ["0.012, 0.41", "0.22, 0.81"])
+        self.assertEqual(root.children("lu_table_template")[0].complex["index_2"], ["0.01, 1"])
+
+    def garbled(self, old, new, pattern):
+        text = ARCS_LIBERTY.replace(old, new, 1)
+        self.assertNotEqual(text, ARCS_LIBERTY)
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, "a.lib", text)
+            with self.assertRaisesRegex(check.CheckError, pattern):
+                check.parse_liberty(path)
+
+    def test_unclosed_group_fails(self):
+        self.garbled("\n}\n", "\n", "has no closing brace")
+
+    def test_brace_in_arguments_fails(self):
+        line = line_of(ARCS_LIBERTY, "pin (Y)")
+        self.garbled("pin (Y) {", "pin (Y {", rf"a\.lib:{line}: unexpected '{{'")
+
+    def test_attribute_without_value_fails(self):
+        line = line_of(ARCS_LIBERTY, "direction : output")
+        self.garbled("direction : output;", "direction : ;", rf"a\.lib:{line}: attribute direction has no value")
+
+    def test_text_after_library_fails(self):
+        self.garbled("\n}\n", "\n}\ncell (x) { }\n", "text after the library group")
+
+
+class ArcTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.library = check.Library(write(self.folder.name, "a.lib", ARCS_LIBERTY))
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def corner(self, related, edge):
+        delay, transition = self.library.arc("sg13g2_nand2_1", related, "Y", edge)
+        return round(delay.lookup(0.1e-9, 0.01e-12) * 1e12, 6), round(transition.lookup(0.1e-9, 0.01e-12) * 1e12, 6)
+
+    def test_picks_pin_and_edge_by_value(self):
+        self.assertEqual(self.corner("A", "fall"), (12.0, 22.0))
+        self.assertEqual(self.corner("A", "rise"), (11.0, 21.0))
+        self.assertEqual(self.corner("B", "fall"), (32.0, 42.0))
+        self.assertEqual(self.corner("B", "rise"), (31.0, 41.0))
+
+    def test_missing_arc_fails(self):
+        with self.assertRaisesRegex(check.CheckError, "no timing arc from C"):
+            self.library.arc("sg13g2_nand2_1", "C", "Y", "fall")
+
+    def test_unknown_edge_fails(self):
+        with self.assertRaisesRegex(check.CheckError, "not rise or fall"):
+            self.library.arc("sg13g2_nand2_1", "A", "Y", "falling")
+
+    def test_two_groups_from_one_pin_fail(self):
+        text = ARCS_LIBERTY.replace('related_pin : "B";', 'related_pin : "A";\n        when : "B";')
+        path = write(self.folder.name, "b.lib", text)
+        with self.assertRaisesRegex(check.CheckError, "2 timing groups from A"):
+            check.Library(path).arc("sg13g2_nand2_1", "A", "Y", "fall")
+
+    def test_non_combinational_group_is_skipped(self):
+        text = ARCS_LIBERTY.replace('related_pin : "B";', 'related_pin : "A";\n        timing_type : three_state_enable;')
+        path = write(self.folder.name, "c.lib", text)
+        delay, _ = check.Library(path).arc("sg13g2_nand2_1", "A", "Y", "fall")
+        self.assertAlmostEqual(delay.lookup(0.1e-9, 0.01e-12) / 12e-12, 1.0, delta=1e-12)
+
+
+def group(edge="fall", **changes):
+    item = {"instance": "d", "cell": "sg13g2_inv_4", "related_pin": "A", "pin": "Y", "output_edge": edge,
+            "input_slew_ps": 400.0, "net": "w", "sinks": ["r/A"], "ceff_ff": 100.0, "iopath_ps": 200.0}
+    item.update(changes)
+    return item
+
+
+class BuildArcTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.spef = check.parse_spef(write(self.folder.name, "a.spef", SPEF))
+        self.library = check.Library(write(self.folder.name, "a.lib", LIBERTY))
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_falling_arc_by_value(self):
+        arc = check.build_arc(group("fall"), self.spef, self.library)
+        # the receiver's fall capacitance, 12.7 fF, joins the 0.3 pF of wire
+        self.assertAlmostEqual(arc.moments[0] / 0.3127e-12, 1.0, delta=1e-12)
+        self.assertAlmostEqual((arc.c1 + arc.c2) / 0.3127e-12, 1.0, delta=1e-12)
+        self.assertFalse(arc.lumped)
+        self.assertAlmostEqual(arc.delay.lookup(1e-9, 2e-12) / 0.8e-9, 1.0, delta=1e-12)
+        self.assertAlmostEqual(arc.transition.lookup(1e-9, 1e-12) / 1.3e-9, 1.0, delta=1e-12)
+        self.assertAlmostEqual(arc.delay_hop / 200e-12, 1.0, delta=1e-12)
+        self.assertAlmostEqual(arc.ceff_hop / 100e-15, 1.0, delta=1e-12)
+
+    def test_rising_arc_by_value(self):
+        arc = check.build_arc(group("rise"), self.spef, self.library)
+        self.assertAlmostEqual(arc.moments[0] / 0.3125e-12, 1.0, delta=1e-12)
+        self.assertAlmostEqual(arc.delay.lookup(1e-9, 1e-12) / 0.9e-9, 1.0, delta=1e-12)
+        self.assertAlmostEqual(arc.transition.lookup(1e-9, 1e-12) / 1.4e-9, 1.0, delta=1e-12)
+
+    def test_other_driver_fails(self):
+        with self.assertRaisesRegex(check.CheckError, "SPEF driver d:Y is not e:Y"):
+            check.build_arc(group(instance="e"), self.spef, self.library)
+
+    def test_other_sinks_fail(self):
+        with self.assertRaisesRegex(check.CheckError, "differ from the CSV sinks"):
+            check.build_arc(group(sinks=["r/A", "q/A"]), self.spef, self.library)
+
+    def test_missing_net_fails(self):
+        with self.assertRaisesRegex(check.CheckError, "net v is not in the SPEF"):
+            check.build_arc(group(net="v"), self.spef, self.library)
+
+
+CSV_HEADER = ("instance,cell,related_pin,pin,output_edge,input_slew_ps,net,sink,ceff_ff,iopath_ps,t50_ps,"
+              "driver_pin_ps,sink_delay_ps,sink_slew_ps,interconnect_ps\n")
+
+
+def csv_row(sink="r/A", ceff="100.0000", iopath="200.000", edge="fall", cell="sg13g2_inv_4"):
+    return f"d,{cell},A,Y,{edge},400.000,w,{sink},{ceff},{iopath},{iopath},1,2,3,4\n"
+
+
+class DelayCsvTest(unittest.TestCase):
+    def read(self, text, cells=("sg13g2_inv_4",)):
+        with tempfile.TemporaryDirectory() as folder:
+            return check.read_groups(write(folder, "a.csv", text), list(cells))
+
+    def test_rows_group_by_arc(self):
+        groups = self.read(CSV_HEADER + csv_row() + csv_row(sink="q/A") + csv_row(edge="rise", ceff="90.0000")
+                           + csv_row(cell="sg13g2_buf_8"))
+        self.assertEqual([(item["output_edge"], item["sinks"]) for item in groups],
+                         [("fall", ["r/A", "q/A"]), ("rise", ["r/A"])])
+        self.assertEqual(groups[0]["iopath_ps"], 200.0)
+        self.assertEqual(groups[1]["ceff_ff"], 90.0)
+
+    def test_missing_iopath_column_fails(self):
+        with self.assertRaisesRegex(check.CheckError, "columns missing: iopath_ps"):
+            self.read(CSV_HEADER.replace("iopath_ps,", "") + "d,sg13g2_inv_4,A,Y,fall,400,w,r/A,100,1,1,2,3,4\n")
+
+    def test_garbled_number_fails_with_line(self):
+        with self.assertRaisesRegex(check.CheckError, r"a\.csv:3: '2o0\.000' is not a number"):
+            self.read(CSV_HEADER + csv_row() + csv_row(sink="q/A", iopath="2o0.000"))
+
+    def test_short_row_fails(self):
+        with self.assertRaisesRegex(check.CheckError, r"a\.csv:2: 14 fields"):
+            self.read(CSV_HEADER + csv_row().replace(",4\n", "\n"))
+
+    def test_differing_ceff_within_arc_fails(self):
+        with self.assertRaisesRegex(check.CheckError, r"a\.csv:3: ceff_ff differs from line 2"):
+            self.read(CSV_HEADER + csv_row() + csv_row(sink="q/A", ceff="100.0001"))
+
+    def test_repeated_sink_fails(self):
+        with self.assertRaisesRegex(check.CheckError, "sink r/A appears twice"):
+            self.read(CSV_HEADER + csv_row() + csv_row())
+
+    def test_cell_without_rows_fails(self):
+        with self.assertRaisesRegex(check.CheckError, "no rows for cell sg13g2_buf_8"):
+            self.read(CSV_HEADER + csv_row(), cells=("sg13g2_inv_4", "sg13g2_buf_8"))
+
+    def test_empty_file_fails(self):
+        with self.assertRaisesRegex(check.CheckError, "file is empty"):
+            self.read("")
+
+
+def compared(ceff_hop, ceff_check, delay_hop, delay_check, ceff_spice=None):
+    arc = check.Arc()
+    arc.ceff_hop, arc.ceff_check, arc.delay_hop, arc.delay_check = ceff_hop, ceff_check, delay_hop, delay_check
+    arc.ceff_spice = ceff_check if ceff_spice is None else ceff_spice
+    return arc
+
+
+class FigureTest(unittest.TestCase):
+    def test_worst_unequal_both_orders(self):
         self.assertEqual(check.worst([1.5, 7.25]), (7.25, 1))
         self.assertEqual(check.worst([7.25, 1.5]), (7.25, 0))
 
-    def test_empty_fails(self):
+    def test_worst_of_nothing_fails(self):
         with self.assertRaises(check.CheckError):
             check.worst([])
 
+    def test_delay_error_floor_both_sides(self):
+        below = compared(1e-12, 1e-12, 32e-12, 30e-12)
+        above = compared(1e-12, 1e-12, 86e-12, 80e-12)
+        check.errors(below)
+        check.errors(above)
+        self.assertAlmostEqual(below.delay_error, 5.0, delta=1e-9)
+        self.assertAlmostEqual(above.delay_error, 7.5, delta=1e-9)
+
+    def test_each_figure_takes_its_own_worst(self):
+        # the first arc is worse in Ceff and charge, the second in delay
+        first = compared(1.1e-12, 1e-12, 101e-12, 100e-12, ceff_spice=0.98e-12)
+        second = compared(1.02e-12, 1e-12, 103e-12, 100e-12, ceff_spice=0.99e-12)
+        for arcs in ([first, second], [second, first]):
+            figures = check.evaluate(arcs)
+            self.assertAlmostEqual(figures["ceff_error_pct"], 10.0, delta=1e-9)
+            self.assertAlmostEqual(figures["ceff_delay_error_pct"], 3.0, delta=1e-9)
+            self.assertAlmostEqual(figures["ceff_charge_error_pct"], 100 * 0.02 / 0.98, delta=1e-9)
+
+    def test_deck_covers_every_arc(self):
+        def ramp(slope, window):
+            arc = check.Arc()
+            arc.edge, arc.supply, arc.c1, arc.r, arc.c2 = "fall", 1.2, 1e-13, 100.0, 2e-13
+            arc.slope, arc.window = slope, window
+            return arc
+
+        slow, fast = ramp(1.2e9, 500e-12), ramp(1.2e10, 50e-12)
+        for arcs in ([slow, fast], [fast, slow]):
+            text = check.deck(arcs)
+            self.assertIn(f".tran {50e-12 / 4000!r} {1e-9!r} ", text)
+
+
+class MainTest(unittest.TestCase):
+    def run_main(self, folder, ceff_ff, iopath_ps):
+        paths = [write(folder, "a.lib", LIBERTY), write(folder, "a.spef", SPEF)]
+        rows = "".join(csv_row(edge=edge, ceff=f"{ceff_ff[edge]:.4f}", iopath=f"{iopath_ps[edge]:.3f}")
+                       for edge in ("fall", "rise"))
+        paths.append(write(folder, "a.csv", CSV_HEADER + rows))
+        with redirect_stdout(io.StringIO()) as out, redirect_stderr(io.StringIO()):
+            status = check.main(["--lib", paths[0], "--spef", paths[1], "--delay-csv", paths[2],
+                                 "--cells", "sg13g2_inv_4", "--work", os.path.join(folder, "work")])
+        self.assertEqual(status, 0)
+        figures = {}
+        for line in out.getvalue().splitlines():
+            name, _, value = line.partition(" = ")
+            figures[name] = float(value)
+        self.assertEqual(sorted(figures), ["ceff_charge_error_pct", "ceff_delay_error_pct", "ceff_error_pct"])
+        return figures
+
+    def own_values(self, folder):
+        spef = check.parse_spef(write(folder, "b.spef", SPEF))
+        library = check.Library(write(folder, "b.lib", LIBERTY))
+        ceff, iopath = {}, {}
+        for edge in ("fall", "rise"):
+            arc = check.build_arc(group(edge), spef, library)
+            check.second_ceff(arc, library)
+            ceff[edge], iopath[edge] = arc.ceff_check * 1e15, arc.delay_check * 1e12
+        return ceff, iopath
+
+    def test_agreeing_csv_gives_small_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            ceff, iopath = self.own_values(folder)
+            figures = self.run_main(folder, ceff, iopath)
+        self.assertLess(figures["ceff_error_pct"], 0.001)
+        self.assertLess(figures["ceff_delay_error_pct"], 0.001)
+        self.assertLess(figures["ceff_charge_error_pct"], 0.5)
+
+    def test_total_capacitance_as_ceff_is_caught(self):
+        total = {"fall": 312.7, "rise": 312.5}
+        with tempfile.TemporaryDirectory() as folder:
+            ceff, iopath = self.own_values(folder)
+            figures = self.run_main(folder, total, iopath)
+        expected = max(100 * (total[edge] - ceff[edge]) / ceff[edge] for edge in total)
+        self.assertGreater(expected, 1)
+        self.assertAlmostEqual(figures["ceff_error_pct"], expected, delta=1e-3)
+
+    def test_missing_input_exits_non_zero(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with redirect_stderr(io.StringIO()) as errors:
+                status = check.main(["--lib", os.path.join(folder, "none.lib"), "--spef", "x", "--delay-csv", "y",
+                                     "--cells", "sg13g2_inv_4", "--work", folder])
+        self.assertNotEqual(status, 0)
+        self.assertIn("none.lib", errors.getvalue())
+
 
 class InputTest(unittest.TestCase):
-    def write(self, folder, name, text):
-        path = os.path.join(folder, name)
-        with open(path, "w", encoding="utf-8") as handle:
-            handle.write(text)
-        return path
-
     def test_spef_parses(self):
         with tempfile.TemporaryDirectory() as folder:
-            spef = check.parse_spef(self.write(folder, "a.spef", SPEF))
+            spef = check.parse_spef(write(folder, "a.spef", SPEF))
         net = spef.nets["w"]
         self.assertEqual(net.driver, "d:Y")
         self.assertEqual(net.sinks, ["r:A"])
@@ -201,23 +669,20 @@ class InputTest(unittest.TestCase):
 
     def test_liberty_parses(self):
         with tempfile.TemporaryDirectory() as folder:
-            library = check.Library(self.write(folder, "a.lib", LIBERTY))
+            library = check.Library(write(folder, "a.lib", LIBERTY))
         self.assertAlmostEqual(library.pin_capacitance("sg13g2_inv_4", "A", "rise") / 12.5e-15, 1.0, delta=1e-12)
         self.assertAlmostEqual(library.pin_capacitance("sg13g2_inv_4", "A", "fall") / 12.7e-15, 1.0, delta=1e-12)
-        delay, transition = library.arc("sg13g2_inv_4", "A", "Y", "fall")
-        self.assertAlmostEqual(delay.lookup(1e-9, 2e-12) / 0.8e-9, 1.0, delta=1e-12)
-        self.assertAlmostEqual(transition.lookup(1e-9, 1e-12) / 1.3e-9, 1.0, delta=1e-12)
         self.assertEqual(library.levels["rise"], (0.5, 0.2, 0.8))
 
     def test_liberty_missing_header_attribute_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            path = self.write(folder, "a.lib", LIBERTY.replace("  nom_voltage : 1.2;\n", ""))
+            path = write(folder, "a.lib", LIBERTY.replace("  nom_voltage : 1.2;\n", ""))
             with self.assertRaisesRegex(check.CheckError, "nom_voltage"):
                 check.Library(path)
 
     def test_garbled_liberty_fails_with_line(self):
         with tempfile.TemporaryDirectory() as folder:
-            path = self.write(folder, "a.lib", LIBERTY.replace('values ("0.02, 1", "0.3, 1.4");', 'values ("0.02, x", "0.3, 1.4");'))
+            path = write(folder, "a.lib", LIBERTY.replace('values ("0.02, 1", "0.3, 1.4");', 'values ("0.02, x", "0.3, 1.4");'))
             library = check.Library(path)
             with self.assertRaisesRegex(check.CheckError, r"a\.lib:33:"):
                 library.arc("sg13g2_inv_4", "A", "Y", "rise")
@@ -230,30 +695,16 @@ class InputTest(unittest.TestCase):
     def test_garbled_spef_line_fails_with_line(self):
         garbled = SPEF.replace("2 *1:1 *3:A 50", "2 *1:1 *3:A fifty")
         with tempfile.TemporaryDirectory() as folder:
-            path = self.write(folder, "a.spef", garbled)
+            path = write(folder, "a.spef", garbled)
             with self.assertRaisesRegex(check.CheckError, r"a\.spef:26:"):
                 check.parse_spef(path)
 
     def test_unknown_spef_line_fails(self):
         garbled = SPEF.replace("*CAP\n1 *2:Y", "*CAP\n1 *2:Y 0.1 extra\n1 *2:Y")
         with tempfile.TemporaryDirectory() as folder:
-            path = self.write(folder, "a.spef", garbled)
+            path = write(folder, "a.spef", garbled)
             with self.assertRaisesRegex(check.CheckError, r"a\.spef:21:"):
                 check.parse_spef(path)
-
-    def test_missing_input_exits_non_zero(self):
-        with tempfile.TemporaryDirectory() as folder:
-            with redirect_stderr(io.StringIO()) as errors:
-                status = check.main(["--lib", os.path.join(folder, "none.lib"), "--spef", "x", "--delay-csv", "y",
-                                     "--cells", "sg13g2_inv_4", "--work", folder])
-        self.assertNotEqual(status, 0)
-        self.assertIn("none.lib", errors.getvalue())
-
-    def test_missing_column_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = self.write(folder, "a.csv", "instance,cell,output_edge\nd,sg13g2_inv_4,rise\n")
-            with self.assertRaisesRegex(check.CheckError, "columns missing"):
-                check.read_groups(path, ["sg13g2_inv_4"])
 
 
 class SpiceTest(unittest.TestCase):
@@ -267,8 +718,8 @@ class SpiceTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             check.run_ngspice([arc], folder, "point")
         expected = check.closed_form_ceff(arc.c1, arc.r, arc.c2, arc.window)
-        self.assertLess(abs(arc.ceff_check - expected) / expected, 0.005)
-        self.assertTrue(math.isfinite(arc.ceff_check))
+        self.assertTrue(math.isfinite(arc.ceff_spice))
+        self.assertLess(abs(arc.ceff_spice - expected) / expected, 0.005)
 
 
 if __name__ == "__main__":
