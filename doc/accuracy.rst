@@ -19,18 +19,47 @@ sg13g2_buf_8    rise   +2.65        -0.18      +23.89  -3.64
 
 The stage delay runs from the driver input's 50% crossing to the sink's 50% crossing, and the sink slew is its 20% to 80% time. Both are gated at 5 by the spec rows r1_inv_4_stage_delay, r1_inv_4_sink_slew, r1_buf_8_stage_delay and r1_buf_8_sink_slew. IOPATH is D(s, Ceff) against the driver pin's own 50% crossing in ngspice, and INTERCONNECT is the sink crossing minus t50 against the pin-to-sink time in ngspice. Their split is a convention, so they are printed and not gated. On the resistive line the real pin crosses well before D(s, Ceff) for sg13g2_buf_8, which is why its IOPATH error is large while the sum to each sink holds. With the quasi-static table of the earlier model the same run gave +3.28 and +3.26 (sg13g2_inv_4) and +2.36 and +2.39 (sg13g2_buf_8) in stage delay, at commit 8885add.
 
-The rows r1_inv_4_ceff and r1_buf_8_ceff compare D(s, Ceff) at HopDelay's Ceff with D at the Ceff that benches/ceff_check.py finds by driving its own pi model of the SPEF in ngspice with the same ramp. They gave 0.0019 and 0.0005. In the same signoff run the faults were caught as follows.
+In the same signoff run the faults pi_swap and ceff_total were caught as follows.
 
 ==================  =======================  ==========
 fault               row                      value
 ==================  =======================  ==========
 pi_swap             r1_inv_4_stage_delay     15.03
 ceff_total          r1_inv_4_stage_delay     15.61
-pi_swap_ceff        r1_buf_8_ceff            148.97
-ceff_total_ceff     r1_buf_8_ceff            161.42
 ==================  =======================  ==========
 
 signoff's own checks passed in that run: liberty, logic, arcs (18 items), reference (median 8.59% against the kit's typical tables over 988 entries, bound 25%) and rebuilt.
+
+Second Ceff on line2k
+---------------------
+
+The spec rows r1_inv_4_ceff and r1_buf_8_ceff hold HopDelay's D(s, Ceff) against a second Ceff, which benches/ceff_check.py computes for every driver arc of the cell. The script shares only its inputs with HopDelay: the written library, the SPEF, and HopDelay's delay CSV, which names the arcs and their input slews and holds the values that are compared. Its SPEF and Liberty readers, pi model, table look-up and Ceff loop are its own. The loop is the one in doc/method.rst, except that it starts at C1 + C2 clamped to the table's last load index, where HopDelay starts at C1 + C2 itself. The converged ramp of each arc then drives the script's pi model in ngspice, and the charge delivered from the ramp start to t50 is compared with the closed form.
+
+=====================  =========================================================  =================
+figure                 worst over the cell's arcs                                 gate
+=====================  =========================================================  =================
+ceff_delay_error_pct   100 \|D_csv - D\| / max(\|D\|, 40 ps), D_csv in iopath_ps  5, rows r1_*_ceff
+ceff_error_pct         100 \|Ceff_csv - Ceff\| / Ceff, Ceff_csv in ceff_ff        printed only
+ceff_charge_error_pct  100 \|Ceff - Q / dV\| / (Q / dV)                           printed only
+=====================  =========================================================  =================
+
+In the last row Q is the charge that ngspice integrates over the window and dV is the swing from the starting rail to the output threshold. The figures below were printed by benches/ceff_check.py at commit 3314a9b, called as benches/r1.sh calls it, on the delay CSV of ``hopdelay delay`` on line2k from a Release build of commit 7837e80 with the committed library liberty/hopdelay_typ.lib.
+
+==============  ====================  ==============  =====================
+cell            ceff_delay_error_pct  ceff_error_pct  ceff_charge_error_pct
+==============  ====================  ==============  =====================
+sg13g2_inv_4    0.0000                0.0000          0.0022
+sg13g2_buf_8    0.0002                0.0000          0.0006
+==============  ====================  ==============  =====================
+
+On line2k both loops start below the last load index of 12 pF (3.05 pF for sg13g2_inv_4 and 3.04 pF for sg13g2_buf_8), so the clamp does not act. The script converged in 7 to 11 passes, to 0.73 to 0.86 pF for sg13g2_inv_4 and 0.61 to 0.65 pF for sg13g2_buf_8, and the two Ceffs agree to the digits that the CSV prints. The same run on the CSVs of builds of 7837e80 with each fault patch applied gave the following values of ceff_delay_error_pct.
+
+==========  ============  ============
+patch       sg13g2_inv_4  sg13g2_buf_8
+==========  ============  ============
+pi_swap     263.88        246.11
+ceff_total  280.09        267.23
+==========  ============  ============
 
 Playback of the stage models
 ----------------------------
