@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ceff of HopDelay against an independent pi model driven in ngspice (bench r1)."""
+"""A second Ceff from the written library and the SPEF, against HopDelay's delay CSV (bench r1)."""
 
 import argparse
 import csv
