@@ -1,5 +1,6 @@
 #include "dcalc/ceff.h"
 
+#include <algorithm>
 #include <cmath>
 
 #include <fmt/format.h>
@@ -63,7 +64,7 @@ CeffResult iterate_ceff(const PiModel& pi, const EdgeLookup& lookup, double inpu
     return result;
   }
 
-  double ceff = pi.c1 + pi.c2;
+  double ceff = std::min(pi.c1 + pi.c2, limits.last_load);
   for (int pass = 1; pass <= limits.max_passes; ++pass) {
     EdgeTables tables = lookup(ceff);
     LinearEstimate estimate = linear_estimate(input_time, tables.delay, tables.transition, rising, levels);

@@ -1,5 +1,6 @@
 #pragma once
 #include <functional>
+#include <limits>
 #include <string>
 
 #include "liberty/library.h"
@@ -46,6 +47,7 @@ using EdgeLookup = std::function<EdgeTables(double load)>;
 struct CeffLimits {
   int max_passes = 30;
   double tolerance = 1e-4;  // change relative to the new value
+  double last_load = std::numeric_limits<double>::infinity();  // the tables' last load index
 };
 
 struct CeffResult {
@@ -56,7 +58,7 @@ struct CeffResult {
   bool lumped = false;
 };
 
-// starts at C1 + C2; pass n looks up at the previous value and stops when the change is below the
+// starts at C1 + C2, no higher than the last load index; pass n looks up at the previous value and stops when the change is below the
 // tolerance. Not converging within the passes throws naming net, arc and the last two values.
 CeffResult iterate_ceff(const PiModel& pi, const EdgeLookup& lookup, double input_time, bool rising,
                         const EdgeLevels& levels, const std::string& net, const std::string& arc,

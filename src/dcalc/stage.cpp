@@ -152,8 +152,14 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   Moments moments = admittance_moments(tree);
   EdgeTables at_total = tables(moments.y1);
   result.pi = pi_model(moments, at_total.transition, net.name);
+  CeffLimits limits = options.limits;
+  const Table2& delay = request.rising ? arc.cell_rise : arc.cell_fall;
+  const Table2& transition = request.rising ? arc.rise_transition : arc.fall_transition;
+  if (!delay.index_2.empty() && !transition.index_2.empty()) {
+    limits.last_load = std::min(limits.last_load, std::min(delay.index_2.back(), transition.index_2.back()));
+  }
   result.ceff = iterate_ceff(result.pi, tables, input_time, request.rising, levels, net.name, request.arc_name,
-                             options.limits);
+                             limits);
   const LinearEstimate& estimate = result.ceff.estimate;
 
   // a lumped net switches with its driver pin

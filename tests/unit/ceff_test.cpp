@@ -122,6 +122,22 @@ double relative_change_of_pass_one(double transition) {
   return std::abs(ceff - 3e-12) / ceff;
 }
 
+// the first look-up, with the last load index just below and just above C1 + C2
+TEST(Ceff, FirstPassStartsNoHigherThanTheLastLoad) {
+  for (double last : {2.999e-12, 3.001e-12}) {
+    std::vector<double> loads;
+    EdgeLookup lookup = [&loads](double load) {
+      loads.push_back(load);
+      return EdgeTables{0.3e-9, 1.2e-9};
+    };
+    CeffLimits limits;
+    limits.last_load = last;
+    iterate_ceff(sample_pi(), lookup, 0, false, kit_levels(), "n", "A->Y", limits);
+    ASSERT_FALSE(loads.empty());
+    EXPECT_DOUBLE_EQ(loads.front(), std::min(last, 3e-12));
+  }
+}
+
 TEST(Ceff, ChangeJustBelowTheTolerance) {
   double t = transition_for(3e-12 / (1 + 0.99e-4));
   double change = relative_change_of_pass_one(t);
