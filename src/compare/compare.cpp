@@ -7,6 +7,7 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 #include <tuple>
 
@@ -248,8 +249,37 @@ std::string worst_by_cell_and_edge(const std::vector<ComparePoint>& points) {
   return out;
 }
 
+std::vector<CompareCase> compare_cases(const std::vector<std::string>& hopdelay,
+                                       const std::vector<std::string>& reference,
+                                       const std::vector<std::string>& labels) {
+  if (hopdelay.empty() || hopdelay.size() != reference.size()) {
+    throw Error(fmt::format("{} HopDelay files for {} reference files; give them in pairs", hopdelay.size(),
+                            reference.size()));
+  }
+  if (!labels.empty() && labels.size() != hopdelay.size()) {
+    throw Error(fmt::format("{} labels for {} pairs of files", labels.size(), hopdelay.size()));
+  }
+  std::vector<CompareCase> cases;
+  std::set<std::string> seen;
+  for (size_t k = 0; k < hopdelay.size(); ++k) {
+    CompareCase item{labels.empty() ? std::string() : labels[k], hopdelay[k], reference[k]};
+    if (item.label.empty()) {
+      std::string name = hopdelay[k].substr(hopdelay[k].find_last_of('/') + 1);
+      item.label = name.substr(0, name.find('.'));
+    }
+    if (!seen.insert(item.label).second) throw Error("two cases are labelled " + item.label);
+    cases.push_back(item);
+  }
+  return cases;
+}
+
 std::string compare_report(const std::vector<ComparePoint>& points) {
+  std::set<std::string> labels;
+  for (const auto& p : points) labels.insert(p.label);
+  const bool several = labels.size() > 1;
+
   std::string out;
+  if (several) out += fmt::format("{:<10} ", "case");
   out += fmt::format("{:<14} {:<5} {:<18} | {:>9} {:>9} {:>7} | {:>9} {:>9} {:>7} | {:>9} {:>9} {:>7} | {:>9} {:>9} {:>7}\n",
                      "instance", "edge", "sink", "delay", "ngspice", "err %", "slew", "ngspice", "err %", "iopath",
                      "pin", "err %", "intercon", "ngspice", "err %");
@@ -263,6 +293,7 @@ std::string compare_report(const std::vector<ComparePoint>& points) {
     slew_errors.push_back(slew_error);
     iopath_errors.push_back(iopath_error);
     interconnect_errors.push_back(interconnect_error);
+    if (several) out += fmt::format("{:<10} ", p.label);
     out += fmt::format(
         "{:<14} {:<5} {:<18} | {:9.1f} {:9.1f} {:7.2f} | {:9.1f} {:9.1f} {:7.2f} | {:9.1f} {:9.1f} {:7.2f} | {:9.1f} "
         "{:9.1f} {:7.2f}\n",
@@ -276,7 +307,17 @@ std::string compare_report(const std::vector<ComparePoint>& points) {
   out += histogram("IOPATH error against the driver pin crossing (not gated)", iopath_errors) + "\n";
   out += histogram("INTERCONNECT error against the pin-to-sink time (not gated)", interconnect_errors) + "\n";
 
-  out += worst_by_cell_and_edge(points) + "\n";
+  if (several) {
+    for (const auto& label : labels) {
+      std::vector<ComparePoint> own;
+      for (const auto& p : points) {
+        if (p.label == label) own.push_back(p);
+      }
+      out += label + ": " + worst_by_cell_and_edge(own) + "\n";
+    }
+  } else {
+    out += worst_by_cell_and_edge(points) + "\n";
+  }
 
   auto pairs = [&points](double ComparePoint::*value, double ComparePoint::*reference) {
     std::vector<std::pair<double, double>> list;

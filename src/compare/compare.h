@@ -28,6 +28,7 @@ struct ComparePoint {
   double slew = 0, slew_reference = 0;
   double iopath = 0, iopath_reference = 0;              // against the driver pin's crossing
   double interconnect = 0, interconnect_reference = 0;  // against pin-to-sink time
+  std::string label;  // the case, when several are compared at once
 };
 
 // joins on instance, output_edge and sink; a row on one side only throws. An empty cell set keeps all.
@@ -52,7 +53,20 @@ double signed_worst(const std::vector<double>& errors);
 // one line of signed worst errors for each cell and output edge
 std::string worst_by_cell_and_edge(const std::vector<ComparePoint>& points);
 
-// the side-by-side table, the histograms and the "name = value" figures
+// the side-by-side table, the histograms and the "name = value" figures, worst over every case
 std::string compare_report(const std::vector<ComparePoint>& points);
+
+// one case of a comparison: a label and its two CSV files
+struct CompareCase {
+  std::string label;
+  std::string hopdelay;
+  std::string reference;
+};
+
+// labelled pairs of files; labels default to the HopDelay file's name up to its first dot and must
+// differ. Unequal counts of the two kinds of file throw.
+std::vector<CompareCase> compare_cases(const std::vector<std::string>& hopdelay,
+                                       const std::vector<std::string>& reference,
+                                       const std::vector<std::string>& labels);
 
 }  // namespace hop

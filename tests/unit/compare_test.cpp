@@ -76,6 +76,42 @@ TEST(Compare, JoinsAndReports) {
   EXPECT_THROW(hop::join_points(hop, reference, {"sg13g2_nand3_1"}), hop::Error);
 }
 
+// the same instance names in two cases; the worst is taken over both, whichever case holds it
+TEST(Compare, WorstOverSeveralCases) {
+  auto reference = hop::parse_csv(reference_header + reference_row("d1", "sg13g2_inv_4", "fall", "r1/A", 1000, 2000),
+                                   "reference.csv");
+  auto small = hop::parse_csv(hop_header + hop_row("d1", "sg13g2_inv_4", "fall", "r1/A", 1020, 2000), "a.csv");
+  auto large = hop::parse_csv(hop_header + hop_row("d1", "sg13g2_inv_4", "fall", "r1/A", 1070, 2000), "b.csv");
+  for (bool large_first : {true, false}) {
+    std::vector<hop::ComparePoint> points;
+    for (const auto& [label, table] : {std::pair{"line2k", large_first ? large : small},
+                                       std::pair{"short", large_first ? small : large}}) {
+      for (auto point : hop::join_points(table, reference, {})) {
+        point.label = label;
+        points.push_back(point);
+      }
+    }
+    std::string report = hop::compare_report(points);
+    EXPECT_NE(report.find("\nstage_delay_error_pct = 7.0000\n"), std::string::npos) << report;
+    EXPECT_NE(report.find("\nline2k: worst error"), std::string::npos) << report;
+    EXPECT_NE(report.find("\nshort: worst error"), std::string::npos) << report;
+  }
+}
+
+TEST(Compare, CasesComeInLabelledPairs) {
+  auto cases = hop::compare_cases({"out/line2k.delay.csv", "out/short.delay.csv"}, {"a.csv", "b.csv"}, {});
+  ASSERT_EQ(cases.size(), 2u);
+  EXPECT_EQ(cases[0].label, "line2k");
+  EXPECT_EQ(cases[1].label, "short");
+  EXPECT_EQ(cases[1].reference, "b.csv");
+  EXPECT_EQ(hop::compare_cases({"x.csv"}, {"y.csv"}, {"line100"})[0].label, "line100");
+
+  EXPECT_THROW(hop::compare_cases({"a.csv", "b.csv"}, {"a.ref.csv"}, {}), hop::Error);
+  EXPECT_THROW(hop::compare_cases({}, {}, {}), hop::Error);
+  EXPECT_THROW(hop::compare_cases({"a.csv"}, {"b.csv"}, {"one", "two"}), hop::Error);
+  EXPECT_THROW(hop::compare_cases({"x/line2k.csv", "y/line2k.csv"}, {"a.csv", "b.csv"}, {}), hop::Error);
+}
+
 TEST(Compare, RowOnOneSideOnlyFails) {
   auto hop = hop::parse_csv(hop_header + hop_row("d1", "sg13g2_inv_4", "fall", "r1/A", 1000, 2000) +
                                 hop_row("d1", "sg13g2_inv_4", "fall", "r2/A", 1000, 2000),
