@@ -23,8 +23,8 @@ struct LookupNote {
   bool extrapolated = false;
 };
 
-// bilinear inside the grid, linear beyond it; past twice the last index (or below the first by as
-// much as the last interval reaches) it throws
+// bilinear inside the grid and linear outside it on either side, which marks the note; a value past
+// twice the last index, or a negative one on an axis that starts at zero or above, throws
 double lookup(const Table2& table, double x1, double x2, LookupNote* note = nullptr);
 
 // one-axis variant for tables with a single index

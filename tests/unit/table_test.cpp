@@ -51,6 +51,35 @@ TEST(Lookup, ExtrapolatesLinearlyAndCounts) {
   EXPECT_FALSE(inside.extrapolated);
 }
 
+TEST(Lookup, JustBelowTheFirstIndexExtrapolatesAndCounts) {
+  // x1 = 0.9 and x2 = 9 are a tenth of the first interval below the first index values
+  // row 0 at 15: 1.5, row 1 at 15: 5.0, so 1.5 - 0.1 * 3.5
+  LookupNote below_first_row;
+  EXPECT_NEAR(lookup(sample_table(), 0.9, 15.0, &below_first_row), 1.15, 1e-12);
+  EXPECT_TRUE(below_first_row.extrapolated);
+
+  // row 0 at 9: 0.9, row 1 at 9: 2.6, halfway: 1.75
+  LookupNote below_first_column;
+  EXPECT_NEAR(lookup(sample_table(), 1.5, 9.0, &below_first_column), 1.75, 1e-12);
+  EXPECT_TRUE(below_first_column.extrapolated);
+
+  LookupNote below_both;
+  EXPECT_NEAR(lookup(sample_table(), 0.9, 9.0, &below_both), 0.73, 1e-12);
+  EXPECT_TRUE(below_both.extrapolated);
+
+  LookupNote one_axis;
+  EXPECT_NEAR(lookup1({1.0, 2.0, 4.0}, {3.0, 7.0, 11.0}, 0.9, &one_axis), 2.6, 1e-12);
+  EXPECT_TRUE(one_axis.extrapolated);
+}
+
+TEST(Lookup, ZeroIsTheLowLimitOnANonNegativeAxis) {
+  // at zero: row 0 at 15 is 1.5 and row 1 is 5.0, a whole interval below: -2
+  EXPECT_NEAR(lookup(sample_table(), 0.0, 15.0), -2.0, 1e-12);
+  EXPECT_NEAR(lookup(sample_table(), 1.5, 0.0), -0.5, 1e-12);
+  EXPECT_THROW(lookup(sample_table(), -1e-9, 15.0), Error);
+  EXPECT_THROW(lookup(sample_table(), 1.5, -1e-9), Error);
+}
+
 TEST(Lookup, JustInsideTwiceTheLastIndex) {
   EXPECT_NO_THROW(lookup(sample_table(), 7.999, 20.0));
   EXPECT_NO_THROW(lookup(sample_table(), 2.0, 79.99));

@@ -228,8 +228,6 @@ TEST(Transient, LevelCountMustMatchSinks) {
 
 // a weak driver (10 kohm behind its tables) on 100 ohm and 10 pF in 20 segments: the far end
 // crosses near 69 ns, more than a hundred times the wire's Elmore delay of 0.5 ns
-// a 10 kohm linear driver on 100 ohm and 10 pF in 20 segments: the crossing lies near 69 ns, far past
-// the wire's Elmore delay
 StageResult weak_driver_stage(const StageOptions& options, LookupCount& count) {
   const double rd = 10e3;
   const double r = 100;
@@ -299,7 +297,9 @@ TEST(Transient, WeakDriverOnACapacitiveLineCompletes) {
   double slope = 0.6 * kSupply / stage.ceff.tables.transition;
   double hand_slew = 0.3 * kSupply / slope + rd * c * std::log(2.5);
   EXPECT_NEAR(stage.sinks[0].slew / hand_slew, 1, 0.01);
-  EXPECT_NEAR(stage.sinks[0].crossing - t50, wire, 0.25e-9);
+
+  // within 0.1 ns, so a wire lag halved to 0.25 ns fails
+  EXPECT_NEAR(stage.sinks[0].crossing - t50, wire, 0.1e-9);
   EXPECT_NEAR(stage.ceff.ceff / c, 1, 0.01);
   EXPECT_EQ(count.extrapolated, 0);
 }
@@ -315,7 +315,7 @@ TEST(Transient, WeakDriverWithTheMatchedHandoverIsTheExponential) {
   ASSERT_TRUE(stage.simulated);
   EXPECT_FALSE(stage.handover_clamped);
   EXPECT_NEAR(stage.handover, rd * c * std::log(1 / 0.9), 0.1e-9);
-  EXPECT_NEAR(stage.sinks[0].crossing - rd * c * std::log(2.0), 0.5e-9, 0.25e-9);
+  EXPECT_NEAR(stage.sinks[0].crossing - rd * c * std::log(2.0), 0.5e-9, 0.1e-9);
   EXPECT_NEAR(stage.sinks[0].slew / (rd * c * std::log(4.0)), 1, 0.01);
   EXPECT_GT(stage.window_end, stage.sinks[0].crossing);
 }
