@@ -2,7 +2,7 @@ BUILD := build/cmake
 HOP := $(BUILD)/hopdelay
 JOBS ?= $(shell nproc)
 CORNER ?= typ
-CASE ?= line2k
+CASES ?= line2k line100 short
 LIB := build/lib/$(CORNER)/hopdelay_$(CORNER).lib
 APT_PACKAGES := cmake g++ make pkg-config rsync git patch python3 libgtest-dev libeigen3-dev libtomlplusplus-dev \
 	libcli11-dev libssl-dev libfmt-dev
@@ -41,23 +41,28 @@ grids: build
 	$(HOP) characterize --corner typ --refine --out $(LIB) --jobs $(JOBS)
 
 cases: build
-	$(HOP) cases tests/cases/$(CASE).toml
+	@for case in $(CASES); do $(HOP) cases tests/cases/$$case.toml || exit 1; done
 	@changed=$$(git status --porcelain -- tests/cases); \
 	if [ -n "$$changed" ]; then echo "error: regenerated cases differ from the committed ones:"; echo "$$changed"; git diff --stat -- tests/cases; exit 1; fi
 
 delay: build
 	@mkdir -p build/delay
-	$(HOP) delay --lib $(LIB) --verilog tests/cases/$(CASE)/design.v --sdc tests/cases/$(CASE)/design.sdc \
-	  --spef tests/cases/$(CASE)/design.spef --sdf build/delay/$(CASE).sdf --csv build/delay/$(CASE).csv
+	@for case in $(CASES); do \
+	  $(HOP) delay --lib $(LIB) --verilog tests/cases/$$case/design.v --sdc tests/cases/$$case/design.sdc \
+	    --spef tests/cases/$$case/design.spef --sdf build/delay/$$case.sdf --csv build/delay/$$case.csv || exit 1; \
+	done
 
 reference: build
 	@echo "reference started at $$($(STAMP))"
 	@start=$$(date +%s); \
-	$(HOP) reference --case tests/cases/$(CASE).toml --corner $(CORNER) --out build/reference/$(CASE).csv --jobs $(JOBS) && \
+	for case in $(CASES); do \
+	  $(HOP) reference --case tests/cases/$$case.toml --corner $(CORNER) --out build/reference/$$case.csv \
+	    --jobs $(JOBS) || exit 1; \
+	done; \
 	echo "reference took $$(( $$(date +%s) - start )) s"
 
 compare:
-	$(HOP) compare --hopdelay build/delay/$(CASE).csv --reference build/reference/$(CASE).csv
+	$(HOP) compare $(foreach case,$(CASES),--hopdelay build/delay/$(case).csv --reference build/reference/$(case).csv)
 
 read-all:
 	sta -no_init -exit sta/read_all.tcl
@@ -71,8 +76,7 @@ signoff:
 
 run: deps build
 	@[ -f $(LIB) ] || $(MAKE) --no-print-directory lib
-	$(HOP) cases tests/cases/$(CASE).toml
-	$(MAKE) --no-print-directory delay reference compare
+	$(MAKE) --no-print-directory cases delay reference compare
 
 check: deps
 	$(MAKE) --no-print-directory test

@@ -795,8 +795,8 @@ def report(arcs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="a second Ceff from the library and SPEF, against HopDelay's CSV")
     parser.add_argument("--lib", required=True)
-    parser.add_argument("--spef", required=True)
-    parser.add_argument("--delay-csv", required=True)
+    parser.add_argument("--spef", required=True, action="append", help="once for each case")
+    parser.add_argument("--delay-csv", required=True, action="append", help="once for each case, in the same order")
     parser.add_argument("--cells", required=True, help="comma-separated driver cells")
     parser.add_argument("--work", required=True)
     options = parser.parse_args(argv)
@@ -805,18 +805,21 @@ def main(argv=None):
         cells = [cell for cell in options.cells.split(",") if cell]
         if not cells:
             raise CheckError("--cells names no cell")
+        if len(options.spef) != len(options.delay_csv):
+            raise CheckError(f"{len(options.spef)} SPEF files for {len(options.delay_csv)} delay CSV files")
         library = Library(options.lib)
-        spef = parse_spef(options.spef)
-        groups = read_groups(options.delay_csv, cells)
         os.makedirs(options.work, exist_ok=True)
 
         arcs = []
-        for cell in cells:
-            cell_arcs = [build_arc(group, spef, library) for group in groups if group["cell"] == cell]
-            for arc in cell_arcs:
-                second_ceff(arc, library)
-            run_ngspice(cell_arcs, options.work, f"ceff_{cell}")
-            arcs += cell_arcs
+        for number, (spef_path, csv_path) in enumerate(zip(options.spef, options.delay_csv), start=1):
+            spef = parse_spef(spef_path)
+            groups = read_groups(csv_path, cells)
+            for cell in cells:
+                cell_arcs = [build_arc(group, spef, library) for group in groups if group["cell"] == cell]
+                for arc in cell_arcs:
+                    second_ceff(arc, library)
+                run_ngspice(cell_arcs, options.work, f"ceff_{number}_{cell}")
+                arcs += cell_arcs
 
         figures = evaluate(arcs)
         table = report(arcs)

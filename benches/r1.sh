@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# bench r1: HopDelay against ngspice on line2k for one driver cell, run by signoff from the project root
+# bench r1: HopDelay against ngspice on line2k, line100 and short for one driver cell, run by signoff
+# from the project root
 set -euo pipefail
 
 cell=${1:?usage: benches/r1.sh CELL}
@@ -12,21 +13,28 @@ done
 
 hopdelay=${HOPDELAY:-build/cmake/hopdelay}
 library=build/lib/$SIGNOFF_CORNER/hopdelay_$SIGNOFF_CORNER.lib
-design=tests/cases/line2k
+lines="line2k line100 short"
 out=$SIGNOFF_DIR/r1
 mkdir -p "$out"
 
 # logs go to files because signoff reads every "name = value" line on stdout as a figure
-"$hopdelay" delay --lib "$library" --verilog $design/design.v --sdc $design/design.sdc \
-  --spef $design/design.spef --sdf "$out/line2k.sdf" --csv "$out/line2k.delay.csv" >"$out/delay.log"
+ceff_inputs=()
+compare_inputs=()
+for line in $lines; do
+  design=tests/cases/$line
+  "$hopdelay" delay --lib "$library" --verilog $design/design.v --sdc $design/design.sdc \
+    --spef $design/design.spef --sdf "$out/$line.sdf" --csv "$out/$line.delay.csv" >"$out/$line.delay.log"
+
+  "$hopdelay" reference --case tests/cases/$line.toml --cells "$cell" --corner "$SIGNOFF_CORNER" \
+    --header "$SIGNOFF_HEADER" --netlist "$SIGNOFF_NETLIST" --out "$out/$line.reference.csv" \
+    --work "$out/run_$line" --jobs 1 >"$out/$line.reference.log"
+
+  ceff_inputs+=(--spef $design/design.spef --delay-csv "$out/$line.delay.csv")
+  compare_inputs+=(--hopdelay "$out/$line.delay.csv" --reference "$out/$line.reference.csv" --label $line)
+done
 
 # a second pi model and Ceff loop in Python. It shares only its inputs with HopDelay: the written
 # library, the SPEF, and the delay CSV, which names the arcs and input slews and holds the values compared.
-python3 benches/ceff_check.py --lib "$library" --spef $design/design.spef --delay-csv "$out/line2k.delay.csv" \
-  --cells "$cell" --work "$out/ceff"
+python3 benches/ceff_check.py --lib "$library" "${ceff_inputs[@]}" --cells "$cell" --work "$out/ceff"
 
-"$hopdelay" reference --case tests/cases/line2k.toml --cells "$cell" --corner "$SIGNOFF_CORNER" \
-  --header "$SIGNOFF_HEADER" --netlist "$SIGNOFF_NETLIST" --out "$out/line2k.reference.csv" \
-  --work "$out/run" --jobs 1 >"$out/reference.log"
-
-"$hopdelay" compare --hopdelay "$out/line2k.delay.csv" --reference "$out/line2k.reference.csv" --cells "$cell"
+"$hopdelay" compare "${compare_inputs[@]}" --cells "$cell"

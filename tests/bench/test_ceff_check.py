@@ -648,6 +648,35 @@ class MainTest(unittest.TestCase):
         self.assertGreater(expected, 1)
         self.assertAlmostEqual(figures["ceff_error_pct"], expected, delta=1e-3)
 
+    def test_worst_over_several_cases_in_both_orders(self):
+        with tempfile.TemporaryDirectory() as folder:
+            ceff, iopath = self.own_values(folder)
+            paths = [write(folder, "a.lib", LIBERTY), write(folder, "a.spef", SPEF)]
+            cases = {}
+            for name, scale in (("good", 1.0), ("bad", 1.08)):
+                rows = "".join(csv_row(edge=edge, ceff=f"{ceff[edge] * scale:.4f}", iopath=f"{iopath[edge]:.3f}")
+                               for edge in ("fall", "rise"))
+                cases[name] = write(folder, f"{name}.csv", CSV_HEADER + rows)
+            for order in (("good", "bad"), ("bad", "good")):
+                arguments = ["--lib", paths[0], "--cells", "sg13g2_inv_4", "--work", os.path.join(folder, "work")]
+                for name in order:
+                    arguments += ["--spef", paths[1], "--delay-csv", cases[name]]
+                with redirect_stdout(io.StringIO()) as out, redirect_stderr(io.StringIO()):
+                    status = check.main(arguments)
+                self.assertEqual(status, 0)
+                figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
+                self.assertAlmostEqual(float(figures["ceff_error_pct"]), 8.0, delta=0.01)
+
+    def test_unpaired_files_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            paths = [write(folder, "a.lib", LIBERTY), write(folder, "a.spef", SPEF)]
+            with redirect_stdout(io.StringIO()) as out, redirect_stderr(io.StringIO()) as errors:
+                status = check.main(["--lib", paths[0], "--spef", paths[1], "--spef", paths[1], "--delay-csv", "y",
+                                     "--cells", "sg13g2_inv_4", "--work", folder])
+        self.assertNotEqual(status, 0)
+        self.assertEqual(out.getvalue(), "")
+        self.assertIn("2 SPEF files for 1 delay CSV", errors.getvalue())
+
     def test_missing_input_exits_non_zero(self):
         with tempfile.TemporaryDirectory() as folder:
             with redirect_stderr(io.StringIO()) as errors:
