@@ -53,7 +53,7 @@ delay: build
 reference: build
 	@echo "reference started at $$($(STAMP))"
 	@start=$$(date +%s); \
-	$(HOP) reference --case tests/cases/$(CASE).toml --corner $(CORNER) --out build/reference/$(CASE).csv --jobs $(JOBS) && \
+	$(HOP) reference --case tests/cases/$(CASE).toml --lib $(LIB) --corner $(CORNER) --out build/reference/$(CASE).csv --jobs $(JOBS) && \
 	echo "reference took $$(( $$(date +%s) - start )) s"
 
 compare:

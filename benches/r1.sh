@@ -24,7 +24,7 @@ mkdir -p "$out"
 python3 benches/ceff_check.py --lib "$library" --spef $design/design.spef --delay-csv "$out/line2k.delay.csv" \
   --cells "$cell" --work "$out/ceff"
 
-"$hopdelay" reference --case tests/cases/line2k.toml --cells "$cell" --corner "$SIGNOFF_CORNER" \
+"$hopdelay" reference --case tests/cases/line2k.toml --lib "$library" --cells "$cell" --corner "$SIGNOFF_CORNER" \
   --header "$SIGNOFF_HEADER" --netlist "$SIGNOFF_NETLIST" --out "$out/line2k.reference.csv" \
   --work "$out/run" --jobs 1 >"$out/reference.log"
 

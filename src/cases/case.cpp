@@ -115,7 +115,7 @@ Case parse_case(const std::string& content, const std::string& source) {
   } catch (const toml::parse_error& e) {
     throw file_error(source, static_cast<int>(e.source().begin.line), std::string(e.description()));
   }
-  refuse_unknown_keys(root, {"name", "input_slews_ns", "settle_ns", "line", "receivers", "driver"}, source);
+  refuse_unknown_keys(root, {"name", "input_slews_ns", "line", "receivers", "driver"}, source);
 
   Case design;
   design.file = source;
@@ -129,11 +129,6 @@ Case parse_case(const std::string& content, const std::string& source) {
     design.input_slews_ns.push_back(value);
   }
   if (design.input_slews_ns.empty()) throw file_error(source, line_of(slews), "input_slews_ns is empty");
-
-  if (const toml::node* settle = root.get("settle_ns")) {
-    design.settle_ns = number(*settle, "settle_ns", source);
-    if (design.settle_ns < 0) throw file_error(source, line_of(*settle), "settle_ns is negative");
-  }
 
   // line
   const auto& line_node = required(root, "line", source, 1);
@@ -224,6 +219,21 @@ LineElements line_elements(const CaseLine& line) {
     elements.capacitors.push_back({node, format_value(end ? end_pf : 2.0 * end_pf)});
   }
   return elements;
+}
+
+std::vector<double> line_elmore(const CaseLine& line, double pin_farads) {
+  const int n = line.segments;
+  const double line_c = line.capacitance_pf * 1e-12;
+  const double segment_r = line.resistance_ohm / n;
+  std::vector<double> node_c(n + 1, line_c / n);
+  node_c[0] = node_c[n] = line_c / (2.0 * n);
+  for (int node : tap_nodes(line)) node_c[node] += pin_farads;
+
+  std::vector<double> downstream(n + 2, 0.0);
+  for (int k = n; k >= 0; --k) downstream[k] = downstream[k + 1] + node_c[k];
+  std::vector<double> elmore(n + 1, 0.0);
+  for (int k = 1; k <= n; ++k) elmore[k] = elmore[k - 1] + segment_r * downstream[k];
+  return elmore;
 }
 
 std::vector<Stage> case_stages(const Case& design) {
@@ -450,16 +460,7 @@ std::vector<std::string> check_case_against_library(const Case& design, const Li
     }
     if (!inside) continue;
 
-    // Elmore delay from the driver pin to every node, receiver pins included
-    const int n = design.line.segments;
-    const double segment_r = design.line.resistance_ohm / n;
-    std::vector<double> node_c(n + 1, line_c / n);
-    node_c[0] = node_c[n] = line_c / (2.0 * n);
-    for (int node : nodes) node_c[node] += pin_c;
-    std::vector<double> downstream(n + 2, 0.0);
-    for (int k = n; k >= 0; --k) downstream[k] = downstream[k + 1] + node_c[k];
-    std::vector<double> elmore(n + 1, 0.0);
-    for (int k = 1; k <= n; ++k) elmore[k] = elmore[k - 1] + segment_r * downstream[k];
+    const std::vector<double> elmore = line_elmore(design.line, pin_c);
 
     // sink slew: driver ramp and the line's single-pole 20-80% time ln(4)*Elmore, root sum of squares
     for (const auto& arc : output->timing) {

@@ -29,7 +29,6 @@ struct Case {
   CaseLine line;
   double receiver_load_pf = 0;
   std::vector<double> input_slews_ns;
-  double settle_ns = 0;  // added to the reference's settling window, for drivers slower than the line
 };
 
 // one driver at one input slew, with its own input port, line and receivers
@@ -73,6 +72,10 @@ Case parse_case(const std::string& text, const std::string& source);
 // node index of every tap; a tap that falls between nodes throws naming the tap and the segment count
 std::vector<int> tap_nodes(const CaseLine& line);
 LineElements line_elements(const CaseLine& line);
+
+// Elmore delay in seconds from the driver pin to every node, with a receiver pin of pin_farads at each tap
+std::vector<double> line_elmore(const CaseLine& line, double pin_farads);
+
 std::vector<Stage> case_stages(const Case& design);
 
 std::string case_verilog(const Case& design);

@@ -34,17 +34,74 @@ std::string point_name(const std::string& what, size_t s, int e, size_t k) {
 
 }  // namespace
 
-DeckTiming deck_timing(const Case& design) {
-  double slowest = *std::max_element(design.input_slews_ns.begin(), design.input_slews_ns.end()) * 1e-9;
-  double total_c = design.line.capacitance_pf * 1e-12 + design.receiver_load_pf * 1e-12 * design.line.taps.size();
+SettlingWindow settling_window(const Case& design, const CaseDriver& driver, const Library& library) {
+  const std::string source = library.source.empty() ? library.name : library.source;
+  const Cell* cell = library.cell(driver.cell);
+  if (!cell) throw Error(fmt::format("{} has no cell {} (driver of case {})", source, driver.cell, design.name));
+  const Pin* input = cell->pin(driver.input);
+  const Pin* output = cell->pin(driver.output);
+  if (!input || !output) {
+    throw Error(fmt::format("{} has no pins {} and {} on {}", source, driver.input, driver.output, driver.cell));
+  }
 
-  // five line time constants settle the line itself; a driver slower than the line needs the case's
-  // settle_ns on top. The deck checks every sink against 1% of its rail, so a short window fails.
-  double settle = 5.0 * design.line.resistance_ohm * total_c + design.settle_ns * 1e-9;
+  // every receiver is the driver's own cell, loading the line on the same input pin
+  const double pin_c = input->capacitance;
+  const double total_c = design.line.capacitance_pf * 1e-12 + pin_c * static_cast<double>(design.line.taps.size());
+  const std::vector<double> elmore = line_elmore(design.line, pin_c);
+  const double wire = *std::max_element(elmore.begin(), elmore.end());
+
+  // worst transition after each input edge
+  double after_rise = 0, after_fall = 0;
+  int arcs = 0;
+  for (const auto& arc : output->timing) {
+    if (arc.related_pin != driver.input) continue;
+    ++arcs;
+    const bool positive = arc.timing_sense == "positive_unate";
+    const bool negative = arc.timing_sense == "negative_unate";
+    for (bool rising : {true, false}) {
+      const Table2& table = rising ? arc.rise_transition : arc.fall_transition;
+      const char* name = rising ? "rise_transition" : "fall_transition";
+      if (table.empty()) {
+        throw Error(fmt::format("{}: arc {} -> {} of {} has no {} table", source, driver.input, driver.output,
+                                driver.cell, name));
+      }
+      for (double slew_ns : design.input_slews_ns) {
+        double transition = 0;
+        try {
+          transition = lookup(table, slew_ns * 1e-9, total_c);
+        } catch (const Error& e) {
+          throw Error(fmt::format("{}: {} of {} {} -> {} at {:g} ns and {:.4g} pF: {}", source, name, driver.cell,
+                                  driver.input, driver.output, slew_ns, total_c * 1e12, e.what()));
+        }
+        // a non-unate arc can move its output either way on either input edge
+        double& same = rising ? after_rise : after_fall;
+        double& opposite = rising ? after_fall : after_rise;
+        if (!negative) same = std::max(same, transition);
+        if (!positive) opposite = std::max(opposite, transition);
+      }
+    }
+  }
+  if (!arcs) {
+    throw Error(fmt::format("{}: {} has no arc from {} to {}", source, driver.cell, driver.input, driver.output));
+  }
+
+  const double window_factor = 8;
+  SettlingWindow window;
+  window.after_rise = window_factor * (after_rise + wire);
+  window.after_fall = window_factor * (after_fall + wire);
+  return window;
+}
+
+DeckTiming deck_timing(const Case& design, const SettlingWindow& window) {
+  if (!(window.after_rise > 0) || !(window.after_fall > 0)) {
+    throw Error(fmt::format("case {}: settling windows must be positive, not {:.6g} s and {:.6g} s", design.name,
+                            window.after_rise, window.after_fall));
+  }
+  const double ramp = *std::max_element(design.input_slews_ns.begin(), design.input_slews_ns.end()) * 1e-9 / 0.6;
   DeckTiming timing;
   timing.first_edge = 0.2e-9;
-  timing.second_edge = timing.first_edge + slowest / 0.6 + settle;
-  timing.settled = timing.second_edge + slowest / 0.6 + settle;
+  timing.second_edge = timing.first_edge + ramp + window.after_rise;
+  timing.settled = timing.second_edge + ramp + window.after_fall;
   timing.stop = timing.settled + 0.1e-9;
   return timing;
 }
@@ -120,9 +177,10 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
   throw Error(source + " has no .subckt " + cell);
 }
 
-SpiceJob reference_job(const Case& design, const CaseDriver& driver, const std::string& header,
-                       const std::string& netlist, const std::string& netlist_source, double vdd) {
-  const DeckTiming timing = deck_timing(design);
+SpiceJob reference_job(const Case& design, const CaseDriver& driver, const SettlingWindow& window,
+                       const std::string& header, const std::string& netlist, const std::string& netlist_source,
+                       double vdd) {
+  const DeckTiming timing = deck_timing(design, window);
   const std::vector<int> taps = tap_nodes(design.line);
   const std::vector<std::string> ports = subckt_ports(netlist, driver.cell, netlist_source);
 

@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "cases/case.h"
+#include "liberty/library.h"
 #include "spice/runner.h"
 
 namespace hop {
@@ -20,7 +21,19 @@ struct ReferenceRow {
   double sink_slew_ps = 0;
 };
 
-// input edges and transient length of a case's decks, in seconds
+// settling time of a driver's deck after the end of each input ramp, in seconds
+struct SettlingWindow {
+  double after_rise = 0;  // after the rising input edge
+  double after_fall = 0;  // after the falling input edge
+};
+
+// eight times the sum of the driver's table transition at the net's total capacitance and the line's
+// largest Elmore delay, the bound of HopDelay's own transient. Each input edge takes the worst over the
+// case's input slews and the output edges that the arc's timing_sense allows. A cell, pin or table that
+// the library lacks throws naming it.
+SettlingWindow settling_window(const Case& design, const CaseDriver& driver, const Library& library);
+
+// input edges and transient length of a driver's deck, in seconds
 struct DeckTiming {
   double first_edge = 0;   // start of the rising input ramp
   double second_edge = 0;  // start of the falling input ramp
@@ -28,7 +41,7 @@ struct DeckTiming {
   double stop = 0;
 };
 
-DeckTiming deck_timing(const Case& design);
+DeckTiming deck_timing(const Case& design, const SettlingWindow& window);
 
 // largest time step of the transient at an input slew: 33 points on the input ramp, at most 20 ps;
 // on line2k the crossings lie within 0.2 ps of those with 2 ps steps
@@ -45,8 +58,9 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
                                       const std::string& source);
 
 // header and netlist are written beside the deck as header.spice and cells.spice
-SpiceJob reference_job(const Case& design, const CaseDriver& driver, const std::string& header,
-                       const std::string& netlist, const std::string& netlist_source, double vdd);
+SpiceJob reference_job(const Case& design, const CaseDriver& driver, const SettlingWindow& window,
+                       const std::string& header, const std::string& netlist, const std::string& netlist_source,
+                       double vdd);
 
 // rows of one driver cell from its session's measurements; a missing measurement throws naming the point
 std::vector<ReferenceRow> reference_rows(const Case& design, const CaseDriver& driver,

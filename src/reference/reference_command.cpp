@@ -10,6 +10,7 @@
 
 #include "cases/case.h"
 #include "commands.h"
+#include "liberty/reader.h"
 #include "reference/reference.h"
 #include "spice/kit.h"
 #include "spice/runner.h"
@@ -21,6 +22,7 @@ namespace {
 
 struct ReferenceSettings {
   std::string case_file;
+  std::string library_file;
   std::vector<std::string> cells;
   std::string header_file;
   std::string netlist_file;
@@ -42,6 +44,7 @@ std::string read_file(const std::string& path, const std::string& what) {
 void run_reference(const ReferenceSettings& settings) {
   const auto start = std::chrono::steady_clock::now();
   const Case design = read_case(settings.case_file);
+  const Library library = read_liberty(settings.library_file);
 
   // drivers, all of the case's or the named cells
   std::vector<const CaseDriver*> drivers;
@@ -78,7 +81,10 @@ void run_reference(const ReferenceSettings& settings) {
       netlist = kit_cell_netlist(driver->cell);
       netlist_source = "the kit netlist";
     }
-    SpiceJob job = reference_job(design, *driver, header, netlist, netlist_source, vdd);
+    const SettlingWindow window = settling_window(design, *driver, library);
+    std::cout << fmt::format("{}: settling {:.2f} ns after the rising input, {:.2f} ns after the falling input\n",
+                             driver->cell, window.after_rise * 1e9, window.after_fall * 1e9);
+    SpiceJob job = reference_job(design, *driver, window, header, netlist, netlist_source, vdd);
     if (!names.insert(job.name).second) job.name += "_" + std::to_string(jobs.size() + 1);
     names.insert(job.name);
     jobs.push_back(job);
@@ -127,6 +133,8 @@ void add_reference_command(CLI::App& app) {
   auto* sub = app.add_subcommand("reference", "time a case's stages in ngspice on the transistor netlists");
   auto settings = std::make_shared<ReferenceSettings>();
   sub->add_option("--case", settings->case_file, "case file (tests/cases/NAME.toml)")->required();
+  sub->add_option("--lib", settings->library_file, "HopDelay's Liberty file of the corner, for the settling windows")
+      ->required();
   sub->add_option("--cells", settings->cells, "driver cells to run (default: every driver of the case)")
       ->delimiter(',');
   sub->add_option("--header", settings->header_file, "model header with .lib, .temp and .param vdd lines");

@@ -63,6 +63,11 @@ TEST(Cases, GarbledCaseFilesFail) {
             std::string::npos);
   EXPECT_THROW(hop::parse_case(replaced(one_driver_case, "segments = 20", "segments = 0"), "d.toml"), hop::Error);
   EXPECT_THROW(hop::read_case("tests/cases/nokit_absent.toml"), hop::Error);
+
+  // a hand-set settling time for the reference is refused
+  EXPECT_NE(hop::error_message([&] { hop::parse_case(std::string("settle_ns = 60\n") + one_driver_case, "e.toml"); })
+                .find("e.toml:1: unknown key settle_ns"),
+            std::string::npos);
 }
 
 TEST(Cases, SpefCarriesTheLineTotals) {

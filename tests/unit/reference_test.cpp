@@ -1,18 +1,28 @@
 #include <gtest/gtest.h>
+#include <unistd.h>
 
+#include <CLI/CLI.hpp>
 #include <cmath>
+#include <filesystem>
 #include <map>
 #include <sstream>
 
 #include "case_fixtures.h"
 #include "cases/case.h"
+#include "commands.h"
+#include "liberty/reader.h"
+#include "reader_checks.h"
 #include "reference/reference.h"
 #include "spef/spef.h"
+#include "spice/kit.h"
+#include "spice/runner.h"
 #include "util/error.h"
 
 namespace {
 
+namespace fs = std::filesystem;
 
+const hop::SettlingWindow line2k_window{40e-9, 50e-9};
 
 const char* netlist = ".subckt sg13g2_inv_4 Y A VDD VSS\nXP0 Y A VDD VDD sg13_lv_pmos w=4.48u l=130.00n\n.ends\n";
 
@@ -47,7 +57,7 @@ std::map<std::string, double> session(double vdd) {
 
 TEST(Reference, DeckLineEqualsTheSpefLine) {
   hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
-  hop::SpiceJob job = hop::reference_job(design, design.drivers[0], ".param vdd=1.2\n", netlist, "cells", 1.2);
+  hop::SpiceJob job = hop::reference_job(design, design.drivers[0], line2k_window, ".param vdd=1.2\n", netlist, "cells", 1.2);
 
   // deck: r<k> line_a line_b ohms, c<k> line_n 0 farads
   std::map<std::pair<int, int>, double> deck_resistors;
@@ -94,7 +104,7 @@ TEST(Reference, DeckLineEqualsTheSpefLine) {
 
 TEST(Reference, DeckLoopsOverSlewsInOneSession) {
   hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
-  hop::SpiceJob job = hop::reference_job(design, design.drivers[0], ".param vdd=1.2\n", netlist, "cells", 1.2);
+  hop::SpiceJob job = hop::reference_job(design, design.drivers[0], line2k_window, ".param vdd=1.2\n", netlist, "cells", 1.2);
   EXPECT_NE(job.deck.find("set num_threads=1\n"), std::string::npos);
   EXPECT_NE(job.deck.find("alterparam slew=1e-10\nreset\n"), std::string::npos);
   EXPECT_NE(job.deck.find("alterparam slew=1e-09\nreset\n"), std::string::npos);
@@ -108,7 +118,7 @@ TEST(Reference, PortsOutsideTheArcFail) {
   hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
   std::string extra = ".subckt sg13g2_inv_4 Y A\n+ B VDD VSS\n.ends\n";
   EXPECT_EQ(hop::subckt_ports(extra, "sg13g2_inv_4", "x"), (std::vector<std::string>{"Y", "A", "B", "VDD", "VSS"}));
-  EXPECT_THROW(hop::reference_job(design, design.drivers[0], "", extra, "x", 1.2), hop::Error);
+  EXPECT_THROW(hop::reference_job(design, design.drivers[0], line2k_window, "", extra, "x", 1.2), hop::Error);
   EXPECT_THROW(hop::subckt_ports(netlist, "sg13g2_buf_8", "x"), hop::Error);
 }
 
@@ -171,13 +181,225 @@ TEST(Reference, MissingOrUnsettledPointsFail) {
   EXPECT_THROW(hop::reference_rows(design, design.drivers[0], not_finite, 1.2, "job"), hop::Error);
 }
 
-TEST(Reference, SettleTimeOfTheCaseLengthensTheWindow) {
-  hop::Case plain = hop::parse_case(one_driver_case, "line2k.toml");
-  hop::Case slow = hop::parse_case(std::string("settle_ns = 60\n") + one_driver_case, "line2k.toml");
-  EXPECT_DOUBLE_EQ(slow.settle_ns, 60);
-  hop::DeckTiming before = hop::deck_timing(plain);
-  hop::DeckTiming after = hop::deck_timing(slow);
-  // the settling time stands after each of the two edges
-  EXPECT_NEAR(after.settled - before.settled, 120e-9, 1e-15);
-  EXPECT_THROW(hop::parse_case(std::string("settle_ns = -1\n") + one_driver_case, "line2k.toml"), hop::Error);
+namespace {
+
+// 1 kOhm and 1 pF in two segments, receivers at the middle and the far end
+const char* small_case = R"(name = "small"
+input_slews_ns = [0.1, 1.0]
+
+[line]
+resistance_ohm = 1000
+capacitance_pf = 1.0
+segments = 2
+taps = ["1/2", "1"]
+
+[receivers]
+load_pf = 0.01
+
+[[driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+)";
+
+// transitions in ns at input slews 0.1 and 1 ns (rows) and loads 0.5 and 1.5 pF (columns)
+hop::Table2 transitions(const std::vector<double>& ns, double last_load = 1.5e-12) {
+  hop::Table2 table;
+  table.index_1 = {0.1e-9, 1e-9};
+  table.index_2 = {0.5e-12, last_load};
+  for (double value : ns) table.values.push_back(value * 1e-9);
+  return table;
+}
+
+hop::Library timing_library(const std::string& sense, const hop::Table2& rise, const hop::Table2& fall) {
+  hop::TimingArc arc;
+  arc.related_pin = "A";
+  arc.timing_sense = sense;
+  arc.rise_transition = rise;
+  arc.fall_transition = fall;
+  hop::Pin a;
+  a.name = "A";
+  a.direction = "input";
+  a.capacitance = 10e-15;
+  hop::Pin y;
+  y.name = "Y";
+  y.direction = "output";
+  y.timing.push_back(arc);
+  hop::Cell cell;
+  cell.name = "sg13g2_inv_4";
+  cell.pins = {a, y};
+  hop::Library library;
+  library.name = "nokit";
+  library.source = "nokit.lib";
+  library.cells.push_back(cell);
+  return library;
+}
+
+// at the total 1.02 pF the rise table gives 2.52 ns at 0.1 ns and 4.52 ns at 1 ns, the fall table 1.52 ns
+const hop::Table2 rise_table = transitions({2, 3, 4, 5});
+const hop::Table2 fall_table = transitions({1, 2, 1, 2});
+
+}  // namespace
+
+TEST(Reference, WindowAndTimingByHand) {
+  hop::Case design = hop::parse_case(small_case, "small.toml");
+  hop::Library library = timing_library("negative_unate", rise_table, fall_table);
+
+  // node capacitances 0.25, 0.51 and 0.26 pF, so the far end's Elmore delay is
+  // 500 (0.77 + 0.26) pF = 515 ps
+  hop::SettlingWindow window = hop::settling_window(design, design.drivers[0], library);
+  EXPECT_NEAR(window.after_rise, 8 * (1.52e-9 + 515e-12), 1e-15);
+  EXPECT_NEAR(window.after_fall, 8 * (4.52e-9 + 515e-12), 1e-15);
+
+  // 1 ns slew, so each ramp lasts 1/0.6 ns
+  hop::DeckTiming timing = hop::deck_timing(design, window);
+  EXPECT_NEAR(timing.first_edge, 0.2e-9, 1e-18);
+  EXPECT_NEAR(timing.second_edge, 18.146667e-9, 1e-15);
+  EXPECT_NEAR(timing.settled, 60.093333e-9, 1e-15);
+  EXPECT_NEAR(timing.stop, 60.193333e-9, 1e-15);
+
+  EXPECT_THROW(hop::deck_timing(design, {0, window.after_fall}), hop::Error);
+  EXPECT_THROW(hop::deck_timing(design, {window.after_rise, std::nan("")}), hop::Error);
+}
+
+TEST(Reference, WindowTakesTheWorstEdgeAndSlew) {
+  hop::Case design = hop::parse_case(small_case, "small.toml");
+  const double short_window = 8 * (1.52e-9 + 515e-12);
+  const double long_window = 8 * (4.52e-9 + 515e-12);
+  auto window = [&](const std::string& sense, const hop::Table2& rise, const hop::Table2& fall) {
+    return hop::settling_window(design, design.drivers[0], timing_library(sense, rise, fall));
+  };
+
+  // the slower edge at the first slew or at the second
+  hop::SettlingWindow slow_first = window("negative_unate", transitions({4, 5, 2, 3}), fall_table);
+  EXPECT_NEAR(slow_first.after_fall, long_window, 1e-15);
+  hop::SettlingWindow slow_second = window("negative_unate", rise_table, fall_table);
+  EXPECT_NEAR(slow_second.after_fall, long_window, 1e-15);
+
+  // a buffer's rising output follows its rising input
+  hop::SettlingWindow buffer = window("positive_unate", rise_table, fall_table);
+  EXPECT_NEAR(buffer.after_rise, long_window, 1e-15);
+  EXPECT_NEAR(buffer.after_fall, short_window, 1e-15);
+
+  // a non-unate arc takes its slower output edge after both input edges, whichever edge that is
+  for (bool swapped : {false, true}) {
+    hop::SettlingWindow either = swapped ? window("non_unate", fall_table, rise_table)
+                                         : window("non_unate", rise_table, fall_table);
+    EXPECT_NEAR(either.after_rise, long_window, 1e-15) << swapped;
+    EXPECT_NEAR(either.after_fall, long_window, 1e-15) << swapped;
+  }
+}
+
+TEST(Reference, WindowNeedsTheDriversTables) {
+  hop::Case design = hop::parse_case(small_case, "small.toml");
+  auto message = [&](const hop::Library& library) {
+    return hop::error_message([&] { hop::settling_window(design, design.drivers[0], library); });
+  };
+
+  hop::Library other = timing_library("negative_unate", rise_table, fall_table);
+  other.cells[0].name = "sg13g2_buf_8";
+  EXPECT_NE(message(other).find("nokit.lib has no cell sg13g2_inv_4"), std::string::npos) << message(other);
+
+  hop::Library no_fall = timing_library("negative_unate", rise_table, hop::Table2());
+  EXPECT_NE(message(no_fall).find("nokit.lib: arc A -> Y of sg13g2_inv_4 has no fall_transition table"),
+            std::string::npos)
+      << message(no_fall);
+
+  hop::Library no_arc = timing_library("negative_unate", rise_table, fall_table);
+  no_arc.cells[0].pins[1].timing[0].related_pin = "B";
+  EXPECT_NE(message(no_arc).find("no arc from A to Y"), std::string::npos) << message(no_arc);
+
+  hop::Library no_pin = timing_library("negative_unate", rise_table, fall_table);
+  no_pin.cells[0].pins[1].name = "Z";
+  EXPECT_NE(message(no_pin).find("nokit.lib has no pins A and Y"), std::string::npos) << message(no_pin);
+
+  // the total 1.02 pF just inside and just past twice the last load index
+  hop::Table2 inside = transitions({2, 3, 4, 5}, 0.51e-12 * (1 + 1e-6));
+  EXPECT_NO_THROW(hop::settling_window(design, design.drivers[0], timing_library("negative_unate", inside, inside)));
+  hop::Table2 past = transitions({2, 3, 4, 5}, 0.51e-12 * (1 - 1e-6));
+  EXPECT_NE(message(timing_library("negative_unate", past, past)).find("rise_transition of sg13g2_inv_4"),
+            std::string::npos);
+}
+
+TEST(Reference, CommandNeedsItsLibrary) {
+  const std::string case_file = std::string(HOP_SOURCE_DIR) + "/tests/cases/line2k.toml";
+  auto run = [&](const std::vector<std::string>& options) {
+    CLI::App app;
+    hop::add_reference_command(app);
+    std::vector<std::string> args = {"hopdelay", "reference", "--case", case_file, "--out", "unused.csv"};
+    args.insert(args.end(), options.begin(), options.end());
+    std::vector<const char*> argv;
+    for (const auto& arg : args) argv.push_back(arg.c_str());
+    app.parse(static_cast<int>(argv.size()), argv.data());
+  };
+  EXPECT_THROW(run({}), CLI::RequiredError);
+  std::string message = hop::error_message([&] { run({"--lib", "nokit_absent.lib"}); });
+  EXPECT_NE(message.find("nokit_absent.lib"), std::string::npos) << message;
+}
+
+namespace {
+
+// line100 with sg13g2_inv_4 alone at a 1 ns input slew; the driver's edges (7.5 ns falling and 10 ns
+// rising in the typical library) are far slower than the line's 0.5 ns Elmore delay
+const char* slow_driver_case = R"(name = "line100"
+input_slews_ns = [1.0]
+
+[line]
+resistance_ohm = 100
+capacitance_pf = 10.0
+segments = 20
+taps = ["1/4", "1/2", "3/4", "1"]
+
+[receivers]
+load_pf = 0.01
+
+[[driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+)";
+
+class SlowDriver : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    folder_ = fs::temp_directory_path() / ("hop_reference_" + std::to_string(::getpid()));
+    fs::remove_all(folder_);
+    options_.work_dir = folder_ / "run";
+    options_.cache_dir = folder_ / "cache";
+    options_.workers = 1;
+    options_.timeout_s = 120;
+  }
+  void TearDown() override { fs::remove_all(folder_); }
+
+  std::vector<hop::ReferenceRow> rows(const hop::SettlingWindow& window) {
+    const hop::CaseDriver& driver = design_.drivers[0];
+    const double vdd = hop::corner_vdd("typ");
+    const std::string header = hop::kit_model_header("typ") + ".param vdd=1.2\n";
+    hop::SpiceJob job =
+        hop::reference_job(design_, driver, window, header, hop::kit_cell_netlist(driver.cell), "the kit", vdd);
+    auto results = hop::run_spice({job}, options_);
+    return hop::reference_rows(design_, driver, hop::parse_measurements(results.at(0).output, job.name), vdd,
+                               job.name);
+  }
+
+  fs::path folder_;
+  hop::SpiceOptions options_;
+  hop::Case design_ = hop::parse_case(slow_driver_case, "line100.toml");
+};
+
+}  // namespace
+
+TEST_F(SlowDriver, SettlesInTheComputedWindowOnly) {
+  hop::Library library = hop::read_liberty(std::string(HOP_SOURCE_DIR) + "/liberty/hopdelay_typ.lib");
+  hop::SettlingWindow window = hop::settling_window(design_, design_.drivers[0], library);
+  EXPECT_EQ(rows(window).size(), 8u);
+
+  // every sink came within 1% of its rail 18.46 ns after the rising input ramp and 27.30 ns after the
+  // falling one, from a bisection of these windows on this deck; each shorter window below must fail
+  std::string rising = hop::error_message([&] { rows({18e-9, window.after_fall}); });
+  EXPECT_NE(rising.find("not within 1% of the rail"), std::string::npos) << rising;
+  EXPECT_NE(rising.find("rising input"), std::string::npos) << rising;
+  std::string falling = hop::error_message([&] { rows({window.after_rise, 27e-9}); });
+  EXPECT_NE(falling.find("not within 1% of the rail"), std::string::npos) << falling;
+  EXPECT_NE(falling.find("falling input"), std::string::npos) << falling;
 }
