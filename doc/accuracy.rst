@@ -66,7 +66,7 @@ Before the node capacitance was taken as the node's whole capacitance less both 
 The short line and light nets
 -----------------------------
 
-sg13g2_buf_8 was run on scratch cases outside tests/cases, written from copies of line2k.toml by ``hopdelay cases`` at commit 227fa23. Each was timed by ``hopdelay delay`` with the typical library of that commit and compared by ``hopdelay compare`` with ``hopdelay reference``. The short line (200 Ohm, 0.3 pF, far end only) carries both cells at 0.1 ns and 1 ns and needs ``settle_ns = 5`` in its reference. The light nets carry sg13g2_buf_8 at 0.1, 1 and 4 ns with receivers at the four taps. Every line has 20 segments and receivers of 10 fF load. Each entry is the signed worst error of the cell and output edge.
+sg13g2_buf_8 was run on scratch cases outside tests/cases, written from copies of line2k.toml by ``hopdelay cases`` at commit 227fa23. Each was timed by ``hopdelay delay`` with the typical library of that commit and compared by ``hopdelay compare`` with ``hopdelay reference``. The short line (200 Ohm, 0.3 pF, far end only) carries both cells at 0.1 ns and 1 ns, and its reference at that commit was run with ``settle_ns = 5``, a hand-set settling time that the case format no longer has. The light nets carry sg13g2_buf_8 at 0.1, 1 and 4 ns with receivers at the four taps. Every line has 20 segments and receivers of 10 fF load. Each entry is the signed worst error of the cell and output edge.
 
 ============  =============  ============  =====  ===========  =========
 case          line           cell          edge   stage delay  sink slew
@@ -90,7 +90,7 @@ Every sink slew is now within 5%. With the quasi-static table the short line gav
 Choice of the hand-over
 -----------------------
 
-The hand-over of the two-region driver was chosen with the earlier driver model, a quasi-static DC current table from the pin to the output with no capacitance of its own, at commit 8885add. It was chosen on the worst stage delay and sink slew errors over line2k and over scratch copies of the 0.1 kOhm, 10 pF line (line100) and of the 1/10-length line (short: 200 Ohm, 0.3 pF, far end only). Every line had 20 segments, receivers of the driving cell at the taps, sg13g2_inv_4 and sg13g2_buf_8 as drivers, input slews of 0.1 ns and 1 ns and both output edges. The library was build/lib/typ/hopdelay_typ.lib from ``hopdelay characterize`` at the committed grids, equal to liberty/hopdelay_typ.lib. The line2k reference came from ``hopdelay reference --case tests/cases/line2k.toml``. The scratch cases were written by ``hopdelay cases`` from copies of line2k.toml, and their references need a longer settling window than the line's own, so they set ``settle_ns`` (60 for line100, 5 for short). For line100 the window was lengthened by 60 ns in a scratch build before ``settle_ns`` existed, which gives the same deck. Each row is ``hopdelay delay --handover X`` followed by ``hopdelay compare``, and every figure is the worst magnitude in percent.
+The hand-over of the two-region driver was chosen with the earlier driver model, a quasi-static DC current table from the pin to the output with no capacitance of its own, at commit 8885add. It was chosen on the worst stage delay and sink slew errors over line2k and over scratch copies of the 0.1 kOhm, 10 pF line (line100) and of the 1/10-length line (short: 200 Ohm, 0.3 pF, far end only). Every line had 20 segments, receivers of the driving cell at the taps, sg13g2_inv_4 and sg13g2_buf_8 as drivers, input slews of 0.1 ns and 1 ns and both output edges. The library was build/lib/typ/hopdelay_typ.lib from ``hopdelay characterize`` at the committed grids, equal to liberty/hopdelay_typ.lib. The line2k reference came from ``hopdelay reference --case tests/cases/line2k.toml``. The scratch cases were written by ``hopdelay cases`` from copies of line2k.toml. Their references needed a longer settling window than the line's own, so they set ``settle_ns`` (60 for line100, 5 for short), a case key that the computed windows have since replaced (Settling of the reference, below). For line100 the window was lengthened by 60 ns in a scratch build before ``settle_ns`` existed, which gives the same deck. Each row is ``hopdelay delay --handover X`` followed by ``hopdelay compare``, and every figure is the worst magnitude in percent.
 
 ================================  =======  =======  =======  =======  =======  =======
 hand-over                         line2k   line2k   line100  line100  short    short
@@ -105,6 +105,26 @@ matched on the pi model           5.55     0.41     7.16     0.16
 The last row came from a scratch build that drove the pi model (C1, R, C2) instead of a lumped Ceff during the search for t_h. It was not run on short and is not kept. The matched start on a lumped Ceff is the default. It is the most accurate choice on line2k, where bench r1 holds the gates of this release. On line100 its sink slews are within 0.2% and sg13g2_inv_4's stage delays within 4.0%, but sg13g2_buf_8 is +6.2% falling and +5.2% rising. On short every choice misses the slew gate, with far-end slews 5.5% to 14.7% too narrow under the matched start, because the DC current model has no output capacitance of its own and, for sg13g2_buf_8, no first-stage delay. Both lines and their gates come with step 4 (signoff/pending, roadmap:cases:line100 and roadmap:cases:short).
 
 With the matched start, the worst stage delay error of each cell and edge on line2k became 13.6% to 16.7% with pi_swap and 14.6% to 17.6% with ceff_total, from scratch builds of each patch run on the same library and reference.
+
+Settling of the reference
+-------------------------
+
+The settling windows of ``hopdelay reference`` (doc/reference.rst) were run at commit b3eb3df with build/lib/typ/hopdelay_typ.lib from ``make lib``, equal to liberty/hopdelay_typ.lib, on line2k and on the scratch copies of line100 and short without a hand-set settling time. The windows below follow the ramp of the slowest input slew.
+
+=======  ============  ===================  ===================
+case     cell          after rising input   after falling input
+=======  ============  ===================  ===================
+line2k   sg13g2_inv_4  42.65 ns             48.93 ns
+line2k   sg13g2_buf_8  36.60 ns             33.49 ns
+line100  sg13g2_inv_4  63.73 ns             84.41 ns
+line100  sg13g2_buf_8  44.20 ns             33.89 ns
+short    sg13g2_inv_4  3.40 ns              3.98 ns
+short    sg13g2_buf_8  1.62 ns              1.35 ns
+=======  ============  ===================  ===================
+
+Every point of line100 and short settled within 1% in the first run at both input slews, and every figure agreed within 0.05 ps with the scratch references that had 60 ns and 5 ns added by hand. On line100 at a 1 ns input slew the sinks of sg13g2_inv_4 came within 1% of their rails 18.46 ns after the rising input ramp and 27.30 ns after the falling one, found by bisecting each window alone. That is 29% and 32% of the computed windows. tests/unit/reference_test.cpp runs this deck with the computed windows and with windows of 18 ns and 27 ns, which must fail the 1% check.
+
+On line2k the rows of the rising input are unchanged from the earlier window of five line time constants (30.4 ns), and the rows of the falling input moved by up to 0.20 ps (sg13g2_inv_4, rising output at 1 ns). The earlier window left the far end 87 uV from its rail when the falling input began. Windows of 42.65 ns to 200 ns after the rising input gave the same rows within 0.005 ps, so the shift comes from the unsettled start under the earlier window and the new figures are the settled ones.
 
 Characterisation
 ----------------

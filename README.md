@@ -22,7 +22,7 @@ Other targets are `make lib` (the typical library into build/lib/typ), `make gri
 | `hopdelay characterize` | kit netlists, decks/, decks/grids | build/lib/CORNER/hopdelay_CORNER.lib |
 | `hopdelay cases` | tests/cases/NAME.toml | tests/cases/NAME/design.v, design.spef, design.sdc |
 | `hopdelay delay` | Liberty, Verilog, SDC, SPEF | SDF (TIMESCALE 1ps), per-sink CSV |
-| `hopdelay reference` | a case, kit netlists | build/reference/NAME.csv from ngspice |
+| `hopdelay reference` | a case, kit netlists, HopDelay's library for the settling windows | build/reference/NAME.csv from ngspice |
 | `hopdelay compare` | the two CSV files | side-by-side table, error histograms, bench figures |
 
-The method, the characterisation and the accuracy figures are described under doc/.
+The method, the characterisation, the ngspice reference and the accuracy figures are described under doc/.
