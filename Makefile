@@ -56,7 +56,7 @@ reference: build
 	@echo "reference started at $$($(STAMP))"
 	@start=$$(date +%s); \
 	for case in $(CASES); do \
-	  $(HOP) reference --case tests/cases/$$case.toml --corner $(CORNER) --out build/reference/$$case.csv \
+	  $(HOP) reference --case tests/cases/$$case.toml --lib $(LIB) --corner $(CORNER) --out build/reference/$$case.csv \
 	    --jobs $(JOBS) || exit 1; \
 	done; \
 	echo "reference took $$(( $$(date +%s) - start )) s"

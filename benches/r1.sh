@@ -25,7 +25,7 @@ for line in $lines; do
   "$hopdelay" delay --lib "$library" --verilog $design/design.v --sdc $design/design.sdc \
     --spef $design/design.spef --sdf "$out/$line.sdf" --csv "$out/$line.delay.csv" >"$out/$line.delay.log"
 
-  "$hopdelay" reference --case tests/cases/$line.toml --cells "$cell" --corner "$SIGNOFF_CORNER" \
+  "$hopdelay" reference --case tests/cases/$line.toml --lib "$library" --cells "$cell" --corner "$SIGNOFF_CORNER" \
     --header "$SIGNOFF_HEADER" --netlist "$SIGNOFF_NETLIST" --out "$out/$line.reference.csv" \
     --work "$out/run_$line" --jobs 1 >"$out/$line.reference.log"
 
