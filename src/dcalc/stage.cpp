@@ -11,14 +11,16 @@
 namespace hop {
 
 Handover parse_handover(const std::string& text) {
+  if (text == "input") return Handover::input;
   if (text == "t50") return Handover::t50;
   if (text == "t_o") return Handover::anchor;
   if (text == "matched") return Handover::matched;
-  throw Error(fmt::format("handover must be matched, t50 or t_o, not '{}'", text));
+  throw Error(fmt::format("handover must be input, matched, t50 or t_o, not '{}'", text));
 }
 
 const char* handover_name(Handover handover) {
   switch (handover) {
+    case Handover::input: return "input";
     case Handover::t50: return "t50";
     case Handover::anchor: return "t_o";
     case Handover::matched: return "matched";
@@ -189,6 +191,10 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   transient.max_steps = options.max_steps;
 
   switch (options.handover) {
+    case Handover::input:
+      driver.handover = driver.input.start;
+      driver.output.start = driver.input.start;
+      break;
     case Handover::t50:
       driver.handover = estimate.t50;
       break;

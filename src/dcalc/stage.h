@@ -9,17 +9,18 @@
 
 namespace hop {
 
-// when the DC current model takes over from the linear estimate. matched starts it at the anchor
-// level at the time that makes the same device, into a lumped Ceff, cross the output threshold at
-// t50; t50 and t_o (the estimate's own anchor crossing) are the two fixed choices it replaced
-// (doc/accuracy.rst)
-enum class Handover { t50, anchor, matched };
+// when the stage chain takes over the driver pin from the linear estimate's ramp. input hands over at
+// the start of the input edge, so the chain drives the pin from its rail and the ramp drives nothing.
+// matched starts the chain at the anchor level at the time that makes it, into a lumped Ceff, cross
+// the output threshold at t50; t50 and t_o (the estimate's own anchor crossing) are fixed times. The
+// last three are kept for comparison (doc/accuracy.rst).
+enum class Handover { input, t50, anchor, matched };
 
 Handover parse_handover(const std::string& text);
 const char* handover_name(Handover handover);
 
 struct StageOptions {
-  Handover handover = Handover::matched;
+  Handover handover = Handover::input;
   CeffLimits limits;
   int max_steps = 20000;
   double window_factor = 8;

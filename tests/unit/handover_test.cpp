@@ -124,7 +124,10 @@ TEST(MatchedHandover, OwnNodeCapacitanceAddsToTheLoad) {
 TEST(MatchedHandover, NameParses) {
   EXPECT_EQ(parse_handover("matched"), Handover::matched);
   EXPECT_STREQ(handover_name(Handover::matched), "matched");
-  EXPECT_EQ(StageOptions().handover, Handover::matched);
+  EXPECT_EQ(parse_handover("input"), Handover::input);
+  EXPECT_STREQ(handover_name(Handover::input), "input");
+  EXPECT_EQ(StageOptions().handover, Handover::input);
+  EXPECT_THROW(parse_handover("Input"), Error);
 }
 
 }  // namespace

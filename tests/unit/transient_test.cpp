@@ -228,7 +228,7 @@ TEST(Transient, LevelCountMustMatchSinks) {
 
 // a weak driver (10 kohm behind its tables) on 100 ohm and 10 pF in 20 segments: the far end
 // crosses near 69 ns, more than a hundred times the wire's Elmore delay of 0.5 ns
-StageResult weak_driver_stage(const StageOptions& options, LookupCount& count) {
+StageResult weak_driver_stage(const StageOptions& options, LookupCount& count, double delay_scale = 1) {
   const double rd = 10e3;
   const double r = 100;
   const double c = 10e-12;
@@ -250,7 +250,7 @@ StageResult weak_driver_stage(const StageOptions& options, LookupCount& count) {
   Table2 transition = delay;
   for (int i = 0; i < 2; ++i) {
     for (double load : delay.index_2) {
-      delay.values.push_back(std::log(2.0) * rd * load);
+      delay.values.push_back(delay_scale * std::log(2.0) * rd * load);
       transition.values.push_back(std::log(4.0) * rd * load);
     }
   }
@@ -304,11 +304,43 @@ TEST(Transient, WeakDriverOnACapacitiveLineCompletes) {
   EXPECT_EQ(count.extrapolated, 0);
 }
 
-TEST(Transient, WeakDriverWithTheMatchedHandoverIsTheExponential) {
+TEST(Transient, WeakDriverFromTheInputStartIsTheExponential) {
   const double rd = 10e3;
   const double c = 10e-12;
   LookupCount count;
   StageResult stage = weak_driver_stage(StageOptions(), count);
+
+  // the table does not depend on the input, so the exponential starts with the input ramp, 0.1 ns / 0.6
+  // wide and centred on zero. Behind Rd >> R the line's dominant pole is Rd C + R C / 3 and the far end
+  // lags by R C / 6 more, so it crosses R C (ln 2 / 3 + 1 / 6) = 0.398 ns after Rd C ln 2; a line of
+  // half the resistance would give 0.199 ns
+  ASSERT_TRUE(stage.simulated);
+  const double r = 100;
+  double start = -0.5 * 0.1e-9 / 0.6;
+  EXPECT_NEAR(stage.handover, start, 1e-15);
+  EXPECT_NEAR(stage.sinks[0].crossing - (start + rd * c * std::log(2.0)), r * c * (std::log(2.0) / 3 + 1.0 / 6),
+              0.01e-9);
+  EXPECT_NEAR(stage.sinks[0].slew / (rd * c * std::log(4.0)), 1, 0.01);
+}
+
+TEST(Transient, SinksFromTheInputStartDoNotFollowTheDelayTable) {
+  LookupCount count;
+  StageResult plain = weak_driver_stage(StageOptions(), count);
+  StageResult doubled = weak_driver_stage(StageOptions(), count, 2);
+
+  // t50 comes from the table, the sinks from the chain alone
+  EXPECT_NEAR(doubled.ceff.estimate.t50 / plain.ceff.estimate.t50, 2, 0.01);
+  EXPECT_NEAR(doubled.sinks[0].crossing, plain.sinks[0].crossing, 1e-6 * plain.sinks[0].crossing);
+  EXPECT_NEAR(doubled.sinks[0].slew, plain.sinks[0].slew, 1e-6 * plain.sinks[0].slew);
+}
+
+TEST(Transient, WeakDriverWithTheMatchedHandoverIsTheExponential) {
+  const double rd = 10e3;
+  const double c = 10e-12;
+  LookupCount count;
+  StageOptions options;
+  options.handover = Handover::matched;
+  StageResult stage = weak_driver_stage(options, count);
 
   // the device takes over at 0.1 Vdd when the exponential itself passes it, so the sink sees the
   // exponential crossing (Rd C ln 2) and its 20%-80% time (Rd C ln 4) behind the wire
