@@ -3,37 +3,47 @@ Accuracy
 
 Every figure below names the run that made it. Errors are 100 (HopDelay - ngspice) / max(\|ngspice\|, 40 ps), which is the bound "5% or 2 ps, whichever is larger" expressed as a percentage of 5. The ngspice reference is the transistor-level run of ``hopdelay reference`` on the same 20-segment network as the SPEF, with the kit's cell netlists at the typical corner.
 
-Bench r1 on line2k
-------------------
+Bench r1
+--------
 
-The figures below come from ``.ci/run`` on a clean clone of commit 227fa23, restricted to two cores, which runs ``make check``. Its ``make compare`` step joined HopDelay's CSV with ``hopdelay reference`` on line2k (32 sinks), and ``signoff run signoff/hopdelay.toml`` ran the bench r1 rows on signoff's own header and netlist with the same result. Each entry is the signed worst error of its cell and output edge, over both input slews and all four taps.
+Bench r1 runs every driver cell on line2k, line100 and short. The figures below come from ``.ci/run`` on a clean clone of commit 1d65ff3, restricted to two cores, which runs ``make check``. Its ``make compare`` step joined HopDelay's CSV with ``hopdelay reference`` on the three lines (56 sinks), and ``signoff run signoff/hopdelay.toml`` ran the bench r1 rows on signoff's own header and netlist with the same worst figures. Each entry is the signed worst error of its cell and output edge, over both input slews and every tap.
 
-==============  =====  ===========  =========  ======  ============
-cell            edge   stage delay  sink slew  iopath  interconnect
-==============  =====  ===========  =========  ======  ============
-sg13g2_inv_4    fall   +3.40        +0.35      +2.40   +6.23
-sg13g2_inv_4    rise   +3.35        -0.24      -9.01   +11.35
-sg13g2_buf_8    fall   +2.77        +0.17      +32.15  -6.00
-sg13g2_buf_8    rise   +2.65        -0.18      +23.89  -3.64
-==============  =====  ===========  =========  ======  ============
+=======  ==============  =====  ===========  =========  ======  ============
+line     cell            edge   stage delay  sink slew  iopath  interconnect
+=======  ==============  =====  ===========  =========  ======  ============
+line2k   sg13g2_inv_4    fall   -0.26        -0.11      +2.40   +0.99
+line2k   sg13g2_inv_4    rise   -0.25        -0.22      -9.02   +5.79
+line2k   sg13g2_buf_8    fall   +0.18        +0.14      +32.15  -9.38
+line2k   sg13g2_buf_8    rise   +0.13        -0.18      +23.89  -6.90
+line100  sg13g2_inv_4    fall   -0.11        +0.01      -0.46   +12.21
+line100  sg13g2_inv_4    rise   -0.08        +0.02      -0.28   +8.96
+line100  sg13g2_buf_8    fall   +0.05        +0.06      -1.74   +20.39
+line100  sg13g2_buf_8    rise   +0.07        +0.04      -0.94   +14.54
+short    sg13g2_inv_4    fall   +0.23        -0.94      -0.55   +4.14
+short    sg13g2_inv_4    rise   +0.50        -0.82      +0.31   +3.48
+short    sg13g2_buf_8    fall   -0.18        -0.08      -2.41   +9.20
+short    sg13g2_buf_8    rise   +0.09        -0.57      -1.55   +7.24
+=======  ==============  =====  ===========  =========  ======  ============
 
-The stage delay runs from the driver input's 50% crossing to the sink's 50% crossing, and the sink slew is its 20% to 80% time. Both are gated at 5 by the spec rows r1_inv_4_stage_delay, r1_inv_4_sink_slew, r1_buf_8_stage_delay and r1_buf_8_sink_slew. IOPATH is D(s, Ceff) against the driver pin's own 50% crossing in ngspice, and INTERCONNECT is the sink crossing minus t50 against the pin-to-sink time in ngspice. Their split is a convention, so they are printed and not gated. On the resistive line the real pin crosses well before D(s, Ceff) for sg13g2_buf_8, which is why its IOPATH error is large while the sum to each sink holds. With the quasi-static table of the earlier model the same run gave +3.28 and +3.26 (sg13g2_inv_4) and +2.36 and +2.39 (sg13g2_buf_8) in stage delay, at commit 8885add.
+The stage delay runs from the driver input's 50% crossing to the sink's 50% crossing, and the sink slew is its 20% to 80% time. Both are gated at 5 by the spec rows r1_inv_4_stage_delay (0.4987 in that signoff run), r1_inv_4_sink_slew (0.9354), r1_buf_8_stage_delay (0.1801) and r1_buf_8_sink_slew (0.5688). IOPATH is D(s, Ceff) against the driver pin's own 50% crossing in ngspice, and INTERCONNECT is the sink crossing minus t50 against the pin-to-sink time in ngspice. Their split is a convention, so they are printed and not gated. On line2k the real pin of sg13g2_buf_8 crosses 54 to 64 ps before D(s, Ceff), which is why its IOPATH error is large while the sums agree within 0.2%. Before this change the same bench on line2k alone gave 3.40% (sg13g2_inv_4) and 2.77% (sg13g2_buf_8) in stage delay, with the matched start of the earlier driver (commit 227fa23).
 
-In the same signoff run the faults pi_swap and ceff_total were caught as follows.
+In the same signoff run the faults were caught as follows. With the chain driving the pin from the input's start, the Ceff faults no longer move any sink, so they are caught by the second Ceff, and drive_weak, which scales every stage's DC current by 0.85, is caught by the stage delay row. The value of drive_weak is not in this run, because the entry was added after it, and comes from the final run named in the section below.
 
 ==================  =======================  ==========
 fault               row                      value
 ==================  =======================  ==========
-pi_swap             r1_inv_4_stage_delay     15.03
-ceff_total          r1_inv_4_stage_delay     15.61
+pi_swap             r1_inv_4_ceff            263.88
+ceff_total          r1_inv_4_ceff            280.09
+pi_swap_ceff        r1_buf_8_ceff            246.11
+ceff_total_ceff     r1_buf_8_ceff            267.23
 ==================  =======================  ==========
 
 signoff's own checks passed in that run: liberty, logic, arcs (18 items), reference (median 8.59% against the kit's typical tables over 988 entries, bound 25%) and rebuilt.
 
-Second Ceff on line2k
----------------------
+Second Ceff
+-----------
 
-The spec rows r1_inv_4_ceff and r1_buf_8_ceff hold HopDelay's D(s, Ceff) against a second Ceff, which benches/ceff_check.py computes for every driver arc of the cell. The script shares only its inputs with HopDelay: the written library, the SPEF, and HopDelay's delay CSV, which names the arcs and their input slews and holds the values that are compared. Its SPEF and Liberty readers, pi model, table look-up and Ceff loop are its own. The loop is the one in doc/method.rst, except that it starts at C1 + C2 clamped to the table's last load index, where HopDelay starts at C1 + C2 itself. The converged ramp of each arc then drives the script's pi model in ngspice, and the charge delivered from the ramp start to t50 is compared with the closed form.
+The spec rows r1_inv_4_ceff and r1_buf_8_ceff hold HopDelay's D(s, Ceff) against a second Ceff, which benches/ceff_check.py computes for every driver arc of the cell on line2k, line100 and short. The script shares only its inputs with HopDelay: the written library, the SPEF, and HopDelay's delay CSV, which names the arcs and their input slews and holds the values that are compared. Its SPEF and Liberty readers, pi model, table look-up and Ceff loop are its own. The loop is the one in doc/method.rst, started at C1 + C2 or at the tables' last load index when that is smaller. HopDelay started at C1 + C2 itself until commit c95f5e8. The converged ramp of each arc then drives the script's pi model in ngspice, and the charge delivered from the ramp start to t50 is compared with the closed form.
 
 =====================  =========================================================  =================
 figure                 worst over the cell's arcs                                 gate
@@ -43,7 +53,7 @@ ceff_error_pct         100 \|Ceff_csv - Ceff\| / Ceff, Ceff_csv in ceff_ff      
 ceff_charge_error_pct  100 \|Ceff - Q / dV\| / (Q / dV)                           printed only
 =====================  =========================================================  =================
 
-In the last row Q is the charge that ngspice integrates over the window and dV is the swing from the starting rail to the output threshold. The figures below were printed by benches/ceff_check.py at commit 3314a9b, called as benches/r1.sh calls it, on the delay CSV of ``hopdelay delay`` on line2k from a Release build of commit 7837e80 with the committed library liberty/hopdelay_typ.lib.
+In the last row Q is the charge that ngspice integrates over the window and dV is the swing from the starting rail to the output threshold. In the CI run of commit 1d65ff3 the two gated figures over the three lines were 0.0001 (sg13g2_inv_4) and 0.0002 (sg13g2_buf_8). The figures below were printed by benches/ceff_check.py at commit 3314a9b, called as benches/r1.sh calls it, on the delay CSV of ``hopdelay delay`` on line2k from a Release build of commit 7837e80 with the committed library liberty/hopdelay_typ.lib.
 
 ==============  ====================  ==============  =====================
 cell            ceff_delay_error_pct  ceff_error_pct  ceff_charge_error_pct
@@ -92,48 +102,66 @@ Two figures miss 5%: sg13g2_buf_8's slew into its own output capacitance at a 1 
 
 Before the node capacitance was taken as the node's whole capacitance less both Miller capacitances that the model couples to it, the first version of this run at commit a99d82c subtracted the share that reached the next node in the stage's own sweep (about 8.5 fF at net1 against the next stage's Miller of 6.4 to 6.9 fF). net1 of sg13g2_buf_8 was then about 2 fF short, and its delay into the small load missed by -5.0% (0.1 ns) and -5.7% (1 ns) while 1 pF and line2k stayed within 3.5%. The quasi-static pin-to-output table before these models missed sg13g2_buf_8's delay into 1 pF at 1 ns by -33.9% (rising) and -41.4% (falling), at commit 8885add.
 
-The short line and light nets
------------------------------
+Light nets
+----------
 
-sg13g2_buf_8 was run on scratch cases outside tests/cases, written from copies of line2k.toml by ``hopdelay cases`` at commit 227fa23. Each was timed by ``hopdelay delay`` with the typical library of that commit and compared by ``hopdelay compare`` with ``hopdelay reference``. The short line (200 Ohm, 0.3 pF, far end only) carries both cells at 0.1 ns and 1 ns, and its reference at that commit was run with ``settle_ns = 5``, a hand-set settling time that the case format no longer has. The light nets carry sg13g2_buf_8 at 0.1, 1 and 4 ns with receivers at the four taps. Every line has 20 segments and receivers of 10 fF load. Each entry is the signed worst error of the cell and output edge.
+sg13g2_buf_8 was run on scratch light nets outside tests/cases, written from copies of line2k.toml by ``hopdelay cases`` at commit 227fa23 with receivers of 10 fF load at the four taps and inputs of 0.1, 1 and 4 ns. Their references came from ``hopdelay reference`` at that commit with a hand-set settling time, which the computed windows now make unnecessary. They were timed by ``hopdelay delay`` of commit 097674a with build/lib/typ/hopdelay_typ.lib, equal to liberty/hopdelay_typ.lib, and compared by ``hopdelay compare``. Each entry is the signed worst error of the cell and output edge, with the figure of the matched start (commit 227fa23) after it.
 
-============  =============  ============  =====  ===========  =========
-case          line           cell          edge   stage delay  sink slew
-============  =============  ============  =====  ===========  =========
-short         200 Ohm 0.3 pF sg13g2_inv_4  fall   +5.43        -4.10
-short         200 Ohm 0.3 pF sg13g2_inv_4  rise   +4.81        -3.34
-short         200 Ohm 0.3 pF sg13g2_buf_8  fall   +3.52        -1.65
-short         200 Ohm 0.3 pF sg13g2_buf_8  rise   +4.01        -1.31
-light50       50 Ohm 0.2 pF  sg13g2_buf_8  fall   +3.47        +2.66
-light50       50 Ohm 0.2 pF  sg13g2_buf_8  rise   +3.50        -1.73
-light300      300 Ohm 0.3 pF sg13g2_buf_8  fall   +4.66        -2.64
-light300      300 Ohm 0.3 pF sg13g2_buf_8  rise   +5.59        -3.29
-light1k       1 kOhm 0.4 pF  sg13g2_buf_8  fall   +2.76        -4.47
-light1k       1 kOhm 0.4 pF  sg13g2_buf_8  rise   +3.16        -3.33
-light500      500 Ohm 0.45pF sg13g2_buf_8  fall   +3.73        -2.74
-light500      500 Ohm 0.45pF sg13g2_buf_8  rise   +4.63        -3.16
-============  =============  ============  =====  ===========  =========
+============  ===============  =====  ==============  ==============
+case          line             edge   stage delay     sink slew
+============  ===============  =====  ==============  ==============
+light50       50 Ohm 0.2 pF    fall   +1.15 (+3.47)   +2.34 (+2.66)
+light50       50 Ohm 0.2 pF    rise   +1.52 (+3.50)   -1.00 (-1.73)
+light300      300 Ohm 0.3 pF   fall   +1.10 (+4.66)   +2.21 (-2.64)
+light300      300 Ohm 0.3 pF   rise   +1.28 (+5.59)   -2.66 (-3.29)
+light500      500 Ohm 0.45 pF  fall   +0.87 (+3.73)   -2.50 (-2.74)
+light500      500 Ohm 0.45 pF  rise   +0.93 (+4.63)   -2.99 (-3.16)
+light1k       1 kOhm 0.4 pF    fall   +1.03 (+2.76)   -4.33 (-4.47)
+light1k       1 kOhm 0.4 pF    rise   +0.98 (+3.16)   -3.25 (-3.33)
+============  ===============  =====  ==============  ==============
 
-Every sink slew is now within 5%. With the quasi-static table the short line gave slews 5.5% to 14.7% too narrow (commit 8885add), and the same light nets, run with a build of the first version of the stage models (the model of commit a99d82c), gave up to -7.9% (light50, falling, 4 ns). Three stage delays miss 5%, all at a 0.1 ns input: sg13g2_inv_4 falling on short (+5.43%) and sg13g2_buf_8 rising on light300 (+5.59% at the first tap, +5.11% at the far end). In each of them t50 lies before ngspice's pin crossing (IOPATH -3.19% on light300) while HopDelay's own pin crosses about 16 ps after t50, so the device region starts late on these nearly capacitive nets. That is the cause that the device-region issue takes up, and neither line is gated yet (roadmap:cases:short and own:light_nets:sg13g2_buf_8 in signoff/pending).
+Every figure is within 5%. Lighter or more resistive nets of the sixth review round (doc/design_review.rst) still miss and stand in signoff/pending (own:probe:light_resistive_nets).
 
-Choice of the hand-over
------------------------
+Start of the stage chain
+------------------------
 
-The hand-over of the two-region driver was chosen with the earlier driver model, a quasi-static DC current table from the pin to the output with no capacitance of its own, at commit 8885add. It was chosen on the worst stage delay and sink slew errors over line2k and over scratch copies of the 0.1 kOhm, 10 pF line (line100) and of the 1/10-length line (short: 200 Ohm, 0.3 pF, far end only). Every line had 20 segments, receivers of the driving cell at the taps, sg13g2_inv_4 and sg13g2_buf_8 as drivers, input slews of 0.1 ns and 1 ns and both output edges. The library was build/lib/typ/hopdelay_typ.lib from ``hopdelay characterize`` at the committed grids, equal to liberty/hopdelay_typ.lib. The line2k reference came from ``hopdelay reference --case tests/cases/line2k.toml``. The scratch cases were written by ``hopdelay cases`` from copies of line2k.toml. Their references needed a longer settling window than the line's own, so they set ``settle_ns`` (60 for line100, 5 for short), a case key that the computed windows have since replaced (Settling of the reference, below). For line100 the window was lengthened by 60 ns in a scratch build before ``settle_ns`` existed, which gives the same deck. Each row is ``hopdelay delay --handover X`` followed by ``hopdelay compare``, and every figure is the worst magnitude in percent.
+The pin of line100 was tabulated at commit 7837e80, whose driver was the matched start, against ngspice with the reference deck of ``hopdelay reference`` and extra measurements of the pin at 10% to 90% of its swing. HopDelay's pin was read from a scratch build that printed the same crossings. Each entry is HopDelay's crossing minus ngspice's, in ps, at 10%, 50% and 80% of the swing. The entries marked (a) belong to arcs whose matched start was clamped to the earliest start searched, where the pin sits at the anchor level before the input moves.
 
-================================  =======  =======  =======  =======  =======  =======
-hand-over                         line2k   line2k   line100  line100  short    short
-                                  delay    slew     delay    slew     delay    slew
-================================  =======  =======  =======  =======  =======  =======
-at t50                            5.39     0.63     0.76     4.39     1.12     11.57
-at t_o (0.9 or 0.1 Vdd crossing)  4.00     0.42     11.82    0.16     6.66     14.65
-matched on a lumped Ceff          3.28     0.33     6.17     0.16     5.31     14.72
-matched on the pi model           5.55     0.41     7.16     0.16
-================================  =======  =======  =======  =======  =======  =======
+==============  =====  =====  =======  =====================  =====================
+cell            edge   slew   ngspice  matched start          chain from input
+                       ns     50% ps   10%    50%    80%       10%    50%    80%
+==============  =====  =====  =======  =====================  =====================
+sg13g2_inv_4    fall   0.1       5259    +264   +220   +216        -1     +5     +1
+sg13g2_inv_4    rise   0.1       6691    +272   +210   +207        -0     +6     +3
+sg13g2_inv_4    fall   1         5670    +261   +218   +214        -6     -1     -4
+sg13g2_inv_4    rise   1         7083    (a)     +1     -2        -7     -1     -4
+sg13g2_buf_8    fall   0.1       2551    (a)     -2     -3        -1     +2     +1
+sg13g2_buf_8    rise   0.1       3265      -1     +2     +1        -1     +2     +2
+sg13g2_buf_8    fall   1         2712    +241   +176   +175        -2     +1     +0
+sg13g2_buf_8    rise   1         3431    +269   +189   +188        -1     +2     +1
+==============  =====  =====  =======  =====================  =====================
 
-The last row came from a scratch build that drove the pi model (C1, R, C2) instead of a lumped Ceff during the search for t_h. It was not run on short and is not kept. The matched start on a lumped Ceff is the default. It is the most accurate choice on line2k, where bench r1 holds the gates of this release. On line100 its sink slews are within 0.2% and sg13g2_inv_4's stage delays within 4.0%, but sg13g2_buf_8 is +6.2% falling and +5.2% rising. On short every choice misses the slew gate, with far-end slews 5.5% to 14.7% too narrow under the matched start, because the DC current model has no output capacitance of its own and, for sg13g2_buf_8, no first-stage delay. Both lines and their gates come with step 4 (signoff/pending, roadmap:cases:line100 and roadmap:cases:short).
+Where it was not clamped, the matched start handed the pin to the chain 241 to 272 ps late at the 10% level, and the chain then ran parallel to ngspice, 175 to 220 ps late at 50%. Ceff on line100 is about 0.93 of the net's capacitance. It is reckoned by equal charge over the estimate's whole window, and most of the charge that the line's resistance holds back is made up before the anchor, so after the anchor the chain sees almost the whole capacitance (the line's RC is about 0.5 ns against an edge of 4 to 10 ns). Started so that it reaches t50 into the smaller lumped Ceff, it reaches t50 late in the net. The stage models alone reproduce the library's own delay tables into lumped loads of 1, 3 and 10 pF within 0.33% for both cells, both edges and inputs of 0.1 and 1 ns (a scratch program on the committed library), so a start that is tied to Ceff can only add error.
 
-With the matched start, the worst stage delay error of each cell and edge on line2k became 13.6% to 16.7% with pi_swap and 14.6% to 17.6% with ceff_total, from scratch builds of each patch run on the same library and reference.
+The starts below were run on line2k and on line100 and short at commit 7837e80, from a scratch build that added the candidate starts (not kept), with the same library and references as the tabulation. The line2k reference came from ``hopdelay reference`` at that commit (its rows agree within 0.2 ps with the settled windows below). Each figure is the worst magnitude in percent over both cells, edges, slews and sinks, and the last columns give how many of the eight arcs of each line had a clamped start.
+
+==================================================  ===========  ===========  ===========  =========
+start                                               line2k       line100      short        clamped
+                                                    delay, slew  delay, slew  delay, slew
+==================================================  ===========  ===========  ===========  =========
+matched on a lumped Ceff (earlier default)          3.40, 0.35   5.99, 0.06   5.43, 4.10   0, 3, 0
+hand-over at t50                                    5.87, 0.57   0.75, 4.42   0.42, 9.56
+hand-over at t_o                                    4.25, 0.46   11.78, 0.06  7.38, 11.32
+matched on the pi model                             2.30, 0.33   0.13, 0.06   0.50, 0.93   4, 8, 6
+matched on the whole net, pin at t50                7.64, 0.33   0.13, 0.06   0.50, 0.93   3, 8, 6
+matched on the pi's charge from t_o to t50          0.64, 0.33   0.13, 0.06   0.50, 0.93   8, 8, 8
+one relaxation pass, chain loaded by the net's      383, 147     103, 38      88, 79
+current under the estimate
+the same pass, chain keeping Ceff                   49, 6.8      1.36, 2.83   1.76, 9.03
+chain from the input's start (default)              0.26, 0.22   0.11, 0.06   0.50, 0.94
+==================================================  ===========  ===========  ===========  =========
+
+A clamped start sits at the anchor level long before the input moves and the chain pulls the pin back, so the clamped rows of line100 and short are close to the chain from the input's start. The relaxation pass follows "A Decoupling Technique for CMOS Strong-Coupled Structures", Section 3: the net's current under the estimate's ramp loads the chain alone, and the net is then driven by the chain's pin waveform. With only the pin's own capacitance the chain can't follow that current, and one pass is far from the coupled solution, which is the chain from the input's start itself. The chain from the input's start is the most accurate on every line and is the default. With it the pin of line100 lies within 7 ps of ngspice at every level in the table above.
 
 Settling of the reference
 -------------------------

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan has four rounds of findings. The first round (R1 to R10) worked cases in ngspice on the first plan. The second (S1 to S6) read the plan and the specification and simulated nothing. The third (P1 to P5) worked cases in ngspice and small Python models against the plan as changed for the first cells. The fourth (Q1 to Q4) did the same for the matched hand-over, with ngspice references and a Python model of the driver. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the later part that will carry it, and that part stands in signoff/pending.
+The plan has six rounds of findings. The first round (R1 to R10) worked cases in ngspice on the first plan. The second (S1 to S6) read the plan and the specification and simulated nothing. The third (P1 to P5) worked cases in ngspice and small Python models against the plan as changed for the first cells. The fourth (Q1 to Q4) did the same for the matched hand-over, with ngspice references and a Python model of the driver. The fifth (T1 to T5) worked cases with ngspice on the plan changed for the stage models, and the sixth (U1 to U5) worked cases with ngspice references on the chain driving the pin from the start of the input edge. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the later part that will carry it, and that part stands in signoff/pending.
 
 First round
 -----------
@@ -209,3 +209,62 @@ The plan was changed after the first cells landed, and one reviewer worked cases
      - medium
      - The playback drives a load equal to the cell's own output capacitance, next to a copy of the chain with the last stage's capacitances doubled, and each capacitance has its charge step.
      - Cells/Playback (the doubled copy moves the delay by 19% to 39% and the slew by 9% to 51% into the small load) and the charge-step check of ``hopdelay characterize``.
+
+Sixth round
+-----------
+
+The start of the device region was changed after the stage models landed. The matched start had put the pin of line100 241 to 272 ps late at the 10% level, and from there the chain ran parallel to ngspice, because Ceff is reckoned over the estimate's whole window while the chain after the anchor sees almost the whole capacitance. The plan given to the reviewer drives the pin with the chain from the start of the input edge and keeps D(s, Ceff) as IOPATH and window end. One reviewer worked cases in ngspice against a scratch build of that plan (``--handover rest``, the default ``input`` of the built change) and against the landed matched start. No case was less accurate with the plan than with the matched start. The reviewer's cases are in the table below (worst stage delay and sink slew error in %, over both cells, edges, slews and sinks).
+
+=====================================================  ================  ===============
+case                                                   chain from input  matched start
+=====================================================  ================  ===============
+line2k                                                 -0.26 / -0.22     +3.40 / +0.35
+line100                                                -0.11 / +0.06     +5.99 / +0.06
+short                                                  +0.50 / -0.94     +5.43 / -4.10
+line2k and line100 at a 25 ps input                    -0.26 / -0.21     +6.36 / -0.24
+line2k and line100 at 20 and 60 ns inputs              +0.79 / +0.67     +0.62 / +0.67
+5 kOhm, 0.2 pF, taps 1/20, 1/4 and 1                   +4.82 / -3.78     +15.02 / -4.98
+20 kOhm, 0.5 pF, taps 1/20, 1/2 and 1                  +2.37 / -4.37     +11.68 / -5.17
+light nets behind sg13g2_buf_8 (50 Ohm to 1 kOhm)      +1.52 / -4.33     +5.59 / -4.47
+10 kOhm, 0.1 pF, taps 1/20 and 1, 10 to 100 ps inputs  +7.83 / -18.13    +17.44 / -19.51
+2 kOhm, 0.05 pF, taps 1/20 and 1                       +7.07 / -13.94    +13.82 / -14.41
+5 kOhm, 0.2 pF at 150 and 200 ns inputs                -7.40 / +3.73     -7.40 / +3.73
+1 Ohm, 0.01 pF                                         +6.15 / +5.64     +6.64 / +5.64
+=====================================================  ================  ===============
+
+The last four rows miss 5% with either start. Their pins cross within 2.9 ps of ngspice, so the error arises after the pin (the near taps of light resistive nets), in the library's own tables (the 0.01 pF net, where the tables alone are +6.6%) or at the receiver on a 200 ns edge. None of them is a gated line, and they stand in signoff/pending (own:probe:light_resistive_nets) until the sweep of step 4 takes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - With the chain from the input's start, pi_swap and ceff_total move no sink time by more than 0.06 ps on line2k, line100, short and the 5 kOhm net, while t50 moves by up to 1.5 ns. Once their entries move to the Ceff rows, no planted fault shows that a stage delay or sink slew row can fail.
+     - medium
+     - pi_swap and ceff_total are caught by the second Ceff (ceff_delay_error_pct 263.9 and 280.1 for sg13g2_inv_4, 246.1 and 267.2 for sg13g2_buf_8 over the three lines). A new planted fault, drive_weak, scales every stage's DC current by 0.85. The reviewer's scratch build of it put the stage delays of sg13g2_inv_4 at +18.2% on line2k, +17.8% on line100 and +14.4% on short, with the Ceff rows unchanged.
+     - The [[fault]] entries pi_swap and ceff_total (spec:r1_inv_4_ceff), pi_swap_ceff and ceff_total_ceff (spec:r1_buf_8_ceff) and drive_weak (spec:r1_inv_4_stage_delay, tests/faults/drive_weak.patch).
+   * - U2
+     - On a 10 kOhm, 0.1 pF net in 100 segments with a tap at 1/100, the pin crosses 5 to 11 ps before t50 in ngspice and in HopDelay, so every near-tap INTERCONNECT is negative (-2.3 to -5.4 ps). Only the sum of IOPATH and INTERCONNECT is physical, and the sums stay right, but a large negative entry would go unnoticed.
+     - low
+     - ``hopdelay delay`` reports the number of INTERCONNECT entries below zero and the largest offset of the driver pin's crossing from t50.
+     - Design.RowsAndReport and Design.ReportNamesNegativeInterconnectsAndPinOffset. The SDF read back into OpenSTA on such a net comes with roadmap:opensta:sdf_readback.
+   * - U3
+     - The plan's table of starts mixed in clamped runs. The pi, whole-net and equal-charge matched starts were clamped to the earliest start searched on most arcs of line100 and short (8 of 8 on line100), where the ramp reaches the anchor level long before the input moves and the chain pulls the pin back, so on those lines they gave the figures of the chain from the input's start.
+     - low
+     - doc/accuracy.rst gives the clamped arcs beside every figure of the comparison. The choice stands on line2k, where the chain from the input's start gave 0.26% against 0.64% to 7.64% for the other starts, which were clamped on 0 to 8 of its 8 arcs.
+     - The comparison in doc/accuracy.rst.
+   * - U4
+     - At the lumped threshold (kLumpedRatio, about 1e-5 Ohm at 0.05 pF) a net moves from the table figures to the chain. For sg13g2_buf_8 falling at a 1 ns input the sink moved from 264.1 ps and 65.1 ps of slew (lumped) to 261.7 ps and 68.4 ps (1e-5 Ohm), against 263.0 ps and 67.3 ps in ngspice, a step of 0.9% in delay and 5.1% in slew.
+     - low
+     - Not changed here. Both sides stay within 4.3% of ngspice, and the chain is the closer one. Timing a lumped net with the chain into its capacitor, with IOPATH still D(s, y1), would let one model serve every net. It changes the figures of every receiver's output net and comes with the sweep (step 4, roadmap:sweep:full).
+     - A unit test at 0 Ohm and 1e-5 Ohm that holds sink time and slew within 1 ps comes with that change.
+   * - U5
+     - The documents cited "A Decoupling Technique for CMOS Strong-Coupled Structures", Sections 3 and 3.2, for driving the load with the estimate's ramp. In the paper the estimate stands in only for V_o', the copy of the output fed back into the holding inverter, and the output itself is always solved from its own node equation (2).
+     - low
+     - doc/method.rst says that the estimate gives t50 and the window and that the chain solves the pin from its own node equation, as the paper solves its output. Neither sg13g2_inv_4 nor sg13g2_buf_8 has a feedback stage, so the estimate feeds only IOPATH and the window end.
+     - Documents only.

@@ -37,16 +37,16 @@ The anchor is the crossing of 0.9 V (falling) or 0.1 V (rising), taken as fracti
 
    Ceff = C1 + C2 [1 - (tau2 / Delta) (1 - exp(-Delta / tau2))]
 
-The loop starts at C1 + C2 and stops when the change is below 1e-4 of Ceff. A net that has not converged after 30 passes is an error naming the net, the arc and the last two values, and nothing is written. Look-ups outside a table's index extrapolate linearly and are counted. A look-up beyond twice the last index value is an error.
+The loop starts at C1 + C2, or at the tables' last load index when that is smaller, and stops when the change is below 1e-4 of Ceff. A net that has not converged after 30 passes is an error naming the net, the arc and the last two values, and nothing is written. Look-ups outside a table's index extrapolate linearly and are counted. A look-up beyond twice the last index value is an error.
 
 Driver and propagation
 ----------------------
 
-The driver pin follows a ramp of the estimate's slope until the hand-over time t_h. From then on the driver is the arc's stage chain (see Stage models below), driven by the arc's own input ramp. The device region starts at the anchor level (0.9 of nom_voltage for a falling output, 0.1 for a rising one), and t_h is chosen so that the same chain, driving a lumped capacitor equal to the converged Ceff from that level, crosses the output threshold exactly at t50. The ramp before t_h keeps the estimate's slope and is moved in time to reach the anchor level at t_h. A later start gives a later crossing, so t_h is found by bisection between t50 and four estimate windows before the ramp start, each trial being a run of the same integrator on the lumped load. A driver that is too weak to cross by t50 even from the earliest start is held at that start and counted in the report, and a chain that never crosses within the window is an error.
+The arc's stage chain (see Stage models below) drives the pin from the start of the arc's own input ramp. At that time the pin and every inner node of the chain stand at their starting rails, and the whole RC network, not the pi model, is integrated together with the chain's inner nodes. The linear estimate and Ceff give t50 = D(s, Ceff), which is written as IOPATH and sets the end of the window, but they do not shape the pin's waveform. This is also the paper's use of the estimate: there it stands in only for the copy of the output that is fed back into the holding inverter, while the output itself is solved from its own node equation (Section 3, eq. (2)). Neither sg13g2_inv_4 nor sg13g2_buf_8 has such a feedback stage.
 
-The whole RC network, not the pi model, is integrated by the trapezoidal rule together with the chain's inner nodes. Each inner node is integrated from the start of the input edge, so a multi-stage cell reaches the hand-over with its first stages already part way through their own edges. Before t_h the pin is the ramp, and the inner nodes see it only through the last stage's Miller capacitance. After t_h the pin is solved with the last stage's current and capacitances. The nodes of one time step are solved by Gauss-Seidel sweeps, each node by a bracketed Newton solve against its neighbours, until no node moves by more than 1e-9 of the supply (at most 200 sweeps). The first step after the hand-over is a backward Euler step, because the ramp's history does not fit the device's and the trapezoidal rule rings on a node of small capacitance. Steps adapt so that no node moves by more than 1/256 of the supply in one step, and their number is limited (20,000 by default). Running out of steps is an error.
+The nodes of one time step are solved by Gauss-Seidel sweeps, each node by a bracketed Newton solve against its neighbours, until no node moves by more than 1e-9 of the supply (at most 200 sweeps). The first step of the chain on the pin is a backward Euler step and the rest are trapezoidal. Steps adapt so that no node moves by more than 1/256 of the supply in one step, and their number is limited (20,000 by default). Running out of steps is an error.
 
-The matched start was chosen on accuracy against two fixed choices, the hand-over at t50 and at the estimate's own anchor crossing t_o (doc/accuracy.rst). On line2k the hand-over at t50 leaves the first taps late, because the real pin crosses well before D(s, Ceff) on a resistive net. On a nearly capacitive net the estimate's ramp reaches the anchor level earlier than the real waveform, so a hand-over at t_o makes every sink early. The matched start keeps the table's own t50 on a lumped load and leaves the slew to the device model. ``hopdelay delay --handover t50`` and ``--handover t_o`` keep the fixed choices for such comparisons.
+The start was chosen on accuracy over line2k, line100 and short (doc/accuracy.rst). The earlier two-region driver let the pin follow a ramp of the estimate's slope up to a hand-over time t_h and handed the pin to the chain at the anchor level. Its matched start chose t_h so that the chain, driving a lumped capacitor equal to Ceff from the anchor level, crossed the output threshold exactly at t50. On a nearly capacitive net that lumped load is too small for the chain after the anchor. Ceff is reckoned by equal charge over the estimate's whole window, and most of the charge that the shielded far capacitance holds back is made up before the anchor, so after it the chain sees almost the whole capacitance. The matched start therefore started the chain 241 to 272 ps late at the 10% level on line100, and the pin and every sink crossed 175 to 220 ps late. Because the stage models reproduce the library's own tables into lumped loads within 0.33%, a start tied to Ceff can only add error. ``hopdelay delay --handover`` keeps the earlier choices (``matched``, ``t50`` and ``t_o``) for comparison. With them the ramp keeps the estimate's slope and is moved in time to reach the anchor level at t_h. The matched t_h is found by bisection between t50 and four estimate windows before the ramp start, and a driver too weak to cross by t50 even from the earliest start is held there and counted in the report.
 
 The window ends at t50 plus eight times the sum of the driver's table transition at the total net capacitance and the largest Elmore delay of the wire. A sink that has not passed its far slew threshold by then is an error. Each sink's crossing of the receiving pin's input threshold and its slew between the slew thresholds, divided by the derate, are read from the solution. The slew handed to the next stage is the sink slew.
 

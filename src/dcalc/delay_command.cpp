@@ -72,7 +72,9 @@ void add_delay_command(CLI::App& app) {
   sub->add_option("--sdf", args->sdf, "SDF to write")->required();
   sub->add_option("--csv", args->csv, "per-sink CSV to write")->required();
   sub->add_option("--report", args->report, "copy of the summary to write");
-  sub->add_option("--handover", args->handover, "start of the stage chain: input, or matched, t50 or t_o after the estimate's ramp")->capture_default_str();
+  sub->add_option("--handover", args->handover,
+                  "start of the stage chain: input, or matched, t50 or t_o after the estimate's ramp")
+      ->capture_default_str();
   sub->add_option("--max-steps", args->max_steps, "time step limit per transient")->capture_default_str();
   sub->callback([args] { run_delay(*args); });
 }

@@ -315,6 +315,10 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
             result.report.most_passes = std::max(result.report.most_passes, stage.ceff.passes);
             result.report.most_steps = std::max(result.report.most_steps, stage.steps);
             if (stage.handover_clamped) ++result.report.clamped_handovers;
+            if (stage.simulated) {
+              double offset = std::abs(stage.driver_crossing - stage.ceff.estimate.t50);
+              result.report.largest_pin_offset = std::max(result.report.largest_pin_offset, offset);
+            }
 
             // IOPATH, and the default entry as the slowest state
             double t50 = stage.ceff.estimate.t50;
@@ -349,6 +353,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
               row.sink_delay = wave.crossing;
               row.sink_slew = wave.slew;
               row.interconnect = wave.crossing - t50;
+              if (row.interconnect < 0) ++result.report.negative_interconnects;
               result.rows.push_back(row);
 
               // the next stage sees the largest slew of any arc into this sink
@@ -404,6 +409,8 @@ void write_delay_report(const DelayReport& report, const StageOptions& options, 
   out << fmt::format("table look-ups: {}, extrapolated: {}\n", report.lookups, report.extrapolated_lookups);
   out << fmt::format("most Ceff passes: {}, most time steps: {}\n", report.most_passes, report.most_steps);
   out << fmt::format("hand-overs clamped to the earliest start searched: {}\n", report.clamped_handovers);
+  out << fmt::format("INTERCONNECT entries below zero: {}\n", report.negative_interconnects);
+  out << fmt::format("largest driver pin offset from t50: {:.1f} ps\n", report.largest_pin_offset * 1e12);
   out << fmt::format("coupled nets grounded: {} ({})\n", report.coupled_nets.size(), names(report.coupled_nets));
 }
 

@@ -42,6 +42,8 @@ struct DelayReport {
   int most_passes = 0;
   int most_steps = 0;
   int clamped_handovers = 0;
+  int negative_interconnects = 0;  // sinks that cross before t50
+  double largest_pin_offset = 0;   // |driver pin crossing - t50| over simulated stages, seconds
 };
 
 struct DelayResult {

@@ -18,9 +18,10 @@ struct Ramp {
   double end() const { return start + supply / slope; }
 };
 
-// the driver pin in two regions: the ramp until handover, then the last stage of the arc's chain.
-// Every inner node of the chain is integrated from the window's start, the first stage driven by the
-// input waveform, and couples to its neighbours through the stages' Miller capacitances.
+// the driver pin follows the ramp until handover and the last stage of the arc's chain after it; a
+// handover at the input's start leaves the ramp nothing to drive. Every inner node of the chain is
+// integrated from the window's start, the first stage driven by the input waveform, and couples to its
+// neighbours through the stages' Miller capacitances.
 struct DriverModel {
   Ramp output;
   double handover = std::numeric_limits<double>::infinity();

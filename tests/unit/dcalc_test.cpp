@@ -252,6 +252,28 @@ TEST(Design, RowsAndReport) {
   EXPECT_EQ(r.report.lumped_nets, std::vector<std::string>{"o"});
   EXPECT_TRUE(r.report.coupled_nets.empty());
   EXPECT_EQ(r.report.extrapolated_lookups, 0);
+
+  // the report's count and offset against the rows
+  int negative = 0;
+  double offset = 0;
+  for (const auto& row : r.rows) {
+    if (row.interconnect < 0) ++negative;
+    if (row.instance == "u1") offset = std::max(offset, std::abs(row.driver_pin - row.t50));
+  }
+  EXPECT_EQ(r.report.negative_interconnects, negative);
+  EXPECT_GT(offset, 0);
+  EXPECT_DOUBLE_EQ(r.report.largest_pin_offset, offset);
+}
+
+TEST(Design, ReportNamesNegativeInterconnectsAndPinOffset) {
+  DelayReport report;
+  report.negative_interconnects = 3;
+  report.largest_pin_offset = 12.34e-12;
+  std::ostringstream out;
+  write_delay_report(report, StageOptions(), out);
+  EXPECT_NE(out.str().find("handover: input\n"), std::string::npos) << out.str();
+  EXPECT_NE(out.str().find("INTERCONNECT entries below zero: 3\n"), std::string::npos) << out.str();
+  EXPECT_NE(out.str().find("largest driver pin offset from t50: 12.3 ps\n"), std::string::npos) << out.str();
 }
 
 TEST(Design, CouplingIsGroundedAndReported) {

@@ -1,6 +1,6 @@
 # HopDelay
 
-HopDelay is a delay calculator for the IHP SG13G2 kit, built for one hard stage: a gate driving a long resistive line whose far-end edge is slow and distorted. It reads Liberty, a gate-level Verilog netlist, a small SDC file and SPEF, reduces each net to a pi model, iterates an effective capacitance against the driver's NLDM tables, drives the whole RC network with a two-region driver model (the linear output estimate of "A Decoupling Technique for CMOS Strong-Coupled Structures" followed by the cell's chain of channel-connected stages, each a DC current table with its node and Miller capacitances) and writes SDF. It characterises its own Liberty with ngspice from the kit's transistor netlists and compares every stage against transistor-level ngspice runs of the same network.
+HopDelay is a delay calculator for the IHP SG13G2 kit, built for one hard stage: a gate driving a long resistive line whose far-end edge is slow and distorted. It reads Liberty, a gate-level Verilog netlist, a small SDC file and SPEF, reduces each net to a pi model, iterates an effective capacitance against the driver's NLDM tables, times the output edge with the linear output estimate of "A Decoupling Technique for CMOS Strong-Coupled Structures", drives the whole RC network with the cell's chain of channel-connected stages (each a DC current table with its node and Miller capacitances) and writes SDF. It characterises its own Liberty with ngspice from the kit's transistor netlists and compares every stage against transistor-level ngspice runs of the same network.
 
 ## Set-up
 
@@ -8,8 +8,8 @@ Two commands set up a fresh machine and run everything. Both install missing apt
 
 | command | what it does |
 |---|---|
-| `make run` | builds, characterises the typical library if it is missing, writes the line2k case, runs HopDelay and the ngspice reference on it and prints the side-by-side table with error histograms |
-| `make check` | builds, runs every unit test, characterises the typical library afresh, regenerates the cases and fails on any difference, prints the side-by-side table of line2k, reads every written file in OpenSTA, and runs `signoff run signoff/hopdelay.toml` |
+| `make run` | builds, characterises the typical library if it is missing, writes the line2k, line100 and short cases, runs HopDelay and the ngspice reference on them and prints the side-by-side table with error histograms |
+| `make check` | builds, runs every unit test, characterises the typical library afresh, regenerates the cases and fails on any difference, prints the side-by-side table of the three cases, reads every written file in OpenSTA, and runs `signoff run signoff/hopdelay.toml` |
 
 The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool and is needed by `make check`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every part of the specification not built yet.
 
