@@ -8,6 +8,7 @@
 #include <regex>
 #include <sstream>
 
+#include "dcalc/stage.h"
 #include "util/error.h"
 
 namespace hop {
@@ -85,7 +86,8 @@ SettlingWindow settling_window(const Case& design, const CaseDriver& driver, con
     throw Error(fmt::format("{}: {} has no arc from {} to {}", source, driver.cell, driver.input, driver.output));
   }
 
-  const double window_factor = 8;
+  // the bound of HopDelay's own transient window
+  const double window_factor = StageOptions().window_factor;
   SettlingWindow window;
   window.after_rise = window_factor * (after_rise + wire);
   window.after_fall = window_factor * (after_fall + wire);
