@@ -6,7 +6,7 @@ Every figure below names the run that made it. Errors are 100 (HopDelay - ngspic
 Bench r1
 --------
 
-Bench r1 runs every driver cell on line2k, line100 and short. The figures below come from ``.ci/run`` on a clean clone of commit 1d65ff3, restricted to two cores, which runs ``make check``. Its ``make compare`` step joined HopDelay's CSV with ``hopdelay reference`` on the three lines (56 sinks), and ``signoff run signoff/hopdelay.toml`` ran the bench r1 rows on signoff's own header and netlist with the same worst figures. Each entry is the signed worst error of its cell and output edge, over both input slews and every tap.
+Bench r1 runs every driver cell on line2k, line100 and short. The figures below come from ``.ci/run`` on a clean clone of commit 26d2099, restricted to two cores, which runs ``make check``. Its ``make compare`` step joined HopDelay's CSV with ``hopdelay reference`` on the three lines (56 sinks), and ``signoff run signoff/hopdelay.toml`` ran the bench r1 rows on signoff's own header and netlist with the same worst figures. Each entry is the signed worst error of its cell and output edge, over both input slews and every tap.
 
 =======  ==============  =====  ===========  =========  ======  ============
 line     cell            edge   stage delay  sink slew  iopath  interconnect
@@ -27,7 +27,7 @@ short    sg13g2_buf_8    rise   +0.09        -0.57      -1.55   +7.24
 
 The stage delay runs from the driver input's 50% crossing to the sink's 50% crossing, and the sink slew is its 20% to 80% time. Both are gated at 5 by the spec rows r1_inv_4_stage_delay (0.4987 in that signoff run), r1_inv_4_sink_slew (0.9354), r1_buf_8_stage_delay (0.1801) and r1_buf_8_sink_slew (0.5688). IOPATH is D(s, Ceff) against the driver pin's own 50% crossing in ngspice, and INTERCONNECT is the sink crossing minus t50 against the pin-to-sink time in ngspice. Their split is a convention, so they are printed and not gated. On line2k the real pin of sg13g2_buf_8 crosses 54 to 64 ps before D(s, Ceff), which is why its IOPATH error is large while the sums agree within 0.2%. Before this change the same bench on line2k alone gave 3.40% (sg13g2_inv_4) and 2.77% (sg13g2_buf_8) in stage delay, with the matched start of the earlier driver (commit 227fa23).
 
-In the same signoff run the faults were caught as follows. With the chain driving the pin from the input's start, the Ceff faults no longer move any sink, so they are caught by the second Ceff, and drive_weak, which scales every stage's DC current by 0.85, is caught by the stage delay row. The value of drive_weak is not in this run, because the entry was added after it, and comes from the final run named in the section below.
+In the same signoff run the faults were caught as follows. With the chain driving the pin from the input's start, the Ceff faults no longer move any sink, so they are caught by the second Ceff, and drive_weak, which scales every stage's DC current by 0.85, is caught by the stage delay row.
 
 ==================  =======================  ==========
 fault               row                      value
@@ -36,6 +36,7 @@ pi_swap             r1_inv_4_ceff            263.88
 ceff_total          r1_inv_4_ceff            280.09
 pi_swap_ceff        r1_buf_8_ceff            246.11
 ceff_total_ceff     r1_buf_8_ceff            267.23
+drive_weak          r1_inv_4_stage_delay     18.17
 ==================  =======================  ==========
 
 signoff's own checks passed in that run: liberty, logic, arcs (18 items), reference (median 8.59% against the kit's typical tables over 988 entries, bound 25%) and rebuilt.
@@ -53,7 +54,7 @@ ceff_error_pct         100 \|Ceff_csv - Ceff\| / Ceff, Ceff_csv in ceff_ff      
 ceff_charge_error_pct  100 \|Ceff - Q / dV\| / (Q / dV)                           printed only
 =====================  =========================================================  =================
 
-In the last row Q is the charge that ngspice integrates over the window and dV is the swing from the starting rail to the output threshold. In the CI run of commit 1d65ff3 the two gated figures over the three lines were 0.0001 (sg13g2_inv_4) and 0.0002 (sg13g2_buf_8). The figures below were printed by benches/ceff_check.py at commit 3314a9b, called as benches/r1.sh calls it, on the delay CSV of ``hopdelay delay`` on line2k from a Release build of commit 7837e80 with the committed library liberty/hopdelay_typ.lib.
+In the last row Q is the charge that ngspice integrates over the window and dV is the swing from the starting rail to the output threshold. In the CI run of commit 26d2099 the two gated figures over the three lines were 0.0001 (sg13g2_inv_4) and 0.0002 (sg13g2_buf_8). The figures below were printed by benches/ceff_check.py at commit 3314a9b, called as benches/r1.sh calls it, on the delay CSV of ``hopdelay delay`` on line2k from a Release build of commit 7837e80 with the committed library liberty/hopdelay_typ.lib.
 
 ==============  ====================  ==============  =====================
 cell            ceff_delay_error_pct  ceff_error_pct  ceff_charge_error_pct
@@ -187,3 +188,5 @@ Characterisation
 ----------------
 
 In the CI run of commit 227fa23 ``hopdelay characterize`` wrote the typical library in 98 s on two cores, at the committed grids of 24 slews by 20 loads for sg13g2_inv_4 and 22 by 20 for sg13g2_buf_8 (920 points, both edges in each transient), with the three stage sessions inside that time. The reference on line2k took 4 s, signoff 343 s (332 s of it for the four faults, each a fresh build of ``hopdelay`` in signoff's copy), and the whole of ``.ci/run`` 646 s on a clean clone with an empty HOME, restricted to two cores. The typical library took 174 s before the stage models, at commit 8885add, so the two runs differ in more than the stage sessions, which took under 2 s on their own in a run of ``hopdelay characterize`` on this machine.
+
+In the CI run of commit 26d2099 on two cores the typical library took 77 s at the same grids, the reference on line2k, line100 and short 9 s, signoff 348 s (338 s of it for the five faults) and the whole of ``.ci/run`` 585 s.
