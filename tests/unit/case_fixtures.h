@@ -1,5 +1,29 @@
 #pragma once
 
+#include "liberty/library.h"
+
+// sg13g2_inv_4 under the made-up kit name nokit: input A of 10 fF and output Y with the one arc given
+inline hop::Library one_arc_library(hop::TimingArc arc) {
+  arc.related_pin = "A";
+  hop::Pin a;
+  a.name = "A";
+  a.direction = "input";
+  a.capacitance = 10e-15;
+  hop::Pin y;
+  y.name = "Y";
+  y.direction = "output";
+  y.timing.push_back(arc);
+  hop::Cell cell;
+  cell.name = "sg13g2_inv_4";
+  cell.pins = {a, y};
+  hop::Library library;
+  library.name = "nokit";
+  library.source = "nokit.lib";
+  library.header.slew_derate = 1;
+  library.cells.push_back(cell);
+  return library;
+}
+
 // tests/cases/line2k.toml cut to its first driver and without comments
 inline const char* one_driver_case = R"(name = "line2k"
 input_slews_ns = [0.1, 1.0]

@@ -6,6 +6,7 @@
 
 #include <fmt/format.h>
 
+#include "case_fixtures.h"
 #include "cases/case.h"
 
 namespace {
@@ -66,22 +67,7 @@ hop::Library library_of(const hop::Table2& delay, const hop::Table2& rise_transi
   arc.cell_rise = arc.cell_fall = delay;
   arc.rise_transition = rise_transition;
   arc.fall_transition = fall_transition;
-  hop::Pin a;
-  a.name = "A";
-  a.direction = "input";
-  a.capacitance = 10e-15;
-  hop::Pin y;
-  y.name = "Y";
-  y.direction = "output";
-  y.timing.push_back(arc);
-  hop::Cell cell;
-  cell.name = "sg13g2_inv_4";
-  cell.pins = {a, y};
-  hop::Library library;
-  library.name = "nokit";
-  library.header.slew_derate = 1;
-  library.cells.push_back(cell);
-  return library;
+  return one_arc_library(arc);
 }
 
 // every table on the same index, with the given transitions

@@ -152,22 +152,7 @@ hop::Library library_with(double last_load, double last_slew) {
   hop::TimingArc arc;
   arc.related_pin = "A";
   arc.cell_rise = arc.cell_fall = arc.rise_transition = arc.fall_transition = table;
-  hop::Pin a;
-  a.name = "A";
-  a.direction = "input";
-  a.capacitance = 10e-15;
-  hop::Pin y;
-  y.name = "Y";
-  y.direction = "output";
-  y.timing.push_back(arc);
-  hop::Cell cell;
-  cell.name = "sg13g2_inv_4";
-  cell.pins = {a, y};
-  hop::Library library;
-  library.name = "nokit";
-  library.header.slew_derate = 1;
-  library.cells.push_back(cell);
-  return library;
+  return one_arc_library(arc);
 }
 
 }  // namespace

@@ -217,22 +217,7 @@ hop::Library timing_library(const std::string& sense, const hop::Table2& rise, c
   arc.timing_sense = sense;
   arc.rise_transition = rise;
   arc.fall_transition = fall;
-  hop::Pin a;
-  a.name = "A";
-  a.direction = "input";
-  a.capacitance = 10e-15;
-  hop::Pin y;
-  y.name = "Y";
-  y.direction = "output";
-  y.timing.push_back(arc);
-  hop::Cell cell;
-  cell.name = "sg13g2_inv_4";
-  cell.pins = {a, y};
-  hop::Library library;
-  library.name = "nokit";
-  library.source = "nokit.lib";
-  library.cells.push_back(cell);
-  return library;
+  return one_arc_library(arc);
 }
 
 // at the total 1.02 pF the rise table gives 2.52 ns at 0.1 ns and 4.52 ns at 1 ns, the fall table 1.52 ns
