@@ -36,12 +36,13 @@ lib: build
 	$(HOP) characterize --corner $(CORNER) --out $(LIB) --jobs $(JOBS) && \
 	echo "characterisation of $(CORNER) took $$(( $$(date +%s) - start )) s"
 
-# refinement is run at review and its grid files are committed; CI characterises at them
+# placement is run when a cell or a range changes and its grid files are committed; CI characterises at them
 grids: build
-	$(HOP) characterize --corner typ --refine --out $(LIB) --jobs $(JOBS)
+	$(HOP) characterize --corner typ --place --out $(LIB) --jobs $(JOBS)
 
+# every case must lie inside the index ranges of the library just written
 cases: build
-	@for case in $(CASES); do $(HOP) cases tests/cases/$$case.toml || exit 1; done
+	@for case in $(CASES); do $(HOP) cases tests/cases/$$case.toml --lib $(LIB) || exit 1; done
 	@changed=$$(git status --porcelain -- tests/cases); \
 	if [ -n "$$changed" ]; then echo "error: regenerated cases differ from the committed ones:"; echo "$$changed"; git diff --stat -- tests/cases; exit 1; fi
 

@@ -12,7 +12,7 @@ sessions run first because the last stage's drive currents set the transient win
 
    hopdelay characterize --corner typ --cells sg13g2_inv_4,sg13g2_buf_8 \
        --out build/lib/typ/hopdelay_typ.lib --grids decks/grids --jobs 2
-   hopdelay characterize --refine --jobs 3        # make grids
+   hopdelay characterize --place --jobs 8         # make grids
 
 =================  =====================================================================
 option             meaning
@@ -23,10 +23,11 @@ option             meaning
 ``--grids``        folder of the committed index grids, one ``CELL.toml`` per cell
 ``--decks``        folder of the deck templates
 ``--jobs``         ngspice workers, one thread each
-``--refine``       refine the grids by midpoint checks and rewrite ``--grids``
+``--place``        place each arc's grid inside its range and budget and rewrite ``--grids``
+``--ranges``       ranges and budgets for ``--place``, by default ``decks/grids/ranges.toml``
 =================  =====================================================================
 
-Without ``--refine`` the cells are characterised at the committed grids, and a missing grid file
+Without ``--place`` the cells are characterised at the committed grids, and a missing grid file
 is an error.
 
 Decks
@@ -197,36 +198,62 @@ true`` and ``stage_type : both``.
 Grids
 -----
 
-The grids reach from 10 ps to 200 ns in input slew and from 1 fF to 12 pF in load. Refinement starts
-from 12 slews (0.01, 0.03, 0.1, 0.3, 1, 3, 10, 20, 40, 70, 120 and 200 ns) and 9 loads (0.001,
-0.003, 0.01, 0.03, 0.1, 0.3, 1, 3 and 12 pF). Each round simulates the midpoint of every slew
-interval at every load, of every load interval at every slew and the centre of every cell. A
-midpoint fails when the bilinear look-up of any of the four figures is off ngspice by more than 3%
-of ngspice or 1 ps, whichever is larger. The midpoint of every failing interval is added, worst
-first, until an axis holds 24 slews or 20 loads. Refinement stops after six rounds, when no midpoint
-fails or when the limits stop the grid from growing. The grid files hold each arc's index vectors
-in ns and pF, and their first line names the command that wrote them.
+Each arc has its own index vectors, placed where its own surfaces bend and inside a range that ends
+where the arc's cases end. ``decks/grids/ranges.toml`` gives for every arc its slew and load range and
+its budget of grid points, and ``make grids`` (``hopdelay characterize --place``) writes the grid files
+from them. CI characterises at the committed grid files and never places.
 
-================  ==============  =========================  ============================
-cell              grid            midpoints above the bound  worst midpoint
-================  ==============  =========================  ============================
-sg13g2_inv_4      24 x 20 (480)   26 of 1353 at the limit     1.73 times the bound
-sg13g2_buf_8      22 x 20 (440)   0 of 1237                   0.92 times the bound
-================  ==============  =========================  ============================
+==============  ================  ===============  ======  ================================================
+cell            slew range        load range       budget  end of the range
+==============  ================  ===============  ======  ================================================
+sg13g2_inv_4    0.01 ns to 12 ns  1 fF to 12 pF    100     far end of line100 rising, 10.3 ns; line100's
+                                                           10.04 pF with its receivers
+sg13g2_buf_8    0.01 ns to 6.5 ns 1 fF to 12 pF    88      far end of line100 rising, 5.27 ns; 10.04 pF
+==============  ================  ===============  ======  ================================================
 
-The worst midpoint of sg13g2_inv_4 is cell_rise at 180 ns and 0.091 pF (0.0244 ns against 0.0261
-ns), where the delay passes through zero as the slow input moves the switching point.
+The receivers of every case are the driver's own cell, so the largest sink slew of a cell's cases is
+the top of its slew range. Both ranges start below the first index of the kit's own tables (0.0186 ns
+and 1 fF), which signoff's reference check compares with. The weak cells of step 3 drive line100 with
+edges of 79 ns to 120 ns, and their ranges will reach that far. ``make cases`` runs ``hopdelay cases
+--lib`` on the library just written and fails when a case's input slew, total capacitance or
+predicted sink slew lies outside its cell's index.
 
-Run time
---------
+Placement runs every point of a candidate grid, both ends of each range and the R10 preferred numbers
+between them (1, 1.25, 1.6, 2, 2.5, 3.15, 4, 5, 6.3 and 8 in each decade), 32 slews by 42 loads for
+sg13g2_inv_4. It then picks a subset of the candidate values, both ends kept, whose bilinear look-up
+lies closest to ngspice at every candidate point. The error of a point is its largest error among
+cell_rise, cell_fall, rise_transition and fall_transition over the allowance of 3% of ngspice or
+1 ps, whichever is larger. For every split of the budget into k slews and m loads, the slews are
+chosen by an exact minimax programme over the candidates given the loads, the loads likewise given
+the slews, and the two alternate until neither changes. The split with the least error is kept, and
+of splits within rounding of each other the one with fewer points. Last, every midpoint of the placed
+grid is run (along each slew interval at every load, along each load interval at every slew and the
+centre of every cell), and the count above the allowance goes into the grid file's header and the log.
 
-At the committed grids (920 points, 4 grid sessions and 3 stage sessions) ``hopdelay characterize``
-took the time given in doc/accuracy.rst on two cores. Before the stage models it took 174 s.
-``make grids`` (``hopdelay characterize --refine``) took 356 s with
-three workers. A trial of the refinement with the limits raised to 32 slews, 26 loads and eight rounds
-left 3 of 2381 midpoints of sg13g2_inv_4 above the bound, the worst 1.25 times it at cell_rise,
-113.75 ns and 0.05625 pF, in the same region where the delay passes through zero. The committed grids
-were kept, and the miss stands in signoff/pending (own:grids:sg13g2_inv_4).
+The allowance guides the placement and the budget bounds it, so a grid may keep points above 3%.
+Signoff's arcs check, which runs each table at a grid point and between points, decides whether a
+grid is fine enough. ``make grids`` on commit 2be1556 with this change, eight workers, gave:
+
+==============  ===========  ==================  ===================  ===========================
+cell            grid         worst at the        midpoints above      worst midpoint
+                             candidates          the allowance
+==============  ===========  ==================  ===================  ===========================
+sg13g2_inv_4    10 x 10      1.60 times          56 of 261            1.55 times, cell_rise at
+                                                                      4.725 ns and 1.115 pF
+sg13g2_buf_8    9 x 9        0.59 times          0 of 208             0.63 times
+==============  ===========  ==================  ===================  ===========================
+
+sg13g2_inv_4 needs more than 88 points because its delay bends against input slew wherever its input
+and output edges are of a size (0.2 ns to 0.4 ns at light loads, and near 4 ns at 1 pF), which the
+inner stage of sg13g2_buf_8 hides. With the same candidates its worst error was 2.04 times the
+allowance (6.1%) at 88 points, 1.60 at 100, 1.44 at 120 and 1.28 at 140, so 100 points is the smallest
+of these budgets that keeps every candidate and every midpoint within 5%. The misses above 3% stand
+in signoff/pending (own:grids:sg13g2_inv_4).
+
+Before this change one grid of 10 ps to 200 ns by 1 fF to 12 pF was refined by midpoints to 24 by 20
+(480 points) for sg13g2_inv_4 and 22 by 20 (440) for sg13g2_buf_8. The slews beyond 12 ns and the
+region where sg13g2_inv_4's delay passes through zero at slow inputs (26 midpoints above the
+allowance at 180 ns) are no longer in its range.
 
 Liberty output
 --------------

@@ -164,8 +164,8 @@ class Characterizer {
     log_ += fmt::format("stage sweeps: {:.1f} s\n", seconds(start));
 
     std::vector<Grid> grids;
-    if (options_.refine) {
-      grids = refine();
+    if (options_.place) {
+      grids = place();
     } else {
       for (auto& arc : arcs_) grids.push_back(committed_grid(arc));
       std::vector<std::vector<Point>> batch;
@@ -554,82 +554,91 @@ class Characterizer {
     return list;
   }
 
-  std::vector<Grid> refine() {
-    std::vector<Grid> grids(arcs_.size(), initial_grid());
-    std::vector<bool> done(arcs_.size(), false);
-    for (int round = 0; round < options_.limits.max_rounds; ++round) {
-      auto start = Clock::now();
-      std::vector<std::vector<Midpoint>> mids(arcs_.size());
-      std::vector<std::vector<Point>> batch(arcs_.size());
-      for (size_t a = 0; a < arcs_.size(); ++a) {
-        batch[a] = grid_points(grids[a]);
-        if (done[a]) continue;
-        mids[a] = midpoints(grids[a]);
-        for (const auto& m : mids[a]) batch[a].push_back(m.point);
+  const ArcRange& range_of(const std::vector<ArcRange>& ranges, const ArcRun& arc) const {
+    for (const auto& range : ranges) {
+      if (range.cell == arc.spec->name && range.related_pin == arc.spec->input && range.pin == arc.spec->output &&
+          range.when.empty()) {
+        return range;
       }
-      simulate(batch, "refine");
-
-      bool any = false;
-      for (size_t a = 0; a < arcs_.size(); ++a) {
-        if (done[a]) continue;
-        auto t = tables(arcs_[a], grids[a]);
-        std::vector<double> excesses;
-        size_t failing = 0;
-        double worst_excess = 0;
-        std::string worst_text;
-        static const char* names[4] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-        for (const auto& m : mids[a]) {
-          const auto& r = arcs_[a].known.at({m.point.slew, m.point.load});
-          double figures[4] = {r.cell_rise, r.cell_fall, r.rise_transition, r.fall_transition};
-          double e = 0;
-          for (int k = 0; k < 4; ++k) {
-            double table = lookup(t[k], m.point.slew, m.point.load);
-            double x = excess(table, figures[k], options_.tolerance);
-            e = std::max(e, x);
-            if (x > worst_excess) {
-              worst_excess = x;
-              worst_text = fmt::format("{} at {:g} ns, {:g} pF: table {:.4g} ns, ngspice {:.4g} ns", names[k],
-                                       m.point.slew * 1e9, m.point.load * 1e12, table * 1e9, figures[k] * 1e9);
-            }
-          }
-          excesses.push_back(e);
-          if (e > 1) ++failing;
-        }
-        Grid next = refine_grid(grids[a], mids[a], excesses, options_.limits);
-        log_ += fmt::format("round {} {}: {}x{} grid, {} midpoints, {} above the bound, worst {:.2f} times it ({}), {:.1f} s\n",
-                            round + 1, arcs_[a].spec->name, grids[a].slews.size(), grids[a].loads.size(),
-                            mids[a].size(), failing, worst_excess, worst_text, seconds(start));
-        if (failing == 0) {
-          done[a] = true;
-        } else if (next.slews == grids[a].slews && next.loads == grids[a].loads) {
-          done[a] = true;
-          log_ += fmt::format("{}: the point limit is reached with {} midpoints above the bound\n",
-                              arcs_[a].spec->name, failing);
-        } else {
-          grids[a] = next;
-          any = true;
-        }
-      }
-      if (!any) break;
     }
+    throw Error(fmt::format("{}: no range for {} {} -> {}", options_.ranges.string(), arc.spec->name,
+                            arc.spec->input, arc.spec->output));
+  }
 
-    // grids that grew in the last round still need their new points
+  Figures figures_on(const ArcRun& arc, const Grid& grid) const {
+    auto t = tables(arc, grid);
+    Figures list;
+    for (size_t k = 0; k < 4; ++k) list[k] = t[k].values;
+    return list;
+  }
+
+  std::vector<Grid> place() {
+    auto ranges = read_range_file(options_.ranges);
+    std::vector<Grid> candidates;
     std::vector<std::vector<Point>> batch;
-    for (size_t a = 0; a < arcs_.size(); ++a) {
-      batch.push_back(grid_points(grids[a]));
-      batch.back().push_back(capacitance_point_);
+    for (const auto& arc : arcs_) {
+      const auto& range = range_of(ranges, arc);
+      candidates.push_back({candidate_axis(range.slew_low, range.slew_high, 1e-9),
+                            candidate_axis(range.load_low, range.load_high, 1e-12)});
+      batch.push_back(grid_points(candidates.back()));
     }
-    simulate(batch, "final");
+    auto start = Clock::now();
+    simulate(batch, "candidates");
+    log_ += fmt::format("candidates: {:.1f} s\n", seconds(start));
 
-    std::string note = fmt::format(
-        "midpoint check: cell_rise, cell_fall, rise_transition and fall_transition within {:g}% or {:g} ps of "
-        "ngspice, at most {} slews, {} loads and {} rounds",
-        100 * options_.tolerance.fraction, options_.tolerance.floor * 1e12, options_.limits.max_slews,
-        options_.limits.max_loads, options_.limits.max_rounds);
+    std::vector<Grid> grids;
+    std::vector<std::string> notes;
     for (size_t a = 0; a < arcs_.size(); ++a) {
-      write_grid_file(options_.grids / (arcs_[a].spec->name + ".toml"), {arc_grid(arcs_[a], grids[a])},
-                      options_.command, note);
+      const auto& range = range_of(ranges, arcs_[a]);
+      auto placed = place_grid(candidates[a], figures_on(arcs_[a], candidates[a]), options_.tolerance, range.points);
+      grids.push_back(placed.grid);
+      notes.push_back(fmt::format(
+          "placed within {} points from {} x {} candidates; worst bilinear error at the candidates {:.2f} times "
+          "{:g}% or {:g} ps",
+          range.points, candidates[a].slews.size(), candidates[a].loads.size(), placed.excess,
+          100 * options_.tolerance.fraction, options_.tolerance.floor * 1e12));
     }
+
+    // midpoints of the placed grids, the guide's own check
+    start = Clock::now();
+    std::vector<std::vector<Midpoint>> mids(arcs_.size());
+    batch.assign(arcs_.size(), {});
+    for (size_t a = 0; a < arcs_.size(); ++a) {
+      mids[a] = midpoints(grids[a]);
+      for (const auto& m : mids[a]) batch[a].push_back(m.point);
+      batch[a].push_back(capacitance_point_);
+    }
+    simulate(batch, "midpoints");
+    static const char* names[4] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+    for (size_t a = 0; a < arcs_.size(); ++a) {
+      auto t = tables(arcs_[a], grids[a]);
+      size_t failing = 0;
+      double worst_excess = 0;
+      std::string worst_text = "none";
+      for (const auto& m : mids[a]) {
+        const auto& r = arcs_[a].known.at({m.point.slew, m.point.load});
+        double figures[4] = {r.cell_rise, r.cell_fall, r.rise_transition, r.fall_transition};
+        double e = 0;
+        for (int k = 0; k < 4; ++k) {
+          double table = lookup(t[k], m.point.slew, m.point.load);
+          double x = excess(table, figures[k], options_.tolerance);
+          e = std::max(e, x);
+          if (x > worst_excess) {
+            worst_excess = x;
+            worst_text = fmt::format("{} at {:g} ns, {:g} pF: table {:.4g} ns, ngspice {:.4g} ns", names[k],
+                                     m.point.slew * 1e9, m.point.load * 1e12, table * 1e9, figures[k] * 1e9);
+          }
+        }
+        if (e > 1) ++failing;
+      }
+      std::string check = fmt::format("midpoints: {} of {} above the bound, worst {:.2f} times it ({})", failing,
+                                      mids[a].size(), worst_excess, worst_text);
+      log_ += fmt::format("{}: {}x{} grid, {}; {}\n", arcs_[a].spec->name, grids[a].slews.size(),
+                          grids[a].loads.size(), notes[a], check);
+      write_grid_file(options_.grids / (arcs_[a].spec->name + ".toml"), {arc_grid(arcs_[a], grids[a])},
+                      options_.command, notes[a] + "\n# " + check);
+    }
+    log_ += fmt::format("midpoint check: {:.1f} s\n", seconds(start));
     return grids;
   }
 

@@ -147,16 +147,41 @@ std::vector<Midpoint> midpoints(const Grid& grid);
 // a grid value rounded as the grid file writes it (six significant digits in ns or pF)
 double grid_round(double value, double unit);
 
-struct RefineLimits {
-  size_t max_slews = 24;
-  size_t max_loads = 20;
-  int max_rounds = 6;
+// the four figures of one arc on a grid, cell_rise, cell_fall, rise_transition and fall_transition, each
+// slew-major (value of slew i and load j at i * loads + j)
+using Figures = std::array<std::vector<double>, 4>;
+
+// candidate index values of one axis from low to high: both ends and the R10 preferred numbers between
+// them (1, 1.25, 1.6, 2, 2.5, 3.15, 4, 5, 6.3 and 8 in each decade), SI
+std::vector<double> candidate_axis(double low, double high, double unit);
+
+// a grid picked from the candidates' index values and its largest bilinear error at every candidate,
+// in units of the allowance
+struct Placement {
+  Grid grid;
+  double excess = 0;
 };
 
-// adds the midpoint of every interval whose check failed, worst first, up to the limits; the excess
-// of each midpoint is its largest error over the allowance among the four figures
-Grid refine_grid(const Grid& grid, const std::vector<Midpoint>& checked, const std::vector<double>& excesses,
-                 const RefineLimits& limits);
+// largest error of the bilinear look-up on `grid`, whose values must all be candidate values, against
+// every candidate point
+double placement_excess(const Grid& candidates, const Figures& figures, const Grid& grid, const Tolerance& tolerance);
+
+// the grid of at most `budget` points that keeps both ends of each axis and whose look-up lies closest
+// to every candidate: for each split of the budget into slews and loads, each axis is chosen in turn by
+// an exact minimax programme given the other, and the split with the least error is kept
+Placement place_grid(const Grid& candidates, const Figures& figures, const Tolerance& tolerance, size_t budget);
+
+// index range and point budget of one arc, from decks/grids/ranges.toml
+struct ArcRange {
+  std::string cell;
+  std::string related_pin;
+  std::string pin;
+  std::string when;
+  double slew_low = 0, slew_high = 0;  // seconds
+  double load_low = 0, load_high = 0;  // farads
+  size_t points = 0;
+};
+std::vector<ArcRange> read_range_file(const std::filesystem::path& file);
 
 // grid file of one cell, one [[arc]] per arc
 struct ArcGrid {
@@ -168,7 +193,6 @@ struct ArcGrid {
 std::vector<ArcGrid> read_grid_file(const std::filesystem::path& file);
 void write_grid_file(const std::filesystem::path& file, const std::vector<ArcGrid>& arcs,
                      const std::string& command, const std::string& note);
-Grid initial_grid();
 
 struct CharacterizeOptions {
   std::string corner = "typ";
@@ -179,10 +203,10 @@ struct CharacterizeOptions {
   std::filesystem::path work_dir = "build/run/characterize";
   std::filesystem::path cache_dir = "build/cache";
   int jobs = 2;
-  bool refine = false;
+  bool place = false;
+  std::filesystem::path ranges = "decks/grids/ranges.toml";
   std::string command;  // the command line, for the files' first lines
   Tolerance tolerance;
-  RefineLimits limits;
 };
 
 // runs the characterisation and writes the library; returns a short log

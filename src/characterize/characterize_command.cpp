@@ -19,7 +19,9 @@ void add_characterize_command(CLI::App& app) {
   sub->add_option("--grids", options->grids, "folder of the committed index grids");
   sub->add_option("--decks", options->decks, "folder of the deck templates");
   sub->add_option("--jobs", options->jobs, "ngspice workers")->check(CLI::PositiveNumber);
-  sub->add_flag("--refine", options->refine, "refine the grids by midpoint checks and write them to --grids");
+  sub->add_option("--ranges", options->ranges, "index ranges and point budgets of the arcs, for --place");
+  sub->add_flag("--place", options->place,
+                "place each arc's grid from candidates inside its range and write it to --grids");
 
   sub->callback([options, cells, out] {
     options->cells.clear();
@@ -30,7 +32,7 @@ void add_characterize_command(CLI::App& app) {
     }
     options->out = out->empty() ? "build/lib/" + options->corner + "/hopdelay_" + options->corner + ".lib" : *out;
     options->command = "hopdelay characterize --corner " + options->corner + " --cells " + *cells +
-                       (options->refine ? " --refine" : "");
+                       (options->place ? " --place" : "");
     std::cout << characterize(*options);
   });
 }

@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <limits>
+#include <optional>
 #include <set>
 #include <toml++/toml.hpp>
 
@@ -52,47 +54,222 @@ std::vector<Midpoint> midpoints(const Grid& grid) {
   return list;
 }
 
-Grid refine_grid(const Grid& grid, const std::vector<Midpoint>& checked, const std::vector<double>& excesses,
-                 const RefineLimits& limits) {
-  if (checked.size() != excesses.size()) throw Error("refine_grid: one excess is needed for every midpoint");
-
-  // worst excess seen on each interval of each axis
-  std::map<int, double> slew_worst, load_worst;
-  for (size_t k = 0; k < checked.size(); ++k) {
-    if (excesses[k] <= 1) continue;
-    const auto& m = checked[k];
-    if (m.slew_interval >= 0) slew_worst[m.slew_interval] = std::max(slew_worst[m.slew_interval], excesses[k]);
-    if (m.load_interval >= 0) load_worst[m.load_interval] = std::max(load_worst[m.load_interval], excesses[k]);
+std::vector<double> candidate_axis(double low, double high, double unit) {
+  if (!(low > 0) || !(high > low)) {
+    throw Error(fmt::format("candidate axis: range {:g} .. {:g} is not increasing and positive", low / unit,
+                            high / unit));
   }
-
-  auto grow = [](const std::vector<double>& axis, const std::map<int, double>& worst, size_t limit, double unit) {
-    std::vector<std::pair<double, int>> order;
-    for (const auto& [interval, value] : worst) order.push_back({value, interval});
-    std::sort(order.begin(), order.end(), [](const auto& a, const auto& b) {
-      return a.first != b.first ? a.first > b.first : a.second < b.second;
-    });
-    std::vector<double> result = axis;
-    for (const auto& [value, interval] : order) {
-      if (result.size() >= limit) break;
-      double mid = midpoint(axis[interval], axis[interval + 1], unit);
-      if (mid <= axis[interval] || mid >= axis[interval + 1]) continue;
-      result.push_back(mid);
+  static const double r10[] = {1, 1.25, 1.6, 2, 2.5, 3.15, 4, 5, 6.3, 8};
+  std::vector<double> values = {grid_round(low, unit)};
+  double lo = low / unit, hi = high / unit;
+  for (int decade = static_cast<int>(std::floor(std::log10(lo))) - 1; decade <= std::ceil(std::log10(hi)); ++decade) {
+    for (double mantissa : r10) {
+      double value = std::stod(fmt::format("{:.6g}", mantissa * std::pow(10.0, decade)));
+      if (value > lo * (1 + 1e-9) && value < hi * (1 - 1e-9)) values.push_back(value * unit);
     }
-    std::sort(result.begin(), result.end());
-    return result;
-  };
-
-  Grid next;
-  next.slews = grow(grid.slews, slew_worst, limits.max_slews, 1e-9);
-  next.loads = grow(grid.loads, load_worst, limits.max_loads, 1e-12);
-  return next;
+  }
+  values.push_back(grid_round(high, unit));
+  std::sort(values.begin() + 1, values.end() - 1);
+  return values;
 }
 
-Grid initial_grid() {
-  Grid grid;
-  for (double ns : {0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 20.0, 40.0, 70.0, 120.0, 200.0}) grid.slews.push_back(ns * 1e-9);
-  for (double pf : {0.001, 0.003, 0.01, 0.03, 0.1, 0.3, 1.0, 3.0, 12.0}) grid.loads.push_back(pf * 1e-12);
-  return grid;
+namespace {
+
+// one figure on the candidates, rows along the axis being chosen
+struct Surface {
+  std::vector<double> axis;            // candidate values of the chosen axis
+  std::vector<std::vector<double>> v;  // v[x][y], measured
+  std::vector<std::vector<double>> a;  // allowance at each point
+};
+
+size_t check_figures(const Grid& candidates, const Figures& figures) {
+  size_t n = candidates.slews.size() * candidates.loads.size();
+  if (candidates.slews.size() < 2 || candidates.loads.size() < 2) throw Error("placement: fewer than two candidates on an axis");
+  for (const auto& f : figures) {
+    if (f.size() != n) throw Error("placement: a figure does not hold one value for every candidate point");
+    for (double value : f) {
+      if (!std::isfinite(value)) throw Error("placement: a figure holds a value that is not a number");
+    }
+  }
+  return n;
+}
+
+std::vector<size_t> positions(const std::vector<double>& axis, const std::vector<double>& values, const char* what) {
+  std::vector<size_t> list;
+  for (double value : values) {
+    auto it = std::find(axis.begin(), axis.end(), value);
+    if (it == axis.end()) throw Error(fmt::format("placement: {} {:g} is not a candidate", what, value));
+    list.push_back(static_cast<size_t>(it - axis.begin()));
+  }
+  if (list.size() < 2 || list.front() != 0 || list.back() + 1 != axis.size()) {
+    throw Error(fmt::format("placement: the {} must keep both ends of the candidates", what));
+  }
+  return list;
+}
+
+// surfaces with the chosen axis first; transposed when loads are chosen
+std::vector<Surface> surfaces(const Grid& candidates, const Figures& figures, const Tolerance& tolerance,
+                              bool loads_first) {
+  size_t ns = candidates.slews.size(), nl = candidates.loads.size();
+  std::vector<Surface> list;
+  for (const auto& f : figures) {
+    Surface s;
+    s.axis = loads_first ? candidates.loads : candidates.slews;
+    size_t nx = loads_first ? nl : ns, ny = loads_first ? ns : nl;
+    s.v.assign(nx, std::vector<double>(ny));
+    s.a.assign(nx, std::vector<double>(ny));
+    for (size_t i = 0; i < ns; ++i) {
+      for (size_t j = 0; j < nl; ++j) {
+        double value = f[i * nl + j];
+        size_t x = loads_first ? j : i, y = loads_first ? i : j;
+        s.v[x][y] = value;
+        s.a[x][y] = std::max(tolerance.fraction * std::abs(value), tolerance.floor);
+      }
+    }
+    list.push_back(std::move(s));
+  }
+  return list;
+}
+
+// each row interpolated along the other axis from its chosen positions
+std::vector<std::vector<double>> across(const Surface& s, const std::vector<double>& other,
+                                        const std::vector<size_t>& chosen) {
+  std::vector<std::vector<double>> w(s.v.size(), std::vector<double>(other.size()));
+  for (size_t x = 0; x < s.v.size(); ++x) {
+    size_t k = 0;
+    for (size_t y = 0; y < other.size(); ++y) {
+      while (k + 2 < chosen.size() && chosen[k + 1] <= y) ++k;
+      size_t lo = chosen[k], hi = chosen[k + 1];
+      double t = (other[y] - other[lo]) / (other[hi] - other[lo]);
+      w[x][y] = s.v[x][lo] + t * (s.v[x][hi] - s.v[x][lo]);
+    }
+  }
+  return w;
+}
+
+// exact minimax choice of `count` positions on the first axis, both ends kept, given the other axis
+std::vector<size_t> choose_axis(const std::vector<Surface>& list, const std::vector<double>& other,
+                                const std::vector<size_t>& chosen_other, size_t count, double& error) {
+  const auto& axis = list.front().axis;
+  size_t n = axis.size();
+  std::vector<std::vector<std::vector<double>>> w;
+  for (const auto& s : list) w.push_back(across(s, other, chosen_other));
+
+  // error on a chosen row, and across each span between two chosen rows
+  std::vector<double> own(n, 0);
+  std::vector<std::vector<double>> span(n, std::vector<double>(n, 0));
+  for (size_t f = 0; f < list.size(); ++f) {
+    const auto& s = list[f];
+    for (size_t x = 0; x < n; ++x) {
+      for (size_t y = 0; y < other.size(); ++y) own[x] = std::max(own[x], std::abs(w[f][x][y] - s.v[x][y]) / s.a[x][y]);
+    }
+    for (size_t i = 0; i < n; ++i) {
+      for (size_t j = i + 2; j < n; ++j) {
+        double e = span[i][j];
+        for (size_t x = i + 1; x < j; ++x) {
+          double t = (axis[x] - axis[i]) / (axis[j] - axis[i]);
+          for (size_t y = 0; y < other.size(); ++y) {
+            double table = w[f][i][y] + t * (w[f][j][y] - w[f][i][y]);
+            e = std::max(e, std::abs(table - s.v[x][y]) / s.a[x][y]);
+          }
+        }
+        span[i][j] = e;
+      }
+    }
+  }
+
+  // best[c][j]: least error with c + 1 positions from 0 ending at j
+  const double none = std::numeric_limits<double>::infinity();
+  std::vector<std::vector<double>> best(count, std::vector<double>(n, none));
+  std::vector<std::vector<size_t>> from(count, std::vector<size_t>(n, 0));
+  best[0][0] = own[0];
+  for (size_t c = 1; c < count; ++c) {
+    for (size_t j = c; j < n; ++j) {
+      for (size_t i = c - 1; i < j; ++i) {
+        if (best[c - 1][i] == none) continue;
+        double e = std::max({best[c - 1][i], span[i][j], own[j]});
+        if (e < best[c][j]) {
+          best[c][j] = e;
+          from[c][j] = i;
+        }
+      }
+    }
+  }
+  std::vector<size_t> chosen = {n - 1};
+  for (size_t c = count - 1; c > 0; --c) chosen.push_back(from[c][chosen.back()]);
+  std::reverse(chosen.begin(), chosen.end());
+  error = best[count - 1][n - 1];
+  return chosen;
+}
+
+std::vector<size_t> every(size_t n) {
+  std::vector<size_t> list(n);
+  for (size_t k = 0; k < n; ++k) list[k] = k;
+  return list;
+}
+
+std::vector<double> values_at(const std::vector<double>& axis, const std::vector<size_t>& chosen) {
+  std::vector<double> list;
+  for (size_t k : chosen) list.push_back(axis[k]);
+  return list;
+}
+
+}  // namespace
+
+double placement_excess(const Grid& candidates, const Figures& figures, const Grid& grid, const Tolerance& tolerance) {
+  check_figures(candidates, figures);
+  auto slews = positions(candidates.slews, grid.slews, "slew");
+  auto loads = positions(candidates.loads, grid.loads, "load");
+  double worst = 0;
+  for (const auto& s : surfaces(candidates, figures, tolerance, false)) {
+    auto w = across(s, candidates.loads, loads);
+    size_t k = 0;
+    for (size_t x = 0; x < candidates.slews.size(); ++x) {
+      while (k + 2 < slews.size() && slews[k + 1] <= x) ++k;
+      size_t lo = slews[k], hi = slews[k + 1];
+      double t = (s.axis[x] - s.axis[lo]) / (s.axis[hi] - s.axis[lo]);
+      for (size_t y = 0; y < candidates.loads.size(); ++y) {
+        double table = w[lo][y] + t * (w[hi][y] - w[lo][y]);
+        worst = std::max(worst, std::abs(table - s.v[x][y]) / s.a[x][y]);
+      }
+    }
+  }
+  return worst;
+}
+
+Placement place_grid(const Grid& candidates, const Figures& figures, const Tolerance& tolerance, size_t budget) {
+  check_figures(candidates, figures);
+  if (budget < 4) throw Error(fmt::format("placement: a budget of {} points is below the least grid of 2 by 2", budget));
+  auto by_slew = surfaces(candidates, figures, tolerance, false);
+  auto by_load = surfaces(candidates, figures, tolerance, true);
+  size_t ns = candidates.slews.size(), nl = candidates.loads.size();
+
+  // errors within rounding of each other tie, and the smaller grid wins; fewer loads are tried for as
+  // long as they do no worse than the best grid so far. The first slews are chosen against every load.
+  const double tie = 1e-9;
+  std::optional<Placement> best;
+  for (size_t k = 2; k <= ns; ++k) {
+    for (size_t m = std::min(nl, budget / k); m >= 2; --m) {
+      std::vector<size_t> loads = every(nl), slews;
+      double error = 0;
+      for (int round = 0; round < 12; ++round) {
+        auto next_slews = choose_axis(by_slew, candidates.loads, loads, k, error);
+        auto next_loads = choose_axis(by_load, candidates.slews, next_slews, m, error);
+        bool settled = next_slews == slews && next_loads == loads;
+        slews = next_slews;
+        loads = next_loads;
+        if (settled) break;
+      }
+      Placement trial{{values_at(candidates.slews, slews), values_at(candidates.loads, loads)}, 0};
+      trial.excess = placement_excess(candidates, figures, trial.grid, tolerance);
+      size_t points = k * m;
+      if (best && trial.excess > best->excess + tie) break;
+      if (!best || trial.excess < best->excess - tie || points < best->grid.slews.size() * best->grid.loads.size()) {
+        best = trial;
+      }
+    }
+  }
+  return *best;
 }
 
 namespace {
@@ -124,7 +301,7 @@ std::string numbers(const std::vector<double>& values, double unit) {
 
 std::vector<ArcGrid> read_grid_file(const std::filesystem::path& file) {
   if (!std::filesystem::exists(file)) {
-    throw Error(fmt::format("{}: grid file is missing (make grids writes it with hopdelay characterize --refine)",
+    throw Error(fmt::format("{}: grid file is missing (make grids writes it with hopdelay characterize --place)",
                             file.string()));
   }
   toml::table root;
@@ -149,6 +326,55 @@ std::vector<ArcGrid> read_grid_file(const std::filesystem::path& file) {
     grid.grid.slews = axis(*arc, "input_slew_ns", 1e-9, where);
     grid.grid.loads = axis(*arc, "load_pf", 1e-12, where);
     list.push_back(grid);
+  }
+  return list;
+}
+
+std::vector<ArcRange> read_range_file(const std::filesystem::path& file) {
+  if (!std::filesystem::exists(file)) throw Error(file.string() + ": range file is missing");
+  toml::table root;
+  try {
+    root = toml::parse_file(file.string());
+  } catch (const toml::parse_error& e) {
+    throw file_error(file.string(), static_cast<int>(e.source().begin.line), std::string(e.description()));
+  }
+  const auto* arcs = root["arc"].as_array();
+  if (!arcs || arcs->empty()) throw Error(file.string() + ": no [[arc]] in the range file");
+  std::vector<ArcRange> list;
+  for (const auto& node : *arcs) {
+    std::string where = fmt::format("{}:{}", file.string(), node.source().begin.line);
+    const auto* arc = node.as_table();
+    if (!arc) throw Error(where + ": [[arc]] is not a table");
+    for (const auto& [key, value] : *arc) {
+      static const std::set<std::string> known = {"cell", "related_pin", "pin", "when", "slew_ns", "load_pf", "points"};
+      if (!known.count(std::string(key.str()))) throw Error(fmt::format("{}: unknown key {}", where, key.str()));
+    }
+    ArcRange range;
+    range.cell = (*arc)["cell"].value_or(std::string());
+    range.related_pin = (*arc)["related_pin"].value_or(std::string());
+    range.pin = (*arc)["pin"].value_or(std::string());
+    range.when = (*arc)["when"].value_or(std::string());
+    if (range.cell.empty() || range.related_pin.empty() || range.pin.empty()) {
+      throw Error(where + ": arc needs cell, related_pin and pin");
+    }
+    auto ends = [&](const char* key, double unit, double& low, double& high) {
+      auto values = axis(*arc, key, unit, where);
+      if (values.size() != 2) throw Error(fmt::format("{}: {} must hold its two ends", where, key));
+      low = values[0];
+      high = values[1];
+    };
+    ends("slew_ns", 1e-9, range.slew_low, range.slew_high);
+    ends("load_pf", 1e-12, range.load_low, range.load_high);
+    auto points = (*arc)["points"].value<int64_t>();
+    if (!points || *points < 4) throw Error(where + ": points must be a whole number of at least 4");
+    range.points = static_cast<size_t>(*points);
+    for (const auto& other : list) {
+      if (other.cell == range.cell && other.related_pin == range.related_pin && other.pin == range.pin &&
+          other.when == range.when) {
+        throw Error(fmt::format("{}: {} {} -> {} is given twice", where, range.cell, range.related_pin, range.pin));
+      }
+    }
+    list.push_back(range);
   }
   return list;
 }

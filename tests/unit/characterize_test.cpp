@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 
@@ -12,83 +14,172 @@ namespace {
 
 hop::Tolerance tolerance() { return {0.03, 1e-12}; }
 
-TEST(Refine, ErrorJustPastThreePercentCounts) {
+TEST(Allowance, ErrorJustPastThreePercentCounts) {
   EXPECT_TRUE(hop::exceeds(1.0301e-9, 1e-9, tolerance()));
   EXPECT_FALSE(hop::exceeds(1.0299e-9, 1e-9, tolerance()));
   EXPECT_TRUE(hop::exceeds(0.9699e-9, 1e-9, tolerance()));
   EXPECT_FALSE(hop::exceeds(0.9701e-9, 1e-9, tolerance()));
 }
 
-TEST(Refine, PicosecondFloor) {
+TEST(Allowance, PicosecondFloor) {
   // 9% of 10 ps is under the 1 ps floor
   EXPECT_FALSE(hop::exceeds(10.9e-12, 10e-12, tolerance()));
   EXPECT_TRUE(hop::exceeds(11.1e-12, 10e-12, tolerance()));
 }
 
-hop::Grid two_by_two() { return {{1e-9, 3e-9}, {1e-12, 5e-12}}; }
-
-TEST(Refine, MidpointPastBoundAddsPoint) {
-  auto grid = two_by_two();
+TEST(Midpoints, AlongBothAxesAndCentres) {
+  hop::Grid grid{{1e-9, 3e-9, 4e-9}, {1e-12, 5e-12}};
   auto mids = hop::midpoints(grid);
-  ASSERT_EQ(mids.size(), 5u);  // two along slew, two along load, one centre
-  std::vector<double> excesses(mids.size(), 0.5);
-  excesses[0] = 1.0 + 1e-6;  // slew interval at the first load
-  auto next = hop::refine_grid(grid, mids, excesses, {});
-  ASSERT_EQ(next.slews.size(), 3u);
-  EXPECT_DOUBLE_EQ(next.slews[1], 2e-9);
-  EXPECT_EQ(next.loads, grid.loads);
+  ASSERT_EQ(mids.size(), 2u * 2 + 3u * 1 + 2u * 1);
+  EXPECT_DOUBLE_EQ(mids.front().point.slew, 2e-9);
+  EXPECT_DOUBLE_EQ(mids.back().point.slew, 3.5e-9);
+  EXPECT_DOUBLE_EQ(mids.back().point.load, 3e-12);
 }
 
-TEST(Refine, MidpointBelowBoundAddsNothing) {
-  auto grid = two_by_two();
-  auto mids = hop::midpoints(grid);
-  std::vector<double> excesses(mids.size(), 1.0 - 1e-6);
-  auto next = hop::refine_grid(grid, mids, excesses, {});
-  EXPECT_EQ(next.slews, grid.slews);
-  EXPECT_EQ(next.loads, grid.loads);
+TEST(Candidates, EndsAndPreferredNumbersBetween) {
+  auto axis = hop::candidate_axis(0.01e-9, 12e-9, 1e-9);
+  ASSERT_EQ(axis.size(), 32u);
+  EXPECT_DOUBLE_EQ(axis.front(), 0.01e-9);
+  EXPECT_DOUBLE_EQ(axis[1], 0.0125e-9);
+  EXPECT_DOUBLE_EQ(axis[5], 0.0315e-9);
+  EXPECT_DOUBLE_EQ(axis[axis.size() - 2], 10e-9);
+  EXPECT_DOUBLE_EQ(axis.back(), 12e-9);
+  EXPECT_TRUE(std::is_sorted(axis.begin(), axis.end()));
+
+  // ends off the series are kept as given
+  auto loads = hop::candidate_axis(0.0011e-12, 0.0017e-12, 1e-12);
+  ASSERT_EQ(loads.size(), 4u);
+  EXPECT_DOUBLE_EQ(loads[1], 0.00125e-12);
+  EXPECT_DOUBLE_EQ(loads[2], 0.0016e-12);
+
+  EXPECT_THROW(hop::candidate_axis(2e-9, 1e-9, 1e-9), hop::Error);
+  EXPECT_THROW(hop::candidate_axis(0, 1e-9, 1e-9), hop::Error);
 }
 
-TEST(Refine, CentreAddsBothAxes) {
-  auto grid = two_by_two();
-  auto mids = hop::midpoints(grid);
-  std::vector<double> excesses(mids.size(), 0);
-  excesses.back() = 2;
-  auto next = hop::refine_grid(grid, mids, excesses, {});
-  EXPECT_EQ(next.slews.size(), 3u);
-  EXPECT_EQ(next.loads.size(), 3u);
-  EXPECT_DOUBLE_EQ(next.loads[1], 3e-12);
+// one surface for all four figures, seconds, from slew and load in ns and pF
+template <typename F>
+hop::Figures figures_of(const hop::Grid& grid, F surface) {
+  hop::Figures figures;
+  for (auto& f : figures) {
+    for (double s : grid.slews) {
+      for (double c : grid.loads) f.push_back(surface(s * 1e9, c * 1e12));
+    }
+  }
+  return figures;
 }
 
-TEST(Refine, LimitByCountTakesWorstFirst) {
-  hop::Grid grid{{1e-9, 2e-9, 3e-9, 4e-9}, {1e-12, 2e-12}};
-  auto mids = hop::midpoints(grid);
-  std::vector<double> excesses(mids.size(), 0);
-  // slew intervals 0, 1 and 2 at the first load, the middle one worst
-  excesses[0] = 1.5;
-  excesses[2] = 3.0;
-  excesses[4] = 2.0;
-  hop::RefineLimits limits;
-  limits.max_slews = 5;
-  auto next = hop::refine_grid(grid, mids, excesses, limits);
-  ASSERT_EQ(next.slews.size(), 5u);
-  EXPECT_DOUBLE_EQ(next.slews[2], 2.5e-9);
-  limits.max_slews = 4;
-  next = hop::refine_grid(grid, mids, excesses, limits);
-  EXPECT_EQ(next.slews, grid.slews);
+hop::Grid ns_pf(std::vector<double> slews, std::vector<double> loads) {
+  for (auto& s : slews) s *= 1e-9;
+  for (auto& c : loads) c *= 1e-12;
+  return {slews, loads};
 }
 
-TEST(Refine, OrderOfEqualFailuresDoesNotMatter) {
-  hop::Grid grid{{1e-9, 2e-9, 3e-9}, {1e-12, 2e-12}};
-  auto mids = hop::midpoints(grid);
-  hop::RefineLimits limits;
-  limits.max_slews = 4;
-  std::vector<double> first(mids.size(), 0), second(mids.size(), 0);
-  first[0] = 2;
-  first[2] = 3;
-  second[0] = 3;
-  second[2] = 2;
-  EXPECT_DOUBLE_EQ(hop::refine_grid(grid, mids, first, limits).slews[2], 2.5e-9);
-  EXPECT_DOUBLE_EQ(hop::refine_grid(grid, mids, second, limits).slews[1], 1.5e-9);
+TEST(Placement, ExcessByHand) {
+  // 100, 110 and 140 ps at 0, 1 and 2 ns: the ends give 120 ps at 1 ns, 10 ps over an allowance of 3.3 ps
+  auto candidates = ns_pf({0.5, 1, 2}, {0.1, 1});
+  auto figures = figures_of(candidates, [](double s, double) { return s == 0.5 ? 100e-12 : s == 1 ? 110e-12 : 140e-12; });
+  figures[1].assign(figures[1].size(), 50e-12);
+  auto grid = ns_pf({0.5, 2}, {0.1, 1});
+  // 0.5 to 2 ns: 1 ns lies a third of the way, so the look-up gives 113.33 ps
+  EXPECT_NEAR(hop::placement_excess(candidates, figures, grid, tolerance()), (113.3333 - 110) / 3.3, 1e-3);
+  EXPECT_DOUBLE_EQ(hop::placement_excess(candidates, figures, candidates, tolerance()), 0);
+}
+
+TEST(Placement, ExcessMatchesTheLibraryLookUpOffTheGrid) {
+  // corners all differ; the candidates between the grid's values lie off it in both axes and in its last interval
+  auto candidates = ns_pf({0.1, 0.2, 0.4, 0.7, 1, 1.6, 2}, {0.01, 0.03, 0.1, 0.2, 0.5, 1});
+  auto surface = [](double s, double c) { return 1e-10 * (1 + std::pow(s, 1.5) + 0.3 * c * c + 0.2 * s * c); };
+  auto figures = figures_of(candidates, surface);
+  auto grid = ns_pf({0.1, 0.4, 1, 2}, {0.01, 0.1, 1});
+  hop::Table2 table;
+  table.index_1 = grid.slews;
+  table.index_2 = grid.loads;
+  for (double s : grid.slews) {
+    for (double c : grid.loads) table.values.push_back(surface(s * 1e9, c * 1e12));
+  }
+  double expected = 0;
+  for (double s : candidates.slews) {
+    for (double c : candidates.loads) {
+      double value = surface(s * 1e9, c * 1e12);
+      expected = std::max(expected, hop::excess(hop::lookup(table, s, c), value, tolerance()));
+    }
+  }
+  EXPECT_GT(expected, 0.1);
+  EXPECT_NEAR(hop::placement_excess(candidates, figures, grid, tolerance()), expected, 1e-9);
+}
+
+TEST(Placement, PutsTheMiddleSlewOnTheBend) {
+  // a bend at 6 ns, off the middle of the candidates; three slews and two loads reproduce the surface exactly
+  auto candidates = ns_pf({1, 2, 3, 4, 5, 6, 7, 8, 9}, {0.1, 0.3, 1, 3});
+  auto figures = figures_of(candidates, [](double s, double c) { return 1e-10 * (1 + std::abs(s - 6) + c); });
+  auto placed = hop::place_grid(candidates, figures, tolerance(), 6);
+  EXPECT_EQ(placed.grid.slews, ns_pf({1, 6, 9}, {}).slews);
+  EXPECT_EQ(placed.grid.loads, ns_pf({}, {0.1, 3}).loads);
+  EXPECT_NEAR(placed.excess, 0, 1e-9);
+}
+
+TEST(Placement, PutsTheMiddleLoadOnTheBendWithTheAxesSwapped) {
+  auto candidates = ns_pf({0.1, 0.3, 1, 3}, {1, 2, 3, 4, 5, 6, 7, 8, 9});
+  auto figures = figures_of(candidates, [](double s, double c) { return 1e-10 * (1 + std::abs(c - 6) + s); });
+  auto placed = hop::place_grid(candidates, figures, tolerance(), 6);
+  EXPECT_EQ(placed.grid.slews, ns_pf({0.1, 3}, {}).slews);
+  EXPECT_EQ(placed.grid.loads, ns_pf({}, {1, 6, 9}).loads);
+}
+
+TEST(Placement, EqualErrorsTakeTheFewestPoints) {
+  // a bilinear surface is exact on any grid, so every split ties at zero
+  auto candidates = ns_pf({0.1, 0.3, 1, 3}, {0.1, 0.3, 1, 3});
+  auto figures = figures_of(candidates, [](double s, double c) { return 1e-10 * (1 + s + 2 * c + 0.5 * s * c); });
+  auto placed = hop::place_grid(candidates, figures, tolerance(), 16);
+  EXPECT_EQ(placed.grid.slews.size(), 2u);
+  EXPECT_EQ(placed.grid.loads.size(), 2u);
+}
+
+TEST(Placement, KeepsTheBudgetAndBothEnds) {
+  auto candidates = ns_pf({0.01, 0.03, 0.1, 0.3, 1, 3, 10}, {0.001, 0.01, 0.1, 1, 10});
+  auto figures = figures_of(candidates, [](double s, double c) { return 1e-11 * (1 + std::sqrt(s) * 30 + 40 * c + std::log1p(s * c)); });
+  for (size_t budget : {4u, 5u, 9u, 12u, 20u}) {
+    auto placed = hop::place_grid(candidates, figures, tolerance(), budget);
+    EXPECT_LE(placed.grid.slews.size() * placed.grid.loads.size(), budget);
+    EXPECT_EQ(placed.grid.slews.front(), candidates.slews.front());
+    EXPECT_EQ(placed.grid.slews.back(), candidates.slews.back());
+    EXPECT_EQ(placed.grid.loads.front(), candidates.loads.front());
+    EXPECT_EQ(placed.grid.loads.back(), candidates.loads.back());
+    EXPECT_DOUBLE_EQ(placed.excess, hop::placement_excess(candidates, figures, placed.grid, tolerance()));
+  }
+  auto all = hop::place_grid(candidates, figures, tolerance(), 35);
+  EXPECT_NEAR(all.excess, 0, 1e-9);
+}
+
+TEST(Placement, SlewChoiceEqualsTheBestOfEverySubset) {
+  // with two load candidates only the slews are chosen, so the programme must find the best three of seven
+  auto candidates = ns_pf({0.1, 0.2, 0.35, 0.5, 0.8, 1.3, 2}, {0.01, 1});
+  auto surface = [](double s, double c) { return 1e-10 * (1 + std::pow(s, 0.6) * (1 + c) + 0.4 * std::exp(-3 * s)); };
+  auto figures = figures_of(candidates, surface);
+  double least = 1e300;
+  for (size_t middle = 1; middle + 1 < candidates.slews.size(); ++middle) {
+    hop::Grid grid{{candidates.slews.front(), candidates.slews[middle], candidates.slews.back()}, candidates.loads};
+    least = std::min(least, hop::placement_excess(candidates, figures, grid, tolerance()));
+  }
+  auto placed = hop::place_grid(candidates, figures, tolerance(), 6);
+  ASSERT_EQ(placed.grid.slews.size(), 3u);
+  EXPECT_DOUBLE_EQ(placed.excess, least);
+}
+
+TEST(Placement, MissingOrGarbledInputFails) {
+  auto candidates = ns_pf({0.1, 0.3, 1}, {0.1, 1});
+  auto figures = figures_of(candidates, [](double s, double c) { return 1e-10 * (s + c); });
+  EXPECT_THROW(hop::place_grid(candidates, figures, tolerance(), 3), hop::Error);
+  auto short_figures = figures;
+  short_figures[2].pop_back();
+  EXPECT_THROW(hop::place_grid(candidates, short_figures, tolerance(), 6), hop::Error);
+  auto nan_figures = figures;
+  nan_figures[3][1] = std::nan("");
+  EXPECT_THROW(hop::place_grid(candidates, nan_figures, tolerance(), 6), hop::Error);
+  EXPECT_THROW(hop::place_grid(ns_pf({0.1}, {0.1, 1}), figures, tolerance(), 6), hop::Error);
+  // a grid off the candidates or without an end
+  EXPECT_THROW(hop::placement_excess(candidates, figures, ns_pf({0.1, 0.5, 1}, {0.1, 1}), tolerance()), hop::Error);
+  EXPECT_THROW(hop::placement_excess(candidates, figures, ns_pf({0.1, 0.3}, {0.1, 1}), tolerance()), hop::Error);
 }
 
 const char* good_points =
@@ -244,11 +335,11 @@ class GridFile : public ::testing::Test {
 TEST_F(GridFile, RoundTrip) {
   hop::ArcGrid arc{"A", "Y", "", {{1e-11, 5.5e-11, 2e-7}, {1e-15, 1.2e-11}}};
   auto file = folder_ / "cell.toml";
-  hop::write_grid_file(file, {arc}, "hopdelay characterize --refine", "note");
+  hop::write_grid_file(file, {arc}, "hopdelay characterize --place", "note");
   std::ifstream in(file);
   std::string first;
   std::getline(in, first);
-  EXPECT_EQ(first, "# generated by hopdelay characterize --refine");
+  EXPECT_EQ(first, "# generated by hopdelay characterize --place");
   auto back = hop::read_grid_file(file);
   ASSERT_EQ(back.size(), 1u);
   EXPECT_EQ(back[0].pin, "Y");
@@ -268,6 +359,38 @@ TEST_F(GridFile, MissingAndGarbledFail) {
   }
   std::ofstream(file) << "[[arc]]\nrelated_pin = \"A\"\npin = \"Y\"\ninput_slew_ns = [0.1, 0.05]\nload_pf = [1, 2]\n";
   EXPECT_THROW(hop::read_grid_file(file), hop::Error);
+}
+
+TEST_F(GridFile, RangesRead) {
+  auto file = folder_ / "ranges.toml";
+  std::ofstream(file) << "[[arc]]\ncell = \"sg13g2_inv_4\"\nrelated_pin = \"A\"\npin = \"Y\"\nwhen = \"\"\n"
+                         "slew_ns = [0.01, 12]\nload_pf = [0.001, 12]\npoints = 88\n";
+  auto ranges = hop::read_range_file(file);
+  ASSERT_EQ(ranges.size(), 1u);
+  EXPECT_EQ(ranges[0].cell, "sg13g2_inv_4");
+  EXPECT_DOUBLE_EQ(ranges[0].slew_high, 12e-9);
+  EXPECT_DOUBLE_EQ(ranges[0].load_low, 0.001e-12);
+  EXPECT_EQ(ranges[0].points, 88u);
+}
+
+TEST_F(GridFile, RangesMissingOrGarbledFail) {
+  EXPECT_THROW(hop::read_range_file(folder_ / "none.toml"), hop::Error);
+  auto file = folder_ / "ranges.toml";
+  const std::string head = "[[arc]]\ncell = \"sg13g2_inv_4\"\nrelated_pin = \"A\"\npin = \"Y\"\n";
+  const std::string good = "slew_ns = [0.01, 12]\nload_pf = [0.001, 12]\npoints = 88\n";
+  for (const std::string& text : {
+           head + "slew_ns = [0.01, 12]\nload_pf = [0.001, 12]\n",                  // no budget
+           head + "slew_ns = [0.01, 12]\nload_pf = [0.001, 12]\npoints = 3\n",      // below 2 by 2
+           head + "slew_ns = [0.01, 0.1, 12]\nload_pf = [0.001, 12]\npoints = 88\n",  // not two ends
+           head + "slew_ns = [12, 0.01]\nload_pf = [0.001, 12]\npoints = 88\n",      // reversed
+           head + good + "budget = 4\n",                                             // unknown key
+           head + good + head + good,                                                // the arc twice
+           "[[arc]]\ncell = \"sg13g2_inv_4\"\npin = \"Y\"\n" + good,                  // no related_pin
+           head + "slew_ns = [0.01, \n",                                             // garbled
+       }) {
+    std::ofstream(file) << text;
+    EXPECT_THROW(hop::read_range_file(file), hop::Error) << text;
+  }
 }
 
 TEST_F(GridFile, LefArea) {

@@ -13,14 +13,14 @@ Two commands set up a fresh machine and run everything. Both install missing apt
 
 The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool and is needed by `make check`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every part of the specification not built yet.
 
-Other targets are `make lib` (the typical library into build/lib/typ), `make grids` (refines the characterisation grids to a 3% midpoint bound and rewrites decks/grids, which are committed), `make test`, `make delay`, `make reference` and `make compare`.
+Other targets are `make lib` (the typical library into build/lib/typ), `make grids` (places each arc's grid inside the range and point budget of decks/grids/ranges.toml and rewrites the grid files in decks/grids, which are committed), `make test`, `make delay`, `make reference` and `make compare`.
 
 ## Commands
 
 | subcommand | reads | writes |
 |---|---|---|
 | `hopdelay characterize` | kit netlists, decks/, decks/grids | build/lib/CORNER/hopdelay_CORNER.lib |
-| `hopdelay cases` | tests/cases/NAME.toml | tests/cases/NAME/design.v, design.spef, design.sdc |
+| `hopdelay cases` | tests/cases/NAME.toml, and with `--lib` a library whose index must hold every stage | tests/cases/NAME/design.v, design.spef, design.sdc |
 | `hopdelay delay` | Liberty, Verilog, SDC, SPEF | SDF (TIMESCALE 1ps), per-sink CSV |
 | `hopdelay reference` | a case, kit netlists, HopDelay's library for the settling windows | build/reference/NAME.csv from ngspice |
 | `hopdelay compare` | the two CSV files | side-by-side table, error histograms, bench figures |
