@@ -203,24 +203,30 @@ where the arc's cases end. ``decks/grids/ranges.toml`` gives for every arc its s
 its budget of grid points, and ``make grids`` (``hopdelay characterize --place``) writes the grid files
 from them. CI characterises at the committed grid files and never places.
 
-==============  ================  ===============  ======  ================================================
-cell            slew range        load range       budget  end of the range
-==============  ================  ===============  ======  ================================================
-sg13g2_inv_4    0.01 ns to 12 ns  1 fF to 12 pF    100     far end of line100 rising, 10.3 ns; line100's
-                                                           10.04 pF with its receivers
-sg13g2_buf_8    0.01 ns to 6.5 ns 1 fF to 12 pF    88      far end of line100 rising, 5.27 ns; 10.04 pF
-==============  ================  ===============  ======  ================================================
+==============  =================  ==============  ======
+cell            slew range         load range      budget
+==============  =================  ==============  ======
+sg13g2_inv_4    0.01 ns to 12 ns   1 fF to 12 pF   120
+sg13g2_buf_8    0.01 ns to 12 ns   1 fF to 12 pF   88
+==============  =================  ==============  ======
 
-The receivers of every case are the driver's own cell, so the largest sink slew of a cell's cases is
-the top of its slew range. Both ranges start below the first index of the kit's own tables (0.0186 ns
-and 1 fF), which signoff's reference check compares with. The weak cells of step 3 drive line100 with
-edges of 79 ns to 120 ns, and their ranges will reach that far. ``make cases`` runs ``hopdelay cases
+A slew range reaches the largest sink slew of any case, whichever cell drives it, because a receiver
+may be any cell of the library. Today that is sg13g2_inv_4 rising at the far end of line100
+(10.3 ns). A load range reaches the largest total capacitance that its cell drives, line100 with
+its four receivers (10.04 pF). Both ranges start below the first index of the kit's own tables
+(0.0186 ns and 1 fF), which signoff's reference check compares with. The weak cells of step 3 drive
+line100 with edges of 79 ns to 120 ns, so every range will reach that far when they arrive.
+
+Each input pin carries ``max_transition`` at the top of its slew index, so OpenSTA reports a slower
+input as a slew violation instead of extrapolating the tables. ``make cases`` runs ``hopdelay cases
 --lib`` on the library just written and fails when a case's input slew, total capacitance or
-predicted sink slew lies outside its cell's index.
+predicted sink slew lies outside its cell's index. CommittedLibrary.MixedReceiversOnLine100StayInsideTheIndex
+times line100 with the receivers swapped for the other cell (sg13g2_buf_8 then takes sg13g2_inv_4's
+10.3 ns edges) on the committed library and requires no extrapolated look-up.
 
 Placement runs every point of a candidate grid, both ends of each range and the R10 preferred numbers
 between them (1, 1.25, 1.6, 2, 2.5, 3.15, 4, 5, 6.3 and 8 in each decade), 32 slews by 42 loads for
-sg13g2_inv_4. It then picks a subset of the candidate values, both ends kept, whose bilinear look-up
+both cells. It then picks a subset of the candidate values, both ends kept, whose bilinear look-up
 lies closest to ngspice at every candidate point. The error of a point is its largest error among
 cell_rise, cell_fall, rise_transition and fall_transition over the allowance of 3% of ngspice or
 1 ps, whichever is larger. For every split of the budget into k slews and m loads, the slews are
@@ -232,23 +238,29 @@ centre of every cell), and the count above the allowance goes into the grid file
 
 The allowance guides the placement and the budget bounds it, so a grid may keep points above 3%.
 Signoff's arcs check, which runs each table at a grid point and between points, decides whether a
-grid is fine enough. ``make grids`` on commit 2be1556 with this change, eight workers, gave:
+grid is fine enough. ``make grids`` with the ranges above, four workers, wrote these figures into the
+grid files' headers:
 
 ==============  ===========  ==================  ===================  ===========================
 cell            grid         worst at the        midpoints above      worst midpoint
                              candidates          the allowance
 ==============  ===========  ==================  ===================  ===========================
-sg13g2_inv_4    10 x 10      1.60 times          56 of 261            1.55 times, cell_rise at
-                                                                      4.725 ns and 1.115 pF
-sg13g2_buf_8    9 x 9        0.59 times          0 of 208             0.63 times
+sg13g2_inv_4    10 x 12      1.44 times          55 of 317            1.42 times, fall_transition
+                                                                      at 0.07 ns and 0.0375 pF
+sg13g2_buf_8    11 x 8       0.69 times          0 of 227             0.72 times
 ==============  ===========  ==================  ===================  ===========================
 
 sg13g2_inv_4 needs more than 88 points because its delay bends against input slew wherever its input
 and output edges are of a size (0.2 ns to 0.4 ns at light loads, and near 4 ns at 1 pF), which the
-inner stage of sg13g2_buf_8 hides. With the same candidates its worst error was 2.04 times the
-allowance (6.1%) at 88 points, 1.60 at 100, 1.44 at 120 and 1.28 at 140, so 100 points is the smallest
-of these budgets that keeps every candidate and every midpoint within 5%. The misses above 3% stand
-in signoff/pending (own:grids:sg13g2_inv_4).
+inner stage of sg13g2_buf_8 hides. With the same candidates and slews up to 12 ns, its worst error
+was 2.04 times the allowance (6.1%) at 88 points, 1.60 at 100, 1.44 at 120 and 1.28 at 140. At 100
+points signoff's arcs check found 4.4% between points (cell_rise at 4.725 ns and 175 fF), close to
+its 5%, so the budget is 120. The misses above 3% stand in signoff/pending (own:grids:sg13g2_inv_4).
+
+Placement starts the alternation twice for every split, from the slews chosen against every load and
+from loads spread evenly over the candidates, because a programme that minimises only the worst
+error settles once one interval holds it. An interval between two neighbouring candidates holds no
+candidate, and only the midpoint check measures it.
 
 Before this change one grid of 10 ps to 200 ns by 1 fF to 12 pF was refined by midpoints to 24 by 20
 (480 points) for sg13g2_inv_4 and 22 by 20 (440) for sg13g2_buf_8. The slews beyond 12 ns and the
@@ -263,8 +275,8 @@ nom_process, the thresholds (50%, 20% and 80%, derate 1), ``voltage_map`` for VD
 ``operating_conditions`` group, the ``define_group`` line of ``hopdelay_ccsn_middle_stage`` and the
 ``define`` lines of the stage attributes. Each cell has its area from the SIZE of its macro in the kit's
 ``sg13g2_stdcell.lef``, ``pg_pin`` groups VDD and VSS named as the netlist's supply ports, and pins
-with direction, function, the capacitances, ``max_capacitance`` (12 pF, the top of the load index)
-and one timing group per arc. OpenSTA (``read_liberty``) and Yosys (``read_liberty -lib``) read the
+with direction, function, the capacitances, ``max_capacitance`` on outputs and ``max_transition`` on
+inputs (the top of the load and slew index) and one timing group per arc. OpenSTA (``read_liberty``) and Yosys (``read_liberty -lib``) read the
 written library with no warning.
 
 Playback of the stage models

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan has six rounds of findings. The first round (R1 to R10) worked cases in ngspice on the first plan. The second (S1 to S6) read the plan and the specification and simulated nothing. The third (P1 to P5) worked cases in ngspice and small Python models against the plan as changed for the first cells. The fourth (Q1 to Q4) did the same for the matched hand-over, with ngspice references and a Python model of the driver. The fifth (T1 to T5) worked cases with ngspice on the plan changed for the stage models, and the sixth (U1 to U5) worked cases with ngspice references on the chain driving the pin from the start of the input edge. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the later part that will carry it, and that part stands in signoff/pending.
+The plan has seven rounds of findings. The first round (R1 to R10) worked cases in ngspice on the first plan. The second (S1 to S6) read the plan and the specification and simulated nothing. The third (P1 to P5) worked cases in ngspice and small Python models against the plan as changed for the first cells. The fourth (Q1 to Q4) did the same for the matched hand-over, with ngspice references and a Python model of the driver. The fifth (T1 to T5) worked cases with ngspice on the plan changed for the stage models, the sixth (U1 to U5) worked cases with ngspice references on the chain driving the pin from the start of the input edge, and the seventh (V1 to V9) worked cases with ngspice and a Python copy of the grid placement against the per-arc grids. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the later part that will carry it, and that part stands in signoff/pending.
 
 First round
 -----------
@@ -268,3 +268,68 @@ The last four rows miss 5% with either start. Their pins cross within 2.9 ps of 
      - low
      - doc/method.rst says that the estimate gives t50 and the window and that the chain solves the pin from its own node equation, as the paper solves its output. Neither sg13g2_inv_4 nor sg13g2_buf_8 has a feedback stage, so the estimate feeds only IOPATH and the window end.
      - Documents only.
+
+Seventh round
+-------------
+
+The characterisation was brought inside its budget by placing each arc's grid within its own range
+and point budget (doc/characterization.rst, Grids). One reviewer, given the requirements and the plan,
+ran a dense grid of both cells in ngspice, wide slews to 120 ns, a Python copy of the placement, every
+midpoint of the placed grids, the kit's 7 by 7 index and ``hopdelay delay`` on copies of line100 with
+three libraries (findings V1 to V9). The plan then had sg13g2_buf_8's slews end at 6.5 ns and a budget
+of 88 points for both cells. The reviewer did not run signoff and did not examine the ccache builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - 88 points can't hold sg13g2_inv_4. At the reviewer's placed 8 by 11 grid, 18 of 227 midpoints exceeded 5% or 2 ps, the worst cell_rise at 5.063 ns and 0.8776 pF (2.2017 ns against 2.3375 ns in ngspice, 5.8%). Placed in signoff's own units the worst dense point was 1.26 times 5% or 2 ps at 88 points and 0.83 at 110.
+     - high
+     - Each arc has its own budget in decks/grids/ranges.toml. sg13g2_inv_4 has 120 points (10 by 12, worst candidate 1.44 times 3% or 1 ps) and sg13g2_buf_8 88 (11 by 8, 0.69 times). The 3% or 1 ps allowance still guides the placement, and signoff's arcs check decides. At 100 points it found 4.4% between points, and at 120 points its worst between point is -3.35% (cell_rise at 6 ns and 2.8 pF).
+     - Signoff's arcs check in every CI run. The midpoint counts in the grid files' headers, and own:grids:sg13g2_inv_4 in signoff/pending for the midpoints above 3%.
+   * - V2
+     - The narrowed slew range stops HopDelay on slower inputs. line100 with a 30 ns input transition on in_inv4_1 timed with the 200 ns grids, and with a grid ending at 12 ns it stopped beyond twice the last index. Between 12 and 24 ns the tables extrapolate, 34% off ngspice at 20 ns and 7.3 fF. The weak cells of step 3 give edges of 79 ns to 120 ns.
+     - high
+     - Every input pin carries ``max_transition`` at the top of its slew index, so OpenSTA reports a slower input as a slew violation. HopDelay counts extrapolated look-ups in its report and stops beyond twice the index, as before. A slew range reaches the largest sink slew of any case whichever cell drives it, and the weak cells' cases will widen every range to their edges when they arrive.
+     - LibertyWriter.SiValuesInLibraryUnits and LibertyWriter.MaxTransitionReadsBackInSeconds. A case with a weak driver into sg13g2_inv_4 comes with step 3 (roadmap:cells rows in signoff/pending). HopDelay does not report a max_transition violation by name.
+   * - V3
+     - A mixed design extrapolates with today's two cells. On line100 with sg13g2_inv_4 driving sg13g2_buf_8 receivers, the receivers see a rising input of 10.27 ns against a 6.5 ns end, and the rising IOPATH was 653.2 ps against 622.6 ps in ngspice (4.9% high).
+     - medium
+     - sg13g2_buf_8's slews reach 12 ns like sg13g2_inv_4's.
+     - CommittedLibrary.MixedReceiversOnLine100StayInsideTheIndex times line100 with the receivers swapped for the other cell on the committed library and requires no extrapolated look-up (16 with the 6.5 ns end).
+   * - V4
+     - The cost of a point was measured on the two simplest cells, 0.136 s of one core up to 12 ns and 0.171 s up to 120 ns for sg13g2_inv_4 (about 0.25 s in the 15 ns to 120 ns band alone). The weak cells hold 34 of the 36 state arcs, have 6 to 12 devices and must reach 120 ns.
+     - medium
+     - Not changed here. The budget table of doc/characterization.rst projects the six cells at the cost measured in CI and at the 0.38 s of the plan, and it is measured again when the weak cells are characterised (step 3).
+     - The time of each library in every CI log.
+   * - V5
+     - The alternation of the two exact programmes settles where one interval holds the worst error. For sg13g2_inv_4 at 88 points the 8 by 11 split reached 1.28 times 5% or 2 ps from one start and 1.17 from the best of 15 random starts.
+     - medium
+     - Each split starts twice, from the slews chosen against every load and from loads spread evenly over the candidates, and keeps the better. A second objective for ties was not built.
+     - Placement.ThreeByThreeEqualsTheBestOfEverySubset and Placement.SlewChoiceEqualsTheBestOfEverySubset.
+   * - V6
+     - Bench r1's stage delays and sink slews do not depend on the tables, so its 1% guard does not see them. The SDF IOPATH, the table's delay at Ceff, moved by 2.44% on short for sg13g2_inv_4 rising at a 1 ns input and 0.2946 pF with the reviewer's grids.
+     - medium
+     - Not changed. IOPATH is a table look-up, and its error is the grid's, which the midpoint check measures. With the committed grids IOPATH moved by at most 1.57% (short, sg13g2_inv_4 rising at 1 ns, 610.7 ps to 601.1 ps) and r1's ungated interconnect_error_pct of sg13g2_inv_4 from 12.21 to 22.94, because that INTERCONNECT is 32 ps (doc/accuracy.rst).
+     - r1's printed iopath_error_pct and interconnect_error_pct.
+   * - V7
+     - An interval between two neighbouring candidates holds no candidate, so the placement counts it as free of error. It happened once at 210 points and twice at 88 in the reviewer's runs.
+     - low
+     - Not changed. Every midpoint of the placed grid is run, and the midpoint count is reported with the grid.
+     - The midpoint counts in the grid files' headers.
+   * - V8
+     - The kit's index lies inside both ranges, so the kit comparison does not extrapolate, but the 1 ps floor allows 9.4% at 0.0186 ns and 1 fF (13.6 ps against 15.0 ps for cell_rise of the reviewer's grid), and the reviewer's median for sg13g2_inv_4 rose from 6.42% to 7.18%.
+     - low
+     - Not changed. Signoff's median over both cells is 7.54% with the committed grids against 8.59% before.
+     - Signoff's reference check at every corner that has a library.
+   * - V9
+     - The ranges come from the CI sample, whose inputs are 0.1 ns and 1 ns and whose receivers drive 0.01 pF. The sweep and the chains are not written yet.
+     - low
+     - The ranges are derived again from tests/cases/sweep.list and the chain lists when they exist.
+     - ``hopdelay cases --lib`` over those lists, with step 4 (roadmap:sweep:full) and step 6 (roadmap:chains:r2).

@@ -678,6 +678,7 @@ class Characterizer {
       input.rise_capacitance = caps.rise;
       input.fall_capacitance = caps.fall;
       input.capacitance = worst(caps.rise, caps.fall);
+      input.max_transition = grids[a].slews.back();
 
       Pin output;
       output.name = arc.spec->output;

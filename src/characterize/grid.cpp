@@ -202,6 +202,12 @@ std::vector<size_t> choose_axis(const std::vector<Surface>& list, const std::vec
   return chosen;
 }
 
+std::vector<size_t> spread(size_t n, size_t count) {
+  std::vector<size_t> list;
+  for (size_t k = 0; k < count; ++k) list.push_back(static_cast<size_t>(std::lround(k * (n - 1.0) / (count - 1.0))));
+  return list;
+}
+
 std::vector<size_t> every(size_t n) {
   std::vector<size_t> list(n);
   for (size_t k = 0; k < n; ++k) list[k] = k;
@@ -244,24 +250,33 @@ Placement place_grid(const Grid& candidates, const Figures& figures, const Toler
   auto by_load = surfaces(candidates, figures, tolerance, true);
   size_t ns = candidates.slews.size(), nl = candidates.loads.size();
 
+  // the alternation settles where one interval holds the worst error, so it starts twice, from the slews
+  // chosen against every load and from loads spread evenly over the candidates
+  auto alternate = [&](std::vector<size_t> loads, size_t k, size_t m) {
+    std::vector<size_t> slews;
+    double error = 0;
+    for (int round = 0; round < 12; ++round) {
+      auto next_slews = choose_axis(by_slew, candidates.loads, loads, k, error);
+      auto next_loads = choose_axis(by_load, candidates.slews, next_slews, m, error);
+      bool settled = next_slews == slews && next_loads == loads;
+      slews = next_slews;
+      loads = next_loads;
+      if (settled) break;
+    }
+    Placement trial{{values_at(candidates.slews, slews), values_at(candidates.loads, loads)}, 0};
+    trial.excess = placement_excess(candidates, figures, trial.grid, tolerance);
+    return trial;
+  };
+
   // errors within rounding of each other tie, and the smaller grid wins; fewer loads are tried for as
-  // long as they do no worse than the best grid so far. The first slews are chosen against every load.
+  // long as they do no worse than the best grid so far
   const double tie = 1e-9;
   std::optional<Placement> best;
   for (size_t k = 2; k <= ns; ++k) {
     for (size_t m = std::min(nl, budget / k); m >= 2; --m) {
-      std::vector<size_t> loads = every(nl), slews;
-      double error = 0;
-      for (int round = 0; round < 12; ++round) {
-        auto next_slews = choose_axis(by_slew, candidates.loads, loads, k, error);
-        auto next_loads = choose_axis(by_load, candidates.slews, next_slews, m, error);
-        bool settled = next_slews == slews && next_loads == loads;
-        slews = next_slews;
-        loads = next_loads;
-        if (settled) break;
-      }
-      Placement trial{{values_at(candidates.slews, slews), values_at(candidates.loads, loads)}, 0};
-      trial.excess = placement_excess(candidates, figures, trial.grid, tolerance);
+      Placement trial = alternate(every(nl), k, m);
+      Placement other = alternate(spread(nl, m), k, m);
+      if (other.excess < trial.excess - tie) trial = other;
       size_t points = k * m;
       if (best && trial.excess > best->excess + tie) break;
       if (!best || trial.excess < best->excess - tie || points < best->grid.slews.size() * best->grid.loads.size()) {

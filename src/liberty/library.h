@@ -77,6 +77,7 @@ struct Pin {
   double rise_capacitance = 0;
   double fall_capacitance = 0;
   std::optional<double> max_capacitance;
+  std::optional<double> max_transition;  // seconds
   std::vector<TimingArc> timing;
 };
 

@@ -606,6 +606,7 @@ class Extractor {
     pin.rise_capacitance = g.attribute("rise_capacitance") ? simple_number(g, "rise_capacitance") * cap : pin.capacitance;
     pin.fall_capacitance = g.attribute("fall_capacitance") ? simple_number(g, "fall_capacitance") * cap : pin.capacitance;
     if (g.attribute("max_capacitance")) pin.max_capacitance = simple_number(g, "max_capacitance") * cap;
+    if (g.attribute("max_transition")) pin.max_transition = simple_number(g, "max_transition") * header_.time_unit;
     for (const auto& sub : g.groups) {
       if (sub.type == "timing") pin.timing.push_back(read_timing(sub));
     }

@@ -233,6 +233,9 @@ class Writer {
       out_ << "      fall_capacitance : " << liberty_number(pin.fall_capacitance / cap) << ";\n";
     }
     if (pin.max_capacitance) out_ << "      max_capacitance : " << liberty_number(*pin.max_capacitance / cap) << ";\n";
+    if (pin.max_transition) {
+      out_ << "      max_transition : " << liberty_number(*pin.max_transition / header_.time_unit) << ";\n";
+    }
     for (const auto& arc : pin.timing) {
       out_ << "      timing () {\n";
       out_ << "        related_pin : \"" << arc.related_pin << "\";\n";

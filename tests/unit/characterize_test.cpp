@@ -166,6 +166,26 @@ TEST(Placement, SlewChoiceEqualsTheBestOfEverySubset) {
   EXPECT_DOUBLE_EQ(placed.excess, least);
 }
 
+TEST(Placement, ThreeByThreeEqualsTheBestOfEverySubset) {
+  // both axes chosen; every 3 by 3 grid with its ends kept is tried by brute force
+  auto candidates = ns_pf({0.05, 0.1, 0.2, 0.4, 0.8, 1.6}, {0.005, 0.02, 0.05, 0.1, 0.4, 1});
+  auto surface = [](double s, double c) {
+    return 1e-10 * (0.2 + std::pow(s, 0.7) + 2 * c + 0.5 * std::sqrt(s * c) + 0.3 * std::exp(-4 * s - 3 * c));
+  };
+  auto figures = figures_of(candidates, surface);
+  double least = 1e300;
+  for (size_t i = 1; i + 1 < candidates.slews.size(); ++i) {
+    for (size_t j = 1; j + 1 < candidates.loads.size(); ++j) {
+      hop::Grid grid{{candidates.slews.front(), candidates.slews[i], candidates.slews.back()},
+                     {candidates.loads.front(), candidates.loads[j], candidates.loads.back()}};
+      least = std::min(least, hop::placement_excess(candidates, figures, grid, tolerance()));
+    }
+  }
+  // splits of 9 points: 2 by 4, 3 by 3 and 4 by 2; the best of them is no worse than the best 3 by 3
+  auto placed = hop::place_grid(candidates, figures, tolerance(), 9);
+  EXPECT_LE(placed.excess, least + 1e-9);
+}
+
 TEST(Placement, MissingOrGarbledInputFails) {
   auto candidates = ns_pf({0.1, 0.3, 1}, {0.1, 1});
   auto figures = figures_of(candidates, [](double s, double c) { return 1e-10 * (s + c); });

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <sstream>
 
+#include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "util/error.h"
 
@@ -33,6 +34,7 @@ hop::Library small_library() {
   a.rise_capacitance = 12e-15;
   a.fall_capacitance = 13e-15;
   a.capacitance = 13e-15;
+  a.max_transition = 0.2e-9;
   hop::Pin y;
   y.name = "Y";
   y.direction = "output";
@@ -72,6 +74,8 @@ TEST(LibertyWriter, SiValuesInLibraryUnits) {
   EXPECT_NE(text.find("rise_capacitance : 0.012;"), std::string::npos);
   EXPECT_NE(text.find("fall_capacitance : 0.013;"), std::string::npos);
   EXPECT_NE(text.find("max_capacitance : 12;"), std::string::npos);
+  EXPECT_NE(text.find("max_transition : 0.2;"), std::string::npos);
+  EXPECT_EQ(text.find("max_transition", text.find("pin (Y)")), std::string::npos) << "an output was given max_transition";
   EXPECT_NE(text.find("miller_cap_rise : 0.003;"), std::string::npos);
   EXPECT_NE(text.find("miller_cap_fall : 0.004;"), std::string::npos);
   EXPECT_NE(text.find("hopdelay_node_cap_rise : 0.00125;"), std::string::npos);
@@ -79,6 +83,15 @@ TEST(LibertyWriter, SiValuesInLibraryUnits) {
   EXPECT_NE(text.find("\"1, 0\""), std::string::npos);
   EXPECT_NE(text.find("\"0, -2\""), std::string::npos);
   EXPECT_NE(text.find("area : 10.8864;"), std::string::npos);
+}
+
+TEST(LibertyWriter, MaxTransitionReadsBackInSeconds) {
+  auto lib = hop::parse_liberty(written(small_library()), "small.lib");
+  const auto* a = lib.cell(lib.cells.front().name)->pin("A");
+  ASSERT_NE(a, nullptr);
+  ASSERT_TRUE(a->max_transition.has_value());
+  EXPECT_DOUBLE_EQ(*a->max_transition, 0.2e-9);
+  EXPECT_FALSE(lib.cell(lib.cells.front().name)->pin("Y")->max_transition.has_value());
 }
 
 TEST(LibertyWriter, NumberRounding) {
