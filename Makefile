@@ -4,10 +4,14 @@ JOBS ?= $(shell nproc)
 CORNER ?= typ
 CASES ?= line2k line100 short
 LIB := build/lib/$(CORNER)/hopdelay_$(CORNER).lib
-APT_PACKAGES := cmake g++ make pkg-config rsync git patch python3 libgtest-dev libeigen3-dev libtomlplusplus-dev \
+APT_PACKAGES := cmake g++ make pkg-config rsync git patch python3 ccache libgtest-dev libeigen3-dev libtomlplusplus-dev \
 	libcli11-dev libssl-dev libfmt-dev
 SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)
 STAMP = date +'%H:%M:%S'
+
+# an absolute path, because signoff's fault builds run in a copy of the project under /var/tmp and must
+# find the cache that the main build filled
+export CCACHE_DIR ?= $(CURDIR)/build/ccache
 
 .PHONY: deps build test lib grids cases delay reference compare run read-all signoff check
 
