@@ -8,6 +8,7 @@ APT_PACKAGES := cmake g++ make pkg-config rsync git patch python3 ccache libgtes
 	libcli11-dev libssl-dev libfmt-dev
 SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)
 STAMP = date +'%H:%M:%S'
+TOOK = echo "$(1) took $$(( $$(date +%s) - start )) s"
 
 # an absolute path, because signoff's fault builds run in a copy of the project under /var/tmp and must
 # find the cache that the main build filled
@@ -16,45 +17,54 @@ export CCACHE_DIR ?= $(CURDIR)/build/ccache
 .PHONY: deps build test lib grids cases delay reference compare run read-all signoff check
 
 deps:
-	@missing=""; \
+	@start=$$(date +%s); missing=""; \
 	for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
 	if [ -n "$$missing" ]; then \
 	  echo "installing$$missing"; \
-	  $(SUDO) apt-get update -qq && $(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
-	fi
+	  $(SUDO) apt-get update -qq && $(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing || exit $$?; \
+	fi; \
+	$(call TOOK,install)
 	@for tool in ngspice sta yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; \
 	done
 	@[ -n "$$PDK_ROOT" ] || { echo "error: PDK_ROOT is not set"; exit 1; }
 
 build:
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
-	cmake --build $(BUILD) -j $(JOBS)
+	@start=$$(date +%s); \
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release && \
+	cmake --build $(BUILD) -j $(JOBS) && \
+	$(call TOOK,build)
 
 test: build
-	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+	@start=$$(date +%s); \
+	(cd $(BUILD) && ctest --output-on-failure -j $(JOBS)) && \
+	$(call TOOK,unit tests)
 
 lib: build
 	@echo "characterisation of $(CORNER) started at $$($(STAMP))"
 	@start=$$(date +%s); \
 	$(HOP) characterize --corner $(CORNER) --out $(LIB) --jobs $(JOBS) && \
-	echo "characterisation of $(CORNER) took $$(( $$(date +%s) - start )) s"
+	$(call TOOK,characterisation of $(CORNER))
 
 # refinement is run at review and its grid files are committed; CI characterises at them
 grids: build
 	$(HOP) characterize --corner typ --refine --out $(LIB) --jobs $(JOBS)
 
 cases: build
-	@for case in $(CASES); do $(HOP) cases tests/cases/$$case.toml || exit 1; done
-	@changed=$$(git status --porcelain -- tests/cases); \
-	if [ -n "$$changed" ]; then echo "error: regenerated cases differ from the committed ones:"; echo "$$changed"; git diff --stat -- tests/cases; exit 1; fi
+	@start=$$(date +%s); \
+	for case in $(CASES); do $(HOP) cases tests/cases/$$case.toml || exit 1; done; \
+	changed=$$(git status --porcelain -- tests/cases); \
+	if [ -n "$$changed" ]; then echo "error: regenerated cases differ from the committed ones:"; echo "$$changed"; git diff --stat -- tests/cases; exit 1; fi; \
+	$(call TOOK,cases)
 
 delay: build
 	@mkdir -p build/delay
-	@for case in $(CASES); do \
+	@start=$$(date +%s); \
+	for case in $(CASES); do \
 	  $(HOP) delay --lib $(LIB) --verilog tests/cases/$$case/design.v --sdc tests/cases/$$case/design.sdc \
 	    --spef tests/cases/$$case/design.spef --sdf build/delay/$$case.sdf --csv build/delay/$$case.csv || exit 1; \
-	done
+	done; \
+	$(call TOOK,delay)
 
 reference: build
 	@echo "reference started at $$($(STAMP))"
@@ -63,20 +73,26 @@ reference: build
 	  $(HOP) reference --case tests/cases/$$case.toml --lib $(LIB) --corner $(CORNER) --out build/reference/$$case.csv \
 	    --jobs $(JOBS) || exit 1; \
 	done; \
-	echo "reference took $$(( $$(date +%s) - start )) s"
+	$(call TOOK,reference)
 
 compare:
-	$(HOP) compare $(foreach case,$(CASES),--hopdelay build/delay/$(case).csv --reference build/reference/$(case).csv)
+	@start=$$(date +%s); \
+	$(HOP) compare $(foreach case,$(CASES),--hopdelay build/delay/$(case).csv --reference build/reference/$(case).csv) && \
+	$(call TOOK,compare)
 
 read-all:
-	sta -no_init -exit sta/read_all.tcl
-	HOP_LIBERTY=committed sta -no_init -exit sta/read_all.tcl
+	@start=$$(date +%s); \
+	sta -no_init -exit sta/read_all.tcl && \
+	HOP_LIBERTY=committed sta -no_init -exit sta/read_all.tcl && \
+	$(call TOOK,read-all)
 
 signoff:
 	@echo "signoff started at $$($(STAMP))"
 	@start=$$(date +%s); status=0; \
 	signoff run signoff/hopdelay.toml || status=$$?; \
-	echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
+	$(call TOOK,signoff); \
+	if command -v ccache >/dev/null; then ccache --show-stats; fi; \
+	exit $$status
 
 run: deps build
 	@[ -f $(LIB) ] || $(MAKE) --no-print-directory lib
