@@ -190,3 +190,5 @@ Characterisation
 In the CI run of commit 227fa23 ``hopdelay characterize`` wrote the typical library in 98 s on two cores, at the committed grids of 24 slews by 20 loads for sg13g2_inv_4 and 22 by 20 for sg13g2_buf_8 (920 points, both edges in each transient), with the three stage sessions inside that time. The reference on line2k took 4 s, signoff 343 s (332 s of it for the four faults, each a fresh build of ``hopdelay`` in signoff's copy), and the whole of ``.ci/run`` 646 s on a clean clone with an empty HOME, restricted to two cores. The typical library took 174 s before the stage models, at commit 8885add, so the two runs differ in more than the stage sessions, which took under 2 s on their own in a run of ``hopdelay characterize`` on this machine.
 
 In the CI run of commit 26d2099 on two cores the typical library took 77 s at the same grids, the reference on line2k, line100 and short 9 s, signoff 348 s (338 s of it for the five faults) and the whole of ``.ci/run`` 585 s.
+
+The fault builds go through ccache since commit 7b8c9f8. On commit 2be1556, before that change, ``signoff run signoff/hopdelay.toml --only faults`` on this machine restricted to two cores (``taskset -c 0,1``, after ``make build lib JOBS=2``) took 519 s. Each fault build took 179 to 185 s while two ran side by side, and 82 s for drive_weak alone. ``.ci/run`` on a clean clone of commit 4afb94d under the same restriction took 404 s. Its main build took 161 s through the empty cache, the five fault builds took 3 to 6 s each (132 hits and 3 misses, one for each of the three patches), and signoff took 36 s, 20 s of it for the faults.

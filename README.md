@@ -13,6 +13,8 @@ Two commands set up a fresh machine and run everything. Both install missing apt
 
 The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool and is needed by `make check`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every part of the specification not built yet.
 
+Every C++ compile goes through ccache when it is installed, and `make deps` installs it. The Makefile exports `CCACHE_DIR` as the absolute path of build/ccache, so the fault builds that signoff runs in its copies of the project (under /var/tmp/signoff-*/) share the cache that the main build filled. CMakeLists.txt passes the source tree to ccache as `base_dir`, because each copy lies at another path and its absolute include and source paths would otherwise miss. `signoff run` started outside make needs the same `CCACHE_DIR` to reach that cache. `make check` prints the time of each of its parts as "PART took N s" and ccache's figures after signoff.
+
 Other targets are `make lib` (the typical library into build/lib/typ), `make grids` (refines the characterisation grids to a 3% midpoint bound and rewrites decks/grids, which are committed), `make test`, `make delay`, `make reference` and `make compare`.
 
 ## Commands
