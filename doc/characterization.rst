@@ -253,7 +253,7 @@ sg13g2_buf_8    11 x 8       0.69 times          0 of 227             0.72 times
 sg13g2_inv_4 needs more than 88 points because its delay bends against input slew wherever its input
 and output edges are of a size (0.2 ns to 0.4 ns at light loads, and near 4 ns at 1 pF), which the
 inner stage of sg13g2_buf_8 hides. With the same candidates and slews up to 12 ns, its worst error
-was 2.04 times the allowance (6.1%) at 88 points, 1.60 at 100, 1.44 at 120 and 1.28 at 140. At 100
+was 1.98 times the allowance (5.9%) at 88 points, 1.60 at 100, 1.44 at 120 and 1.28 at 140. At 100
 points signoff's arcs check found 4.4% between points (cell_rise at 4.725 ns and 175 fF), close to
 its 5%, so the budget is 120. The misses above 3% stand in signoff/pending (own:grids:sg13g2_inv_4).
 
