@@ -6,40 +6,42 @@ Every figure below names the run that made it. Errors are 100 (HopDelay - ngspic
 Bench r1
 --------
 
-Bench r1 runs every driver cell on line2k, line100 and short. The figures below come from ``.ci/run`` on a clean clone of commit 26d2099, restricted to two cores, which runs ``make check``. Its ``make compare`` step joined HopDelay's CSV with ``hopdelay reference`` on the three lines (56 sinks), and ``signoff run signoff/hopdelay.toml`` ran the bench r1 rows on signoff's own header and netlist with the same worst figures. Each entry is the signed worst error of its cell and output edge, over both input slews and every tap.
+Bench r1 runs every driver cell on line2k, line100 and short. The figures below come from ``.ci/run`` on a clean clone of commit 7cfc185, restricted to two cores, which runs ``make check``. Its ``make compare`` step joined HopDelay's CSV with ``hopdelay reference`` on the three lines (56 sinks), and ``signoff run signoff/hopdelay.toml`` ran the bench r1 rows on signoff's own header and netlist with the same worst figures. Each entry is the signed worst error of its cell and output edge, over both input slews and every tap.
 
 =======  ==============  =====  ===========  =========  ======  ============
 line     cell            edge   stage delay  sink slew  iopath  interconnect
 =======  ==============  =====  ===========  =========  ======  ============
-line2k   sg13g2_inv_4    fall   -0.26        -0.11      +2.40   +0.99
-line2k   sg13g2_inv_4    rise   -0.25        -0.22      -9.02   +5.79
-line2k   sg13g2_buf_8    fall   +0.18        +0.14      +32.15  -9.38
-line2k   sg13g2_buf_8    rise   +0.13        -0.18      +23.89  -6.90
-line100  sg13g2_inv_4    fall   -0.11        +0.01      -0.46   +12.21
-line100  sg13g2_inv_4    rise   -0.08        +0.02      -0.28   +8.96
-line100  sg13g2_buf_8    fall   +0.05        +0.06      -1.74   +20.39
-line100  sg13g2_buf_8    rise   +0.07        +0.04      -0.94   +14.54
-short    sg13g2_inv_4    fall   +0.23        -0.94      -0.55   +4.14
-short    sg13g2_inv_4    rise   +0.50        -0.82      +0.31   +3.48
-short    sg13g2_buf_8    fall   -0.18        -0.08      -2.41   +9.20
-short    sg13g2_buf_8    rise   +0.09        -0.57      -1.55   +7.24
+line2k   sg13g2_inv_4    fall   -0.26        -0.11      +2.41   +1.24
+line2k   sg13g2_inv_4    rise   -0.25        -0.22      -9.02   +5.78
+line2k   sg13g2_buf_8    fall   +0.18        +0.14      +31.79  -9.27
+line2k   sg13g2_buf_8    rise   +0.13        -0.18      +23.50  -6.79
+line100  sg13g2_inv_4    fall   -0.11        +0.01      -0.47   +12.24
+line100  sg13g2_inv_4    rise   -0.08        +0.02      -0.28   +9.17
+line100  sg13g2_buf_8    fall   +0.05        +0.06      -1.72   +20.21
+line100  sg13g2_buf_8    rise   +0.07        +0.04      -1.01   +15.60
+short    sg13g2_inv_4    fall   +0.23        -0.94      -1.25   +21.02
+short    sg13g2_inv_4    rise   +0.50        -0.82      -1.26   +22.94
+short    sg13g2_buf_8    fall   -0.18        -0.08      -2.87   +16.61
+short    sg13g2_buf_8    rise   +0.09        -0.57      -2.04   +15.17
 =======  ==============  =====  ===========  =========  ======  ============
 
-The stage delay runs from the driver input's 50% crossing to the sink's 50% crossing, and the sink slew is its 20% to 80% time. Both are gated at 5 by the spec rows r1_inv_4_stage_delay (0.4987 in that signoff run), r1_inv_4_sink_slew (0.9354), r1_buf_8_stage_delay (0.1801) and r1_buf_8_sink_slew (0.5688). IOPATH is D(s, Ceff) against the driver pin's own 50% crossing in ngspice, and INTERCONNECT is the sink crossing minus t50 against the pin-to-sink time in ngspice. Their split is a convention, so they are printed and not gated. On line2k the real pin of sg13g2_buf_8 crosses 54 to 64 ps before D(s, Ceff), which is why its IOPATH error is large while the sums agree within 0.2%. Before this change the same bench on line2k alone gave 3.40% (sg13g2_inv_4) and 2.77% (sg13g2_buf_8) in stage delay, with the matched start of the earlier driver (commit 227fa23).
+The stage delay runs from the driver input's 50% crossing to the sink's 50% crossing, and the sink slew is its 20% to 80% time. Both are gated at 5 by the spec rows r1_inv_4_stage_delay (0.4987 in that signoff run), r1_inv_4_sink_slew (0.9354), r1_buf_8_stage_delay (0.1801) and r1_buf_8_sink_slew (0.5682). IOPATH is D(s, Ceff) against the driver pin's own 50% crossing in ngspice, and INTERCONNECT is the sink crossing minus t50 against the pin-to-sink time in ngspice. Their split is a convention, so they are printed and not gated. On line2k the real pin of sg13g2_buf_8 crosses 54 to 64 ps before D(s, Ceff), which is why its IOPATH error is large while the sums agree within 0.2%. Before this change the same bench on line2k alone gave 3.40% (sg13g2_inv_4) and 2.77% (sg13g2_buf_8) in stage delay, with the matched start of the earlier driver (commit 227fa23).
+
+The per-arc grids of commit 9723800 left every stage delay and sink slew within 0.003% of the run of ``make delay`` at commit 2be1556 with its grids to 200 ns (920 points), both on this machine, because the chain that drives each net does not read the tables and the tables reach the sinks only through Ceff, which moved by at most 0.19%. r1_buf_8_sink_slew moved from 0.5688 to 0.5682 and the other spec figures not at all. IOPATH is the table's delay at Ceff, so it carries the grid's interpolation error. It moved by at most 1.57%, on short for sg13g2_inv_4 rising at a 1 ns input (610.7 ps to 601.1 ps at 0.29 pF), where the old grid held loads of 0.2 and 0.3 pF and the new one 0.2 and 0.4 pF. The ungated figures of the two benches moved accordingly. For sg13g2_inv_4 iopath_error_pct stayed at 9.02 and interconnect_error_pct went from 12.21 to 22.94, because the INTERCONNECT of that row is 32 ps. For sg13g2_buf_8 they went from 32.15 to 31.79 and from 20.39 to 20.21. These four came from ``hopdelay compare --cells`` on the two CSVs against the same reference run.
 
 In the same signoff run the faults were caught as follows. With the chain driving the pin from the input's start, the Ceff faults no longer move any sink, so they are caught by the second Ceff, and drive_weak, which scales every stage's DC current by 0.85, is caught by the stage delay row.
 
 ==================  =======================  ==========
 fault               row                      value
 ==================  =======================  ==========
-pi_swap             r1_inv_4_ceff            263.88
-ceff_total          r1_inv_4_ceff            280.09
-pi_swap_ceff        r1_buf_8_ceff            246.11
-ceff_total_ceff     r1_buf_8_ceff            267.23
+pi_swap             r1_inv_4_ceff            264.29
+ceff_total          r1_inv_4_ceff            280.50
+pi_swap_ceff        r1_buf_8_ceff            247.33
+ceff_total_ceff     r1_buf_8_ceff            268.58
 drive_weak          r1_inv_4_stage_delay     18.17
 ==================  =======================  ==========
 
-signoff's own checks passed in that run: liberty, logic, arcs (18 items), reference (median 8.59% against the kit's typical tables over 988 entries, bound 25%) and rebuilt.
+signoff's own checks passed in that run: liberty, logic, arcs (24 items), reference (median 7.54% against the kit's typical tables over 412 entries, bound 25%) and rebuilt.
 
 Second Ceff
 -----------
@@ -192,3 +194,5 @@ In the CI run of commit 227fa23 ``hopdelay characterize`` wrote the typical libr
 In the CI run of commit 26d2099 on two cores the typical library took 77 s at the same grids, the reference on line2k, line100 and short 9 s, signoff 348 s (338 s of it for the five faults) and the whole of ``.ci/run`` 585 s.
 
 The fault builds go through ccache since commit 7b8c9f8. On commit 2be1556, before that change, ``signoff run signoff/hopdelay.toml --only faults`` on this machine restricted to two cores (``taskset -c 0,1``, after ``make build lib JOBS=2``) took 519 s. Each fault build took 179 to 185 s while two ran side by side, and 82 s for drive_weak alone. ``.ci/run`` on a clean clone of commit 4afb94d under the same restriction took 404 s. Its main build took 161 s through the empty cache, the five fault builds took 3 to 6 s each (132 hits and 3 misses, one for each of the three patches), and signoff took 36 s, 20 s of it for the faults.
+
+In the CI run of commit 7cfc185 on two cores (``taskset -c 0,1``, clean clone, empty HOME), with the per-arc grids of 120 and 88 points, the typical library took 16 s (208 points, the stage sessions 2.5 s of it), the reference 11 s, signoff 28 s and the whole of ``.ci/run`` 306 s. The main build through the empty cache took 172 s and ctest 75 s. doc/characterization.rst gives the budget that these figures project.

@@ -267,6 +267,64 @@ Before this change one grid of 10 ps to 200 ns by 1 fF to 12 pF was refined by m
 region where sg13g2_inv_4's delay passes through zero at slow inputs (26 midpoints above the
 allowance at 180 ns) are no longer in its range.
 
+Budget
+------
+
+CI must end within 60 minutes on two cores with every library written, and a library within 10
+minutes (1,200 core-seconds) with all six cells. The first column below is the CI run of commit
+7cfc185 on a clean clone with an empty HOME, restricted to two cores (``taskset -c 0,1``), as its log
+printed it (signoff's checks from its report.json). The last column projects six cells and three
+corners at the point counts of this release, 120 points for an arc whose chain has one stage (27 of
+the 36 state arcs) and 88 for the others (9), which is 4,032 points a library.
+
+==========================  ============  =============================================  ==========
+work                        measured      projection                                     projected
+==========================  ============  =============================================  ==========
+install (``make deps``)     1 s           packages were present; not measured on a
+                                          fresh machine
+build                       172 s         same, through an empty cache                   2.9 min
+unit tests                  75 s          same                                           1.3 min
+typical library             16 s          4,032 points and about 100 stage sessions a    40.5 min
+                                          library, 1,620 core-seconds (13.5 min), three
+                                          corners at the typical corner's cost
+reference                   11 s          6 drivers instead of 2, three corners          1.7 min
+signoff logic               11.1 s        6 cells instead of 2, three corners            1.7 min
+signoff arcs                11.8 s        36 state arcs instead of 2, three corners      10.6 min
+signoff spec (bench r1)     12.0 s        6 drivers instead of 2, three corners          1.8 min
+signoff faults              15.4 s        the same five faults                           0.3 min
+other signoff checks        0.7 s         three corners                                  under 0.1
+cases, delay, compare,      under 1 s     none                                           0
+read-all
+whole ``.ci/run``           306 s                                                        61 min
+==========================  ============  =============================================  ==========
+
+Signoff ran 28 s of wall time against 51 s for its checks, because it runs them side by side, so its
+projected 14.4 minutes may take about 8 on two cores and the whole run about 54 minutes. The arcs
+check is projected at sg13g2_inv_4's cost a point, and the weak cells' points cost more.
+
+The cost of a point was measured at both kinds of range with a scratch build that characterised one
+state arc of each weak cell (its first side state) on a 10 by 10 grid, two workers on two cores, each
+run twice. The figures are the children's core-seconds less the stage sessions, per point.
+
+================  ===========  ==============================  ===============================
+cell              slews up to  core-seconds a point            core-seconds in the projection
+================  ===========  ==============================  ===============================
+sg13g2_inv_4      12 ns        0.108 and 0.114 (0.132 in CI)   1 arc, 16
+sg13g2_inv_4      120 ns       0.126 and 0.146
+sg13g2_nand3_1    120 ns       0.279 and 0.295                 3 arcs, 108
+sg13g2_a221oi_1   12 ns        0.296 and 0.309
+sg13g2_a221oi_1   120 ns       0.370 and 0.398                 21 arcs, 1,008
+================  ===========  ==============================  ===============================
+
+sg13g2_buf_8 costs what sg13g2_inv_4 does in CI (12 core-seconds). sg13g2_xnor2_1 and sg13g2_mux2_1
+were not run, and the projection takes a221oi_1's 0.40 core-seconds for their 10 arcs (377). The stage
+sessions cost 1 to 2.5 core-seconds a state arc. The three libraries therefore pass their 30 minutes by
+10.5, and the whole run reaches about 54 to 61 minutes. sg13g2_a221oi_1 holds 62% of a library's time,
+21 state arcs at 2.5 to 3 times sg13g2_inv_4's cost a point. Its netlist has ten devices against
+sg13g2_inv_4's two, and sg13g2_nand3_1 with six lies between them. Placing its arcs at 88 points would save 269
+core-seconds a library (6.7 minutes over the three corners), and that is decided when its arcs are
+placed.
+
 Liberty output
 --------------
 

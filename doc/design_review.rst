@@ -183,7 +183,7 @@ Fourth round
 Fifth round
 -----------
 
-The plan was changed after the first cells landed, and one reviewer worked cases with ngspice on the changed plan (findings T1 to T5). T1, T2 and T5 are built with the stage models. T3 (the budget of 36 state arcs) and T4 (the kit's tables in ``--driver linear``) belong to later parts and are not built here.
+The plan was changed after the first cells landed, and one reviewer worked cases with ngspice on the changed plan (findings T1 to T5). T1, T2 and T5 are built with the stage models and T3 with the per-arc grids. T4 (the kit's tables in ``--driver linear``) belongs to a later part and is not built here.
 
 .. list-table::
    :header-rows: 1
@@ -204,6 +204,11 @@ The plan was changed after the first cells landed, and one reviewer worked cases
      - high
      - Each stage's capacitances are measured with its own input driven and held at the rail of each edge, by small-signal runs at 13 points across the swing. Miller is the mean of the share that reaches the input node, and the node capacitance is the node's whole capacitance less its own and the next stage's Miller capacitances, so the node's total in the model is the measured one. A charge step at each edge's first sample checks both within 10% in every characterisation.
      - StageCapacitance.InverterMillerAgainstTheOverlapByHand (3.325 fF of overlap by hand against 3.588 and 3.354 fF). Capacitance.GroundShareKeepsTheNodeTotal for the node's share to ground. The charge-step check in ``hopdelay characterize`` (figures in doc/characterization.rst), Capacitance.AgreementJustInsideAndPastTenPercent, Capacitance.ChargeStepByHand and Capacitance.TrapezoidalMeanOverTheSwing. Transient.MillerCapacitanceKicksThePinAgainstItsEdge and Transient.TwoStageChainIsTheTwoPoleResponse for the integrator.
+   * - T3
+     - The budget counted 28 or so state arcs where there are 36 (1, 1, 3, 21, 6 and 4). Ten minutes on two cores at 0.38 s a point is 3,158 points, 88 an arc, and at 110 an arc the three libraries take 37.6 minutes and CI 62.6.
+     - high
+     - Each arc's grid is placed inside its own range and point budget (decks/grids/ranges.toml): sg13g2_inv_4 at 120 points (10 by 12) and sg13g2_buf_8 at 88 (11 by 8), 208 points against 920. Fault builds go through ccache, 3 to 6 s each. The CI run of commit 7cfc185 on two cores wrote the typical library in 16 s and ended in 306 s, with signoff's arcs, logic, liberty and reference passing. The weak cells cost 0.28 to 0.40 core-seconds a point in a scratch build, and at these point counts the projection of six cells and three corners is 40.5 minutes of libraries against 30 and 54 to 61 minutes of CI (doc/characterization.rst, Budget).
+     - The time of each library and of each part of ``make check`` in every CI log. The projection is measured again when the weak cells are characterised (step 3), where sg13g2_a221oi_1's 21 arcs decide it.
    * - T5
      - No check could catch a factor of 2 in the output capacitance, because it is a few femtofarads against hundreds on the short line.
      - medium
