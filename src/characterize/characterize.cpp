@@ -609,34 +609,16 @@ class Characterizer {
       batch[a].push_back(capacitance_point_);
     }
     simulate(batch, "midpoints");
-    static const char* names[4] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
     for (size_t a = 0; a < arcs_.size(); ++a) {
-      auto t = tables(arcs_[a], grids[a]);
-      size_t failing = 0;
-      double worst_excess = 0;
-      std::string worst_text = "none";
-      for (const auto& m : mids[a]) {
-        const auto& r = arcs_[a].known.at({m.point.slew, m.point.load});
-        double figures[4] = {r.cell_rise, r.cell_fall, r.rise_transition, r.fall_transition};
-        double e = 0;
-        for (int k = 0; k < 4; ++k) {
-          double table = lookup(t[k], m.point.slew, m.point.load);
-          double x = excess(table, figures[k], options_.tolerance);
-          e = std::max(e, x);
-          if (x > worst_excess) {
-            worst_excess = x;
-            worst_text = fmt::format("{} at {:g} ns, {:g} pF: table {:.4g} ns, ngspice {:.4g} ns", names[k],
-                                     m.point.slew * 1e9, m.point.load * 1e12, table * 1e9, figures[k] * 1e9);
-          }
-        }
-        if (e > 1) ++failing;
-      }
-      std::string check = fmt::format("midpoints: {} of {} above the bound, worst {:.2f} times it ({})", failing,
-                                      mids[a].size(), worst_excess, worst_text);
+      std::vector<PointResult> measured;
+      for (const auto& m : mids[a]) measured.push_back(arcs_[a].known.at({m.point.slew, m.point.load}));
+      auto result = check_midpoints(tables(arcs_[a], grids[a]), mids[a], measured, options_.tolerance);
+      std::string check = fmt::format("midpoints: {} of {} above the bound, worst {:.2f} times it ({})",
+                                      result.failing, mids[a].size(), result.worst, result.worst_text);
       log_ += fmt::format("{}: {}x{} grid, {}; {}\n", arcs_[a].spec->name, grids[a].slews.size(),
                           grids[a].loads.size(), notes[a], check);
       write_grid_file(options_.grids / (arcs_[a].spec->name + ".toml"), {arc_grid(arcs_[a], grids[a])},
-                      options_.command, notes[a] + "\n# " + check);
+                      options_.command, notes[a] + "\n" + check);
     }
     log_ += fmt::format("midpoint check: {:.1f} s\n", seconds(start));
     return grids;

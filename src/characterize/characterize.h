@@ -144,6 +144,15 @@ struct Midpoint {
 };
 std::vector<Midpoint> midpoints(const Grid& grid);
 
+// the tables' look-up at every midpoint against the figures measured there, one result for each midpoint
+struct MidpointCheck {
+  size_t failing = 0;  // midpoints with any figure above the allowance
+  double worst = 0;    // largest error over the allowance
+  std::string worst_text = "none";
+};
+MidpointCheck check_midpoints(const std::array<Table2, 4>& tables, const std::vector<Midpoint>& midpoints,
+                              const std::vector<PointResult>& measured, const Tolerance& tolerance);
+
 // a grid value rounded as the grid file writes it (six significant digits in ns or pF)
 double grid_round(double value, double unit);
 
