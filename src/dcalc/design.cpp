@@ -129,6 +129,58 @@ std::vector<const TimingArc*> arcs_to_time(const Cell& cell, const Pin& pin) {
 
 }  // namespace
 
+ReceiverArc receiver_arc(const Cell& cell, const std::string& pin) {
+  std::vector<ReceiverArc> found;
+  for (const auto& output : cell.pins) {
+    if (output.direction != "output") continue;
+    for (const auto& arc : output.timing) {
+      for (const auto& related : split_words(arc.related_pin)) {
+        if (related == pin) found.push_back({&arc, &output});
+      }
+    }
+  }
+  if (found.empty()) throw Error(fmt::format("cell {} has no arc from pin {}", cell.name, pin));
+  if (found.size() == 1) return found.front();
+  std::vector<ReceiverArc> defaults;
+  for (const auto& candidate : found) {
+    if (candidate.arc->when.empty()) defaults.push_back(candidate);
+  }
+  if (defaults.size() == 1) return defaults.front();
+  throw Error(fmt::format("cell {}: pin {} starts {} timing groups and no single default group, so its first stage "
+                          "is ambiguous", cell.name, pin, found.size()));
+}
+
+// the receiver's first stage at a sink whose pin switches the given way; the pin keeps its Liberty
+// capacitance less twice the Miller share, because that figure is the charge over the swing with the
+// stage's node swinging the other way
+ReceiverLoad receiver_load(const Cell& cell, const std::string& pin, const ReceiverArc& found, bool pin_rising,
+                           double pin_farads, double output_load) {
+  const auto& stages = found.arc->stages;
+  if (stages.empty()) {
+    throw Error(fmt::format("receiver cell {} pin {} has no stage model; characterise the cell with hopdelay "
+                            "characterize", cell.name, pin));
+  }
+  const StageModel& first = stages.front();
+  if (first.current.empty()) {
+    throw Error(fmt::format("receiver cell {} pin {}: the first stage has no DC current table", cell.name, pin));
+  }
+  const bool node_rising = !pin_rising;
+  ReceiverLoad load;
+  load.current = &first.current;
+  load.pin_capacitance = pin_farads;
+  load.miller = first.miller(node_rising);
+  load.ground = pin_farads - 2 * load.miller;
+  if (load.ground < 0) {
+    throw Error(fmt::format("receiver cell {} pin {}: its {} capacitance {:.4g} F is less than twice the first "
+                            "stage's Miller capacitance {:.4g} F", cell.name, pin, pin_rising ? "rise" : "fall",
+                            pin_farads, load.miller));
+  }
+
+  // the next node moves later, so its Miller share is taken to ground
+  load.node = first.node_cap(node_rising) + (stages.size() > 1 ? stages[1].miller(pin_rising) : output_load);
+  return load;
+}
+
 DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlist& netlist,
                              const Constraints& constraints, const Parasitics& parasitics,
                              const StageOptions& options) {
@@ -192,6 +244,31 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
   };
   auto spef_node = [&](const PinRef& ref) {
     return ref.instance < 0 ? ref.pin : placed[static_cast<size_t>(ref.instance)].instance->name + ":" + ref.pin;
+  };
+
+  // whole capacitance of the net on an output pin, lumped, for a one-stage receiver's node: the wire,
+  // every sink pin for the given edge and the constraints' loads
+  auto net_capacitance = [&](const Instance& instance, const Pin& output, bool rising) {
+    const std::string* name = instance.net(output.name);
+    if (!name || name->empty()) return 0.0;
+    const SpefNet* spef = parasitics.net(*name);
+    if (!spef) {
+      throw Error(fmt::format("{}: net {} driven by {}/{} has no parasitics", parasitics.source, *name,
+                              instance.name, output.name));
+    }
+    double total = 0;
+    for (const auto& c : spef->capacitors) total += c.value;
+    if (auto load = constraints.net_load(*name)) total += sdc_farads(*load, units);
+    auto found = nets.find(*name);
+    if (found == nets.end()) return total;
+    for (const auto& ref : found->second.sinks) {
+      if (ref.instance >= 0) {
+        total += pin_capacitance(*placed[static_cast<size_t>(ref.instance)].cell->pin(ref.pin), rising);
+      } else if (auto load = constraints.port_load(ref.pin)) {
+        total += sdc_farads(*load, units);
+      }
+    }
+    return total;
   };
 
   // input ports, arrival 0
@@ -279,6 +356,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
             // sinks with this edge's pin capacitance
             std::vector<NetSink> sinks;
             std::vector<SinkLevels> levels;
+            std::vector<ReceiverLoad> receivers;
             for (const auto& ref : net.sinks) {
               NetSink sink;
               sink.name = sink_name(ref);
@@ -287,10 +365,17 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
                 const Placed& receiver = placed[static_cast<size_t>(ref.instance)];
                 sink.capacitance = pin_capacitance(*receiver.cell->pin(ref.pin), rising == 1);
                 levels.push_back(sink_levels(receiver.library->header, rising == 1));
+                ReceiverArc found = receiver_arc(*receiver.cell, ref.pin);
+                double output_load = found.arc->stages.size() == 1
+                                         ? net_capacitance(*receiver.instance, *found.output, rising == 0)
+                                         : 0.0;
+                receivers.push_back(
+                    receiver_load(*receiver.cell, ref.pin, found, rising == 1, sink.capacitance, output_load));
               } else {
                 sink.capacitance = constraints.port_load(ref.pin) ? sdc_farads(*constraints.port_load(ref.pin), units)
                                                                   : 0.0;
                 levels.push_back(sink_levels(header, rising == 1));
+                receivers.emplace_back();
               }
               sinks.push_back(sink);
             }
@@ -306,6 +391,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
             request.rising = rising == 1;
             request.input_slew = input_slew;
             request.sink_levels = levels;
+            request.receivers = receivers;
             request.arc_name = fmt::format("{}/{} -> {} {}{}", instance.name, related, pin.name,
                                            rising ? "rise" : "fall", cond.empty() ? "" : " when " + arc->when);
             StageResult stage = time_stage(rc, request, options, count);
@@ -315,6 +401,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
             result.report.most_passes = std::max(result.report.most_passes, stage.ceff.passes);
             result.report.most_steps = std::max(result.report.most_steps, stage.steps);
             if (stage.handover_clamped) ++result.report.clamped_handovers;
+            result.report.receivers_in_transient += stage.receivers;
             if (stage.simulated) {
               double offset = std::abs(stage.driver_crossing - stage.ceff.estimate.t50);
               result.report.largest_pin_offset = std::max(result.report.largest_pin_offset, offset);
@@ -409,6 +496,7 @@ void write_delay_report(const DelayReport& report, const StageOptions& options, 
   out << fmt::format("table look-ups: {}, extrapolated: {}\n", report.lookups, report.extrapolated_lookups);
   out << fmt::format("most Ceff passes: {}, most time steps: {}\n", report.most_passes, report.most_steps);
   out << fmt::format("hand-overs clamped to the earliest start searched: {}\n", report.clamped_handovers);
+  out << fmt::format("sinks loaded by their receiver's first stage: {}\n", report.receivers_in_transient);
   out << fmt::format("INTERCONNECT entries below zero: {}\n", report.negative_interconnects);
   out << fmt::format("largest driver pin offset from t50: {:.1f} ps\n", report.largest_pin_offset * 1e12);
   out << fmt::format("coupled nets grounded: {} ({})\n", report.coupled_nets.size(), names(report.coupled_nets));

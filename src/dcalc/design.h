@@ -42,6 +42,7 @@ struct DelayReport {
   int most_passes = 0;
   int most_steps = 0;
   int clamped_handovers = 0;
+  int receivers_in_transient = 0;  // sink loads taken from the receiver's first stage, over every arc
   int negative_interconnects = 0;  // sinks that cross before t50
   double largest_pin_offset = 0;   // |driver pin crossing - t50| over simulated stages, seconds
 };
@@ -64,6 +65,20 @@ struct NetSink {
 };
 RcNet build_rc_net(const SpefNet& spef, const std::string& driver_node, const std::vector<NetSink>& sinks,
                    double extra_driver_load, bool* coupled);
+
+// the timing group whose first stage loads a receiver's pin: the pin's only group, or its one default
+// group among side states; none, or several defaults, throws
+struct ReceiverArc {
+  const TimingArc* arc = nullptr;
+  const Pin* output = nullptr;
+};
+ReceiverArc receiver_arc(const Cell& cell, const std::string& pin);
+
+// the sink load of that first stage for the pin's edge. pin_farads is the Liberty capacitance that the
+// net holds at the sink; output_load joins the stage's node when the stage drives the cell's output pin.
+// A group without stage models, or a pin capacitance below twice the Miller share, throws.
+ReceiverLoad receiver_load(const Cell& cell, const std::string& pin, const ReceiverArc& found, bool pin_rising,
+                           double pin_farads, double output_load);
 
 // links the top module against the libraries, takes the input ports' slews from the constraints
 // (arrival 0) and times every instance output net from its inputs onward

@@ -210,9 +210,10 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   }
   result.handover = driver.handover;
 
-  TransientResult run = simulate(net, driver, request.sink_levels, levels.output, transient);
+  TransientResult run = simulate(net, driver, request.sink_levels, levels.output, transient, request.receivers);
   result.simulated = true;
   result.steps = run.steps;
+  result.receivers = run.receivers;
   result.driver_crossing = run.driver_crossing;
   result.sinks = run.sinks;
   return result;

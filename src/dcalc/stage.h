@@ -52,6 +52,7 @@ struct StageRequest {
   bool rising = false;                    // output edge
   double input_slew = 0;
   std::vector<SinkLevels> sink_levels;    // in the net's sink order
+  std::vector<ReceiverLoad> receivers;    // empty, or in the net's sink order
   std::string arc_name;                   // for messages
 };
 
@@ -63,6 +64,7 @@ struct StageResult {
   std::vector<SinkWaveform> sinks;
   bool simulated = false;
   int steps = 0;
+  int receivers = 0;
   double handover = 0;
   bool handover_clamped = false;
 };

@@ -163,10 +163,53 @@ class Chain {
   std::vector<double> next_;
 };
 
+// a receiver's stage node beside its sink; along and offset give the node as a linear function of the
+// sink's voltage at the present Newton iterate
+struct ReceiverNode {
+  size_t sink = 0;
+  size_t position = 0;
+  const DcCurrent* current = nullptr;
+  double miller = 0;
+  double total = 0;  // node to ground and Miller
+  double v = 0;
+  double next = 0;
+  double pin = 0;     // the sink's voltage that the node was solved at
+  double along = 0;
+  double offset = 0;
+};
+
+constexpr int kReceiverPasses = 40;
+constexpr double kReceiverTolerance = 1e-9;
+
+// the receiver's node solved exactly at the sink's iterate, with the tangent of the node against the
+// sink there; the trapezoidal charge balance of the node is (Q1 - Q0) order / h = I1 + keep I0
+void fold_receiver(ReceiverNode& receiver, double pin, double pin_before, double order, double keep, double h,
+                   double supply, const std::string& net, double time, int& iterations) {
+  const DcCurrent& current = *receiver.current;
+  const double self = order * receiver.total / h;
+  const double coupling = order * receiver.miller / h;
+  const double history = self * receiver.v - coupling * pin_before + keep * current.at(pin_before, receiver.v);
+  const double rhs = history + coupling * pin;
+  const double node = solve_driver_node(current, self, rhs, pin, receiver.next, supply, net, time, iterations);
+
+  const double probe = 1e-6 * supply;
+  const double by_pin = (current.at(pin + probe, node) - current.at(pin - probe, node)) / (2 * probe);
+  const double by_node = (current.at(pin, node + probe) - current.at(pin, node - probe)) / (2 * probe);
+  const double stiffness = self - by_node;
+  receiver.pin = pin;
+  receiver.next = node;
+  receiver.along = stiffness > 0 ? (coupling + by_pin) / stiffness : 0.0;
+  receiver.offset = node - receiver.along * pin;
+}
+
 TransientResult integrate(const RcNet& net, const DriverModel& driver, const std::vector<SinkLevels>& levels,
-              double driver_threshold, const TransientOptions& options, bool need_driver) {
+                          double driver_threshold, const TransientOptions& options, bool need_driver,
+                          const std::vector<ReceiverLoad>& loads) {
   if (levels.size() != net.sinks.size()) {
     throw Error(fmt::format("net {}: {} sink levels for {} sinks", net.name, levels.size(), net.sinks.size()));
+  }
+  if (!loads.empty() && loads.size() != net.sinks.size()) {
+    throw Error(fmt::format("net {}: {} receiver loads for {} sinks", net.name, loads.size(), net.sinks.size()));
   }
   const double supply = driver.output.supply;
   if (!(supply > 0) || !(driver.output.slope > 0)) {
@@ -205,6 +248,35 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
   } else {
     capacitance[0] = net.total_capacitance();
   }
+  // receivers take the pin's Liberty capacitance off their sink and put their own in its place
+  std::vector<ReceiverNode> receivers;
+  for (size_t s = 0; s < loads.size(); ++s) {
+    const ReceiverLoad& load = loads[s];
+    if (load.current == nullptr) continue;
+    if (load.current->empty()) {
+      throw Error(fmt::format("net {}: receiver at {} has no DC current table", net.name, net.sinks[s].name));
+    }
+    if (!(load.ground >= 0) || !(load.miller >= 0) || !(load.node >= 0) || !(load.pin_capacitance >= 0)) {
+      throw Error(fmt::format("net {}: receiver at {} has a negative or missing capacitance", net.name,
+                              net.sinks[s].name));
+    }
+    ReceiverNode node;
+    node.sink = s;
+    node.position = tree.resistive ? position_of[net.sinks[s].node] : 0;
+    node.current = load.current;
+    node.miller = load.miller;
+    node.total = load.node + load.miller;
+    node.v = rising ? supply : 0.0;
+    node.next = node.v;
+    capacitance[node.position] += load.ground + load.miller - load.pin_capacitance;
+    if (capacitance[node.position] < -1e-21) {
+      throw Error(fmt::format("net {}: sink {} holds less capacitance than its receiver pin's {:.4g} F", net.name,
+                              net.sinks[s].name, load.pin_capacitance));
+    }
+    capacitance[node.position] = std::max(0.0, capacitance[node.position]);
+    receivers.push_back(node);
+  }
+
   std::vector<double> node_conductance(n, 0.0);
   for (size_t p = 1; p < n; ++p) {
     node_conductance[p] += conductance[p];
@@ -256,6 +328,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
   std::vector<double> next(n), diagonal(n), rhs(n);
   double t = start;
   TransientResult result;
+  result.receivers = static_cast<int>(receivers.size());
 
   auto finished = [&] {
     if (!need_driver) return driver_level.crossed;
@@ -293,38 +366,73 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
       // because the ramp's history is not the device's and the trapezoidal rule would ring on it
       bool euler = current_region && t <= driver.handover;
       const double order = euler ? 1 : 2;
-      for (size_t p = 0; p < n; ++p) {
-        double c = order * capacitance[p] / h;
-        diagonal[p] = c + node_conductance[p];
-        rhs[p] = c * v[p];
-      }
-      for (size_t p = 1; p < n && !euler; ++p) {
-        size_t q = static_cast<size_t>(parent[p]);
-        double flow = conductance[p] * (v[p] - v[q]);
-        rhs[p] -= flow;
-        rhs[q] += flow;
-      }
+      const double keep = euler ? 0 : 1;
 
-      // eliminate leaves towards the driver
-      for (size_t p = n - 1; p >= 1; --p) {
-        size_t q = static_cast<size_t>(parent[p]);
-        double g = conductance[p];
-        diagonal[q] -= g * g / diagonal[p];
-        rhs[q] += g * rhs[p] / diagonal[p];
+      // Newton on the receivers: each is solved at its sink's present iterate and folded into the
+      // sink's row along its tangent, so a net without receivers takes one pass
+      for (auto& receiver : receivers) {
+        receiver.next = receiver.v;
       }
-
-      next[0] = current_region ? v[0] : driver.output.at(t1);
+      bool settled = false;
       double inner_change = 0;
-      if (device_driver) {
-        inner_change = chain.step(h, t, t1, v[0], next[0], current_region, euler, diagonal[0], rhs[0], net.name,
-                                  result.newton_iterations);
-      }
-      for (size_t p = 1; p < n; ++p) {
-        next[p] = (rhs[p] + conductance[p] * next[static_cast<size_t>(parent[p])]) / diagonal[p];
+      for (int pass = 0; pass < kReceiverPasses && !settled; ++pass) {
+        for (size_t p = 0; p < n; ++p) {
+          double c = order * capacitance[p] / h;
+          diagonal[p] = c + node_conductance[p];
+          rhs[p] = c * v[p];
+        }
+        for (size_t p = 1; p < n && !euler; ++p) {
+          size_t q = static_cast<size_t>(parent[p]);
+          double flow = conductance[p] * (v[p] - v[q]);
+          rhs[p] -= flow;
+          rhs[q] += flow;
+        }
+        for (auto& receiver : receivers) {
+          double pin = pass == 0 ? v[receiver.position] : next[receiver.position];
+          fold_receiver(receiver, pin, v[receiver.position], order, keep, h, supply, net.name, t1,
+                        result.newton_iterations);
+          double coupling = order * receiver.miller / h;
+          diagonal[receiver.position] -= coupling * receiver.along;
+          rhs[receiver.position] += coupling * (receiver.offset - receiver.v);
+        }
+
+        // eliminate leaves towards the driver
+        for (size_t p = n - 1; p >= 1; --p) {
+          size_t q = static_cast<size_t>(parent[p]);
+          double g = conductance[p];
+          diagonal[q] -= g * g / diagonal[p];
+          rhs[q] += g * rhs[p] / diagonal[p];
+        }
+
+        double previous_pin = next[0];
+        next[0] = current_region ? (pass == 0 ? v[0] : previous_pin) : driver.output.at(t1);
+        if (device_driver) {
+          inner_change = chain.step(h, t, t1, v[0], next[0], current_region, euler, diagonal[0], rhs[0], net.name,
+                                    result.newton_iterations);
+        }
+        for (size_t p = 1; p < n; ++p) {
+          next[p] = (rhs[p] + conductance[p] * next[static_cast<size_t>(parent[p])]) / diagonal[p];
+        }
+
+        settled = true;
+        for (auto& receiver : receivers) {
+          double pin = next[receiver.position];
+          if (std::abs(pin - receiver.pin) > kReceiverTolerance * supply) settled = false;
+          receiver.next = receiver.offset + receiver.along * pin;
+        }
       }
 
       largest = inner_change;
       for (size_t p = 0; p < n; ++p) largest = std::max(largest, std::abs(next[p] - v[p]));
+      for (const auto& receiver : receivers) largest = std::max(largest, std::abs(receiver.next - receiver.v));
+      if (!settled) {
+        if (h <= min_step) {
+          throw Error(fmt::format("net {}: the receivers' Newton iterations did not settle in {} passes at {:.6g} s",
+                                  net.name, kReceiverPasses, t1));
+        }
+        h = std::max(min_step, 0.25 * h);
+        continue;
+      }
       if (largest <= step_voltage || h <= min_step) break;
       h = std::max(min_step, h * std::max(0.25, 0.8 * step_voltage / largest));
     }
@@ -340,6 +448,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
     driver_level.check(rising, t, v[0], t1, next[0]);
     v.swap(next);
     chain.accept();
+    for (auto& receiver : receivers) receiver.v = receiver.next;
     t = t1;
     ++result.steps;
 
@@ -370,15 +479,16 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
 }  // namespace
 
 TransientResult simulate(const RcNet& net, const DriverModel& driver, const std::vector<SinkLevels>& levels,
-                         double driver_threshold, const TransientOptions& options) {
-  return integrate(net, driver, levels, driver_threshold, options, true);
+                         double driver_threshold, const TransientOptions& options,
+                         const std::vector<ReceiverLoad>& receivers) {
+  return integrate(net, driver, levels, driver_threshold, options, true, receivers);
 }
 
 double lumped_crossing(const DriverModel& driver, double capacitance, double driver_threshold,
                        const TransientOptions& options) {
   RcNet lumped("lumped");
   lumped.add_capacitance(lumped.node("driver"), capacitance);
-  return integrate(lumped, driver, {}, driver_threshold, options, false).driver_crossing;
+  return integrate(lumped, driver, {}, driver_threshold, options, false, {}).driver_crossing;
 }
 
 }  // namespace hop

@@ -37,6 +37,17 @@ struct SinkLevels {
   double derate = 1;
 };
 
+// a receiver's first stage at a sink: the pin keeps ground to ground and couples through miller to the
+// stage's output node, which holds node to ground and the stage's DC current against the pin. The net
+// holds the pin's Liberty capacitance at the sink for its moments, and the transient takes it off again.
+struct ReceiverLoad {
+  const DcCurrent* current = nullptr;  // none leaves the sink its fixed capacitance
+  double pin_capacitance = 0;
+  double ground = 0;
+  double miller = 0;
+  double node = 0;
+};
+
 struct TransientOptions {
   double end = 0;          // the window's end
   int max_steps = 20000;   // accepted time steps
@@ -53,14 +64,17 @@ struct TransientResult {
   double driver_crossing = 0;       // the driver pin at driver_threshold
   int steps = 0;
   int newton_iterations = 0;
+  int receivers = 0;                // sinks loaded by their receiver's first stage
 };
 
 // trapezoidal integration of the whole network from rest at the driver's starting rail; stops once
-// every sink has passed its far slew level and the driver pin its threshold. Running out of steps, a
-// Newton solve that does not converge or a sink still short of its far level at the window's end
-// throws naming the net.
+// every sink has passed its far slew level and the driver pin its threshold. receivers is empty or
+// follows the net's sinks, and each receiver's node starts at the rail opposite its pin. Running out of
+// steps, a Newton solve that does not converge or a sink still short of its far level at the window's
+// end throws naming the net.
 TransientResult simulate(const RcNet& net, const DriverModel& driver, const std::vector<SinkLevels>& levels,
-                         double driver_threshold, const TransientOptions& options);
+                         double driver_threshold, const TransientOptions& options,
+                         const std::vector<ReceiverLoad>& receivers = {});
 
 // the same driver into a lumped capacitor: the time its pin crosses the threshold (a fraction of the
 // supply), or infinity when it has not crossed by the window's end

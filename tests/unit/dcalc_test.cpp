@@ -407,3 +407,60 @@ TEST(Design, CsvHeaderAndUnits) {
 
 }  // namespace
 }  // namespace hop
+
+namespace hop {
+namespace {
+
+// the sample with the receiver's stage given a Miller share, so that its node's load reaches the net
+Library library_with_receiver_miller() {
+  Library lib = sample_library(true);
+  for (auto& cell : lib.cells) {
+    if (cell.name != "rcv") continue;
+    for (auto& pin : cell.pins) {
+      for (auto& arc : pin.timing) arc.stages.front().miller_rise = arc.stages.front().miller_fall = 2e-15;
+    }
+  }
+  return lib;
+}
+
+double receiver_sink_delay(const Parasitics& parasitics) {
+  DelayResult r = calculate_delays({library_with_receiver_miller()}, sample_netlist(), sample_constraints(),
+                                   parasitics, StageOptions());
+  for (const auto& row : r.rows) {
+    if (row.instance == "u1" && row.rising) return row.sink_delay;
+  }
+  throw Error("no rising row of u1");
+}
+
+TEST(DesignReceivers, CountedInTheReport) {
+  DelayResult r = run(true);
+  // two states by two edges into u2/A; the port net is lumped and not simulated
+  EXPECT_EQ(r.report.receivers_in_transient, 4);
+  std::ostringstream out;
+  write_delay_report(r.report, StageOptions(), out);
+  EXPECT_NE(out.str().find("sinks loaded by their receiver's first stage: 4\n"), std::string::npos) << out.str();
+}
+
+TEST(DesignReceivers, OutputNetLoadsTheReceiverNode) {
+  // a heavier net behind u2 slows u2's node, so less of the Miller swing falls inside u1's edge and
+  // the sink arrives earlier
+  Parasitics light = sample_parasitics();
+  Parasitics heavy = sample_parasitics();
+  heavy.nets[1].capacitors[1].value = 600e-15;
+  EXPECT_LT(receiver_sink_delay(heavy), receiver_sink_delay(light) - 1e-12);
+}
+
+TEST(DesignReceivers, ReceiverOutputWithoutParasiticsIsAnError) {
+  Parasitics missing = sample_parasitics();
+  missing.nets.pop_back();
+  try {
+    calculate_delays({library_with_receiver_miller()}, sample_netlist(), sample_constraints(), missing,
+                     StageOptions());
+    FAIL() << "a receiver output net without parasitics was accepted";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("net o"), std::string::npos) << e.what();
+  }
+}
+
+}  // namespace
+}  // namespace hop

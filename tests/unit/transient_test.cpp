@@ -434,3 +434,108 @@ TEST(Transient, ChainThatNeverCrossesIsInfinite) {
 
 }  // namespace
 }  // namespace hop
+
+namespace hop {
+namespace {
+
+// I = g (target - V_out) with target = supply - V_in: an inverting follower of conductance g
+DcCurrent follower_table(double g) {
+  DcCurrent table;
+  table.input_voltage = {-kSupply, 0, kSupply, 2 * kSupply};
+  table.output_voltage = {-kSupply, 0, kSupply, 2 * kSupply};
+  for (double vin : table.input_voltage) {
+    for (double vout : table.output_voltage) table.current.push_back(g * (kSupply - vin - vout));
+  }
+  return table;
+}
+
+// driver -1 kohm- sink, 20 fF of wire at the sink and a receiver pin of pin_farads on top
+RcNet receiver_net(double pin_farads) {
+  RcNet net = single_rc(1000, 20e-15);
+  net.add_capacitance(1, pin_farads);
+  return net;
+}
+
+TransientResult with_receiver(double pin_farads, const ReceiverLoad& load, bool rising = true) {
+  TransientOptions options;
+  options.end = 2e-9;
+  return simulate(receiver_net(pin_farads), ramp_only(kSupply / 50e-12, rising), {SinkLevels{}}, 0.5, options,
+                  {load});
+}
+
+TransientResult with_fixed(double farads, bool rising = true) {
+  TransientOptions options;
+  options.end = 2e-9;
+  return simulate(receiver_net(farads), ramp_only(kSupply / 50e-12, rising), {SinkLevels{}}, 0.5, options);
+}
+
+TEST(Receiver, IdleStageIsTheCapacitiveDivider) {
+  // no current: the node divides the pin's swing, so the pin sees ground + miller node / (miller + node)
+  const DcCurrent idle = follower_table(0);
+  ReceiverLoad load{&idle, 12e-15, 5e-15, 3e-15, 6e-15};
+  const double seen = 5e-15 + 3e-15 * 6e-15 / 9e-15;
+  for (bool rising : {true, false}) {
+    TransientResult run = with_receiver(12e-15, load, rising);
+    TransientResult fixed = with_fixed(seen, rising);
+    EXPECT_NEAR(run.sinks[0].crossing, fixed.sinks[0].crossing, 2e-4 * fixed.sinks[0].crossing);
+    EXPECT_NEAR(run.sinks[0].slew, fixed.sinks[0].slew, 2e-4 * fixed.sinks[0].slew);
+    EXPECT_EQ(run.receivers, 1);
+  }
+}
+
+TEST(Receiver, StiffFollowerIsTheLibertyCapacitance) {
+  // a node that follows the inverted pin at once gives the pin ground + 2 miller, the Liberty figure
+  const DcCurrent stiff = follower_table(1.0);
+  ReceiverLoad load{&stiff, 12e-15, 6e-15, 3e-15, 6e-15};
+  TransientResult run = with_receiver(12e-15, load);
+  TransientResult fixed = with_fixed(12e-15);
+  EXPECT_NEAR(run.sinks[0].crossing, fixed.sinks[0].crossing, 1e-3 * fixed.sinks[0].crossing);
+  EXPECT_NEAR(run.sinks[0].slew, fixed.sinks[0].slew, 1e-3 * fixed.sinks[0].slew);
+
+  // and differs from the idle divider by far more than that
+  const DcCurrent idle = follower_table(0);
+  ReceiverLoad divider{&idle, 12e-15, 6e-15, 3e-15, 6e-15};
+  EXPECT_LT(with_receiver(12e-15, divider).sinks[0].slew, 0.95 * run.sinks[0].slew);
+}
+
+TEST(Receiver, FollowerLagSlowsThePinBetweenTheTwoBounds) {
+  // a follower of 0.1 mS behind 9 fF lags by about 90 ps, so the pin sees less than the Liberty figure
+  // early in its edge and more than the divider
+  const DcCurrent slow = follower_table(1e-4);
+  ReceiverLoad load{&slow, 12e-15, 6e-15, 3e-15, 6e-15};
+  const DcCurrent idle = follower_table(0);
+  ReceiverLoad divider{&idle, 12e-15, 6e-15, 3e-15, 6e-15};
+  double lagging = with_receiver(12e-15, load).sinks[0].crossing;
+  EXPECT_GT(lagging, with_receiver(12e-15, divider).sinks[0].crossing);
+  EXPECT_LT(lagging, with_fixed(12e-15).sinks[0].crossing);
+}
+
+TEST(Receiver, PortSinkKeepsItsCapacitance) {
+  TransientResult run = with_receiver(12e-15, ReceiverLoad{});
+  TransientResult fixed = with_fixed(12e-15);
+  EXPECT_DOUBLE_EQ(run.sinks[0].crossing, fixed.sinks[0].crossing);
+  EXPECT_EQ(run.receivers, 0);
+}
+
+TEST(Receiver, BadLoadsAreErrors) {
+  const DcCurrent idle = follower_table(0);
+  const DcCurrent empty;
+  TransientOptions options;
+  options.end = 2e-9;
+  RcNet net = receiver_net(12e-15);
+  auto run = [&](const std::vector<ReceiverLoad>& loads) {
+    return simulate(net, ramp_only(kSupply / 50e-12), {SinkLevels{}}, 0.5, options, loads);
+  };
+  EXPECT_THROW(run({ReceiverLoad{}, ReceiverLoad{}}), Error);
+  EXPECT_THROW(run({ReceiverLoad{&empty, 12e-15, 6e-15, 3e-15, 6e-15}}), Error);
+  EXPECT_THROW(run({ReceiverLoad{&idle, 12e-15, -1e-18, 3e-15, 6e-15}}), Error);
+  EXPECT_THROW(run({ReceiverLoad{&idle, 12e-15, 6e-15, -1e-18, 6e-15}}), Error);
+  EXPECT_THROW(run({ReceiverLoad{&idle, 12e-15, 6e-15, 3e-15, std::nan("")}}), Error);
+
+  // the pin figure taken off must be on the net: 20 fF of wire with 12 fF on top holds 32 fF
+  EXPECT_NO_THROW(run({ReceiverLoad{&idle, 31.9e-15, 0, 0, 0}}));
+  EXPECT_THROW(run({ReceiverLoad{&idle, 32.1e-15, 0, 0, 0}}), Error);
+}
+
+}  // namespace
+}  // namespace hop
