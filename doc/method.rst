@@ -1,7 +1,7 @@
 Method
 ======
 
-HopDelay times one stage at a time: a driver arc, the RC network of its output net from SPEF, and the receiver pins on that net. The Liberty capacitance of every receiver pin (rise_capacitance for a rising net, fall_capacitance for a falling one) is added at its node. Every quantity is held in SI units in double precision, and every threshold is read from the Liberty header.
+HopDelay times one stage at a time: a driver arc, the RC network of its output net from SPEF, and the receiver pins on that net. For the moments, the pi model and Ceff, the Liberty capacitance of every receiver pin (rise_capacitance for a rising net, fall_capacitance for a falling one) is added at its node. In the transient each receiver pin is loaded by its own first stage instead (Receivers below). Every quantity is held in SI units in double precision, and every threshold is read from the Liberty header.
 
 Net reduction
 -------------
@@ -49,6 +49,22 @@ The nodes of one time step are solved by Gauss-Seidel sweeps, each node by a bra
 The start was chosen on accuracy over line2k, line100 and short (doc/accuracy.rst). The earlier two-region driver let the pin follow a ramp of the estimate's slope up to a hand-over time t_h and handed the pin to the chain at the anchor level. Its matched start chose t_h so that the chain, driving a lumped capacitor equal to Ceff from the anchor level, crossed the output threshold exactly at t50. On a nearly capacitive net that lumped load is too small for the chain after the anchor. Ceff is reckoned by equal charge over the estimate's whole window, and most of the charge that the shielded far capacitance holds back is made up before the anchor, so after it the chain sees almost the whole capacitance. The matched start therefore started the chain 241 to 272 ps late at the 10% level on line100, and the pin and every sink crossed 175 to 220 ps late. Because the stage models reproduce the library's own tables into lumped loads within 0.33%, a start tied to Ceff can only add error. ``hopdelay delay --handover`` keeps the earlier choices (``matched``, ``t50`` and ``t_o``) for comparison. With them the ramp keeps the estimate's slope and is moved in time to reach the anchor level at t_h. The matched t_h is found by bisection between t50 and four estimate windows before the ramp start, and a driver too weak to cross by t50 even from the earliest start is held there and counted in the report.
 
 The window ends at t50 plus eight times the sum of the driver's table transition at the total net capacitance and the largest Elmore delay of the wire. A sink that has not passed its far slew threshold by then is an error. Each sink's crossing of the receiving pin's input threshold and its slew between the slew thresholds, divided by the derate, are read from the solution. The slew handed to the next stage is the sink slew.
+
+Receivers
+---------
+
+A fixed capacitance holds a receiver's charge over the whole swing but not its timing, because part of that charge passes through the Miller capacitance of the receiver's first stage and follows the stage's own output. In the transient every sink that is a cell pin is therefore loaded by the first stage of the receiver's arc from that pin, taken from its ccsn_first_stage. For a cell with side states this is the default group. With p the sink node, r the stage's output node, Cm and Cn the stage's Miller and node capacitance for the edge of r, and C_pin the pin's Liberty capacitance for the edge of p, the sink carries
+
+   Cg p' + Cm (p' - r') + (net currents) = 0
+   (Cn + C_load) r' + Cm (r' - p') = I(p, r)
+
+with Cg = C_pin - 2 Cm. The Liberty figure is charge over swing with r swinging the full supply the other way, so Cg + 2 Cm returns it exactly, and a receiver whose Cg would be negative is an error. r starts at the rail opposite to p.
+
+C_load is what loads r besides its own node capacitance. For a one-stage receiver (sg13g2_inv_4) r is the cell's output pin, and C_load is the whole capacitance of its output net, lumped: every capacitor of its SPEF net, the Liberty capacitances of its sinks for r's edge and the SDC loads. For a receiver of several stages (sg13g2_buf_8) r is an inner node, and C_load is the next stage's Miller capacitance for that stage's own edge. The next node is taken as held at its rail, because it moves after r and the pin has mostly switched by then. A primary output keeps its SDC load as a fixed capacitance.
+
+Each time step solves the RC network, the driver's chain and the receivers together by Newton iterations. Every receiver's node is solved at the present iterate of its sink by a bracketed Newton solve and folded into the sink's row along its tangent dr/dp. The tree is then eliminated towards the driver and the chain solved as before. The iterations stop once no sink moves by more than 1e-9 of the supply. A step whose iterations have not settled after 40 passes is retried at a quarter of its length, and one that does not settle at the smallest step is an error. Receivers' nodes take part in the step control like every other node.
+
+ReceiverSpice.W1TapsAgainstASecondSimulation checks the equations against ngspice on the W1 net of the design review (10 kOhm, 0.1 pF in 40 segments, sg13g2_inv_4 receivers driving 10 fF at 1/20 and the far end) with the committed library's first stage as behavioural sources and the pin driven by a 30 ps ramp. HopDelay and ngspice agreed within 0.01 ps in crossing and slew at both taps, while the pin's Liberty capacitance alone put the 1/20 tap's slew 13.6% narrower (34.40 ps against 39.79 ps), in the run of that test at commit b30ad0e.
 
 Stage models
 ------------
