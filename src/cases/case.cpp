@@ -3,8 +3,10 @@
 #include <fmt/format.h>
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <fstream>
+#include <map>
 #include <optional>
 #include <set>
 #include <sstream>
@@ -108,69 +110,61 @@ Case read_case(const std::string& path) {
   return parse_case(buffer.str(), path);
 }
 
-Case parse_case(const std::string& content, const std::string& source) {
-  toml::table root;
-  try {
-    root = toml::parse(content, source);
-  } catch (const toml::parse_error& e) {
-    throw file_error(source, static_cast<int>(e.source().begin.line), std::string(e.description()));
-  }
-  refuse_unknown_keys(root, {"name", "input_slews_ns", "line", "receivers", "driver"}, source);
+namespace {
 
-  Case design;
-  design.file = source;
-  design.name = text(required(root, "name", source, 1), "name", source);
-  if (design.name.empty()) throw file_error(source, 1, "name is empty");
+const std::set<std::string> net_keys = {"input_slews_ns", "line", "receivers", "driver"};
 
-  const auto& slews = array_at(required(root, "input_slews_ns", source, 1), "input_slews_ns", source);
+// slews, line, receivers and drivers of one net; a missing key is reported at the table's own line
+CaseNet parse_net(const toml::table& root, int at, const std::string& source) {
+  CaseNet net;
+  const auto& slews = array_at(required(root, "input_slews_ns", source, at), "input_slews_ns", source);
   for (const auto& slew : slews) {
     double value = number(slew, "input_slews_ns", source);
     if (!(value > 0)) throw file_error(source, line_of(slew), "an input slew must be positive");
-    design.input_slews_ns.push_back(value);
+    net.input_slews_ns.push_back(value);
   }
-  if (design.input_slews_ns.empty()) throw file_error(source, line_of(slews), "input_slews_ns is empty");
+  if (net.input_slews_ns.empty()) throw file_error(source, line_of(slews), "input_slews_ns is empty");
 
   // line
-  const auto& line_node = required(root, "line", source, 1);
+  const auto& line_node = required(root, "line", source, at);
   const auto& line = table_at(line_node, "line", source);
   int line_no = line_of(line_node);
   refuse_unknown_keys(line, {"resistance_ohm", "capacitance_pf", "segments", "taps"}, source);
-  design.line.resistance_ohm = number(required(line, "resistance_ohm", source, line_no), "resistance_ohm", source);
-  design.line.capacitance_pf = number(required(line, "capacitance_pf", source, line_no), "capacitance_pf", source);
+  net.line.resistance_ohm = number(required(line, "resistance_ohm", source, line_no), "resistance_ohm", source);
+  net.line.capacitance_pf = number(required(line, "capacitance_pf", source, line_no), "capacitance_pf", source);
   const auto& segments = required(line, "segments", source, line_no);
   auto count = segments.value<int64_t>();
   if (!count || *count < 1) throw file_error(source, line_of(segments), "segments must be a positive integer");
-  design.line.segments = static_cast<int>(*count);
-  if (!(design.line.resistance_ohm > 0) || !(design.line.capacitance_pf > 0)) {
+  net.line.segments = static_cast<int>(*count);
+  if (!(net.line.resistance_ohm > 0) || !(net.line.capacitance_pf > 0)) {
     throw file_error(source, line_no, "the line needs a positive resistance and capacitance");
   }
   const auto& taps = array_at(required(line, "taps", source, line_no), "taps", source);
-  for (const auto& tap : taps) design.line.taps.push_back(text(tap, "taps", source));
-  if (design.line.taps.empty()) throw file_error(source, line_of(taps), "taps is empty");
+  for (const auto& tap : taps) net.line.taps.push_back(text(tap, "taps", source));
+  if (net.line.taps.empty()) throw file_error(source, line_of(taps), "taps is empty");
   try {
-    tap_nodes(design.line);
+    tap_nodes(net.line);
   } catch (const Error& e) {
     throw file_error(source, line_of(taps), e.what());
   }
 
   // receivers
-  const auto& receivers_node = required(root, "receivers", source, 1);
+  const auto& receivers_node = required(root, "receivers", source, at);
   const auto& receivers = table_at(receivers_node, "receivers", source);
   refuse_unknown_keys(receivers, {"load_pf"}, source);
-  design.receiver_load_pf =
-      number(required(receivers, "load_pf", source, line_of(receivers_node)), "load_pf", source);
-  if (design.receiver_load_pf < 0) throw file_error(source, line_of(receivers_node), "load_pf is negative");
+  net.receiver_load_pf = number(required(receivers, "load_pf", source, line_of(receivers_node)), "load_pf", source);
+  if (net.receiver_load_pf < 0) throw file_error(source, line_of(receivers_node), "load_pf is negative");
 
   // drivers
-  const auto& drivers = array_at(required(root, "driver", source, 1), "driver", source);
+  const auto& drivers = array_at(required(root, "driver", source, at), "driver", source);
   for (const auto& entry : drivers) {
     const auto& table = table_at(entry, "driver", source);
-    int at = line_of(entry);
+    int driver_at = line_of(entry);
     refuse_unknown_keys(table, {"cell", "input", "output", "side_inputs"}, source);
     CaseDriver driver;
-    driver.cell = text(required(table, "cell", source, at), "cell", source);
-    driver.input = text(required(table, "input", source, at), "input", source);
-    driver.output = text(required(table, "output", source, at), "output", source);
+    driver.cell = text(required(table, "cell", source, driver_at), "cell", source);
+    driver.input = text(required(table, "input", source, driver_at), "input", source);
+    driver.output = text(required(table, "output", source, driver_at), "output", source);
     if (const toml::node* side = table.get("side_inputs")) {
       for (const auto& [pin, level] : table_at(*side, "side_inputs", source)) {
         auto value = level.value<int64_t>();
@@ -180,10 +174,82 @@ Case parse_case(const std::string& content, const std::string& source) {
         driver.side_inputs.emplace_back(std::string(pin.str()), static_cast<int>(*value));
       }
     }
-    design.drivers.push_back(driver);
+    net.drivers.push_back(driver);
   }
-  if (design.drivers.empty()) throw file_error(source, 1, "no [[driver]]");
+  if (net.drivers.empty()) throw file_error(source, at, "no [[driver]]");
+  return net;
+}
 
+// a net name goes into instance, port and net names of Verilog, SPEF and SDF; an underscore would let
+// two nets' stage names meet, so only letters and digits are taken
+bool plain_name(const std::string& name) {
+  if (name.empty() || !std::isalpha(static_cast<unsigned char>(name[0]))) return false;
+  return std::all_of(name.begin(), name.end(), [](char c) { return std::isalnum(static_cast<unsigned char>(c)); });
+}
+
+}  // namespace
+
+std::string net_title(const Case& design, const CaseNet& net) {
+  return "case " + design.name + (net.name.empty() ? "" : " net " + net.name);
+}
+
+Case parse_case(const std::string& content, const std::string& source) {
+  toml::table root;
+  try {
+    root = toml::parse(content, source);
+  } catch (const toml::parse_error& e) {
+    throw file_error(source, static_cast<int>(e.source().begin.line), std::string(e.description()));
+  }
+  refuse_unknown_keys(root, {"name", "input_slews_ns", "line", "receivers", "driver", "net"}, source);
+
+  Case design;
+  design.file = source;
+  design.name = text(required(root, "name", source, 1), "name", source);
+  if (design.name.empty()) throw file_error(source, 1, "name is empty");
+
+  // several nets, or the single-line form
+  std::vector<int> net_lines;
+  if (const toml::node* nets = root.get("net")) {
+    for (const auto& [key, value] : root) {
+      if (net_keys.count(std::string(key.str()))) {
+        throw file_error(source, line_of(value),
+                         std::string(key.str()) + " must go inside a [[net]] in a case with nets");
+      }
+    }
+    const auto& entries = array_at(*nets, "net", source);
+    if (entries.empty()) throw file_error(source, line_of(*nets), "net is empty");
+    std::map<std::string, int> seen;
+    for (const auto& entry : entries) {
+      const auto& table = table_at(entry, "net", source);
+      const int at = line_of(entry);
+      refuse_unknown_keys(table, {"name", "input_slews_ns", "line", "receivers", "driver"}, source);
+      const std::string name = text(required(table, "name", source, at), "name", source);
+      if (!plain_name(name)) {
+        throw file_error(source, line_of(*table.get("name")),
+                         "net name '" + name + "' must be a letter followed by letters and digits");
+      }
+      if (auto [first, fresh] = seen.emplace(name, at); !fresh) {
+        throw file_error(source, at, fmt::format("net {} appears twice (first at line {})", name, first->second));
+      }
+      CaseNet net = parse_net(table, at, source);
+      net.name = name;
+      design.nets.push_back(net);
+      net_lines.push_back(at);
+    }
+  } else {
+    design.nets.push_back(parse_net(root, 1, source));
+    net_lines.push_back(1);
+  }
+
+  // stage names, net by net for the line of a clash
+  for (size_t k = 0; k < design.nets.size(); ++k) {
+    Case one{design.name, design.file, {design.nets[k]}};
+    try {
+      case_stages(one);
+    } catch (const Error& e) {
+      throw file_error(source, net_lines[k], e.what());
+    }
+  }
   case_stages(design);
   return design;
 }
@@ -237,26 +303,30 @@ std::vector<double> line_elmore(const CaseLine& line, double pin_farads) {
 }
 
 std::vector<Stage> case_stages(const Case& design) {
-  std::vector<int> nodes = tap_nodes(design.line);
   std::vector<Stage> stages;
   std::set<std::string> names;
-  for (const auto& driver : design.drivers) {
-    for (double slew : design.input_slews_ns) {
-      std::string tag = cell_tag(driver.cell) + "_" + slew_tag(slew);
-      if (!names.insert(tag).second) {
-        throw Error("case " + design.name + " names stage " + tag + " twice (same cell and input slew)");
+  for (const auto& net : design.nets) {
+    const std::vector<int> nodes = tap_nodes(net.line);
+    const std::string prefix = net.name.empty() ? "" : net.name + "_";
+    for (const auto& driver : net.drivers) {
+      for (double slew : net.input_slews_ns) {
+        std::string tag = prefix + cell_tag(driver.cell) + "_" + slew_tag(slew);
+        if (!names.insert(tag).second) {
+          throw Error(net_title(design, net) + " names stage " + tag + " twice (same cell and input slew)");
+        }
+        Stage stage;
+        stage.net = &net;
+        stage.driver = &driver;
+        stage.input_slew_ns = slew;
+        stage.input_port = "in_" + tag;
+        stage.instance = "d_" + tag;
+        stage.line_net = "w_" + tag;
+        for (size_t k = 0; k < nodes.size(); ++k) {
+          std::string index = std::to_string(k + 1);
+          stage.receivers.push_back({"r_" + tag + "_" + index, "o_" + tag + "_" + index, nodes[k]});
+        }
+        stages.push_back(stage);
       }
-      Stage stage;
-      stage.driver = &driver;
-      stage.input_slew_ns = slew;
-      stage.input_port = "in_" + tag;
-      stage.instance = "d_" + tag;
-      stage.line_net = "w_" + tag;
-      for (size_t k = 0; k < nodes.size(); ++k) {
-        std::string index = std::to_string(k + 1);
-        stage.receivers.push_back({"r_" + tag + "_" + index, "o_" + tag + "_" + index, nodes[k]});
-      }
-      stages.push_back(stage);
     }
   }
   return stages;
@@ -294,7 +364,6 @@ std::string case_verilog(const Case& design) {
 
 std::string case_spef(const Case& design) {
   std::vector<Stage> stages = case_stages(design);
-  LineElements elements = line_elements(design.line);
 
   // name map: ports and their nets share an entry
   std::vector<std::string> names;
@@ -335,22 +404,24 @@ std::string case_spef(const Case& design) {
   out += "\n*PORTS\n";
   for (const auto& entry : mapped) out += entry.port + " I\n";
 
-  const std::string load_pf = format_value(design.receiver_load_pf);
   for (size_t s = 0; s < stages.size(); ++s) {
     const Stage& stage = stages[s];
     const Mapped& entry = mapped[s];
+    const CaseLine& line = stage.net->line;
+    const LineElements elements = line_elements(line);
+    const std::string load_pf = format_value(stage.net->receiver_load_pf);
     const std::string& input = stage.driver->input;
     const std::string& output = stage.driver->output;
 
     // the line: pins sit on their nodes, inner nodes are net:k
     std::vector<std::string> node_names;
-    for (int k = 0; k <= design.line.segments; ++k) node_names.push_back(entry.line + ":" + std::to_string(k));
+    for (int k = 0; k <= line.segments; ++k) node_names.push_back(entry.line + ":" + std::to_string(k));
     node_names[0] = entry.instance + ":" + output;
     for (size_t r = 0; r < stage.receivers.size(); ++r) {
       node_names[stage.receivers[r].node] = entry.receivers[r] + ":" + input;
     }
 
-    out += "\n*D_NET " + entry.line + " " + format_value(design.line.capacitance_pf) + "\n";
+    out += "\n*D_NET " + entry.line + " " + format_value(line.capacitance_pf) + "\n";
     out += "*CONN\n";
     out += "*I " + entry.instance + ":" + output + " O *D " + stage.driver->cell + "\n";
     for (size_t r = 0; r < stage.receivers.size(); ++r) out += "*I " + entry.receivers[r] + ":" + input + " I\n";
@@ -410,11 +481,12 @@ void narrow(std::optional<Range>& range, const std::vector<double>& index) {
 std::vector<std::string> check_case_against_library(const Case& design, const Library& library) {
   std::vector<std::string> problems;
   const LibraryHeader& header = library.header;
-  const std::vector<int> nodes = tap_nodes(design.line);
   const double derate = header.slew_derate > 0 ? header.slew_derate : 1.0;
 
   for (const auto& stage : case_stages(design)) {
     const CaseDriver& driver = *stage.driver;
+    const CaseLine& line = stage.net->line;
+    const std::vector<int> nodes = tap_nodes(line);
     const std::string where = "case " + design.name + " stage " + stage.instance;
     const Cell* cell = library.cell(driver.cell);
     const Pin* input = cell ? cell->pin(driver.input) : nullptr;
@@ -443,7 +515,7 @@ std::vector<std::string> check_case_against_library(const Case& design, const Li
     }
 
     // total capacitance: line plus receiver pins; it is the largest value Ceff can take
-    const double line_c = design.line.capacitance_pf * 1e-12;
+    const double line_c = line.capacitance_pf * 1e-12;
     const double pin_c = input->capacitance;
     const double total_c = line_c + pin_c * static_cast<double>(nodes.size());
     const double input_slew = stage.input_slew_ns * 1e-9;
@@ -460,7 +532,7 @@ std::vector<std::string> check_case_against_library(const Case& design, const Li
     }
     if (!inside) continue;
 
-    const std::vector<double> elmore = line_elmore(design.line, pin_c);
+    const std::vector<double> elmore = line_elmore(line, pin_c);
 
     // sink slew: driver ramp and the line's single-pole 20-80% time ln(4)*Elmore, root sum of squares
     for (const auto& arc : output->timing) {

@@ -22,16 +22,26 @@ struct CaseLine {
   std::vector<std::string> taps;  // fractions of the length ("1/4", "1")
 };
 
-struct Case {
+// a net of a case; the single-line form of the case file gives one net without a name
+struct CaseNet {
   std::string name;
-  std::string file;  // as given on the command line, for the generator line
   std::vector<CaseDriver> drivers;
   CaseLine line;
   double receiver_load_pf = 0;
   std::vector<double> input_slews_ns;
 };
 
-// one driver at one input slew, with its own input port, line and receivers
+struct Case {
+  std::string name;
+  std::string file;  // as given on the command line, for the generator line
+  std::vector<CaseNet> nets;
+};
+
+// "case line2k" or "case light net w1", for messages
+std::string net_title(const Case& design, const CaseNet& net);
+
+// one driver at one input slew on one net, with its own input port, line and receivers; the names of a
+// named net's stages begin with the net's name
 struct StageReceiver {
   std::string instance;
   std::string load_net;
@@ -39,6 +49,7 @@ struct StageReceiver {
 };
 
 struct Stage {
+  const CaseNet* net = nullptr;
   const CaseDriver* driver = nullptr;
   double input_slew_ns = 0;
   std::string input_port;

@@ -35,10 +35,13 @@ std::string point_name(const std::string& what, size_t s, int e, size_t k) {
 
 }  // namespace
 
-SettlingWindow settling_window(const Case& design, const CaseDriver& driver, const Library& library) {
+SettlingWindow settling_window(const Case& design, const CaseNet& net, const CaseDriver& driver,
+                               const Library& library) {
   const std::string source = library.source.empty() ? library.name : library.source;
   const Cell* cell = library.cell(driver.cell);
-  if (!cell) throw Error(fmt::format("{} has no cell {} (driver of case {})", source, driver.cell, design.name));
+  if (!cell) {
+    throw Error(fmt::format("{} has no cell {} (driver of {})", source, driver.cell, net_title(design, net)));
+  }
   const Pin* input = cell->pin(driver.input);
   const Pin* output = cell->pin(driver.output);
   if (!input || !output) {
@@ -47,8 +50,8 @@ SettlingWindow settling_window(const Case& design, const CaseDriver& driver, con
 
   // every receiver is the driver's own cell, loading the line on the same input pin
   const double pin_c = input->capacitance;
-  const double total_c = design.line.capacitance_pf * 1e-12 + pin_c * static_cast<double>(design.line.taps.size());
-  const std::vector<double> elmore = line_elmore(design.line, pin_c);
+  const double total_c = net.line.capacitance_pf * 1e-12 + pin_c * static_cast<double>(net.line.taps.size());
+  const std::vector<double> elmore = line_elmore(net.line, pin_c);
   const double wire = *std::max_element(elmore.begin(), elmore.end());
 
   // worst transition after each input edge
@@ -66,7 +69,7 @@ SettlingWindow settling_window(const Case& design, const CaseDriver& driver, con
         throw Error(fmt::format("{}: arc {} -> {} of {} has no {} table", source, driver.input, driver.output,
                                 driver.cell, name));
       }
-      for (double slew_ns : design.input_slews_ns) {
+      for (double slew_ns : net.input_slews_ns) {
         double transition = 0;
         try {
           transition = lookup(table, slew_ns * 1e-9, total_c);
@@ -94,12 +97,12 @@ SettlingWindow settling_window(const Case& design, const CaseDriver& driver, con
   return window;
 }
 
-DeckTiming deck_timing(const Case& design, const SettlingWindow& window) {
+DeckTiming deck_timing(const Case& design, const CaseNet& net, const SettlingWindow& window) {
   if (!(window.after_rise > 0) || !(window.after_fall > 0)) {
-    throw Error(fmt::format("case {}: settling windows must be positive, not {:.6g} s and {:.6g} s", design.name,
-                            window.after_rise, window.after_fall));
+    throw Error(fmt::format("{}: settling windows must be positive, not {:.6g} s and {:.6g} s",
+                            net_title(design, net), window.after_rise, window.after_fall));
   }
-  const double ramp = *std::max_element(design.input_slews_ns.begin(), design.input_slews_ns.end()) * 1e-9 / 0.6;
+  const double ramp = *std::max_element(net.input_slews_ns.begin(), net.input_slews_ns.end()) * 1e-9 / 0.6;
   DeckTiming timing;
   timing.first_edge = 0.2e-9;
   timing.second_edge = timing.first_edge + ramp + window.after_rise;
@@ -179,43 +182,45 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
   throw Error(source + " has no .subckt " + cell);
 }
 
-SpiceJob reference_job(const Case& design, const CaseDriver& driver, const SettlingWindow& window,
+SpiceJob reference_job(const Case& design, const CaseNet& net, const CaseDriver& driver, const SettlingWindow& window,
                        const std::string& header, const std::string& netlist, const std::string& netlist_source,
                        double vdd) {
-  const DeckTiming timing = deck_timing(design, window);
-  const std::vector<int> taps = tap_nodes(design.line);
+  const DeckTiming timing = deck_timing(design, net, window);
+  const std::vector<int> taps = tap_nodes(net.line);
   const std::vector<std::string> ports = subckt_ports(netlist, driver.cell, netlist_source);
 
   // one subcircuit call, with the input and output nets given and the side inputs tied
   auto call = [&](const std::string& name, const std::string& input_net, const std::string& output_net) {
     std::string line = name;
     for (const auto& port : ports) {
-      std::string net;
+      std::string node;
       if (port == driver.input) {
-        net = input_net;
+        node = input_net;
       } else if (port == driver.output) {
-        net = output_net;
+        node = output_net;
       } else if (lower(port) == "vdd") {
-        net = "vdd";
+        node = "vdd";
       } else if (lower(port) == "vss") {
-        net = "0";
+        node = "0";
       } else {
         for (const auto& [pin, level] : driver.side_inputs) {
-          if (pin == port) net = level ? "vdd" : "0";
+          if (pin == port) node = level ? "vdd" : "0";
         }
       }
-      if (net.empty()) {
-        throw Error(fmt::format("port {} of {} in {} is not the arc's, a supply or a side input of case {}", port,
-                                driver.cell, netlist_source, design.name));
+      if (node.empty()) {
+        throw Error(fmt::format("port {} of {} in {} is not the arc's, a supply or a side input of {}", port,
+                                driver.cell, netlist_source, net_title(design, net)));
       }
-      line += " " + net;
+      line += " " + node;
     }
     return line + " " + driver.cell + "\n";
   };
 
-  std::string deck = "* " + design.name + " reference, " + driver.cell + "\n";
+  // the single-line form keeps its title, so that its cached results stay valid
+  const std::string title = net.name.empty() ? design.name : design.name + " net " + net.name;
+  std::string deck = "* " + title + " reference, " + driver.cell + "\n";
   deck += ".include header.spice\n.include cells.spice\n\n";
-  deck += fmt::format(".param slew={}\n", seconds(design.input_slews_ns.front() * 1e-9));
+  deck += fmt::format(".param slew={}\n", seconds(net.input_slews_ns.front() * 1e-9));
   deck += ".param ramp={slew/0.6}\n";
   deck += "vsupply vdd 0 {vdd}\n";
   deck += fmt::format("vin in 0 pwl(0 0 {0} 0 {{{0}+ramp}} {{vdd}} {1} {{vdd}} {{{1}+ramp}} 0)\n\n",
@@ -223,7 +228,7 @@ SpiceJob reference_job(const Case& design, const CaseDriver& driver, const Settl
   deck += call("xdriver", "in", tap_node(0));
 
   // the case's line, element for element as in its SPEF
-  const LineElements elements = line_elements(design.line);
+  const LineElements elements = line_elements(net.line);
   for (size_t k = 0; k < elements.resistors.size(); ++k) {
     const auto& resistor = elements.resistors[k];
     deck += fmt::format("r{} {} {} {}\n", k + 1, tap_node(resistor.from), tap_node(resistor.to), resistor.ohms);
@@ -233,7 +238,7 @@ SpiceJob reference_job(const Case& design, const CaseDriver& driver, const Settl
   }
 
   // receivers and their loads
-  const std::string load = fmt::format("{:.9g}p", design.receiver_load_pf);
+  const std::string load = fmt::format("{:.9g}p", net.receiver_load_pf);
   for (size_t k = 0; k < taps.size(); ++k) {
     std::string out = "out_" + std::to_string(k + 1);
     deck += call("xreceiver" + std::to_string(k + 1), tap_node(taps[k]), out);
@@ -244,9 +249,10 @@ SpiceJob reference_job(const Case& design, const CaseDriver& driver, const Settl
   const std::string half = volts(0.5 * vdd), low = volts(0.2 * vdd), high = volts(0.8 * vdd);
   const std::string second = seconds(timing.second_edge);
   deck += "\n.control\nset num_threads=1\n";
-  for (size_t s = 0; s < design.input_slews_ns.size(); ++s) {
-    deck += fmt::format("alterparam slew={}\nreset\n", seconds(design.input_slews_ns[s] * 1e-9));
-    deck += fmt::format("tran 1p {} 0 {}\n", seconds(timing.stop), seconds(deck_max_step(design.input_slews_ns[s] * 1e-9)));
+  for (size_t s = 0; s < net.input_slews_ns.size(); ++s) {
+    deck += fmt::format("alterparam slew={}\nreset\n", seconds(net.input_slews_ns[s] * 1e-9));
+    deck += fmt::format("tran 1p {} 0 {}\n", seconds(timing.stop),
+                        seconds(deck_max_step(net.input_slews_ns[s] * 1e-9)));
     for (int e = 1; e <= 2; ++e) {
       const std::string trigger = e == 1 ? fmt::format("trig v(in) val={} rise=1", half)
                                          : fmt::format("trig v(in) val={} fall=1", half);
@@ -268,14 +274,14 @@ SpiceJob reference_job(const Case& design, const CaseDriver& driver, const Settl
   deck += ".endc\n\n.end\n";
 
   SpiceJob job;
-  job.name = design.name + "_" + driver.cell;
+  job.name = design.name + "_" + (net.name.empty() ? "" : net.name + "_") + driver.cell;
   job.deck = deck;
   job.inputs["header.spice"] = header;
   job.inputs["cells.spice"] = netlist;
   return job;
 }
 
-std::vector<ReferenceRow> reference_rows(const Case& design, const CaseDriver& driver,
+std::vector<ReferenceRow> reference_rows(const Case& design, const CaseNet& net, const CaseDriver& driver,
                                          const std::map<std::string, double>& measurements, double vdd,
                                          const std::string& job) {
   std::map<std::string, double> values;
@@ -289,12 +295,12 @@ std::vector<ReferenceRow> reference_rows(const Case& design, const CaseDriver& d
 
   std::vector<ReferenceRow> rows;
   for (const auto& stage : case_stages(design)) {
-    if (stage.driver->cell != driver.cell || stage.driver->input != driver.input ||
+    if (stage.net->name != net.name || stage.driver->cell != driver.cell || stage.driver->input != driver.input ||
         stage.driver->output != driver.output) {
       continue;
     }
-    size_t s = std::find(design.input_slews_ns.begin(), design.input_slews_ns.end(), stage.input_slew_ns) -
-               design.input_slews_ns.begin();
+    size_t s = std::find(net.input_slews_ns.begin(), net.input_slews_ns.end(), stage.input_slew_ns) -
+               net.input_slews_ns.begin();
     std::string first_edge;
     for (int e = 1; e <= 2; ++e) {
       const std::string input_edge = e == 1 ? "rising input" : "falling input";
@@ -332,7 +338,7 @@ std::vector<ReferenceRow> reference_rows(const Case& design, const CaseDriver& d
       }
     }
   }
-  if (rows.empty()) throw Error("case " + design.name + " has no stage driven by " + driver.cell);
+  if (rows.empty()) throw Error(net_title(design, net) + " has no stage driven by " + driver.cell);
   return rows;
 }
 

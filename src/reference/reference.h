@@ -29,9 +29,10 @@ struct SettlingWindow {
 
 // eight times the sum of the driver's table transition at the net's total capacitance and the line's
 // largest Elmore delay, the bound of HopDelay's own transient. Each input edge takes the worst over the
-// case's input slews and the output edges that the arc's timing_sense allows. A cell, pin or table that
+// net's input slews and the output edges that the arc's timing_sense allows. A cell, pin or table that
 // the library lacks throws naming it.
-SettlingWindow settling_window(const Case& design, const CaseDriver& driver, const Library& library);
+SettlingWindow settling_window(const Case& design, const CaseNet& net, const CaseDriver& driver,
+                               const Library& library);
 
 // input edges and transient length of a driver's deck, in seconds
 struct DeckTiming {
@@ -41,7 +42,7 @@ struct DeckTiming {
   double stop = 0;
 };
 
-DeckTiming deck_timing(const Case& design, const SettlingWindow& window);
+DeckTiming deck_timing(const Case& design, const CaseNet& net, const SettlingWindow& window);
 
 // largest time step of the transient at an input slew: 33 points on the input ramp, at most 20 ps;
 // on line2k the crossings lie within 0.2 ps of those with 2 ps steps
@@ -57,13 +58,15 @@ double header_vdd(const std::string& header, const std::string& source);
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell,
                                       const std::string& source);
 
-// header and netlist are written beside the deck as header.spice and cells.spice
-SpiceJob reference_job(const Case& design, const CaseDriver& driver, const SettlingWindow& window,
+// one session for a driver of a net; header and netlist are written beside the deck as header.spice
+// and cells.spice
+SpiceJob reference_job(const Case& design, const CaseNet& net, const CaseDriver& driver, const SettlingWindow& window,
                        const std::string& header, const std::string& netlist, const std::string& netlist_source,
                        double vdd);
 
-// rows of one driver cell from its session's measurements; a missing measurement throws naming the point
-std::vector<ReferenceRow> reference_rows(const Case& design, const CaseDriver& driver,
+// rows of one driver cell on one net from its session's measurements; a missing measurement throws
+// naming the point
+std::vector<ReferenceRow> reference_rows(const Case& design, const CaseNet& net, const CaseDriver& driver,
                                          const std::map<std::string, double>& measurements, double vdd,
                                          const std::string& job);
 

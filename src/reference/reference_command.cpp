@@ -46,15 +46,21 @@ void run_reference(const ReferenceSettings& settings) {
   const Case design = read_case(settings.case_file);
   const Library library = read_liberty(settings.library_file);
 
-  // drivers, all of the case's or the named cells
-  std::vector<const CaseDriver*> drivers;
+  // sessions: every net with each of its drivers, all of them or those of the named cells
+  struct Session {
+    const CaseNet* net;
+    const CaseDriver* driver;
+  };
+  std::vector<Session> sessions;
   std::set<std::string> named(settings.cells.begin(), settings.cells.end());
-  for (const auto& driver : design.drivers) {
-    if (named.empty() || named.count(driver.cell)) drivers.push_back(&driver);
+  for (const auto& net : design.nets) {
+    for (const auto& driver : net.drivers) {
+      if (named.empty() || named.count(driver.cell)) sessions.push_back({&net, &driver});
+    }
   }
   for (const auto& cell : named) {
     bool found = false;
-    for (const auto* driver : drivers) found = found || driver->cell == cell;
+    for (const auto& session : sessions) found = found || session.driver->cell == cell;
     if (!found) throw Error("case " + design.name + " has no driver of cell " + cell);
   }
 
@@ -74,17 +80,19 @@ void run_reference(const ReferenceSettings& settings) {
 
   std::vector<SpiceJob> jobs;
   std::set<std::string> names;
-  for (const auto* driver : drivers) {
+  for (const auto& session : sessions) {
+    const CaseDriver& driver = *session.driver;
     std::string netlist = netlist_text;
     std::string netlist_source = settings.netlist_file;
     if (settings.netlist_file.empty()) {
-      netlist = kit_cell_netlist(driver->cell);
+      netlist = kit_cell_netlist(driver.cell);
       netlist_source = "the kit netlist";
     }
-    const SettlingWindow window = settling_window(design, *driver, library);
+    const SettlingWindow window = settling_window(design, *session.net, driver, library);
+    const std::string label = session.net->name.empty() ? driver.cell : session.net->name + " " + driver.cell;
     std::cout << fmt::format("{}: settling {:.2f} ns after the rising input, {:.2f} ns after the falling input\n",
-                             driver->cell, window.after_rise * 1e9, window.after_fall * 1e9);
-    SpiceJob job = reference_job(design, *driver, window, header, netlist, netlist_source, vdd);
+                             label, window.after_rise * 1e9, window.after_fall * 1e9);
+    SpiceJob job = reference_job(design, *session.net, driver, window, header, netlist, netlist_source, vdd);
     if (!names.insert(job.name).second) job.name += "_" + std::to_string(jobs.size() + 1);
     names.insert(job.name);
     jobs.push_back(job);
@@ -110,7 +118,7 @@ void run_reference(const ReferenceSettings& settings) {
     if (!result) throw Error("no ngspice result for " + jobs[i].name);
     cached += result->cached ? 1 : 0;
     auto measurements = parse_measurements(result->output, result->name);
-    auto cell_rows = reference_rows(design, *drivers[i], measurements, vdd, result->name);
+    auto cell_rows = reference_rows(design, *sessions[i].net, *sessions[i].driver, measurements, vdd, result->name);
     rows.insert(rows.end(), cell_rows.begin(), cell_rows.end());
   }
 

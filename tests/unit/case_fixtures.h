@@ -42,3 +42,44 @@ cell = "sg13g2_inv_4"
 input = "A"
 output = "Y"
 )";
+
+// two nets with the same driver at 0.1 ns: near (500 Ohm, 0.5 pF in one segment, far end) and far
+// (1 kOhm, 1 pF in two segments, the middle and the far end, a second slew of 1 ns, 20 fF loads)
+inline const char* two_net_case = R"(name = "pair"
+
+[[net]]
+name = "near"
+input_slews_ns = [0.1]
+
+[net.line]
+resistance_ohm = 500
+capacitance_pf = 0.5
+segments = 1
+taps = ["1"]
+
+[net.receivers]
+load_pf = 0.01
+
+[[net.driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+
+[[net]]
+name = "far"
+input_slews_ns = [0.1, 1.0]
+
+[net.line]
+resistance_ohm = 1000
+capacitance_pf = 1.0
+segments = 2
+taps = ["1/2", "1"]
+
+[net.receivers]
+load_pf = 0.02
+
+[[net.driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+)";

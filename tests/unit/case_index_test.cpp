@@ -173,6 +173,24 @@ TEST(CaseIndex, NarrowestTableSetsTheRangeInBothOrders) {
   }
 }
 
+TEST(CaseIndex, EveryNetIsCheckedInBothOrders) {
+  // totals of 0.51 pF on near and 1.02 pF on far; a load index that stops just short of one of them
+  hop::Case design = hop::parse_case(two_net_case, "pair.toml");
+  auto check = [&](Index loads) {
+    return hop::check_case_against_library(design, library_with(kWideSlews, loads, 50e-12, 50e-12));
+  };
+  EXPECT_TRUE(check({0.51e-12 * (1 - 1e-6), 1.02e-12 * (1 + 1e-6)}).empty());
+
+  auto far = check({1e-15, 1.02e-12 * (1 - 1e-6)});
+  ASSERT_EQ(far.size(), 2u);
+  EXPECT_NE(far[0].find("stage d_far_inv4_0p1: Ceff up to the total 1.02 pF"), std::string::npos) << far[0];
+  EXPECT_NE(far[1].find("stage d_far_inv4_1: Ceff up to the total 1.02 pF"), std::string::npos) << far[1];
+
+  auto near = check({0.51e-12 * (1 + 1e-6), 10e-12});
+  ASSERT_EQ(near.size(), 1u);
+  EXPECT_NE(near[0].find("stage d_near_inv4_0p1: Ceff up to the total 0.51 pF"), std::string::npos) << near[0];
+}
+
 TEST(CaseIndex, ArcWithoutTablesIsAProblem) {
   hop::Case design = one_segment_case(100e-12);
   hop::Table2 none;

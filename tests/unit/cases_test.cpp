@@ -3,12 +3,16 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <regex>
+#include <set>
 #include <sstream>
 
 #include "reader_checks.h"
 #include "case_fixtures.h"
 #include "cases/case.h"
+#include "sdc/sdc.h"
 #include "spef/spef.h"
+#include "verilog/verilog.h"
 #include "util/error.h"
 
 namespace {
@@ -134,11 +138,122 @@ TEST(Cases, GeneratedFilesNameTheirGeneratorAndSlews) {
   EXPECT_NE(verilog.find("sg13g2_inv_4 r_inv4_0p1_3 (.A(w_inv4_0p1), .Y(o_inv4_0p1_3));"), std::string::npos);
 }
 
-TEST(Cases, CommittedLine2kMatchesTheGenerator) {
-  hop::Case design = hop::read_case("tests/cases/line2k.toml");
-  EXPECT_EQ(slurp("tests/cases/line2k/design.v"), hop::case_verilog(design));
-  EXPECT_EQ(slurp("tests/cases/line2k/design.spef"), hop::case_spef(design));
-  EXPECT_EQ(slurp("tests/cases/line2k/design.sdc"), hop::case_sdc(design));
+TEST(Cases, CommittedSingleLineCasesMatchTheGenerator) {
+  for (const char* name : {"line2k", "line100", "short"}) {
+    const std::string folder = std::string("tests/cases/") + name;
+    hop::Case design = hop::read_case(folder + ".toml");
+    ASSERT_EQ(design.nets.size(), 1u) << name;
+    EXPECT_TRUE(design.nets[0].name.empty()) << name;
+    EXPECT_EQ(slurp(folder + "/design.v"), hop::case_verilog(design)) << name;
+    EXPECT_EQ(slurp(folder + "/design.spef"), hop::case_spef(design)) << name;
+    EXPECT_EQ(slurp(folder + "/design.sdc"), hop::case_sdc(design)) << name;
+  }
+}
+
+TEST(Cases, NetsKeepTheirOwnLinesSlewsAndLoads) {
+  hop::Case design = hop::parse_case(two_net_case, "pair.toml");
+  ASSERT_EQ(design.nets.size(), 2u);
+  EXPECT_EQ(design.nets[0].name, "near");
+  EXPECT_EQ(design.nets[1].name, "far");
+  EXPECT_EQ(design.nets[0].line.segments, 1);
+  EXPECT_EQ(design.nets[1].line.taps, (std::vector<std::string>{"1/2", "1"}));
+  EXPECT_EQ(design.nets[0].input_slews_ns, (std::vector<double>{0.1}));
+  EXPECT_EQ(design.nets[1].input_slews_ns, (std::vector<double>{0.1, 1.0}));
+  EXPECT_DOUBLE_EQ(design.nets[0].receiver_load_pf, 0.01);
+  EXPECT_DOUBLE_EQ(design.nets[1].receiver_load_pf, 0.02);
+  EXPECT_EQ(hop::net_title(design, design.nets[1]), "case pair net far");
+}
+
+TEST(Cases, NetErrorsNameFileAndLine) {
+  auto message = [](const std::string& text) { return hop::error_message([&] { hop::parse_case(text, "n.toml"); }); };
+  auto expect = [&](const std::string& text, const std::string& part) {
+    std::string got = message(text);
+    EXPECT_NE(got.find(part), std::string::npos) << got;
+  };
+  const std::string head = "name = \"pair\"\n";
+
+  // top-level line keys beside [[net]], as a key and as a table
+  expect(replaced(two_net_case, head, head + "input_slews_ns = [0.1]\n"),
+         "n.toml:2: input_slews_ns must go inside a [[net]]");
+  expect(replaced(two_net_case, head, head + "[receivers]\nload_pf = 0.01\n"), "n.toml:2: receivers must go inside");
+
+  // two nets of one name, the second one named
+  expect(replaced(two_net_case, "name = \"far\"", "name = \"near\""), "n.toml:21: net near appears twice (first at line 3)");
+
+  // unknown key inside a net, an empty list, an empty net
+  expect(replaced(two_net_case, "name = \"far\"\n", "name = \"far\"\nsettle_ns = 60\n"), "n.toml:23: unknown key settle_ns");
+  expect(head + "net = []\n", "n.toml:2: net is empty");
+  expect(head + "\n[[net]]\n", "n.toml:3: missing key name");
+  expect(head + "net = 1\n", "n.toml:2: net must be an array");
+
+  // names that would not stay plain identifiers, or could meet another net's stage names
+  for (const char* bad : {"far_end", "1far", "far-end", ""}) {
+    expect(replaced(two_net_case, "name = \"far\"", std::string("name = \"") + bad + "\""),
+           "n.toml:22: net name '" + std::string(bad) + "' must be a letter followed by letters and digits");
+  }
+
+  // the single-line errors, at the lines of the second net
+  expect(replaced(two_net_case, "input_slews_ns = [0.1, 1.0]\n", ""), "n.toml:21: missing key input_slews_ns");
+  expect(replaced(two_net_case, "segments = 2\n", ""), "n.toml:25: missing key segments");
+  expect(replaced(two_net_case, "taps = [\"1/2\", \"1\"]", "taps = [\"1/4\", \"1\"]"),
+         "n.toml:29: tap 1/4 is not a node of a line of 2 segments");
+  expect(replaced(two_net_case, "load_pf = 0.02", "load_ff = 0.02"), "n.toml:32: unknown key load_ff");
+  expect(replaced(two_net_case, "[0.1, 1.0]", "[0.1, 0.1]"), "n.toml:21: case pair net far names stage far_inv4_0p1 twice");
+  std::string no_driver = two_net_case;
+  no_driver = no_driver.substr(0, no_driver.rfind("[[net.driver]]"));
+  expect(no_driver, "n.toml:21: missing key driver");
+}
+
+TEST(Cases, StageNamesCarryTheNetName) {
+  hop::Case design = hop::parse_case(two_net_case, "tests/cases/pair.toml");
+  std::vector<std::string> instances;
+  for (const auto& stage : hop::case_stages(design)) instances.push_back(stage.instance);
+  EXPECT_EQ(instances, (std::vector<std::string>{"d_near_inv4_0p1", "d_far_inv4_0p1", "d_far_inv4_1"}));
+
+  // every port, net and instance of the netlist is new and a plain identifier
+  hop::Netlist netlist = hop::parse_verilog(hop::case_verilog(design), "pair.v");
+  const hop::Module& top = netlist.top();
+  EXPECT_EQ(top.name, "pair");
+  EXPECT_EQ(top.inputs, (std::vector<std::string>{"in_near_inv4_0p1", "in_far_inv4_0p1", "in_far_inv4_1"}));
+  std::vector<std::string> names = top.inputs;
+  names.insert(names.end(), top.wires.begin(), top.wires.end());
+  for (const auto& instance : top.instances) names.push_back(instance.name);
+  // three ports; a line net and a load net for each receiver, and as many instances as wires
+  EXPECT_EQ(top.wires.size(), 2u + 2 * 3);
+  EXPECT_EQ(names.size(), 3u + 2 * 8);
+  std::set<std::string> unique(names.begin(), names.end());
+  EXPECT_EQ(unique.size(), names.size());
+  const std::regex plain("[A-Za-z][A-Za-z0-9_]*");
+  for (const auto& name : names) EXPECT_TRUE(std::regex_match(name, plain)) << name;
+  const hop::Instance* receiver = top.instance("r_far_inv4_1_2");
+  ASSERT_NE(receiver, nullptr);
+  ASSERT_NE(receiver->net("A"), nullptr);
+  EXPECT_EQ(*receiver->net("A"), "w_far_inv4_1");
+
+  // each net's own line and loads in the SPEF
+  hop::Parasitics spef = hop::parse_spef(hop::case_spef(design), "pair.spef");
+  const hop::SpefNet* near = spef.net("w_near_inv4_0p1");
+  const hop::SpefNet* far = spef.net("w_far_inv4_1");
+  ASSERT_NE(near, nullptr);
+  ASSERT_NE(far, nullptr);
+  ASSERT_EQ(near->resistors.size(), 1u);
+  EXPECT_NEAR(near->resistors[0].value, 500.0, 1e-9);
+  EXPECT_NEAR(near->total_cap, 0.5e-12, 1e-24);
+  ASSERT_EQ(far->resistors.size(), 2u);
+  EXPECT_NEAR(far->resistors[1].value, 500.0, 1e-9);
+  EXPECT_NEAR(far->total_cap, 1e-12, 1e-24);
+  EXPECT_EQ(far->connections.size(), 3u);
+  ASSERT_NE(spef.net("o_near_inv4_0p1_1"), nullptr);
+  ASSERT_NE(spef.net("o_far_inv4_1_2"), nullptr);
+  EXPECT_NEAR(spef.net("o_near_inv4_0p1_1")->total_cap, 10e-15, 1e-27);
+  EXPECT_NEAR(spef.net("o_far_inv4_1_2")->total_cap, 20e-15, 1e-27);
+  EXPECT_EQ(spef.net("o_near_inv4_0p1_2"), nullptr);
+
+  // each stage's own input slew
+  hop::Constraints sdc = hop::parse_sdc(hop::case_sdc(design), "pair.sdc");
+  EXPECT_EQ(sdc.input_transition("in_near_inv4_0p1", true), 0.1);
+  EXPECT_EQ(sdc.input_transition("in_far_inv4_0p1", false), 0.1);
+  EXPECT_EQ(sdc.input_transition("in_far_inv4_1", true), 1.0);
 }
 
 namespace {

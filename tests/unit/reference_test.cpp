@@ -5,7 +5,9 @@
 #include <cmath>
 #include <filesystem>
 #include <map>
+#include <set>
 #include <sstream>
+#include <tuple>
 
 #include "case_fixtures.h"
 #include "cases/case.h"
@@ -17,6 +19,7 @@
 #include "spice/kit.h"
 #include "spice/runner.h"
 #include "util/error.h"
+#include "verilog/verilog.h"
 
 namespace {
 
@@ -36,13 +39,13 @@ double spice_number(std::string text) {
 }
 
 // measurements of a made-up session: inverter, 1 ns edges, every sink settled
-std::map<std::string, double> session(double vdd) {
+std::map<std::string, double> session(double vdd, int slews = 2, int sinks = 4) {
   std::map<std::string, double> values;
-  for (int s = 1; s <= 2; ++s) {
+  for (int s = 1; s <= slews; ++s) {
     for (int e = 1; e <= 2; ++e) {
       std::string point = "_s" + std::to_string(s) + "_e" + std::to_string(e);
       values["pin" + point] = 400e-12;
-      for (int k = 1; k <= 4; ++k) {
+      for (int k = 1; k <= sinks; ++k) {
         std::string sink = point + "_k" + std::to_string(k);
         values["delay" + sink] = k * 1e-9;
         values["slew" + sink] = (e == 1 ? -1 : 1) * 4e-9;
@@ -57,7 +60,9 @@ std::map<std::string, double> session(double vdd) {
 
 TEST(Reference, DeckLineEqualsTheSpefLine) {
   hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
-  hop::SpiceJob job = hop::reference_job(design, design.drivers[0], line2k_window, ".param vdd=1.2\n", netlist, "cells", 1.2);
+  const hop::CaseNet& case_net = design.nets[0];
+  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window, ".param vdd=1.2\n",
+                                         netlist, "cells", 1.2);
 
   // deck: r<k> line_a line_b ohms, c<k> line_n 0 farads
   std::map<std::pair<int, int>, double> deck_resistors;
@@ -104,7 +109,9 @@ TEST(Reference, DeckLineEqualsTheSpefLine) {
 
 TEST(Reference, DeckLoopsOverSlewsInOneSession) {
   hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
-  hop::SpiceJob job = hop::reference_job(design, design.drivers[0], line2k_window, ".param vdd=1.2\n", netlist, "cells", 1.2);
+  const hop::CaseNet& case_net = design.nets[0];
+  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window, ".param vdd=1.2\n",
+                                         netlist, "cells", 1.2);
   EXPECT_NE(job.deck.find("set num_threads=1\n"), std::string::npos);
   EXPECT_NE(job.deck.find("alterparam slew=1e-10\nreset\n"), std::string::npos);
   EXPECT_NE(job.deck.find("alterparam slew=1e-09\nreset\n"), std::string::npos);
@@ -116,9 +123,11 @@ TEST(Reference, DeckLoopsOverSlewsInOneSession) {
 
 TEST(Reference, PortsOutsideTheArcFail) {
   hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
+  const hop::CaseNet& case_net = design.nets[0];
   std::string extra = ".subckt sg13g2_inv_4 Y A\n+ B VDD VSS\n.ends\n";
   EXPECT_EQ(hop::subckt_ports(extra, "sg13g2_inv_4", "x"), (std::vector<std::string>{"Y", "A", "B", "VDD", "VSS"}));
-  EXPECT_THROW(hop::reference_job(design, design.drivers[0], line2k_window, "", extra, "x", 1.2), hop::Error);
+  EXPECT_THROW(hop::reference_job(design, case_net, case_net.drivers[0], line2k_window, "", extra, "x", 1.2),
+               hop::Error);
   EXPECT_THROW(hop::subckt_ports(netlist, "sg13g2_buf_8", "x"), hop::Error);
 }
 
@@ -131,7 +140,8 @@ TEST(Reference, HeaderSupply) {
 
 TEST(Reference, RowsFromMeasurements) {
   hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
-  auto rows = hop::reference_rows(design, design.drivers[0], session(1.2), 1.2, "job");
+  const hop::CaseNet& case_net = design.nets[0];
+  auto rows = hop::reference_rows(design, case_net, case_net.drivers[0], session(1.2), 1.2, "job");
   ASSERT_EQ(rows.size(), 16u);
   EXPECT_EQ(rows[0].instance, "d_inv4_0p1");
   EXPECT_EQ(rows[0].output_edge, "fall");
@@ -150,11 +160,12 @@ TEST(Reference, RowsFromMeasurements) {
 
 TEST(Reference, MissingOrUnsettledPointsFail) {
   hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
+  const hop::CaseNet& case_net = design.nets[0];
 
   auto missing = session(1.2);
   missing.erase("delay_s2_e1_k3");
   try {
-    hop::reference_rows(design, design.drivers[0], missing, 1.2, "job");
+    hop::reference_rows(design, case_net, case_net.drivers[0], missing, 1.2, "job");
     FAIL() << "a missing measurement passed";
   } catch (const hop::Error& e) {
     EXPECT_NE(std::string(e.what()).find("delay_s2_e1_k3"), std::string::npos) << e.what();
@@ -164,9 +175,9 @@ TEST(Reference, MissingOrUnsettledPointsFail) {
   // just outside and just inside 1% of the rail before the next edge
   auto unsettled = session(1.2);
   unsettled["final_s1_e1_k4"] = 0.0121;
-  EXPECT_THROW(hop::reference_rows(design, design.drivers[0], unsettled, 1.2, "job"), hop::Error);
+  EXPECT_THROW(hop::reference_rows(design, case_net, case_net.drivers[0], unsettled, 1.2, "job"), hop::Error);
   unsettled["final_s1_e1_k4"] = 0.0119;
-  EXPECT_NO_THROW(hop::reference_rows(design, design.drivers[0], unsettled, 1.2, "job"));
+  EXPECT_NO_THROW(hop::reference_rows(design, case_net, case_net.drivers[0], unsettled, 1.2, "job"));
 
   // both input edges moving the output the same way
   auto same = session(1.2);
@@ -174,11 +185,11 @@ TEST(Reference, MissingOrUnsettledPointsFail) {
     same["slew_s1_e2_k" + std::to_string(k)] = -4e-9;
     same["final_s1_e2_k" + std::to_string(k)] = 0;
   }
-  EXPECT_THROW(hop::reference_rows(design, design.drivers[0], same, 1.2, "job"), hop::Error);
+  EXPECT_THROW(hop::reference_rows(design, case_net, case_net.drivers[0], same, 1.2, "job"), hop::Error);
 
   auto not_finite = session(1.2);
   not_finite["slew_s1_e1_k1"] = std::nan("");
-  EXPECT_THROW(hop::reference_rows(design, design.drivers[0], not_finite, 1.2, "job"), hop::Error);
+  EXPECT_THROW(hop::reference_rows(design, case_net, case_net.drivers[0], not_finite, 1.2, "job"), hop::Error);
 }
 
 namespace {
@@ -228,31 +239,33 @@ const hop::Table2 fall_table = transitions({1, 2, 1, 2});
 
 TEST(Reference, WindowAndTimingByHand) {
   hop::Case design = hop::parse_case(small_case, "small.toml");
+  const hop::CaseNet& case_net = design.nets[0];
   hop::Library library = timing_library("negative_unate", rise_table, fall_table);
 
   // node capacitances 0.25, 0.51 and 0.26 pF, so the far end's Elmore delay is
   // 500 (0.77 + 0.26) pF = 515 ps
-  hop::SettlingWindow window = hop::settling_window(design, design.drivers[0], library);
+  hop::SettlingWindow window = hop::settling_window(design, case_net, case_net.drivers[0], library);
   EXPECT_NEAR(window.after_rise, 8 * (1.52e-9 + 515e-12), 1e-15);
   EXPECT_NEAR(window.after_fall, 8 * (4.52e-9 + 515e-12), 1e-15);
 
   // 1 ns slew, so each ramp lasts 1/0.6 ns
-  hop::DeckTiming timing = hop::deck_timing(design, window);
+  hop::DeckTiming timing = hop::deck_timing(design, case_net, window);
   EXPECT_NEAR(timing.first_edge, 0.2e-9, 1e-18);
   EXPECT_NEAR(timing.second_edge, 18.146667e-9, 1e-15);
   EXPECT_NEAR(timing.settled, 60.093333e-9, 1e-15);
   EXPECT_NEAR(timing.stop, 60.193333e-9, 1e-15);
 
-  EXPECT_THROW(hop::deck_timing(design, {0, window.after_fall}), hop::Error);
-  EXPECT_THROW(hop::deck_timing(design, {window.after_rise, std::nan("")}), hop::Error);
+  EXPECT_THROW(hop::deck_timing(design, case_net, {0, window.after_fall}), hop::Error);
+  EXPECT_THROW(hop::deck_timing(design, case_net, {window.after_rise, std::nan("")}), hop::Error);
 }
 
 TEST(Reference, WindowTakesTheWorstEdgeAndSlew) {
   hop::Case design = hop::parse_case(small_case, "small.toml");
+  const hop::CaseNet& case_net = design.nets[0];
   const double short_window = 8 * (1.52e-9 + 515e-12);
   const double long_window = 8 * (4.52e-9 + 515e-12);
   auto window = [&](const std::string& sense, const hop::Table2& rise, const hop::Table2& fall) {
-    return hop::settling_window(design, design.drivers[0], timing_library(sense, rise, fall));
+    return hop::settling_window(design, case_net, case_net.drivers[0], timing_library(sense, rise, fall));
   };
 
   // the slower edge at the first slew or at the second
@@ -275,10 +288,91 @@ TEST(Reference, WindowTakesTheWorstEdgeAndSlew) {
   }
 }
 
+TEST(Reference, EachNetHasItsOwnWindowAndDeck) {
+  hop::Case design = hop::parse_case(two_net_case, "pair.toml");
+  const hop::CaseNet& near = design.nets[0];
+  const hop::CaseNet& far = design.nets[1];
+  hop::Library library = timing_library("negative_unate", rise_table, fall_table);
+
+  // near: 0.51 pF in all, so 1.01 ns falling and 2.01 ns rising at 0.1 ns, and the far end's Elmore
+  // delay is 500 (0.25 + 0.01) pF = 130 ps; far is small_case with 20 fF loads, which the window ignores
+  hop::SettlingWindow near_window = hop::settling_window(design, near, near.drivers[0], library);
+  EXPECT_NEAR(near_window.after_rise, 8 * (1.01e-9 + 130e-12), 1e-15);
+  EXPECT_NEAR(near_window.after_fall, 8 * (2.01e-9 + 130e-12), 1e-15);
+  hop::SettlingWindow far_window = hop::settling_window(design, far, far.drivers[0], library);
+  EXPECT_NEAR(far_window.after_rise, 8 * (1.52e-9 + 515e-12), 1e-15);
+  EXPECT_NEAR(far_window.after_fall, 8 * (4.52e-9 + 515e-12), 1e-15);
+
+  // near's ramp is its own 0.1 ns slew over 0.6
+  hop::DeckTiming timing = hop::deck_timing(design, near, near_window);
+  EXPECT_NEAR(timing.second_edge, 9.486667e-9, 1e-15);
+  EXPECT_NEAR(timing.stop, 26.873333e-9, 1e-15);
+
+  hop::SpiceJob near_job =
+      hop::reference_job(design, near, near.drivers[0], near_window, ".param vdd=1.2\n", netlist, "cells", 1.2);
+  hop::SpiceJob far_job =
+      hop::reference_job(design, far, far.drivers[0], far_window, ".param vdd=1.2\n", netlist, "cells", 1.2);
+  EXPECT_EQ(near_job.name, "pair_near_sg13g2_inv_4");
+  EXPECT_EQ(far_job.name, "pair_far_sg13g2_inv_4");
+  EXPECT_EQ(near_job.deck.rfind("* pair net near reference, sg13g2_inv_4\n", 0), 0u);
+  EXPECT_EQ(far_job.deck.rfind("* pair net far reference, sg13g2_inv_4\n", 0), 0u);
+
+  // one segment of 500 Ohm and one receiver on near, two of each on far, each with its own load
+  EXPECT_NE(near_job.deck.find("r1 line_0 line_1 500\n"), std::string::npos);
+  EXPECT_EQ(near_job.deck.find("line_2"), std::string::npos);
+  EXPECT_NE(near_job.deck.find("xreceiver1 out_1 line_1 vdd 0 sg13g2_inv_4\ncload1 out_1 0 0.01p\n"),
+            std::string::npos);
+  EXPECT_EQ(near_job.deck.find("xreceiver2"), std::string::npos);
+  EXPECT_NE(far_job.deck.find("r2 line_1 line_2 500\n"), std::string::npos);
+  EXPECT_NE(far_job.deck.find("xreceiver2 out_2 line_2 vdd 0 sg13g2_inv_4\ncload2 out_2 0 0.02p\n"),
+            std::string::npos);
+
+  // near's one slew and its own stop time; far loops over both of its slews
+  EXPECT_NE(near_job.deck.find("tran 1p 2.68733e-08 "), std::string::npos);
+  EXPECT_NE(near_job.deck.find("alterparam slew=1e-10\n"), std::string::npos);
+  EXPECT_EQ(near_job.deck.find("alterparam slew=1e-09\n"), std::string::npos);
+  EXPECT_NE(far_job.deck.find("alterparam slew=1e-09\n"), std::string::npos);
+}
+
+TEST(Reference, RowsOfTwoNetsJoinTheNetlist) {
+  hop::Case design = hop::parse_case(two_net_case, "pair.toml");
+  const hop::CaseNet& near = design.nets[0];
+  const hop::CaseNet& far = design.nets[1];
+
+  auto near_rows = hop::reference_rows(design, near, near.drivers[0], session(1.2, 1, 1), 1.2, "near");
+  auto far_rows = hop::reference_rows(design, far, far.drivers[0], session(1.2, 2, 2), 1.2, "far");
+  ASSERT_EQ(near_rows.size(), 2u);
+  ASSERT_EQ(far_rows.size(), 8u);
+  EXPECT_EQ(near_rows[0].instance, "d_near_inv4_0p1");
+  EXPECT_EQ(near_rows[1].sink, "r_near_inv4_0p1_1/A");
+  EXPECT_EQ(far_rows[0].instance, "d_far_inv4_0p1");
+  EXPECT_EQ(far_rows[7].instance, "d_far_inv4_1");
+  EXPECT_EQ(far_rows[7].sink, "r_far_inv4_1_2/A");
+  EXPECT_DOUBLE_EQ(far_rows[7].input_slew_ps, 1000);
+
+  // the compare joins on instance, edge and sink, all of which must be the netlist's own names
+  hop::Netlist netlist = hop::parse_verilog(hop::case_verilog(design), "pair.v");
+  std::set<std::tuple<std::string, std::string, std::string>> keys;
+  auto rows = near_rows;
+  rows.insert(rows.end(), far_rows.begin(), far_rows.end());
+  for (const auto& row : rows) {
+    EXPECT_NE(netlist.top().instance(row.instance), nullptr) << row.instance;
+    const std::string receiver = row.sink.substr(0, row.sink.find('/'));
+    EXPECT_NE(netlist.top().instance(receiver), nullptr) << row.sink;
+    EXPECT_TRUE(keys.insert({row.instance, row.output_edge, row.sink}).second) << row.instance << " " << row.sink;
+  }
+
+  // near's session holds one slew and one sink, too few for far
+  std::string message =
+      hop::error_message([&] { hop::reference_rows(design, far, far.drivers[0], session(1.2, 1, 1), 1.2, "far"); });
+  EXPECT_NE(message.find("r_far_inv4_0p1_2/A"), std::string::npos) << message;
+}
+
 TEST(Reference, WindowNeedsTheDriversTables) {
   hop::Case design = hop::parse_case(small_case, "small.toml");
+  const hop::CaseNet& case_net = design.nets[0];
   auto message = [&](const hop::Library& library) {
-    return hop::error_message([&] { hop::settling_window(design, design.drivers[0], library); });
+    return hop::error_message([&] { hop::settling_window(design, case_net, case_net.drivers[0], library); });
   };
 
   hop::Library other = timing_library("negative_unate", rise_table, fall_table);
@@ -300,7 +394,8 @@ TEST(Reference, WindowNeedsTheDriversTables) {
 
   // the total 1.02 pF just inside and just past twice the last load index
   hop::Table2 inside = transitions({2, 3, 4, 5}, 0.51e-12 * (1 + 1e-6));
-  EXPECT_NO_THROW(hop::settling_window(design, design.drivers[0], timing_library("negative_unate", inside, inside)));
+  EXPECT_NO_THROW(
+      hop::settling_window(design, case_net, case_net.drivers[0], timing_library("negative_unate", inside, inside)));
   hop::Table2 past = transitions({2, 3, 4, 5}, 0.51e-12 * (1 - 1e-6));
   EXPECT_NE(message(timing_library("negative_unate", past, past)).find("rise_transition of sg13g2_inv_4"),
             std::string::npos);
@@ -357,13 +452,14 @@ class SlowDriver : public ::testing::Test {
   void TearDown() override { fs::remove_all(folder_); }
 
   std::vector<hop::ReferenceRow> rows(const hop::SettlingWindow& window) {
-    const hop::CaseDriver& driver = design_.drivers[0];
+    const hop::CaseNet& net = design_.nets[0];
+    const hop::CaseDriver& driver = net.drivers[0];
     const double vdd = hop::corner_vdd("typ");
     const std::string header = hop::kit_model_header("typ") + ".param vdd=1.2\n";
     hop::SpiceJob job =
-        hop::reference_job(design_, driver, window, header, hop::kit_cell_netlist(driver.cell), "the kit", vdd);
+        hop::reference_job(design_, net, driver, window, header, hop::kit_cell_netlist(driver.cell), "the kit", vdd);
     auto results = hop::run_spice({job}, options_);
-    return hop::reference_rows(design_, driver, hop::parse_measurements(results.at(0).output, job.name), vdd,
+    return hop::reference_rows(design_, net, driver, hop::parse_measurements(results.at(0).output, job.name), vdd,
                                job.name);
   }
 
@@ -376,7 +472,7 @@ class SlowDriver : public ::testing::Test {
 
 TEST_F(SlowDriver, SettlesInTheComputedWindowOnly) {
   hop::Library library = hop::read_liberty(std::string(HOP_SOURCE_DIR) + "/liberty/hopdelay_typ.lib");
-  hop::SettlingWindow window = hop::settling_window(design_, design_.drivers[0], library);
+  hop::SettlingWindow window = hop::settling_window(design_, design_.nets[0], design_.nets[0].drivers[0], library);
   EXPECT_EQ(rows(window).size(), 8u);
 
   // every sink came within 1% of its rail 18.46 ns after the rising input ramp and 27.30 ns after the
