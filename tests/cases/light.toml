@@ -1,0 +1,95 @@
+# light resistive nets under 0.1 pF for both cells, fast and slow inputs: the W1 net (10 kOhm, 0.1 pF),
+# a 2 kOhm 0.05 pF net, a 1 Ohm 0.01 pF net and a nearly lumped 50 Ohm 0.02 pF net
+name = "light"
+
+[[net]]
+name = "w1"
+input_slews_ns = [0.01, 0.03, 1.0, 4.0]
+
+[net.line]
+resistance_ohm = 10000
+capacitance_pf = 0.1
+segments = 40
+taps = ["1/20", "1"]
+
+[net.receivers]
+load_pf = 0.01
+
+[[net.driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+
+[[net.driver]]
+cell = "sg13g2_buf_8"
+input = "A"
+output = "X"
+
+[[net]]
+name = "r2k"
+input_slews_ns = [0.01, 0.03, 1.0, 4.0]
+
+[net.line]
+resistance_ohm = 2000
+capacitance_pf = 0.05
+segments = 20
+taps = ["1/20", "1"]
+
+[net.receivers]
+load_pf = 0.01
+
+[[net.driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+
+[[net.driver]]
+cell = "sg13g2_buf_8"
+input = "A"
+output = "X"
+
+[[net]]
+name = "r1"
+input_slews_ns = [0.01, 0.03, 1.0, 4.0]
+
+[net.line]
+resistance_ohm = 1
+capacitance_pf = 0.01
+segments = 4
+taps = ["1"]
+
+[net.receivers]
+load_pf = 0.01
+
+[[net.driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+
+[[net.driver]]
+cell = "sg13g2_buf_8"
+input = "A"
+output = "X"
+
+[[net]]
+name = "lumped"
+input_slews_ns = [0.01, 0.03, 1.0, 4.0]
+
+[net.line]
+resistance_ohm = 50
+capacitance_pf = 0.02
+segments = 4
+taps = ["1"]
+
+[net.receivers]
+load_pf = 0.01
+
+[[net.driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+
+[[net.driver]]
+cell = "sg13g2_buf_8"
+input = "A"
+output = "X"
