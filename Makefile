@@ -2,7 +2,7 @@ BUILD := build/cmake
 HOP := $(BUILD)/hopdelay
 JOBS ?= $(shell nproc)
 CORNER ?= typ
-CASES ?= line2k line100 short
+CASES ?= line2k line100 short light
 LIB := build/lib/$(CORNER)/hopdelay_$(CORNER).lib
 APT_PACKAGES := cmake g++ make pkg-config rsync git patch python3 ccache libgtest-dev libeigen3-dev libtomlplusplus-dev \
 	libcli11-dev libssl-dev libfmt-dev

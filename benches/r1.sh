@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# bench r1: HopDelay against ngspice on line2k, line100 and short for one driver cell, run by signoff
+# bench r1: HopDelay against ngspice on line2k, line100, short and light for one driver cell, run by signoff
 # from the project root
 set -euo pipefail
 
@@ -13,7 +13,7 @@ done
 
 hopdelay=${HOPDELAY:-build/cmake/hopdelay}
 library=build/lib/$SIGNOFF_CORNER/hopdelay_$SIGNOFF_CORNER.lib
-lines="line2k line100 short"
+lines="line2k line100 short light"
 out=$SIGNOFF_DIR/r1
 mkdir -p "$out"
 
