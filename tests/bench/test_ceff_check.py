@@ -506,6 +506,17 @@ class BuildArcTest(unittest.TestCase):
         with self.assertRaisesRegex(check.CheckError, "net v is not in the SPEF"):
             check.build_arc(group(net="v"), self.spef, self.library)
 
+    def test_each_arc_takes_its_own_net_of_a_case_with_several(self):
+        spef = check.parse_spef(os.path.join(ROOT, "tests", "cases", "light", "design.spef"))
+        w1 = group(instance="d_w1_inv4_0p01", net="w_w1_inv4_0p01",
+                   sinks=["r_w1_inv4_0p01_1/A", "r_w1_inv4_0p01_2/A"])
+        r1 = group(instance="d_r1_inv4_0p01", net="w_r1_inv4_0p01", sinks=["r_r1_inv4_0p01_1/A"])
+        # 0.1 pF with two receivers of 12.7 fF, and 0.01 pF with one
+        self.assertAlmostEqual(check.build_arc(w1, spef, self.library).moments[0] / 0.1254e-12, 1.0, delta=1e-12)
+        self.assertAlmostEqual(check.build_arc(r1, spef, self.library).moments[0] / 0.0227e-12, 1.0, delta=1e-12)
+        with self.assertRaisesRegex(check.CheckError, "SPEF driver d_r2k_inv4_0p01:Y is not d_r1_inv4_0p01:Y"):
+            check.build_arc(dict(r1, net="w_r2k_inv4_0p01"), spef, self.library)
+
 
 CSV_HEADER = ("instance,cell,related_pin,pin,output_edge,input_slew_ps,net,sink,ceff_ff,iopath_ps,t50_ps,"
               "driver_pin_ps,sink_delay_ps,sink_slew_ps,interconnect_ps\n")
