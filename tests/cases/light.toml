@@ -1,5 +1,4 @@
-# light resistive nets under 0.1 pF for both cells, fast and slow inputs: the W1 net (10 kOhm, 0.1 pF),
-# a 2 kOhm 0.05 pF net, a 1 Ohm 0.01 pF net and a nearly lumped 50 Ohm 0.02 pF net
+# light resistive nets under 0.1 pF, the W1 net of the design review (10 kOhm, 0.1 pF, tap at 1/20) among them
 name = "light"
 
 [[net]]
