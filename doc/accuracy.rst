@@ -6,7 +6,7 @@ Every figure below names the run that made it. Errors are 100 (HopDelay - ngspic
 Bench r1
 --------
 
-Bench r1 runs every driver cell on line2k, line100 and short. The figures below come from ``.ci/run`` on a clean clone of commit 7cfc185, restricted to two cores, which runs ``make check``. Its ``make compare`` step joined HopDelay's CSV with ``hopdelay reference`` on the three lines (56 sinks), and ``signoff run signoff/hopdelay.toml`` ran the bench r1 rows on signoff's own header and netlist with the same worst figures. Each entry is the signed worst error of its cell and output edge, over both input slews and every tap.
+Bench r1 runs every driver cell on line2k, line100, short and light. The figures below for the three lines come from ``.ci/run`` on a clean clone of commit 7cfc185, before light was a case, restricted to two cores, which runs ``make check``. Its ``make compare`` step joined HopDelay's CSV with ``hopdelay reference`` on the three lines (56 sinks), and ``signoff run signoff/hopdelay.toml`` ran the bench r1 rows on signoff's own header and netlist with the same worst figures. Each entry is the signed worst error of its cell and output edge, over both input slews and every tap.
 
 =======  ==============  =====  ===========  =========  ======  ============
 line     cell            edge   stage delay  sink slew  iopath  interconnect
@@ -43,10 +43,51 @@ drive_weak          r1_inv_4_stage_delay     18.17
 
 signoff's own checks passed in that run: liberty, logic, arcs (24 items), reference (median 7.54% against the kit's typical tables over 412 entries, bound 25%) and rebuilt.
 
+Light case
+----------
+
+The light case (tests/cases/light.toml) holds four light resistive nets under 0.1 pF. Among them is the W1 net of the design review (doc/design_review.rst), 10 kOhm and 0.1 pF with a tap at 1/20. Each net is driven by sg13g2_inv_4 and by sg13g2_buf_8 at input slews of 0.01, 0.03, 1 and 4 ns, with a receiver of the driver's own cell and 10 fF load at each tap.
+
+======  ========  ========  ========  =========
+net     R         C         segments  taps
+======  ========  ========  ========  =========
+w1      10 kOhm   0.1 pF    40        1/20, 1
+r2k     2 kOhm    0.05 pF   20        1/20, 1
+r1      1 Ohm     0.01 pF   4         1
+lumped  50 Ohm    0.02 pF   4         1
+======  ========  ========  ========  =========
+
+The figures below come from ``make cases delay reference compare CASES="line2k line100 short light" JOBS=3`` at commit dc99f45, with build/lib/typ/hopdelay_typ.lib from ``make lib`` equal to liberty/hopdelay_typ.lib. In this run every sink is still loaded by its receiver pin's fixed Liberty capacitance. Each entry is the signed worst error of the net, cell and output edge over the four input slews and the net's taps, and the point of that worst follows in parentheses (input slew in ns, tap, HopDelay against ngspice in ps).
+
+======  ==============  =====  ====================================  ====================================
+net     cell            edge   stage delay                           sink slew
+======  ==============  =====  ====================================  ====================================
+w1      sg13g2_inv_4    fall   +5.65 (0.03, 1/20, 40.5 / 38.2)       -18.22 (0.03, 1/20, 64.9 / 79.4)
+w1      sg13g2_inv_4    rise   +7.83 (0.01, 1/20, 39.9 / 36.8)       -10.57 (0.03, 1/20, 97.0 / 108.4)
+w1      sg13g2_buf_8    fall   +2.41 (0.01, 1, 522.0 / 509.8)        -4.64 (4, 1, 703.2 / 737.5)
+w1      sg13g2_buf_8    rise   +2.06 (0.01, 1, 522.3 / 511.8)        -9.11 (0.01, 1/20, 57.8 / 63.6)
+r2k     sg13g2_inv_4    fall   +5.84 (0.01, 1, 96.2 / 90.9)          -13.83 (0.03, 1, 113.5 / 131.7)
+r2k     sg13g2_inv_4    rise   +7.07 (0.01, 1/20, 39.6 / 36.8)       -11.71 (0.01, 1, 134.6 / 152.4)
+r2k     sg13g2_buf_8    fall   +2.98 (0.01, 1, 119.2 / 115.7)        -5.11 (1, 1, 110.2 / 116.1)
+r2k     sg13g2_buf_8    rise   +3.14 (0.01, 1, 114.9 / 111.4)        -7.49 (0.01, 1, 100.4 / 108.5)
+r1      sg13g2_inv_4    fall   +6.19 (1, 1, 171.0 / 161.1)           -7.27 (4, 1, 410.3 / 442.4)
+r1      sg13g2_inv_4    rise   +7.10 (1, 1, 161.3 / 150.6)           -7.96 (1, 1, 172.5 / 187.5)
+r1      sg13g2_buf_8    fall   -0.79 (4, 1, 379.4 / 382.5)           +4.00 (0.01, 1, 20.7 / 19.1)
+r1      sg13g2_buf_8    rise   +0.91 (4, 1, 432.4 / 428.5)           +4.31 (4, 1, 123.8 / 118.7)
+lumped  sg13g2_inv_4    fall   +4.17 (1, 1, 203.2 / 195.1)           -5.50 (1, 1, 180.5 / 191.0)
+lumped  sg13g2_inv_4    rise   +5.56 (0.01, 1, 34.8 / 32.5)          -6.09 (1, 1, 195.2 / 207.8)
+lumped  sg13g2_buf_8    fall   -0.84 (4, 1, 391.0 / 394.3)           +3.93 (0.01, 1, 24.5 / 22.9)
+lumped  sg13g2_buf_8    rise   +0.70 (4, 1, 444.4 / 441.3)           +4.50 (4, 1, 129.1 / 123.5)
+======  ==============  =====  ====================================  ====================================
+
+Against the 5% gate, sg13g2_inv_4 misses in stage delay on every net except lumped falling, and in sink slew on every net. sg13g2_buf_8 stays within 5% in stage delay everywhere and misses in sink slew on w1 rising and on both edges of r2k. The worst of the case lie at w1's 1/20 tap with sg13g2_inv_4, +7.83% in stage delay and -18.22% in sink slew. The three lines kept the figures of the Bench r1 table above. benches/r1.sh, run by hand at commit 06096e2 with the kit's typical header and cell netlists in place of signoff's, printed stage delay and sink slew figures of 7.8250 and 18.2206 for sg13g2_inv_4 and 3.1371 and 9.1093 for sg13g2_buf_8, so the r1 stage delay and sink slew rows fail their gate of 5 on light, except r1_buf_8_stage_delay.
+
+``hopdelay reference`` ran the eight sessions of light in 28.9 s with three workers. Called with one worker and one cell, as bench r1 calls it, it took 27.1 s for sg13g2_inv_4 and 39.8 s for sg13g2_buf_8 from an empty cache. benches/ceff_check.py, called as bench r1 calls it on light alone, gave a ceff_delay_error_pct of 0.0011 (sg13g2_inv_4) and 0.0009 (sg13g2_buf_8).
+
 Second Ceff
 -----------
 
-The spec rows r1_inv_4_ceff and r1_buf_8_ceff hold HopDelay's D(s, Ceff) against a second Ceff, which benches/ceff_check.py computes for every driver arc of the cell on line2k, line100 and short. The script shares only its inputs with HopDelay: the written library, the SPEF, and HopDelay's delay CSV, which names the arcs and their input slews and holds the values that are compared. Its SPEF and Liberty readers, pi model, table look-up and Ceff loop are its own. The loop is the one in doc/method.rst, started at C1 + C2 or at the tables' last load index when that is smaller. HopDelay started at C1 + C2 itself until commit c95f5e8. The converged ramp of each arc then drives the script's pi model in ngspice, and the charge delivered from the ramp start to t50 is compared with the closed form.
+The spec rows r1_inv_4_ceff and r1_buf_8_ceff hold HopDelay's D(s, Ceff) against a second Ceff, which benches/ceff_check.py computes for every driver arc of the cell on line2k, line100, short and light. The script shares only its inputs with HopDelay: the written library, the SPEF, and HopDelay's delay CSV, which names the arcs and their input slews and holds the values that are compared. Its SPEF and Liberty readers, pi model, table look-up and Ceff loop are its own. The loop is the one in doc/method.rst, started at C1 + C2 or at the tables' last load index when that is smaller. HopDelay started at C1 + C2 itself until commit c95f5e8. The converged ramp of each arc then drives the script's pi model in ngspice, and the charge delivered from the ramp start to t50 is compared with the closed form.
 
 =====================  =========================================================  =================
 figure                 worst over the cell's arcs                                 gate

@@ -3,8 +3,8 @@ Reference
 
 ``hopdelay reference`` times every stage of a case in ngspice on the kit's transistor netlists and
 writes one row for every sink, which ``hopdelay compare`` joins with HopDelay's own CSV. Each driver
-cell of the case gets one ngspice session. The models are loaded once and the session loops over the
-case's input slews with ``alterparam`` and ``reset``.
+cell of each net of the case gets one ngspice session. The models are loaded once and the session
+loops over the net's input slews with ``alterparam`` and ``reset``.
 
 ::
 
@@ -26,6 +26,53 @@ option         meaning
 ``--cache``    result cache, by default ``build/cache``
 =============  =====================================================================
 
+Case file
+---------
+
+A case file (``tests/cases/NAME.toml``) holds one or more nets. ``hopdelay cases`` writes them as
+design.v, design.spef and design.sdc under ``tests/cases/NAME/``, and ``hopdelay reference`` times
+the same nets. The first line of each written file names the generator and the case file. A net is
+a uniform line of pi segments with a receiver of the driver's own cell at every tap. Each of its
+drivers is placed once for every input slew, and each of these stages has its own input port, line
+and receivers.
+
+The file gives the case's ``name``, which becomes the Verilog module and the SPEF design. A case of
+one net may give that net's keys at the top level (line2k, line100 and short do). A case of several
+nets gives one ``[[net]]`` table for each, with the tables inside written as ``[net.line]``,
+``[net.receivers]`` and ``[[net.driver]]``. The two forms are never mixed in one file.
+
+======================  ========================================================================
+key of a net            meaning
+======================  ========================================================================
+``name``                only in ``[[net]]``: a letter followed by letters and digits, unique in the case
+``input_slews_ns``      input slews, 20% to 80%, in ns
+``line``                ``resistance_ohm``, ``capacitance_pf``, ``segments``, and ``taps`` as
+                        fractions of the length (``"1/20"``, ``"1"``), each on a node
+``receivers``           ``load_pf``, the capacitor on each receiver's output
+``driver``              one table per cell: ``cell``, the arc's ``input`` and ``output`` pins, and
+                        ``side_inputs`` tied to 0 or 1
+======================  ========================================================================
+
+Stage names are built from the cell without its ``sg13g2_`` prefix and underscores and from the
+input slew with ``p`` for the decimal point. A named net's stages carry the net's name in front.
+Because a net name holds no underscore, stages of two nets never share a name.
+
+=================  ==========================  ==============================
+object             line2k                      light, net w1
+=================  ==========================  ==============================
+input port         ``in_inv4_0p1``             ``in_w1_inv4_0p01``
+driver instance    ``d_inv4_0p1``              ``d_w1_inv4_0p01``
+line net           ``w_inv4_0p1``              ``w_w1_inv4_0p01``
+receiver k         ``r_inv4_0p1_k``            ``r_w1_inv4_0p01_k``
+load net k         ``o_inv4_0p1_k``            ``o_w1_inv4_0p01_k``
+=================  ==========================  ==============================
+
+An unknown or missing key, a net key at the top level beside ``[[net]]``, an empty ``net`` list,
+two nets of one name, a tap that falls between nodes and two stages of one name are errors that give
+the file and line. With ``--lib``, ``hopdelay cases`` checks every stage of every net against the
+library's index ranges: the input slew, the net's total capacitance as the largest Ceff, and the
+predicted slew at each sink.
+
 Deck
 ----
 
@@ -33,7 +80,7 @@ The model header and the cell netlist are written beside the deck as ``header.sp
 ``cells.spice``. The driver's side inputs are tied to the levels that the case gives. The line is
 written element for element as in the case's SPEF, in pi segments with half a segment's capacitance
 at each end. A receiver of the driver's own cell is placed at every tap on the same input pin, and
-its output drives a capacitor of the case's ``load_pf``.
+its output drives a capacitor of the net's ``load_pf``.
 
 In one transient per input slew the input rises and then falls. Each ramp runs from rail to rail in
 slew / 0.6, so its 20% to 80% time equals the slew. The maximum step is the ramp divided by 33, and
@@ -50,7 +97,7 @@ column             measured
 Settling window
 ---------------
 
-The rising input starts at 0.2 ns. Each input edge is followed by the ramp of the case's slowest
+The rising input starts at 0.2 ns. Each input edge is followed by the ramp of the net's slowest
 input slew and then by a settling window, after which the next edge starts or the run stops. The
 window is
 
@@ -67,9 +114,9 @@ the line's RC alone would be far too short. No case sets a settling time by hand
 
 The output edge after each input edge is the one that the arc's timing_sense gives, and a non-unate
 arc takes the slower of its two edges. All input slews share the deck's edge times, so each input
-edge takes its largest window over the case's slews. A driver cell, pin, arc or transition table
-that the library lacks is an error naming the library, and so is a look-up beyond twice the last
-index.
+edge takes its largest window over the net's slews. Each net has its own deck and window. A driver
+cell, pin, arc or transition table that the library lacks is an error naming the library, and so is
+a look-up beyond twice the last index.
 
 The window only sets the length of the run. Each sink's voltage is read when the window of its edge
 ends, and a sink more than 1% of the supply away from its rail is an error for that point. A missing or non-finite measurement is an error as well,

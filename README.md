@@ -8,8 +8,8 @@ Two commands set up a fresh machine and run everything. Both install missing apt
 
 | command | what it does |
 |---|---|
-| `make run` | builds, characterises the typical library if it is missing, writes the line2k, line100 and short cases, runs HopDelay and the ngspice reference on them and prints the side-by-side table with error histograms |
-| `make check` | builds, runs every unit test, characterises the typical library afresh, regenerates the cases and fails on any difference, prints the side-by-side table of the three cases, reads every written file in OpenSTA, and runs `signoff run signoff/hopdelay.toml` |
+| `make run` | builds, characterises the typical library if it is missing, writes the line2k, line100, short and light cases, runs HopDelay and the ngspice reference on them and prints the side-by-side table with error histograms |
+| `make check` | builds, runs every unit test, characterises the typical library afresh, regenerates the cases and fails on any difference, prints the side-by-side table of the four cases, reads every written file in OpenSTA, and runs `signoff run signoff/hopdelay.toml` |
 
 The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool and is needed by `make check`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every part of the specification not built yet.
 
