@@ -82,7 +82,7 @@ lumped  sg13g2_buf_8    rise   +0.70 (4, 1, 444.4 / 441.3)           +4.50 (4, 1
 
 Against the 5% gate, sg13g2_inv_4 misses in stage delay on every net except lumped falling, and in sink slew on every net. sg13g2_buf_8 stays within 5% in stage delay everywhere and misses in sink slew on w1 rising and on both edges of r2k. The worst of the case lie at w1's 1/20 tap with sg13g2_inv_4, +7.83% in stage delay and -18.22% in sink slew. The three lines kept the figures of the Bench r1 table above. benches/r1.sh, run by hand at commit 06096e2 with the kit's typical header and cell netlists in place of signoff's, printed stage delay and sink slew figures of 7.8250 and 18.2206 for sg13g2_inv_4 and 3.1371 and 9.1093 for sg13g2_buf_8, so the r1 stage delay and sink slew rows fail their gate of 5 on light, except r1_buf_8_stage_delay.
 
-``hopdelay reference`` ran the eight sessions of light in 28.9 s with three workers. Called with one worker and one cell, as bench r1 calls it, it took 27.1 s for sg13g2_inv_4 and 39.8 s for sg13g2_buf_8 from an empty cache. benches/ceff_check.py, called as bench r1 calls it on light alone, gave a ceff_delay_error_pct of 0.0011 (sg13g2_inv_4) and 0.0009 (sg13g2_buf_8).
+``hopdelay reference`` ran the eight sessions of light in 28.9 s with three workers. Called with one worker and one cell, as bench r1 calls it, it took 27.1 s for sg13g2_inv_4 and 39.8 s for sg13g2_buf_8 from an empty cache. The reference's time step was checked on w1 with sg13g2_inv_4 alone. Its deck from ``hopdelay reference`` at commit 0b5548b was run again in ngspice with the print step halved and every maximum step divided by four, and no crossing or slew moved by more than 1.32 ps (0.49%, the 1/20 tap's slew at a 1 ns input). The 0.01 and 0.03 ns points moved by at most 0.04 ps. benches/ceff_check.py, called as bench r1 calls it on light alone, gave a ceff_delay_error_pct of 0.0011 (sg13g2_inv_4) and 0.0009 (sg13g2_buf_8).
 
 Second Ceff
 -----------
