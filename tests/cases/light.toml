@@ -1,4 +1,4 @@
-# light resistive nets under 0.1 pF, the W1 net of the design review (10 kOhm, 0.1 pF, tap at 1/20) among them
+# light resistive nets, four under 0.1 pF with the W1 net of the design review (10 kOhm, 0.1 pF, tap at 1/20) among them
 name = "light"
 
 [[net]]
@@ -79,6 +79,31 @@ resistance_ohm = 50
 capacitance_pf = 0.02
 segments = 4
 taps = ["1"]
+
+[net.receivers]
+load_pf = 0.01
+
+[[net.driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+
+[[net.driver]]
+cell = "sg13g2_buf_8"
+input = "A"
+output = "X"
+
+# 1.45 kOhm and 0.2 pF, above the others: sg13g2_buf_8's sink slew missed 5% on such a net at a 0.7 ns
+# input when every receiver was a fixed capacitance
+[[net]]
+name = "r1k45"
+input_slews_ns = [0.03, 0.7, 4.0]
+
+[net.line]
+resistance_ohm = 1450
+capacitance_pf = 0.2
+segments = 20
+taps = ["1/20", "1/4", "1"]
 
 [net.receivers]
 load_pf = 0.01

@@ -207,6 +207,60 @@
 *190 w_lumped_buf8_4
 *191 r_lumped_buf8_4_1
 *192 o_lumped_buf8_4_1
+*193 in_r1k45_inv4_0p03
+*194 d_r1k45_inv4_0p03
+*195 w_r1k45_inv4_0p03
+*196 r_r1k45_inv4_0p03_1
+*197 o_r1k45_inv4_0p03_1
+*198 r_r1k45_inv4_0p03_2
+*199 o_r1k45_inv4_0p03_2
+*200 r_r1k45_inv4_0p03_3
+*201 o_r1k45_inv4_0p03_3
+*202 in_r1k45_inv4_0p7
+*203 d_r1k45_inv4_0p7
+*204 w_r1k45_inv4_0p7
+*205 r_r1k45_inv4_0p7_1
+*206 o_r1k45_inv4_0p7_1
+*207 r_r1k45_inv4_0p7_2
+*208 o_r1k45_inv4_0p7_2
+*209 r_r1k45_inv4_0p7_3
+*210 o_r1k45_inv4_0p7_3
+*211 in_r1k45_inv4_4
+*212 d_r1k45_inv4_4
+*213 w_r1k45_inv4_4
+*214 r_r1k45_inv4_4_1
+*215 o_r1k45_inv4_4_1
+*216 r_r1k45_inv4_4_2
+*217 o_r1k45_inv4_4_2
+*218 r_r1k45_inv4_4_3
+*219 o_r1k45_inv4_4_3
+*220 in_r1k45_buf8_0p03
+*221 d_r1k45_buf8_0p03
+*222 w_r1k45_buf8_0p03
+*223 r_r1k45_buf8_0p03_1
+*224 o_r1k45_buf8_0p03_1
+*225 r_r1k45_buf8_0p03_2
+*226 o_r1k45_buf8_0p03_2
+*227 r_r1k45_buf8_0p03_3
+*228 o_r1k45_buf8_0p03_3
+*229 in_r1k45_buf8_0p7
+*230 d_r1k45_buf8_0p7
+*231 w_r1k45_buf8_0p7
+*232 r_r1k45_buf8_0p7_1
+*233 o_r1k45_buf8_0p7_1
+*234 r_r1k45_buf8_0p7_2
+*235 o_r1k45_buf8_0p7_2
+*236 r_r1k45_buf8_0p7_3
+*237 o_r1k45_buf8_0p7_3
+*238 in_r1k45_buf8_4
+*239 d_r1k45_buf8_4
+*240 w_r1k45_buf8_4
+*241 r_r1k45_buf8_4_1
+*242 o_r1k45_buf8_4_1
+*243 r_r1k45_buf8_4_2
+*244 o_r1k45_buf8_4_2
+*245 r_r1k45_buf8_4_3
+*246 o_r1k45_buf8_4_3
 
 *PORTS
 *1 I
@@ -241,6 +295,12 @@
 *178 I
 *183 I
 *188 I
+*193 I
+*202 I
+*211 I
+*220 I
+*229 I
+*238 I
 
 *D_NET *3 0.1
 *CONN
@@ -1968,4 +2028,436 @@
 *I *191:X O *D sg13g2_buf_8
 *CAP
 1 *191:X 0.01
+*END
+
+*D_NET *195 0.2
+*CONN
+*I *194:Y O *D sg13g2_inv_4
+*I *196:A I
+*I *198:A I
+*I *200:A I
+*CAP
+1 *194:Y 0.005
+2 *196:A 0.01
+3 *195:2 0.01
+4 *195:3 0.01
+5 *195:4 0.01
+6 *198:A 0.01
+7 *195:6 0.01
+8 *195:7 0.01
+9 *195:8 0.01
+10 *195:9 0.01
+11 *195:10 0.01
+12 *195:11 0.01
+13 *195:12 0.01
+14 *195:13 0.01
+15 *195:14 0.01
+16 *195:15 0.01
+17 *195:16 0.01
+18 *195:17 0.01
+19 *195:18 0.01
+20 *195:19 0.01
+21 *200:A 0.005
+*RES
+1 *194:Y *196:A 72.5
+2 *196:A *195:2 72.5
+3 *195:2 *195:3 72.5
+4 *195:3 *195:4 72.5
+5 *195:4 *198:A 72.5
+6 *198:A *195:6 72.5
+7 *195:6 *195:7 72.5
+8 *195:7 *195:8 72.5
+9 *195:8 *195:9 72.5
+10 *195:9 *195:10 72.5
+11 *195:10 *195:11 72.5
+12 *195:11 *195:12 72.5
+13 *195:12 *195:13 72.5
+14 *195:13 *195:14 72.5
+15 *195:14 *195:15 72.5
+16 *195:15 *195:16 72.5
+17 *195:16 *195:17 72.5
+18 *195:17 *195:18 72.5
+19 *195:18 *195:19 72.5
+20 *195:19 *200:A 72.5
+*END
+
+*D_NET *197 0.01
+*CONN
+*I *196:Y O *D sg13g2_inv_4
+*CAP
+1 *196:Y 0.01
+*END
+
+*D_NET *199 0.01
+*CONN
+*I *198:Y O *D sg13g2_inv_4
+*CAP
+1 *198:Y 0.01
+*END
+
+*D_NET *201 0.01
+*CONN
+*I *200:Y O *D sg13g2_inv_4
+*CAP
+1 *200:Y 0.01
+*END
+
+*D_NET *204 0.2
+*CONN
+*I *203:Y O *D sg13g2_inv_4
+*I *205:A I
+*I *207:A I
+*I *209:A I
+*CAP
+1 *203:Y 0.005
+2 *205:A 0.01
+3 *204:2 0.01
+4 *204:3 0.01
+5 *204:4 0.01
+6 *207:A 0.01
+7 *204:6 0.01
+8 *204:7 0.01
+9 *204:8 0.01
+10 *204:9 0.01
+11 *204:10 0.01
+12 *204:11 0.01
+13 *204:12 0.01
+14 *204:13 0.01
+15 *204:14 0.01
+16 *204:15 0.01
+17 *204:16 0.01
+18 *204:17 0.01
+19 *204:18 0.01
+20 *204:19 0.01
+21 *209:A 0.005
+*RES
+1 *203:Y *205:A 72.5
+2 *205:A *204:2 72.5
+3 *204:2 *204:3 72.5
+4 *204:3 *204:4 72.5
+5 *204:4 *207:A 72.5
+6 *207:A *204:6 72.5
+7 *204:6 *204:7 72.5
+8 *204:7 *204:8 72.5
+9 *204:8 *204:9 72.5
+10 *204:9 *204:10 72.5
+11 *204:10 *204:11 72.5
+12 *204:11 *204:12 72.5
+13 *204:12 *204:13 72.5
+14 *204:13 *204:14 72.5
+15 *204:14 *204:15 72.5
+16 *204:15 *204:16 72.5
+17 *204:16 *204:17 72.5
+18 *204:17 *204:18 72.5
+19 *204:18 *204:19 72.5
+20 *204:19 *209:A 72.5
+*END
+
+*D_NET *206 0.01
+*CONN
+*I *205:Y O *D sg13g2_inv_4
+*CAP
+1 *205:Y 0.01
+*END
+
+*D_NET *208 0.01
+*CONN
+*I *207:Y O *D sg13g2_inv_4
+*CAP
+1 *207:Y 0.01
+*END
+
+*D_NET *210 0.01
+*CONN
+*I *209:Y O *D sg13g2_inv_4
+*CAP
+1 *209:Y 0.01
+*END
+
+*D_NET *213 0.2
+*CONN
+*I *212:Y O *D sg13g2_inv_4
+*I *214:A I
+*I *216:A I
+*I *218:A I
+*CAP
+1 *212:Y 0.005
+2 *214:A 0.01
+3 *213:2 0.01
+4 *213:3 0.01
+5 *213:4 0.01
+6 *216:A 0.01
+7 *213:6 0.01
+8 *213:7 0.01
+9 *213:8 0.01
+10 *213:9 0.01
+11 *213:10 0.01
+12 *213:11 0.01
+13 *213:12 0.01
+14 *213:13 0.01
+15 *213:14 0.01
+16 *213:15 0.01
+17 *213:16 0.01
+18 *213:17 0.01
+19 *213:18 0.01
+20 *213:19 0.01
+21 *218:A 0.005
+*RES
+1 *212:Y *214:A 72.5
+2 *214:A *213:2 72.5
+3 *213:2 *213:3 72.5
+4 *213:3 *213:4 72.5
+5 *213:4 *216:A 72.5
+6 *216:A *213:6 72.5
+7 *213:6 *213:7 72.5
+8 *213:7 *213:8 72.5
+9 *213:8 *213:9 72.5
+10 *213:9 *213:10 72.5
+11 *213:10 *213:11 72.5
+12 *213:11 *213:12 72.5
+13 *213:12 *213:13 72.5
+14 *213:13 *213:14 72.5
+15 *213:14 *213:15 72.5
+16 *213:15 *213:16 72.5
+17 *213:16 *213:17 72.5
+18 *213:17 *213:18 72.5
+19 *213:18 *213:19 72.5
+20 *213:19 *218:A 72.5
+*END
+
+*D_NET *215 0.01
+*CONN
+*I *214:Y O *D sg13g2_inv_4
+*CAP
+1 *214:Y 0.01
+*END
+
+*D_NET *217 0.01
+*CONN
+*I *216:Y O *D sg13g2_inv_4
+*CAP
+1 *216:Y 0.01
+*END
+
+*D_NET *219 0.01
+*CONN
+*I *218:Y O *D sg13g2_inv_4
+*CAP
+1 *218:Y 0.01
+*END
+
+*D_NET *222 0.2
+*CONN
+*I *221:X O *D sg13g2_buf_8
+*I *223:A I
+*I *225:A I
+*I *227:A I
+*CAP
+1 *221:X 0.005
+2 *223:A 0.01
+3 *222:2 0.01
+4 *222:3 0.01
+5 *222:4 0.01
+6 *225:A 0.01
+7 *222:6 0.01
+8 *222:7 0.01
+9 *222:8 0.01
+10 *222:9 0.01
+11 *222:10 0.01
+12 *222:11 0.01
+13 *222:12 0.01
+14 *222:13 0.01
+15 *222:14 0.01
+16 *222:15 0.01
+17 *222:16 0.01
+18 *222:17 0.01
+19 *222:18 0.01
+20 *222:19 0.01
+21 *227:A 0.005
+*RES
+1 *221:X *223:A 72.5
+2 *223:A *222:2 72.5
+3 *222:2 *222:3 72.5
+4 *222:3 *222:4 72.5
+5 *222:4 *225:A 72.5
+6 *225:A *222:6 72.5
+7 *222:6 *222:7 72.5
+8 *222:7 *222:8 72.5
+9 *222:8 *222:9 72.5
+10 *222:9 *222:10 72.5
+11 *222:10 *222:11 72.5
+12 *222:11 *222:12 72.5
+13 *222:12 *222:13 72.5
+14 *222:13 *222:14 72.5
+15 *222:14 *222:15 72.5
+16 *222:15 *222:16 72.5
+17 *222:16 *222:17 72.5
+18 *222:17 *222:18 72.5
+19 *222:18 *222:19 72.5
+20 *222:19 *227:A 72.5
+*END
+
+*D_NET *224 0.01
+*CONN
+*I *223:X O *D sg13g2_buf_8
+*CAP
+1 *223:X 0.01
+*END
+
+*D_NET *226 0.01
+*CONN
+*I *225:X O *D sg13g2_buf_8
+*CAP
+1 *225:X 0.01
+*END
+
+*D_NET *228 0.01
+*CONN
+*I *227:X O *D sg13g2_buf_8
+*CAP
+1 *227:X 0.01
+*END
+
+*D_NET *231 0.2
+*CONN
+*I *230:X O *D sg13g2_buf_8
+*I *232:A I
+*I *234:A I
+*I *236:A I
+*CAP
+1 *230:X 0.005
+2 *232:A 0.01
+3 *231:2 0.01
+4 *231:3 0.01
+5 *231:4 0.01
+6 *234:A 0.01
+7 *231:6 0.01
+8 *231:7 0.01
+9 *231:8 0.01
+10 *231:9 0.01
+11 *231:10 0.01
+12 *231:11 0.01
+13 *231:12 0.01
+14 *231:13 0.01
+15 *231:14 0.01
+16 *231:15 0.01
+17 *231:16 0.01
+18 *231:17 0.01
+19 *231:18 0.01
+20 *231:19 0.01
+21 *236:A 0.005
+*RES
+1 *230:X *232:A 72.5
+2 *232:A *231:2 72.5
+3 *231:2 *231:3 72.5
+4 *231:3 *231:4 72.5
+5 *231:4 *234:A 72.5
+6 *234:A *231:6 72.5
+7 *231:6 *231:7 72.5
+8 *231:7 *231:8 72.5
+9 *231:8 *231:9 72.5
+10 *231:9 *231:10 72.5
+11 *231:10 *231:11 72.5
+12 *231:11 *231:12 72.5
+13 *231:12 *231:13 72.5
+14 *231:13 *231:14 72.5
+15 *231:14 *231:15 72.5
+16 *231:15 *231:16 72.5
+17 *231:16 *231:17 72.5
+18 *231:17 *231:18 72.5
+19 *231:18 *231:19 72.5
+20 *231:19 *236:A 72.5
+*END
+
+*D_NET *233 0.01
+*CONN
+*I *232:X O *D sg13g2_buf_8
+*CAP
+1 *232:X 0.01
+*END
+
+*D_NET *235 0.01
+*CONN
+*I *234:X O *D sg13g2_buf_8
+*CAP
+1 *234:X 0.01
+*END
+
+*D_NET *237 0.01
+*CONN
+*I *236:X O *D sg13g2_buf_8
+*CAP
+1 *236:X 0.01
+*END
+
+*D_NET *240 0.2
+*CONN
+*I *239:X O *D sg13g2_buf_8
+*I *241:A I
+*I *243:A I
+*I *245:A I
+*CAP
+1 *239:X 0.005
+2 *241:A 0.01
+3 *240:2 0.01
+4 *240:3 0.01
+5 *240:4 0.01
+6 *243:A 0.01
+7 *240:6 0.01
+8 *240:7 0.01
+9 *240:8 0.01
+10 *240:9 0.01
+11 *240:10 0.01
+12 *240:11 0.01
+13 *240:12 0.01
+14 *240:13 0.01
+15 *240:14 0.01
+16 *240:15 0.01
+17 *240:16 0.01
+18 *240:17 0.01
+19 *240:18 0.01
+20 *240:19 0.01
+21 *245:A 0.005
+*RES
+1 *239:X *241:A 72.5
+2 *241:A *240:2 72.5
+3 *240:2 *240:3 72.5
+4 *240:3 *240:4 72.5
+5 *240:4 *243:A 72.5
+6 *243:A *240:6 72.5
+7 *240:6 *240:7 72.5
+8 *240:7 *240:8 72.5
+9 *240:8 *240:9 72.5
+10 *240:9 *240:10 72.5
+11 *240:10 *240:11 72.5
+12 *240:11 *240:12 72.5
+13 *240:12 *240:13 72.5
+14 *240:13 *240:14 72.5
+15 *240:14 *240:15 72.5
+16 *240:15 *240:16 72.5
+17 *240:16 *240:17 72.5
+18 *240:17 *240:18 72.5
+19 *240:18 *240:19 72.5
+20 *240:19 *245:A 72.5
+*END
+
+*D_NET *242 0.01
+*CONN
+*I *241:X O *D sg13g2_buf_8
+*CAP
+1 *241:X 0.01
+*END
+
+*D_NET *244 0.01
+*CONN
+*I *243:X O *D sg13g2_buf_8
+*CAP
+1 *243:X 0.01
+*END
+
+*D_NET *246 0.01
+*CONN
+*I *245:X O *D sg13g2_buf_8
+*CAP
+1 *245:X 0.01
 *END
