@@ -8,4 +8,4 @@ ac lin 1 @FREQUENCY@ @FREQUENCY@
 let c_self = -imag(i(vout)) / (2 * pi * @FREQUENCY@)
 let c_in = imag(i(vin)) / (2 * pi * @FREQUENCY@)
 let c_next = @NEXT_AC@
-echo "ac @EDGE@ @INDEX@ $&c_self $&c_in $&c_next"
+echo "ac @EDGE@ $&c_self $&c_in $&c_next"

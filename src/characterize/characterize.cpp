@@ -75,10 +75,8 @@ namespace {
 
 using Clock = std::chrono::steady_clock;
 
-// small-signal samples across the swing and their frequency; the charge step is a 10 mV push of the
-// output node into its edge from the first sample, over 1 ps, integrated until 10 ps after it, because
-// the devices' series resistances spread the charge over about a picosecond
-constexpr size_t kSamples = 13;
+// the charge step is a 10 mV push of the output node into its edge over 1 ps, integrated until 10 ps
+// after it, because the devices' series resistances spread the charge over about a picosecond
 constexpr double kFrequency = 1e8;
 constexpr double kPush = 0.01;
 constexpr double kPushStart = 20e-12;
@@ -141,6 +139,7 @@ class Characterizer {
     transient_ = read_text(options.decks / "transient.sp");
     point_ = read_text(options.decks / "transient_point.sp");
     stage_ = read_text(options.decks / "stage.sp");
+    stage_dc_ = read_text(options.decks / "stage_dc.sp");
     stage_ac_ = read_text(options.decks / "stage_ac.sp");
     stage_charge_ = read_text(options.decks / "stage_charge.sp");
     thresholds_ = {0.5, 0.5, 0.5, 0.5, 0.2, 0.8};
@@ -258,7 +257,8 @@ class Characterizer {
     return "x_" + node;
   }
 
-  SpiceJob stage_job(const ArcRun& arc, size_t k) const {
+  // a session of one stage in a flattened copy of its cell, running the given analyses
+  SpiceJob stage_job(const ArcRun& arc, size_t k, const std::string& label, const std::string& analyses) const {
     const ChainStage& stage = arc.chain[k];
     const Subcircuit& cell = arc.subcircuit;
     const double vdd = corner_.vdd;
@@ -289,25 +289,53 @@ class Characterizer {
       holds += fmt::format("bfollow_{} {} 0 v = {}\n", held.size(), top_node(cell, node),
                            in_phase ? fmt::format("v({})", in) : fmt::format("{} - v({})", num(vdd), in));
     }
-    bool has_next = k + 1 < arc.chain.size();
-    if (has_next) holds += fmt::format("vnext {} 0 dc {{v_next}} ac 0\n", top_node(cell, arc.chain[k + 1].output));
+    if (k + 1 < arc.chain.size()) {
+      holds += fmt::format("vnext {} 0 dc {{v_next}} ac 0\n", top_node(cell, arc.chain[k + 1].output));
+    }
 
-    // small-signal samples across the swing, then one push for each edge of the output node
-    std::string points;
+    std::map<std::string, std::string> values = {
+        {"STAGE", std::to_string(k + 1)}, {"CELL", arc.spec->name}, {"INPUT", arc.spec->input},
+        {"OUTPUT", arc.spec->output}, {"STATE", arc.state.when.empty() ? "none" : arc.state.when},
+        {"STAGE_INPUT", stage.input}, {"STAGE_OUTPUT", stage.output}, {"MODELS", kit_model_header(corner_.name)},
+        {"VDD", num(vdd)}, {"FLAT", flatten(cell, ports, "x_")}, {"IN_NODE", in}, {"OUT_NODE", out},
+        {"PUSH_START", num(kPushStart)}, {"PUSH_END", num(kPushEnd)}, {"HOLDS", holds}, {"ANALYSES", analyses}};
+    SpiceJob job;
+    job.name = fmt::format("{}_stage{}_{}", arc.job_stem, k + 1, label);
+    job.deck = fill_template(stage_, values, (options_.decks / "stage.sp").string());
+    return job;
+  }
+
+  SpiceJob sweep_job(const ArcRun& arc, size_t k) const {
+    const ChainStage& stage = arc.chain[k];
+    DcGrid grid = dc_grid(corner_.vdd);
+    double in_step = grid.input[1] - grid.input[0];
+    double out_step = grid.output[1] - grid.output[0];
+    std::string sweep = fill_template(
+        stage_dc_,
+        {{"IN_NODE", top_node(arc.subcircuit, stage.input)}, {"OUT_NODE", top_node(arc.subcircuit, stage.output)},
+         {"IN_FROM", num(grid.input.front())}, {"IN_TO", num(grid.input.back() + 0.25 * in_step)},
+         {"IN_STEP", num(in_step)}, {"OUT_FROM", num(grid.output.front())},
+         {"OUT_TO", num(grid.output.back() + 0.25 * out_step)}, {"OUT_STEP", num(out_step)}},
+        (options_.decks / "stage_dc.sp").string());
+    return stage_job(arc, k, "dc", sweep);
+  }
+
+  // small-signal run and push of each edge at the switching bias: output at half the supply, input
+  // at `v_switch`, the next stage's output at the rail it leaves on that edge
+  SpiceJob bias_job(const ArcRun& arc, size_t k, double v_switch) const {
+    const double vdd = corner_.vdd;
+    const double half = 0.5 * vdd;
+    const bool has_next = k + 1 < arc.chain.size();
     const std::string frequency = num(kFrequency);
+    std::string analyses;
     for (int edge = 0; edge < 2; ++edge) {
       bool rising = edge == 1;
-      std::string v_in = rising ? "0" : num(vdd);
       std::string v_next = rising ? num(vdd) : "0";
-      for (size_t j = 0; j < kSamples; ++j) {
-        points += fill_template(stage_ac_, {{"V_IN", v_in}, {"V_OUT", num(vdd * j / (kSamples - 1))},
-                                            {"V_NEXT", v_next}, {"FREQUENCY", frequency},
-                                            {"EDGE", rising ? "rise" : "fall"}, {"INDEX", std::to_string(j)},
+      analyses += fill_template(stage_ac_, {{"V_IN", num(v_switch)}, {"V_OUT", num(half)}, {"V_NEXT", v_next},
+                                            {"FREQUENCY", frequency}, {"EDGE", rising ? "rise" : "fall"},
                                             {"NEXT_AC", has_next ? "imag(i(vnext)) / (2 * pi * " + frequency + ")"
                                                                  : "0"}},
                                 (options_.decks / "stage_ac.sp").string());
-      }
-      double start = rising ? 0 : vdd;
       std::string next_charge = "let q_next = 0\nlet next_before = 0\nlet next_after = 0";
       if (has_next) {
         next_charge = fmt::format(
@@ -315,88 +343,89 @@ class Characterizer {
             "meas tran next_after find i(vnext) at={1}",
             num(kPushStart), num(kPushStop), num(kPushStart - 1e-12));
       }
-      points += fill_template(
+      analyses += fill_template(
           stage_charge_,
-          {{"V_IN", v_in}, {"V_NEXT", v_next}, {"V_START", num(start)},
-           {"V_END", num(rising ? start + kPush : start - kPush)}, {"STEP", num(kPushStep)},
+          {{"V_IN", num(v_switch)}, {"V_NEXT", v_next}, {"V_START", num(half)},
+           {"V_END", num(rising ? half + kPush : half - kPush)}, {"STEP", num(kPushStep)},
            {"STOP", num(kPushStop)}, {"PUSH_START", num(kPushStart)},
            {"PUSH_MIDDLE", num(0.5 * (kPushStart + kPushEnd))}, {"BEFORE", num(kPushStart - 1e-12)},
            {"EDGE", rising ? "rise" : "fall"}, {"NEXT_CHARGE", next_charge}},
           (options_.decks / "stage_charge.sp").string());
     }
-
-    DcGrid grid = dc_grid(vdd);
-    double in_step = grid.input[1] - grid.input[0];
-    double out_step = grid.output[1] - grid.output[0];
-    std::map<std::string, std::string> values = {
-        {"STAGE", std::to_string(k + 1)}, {"CELL", arc.spec->name}, {"INPUT", arc.spec->input},
-        {"OUTPUT", arc.spec->output}, {"STATE", arc.state.when.empty() ? "none" : arc.state.when},
-        {"STAGE_INPUT", stage.input}, {"STAGE_OUTPUT", stage.output}, {"MODELS", kit_model_header(corner_.name)},
-        {"VDD", num(vdd)}, {"FLAT", flatten(cell, ports, "x_")}, {"IN_NODE", in}, {"OUT_NODE", out},
-        {"PUSH_START", num(kPushStart)}, {"PUSH_END", num(kPushEnd)}, {"HOLDS", holds},
-        {"IN_FROM", num(grid.input.front())}, {"IN_TO", num(grid.input.back() + 0.25 * in_step)},
-        {"IN_STEP", num(in_step)}, {"OUT_FROM", num(grid.output.front())},
-        {"OUT_TO", num(grid.output.back() + 0.25 * out_step)}, {"OUT_STEP", num(out_step)}, {"POINTS", points}};
-    SpiceJob job;
-    job.name = fmt::format("{}_stage{}", arc.job_stem, k + 1);
-    job.deck = fill_template(stage_, values, (options_.decks / "stage.sp").string());
-    return job;
+    return stage_job(arc, k, "bias", analyses);
   }
 
-  StageModel stage_model(const ArcRun& arc, size_t k, const StageRun& run, std::array<double, 2>& self) {
+  std::string stage_name(const ArcRun& arc, size_t k) const {
     const ChainStage& stage = arc.chain[k];
+    return fmt::format("{} stage {} ({} -> {})", arc.spec->name, k + 1, stage.input, stage.output);
+  }
+
+  StageModel sweep_model(const ArcRun& arc, size_t k, const DcCurrent& current) const {
     StageModel model;
-    model.current = run.current;
-    model.node = stage.output;
-    std::string name = fmt::format("{} stage {} ({} -> {})", arc.spec->name, k + 1, stage.input, stage.output);
-    for (int edge = 0; edge < 2; ++edge) {
-      bool rising = edge == 1;
-      std::string what = fmt::format("{} {}", name, rising ? "rise" : "fall");
-      EdgeCapacitance mean = average_capacitance(run.small_signal[edge], what);
-
-      // the step starts where the first sample of the edge was taken
-      const SmallSignal& first = run.small_signal[edge][rising ? 0 : kSamples - 1];
-      EdgeCapacitance sample{first.input, first.self - first.input - first.next};
-      EdgeCapacitance step = charge_step_capacitance(run.charge[edge], rising ? kPush : -kPush);
-      log_ += fmt::format("{}: Miller {:.4g} fF, whole node {:.4g} fF; at {:g} V small-signal {:.4g} and {:.4g} fF, "
-                          "charge step {:.4g} and {:.4g} fF\n",
-                          what, mean.miller * 1e15, mean.self * 1e15, rising ? 0 : corner_.vdd, sample.miller * 1e15,
-                          sample.node * 1e15, step.miller * 1e15, step.node * 1e15);
-      if (!capacitance_agrees(sample.miller, step.miller) || !capacitance_agrees(sample.node, step.node)) {
-        throw Error(fmt::format("{}: the charge step differs from the small-signal capacitance by more than 10% "
-                                "(Miller {:.4g} against {:.4g} fF, node {:.4g} against {:.4g} fF)",
-                                what, step.miller * 1e15, sample.miller * 1e15, step.node * 1e15, sample.node * 1e15));
-      }
-      (rising ? model.miller_rise : model.miller_fall) = mean.miller;
-      self[edge] = mean.self;
-
+    model.current = current;
+    model.node = arc.chain[k].output;
+    for (bool rising : {false, true}) {
       // an inverting stage drives its node up with its input low
-      double drive = run.current.at(rising ? 0 : corner_.vdd, 0.5 * corner_.vdd);
+      double drive = current.at(rising ? 0 : corner_.vdd, 0.5 * corner_.vdd);
       if (rising ? !(drive > 0) : !(drive < 0)) {
-        throw Error(fmt::format("{}: the DC sweep gives {:.4g} A at half swing, which does not drive the node {}",
-                                what, drive, rising ? "up" : "down"));
+        throw Error(fmt::format("{} {}: the DC sweep gives {:.4g} A at half swing, which does not drive the node {}",
+                                stage_name(arc, k), rising ? "rise" : "fall", drive, rising ? "up" : "down"));
       }
     }
     return model;
   }
 
+  // Miller capacitances and whole node capacitances at the bias, each held against its charge step
+  void bias_capacitances(const ArcRun& arc, size_t k, double v_switch, const BiasRun& run, StageModel& model,
+                         std::array<double, 2>& self) {
+    for (int edge = 0; edge < 2; ++edge) {
+      bool rising = edge == 1;
+      std::string what = fmt::format("{} {}", stage_name(arc, k), rising ? "rise" : "fall");
+      EdgeCapacitance sample = bias_capacitance(run.small_signal[edge], what);
+      EdgeCapacitance step = charge_step_capacitance(run.charge[edge], rising ? kPush : -kPush);
+      log_ += fmt::format("{}: at input {:.4g} V, output {:.4g} V ({:.3g} uA): Miller {:.4g} fF, whole node {:.4g} fF, "
+                          "less both Miller shares {:.4g} fF; charge step {:.4g} and {:.4g} fF\n",
+                          what, v_switch, 0.5 * corner_.vdd, run.charge[edge].current * 1e6, sample.miller * 1e15,
+                          sample.self * 1e15, sample.node * 1e15, step.miller * 1e15, step.node * 1e15);
+      if (!capacitance_agrees(sample.miller, step.miller) || !capacitance_agrees(sample.node, step.node)) {
+        throw Error(fmt::format("{}: the charge step differs from the small-signal capacitance by more than 10% "
+                                "(Miller {:.4g} against {:.4g} fF, node {:.4g} against {:.4g} fF)",
+                                what, step.miller * 1e15, sample.miller * 1e15, step.node * 1e15, sample.node * 1e15));
+      }
+      (rising ? model.miller_rise : model.miller_fall) = sample.miller;
+      self[edge] = sample.self;
+    }
+  }
+
+  // every stage's DC sweep first, because the bias of its capacitances lies on its own transfer curve
   void run_stages() {
     std::vector<SpiceJob> jobs;
     std::vector<std::pair<size_t, size_t>> owners;
     for (size_t a = 0; a < arcs_.size(); ++a) {
       for (size_t k = 0; k < arcs_[a].chain.size(); ++k) {
-        jobs.push_back(stage_job(arcs_[a], k));
+        jobs.push_back(sweep_job(arcs_[a], k));
         owners.push_back({a, k});
       }
     }
     auto results = spice(jobs);
     DcGrid grid = dc_grid(corner_.vdd);
-    std::vector<std::vector<std::array<double, 2>>> self(arcs_.size());
+    std::vector<double> switching;
+    std::vector<SpiceJob> bias_jobs;
     for (size_t j = 0; j < jobs.size(); ++j) {
       auto [a, k] = owners[j];
-      StageRun run = parse_stage(results[j].output, grid, kSamples, jobs[j].name);
+      arcs_[a].stages.push_back(sweep_model(arcs_[a], k, parse_dc_sweep(results[j].output, grid, jobs[j].name)));
+      switching.push_back(
+          switching_input(arcs_[a].stages[k].current, 0.5 * corner_.vdd, stage_name(arcs_[a], k)));
+      bias_jobs.push_back(bias_job(arcs_[a], k, switching.back()));
+    }
+
+    results = spice(bias_jobs);
+    std::vector<std::vector<std::array<double, 2>>> self(arcs_.size());
+    for (size_t j = 0; j < bias_jobs.size(); ++j) {
+      auto [a, k] = owners[j];
       self[a].emplace_back();
-      arcs_[a].stages.push_back(stage_model(arcs_[a], k, run, self[a].back()));
+      bias_capacitances(arcs_[a], k, switching[j], parse_bias_run(results[j].output, bias_jobs[j].name),
+                        arcs_[a].stages[k], self[a].back());
     }
 
     // the next stage's Miller capacitance is the share of a node's own capacitance that the model
@@ -687,7 +716,7 @@ class Characterizer {
 
   const CharacterizeOptions& options_;
   Corner corner_;
-  std::string transient_, point_, stage_, stage_ac_, stage_charge_;
+  std::string transient_, point_, stage_, stage_dc_, stage_ac_, stage_charge_;
   Thresholds thresholds_;
   SpiceOptions spice_;
   std::vector<ArcRun> arcs_;

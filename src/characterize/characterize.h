@@ -75,23 +75,31 @@ struct SmallSignal {
 };
 
 // charges through the holding sources while the output node is pushed by a small step, less their DC
-// currents, coulombs, each positive into the source
+// currents, coulombs, each positive into the source; current is the output source's DC current before
+// the push, amperes
 struct PushCharge {
   double output = 0;
   double input = 0;
   double next = 0;
+  double current = 0;
 };
 
-// one stage session; index 0 of each pair is the output node's falling edge, 1 its rising edge
-struct StageRun {
-  DcCurrent current;
-  std::array<std::vector<SmallSignal>, 2> small_signal;
+// "dc K V_IN V_OUT I" lines of a stage's DC sweep, every point exactly once
+DcCurrent parse_dc_sweep(const std::string& output, const DcGrid& grid, const std::string& job);
+
+// the input voltage at which the stage's DC current is zero with its output at `output`, on the table's
+// bilinear surface; no zero, or more than one, throws naming what
+double switching_input(const DcCurrent& current, double output, const std::string& what);
+
+// one stage's session at its switching bias; index 0 of each pair is the output node's falling edge, 1
+// its rising edge
+struct BiasRun {
+  std::array<SmallSignal, 2> small_signal;
   std::array<PushCharge, 2> charge;
 };
 
-// "dc K V_IN V_OUT I", "ac EDGE K SELF INPUT NEXT" and "charge EDGE OUTPUT INPUT NEXT" lines, each point
-// exactly once
-StageRun parse_stage(const std::string& output, const DcGrid& grid, size_t samples, const std::string& job);
+// "ac EDGE SELF INPUT NEXT" and "charge EDGE OUTPUT INPUT NEXT CURRENT" lines, each edge exactly once
+BiasRun parse_bias_run(const std::string& output, const std::string& job);
 
 struct EdgeCapacitance {
   double miller = 0;
@@ -99,9 +107,8 @@ struct EdgeCapacitance {
   double self = 0;  // the whole capacitance of the node
 };
 
-// mean over samples evenly spaced across the swing, by the trapezoidal rule; a negative Miller or
-// node capacitance throws naming what
-EdgeCapacitance average_capacitance(const std::vector<SmallSignal>& samples, const std::string& what);
+// the figures of one small-signal run; a negative Miller or node capacitance throws naming what
+EdgeCapacitance bias_capacitance(const SmallSignal& sample, const std::string& what);
 
 // the same figures as charge over the signed step of the push
 EdgeCapacitance charge_step_capacitance(const PushCharge& charge, double swing);

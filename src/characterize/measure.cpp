@@ -81,16 +81,13 @@ std::vector<PointResult> parse_points(const std::string& output, size_t count, c
   return results;
 }
 
-StageRun parse_stage(const std::string& output, const DcGrid& grid, size_t samples, const std::string& job) {
+DcCurrent parse_dc_sweep(const std::string& output, const DcGrid& grid, const std::string& job) {
   size_t n_in = grid.input.size(), n_out = grid.output.size();
-  StageRun result;
-  result.current.input_voltage = grid.input;
-  result.current.output_voltage = grid.output;
-  result.current.current.assign(n_in * n_out, 0);
+  DcCurrent result;
+  result.input_voltage = grid.input;
+  result.output_voltage = grid.output;
+  result.current.assign(n_in * n_out, 0);
   std::vector<bool> seen(n_in * n_out, false);
-  std::array<std::vector<bool>, 2> seen_ac{std::vector<bool>(samples, false), std::vector<bool>(samples, false)};
-  std::array<bool, 2> seen_charge{false, false};
-  for (auto& list : result.small_signal) list.assign(samples, SmallSignal{});
 
   std::istringstream in(output);
   std::string line;
@@ -98,38 +95,12 @@ StageRun parse_stage(const std::string& output, const DcGrid& grid, size_t sampl
   while (std::getline(in, line)) {
     ++line_number;
     auto list = words(line);
-    if (list.empty()) continue;
+    if (list.empty() || list[0] != "dc") continue;
     std::string where = fmt::format("job {} output line {}", job, line_number);
-    auto garbled = [&] { return Error(fmt::format("{}: garbled {} line '{}'", where, list[0], line)); };
-
-    if (list[0] == "ac" || list[0] == "charge") {
-      bool ac = list[0] == "ac";
-      size_t fields = ac ? 6 : 5;
-      if (list.size() != fields || (list[1] != "rise" && list[1] != "fall")) throw garbled();
-      size_t edge = list[1] == "rise" ? 1 : 0;
-      double v[4];
-      for (size_t k = 2; k < fields; ++k) {
-        if (!number(list[k], v[k - 2])) throw garbled();
-      }
-      if (!ac) {
-        if (seen_charge[edge]) throw Error(fmt::format("{}: the {} charge line is reported twice", where, list[1]));
-        seen_charge[edge] = true;
-        result.charge[edge] = {v[0], v[1], v[2]};
-        continue;
-      }
-      if (v[0] < 0 || v[0] != std::floor(v[0]) || v[0] >= static_cast<double>(samples)) throw garbled();
-      size_t k = static_cast<size_t>(v[0]);
-      if (seen_ac[edge][k]) throw Error(fmt::format("{}: the {} sample {} is reported twice", where, list[1], k));
-      seen_ac[edge][k] = true;
-      result.small_signal[edge][k] = {v[1], v[2], v[3]};
-      continue;
-    }
-
-    if (list[0] != "dc") continue;
     double v[4];
-    if (list.size() != 5) throw garbled();
+    if (list.size() != 5) throw Error(fmt::format("{}: garbled dc line '{}'", where, line));
     for (int k = 0; k < 4; ++k) {
-      if (!number(list[1 + k], v[k])) throw garbled();
+      if (!number(list[1 + k], v[k])) throw Error(fmt::format("{}: garbled dc line '{}'", where, line));
     }
     if (v[0] < 0 || v[0] != std::floor(v[0]) || v[0] >= static_cast<double>(n_in * n_out)) {
       throw Error(fmt::format("{}: DC index {} is outside the {}x{} sweep", where, v[0], n_in, n_out));
@@ -143,36 +114,93 @@ StageRun parse_stage(const std::string& output, const DcGrid& grid, size_t sampl
     }
     if (seen[k]) throw Error(fmt::format("{}: DC point {} is reported twice", where, k));
     seen[k] = true;
-    result.current.current[i * n_out + j] = v[3];
+    result.current[i * n_out + j] = v[3];
   }
   for (size_t k = 0; k < seen.size(); ++k) {
     if (!seen[k]) throw Error(fmt::format("job {}: DC point {} has no line", job, k));
   }
+  return result;
+}
+
+double switching_input(const DcCurrent& current, double output, const std::string& what) {
+  const auto& x = current.input_voltage;
+  const auto& y = current.output_voltage;
+  if (x.size() < 2 || y.empty() || current.current.size() != x.size() * y.size()) {
+    throw Error(what + ": the DC table is incomplete");
+  }
+  if (!(output >= y.front() && output <= y.back())) {
+    throw Error(fmt::format("{}: output {} V lies outside the DC table ({} to {} V)", what, output, y.front(),
+                            y.back()));
+  }
+  std::vector<double> row;
+  for (double v : x) {
+    row.push_back(current.at(v, output));
+    if (!std::isfinite(row.back())) throw Error(fmt::format("{}: the DC current at {} V is not a number", what, v));
+  }
+
+  // the surface is linear in the input between grid points, so a zero lies at a grid point or inside
+  // an interval whose ends differ in sign
+  std::vector<double> zeros;
+  for (size_t k = 0; k < x.size(); ++k) {
+    if (row[k] == 0) zeros.push_back(x[k]);
+    if (k + 1 < x.size() && row[k] * row[k + 1] < 0) {
+      zeros.push_back(x[k] + (x[k + 1] - x[k]) * row[k] / (row[k] - row[k + 1]));
+    }
+  }
+  if (zeros.size() != 1) {
+    throw Error(fmt::format("{}: the DC current at output {} V has {} zeros along the input, not one", what, output,
+                            zeros.size()));
+  }
+  return zeros.front();
+}
+
+BiasRun parse_bias_run(const std::string& output, const std::string& job) {
+  BiasRun result;
+  std::array<bool, 2> seen_ac{false, false};
+  std::array<bool, 2> seen_charge{false, false};
+
+  std::istringstream in(output);
+  std::string line;
+  int line_number = 0;
+  while (std::getline(in, line)) {
+    ++line_number;
+    auto list = words(line);
+    if (list.empty() || (list[0] != "ac" && list[0] != "charge")) continue;
+    std::string where = fmt::format("job {} output line {}", job, line_number);
+    bool ac = list[0] == "ac";
+    size_t fields = ac ? 5 : 6;
+    if (list.size() != fields || (list[1] != "rise" && list[1] != "fall")) {
+      throw Error(fmt::format("{}: garbled {} line '{}'", where, list[0], line));
+    }
+    double v[4];
+    for (size_t k = 2; k < fields; ++k) {
+      if (!number(list[k], v[k - 2])) throw Error(fmt::format("{}: garbled {} line '{}'", where, list[0], line));
+    }
+    size_t edge = list[1] == "rise" ? 1 : 0;
+    auto& seen = ac ? seen_ac : seen_charge;
+    if (seen[edge]) throw Error(fmt::format("{}: the {} {} line is reported twice", where, list[1], list[0]));
+    seen[edge] = true;
+    if (ac) {
+      result.small_signal[edge] = {v[0], v[1], v[2]};
+    } else {
+      result.charge[edge] = {v[0], v[1], v[2], v[3]};
+    }
+  }
   for (size_t edge = 0; edge < 2; ++edge) {
     const char* name = edge ? "rise" : "fall";
-    for (size_t k = 0; k < samples; ++k) {
-      if (!seen_ac[edge][k]) throw Error(fmt::format("job {}: the {} sample {} has no ac line", job, name, k));
-    }
+    if (!seen_ac[edge]) throw Error(fmt::format("job {}: the {} ac line is missing", job, name));
     if (!seen_charge[edge]) throw Error(fmt::format("job {}: the {} charge line is missing", job, name));
   }
   return result;
 }
 
-EdgeCapacitance average_capacitance(const std::vector<SmallSignal>& samples, const std::string& what) {
-  if (samples.size() < 2) throw Error(what + ": fewer than two small-signal samples");
-  EdgeCapacitance mean;
-  for (size_t k = 0; k < samples.size(); ++k) {
-    double weight = (k == 0 || k + 1 == samples.size() ? 0.5 : 1.0) / static_cast<double>(samples.size() - 1);
-    const auto& s = samples[k];
-    mean.miller += weight * s.input;
-    mean.node += weight * (s.self - s.input - s.next);
-    mean.self += weight * s.self;
+EdgeCapacitance bias_capacitance(const SmallSignal& sample, const std::string& what) {
+  EdgeCapacitance figures{sample.input, sample.self - sample.input - sample.next, sample.self};
+  if (figures.miller < 0 || figures.node < 0) {
+    throw Error(fmt::format("{}: negative capacitance ({:.4g} F Miller, {:.4g} F to ground)", what, figures.miller,
+                            figures.node));
   }
-  if (mean.miller < 0 || mean.node < 0) {
-    throw Error(fmt::format("{}: negative capacitance ({:.4g} F Miller, {:.4g} F to ground)", what, mean.miller,
-                            mean.node));
-  }
-  return mean;
+  return figures;
 }
 
 EdgeCapacitance charge_step_capacitance(const PushCharge& charge, double swing) {

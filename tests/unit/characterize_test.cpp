@@ -276,71 +276,133 @@ TEST(Measure, GarbledPointFails) {
   EXPECT_THROW(hop::parse_points(twice, 2, "job"), hop::Error);
 }
 
-std::string stage_output() {
-  return "dc 0 0 0 1e-3\ndc 1 1.2 0 0\ndc 2 0 0.6 5e-4\ndc 3 1.2 0.6 -5e-4\ndc 4 0 1.2 0\ndc 5 1.2 1.2 -1e-3\n"
-         "ac fall 0 5e-15 3e-15 1e-15\nac fall 1 6e-15 4e-15 1e-15\nac fall 2 7e-15 5e-15 1e-15\n"
-         "ac rise 0 4e-15 2e-15 0\nac rise 1 4e-15 2e-15 0\nac rise 2 4e-15 2e-15 0\n"
-         "charge fall 7.2e-15 -4.8e-15 -1.2e-15\ncharge rise -4.8e-15 2.4e-15 0\n";
+std::string sweep_output() {
+  return "dc 0 0 0 1e-3\ndc 1 1.2 0 0\ndc 2 0 0.6 5e-4\ndc 3 1.2 0.6 -5e-4\ndc 4 0 1.2 0\ndc 5 1.2 1.2 -1e-3\n";
 }
 
 const hop::DcGrid kStageGrid{{0, 1.2}, {0, 0.6, 1.2}};
 
-hop::StageRun parsed_stage() { return hop::parse_stage(stage_output(), kStageGrid, 3, "job"); }
+std::string replaced(const std::string& text, const std::string& from, const std::string& to) {
+  std::string out = text;
+  out.replace(out.find(from), from.size(), to);
+  return out;
+}
 
-TEST(Measure, StageLines) {
-  auto run = parsed_stage();
-  EXPECT_DOUBLE_EQ(run.current.current[0 * 3 + 1], 5e-4);  // input 0 V, output 0.6 V
-  EXPECT_DOUBLE_EQ(run.current.current[1 * 3 + 2], -1e-3);
-  EXPECT_DOUBLE_EQ(run.small_signal[0][1].input, 4e-15);
-  EXPECT_DOUBLE_EQ(run.small_signal[1][2].self, 4e-15);
+std::string without(const std::string& text, const std::string& line) { return replaced(text, line + "\n", ""); }
+
+TEST(Measure, SweepLines) {
+  auto current = hop::parse_dc_sweep(sweep_output(), kStageGrid, "job");
+  EXPECT_DOUBLE_EQ(current.current[0 * 3 + 1], 5e-4);  // input 0 V, output 0.6 V
+  EXPECT_DOUBLE_EQ(current.current[1 * 3 + 2], -1e-3);
+  EXPECT_DOUBLE_EQ(current.current[1 * 3 + 0], 0);
+}
+
+TEST(Measure, MissingOrGarbledSweepLineFails) {
+  const hop::DcGrid& grid = kStageGrid;
+  std::string out = sweep_output();
+  EXPECT_THROW(hop::parse_dc_sweep(without(out, "dc 1 1.2 0 0"), grid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(out + "dc 1 1.2 0 0\n", grid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 3 1.2 0.6 -5e-4", "dc 3 1.2 0.6 nan"), grid, "job"),
+               hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 3 1.2 0.6", "dc 3 1.2 0.7"), grid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 3 1.2 0.6 -5e-4", "dc 3 1.2 0.6"), grid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 5 1.2", "dc 6 1.2"), grid, "job"), hop::Error);
+}
+
+// rows of input 0, 0.6 and 1.2 V against outputs 0, 0.6 and 1.2 V, falling along the input
+const hop::DcCurrent kFalling{{0, 0.6, 1.2}, {0, 0.6, 1.2}, {2e-3, 1e-3, 0, 1.2e-3, 2e-4, -8e-4, -2e-4, -6e-4, -1.6e-3}};
+
+hop::DcCurrent negated(hop::DcCurrent current) {
+  for (auto& value : current.current) value = -value;
+  return current;
+}
+
+TEST(SwitchingInput, ZeroOfTheTableByHand) {
+  // at 0.6 V: 1 mA, 0.2 mA, -0.6 mA, so 0.6 + 0.6 * 0.2 / 0.8 = 0.75 V
+  EXPECT_NEAR(hop::switching_input(kFalling, 0.6, "stage"), 0.75, 1e-12);
+  // at 0.3 V, halfway between rows: 1.5 mA, 0.7 mA, -0.4 mA, so 0.6 + 0.6 * 0.7 / 1.1
+  EXPECT_NEAR(hop::switching_input(kFalling, 0.3, "stage"), 0.6 + 0.6 * 0.7 / 1.1, 1e-12);
+  // at 1.2 V the first grid point is the zero
+  EXPECT_NEAR(hop::switching_input(kFalling, 1.2, "stage"), 0, 1e-12);
+}
+
+TEST(SwitchingInput, RisingAndFallingCurvesAlike) {
+  EXPECT_NEAR(hop::switching_input(negated(kFalling), 0.6, "stage"), 0.75, 1e-12);
+  EXPECT_NEAR(hop::switching_input(negated(kFalling), 0.3, "stage"), 0.6 + 0.6 * 0.7 / 1.1, 1e-12);
+}
+
+TEST(SwitchingInput, NoneOrSeveralZerosFail) {
+  hop::DcCurrent current = kFalling;
+  current.current.assign(9, 1e-3);
+  EXPECT_THROW(hop::switching_input(current, 0.6, "stage"), hop::Error);
+  current.current = {1e-3, 1e-3, 1e-3, -1e-4, -1e-4, -1e-4, 1e-4, 1e-4, 1e-4};
+  EXPECT_THROW(hop::switching_input(current, 0.6, "stage"), hop::Error);
+  current.current = {1e-3, 1e-3, 1e-3, 0, 0, 0, 0, 0, 0};
+  EXPECT_THROW(hop::switching_input(current, 0.6, "stage"), hop::Error);
+}
+
+TEST(SwitchingInput, MissingOrGarbledTableFails) {
+  EXPECT_THROW(hop::switching_input(kFalling, 1.21, "stage"), hop::Error);
+  EXPECT_THROW(hop::switching_input(kFalling, -0.01, "stage"), hop::Error);
+  hop::DcCurrent current = kFalling;
+  current.current[4] = std::nan("");
+  EXPECT_THROW(hop::switching_input(current, 0.6, "stage"), hop::Error);
+  current.current.pop_back();
+  EXPECT_THROW(hop::switching_input(current, 0.6, "stage"), hop::Error);
+  EXPECT_THROW(hop::switching_input(hop::DcCurrent{}, 0.6, "stage"), hop::Error);
+}
+
+std::string bias_output() {
+  return "ac fall 7e-15 5e-15 1e-15\nac rise 4e-15 2e-15 0\n"
+         "charge fall 7.2e-15 -4.8e-15 -1.2e-15 -2e-6\ncharge rise -4.8e-15 2.4e-15 0 3e-6\n";
+}
+
+TEST(Measure, BiasLines) {
+  auto run = hop::parse_bias_run(bias_output(), "job");
+  EXPECT_DOUBLE_EQ(run.small_signal[0].input, 5e-15);
+  EXPECT_DOUBLE_EQ(run.small_signal[0].next, 1e-15);
+  EXPECT_DOUBLE_EQ(run.small_signal[1].self, 4e-15);
   EXPECT_DOUBLE_EQ(run.charge[0].output, 7.2e-15);
+  EXPECT_DOUBLE_EQ(run.charge[0].current, -2e-6);
   EXPECT_DOUBLE_EQ(run.charge[1].input, 2.4e-15);
 }
 
-TEST(Measure, MissingOrGarbledStageLineFails) {
-  const hop::DcGrid& grid = kStageGrid;
-  std::string out = stage_output();
-  auto without = [&](const std::string& line) {
-    std::string text = out;
-    text.erase(text.find(line), line.size() + 1);
-    return text;
-  };
-  EXPECT_THROW(hop::parse_stage(without("dc 1 1.2 0 0"), grid, 3, "job"), hop::Error);
-  EXPECT_THROW(hop::parse_stage(without("ac rise 1 4e-15 2e-15 0"), grid, 3, "job"), hop::Error);
-  EXPECT_THROW(hop::parse_stage(without("charge rise -4.8e-15 2.4e-15 0"), grid, 3, "job"), hop::Error);
-  EXPECT_THROW(hop::parse_stage(out + "ac fall 1 6e-15 4e-15 1e-15\n", grid, 3, "job"), hop::Error);
-  auto with = [&](const std::string& from, const std::string& to) {
-    std::string text = out;
-    text.replace(text.find(from), from.size(), to);
-    return text;
-  };
-  EXPECT_THROW(hop::parse_stage(with("dc 3 1.2 0.6 -5e-4", "dc 3 1.2 0.6 nan"), grid, 3, "job"), hop::Error);
-  EXPECT_THROW(hop::parse_stage(with("dc 3 1.2 0.6", "dc 3 1.2 0.7"), grid, 3, "job"), hop::Error);
-  EXPECT_THROW(hop::parse_stage(with("ac rise 2 4e-15 2e-15 0", "ac rise 2 4e-15 2e-15"), grid, 3, "job"),
+TEST(Measure, MissingOrGarbledBiasLineFails) {
+  std::string out = bias_output();
+  EXPECT_THROW(hop::parse_bias_run(without(out, "ac fall 7e-15 5e-15 1e-15"), "job"), hop::Error);
+  EXPECT_THROW(hop::parse_bias_run(without(out, "ac rise 4e-15 2e-15 0"), "job"), hop::Error);
+  EXPECT_THROW(hop::parse_bias_run(without(out, "charge fall 7.2e-15 -4.8e-15 -1.2e-15 -2e-6"), "job"), hop::Error);
+  EXPECT_THROW(hop::parse_bias_run(without(out, "charge rise -4.8e-15 2.4e-15 0 3e-6"), "job"), hop::Error);
+  EXPECT_THROW(hop::parse_bias_run(out + "ac rise 4e-15 2e-15 0\n", "job"), hop::Error);
+  EXPECT_THROW(hop::parse_bias_run(out + "charge fall 7.2e-15 -4.8e-15 -1.2e-15 -2e-6\n", "job"), hop::Error);
+  EXPECT_THROW(hop::parse_bias_run(replaced(out, "ac rise 4e-15 2e-15 0", "ac rise 4e-15 2e-15"), "job"),
                hop::Error);
-  EXPECT_THROW(hop::parse_stage(with("ac rise 2", "ac rise 3"), grid, 3, "job"), hop::Error);
-  EXPECT_THROW(hop::parse_stage(with("charge rise", "charge up"), grid, 3, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_bias_run(replaced(out, "ac rise 4e-15 2e-15 0", "ac rise 4e-15 2e-15 x"), "job"),
+               hop::Error);
+  EXPECT_THROW(hop::parse_bias_run(replaced(out, "0 3e-6", "0"), "job"), hop::Error);
+  EXPECT_THROW(hop::parse_bias_run(replaced(out, "0 3e-6", "0 3e-6 1"), "job"), hop::Error);
+  EXPECT_THROW(hop::parse_bias_run(replaced(out, "charge rise", "charge up"), "job"), hop::Error);
 }
 
-TEST(Capacitance, TrapezoidalMeanOverTheSwing) {
-  auto run = parsed_stage();
-  // Miller (3 + 2 * 4 + 5) / 4 = 4 fF, node (1 + 1 + 1) = 1 fF at every sample
-  auto fall = hop::average_capacitance(run.small_signal[0], "fall");
-  EXPECT_NEAR(fall.miller, 4e-15, 1e-21);
+TEST(Capacitance, FiguresAtTheBias) {
+  auto run = hop::parse_bias_run(bias_output(), "job");
+  // falling: 7 fF in all, 5 fF to the input and 1 fF to the next node leave 1 fF
+  auto fall = hop::bias_capacitance(run.small_signal[0], "fall");
+  EXPECT_NEAR(fall.miller, 5e-15, 1e-21);
   EXPECT_NEAR(fall.node, 1e-15, 1e-21);
-  EXPECT_NEAR(fall.self, 6e-15, 1e-21);
-  auto rise = hop::average_capacitance(run.small_signal[1], "rise");
+  EXPECT_NEAR(fall.self, 7e-15, 1e-21);
+  auto rise = hop::bias_capacitance(run.small_signal[1], "rise");
   EXPECT_NEAR(rise.miller, 2e-15, 1e-21);
   EXPECT_NEAR(rise.node, 2e-15, 1e-21);
   EXPECT_NEAR(rise.self, 4e-15, 1e-21);
 
-  std::vector<hop::SmallSignal> negative{{1e-15, 2e-15, 0}, {1e-15, 2e-15, 0}};
-  EXPECT_THROW(hop::average_capacitance(negative, "stage"), hop::Error);
-  EXPECT_THROW(hop::average_capacitance({{1e-15, 0, 0}}, "stage"), hop::Error);
+  EXPECT_NEAR(hop::bias_capacitance({3e-15, 2e-15, 0.99e-15}, "stage").node, 0.01e-15, 1e-21);
+  EXPECT_THROW(hop::bias_capacitance({3e-15, 2e-15, 1.01e-15}, "stage"), hop::Error);
+  EXPECT_THROW(hop::bias_capacitance({3e-15, -0.01e-15, 0}, "stage"), hop::Error);
 }
 
 TEST(Capacitance, ChargeStepByHand) {
-  auto run = parsed_stage();
+  auto run = hop::parse_bias_run(bias_output(), "job");
   // falling push of 1.2 V: self 6 fF, Miller 4 fF, next 1 fF, so 1 fF to ground
   auto fall = hop::charge_step_capacitance(run.charge[0], -1.2);
   EXPECT_NEAR(fall.miller, 4e-15, 1e-21);
