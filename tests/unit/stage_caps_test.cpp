@@ -3,8 +3,13 @@
 
 #include <cstdio>
 #include <filesystem>
+#include <fmt/format.h>
+#include <sstream>
+#include <string>
 
 #include "characterize/characterize.h"
+#include "spice/kit.h"
+#include "spice/runner.h"
 
 namespace fs = std::filesystem;
 
@@ -17,8 +22,7 @@ constexpr double kEpsilonOxide = 3.9 * 8.8541878e-12;
 constexpr double kNmosOverlap = kEpsilonOxide * 29.423e-9 / 2.2404e-9;
 constexpr double kPmosOverlap = kEpsilonOxide * 25.254e-9 / 1.9704e-9;
 
-TEST(StageCapacitance, InverterMillerAgainstTheOverlapByHand) {
-  fs::path folder = fs::temp_directory_path() / ("hop_stage_caps_" + std::to_string(::getpid()));
+std::vector<hop::StageModel> inverter_stages(const fs::path& folder) {
   hop::CharacterizeOptions options;
   options.decks = fs::path(HOP_SOURCE_DIR) / "decks";
   options.work_dir = folder / "run";
@@ -26,11 +30,17 @@ TEST(StageCapacitance, InverterMillerAgainstTheOverlapByHand) {
   options.jobs = 1;
   std::string log;
   auto stages = hop::characterize_stages(options, "sg13g2_inv_4", log);
-  fs::remove_all(folder);
   std::printf("%s", log.c_str());
+  return stages;
+}
 
-  // sg13g2_inv_4: nmos 2.96 um, pmos 4.48 um, about 3.33 fF of overlap in all; the mean over an edge
-  // also holds part of the conducting device's channel near the end of the edge
+TEST(StageCapacitance, InverterMillerAgainstTheOverlapByHand) {
+  fs::path folder = fs::temp_directory_path() / ("hop_stage_caps_" + std::to_string(::getpid()));
+  auto stages = inverter_stages(folder);
+  fs::remove_all(folder);
+
+  // sg13g2_inv_4: nmos 2.96 um, pmos 4.48 um, about 3.33 fF of overlap in all; at the switching bias
+  // both devices are saturated, so their channels add little towards the drain
   const double hand = kNmosOverlap * 2.96e-6 + kPmosOverlap * 4.48e-6;
   ASSERT_EQ(stages.size(), 1u);
   std::printf("overlap by hand %.4g fF, miller_cap_rise %.4g fF, miller_cap_fall %.4g fF\n", hand * 1e15,
@@ -38,6 +48,50 @@ TEST(StageCapacitance, InverterMillerAgainstTheOverlapByHand) {
   EXPECT_NEAR(stages[0].miller_rise / hand, 1, 0.10);
   EXPECT_NEAR(stages[0].miller_fall / hand, 1, 0.10);
   EXPECT_EQ(stages[0].node, "Y");
+}
+
+// the unloaded cell's own transfer curve in a second session crosses half the supply at the input
+// where the stage's DC table has its zero
+TEST(StageCapacitance, SwitchingBiasAgainstTheTransferCurve) {
+  fs::path folder = fs::temp_directory_path() / ("hop_stage_bias_" + std::to_string(::getpid()));
+  auto stages = inverter_stages(folder);
+  ASSERT_EQ(stages.size(), 1u);
+  double table = hop::switching_input(stages[0].current, 0.6, "sg13g2_inv_4");
+
+  std::string netlist = hop::kit_cell_netlist("sg13g2_inv_4");
+  std::istringstream header(netlist.substr(0, netlist.find('\n')));
+  std::string word, nodes;
+  header >> word >> word;
+  while (header >> word) {
+    nodes += " " + (word == "A" ? std::string("in") : word == "Y" ? std::string("out")
+                    : word == "VDD" ? std::string("vdd") : std::string("0"));
+  }
+  std::string deck = fmt::format(
+      "* transfer curve of sg13g2_inv_4\n{}{}vdd vdd 0 1.2\nvin in 0 0\nx1{} sg13g2_inv_4\n.control\n"
+      "set num_threads=1\ndc vin 0 1.2 0.5m\nmeas dc v_switch when v(out)=0.6\necho \"switch $&v_switch\"\n"
+      ".endc\n.end\n",
+      hop::kit_model_header("typ"), netlist, nodes);
+  hop::SpiceOptions spice;
+  spice.work_dir = folder / "curve";
+  spice.cache_dir = folder / "cache";
+  spice.workers = 1;
+  std::string output = hop::run_spice({{"transfer_curve", deck, {}, {}}}, spice)[0].output;
+  fs::remove_all(folder);
+
+  std::istringstream lines(output);
+  std::string line;
+  double curve = -1;
+  int found = 0;
+  while (std::getline(lines, line)) {
+    std::istringstream fields(line);
+    if (fields >> word && word == "switch") {
+      ASSERT_TRUE(static_cast<bool>(fields >> curve)) << line;
+      ++found;
+    }
+  }
+  ASSERT_EQ(found, 1) << output;
+  std::printf("switching input: DC table %.4f V, transfer curve %.4f V\n", table, curve);
+  EXPECT_NEAR(table, curve, 0.005);
 }
 
 }  // namespace
