@@ -128,24 +128,23 @@ class Playback : public ::testing::TestWithParam<std::string> {
   hop::SpiceOptions spice_;
 };
 
-// listed misses stay misses, so that mending one forces the list to change; sg13g2_buf_8 into a load as
-// small as its own output capacitance (doc/accuracy.rst)
-const std::set<std::string> kListedMisses = {
-    "sg13g2_buf_8 fall own 1ns slew",
-    "sg13g2_buf_8 rise own 1ns slew",
-};
+// the cell's own output capacitance, the mean of the last stage's node and Miller capacitances over
+// both edges as first characterised with the input held at the rail; fixed, so that the load does not
+// move with the capacitances under test
+const std::map<std::string, double> kOwnLoad = {{"sg13g2_inv_4", 4.808e-15}, {"sg13g2_buf_8", 9.352e-15}};
+
+// listed misses stay misses, so that mending one forces the list to change; none at present
+const std::set<std::string> kListedMisses = {};
 
 // the stage models, played back as behavioural sources with their capacitances, against the transistor
 // cell on the same input ramp into 1 pF, into line2k (pin and far end) and into a load as small as the
-// cell's own output capacitance; a copy with the last stage's capacitances doubled shows on the small load
+// cell's own output capacitance; a copy with the last stage's capacitances doubled must miss on the small load
 TEST_P(Playback, StageModelsAgainstTransistors) {
   const auto& spec = hop::cell_spec(GetParam());
   std::string log;
   auto stages = hop::characterize_stages(options_, spec.name, log);
   std::printf("%s", log.c_str());
-  const auto& last = stages.back();
-  const double own = 0.5 * (last.node_cap_rise + last.node_cap_fall + last.miller_rise + last.miller_fall);
-  const std::vector<Load> loads = {{"1pF", false, 1e-12}, {"line2k", true, 0}, {"own", false, own}};
+  const std::vector<Load> loads = {{"1pF", false, 1e-12}, {"line2k", true, 0}, {"own", false, kOwnLoad.at(spec.name)}};
   const bool inverting = spec.timing_sense == "negative_unate";
 
   std::string netlist = hop::kit_cell_netlist(spec.name);
@@ -249,7 +248,10 @@ TEST_P(Playback, StageModelsAgainstTransistors) {
           std::printf("%s: transistors %.4g ps, model %.4g ps, %+.2f%%\n", name.c_str(), truth * 1e12, value * 1e12,
                       error);
           bool pass = within_bound(value, truth);
-          if (probes[p].side == "d") continue;
+          if (probes[p].side == "d") {
+            EXPECT_FALSE(pass) << name << " passes with the last stage's capacitances doubled";
+            continue;
+          }
           if (kListedMisses.count(name)) {
             ++misses;
             EXPECT_FALSE(pass) << name << " now passes: take it off kListedMisses";
