@@ -29,6 +29,18 @@ The stage delay runs from the driver input's 50% crossing to the sink's 50% cros
 
 The per-arc grids of commit 9723800 left every stage delay and sink slew within 0.003% of the run of ``make delay`` at commit 2be1556 with its grids to 200 ns (920 points), both on this machine, because the chain that drives each net does not read the tables and the tables reach the sinks only through Ceff, which moved by at most 0.19%. r1_buf_8_sink_slew moved from 0.5688 to 0.5682 and the other spec figures not at all. IOPATH is the table's delay at Ceff, so it carries the grid's interpolation error. It moved by at most 1.57%, on short for sg13g2_inv_4 rising at a 1 ns input (610.7 ps to 601.1 ps at 0.29 pF), where the old grid held loads of 0.2 and 0.3 pF and the new one 0.2 and 0.4 pF. The ungated figures of the two benches moved accordingly. For sg13g2_inv_4 iopath_error_pct stayed at 9.02 and interconnect_error_pct went from 12.21 to 22.94, because the INTERCONNECT of that row is 32 ps. For sg13g2_buf_8 they went from 32.15 to 31.79 and from 20.39 to 20.21. These four came from ``hopdelay compare --cells`` on the two CSVs against the same reference run.
 
+The capacitances at the switching bias (doc/characterization.rst) were run through the same bench with ``make lib cases delay reference compare JOBS=3`` at commit 96971fc on this machine, against ``make build lib delay reference compare JOBS=1`` on an export of commit 083336c, whose figures equal the table above. The two runs wrote identical reference CSVs, so every difference is HopDelay's. Each entry is the worst magnitude over the three lines from ``hopdelay compare --cells``. signoff was not run on commit 96971fc.
+
+==============  ===========  ===========  ===========  ===========
+cell            stage delay               sink slew
+                083336c      96971fc      083336c      96971fc
+==============  ===========  ===========  ===========  ===========
+sg13g2_inv_4    0.4987       0.2739       0.9354       0.9952
+sg13g2_buf_8    0.1801       1.1251       0.5682       1.0715
+==============  ===========  ===========  ===========  ===========
+
+The largest change is sg13g2_buf_8 on short, whose stage delay went from -0.18 to +1.12 (fall) and from +0.09 to +1.13 (rise) and whose sink slew went from -0.57 to -1.07 (rise). On line2k its stage delay went to +0.54 and +0.43. IOPATH did not move, and sg13g2_buf_8's ungated INTERCONNECT figure went from 20.21 to 28.28 (short).
+
 In the same signoff run the faults were caught as follows. With the chain driving the pin from the input's start, the Ceff faults no longer move any sink, so they are caught by the second Ceff, and drive_weak, which scales every stage's DC current by 0.85, is caught by the stage delay row.
 
 ==================  =======================  ==========
@@ -77,31 +89,31 @@ ceff_total  280.09        267.23
 Playback of the stage models
 ----------------------------
 
-``Cells/Playback`` in tests/unit/playback_test.cpp plays the stage models of each cell back in ngspice beside the transistor netlist, from the same input ramp (doc/characterization.rst). The figures below were printed by one run of that test at commit 227fa23. Each entry is the error of the model's 50% crossing (delay from the input's 50% crossing) and of its 20% to 80% slew, at input slews of 0.1 ns and 1 ns. The small load is the cell's own output capacitance, 4.8 fF for sg13g2_inv_4 and 9.4 fF for sg13g2_buf_8.
+``Cells/Playback`` in tests/unit/playback_test.cpp plays the stage models of each cell back in ngspice beside the transistor netlist, from the same input ramp (doc/characterization.rst). Each entry is the error of the model's 50% crossing (delay from the input's 50% crossing) and of its 20% to 80% slew, at input slews of 0.1 ns and 1 ns. The small load is the cell's own output capacitance, 4.808 fF for sg13g2_inv_4 and 9.352 fF for sg13g2_buf_8. The rail-held columns were printed by a run of that test at commit 083336c, whose capacitances were means over the swing with the stage input held at the rail (the same figures as at commit 227fa23). The switching columns were printed by a run at commit 2d6034a, with the capacitances taken at the switching bias.
 
-==============  =====  ==============  ==============  ==============
-cell            edge   load            0.1 ns          1 ns
-                                       delay, slew     delay, slew
-==============  =====  ==============  ==============  ==============
-sg13g2_inv_4    fall   1 pF            -0.16, +0.09    -0.11, +0.13
-sg13g2_inv_4    fall   line2k pin      -0.18, +0.28    -0.08, +0.28
-sg13g2_inv_4    fall   line2k far end  +0.05, +0.20    +0.04, +0.20
-sg13g2_inv_4    fall   own             -2.21, +2.19    -0.78, +2.33
-sg13g2_inv_4    rise   1 pF            -0.03, +0.09    -0.05, +0.11
-sg13g2_inv_4    rise   line2k pin      +0.01, +0.18    -0.03, +0.18
-sg13g2_inv_4    rise   line2k far end  +0.04, +0.14    +0.03, +0.14
-sg13g2_inv_4    rise   own             +0.34, +1.18    +1.80, +1.83
-sg13g2_buf_8    fall   1 pF            -0.31, +0.20    -0.22, +0.27
-sg13g2_buf_8    fall   line2k pin      -0.38, +0.35    -0.03, +0.56
-sg13g2_buf_8    fall   line2k far end  +0.05, +0.19    +0.04, +0.19
-sg13g2_buf_8    fall   own             -1.50, +2.53    -1.49, +5.99
-sg13g2_buf_8    rise   1 pF            -0.18, +0.15    -0.14, +0.21
-sg13g2_buf_8    rise   line2k pin      -0.18, +0.25    +0.06, +0.29
-sg13g2_buf_8    rise   line2k far end  +0.03, +0.11    +0.03, +0.11
-sg13g2_buf_8    rise   own             -0.68, +1.93    -0.02, +7.61
-==============  =====  ==============  ==============  ==============
+==============  =====  ==============  ==============  ==============  ==============  ==============
+cell            edge   load            0.1 ns                          1 ns
+                                       rail-held       switching       rail-held       switching
+==============  =====  ==============  ==============  ==============  ==============  ==============
+sg13g2_inv_4    fall   1 pF            -0.16, +0.09    -0.22, +0.07    -0.11, +0.13    -0.14, +0.12
+sg13g2_inv_4    fall   line2k pin      -0.18, +0.28    -0.26, +0.27    -0.08, +0.28    -0.12, +0.27
+sg13g2_inv_4    fall   line2k far end  +0.05, +0.20    +0.04, +0.20    +0.04, +0.20    +0.03, +0.20
+sg13g2_inv_4    fall   own             -2.21, +2.19    -3.63, +1.80    -0.78, +2.33    -2.27, +1.63
+sg13g2_inv_4    rise   1 pF            -0.03, +0.09    -0.14, +0.06    -0.05, +0.11    -0.12, +0.08
+sg13g2_inv_4    rise   line2k pin      +0.01, +0.18    -0.12, +0.17    -0.03, +0.18    -0.09, +0.16
+sg13g2_inv_4    rise   line2k far end  +0.04, +0.14    +0.02, +0.14    +0.03, +0.14    +0.01, +0.14
+sg13g2_inv_4    rise   own             +0.34, +1.18    -2.53, +0.35    +1.80, +1.83    -1.44, +0.55
+sg13g2_buf_8    fall   1 pF            -0.31, +0.20    -0.01, +0.05    -0.22, +0.27    +0.75, +0.03
+sg13g2_buf_8    fall   line2k pin      -0.38, +0.35    +0.11, +0.18    -0.03, +0.56    +1.23, +0.27
+sg13g2_buf_8    fall   line2k far end  +0.05, +0.19    +0.08, +0.19    +0.04, +0.19    +0.19, +0.19
+sg13g2_buf_8    fall   own             -1.50, +2.53    -0.74, +1.78    -1.49, +5.99    -0.26, +2.17
+sg13g2_buf_8    rise   1 pF            -0.18, +0.15    -0.04, +0.00    -0.14, +0.21    +0.68, +0.00
+sg13g2_buf_8    rise   line2k pin      -0.18, +0.25    -0.04, +0.13    +0.06, +0.29    +0.99, +0.14
+sg13g2_buf_8    rise   line2k far end  +0.03, +0.11    +0.04, +0.10    +0.03, +0.11    +0.16, +0.10
+sg13g2_buf_8    rise   own             -0.68, +1.93    -0.08, +0.47    -0.02, +7.61    +0.73, +0.75
+==============  =====  ==============  ==============  ==============  ==============  ==============
 
-Two figures miss 5%: sg13g2_buf_8's slew into its own output capacitance at a 1 ns input, +5.99% falling and +7.61% rising. They are listed misses of the test and stand in signoff/pending (own:playback:sg13g2_buf_8). In a scratch run of the played-back falling edge, the slew followed the Miller capacitance of the last stage: 6.45 fF, its mean over the swing with the input held at the rail, gave +6.0%, while 6.0 fF, about its small-signal value with both of the stage's devices saturated, gave +2.4% and moved the delay from -1.5% to -2.3%. The copy of the chain with the last stage's capacitances doubled moved the delay by +19% to +39% and the slew by +9% to +51% into the small load.
+At commit 083336c two figures missed 5%: sg13g2_buf_8's slew into its own output capacitance at a 1 ns input, +5.99% falling and +7.61% rising, with a Miller capacitance of the last stage of 6.45 and 6.92 fF. They were listed misses of the test. At the switching bias that Miller capacitance is 6.03 fF on both edges, the two slews come to +2.17% and +0.75%, and every figure lies within 3.7%, so the list of misses is empty. An earlier scratch run of the falling edge with 6.0 fF had given +2.4%. The bias costs some delay elsewhere. sg13g2_buf_8 into 1 pF and line2k at a 1 ns input went from -0.22% to +0.75% and from -0.03% to +1.23% (falling), with net1 at 14.33 fF to ground against 12.03 fF, and sg13g2_inv_4's delay into its own load went from -2.21% to -3.63% (falling, 0.1 ns). The copy of the chain with the last stage's capacitances doubled moved the delay by +18% to +34% and the slew by +9% to +44% into the small load, and the test now requires each of those figures to miss 5%.
 
 Before the node capacitance was taken as the node's whole capacitance less both Miller capacitances that the model couples to it, the first version of this run at commit a99d82c subtracted the share that reached the next node in the stage's own sweep (about 8.5 fF at net1 against the next stage's Miller of 6.4 to 6.9 fF). net1 of sg13g2_buf_8 was then about 2 fF short, and its delay into the small load missed by -5.0% (0.1 ns) and -5.7% (1 ns) while 1 pF and line2k stayed within 3.5%. The quasi-static pin-to-output table before these models missed sg13g2_buf_8's delay into 1 pF at 1 ns by -33.9% (rising) and -41.4% (falling), at commit 8885add.
 

@@ -3,10 +3,11 @@ Characterisation
 
 ``hopdelay characterize`` writes HopDelay's own Liberty library from ngspice runs on the kit's
 transistor netlists (``sg13g2_stdcell.spice``). No table or figure is taken from the kit's Liberty.
-Every stage of every arc and side state gets one ngspice session of DC sweeps, small-signal runs and
-charge steps, and every arc one session of transients, one for each grid point, looping over input
-slews and loads with ``alterparam`` and ``reset`` after the models are loaded once. The stage
-sessions run first because the last stage's drive currents set the transient windows.
+Every stage of every arc and side state gets one ngspice session for its DC sweep and a second for
+its small-signal runs and charge steps, and every arc one session of transients, one for each grid
+point, looping over input slews and loads with ``alterparam`` and ``reset`` after the models are
+loaded once. The stage sessions run first because the last stage's drive currents set the transient
+windows.
 
 ::
 
@@ -39,9 +40,10 @@ program. A placeholder left without a value, or a value with no placeholder, is 
 ============================  ==========================================================
 template                      contents
 ============================  ==========================================================
-``decks/stage.sp``            one stage in a flattened copy of the cell, with its DC sweep
-``decks/stage_ac.sp``         one small-signal sample, repeated inside the stage's control script
-``decks/stage_charge.sp``     the charge step of one edge
+``decks/stage.sp``            one stage in a flattened copy of the cell
+``decks/stage_dc.sp``         the DC sweep of one stage
+``decks/stage_ac.sp``         the small-signal run of one edge at the switching bias
+``decks/stage_charge.sp``     the charge step of one edge at the switching bias
 ``decks/transient.sp``        the circuit of one arc and side state
 ``decks/transient_point.sp``  the block of one point, repeated inside the control script
 ============================  ==========================================================
@@ -127,38 +129,52 @@ Sb is blocked by A0 or A1, so that state of sg13g2_mux2_1's S to X arc has two s
 Only sg13g2_inv_4 and sg13g2_buf_8 are characterised in this release. The table is checked by the
 ChainStages tests in tests/unit/chains_test.cpp.
 
-Each stage is simulated in its own session (``decks/stage.sp``) on a flattened copy of the cell made
-at run time, in which vin drives the stage's input node and vout holds its output node. The side
-inputs sit at their levels, and the pin, the earlier chain nodes and the followers follow vin, in or
-out of phase by their logic levels, because they have switched before the stage input moves. The
-next stage's output node, where there is one, is held by vnext at the level it has before its own
-edge.
+Each stage is simulated on a flattened copy of the cell made at run time (``decks/stage.sp``), in
+which vin drives the stage's input node and vout holds its output node. The side inputs sit at their
+levels, and the pin, the earlier chain nodes and the followers follow vin, in or out of phase by their
+logic levels, because they have switched before the stage input moves. The next stage's output node,
+where there is one, is held by vnext at the level it has before its own edge. The first session
+sweeps the DC current. The second takes the capacitances at the stage's switching bias, which lies on
+its own DC transfer curve: vout at half the supply and vin where the swept DC current is zero at that
+output. The zero is found on the bilinear table, so it is where the model's own current changes sign,
+and a table with no zero or more than one along the input at that output is an error.
 
 ==================  ===========================================================================
 figure              measured
 ==================  ===========================================================================
 DC current          vout's current swept from -10% to 110% of VDD in 25 points against vin from
                     0 to VDD in 49 points, positive out of the stage into its node
-small-signal        at 100 MHz, with vin at the rail that drives the edge and vout at 13 points
-                    across the swing: vout's own capacitance, and the shares that reach vin and
+                    (``decks/stage_dc.sp``)
+small-signal        at 100 MHz at the switching bias, once for each edge with vnext at that
+                    edge's level: vout's own capacitance, and the shares that reach vin and
                     vnext (``decks/stage_ac.sp``)
-charge step         a 10 mV push of vout into its edge over 1 ps from the edge's first sample,
-                    each source's charge over 10 ps after the push less its DC current
+charge step         a 10 mV push of vout into its edge over 1 ps from the switching bias, each
+                    source's charge over 10 ps after the push less its DC current
                     (``decks/stage_charge.sp``)
 ==================  ===========================================================================
 
-The Miller capacitance of an edge is the mean of the share that reaches vin over the 13 samples
-(trapezoidal rule). The node capacitance to ground is the mean of the node's whole capacitance less
-the stage's own Miller capacitance and the next stage's Miller capacitance for the opposite edge, so
-that the three capacitances that the model puts at the node add up to what was measured there and no
-gate-drain capacitance is counted twice. The share that reached vnext in the stage's own sweep is not
-used for this, because it was taken with the next stage's input away from its rail: at net1 of
-sg13g2_buf_8 it is about 8.5 fF against the next stage's Miller of 6.4 to 6.9 fF, and subtracting it
-left net1 about 2 fF short (doc/accuracy.rst). A negative Miller or node capacitance is an error. The
-charge step is the second simulation of the Miller capacitance and of the node's capacitance less
-both shares, at the first sample of each edge, and a difference of more than 10% from the small-signal
-figures at that sample fails the characterisation. The push is integrated for 10 ps because the
-devices' series resistances spread its charge over about a picosecond.
+The Miller capacitance of an edge is the share that reaches vin at the switching bias. The node
+capacitance to ground is the node's whole capacitance there less the stage's own Miller capacitance
+and the next stage's Miller capacitance for the opposite edge, so that the three capacitances that
+the model puts at the node add up to what was measured there and no gate-drain capacitance is counted
+twice. The share that reached vnext in the stage's own run is not used for this, because it is taken
+with the next stage's input away from its rail: at net1 of sg13g2_buf_8 it is 8.47 fF against the next
+stage's Miller capacitance of 6.03 fF. A negative Miller or node capacitance is an error. The charge
+step is the second simulation of the Miller capacitance and of the node's capacitance less both
+shares, at the same bias, and a difference of more than 10% from the small-signal figures fails the
+characterisation. The push is integrated for 10 ps because the devices' series resistances spread
+its charge over about a picosecond. At the switching bias the stage conducts, and the stages before
+it that follow vin conduct into vin, so the DC currents of vout, vin and vnext are taken off, each
+as its level before the push and the change to its level 10 ps after it.
+
+The switching bias is used because its figures reproduce the transient. Until commit 083336c each
+figure was the mean of 13 samples across the swing with vin held at the rail that drives the edge,
+and the charge step was taken at the edge's first sample. Held there, the conducting device adds part
+of its channel to the gate-drain share, and sg13g2_buf_8's last stage had a Miller capacitance of
+6.45 fF (fall) and 6.92 fF (rise), which left its slew into its own output capacitance 6.0% and 7.6%
+slow in the playback below. At the switching bias the share lies close to the overlap alone. The mean
+of the small-signal figures along the transfer curve was not tried, because the single bias brings
+every playback figure within 5%.
 
 Liberty's ``dc_current`` is positive for current flowing out of the stage into its output node. This
 is read from a characterised Liberty sample, the SkyWater
@@ -168,25 +184,38 @@ at output 0 V, falls to zero at VDD and turns negative above it, while with the 
 values are negative for every positive output voltage. The in-memory ``hop::DcCurrent`` uses the same
 sign, so the writer copies the values unchanged in the library's current unit.
 
-The log of ``hopdelay characterize --corner typ`` at commit 227fa23 printed these figures, in fF. Miller
-and node are the values written to the library. The last two columns are the small-signal figures at
-the edge's first sample and their charge step, Miller then the node less both shares.
+The log of ``make lib JOBS=3`` (``hopdelay characterize --corner typ --jobs 3``) at commit 96971fc
+printed these figures, in fF. Miller and node are the values written to the library, and the whole
+node is vout's own capacitance at the bias. The last two columns compare the small-signal figures
+with their charge step: the Miller capacitance, then the node's capacitance less both shares. Every
+stage switches at vin = 0.6058 V, because every device of the two cells has fingers of the same
+width (1.12 um pmos, 0.74 um nmos). The transistors' DC current at the bias was 0.061 uA
+(sg13g2_inv_4), 0.046 uA (sg13g2_buf_8, A to net1) and 0.122 uA (net1 to X), against 0.58 to 2.0 mA
+of drive at half swing with the input at a rail.
 
-============  ==========  ====  ======  ======  =======================  =======================
-cell          stage       edge  Miller  node    first sample             charge step
-============  ==========  ====  ======  ======  =======================  =======================
-sg13g2_inv_4  A to Y      fall  3.354   1.381   3.247, 1.544             3.246, 1.543
-sg13g2_inv_4  A to Y      rise  3.588   1.293   3.176, 1.382             3.178, 1.381
-sg13g2_buf_8  A to net1   fall  2.581   12.03   2.500, 11.00             2.499, 11.00
-sg13g2_buf_8  A to net1   rise  2.756   12.89   2.447, 11.14             2.448, 11.14
-sg13g2_buf_8  net1 to X   fall  6.449   2.752   6.235, 3.075             6.233, 3.073
-sg13g2_buf_8  net1 to X   rise  6.916   2.586   6.093, 2.763             6.097, 2.760
-============  ==========  ====  ======  ======  =======================  =======================
+============  ==========  ====  ======  ======  ==========  ==============  ==============
+cell          stage       edge  Miller  node    whole node  small-signal    charge step
+============  ==========  ====  ======  ======  ==========  ==============  ==============
+sg13g2_inv_4  A to Y      fall  3.143   1.378   4.521       3.143, 1.378    3.142, 1.377
+sg13g2_inv_4  A to Y      rise  3.143   1.378   4.521       3.143, 1.378    3.144, 1.378
+sg13g2_buf_8  A to net1   fall  2.422   14.33   22.78       2.422, 11.89    2.422, 11.88
+sg13g2_buf_8  A to net1   rise  2.422   14.77   23.22       2.422, 11.67    2.423, 11.66
+sg13g2_buf_8  net1 to X   fall  6.027   2.752   8.780       6.027, 2.752    6.025, 2.752
+sg13g2_buf_8  net1 to X   rise  6.027   2.752   8.780       6.027, 2.752    6.029, 2.753
+============  ==========  ====  ======  ======  ==========  ==============  ==============
+
+The rise and fall figures of a stage differ only through vnext, so the last stages' edges are equal.
+net1's node to ground went from 12.03 fF (fall) and 12.89 fF (rise), the means held at the rail, to
+14.33 and 14.77 fF. Its whole capacitance is 1.25 fF larger at the bias (22.78 against 21.53 fF
+falling), and the next stage's Miller capacitance that is taken off fell from 6.92 and 6.45 fF to
+6.03 fF.
 
 The Miller capacitance of sg13g2_inv_4 is also held against a hand calculation of the gate-drain
 overlap, eps_ox LOV / TOXOV times the width of each device with the kit's LOV and TOXOV, 3.325 fF in
-all (StageCapacitance.InverterMillerAgainstTheOverlapByHand, within 10%). The means lie 0.9% and
-7.9% above it, because near the end of each edge the conducting device adds part of its channel.
+all (StageCapacitance.InverterMillerAgainstTheOverlapByHand, within 10%). At the bias it lies 5.5%
+below it. The bias itself is checked by StageCapacitance.SwitchingBiasAgainstTheTransferCurve, which
+runs the unloaded cell's transfer curve in a second session: it crosses half the supply at 0.6059 V,
+against 0.6058 V from the DC table, and the test allows 5 mV.
 
 The first stage goes in ``ccsn_first_stage``, the last in ``ccsn_last_stage`` and any middle stage in
 ``hopdelay_ccsn_middle_stage``, all in the arc's timing group. Each carries ``miller_cap_rise`` and
@@ -284,9 +313,10 @@ install (``make deps``)     1 s           packages were present; not measured on
                                           fresh machine
 build                       172 s         same, through an empty cache                   2.9 min
 unit tests                  75 s          same                                           1.3 min
-typical library             16 s          4,032 points and about 100 stage sessions a    40.5 min
-                                          library, 1,620 core-seconds (13.5 min), three
-                                          corners at the typical corner's cost
+typical library             16 s          4,032 points and about 100 stages (two         40.5 min
+                                          sessions each) a library, 1,620 core-seconds
+                                          (13.5 min), three corners at the typical
+                                          corner's cost
 reference                   11 s          6 drivers instead of 2, three corners          1.7 min
 signoff logic               11.1 s        6 cells instead of 2, three corners            1.7 min
 signoff arcs                11.8 s        36 state arcs instead of 2, three corners      10.6 min
@@ -318,7 +348,9 @@ sg13g2_a221oi_1   120 ns       0.370 and 0.398                 21 arcs, 1,008
 
 sg13g2_buf_8 costs what sg13g2_inv_4 does in CI (12 core-seconds). sg13g2_xnor2_1 and sg13g2_mux2_1
 were not run, and the projection takes a221oi_1's 0.40 core-seconds for their 10 arcs (377). The stage
-sessions cost 1 to 2.5 core-seconds a state arc. The three libraries therefore pass their 30 minutes by
+sessions cost 1 to 2.5 core-seconds a state arc. Each stage now has a DC sweep and a short session at
+its switching bias, and sg13g2_inv_4's stage took 1.3 s against 1.5 s for the single session of
+commit 083336c (StageCapacitance.InverterMillerAgainstTheOverlapByHand on this machine). The three libraries therefore pass their 30 minutes by
 10.5, and the whole run reaches about 54 to 61 minutes. sg13g2_a221oi_1 holds 62% of a library's time,
 21 state arcs at 2.5 to 3 times sg13g2_inv_4's cost a point. Its netlist has ten devices against
 sg13g2_inv_4's two, and sg13g2_nand3_1 with six lies between them. Placing its arcs at 88 points would save 269
@@ -344,12 +376,13 @@ Playback of the stage models
 an ngspice B source (bilinear, clamped at the table's edges) with its node and Miller capacitances as
 capacitors, and drives the chain and the transistor cell side by side from the same input ramp. The
 loads are 1 pF, the 2 kOhm, 3 pF line of line2k in 20 segments (at the pin and at the far end) and a
-capacitor equal to the cell's own output capacitance (the mean of the last stage's node and Miller
-capacitances over both edges: 4.8 fF for sg13g2_inv_4 and 9.4 fF for sg13g2_buf_8). The inputs are
-0.1 ns and 1 ns, and each output edge runs with its own capacitances. The test holds the output's 50%
-crossing and its 20% to 80% slew to 5% or 2 ps of the transistor run. A copy of the chain with the
-last stage's capacitances doubled also drives the small load, where it moves the delay by 19% to 39%
-and the slew by 9% to 51%, so a factor of 2 in those capacitances can't pass. The figures are in
-doc/accuracy.rst. sg13g2_buf_8's slew into the small load at a 1 ns input is a listed miss on both
-edges: the test requires them to stay beyond 5%, so that a model that mends them forces the list to
-change, and they stand in signoff/pending (own:playback:sg13g2_buf_8).
+capacitor equal to the cell's own output capacitance: 4.808 fF for sg13g2_inv_4 and 9.352 fF for
+sg13g2_buf_8, the mean of the last stage's node and Miller capacitances over both edges as they were
+first characterised with the input held at the rail. These two loads are fixed in the test so that
+they do not move with the capacitances under test. The inputs are 0.1 ns and 1 ns, and each output
+edge runs with its own capacitances. The test holds the output's 50% crossing and its 20% to 80% slew
+to 5% or 2 ps of the transistor run. A copy of the chain with the last stage's capacitances doubled
+also drives the small load, and every one of its figures must miss that bound (it moves the delay by
+18% to 34% and the slew by 9% to 44%), so a factor of 2 in those capacitances can't pass. The figures
+are in doc/accuracy.rst. The test keeps a list of misses that must stay beyond 5%, so that mending one
+forces the list to change. It is empty since the capacitances are taken at the switching bias.
