@@ -9,6 +9,7 @@
 #include <set>
 #include <sstream>
 
+#include "behavioural.h"
 #include "characterize/characterize.h"
 #include "compare/compare.h"
 #include "spice/kit.h"
@@ -35,28 +36,6 @@ TEST(PlaybackBound, JustInsideAndJustPast) {
   EXPECT_FALSE(within_bound(22.01e-12, 20e-12));
 }
 
-// bilinear I(V_in, V_out) written as a sum of input hat functions times piecewise-linear rows; ngspice's
-// pwl() extrapolates along its end segments, so flat points at +-10 V clamp it as DcCurrent::at does
-std::string current_expression(const hop::DcCurrent& dc, const std::string& in, const std::string& out) {
-  const auto& x = dc.input_voltage;
-  const auto& y = dc.output_voltage;
-  std::string text;
-  for (size_t i = 0; i < x.size(); ++i) {
-    std::string hat = "pwl(v(" + in + ")";
-    hat += fmt::format(",-10,{}", i == 0 ? 1 : 0);
-    if (i > 0) hat += fmt::format(",{:.6g},0", x[i - 1]);
-    hat += fmt::format(",{:.6g},1", x[i]);
-    if (i + 1 < x.size()) hat += fmt::format(",{:.6g},0", x[i + 1]);
-    hat += fmt::format(",10,{})", i + 1 == x.size() ? 1 : 0);
-    const double* row_values = &dc.current[i * y.size()];
-    std::string row = fmt::format("pwl(v({}),-10,{:.6g}", out, row_values[0]);
-    for (size_t j = 0; j < y.size(); ++j) row += fmt::format(",{:.6g},{:.6g}", y[j], row_values[j]);
-    row += fmt::format(",10,{:.6g})", row_values[y.size() - 1]);
-    text += (i ? "\n+ +" : "") + hat + "*" + row;
-  }
-  return text;
-}
-
 // the stage chain as behavioural sources with its capacitances as parameters, the last stage's scaled;
 // node k is stage k's output
 std::string chain_netlist(const std::vector<hop::StageModel>& stages, const std::string& tag, const std::string& input,
@@ -65,7 +44,7 @@ std::string chain_netlist(const std::vector<hop::StageModel>& stages, const std:
   std::string previous = input;
   for (size_t k = 0; k < stages.size(); ++k) {
     std::string node = k + 1 == stages.size() ? output : fmt::format("{}_n{}", tag, k);
-    text += fmt::format("b{}_{} 0 {} i = {}\n", tag, k, node, current_expression(stages[k].current, previous, node));
+    text += fmt::format("b{}_{} 0 {} i = {}\n", tag, k, node, hop::current_expression(stages[k].current, previous, node));
     double scale = k + 1 == stages.size() ? cap_scale : 1;
     text += fmt::format("cg{}_{} {} 0 {{cg{}*{}}}\n", tag, k, node, k, scale);
     text += fmt::format("cm{}_{} {} {} {{cm{}*{}}}\n", tag, k, previous, node, k, scale);
