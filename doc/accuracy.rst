@@ -6,7 +6,46 @@ Every figure below names the run that made it. Errors are 100 (HopDelay - ngspic
 Bench r1
 --------
 
-Bench r1 runs every driver cell on line2k, line100, short and light. The figures below for the three lines come from ``.ci/run`` on a clean clone of commit 7cfc185, before light was a case, restricted to two cores, which runs ``make check``. Its ``make compare`` step joined HopDelay's CSV with ``hopdelay reference`` on the three lines (56 sinks), and ``signoff run signoff/hopdelay.toml`` ran the bench r1 rows on signoff's own header and netlist with the same worst figures. Each entry is the signed worst error of its cell and output edge, over both input slews and every tap.
+Bench r1 runs every driver cell on line2k, line100, short and light. Since commit 6a1e048 every sink is loaded in the transient by its receiver's first stage (doc/method.rst, Receivers), and since commit 0ada9ac every Miller and node capacitance is taken at the stage's switching bias (doc/characterization.rst). The figures below come from ``make lib cases delay reference compare`` at commit 8616b58 on this machine (eight cores), whose library equals liberty/hopdelay_typ.lib. Each entry is the signed worst error of its case, cell and output edge, over every input slew and tap. ``make signoff`` at the same commit ended in SIGNOFF PASS.
+
+=======  ==============  =====  ===========  =========  ======  ============
+case     cell            edge   stage delay  sink slew  iopath  interconnect
+=======  ==============  =====  ===========  =========  ======  ============
+line2k   sg13g2_inv_4    fall   +0.08        +0.33      +2.41   +1.11
+line2k   sg13g2_inv_4    rise   -0.05        +0.13      -9.02   +5.49
+line2k   sg13g2_buf_8    fall   +0.45        +0.20      +31.79  -9.28
+line2k   sg13g2_buf_8    rise   +0.31        +0.19      +23.50  -6.92
+line100  sg13g2_inv_4    fall   -0.11        +0.09      -0.47   +10.54
+line100  sg13g2_inv_4    rise   -0.11        +0.08      -0.28   +6.54
+line100  sg13g2_buf_8    fall   +0.14        +0.11      -1.72   +21.65
+line100  sg13g2_buf_8    rise   +0.12        +0.09      -1.01   +14.74
+short    sg13g2_inv_4    fall   -0.60        -0.10      -1.25   +14.40
+short    sg13g2_inv_4    rise   -0.48        +0.11      -1.26   +14.33
+short    sg13g2_buf_8    fall   +0.88        +0.24      -2.87   +26.17
+short    sg13g2_buf_8    rise   +0.86        +0.19      -2.04   +23.17
+light    sg13g2_inv_4    fall   -2.41        -2.30      +30.63  +87.12
+light    sg13g2_inv_4    rise   -2.57        -1.59      +33.78  +92.64
+light    sg13g2_buf_8    fall   -1.15        -3.25      +10.66  +43.00
+light    sg13g2_buf_8    rise   -1.13        -4.46      +13.74  +50.88
+=======  ==============  =====  ===========  =========  ======  ============
+
+In that signoff run the spec rows read 2.57 (r1_inv_4_stage_delay), 2.2985 (r1_inv_4_sink_slew), 1.1545 (r1_buf_8_stage_delay), 4.4576 (r1_buf_8_sink_slew), 0.0011 (r1_inv_4_ceff) and 0.0009 (r1_buf_8_ceff), all against a gate of 5. The largest sink slew error is sg13g2_buf_8 rising on light's r1 net (1 Ohm, 0.01 pF) at a 1 ns input, 55.5 ps against 58.1 ps. The stage delays of sg13g2_inv_4 on light lie 1 ps or so early throughout, -2.0% to -2.6% of the 40 ps floor.
+
+The two changes were also run one at a time, each on this machine with ``make delay reference compare`` or the same commands on scratch copies of light's first four nets. Each entry is the worst magnitude over the three lines, then over those four light nets.
+
+==================================================  ===============  ===============  ===============  ===============
+run                                                 sg13g2_inv_4                      sg13g2_buf_8
+                                                    stage delay      sink slew        stage delay      sink slew
+==================================================  ===============  ===============  ===============  ===============
+fixed receiver capacitances, rail-held capacitances 0.50, 7.83       0.94, 18.22      0.18, 3.14       0.57, 9.11
+(commit 083336c and dc99f45)
+receivers, rail-held capacitances (commit 6a1e048)  0.57, 2.36       0.37, 1.56       0.62, 2.42       0.78, 7.36
+capacitances at the switching bias, fixed           0.27, not run    1.00, not run    1.13, not run    1.07, not run
+receiver capacitances (commit 96971fc)
+both (commit 8616b58)                               0.60, 2.57       0.33, 2.30       0.88, 1.15       0.24, 4.46
+==================================================  ===============  ===============  ===============  ===============
+
+The receivers close the misses of sg13g2_inv_4 on light, and the capacitances at the switching bias close those of sg13g2_buf_8, whose slews on light are up to 7.36% wide with its receivers but rail-held capacitances (1 Ohm net, 4 ns input, 127.4 ps against 118.7 ps). Before both changes the CI run of commit 7cfc185, restricted to two cores, gave the following on the three lines. Its signoff run had ``make compare``'s worst figures.
 
 =======  ==============  =====  ===========  =========  ======  ============
 line     cell            edge   stage delay  sink slew  iopath  interconnect
@@ -25,7 +64,7 @@ short    sg13g2_buf_8    fall   -0.18        -0.08      -2.87   +16.61
 short    sg13g2_buf_8    rise   +0.09        -0.57      -2.04   +15.17
 =======  ==============  =====  ===========  =========  ======  ============
 
-The stage delay runs from the driver input's 50% crossing to the sink's 50% crossing, and the sink slew is its 20% to 80% time. Both are gated at 5 by the spec rows r1_inv_4_stage_delay (0.4987 in that signoff run), r1_inv_4_sink_slew (0.9354), r1_buf_8_stage_delay (0.1801) and r1_buf_8_sink_slew (0.5682). IOPATH is D(s, Ceff) against the driver pin's own 50% crossing in ngspice, and INTERCONNECT is the sink crossing minus t50 against the pin-to-sink time in ngspice. Their split is a convention, so they are printed and not gated. On line2k the real pin of sg13g2_buf_8 crosses 54 to 64 ps before D(s, Ceff), which is why its IOPATH error is large while the sums agree within 0.2%. Before this change the same bench on line2k alone gave 3.40% (sg13g2_inv_4) and 2.77% (sg13g2_buf_8) in stage delay, with the matched start of the earlier driver (commit 227fa23).
+The stage delay runs from the driver input's 50% crossing to the sink's 50% crossing, and the sink slew is its 20% to 80% time. Both are gated at 5 by the spec rows r1_inv_4_stage_delay (0.4987 in the signoff run of commit 7cfc185), r1_inv_4_sink_slew (0.9354), r1_buf_8_stage_delay (0.1801) and r1_buf_8_sink_slew (0.5682). IOPATH is D(s, Ceff) against the driver pin's own 50% crossing in ngspice, and INTERCONNECT is the sink crossing minus t50 against the pin-to-sink time in ngspice. Their split is a convention, so they are printed and not gated. On line2k the real pin of sg13g2_buf_8 crosses 54 to 64 ps before D(s, Ceff), which is why its IOPATH error is large while the sums agree within 0.2%. Before this change the same bench on line2k alone gave 3.40% (sg13g2_inv_4) and 2.77% (sg13g2_buf_8) in stage delay, with the matched start of the earlier driver (commit 227fa23).
 
 The per-arc grids of commit 9723800 left every stage delay and sink slew within 0.003% of the run of ``make delay`` at commit 2be1556 with its grids to 200 ns (920 points), both on this machine, because the chain that drives each net does not read the tables and the tables reach the sinks only through Ceff, which moved by at most 0.19%. r1_buf_8_sink_slew moved from 0.5688 to 0.5682 and the other spec figures not at all. IOPATH is the table's delay at Ceff, so it carries the grid's interpolation error. It moved by at most 1.57%, on short for sg13g2_inv_4 rising at a 1 ns input (610.7 ps to 601.1 ps at 0.29 pF), where the old grid held loads of 0.2 and 0.3 pF and the new one 0.2 and 0.4 pF. The ungated figures of the two benches moved accordingly. For sg13g2_inv_4 iopath_error_pct stayed at 9.02 and interconnect_error_pct went from 12.21 to 22.94, because the INTERCONNECT of that row is 32 ps. For sg13g2_buf_8 they went from 32.15 to 31.79 and from 20.39 to 20.21. These four came from ``hopdelay compare --cells`` on the two CSVs against the same reference run.
 
@@ -41,24 +80,26 @@ sg13g2_buf_8    0.1801       1.1251       0.5682       1.0715
 
 The largest change is sg13g2_buf_8 on short, whose stage delay went from -0.18 to +1.12 (fall) and from +0.09 to +1.13 (rise) and whose sink slew went from -0.57 to -1.07 (rise). On line2k its stage delay went to +0.54 and +0.43. IOPATH did not move, and sg13g2_buf_8's ungated INTERCONNECT figure went from 20.21 to 28.28 (short).
 
-In the same signoff run the faults were caught as follows. With the chain driving the pin from the input's start, the Ceff faults no longer move any sink, so they are caught by the second Ceff, and drive_weak, which scales every stage's DC current by 0.85, is caught by the stage delay row.
+In the signoff run of commit 8616b58 the faults were caught as follows. With the chain driving the pin from the input's start, the Ceff faults move no sink, so they are caught by the second Ceff, and drive_weak, which scales every stage's DC current by 0.85, is caught by the stage delay row. The patch scales the receivers' first stages too, because they share the driver's current tables. The values of the run of commit 7cfc185 follow in parentheses.
 
-==================  =======================  ==========
+==================  =======================  ==================
 fault               row                      value
-==================  =======================  ==========
-pi_swap             r1_inv_4_ceff            264.29
-ceff_total          r1_inv_4_ceff            280.50
-pi_swap_ceff        r1_buf_8_ceff            247.33
-ceff_total_ceff     r1_buf_8_ceff            268.58
-drive_weak          r1_inv_4_stage_delay     18.17
-==================  =======================  ==========
+==================  =======================  ==================
+pi_swap             r1_inv_4_ceff            264.29 (264.29)
+ceff_total          r1_inv_4_ceff            280.50 (280.50)
+pi_swap_ceff        r1_buf_8_ceff            247.33 (247.33)
+ceff_total_ceff     r1_buf_8_ceff            268.58 (268.58)
+drive_weak          r1_inv_4_stage_delay     23.73 (18.17)
+==================  =======================  ==================
 
-signoff's own checks passed in that run: liberty, logic, arcs (24 items), reference (median 7.54% against the kit's typical tables over 412 entries, bound 25%) and rebuilt.
+The user requires each Ceff fault to shift a sink delay beyond its tolerance, which neither does under this driver. That stands in signoff/pending (roadmap:faults:ceff_sink_delay) until the linear driver's sink delays on line2k are gated.
+
+signoff's own checks passed in both runs: liberty, logic, arcs (24 items), reference (median 7.54% against the kit's typical tables over 412 entries, bound 25%) and rebuilt.
 
 Light case
 ----------
 
-The light case (tests/cases/light.toml) holds four light resistive nets under 0.1 pF. Among them is the W1 net of the design review (doc/design_review.rst), 10 kOhm and 0.1 pF with a tap at 1/20. Each net is driven by sg13g2_inv_4 and by sg13g2_buf_8 at input slews of 0.01, 0.03, 1 and 4 ns, with a receiver of the driver's own cell and 10 fF load at each tap.
+The light case (tests/cases/light.toml) holds four light resistive nets under 0.1 pF and one of 0.2 pF. Among them is the W1 net of the design review (doc/design_review.rst), 10 kOhm and 0.1 pF with a tap at 1/20. Each of the first four nets is driven by sg13g2_inv_4 and by sg13g2_buf_8 at input slews of 0.01, 0.03, 1 and 4 ns, and r1k45 at 0.03, 0.7 and 4 ns, with a receiver of the driver's own cell and 10 fF load at each tap. r1k45 stands for a net of 1.45 kOhm and 0.2 pF among the 50 nets that the method had not seen, on which sg13g2_buf_8's sink slew missed by -6.4% at a 0.7 ns input while receivers were fixed capacitances. Its taps are this case's own choice.
 
 ======  ========  ========  ========  =========
 net     R         C         segments  taps
@@ -67,9 +108,39 @@ w1      10 kOhm   0.1 pF    40        1/20, 1
 r2k     2 kOhm    0.05 pF   20        1/20, 1
 r1      1 Ohm     0.01 pF   4         1
 lumped  50 Ohm    0.02 pF   4         1
+r1k45   1.45 kOhm 0.2 pF    20        1/20, 1/4, 1
 ======  ========  ========  ========  =========
 
-The figures below come from ``make cases delay reference compare CASES="line2k line100 short light" JOBS=3`` at commit dc99f45, with build/lib/typ/hopdelay_typ.lib from ``make lib`` equal to liberty/hopdelay_typ.lib. In this run every sink is still loaded by its receiver pin's fixed Liberty capacitance. Each entry is the signed worst error of the net, cell and output edge over the four input slews and the net's taps, and the point of that worst follows in parentheses (input slew in ns, tap, HopDelay against ngspice in ps).
+The figures below come from ``make lib cases delay reference compare`` at commit 8616b58, with receivers in the transient and the capacitances at the switching bias. Each entry is the signed worst error of the net, cell and output edge over its input slews and taps.
+
+======  ==============  =====  ===========  =========
+net     cell            edge   stage delay  sink slew
+======  ==============  =====  ===========  =========
+w1      sg13g2_inv_4    fall   -2.11        -2.30
+w1      sg13g2_inv_4    rise   -2.57        -1.59
+w1      sg13g2_buf_8    fall   -0.88        -1.29
+w1      sg13g2_buf_8    rise   -1.13        -2.22
+r2k     sg13g2_inv_4    fall   -2.16        -1.75
+r2k     sg13g2_inv_4    rise   -2.52        -1.37
+r2k     sg13g2_buf_8    fall   -0.69        +1.36
+r2k     sg13g2_buf_8    rise   -0.95        -2.74
+r1      sg13g2_inv_4    fall   -2.20        +0.85
+r1      sg13g2_inv_4    rise   -2.03        -0.32
+r1      sg13g2_buf_8    fall   -1.15        -3.25
+r1      sg13g2_buf_8    rise   -0.91        -4.46
+lumped  sg13g2_inv_4    fall   -2.41        +0.75
+lumped  sg13g2_inv_4    rise   -2.31        -0.24
+lumped  sg13g2_buf_8    fall   -0.98        +1.78
+lumped  sg13g2_buf_8    rise   -0.89        -1.67
+r1k45   sg13g2_inv_4    fall   -0.94        -0.49
+r1k45   sg13g2_inv_4    rise   -1.17        -0.36
+r1k45   sg13g2_buf_8    fall   +0.75        +2.26
+r1k45   sg13g2_buf_8    rise   +1.02        +0.73
+======  ==============  =====  ===========  =========
+
+Every figure is within 5%. W1's 1/20 tap, the review's case, now lies within -2.6% in stage delay and -2.3% in sink slew for sg13g2_inv_4.
+
+Before the two changes, ``make cases delay reference compare CASES="line2k line100 short light" JOBS=3`` at commit dc99f45, with build/lib/typ/hopdelay_typ.lib from ``make lib`` equal to liberty/hopdelay_typ.lib and every sink loaded by its receiver pin's fixed Liberty capacitance, gave the figures below on the first four nets. Each entry is the signed worst error of the net, cell and output edge over the four input slews and the net's taps, and the point of that worst follows in parentheses (input slew in ns, tap, HopDelay against ngspice in ps).
 
 ======  ==============  =====  ====================================  ====================================
 net     cell            edge   stage delay                           sink slew
@@ -92,7 +163,7 @@ lumped  sg13g2_buf_8    fall   -0.84 (4, 1, 391.0 / 394.3)           +3.93 (0.01
 lumped  sg13g2_buf_8    rise   +0.70 (4, 1, 444.4 / 441.3)           +4.50 (4, 1, 129.1 / 123.5)
 ======  ==============  =====  ====================================  ====================================
 
-Against the 5% gate, sg13g2_inv_4 misses in stage delay on every net except lumped falling, and in sink slew on every net. sg13g2_buf_8 stays within 5% in stage delay everywhere and misses in sink slew on w1 rising and on both edges of r2k. The worst of the case lie at w1's 1/20 tap with sg13g2_inv_4, +7.83% in stage delay and -18.22% in sink slew. The three lines kept the figures of the Bench r1 table above. benches/r1.sh, run by hand at commit 06096e2 with the kit's typical header and cell netlists in place of signoff's, printed stage delay and sink slew figures of 7.8250 and 18.2206 for sg13g2_inv_4 and 3.1371 and 9.1093 for sg13g2_buf_8, so the r1 stage delay and sink slew rows fail their gate of 5 on light, except r1_buf_8_stage_delay.
+Against the 5% gate, sg13g2_inv_4 misses in stage delay on every net except lumped falling, and in sink slew on every net. sg13g2_buf_8 stays within 5% in stage delay everywhere and misses in sink slew on w1 rising and on both edges of r2k. The worst of the case lie at w1's 1/20 tap with sg13g2_inv_4, +7.83% in stage delay and -18.22% in sink slew. The three lines kept the figures of the Bench r1 table above. benches/r1.sh, run by hand at commit 06096e2 with the kit's typical header and cell netlists in place of signoff's, printed stage delay and sink slew figures of 7.8250 and 18.2206 for sg13g2_inv_4 and 3.1371 and 9.1093 for sg13g2_buf_8, so the r1 stage delay and sink slew rows would have failed their gate of 5 on light, except r1_buf_8_stage_delay. On r1k45, ``hopdelay delay`` of commit 083336c with its library gave +3.88 and -4.11 (sg13g2_inv_4 falling), +3.66 and -3.41 (rising), +1.10 and -3.51 (sg13g2_buf_8 falling) and +1.20 and -4.93 (rising), against a scratch reference of the same net from ``hopdelay reference`` of commit 6a1e048.
 
 ``hopdelay reference`` ran the eight sessions of light in 28.9 s with three workers. Called with one worker and one cell, as bench r1 calls it, it took 27.1 s for sg13g2_inv_4 and 39.8 s for sg13g2_buf_8 from an empty cache. The reference's time step was checked on w1 with sg13g2_inv_4 alone. Its deck from ``hopdelay reference`` at commit 0b5548b was run again in ngspice with the print step halved and every maximum step divided by four, and no crossing or slew moved by more than 1.32 ps (0.49%, the 1/20 tap's slew at a 1 ns input). The 0.01 and 0.03 ns points moved by at most 0.04 ps. benches/ceff_check.py, called as bench r1 calls it on light alone, gave a ceff_delay_error_pct of 0.0011 (sg13g2_inv_4) and 0.0009 (sg13g2_buf_8).
 
@@ -176,7 +247,7 @@ light1k       1 kOhm 0.4 pF    fall   +1.03 (+2.76)   -4.33 (-4.47)
 light1k       1 kOhm 0.4 pF    rise   +0.98 (+3.16)   -3.25 (-3.33)
 ============  ===============  =====  ==============  ==============
 
-Every figure is within 5%. Lighter or more resistive nets of the sixth review round (doc/design_review.rst) still miss and stand in signoff/pending (own:probe:light_resistive_nets).
+Every figure is within 5%. Lighter or more resistive nets of the sixth review round (doc/design_review.rst) missed, and the light case now holds and gates them (Light case).
 
 Start of the stage chain
 ------------------------

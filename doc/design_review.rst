@@ -237,7 +237,7 @@ light nets behind sg13g2_buf_8 (50 Ohm to 1 kOhm)      +1.52 / -4.33     +5.59 /
 1 Ohm, 0.01 pF                                         +6.15 / +5.64     +6.64 / +5.64
 =====================================================  ================  ===============
 
-The last four rows miss 5% with either start. Their pins cross within 2.9 ps of ngspice, so the error arises after the pin (the near taps of light resistive nets), in the library's own tables (the 0.01 pF net, where the tables alone are +6.6%) or at the receiver on a 200 ns edge. None of them is a gated line, and they stand in signoff/pending (own:probe:light_resistive_nets) until the sweep of step 4 takes them.
+The last four rows miss 5% with either start. Their pins cross within 2.9 ps of ngspice, so the error arises after the pin (the near taps of light resistive nets), in the library's own tables (the 0.01 pF net, where the tables alone are +6.6%) or at the receiver on a 200 ns edge. None of them was a gated line then, and they stood in signoff/pending as a probe row. The 10 kOhm, 2 kOhm and 1 Ohm nets are now nets of the light case, gated in bench r1 (findings W1 and W2 below), and the probe row is gone. The 200 ns input lies beyond twice sg13g2_inv_4's slew index and is refused.
 
 .. list-table::
    :header-rows: 1
@@ -338,3 +338,43 @@ of 88 points for both cells. The reviewer did not run signoff and did not examin
      - low
      - The ranges are derived again from tests/cases/sweep.list and the chain lists when they exist.
      - ``hopdelay cases --lib`` over those lists, with step 4 (roadmap:sweep:full) and step 6 (roadmap:chains:r2).
+
+Review of the third plan
+------------------------
+
+The plan was changed after the stage models, the chain from the input's start and the per-arc grids landed: capacitances taken where a stage switches, a light case, the linear driver gated against a second simulation, ranges that grow to the weak cells' edges, a fixed CI sample and the order of step 3. One reviewer who had no part in it read the requirements and the changed plan and worked cases with ngspice on the kit (findings W1 to W5). W1 and W2 are covered by the receivers in the transient and the light case. W3 to W5 belong to later steps, whose rows stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - 10 kOhm, 0.1 pF in 40 segments, sg13g2_inv_4 driving sg13g2_inv_4 receivers (10 fF each) at 1/20 and the far end, falling output, 10 ps input. With real receivers the 1/20 tap's slew is 78.97 ps, and with each receiver replaced by its 12.66 fF fall_capacitance, as HopDelay loaded a sink, 64.30 ps (-18.6%). The pin moves by 1 to 2 ps, so mending the driver's capacitances alone can't close the light-net misses.
+     - high
+     - Each sink is loaded in the transient by its receiver's first stage: the Miller capacitance to the stage's node, that node's DC current and capacitance, and the pin's Liberty capacitance less twice the Miller share to ground (doc/method.rst, Receivers). The Liberty capacitance stays in the moments and Ceff.
+     - The w1 net of the light case in the r1 rows (sg13g2_inv_4 at its 1/20 tap within -2.6% in stage delay and -2.3% in slew at commit 8616b58, against +7.83% and -18.22% before). ReceiverSpice.W1TapsAgainstASecondSimulation (HopDelay's taps against ngspice with the same behavioural receivers, within 0.01 ps). Receiver.IdleStageIsTheCapacitiveDivider, Receiver.StiffFollowerIsTheLibertyCapacitance, Receiver.FollowerLagSlowsThePinBetweenTheTwoBounds, ReceiverLoad.* and DesignReceivers.*.
+   * - W2
+     - The r1 rows held line2k, line100 and short, the lines on which the start and the capacitances were chosen, while nets that the method had not seen missed (the sixth round's 10 kOhm net by 18%) and stood on the list as a probe row with CI green.
+     - high
+     - A light case of such nets is committed and gated in r1, and the probe row has left the list. A net that the method had not seen and that misses becomes a net of a gated case, as r1k45 did (sg13g2_buf_8 at -6.4% in slew on the 50 nets before this change).
+     - tests/cases/light.toml in the r1 rows of every signoff run. The nets drawn at each review are scored against the same gate.
+   * - W3
+     - The budget booked 30 minutes for three libraries against its own projection of 13.5 minutes each, 40.5 minutes, and CI about 58.5 minutes, 1.5 minutes from the limit.
+     - high
+     - A fixed CI sample from step 3 on (every cell and arc, each arc's slowest state and the states that cases use), about 5 minutes a library. The whole libraries are characterised and signed off at release.
+     - The CI log's timing of each library on two cores, with step 3 (roadmap:cells rows in signoff/pending).
+   * - W4
+     - A sampled library held by the same [[rebuilt]] entry as the whole one fails either at release or at every landing, and its default groups would come from a subset of states.
+     - medium
+     - The sample has its own library name, configuration and committed copy, and the whole library keeps signoff/hopdelay.toml. No failed characterisation is replaced by a committed library.
+     - ``signoff run`` of both configurations, with step 3 (roadmap:cells rows).
+   * - W5
+     - One set of ranges to 120 ns does not hold at the slow corner. Into line100, sg13g2_a221oi_1 rising gives 186.7 ns and sg13g2_nand3_1 falling 129.6 ns at mos_ss, 1.08 V, 125 C, and a second sg13g2_a221oi_1 stage fed by the typical 120 ns edge gives 123.0 ns (190.4 ns at slow).
+     - medium
+     - Ranges are set for each corner from its own cases and chains with a 10% margin, and the slow library is budgeted at its range.
+     - ``hopdelay cases --lib`` on every corner's library, with step 7 (the liberty slow and fast rows in signoff/pending).
