@@ -60,11 +60,11 @@ A fixed capacitance holds a receiver's charge over the whole swing but not its t
 
 with Cg = C_pin - 2 Cm. The Liberty figure is charge over swing with r swinging the full supply the other way, so Cg + 2 Cm returns it exactly, and a receiver whose Cg would be negative is an error. r starts at the rail opposite to p.
 
-C_load is what loads r besides its own node capacitance. For a one-stage receiver (sg13g2_inv_4) r is the cell's output pin, and C_load is the whole capacitance of its output net, lumped: every capacitor of its SPEF net, the Liberty capacitances of its sinks for r's edge and the SDC loads. For a receiver of several stages (sg13g2_buf_8) r is an inner node, and C_load is the next stage's Miller capacitance for that stage's own edge. The next node is taken as held at its rail, because it moves after r and the pin has mostly switched by then. A primary output keeps its SDC load as a fixed capacitance.
+C_load is what loads r besides its own node capacitance. For a one-stage receiver (sg13g2_inv_4) r is the cell's output pin, and its output net is reduced to its own pi model, built like a driver's from the net's SPEF with the Liberty capacitances of its sinks for r's edge and the SDC loads. C1 joins C_load, and R and C2 hang behind r. The far capacitor's node is linear, so each step eliminates it exactly into r's equation. A net without resistance is its whole capacitance at r. Lumping a resistive output net at r would put its whole capacitance on the stage's edge: in the design review a 10 kOhm, 0.1 pF wire behind each receiver of the W1 net moved the 1/20 tap's slew by -12% when lumped, and within 0.5% as a pi model. For a receiver of several stages (sg13g2_buf_8) r is an inner node, and C_load is the next stage's Miller capacitance for that stage's own edge. The next node is taken as held at its rail, because it moves after r and the pin has mostly switched by then. A primary output keeps its SDC load as a fixed capacitance.
 
 Each time step solves the RC network, the driver's chain and the receivers together by Newton iterations. Every receiver's node is solved at the present iterate of its sink by a bracketed Newton solve and folded into the sink's row along its tangent dr/dp. The tree is then eliminated towards the driver and the chain solved as before. The iterations stop once no sink moves by more than 1e-9 of the supply. A step whose iterations have not settled after 40 passes is retried at a quarter of its length, and one that does not settle at the smallest step is an error. Receivers' nodes take part in the step control like every other node.
 
-ReceiverSpice.W1TapsAgainstASecondSimulation checks the equations against ngspice on the W1 net of the design review (10 kOhm, 0.1 pF in 40 segments, sg13g2_inv_4 receivers driving 10 fF at 1/20 and the far end) with the committed library's first stage as behavioural sources and the pin driven by a 30 ps ramp. HopDelay and ngspice agreed within 0.01 ps in crossing and slew at both taps, while the pin's Liberty capacitance alone put the 1/20 tap's slew 13.6% narrower (34.40 ps against 39.79 ps), in the run of that test at commit b30ad0e.
+ReceiverSpice.W1TapsAgainstASecondSimulation checks the equations against ngspice on the W1 net (10 kOhm, 0.1 pF in 40 segments, sg13g2_inv_4 receivers driving 10 fF at 1/20 and the far end) with the committed library's first stage as behavioural sources and the pin driven by a 30 ps ramp. ReceiverSpice.W1WithWiresBehindTheReceiversAgainstASecondSimulation does the same with each receiver driving the pi model of 10 kOhm and 0.1 pF in 20 segments with 10 fF at the end. In the run of both tests at commit 8da3b6e, HopDelay and ngspice agreed within 0.01 ps in crossing and slew at both taps. The 1/20 tap's slew was 38.99 ps, against 34.40 ps with the pin's Liberty capacitance alone (-11.8%) and 48.63 ps with the Miller share doubled (+24.7%). With the wires it was 35.83 ps, against 32.95 ps with each wire lumped at r (-8.0%).
 
 Stage models
 ------------

@@ -154,7 +154,7 @@ ReceiverArc receiver_arc(const Cell& cell, const std::string& pin) {
 // capacitance less twice the Miller share, because that figure is the charge over the swing with the
 // stage's node swinging the other way
 ReceiverLoad receiver_load(const Cell& cell, const std::string& pin, const ReceiverArc& found, bool pin_rising,
-                           double pin_farads, double output_load) {
+                           double pin_farads, const PiModel& output) {
   const auto& stages = found.arc->stages;
   if (stages.empty()) {
     throw Error(fmt::format("receiver cell {} pin {} has no stage model; characterise the cell with hopdelay "
@@ -177,7 +177,16 @@ ReceiverLoad receiver_load(const Cell& cell, const std::string& pin, const Recei
   }
 
   // the next node moves later, so its Miller share is taken to ground
-  load.node = first.node_cap(node_rising) + (stages.size() > 1 ? stages[1].miller(pin_rising) : output_load);
+  load.node = first.node_cap(node_rising);
+  if (stages.size() > 1) {
+    load.node += stages[1].miller(pin_rising);
+  } else if (output.lumped) {
+    load.node += output.total;
+  } else {
+    load.node += output.c1;
+    load.wire = output.r;
+    load.far = output.c2;
+  }
   return load;
 }
 
@@ -246,29 +255,34 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
     return ref.instance < 0 ? ref.pin : placed[static_cast<size_t>(ref.instance)].instance->name + ":" + ref.pin;
   };
 
-  // whole capacitance of the net on an output pin, lumped, for a one-stage receiver's node: the wire,
-  // every sink pin for the given edge and the constraints' loads
-  auto net_capacitance = [&](const Instance& instance, const Pin& output, bool rising) {
+  // pi model of the net on a one-stage receiver's output pin, with its sinks' pins for the edge and the
+  // constraints' loads; a net without resistance is lumped
+  auto output_pi = [&](const Instance& instance, const Pin& output, bool rising) {
+    PiModel lumped;
+    lumped.lumped = true;
     const std::string* name = instance.net(output.name);
-    if (!name || name->empty()) return 0.0;
+    if (!name || name->empty()) return lumped;
     const SpefNet* spef = parasitics.net(*name);
     if (!spef) {
       throw Error(fmt::format("{}: net {} driven by {}/{} has no parasitics", parasitics.source, *name,
                               instance.name, output.name));
     }
-    double total = 0;
-    for (const auto& c : spef->capacitors) total += c.value;
-    if (auto load = constraints.net_load(*name)) total += sdc_farads(*load, units);
+    std::vector<NetSink> loads;
     auto found = nets.find(*name);
-    if (found == nets.end()) return total;
-    for (const auto& ref : found->second.sinks) {
-      if (ref.instance >= 0) {
-        total += pin_capacitance(*placed[static_cast<size_t>(ref.instance)].cell->pin(ref.pin), rising);
-      } else if (auto load = constraints.port_load(ref.pin)) {
-        total += sdc_farads(*load, units);
+    if (found != nets.end()) {
+      for (const auto& ref : found->second.sinks) {
+        NetSink sink{sink_name(ref), spef_node(ref), 0.0};
+        if (ref.instance >= 0) {
+          sink.capacitance = pin_capacitance(*placed[static_cast<size_t>(ref.instance)].cell->pin(ref.pin), rising);
+        } else if (auto load = constraints.port_load(ref.pin)) {
+          sink.capacitance = sdc_farads(*load, units);
+        }
+        loads.push_back(sink);
       }
     }
-    return total;
+    double net_load = constraints.net_load(*name) ? sdc_farads(*constraints.net_load(*name), units) : 0.0;
+    RcNet rc = build_rc_net(*spef, instance.name + ":" + output.name, loads, net_load, nullptr);
+    return pi_model(admittance_moments(build_tree(rc)), 0.0, rc.name);
   };
 
   // input ports, arrival 0
@@ -366,11 +380,10 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
                 sink.capacitance = pin_capacitance(*receiver.cell->pin(ref.pin), rising == 1);
                 levels.push_back(sink_levels(receiver.library->header, rising == 1));
                 ReceiverArc found = receiver_arc(*receiver.cell, ref.pin);
-                double output_load = found.arc->stages.size() == 1
-                                         ? net_capacitance(*receiver.instance, *found.output, rising == 0)
-                                         : 0.0;
+                PiModel output;
+                if (found.arc->stages.size() == 1) output = output_pi(*receiver.instance, *found.output, rising == 0);
                 receivers.push_back(
-                    receiver_load(*receiver.cell, ref.pin, found, rising == 1, sink.capacitance, output_load));
+                    receiver_load(*receiver.cell, ref.pin, found, rising == 1, sink.capacitance, output));
               } else {
                 sink.capacitance = constraints.port_load(ref.pin) ? sdc_farads(*constraints.port_load(ref.pin), units)
                                                                   : 0.0;

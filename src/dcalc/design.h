@@ -75,10 +75,11 @@ struct ReceiverArc {
 ReceiverArc receiver_arc(const Cell& cell, const std::string& pin);
 
 // the sink load of that first stage for the pin's edge. pin_farads is the Liberty capacitance that the
-// net holds at the sink; output_load joins the stage's node when the stage drives the cell's output pin.
-// A group without stage models, or a pin capacitance below twice the Miller share, throws.
+// net holds at the sink; output, the pi model of the cell's output net, loads the stage's node when the
+// stage drives the output pin. A group without stage models, or a pin capacitance below twice the
+// Miller share, throws.
 ReceiverLoad receiver_load(const Cell& cell, const std::string& pin, const ReceiverArc& found, bool pin_rising,
-                           double pin_farads, double output_load);
+                           double pin_farads, const PiModel& output);
 
 // links the top module against the libraries, takes the input ports' slews from the constraints
 // (arrival 0) and times every instance output net from its inputs onward

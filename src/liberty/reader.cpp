@@ -544,6 +544,13 @@ class Extractor {
   }
 
   StageModel stage_model(const Group& g) const {
+    // every chain alternates its edges stage by stage, and a receiver's pin capacitance is split on that
+    // assumption, so a stage that does not invert is refused
+    std::string inverting = simple_text(g, "is_inverting");
+    if (!inverting.empty() && inverting != "true") {
+      fail(g.attribute("is_inverting")->line,
+           fmt::format("{} has is_inverting : {}; HopDelay's stage models must invert", g.type, inverting));
+    }
     StageModel stage;
     stage.current = dc_current(g);
     stage.miller_rise = capacitance(g, "miller_cap_rise", true);

@@ -176,6 +176,11 @@ struct ReceiverNode {
   double pin = 0;     // the sink's voltage that the node was solved at
   double along = 0;
   double offset = 0;
+  double conductance = 0;  // to the far capacitance of the node's output net, none when 0
+  double far = 0;
+  double far_v = 0;
+  double far_base = 0;  // far node at the step's end as far_base + far_along * node
+  double far_along = 0;
 };
 
 constexpr int kReceiverPasses = 40;
@@ -186,9 +191,20 @@ constexpr double kReceiverTolerance = 1e-9;
 void fold_receiver(ReceiverNode& receiver, double pin, double pin_before, double order, double keep, double h,
                    double supply, const std::string& net, double time, int& iterations) {
   const DcCurrent& current = *receiver.current;
-  const double self = order * receiver.total / h;
+  double self = order * receiver.total / h;
   const double coupling = order * receiver.miller / h;
-  const double history = self * receiver.v - coupling * pin_before + keep * current.at(pin_before, receiver.v);
+  double history = self * receiver.v - coupling * pin_before + keep * current.at(pin_before, receiver.v);
+
+  // the far capacitance behind the wire is eliminated exactly, because its node is linear
+  if (receiver.conductance > 0) {
+    const double g = receiver.conductance;
+    const double far = order * receiver.far / h;
+    const double past = keep * g * (receiver.v - receiver.far_v);
+    receiver.far_base = (far * receiver.far_v + past) / (far + g);
+    receiver.far_along = g / (far + g);
+    self += g * (1 - receiver.far_along);
+    history += g * receiver.far_base - past;
+  }
   const double rhs = history + coupling * pin;
   const double node = solve_driver_node(current, self, rhs, pin, receiver.next, supply, net, time, iterations);
 
@@ -268,6 +284,17 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
     node.total = load.node + load.miller;
     node.v = rising ? supply : 0.0;
     node.next = node.v;
+    if (!(load.wire >= 0) || !(load.far >= 0)) {
+      throw Error(fmt::format("net {}: receiver at {} has a negative or missing output wire", net.name,
+                              net.sinks[s].name));
+    }
+    if (load.wire > 0 && load.far > 0) {
+      node.conductance = 1 / load.wire;
+      node.far = load.far;
+    } else {
+      node.total += load.far;
+    }
+    node.far_v = node.v;
     capacitance[node.position] += load.ground + load.miller - load.pin_capacitance;
     if (capacitance[node.position] < -1e-21) {
       throw Error(fmt::format("net {}: sink {} holds less capacitance than its receiver pin's {:.4g} F", net.name,
@@ -448,7 +475,10 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
     driver_level.check(rising, t, v[0], t1, next[0]);
     v.swap(next);
     chain.accept();
-    for (auto& receiver : receivers) receiver.v = receiver.next;
+    for (auto& receiver : receivers) {
+      if (receiver.conductance > 0) receiver.far_v = receiver.far_base + receiver.far_along * receiver.next;
+      receiver.v = receiver.next;
+    }
     t = t1;
     ++result.steps;
 

@@ -46,6 +46,8 @@ struct ReceiverLoad {
   double ground = 0;
   double miller = 0;
   double node = 0;
+  double wire = 0;  // ohms from the node to a far capacitance, the pi model of the stage's output net
+  double far = 0;
 };
 
 struct TransientOptions {

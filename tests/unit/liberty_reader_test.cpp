@@ -1,4 +1,7 @@
+#include <algorithm>
+#include <fstream>
 #include <functional>
+#include <sstream>
 #include <regex>
 #include <string>
 
@@ -299,6 +302,25 @@ TEST(LibertyReader, NegativeOrMissingMillerFails) {
   expect_error([&] { parse_liberty(missing, "m.lib"); }, "m.lib", 30, "miller_cap_rise");
   std::string garbled = with_stages(stage("ccsn_first_stage", "hopdelay_node_cap_rise : 1.x; "));
   expect_error([&] { parse_liberty(garbled, "x.lib"); }, "x.lib", 30, "hopdelay_node_cap_rise");
+}
+
+}  // namespace
+}  // namespace hop
+
+namespace hop {
+namespace {
+
+TEST(LibertyReader, NonInvertingStageIsRefused) {
+  std::ifstream in(case_file("small.lib"));
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  std::string text = buffer.str();
+  size_t at = text.find("is_inverting : true");
+  ASSERT_NE(at, std::string::npos);
+  int line = 1 + static_cast<int>(std::count(text.begin(), text.begin() + static_cast<long>(at), '\n'));
+  EXPECT_NO_THROW(parse_liberty(text, "small.lib"));
+  text.replace(at, 19, "is_inverting : false");
+  expect_error([&] { parse_liberty(text, "small.lib"); }, "small.lib", line, "is_inverting : false");
 }
 
 }  // namespace

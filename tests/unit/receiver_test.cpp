@@ -9,6 +9,13 @@
 namespace hop {
 namespace {
 
+PiModel lumped(double farads) {
+  PiModel pi;
+  pi.lumped = true;
+  pi.c1 = pi.total = farads;
+  return pi;
+}
+
 DcCurrent flat_current() {
   DcCurrent table;
   table.input_voltage = {0, 1.2};
@@ -54,14 +61,14 @@ TEST(ReceiverLoad, MillerOfTheNodesEdgeInBothOrders) {
   ReceiverArc found = receiver_arc(cell, "A");
 
   // a falling pin raises the node: the rise figures
-  ReceiverLoad falling = receiver_load(cell, "A", found, false, 12e-15, 10e-15);
+  ReceiverLoad falling = receiver_load(cell, "A", found, false, 12e-15, lumped(10e-15));
   EXPECT_DOUBLE_EQ(falling.miller, 3e-15);
   EXPECT_DOUBLE_EQ(falling.ground, 6e-15);
   EXPECT_DOUBLE_EQ(falling.node, 17e-15);
   EXPECT_DOUBLE_EQ(falling.pin_capacitance, 12e-15);
   EXPECT_EQ(falling.current, &found.arc->stages.front().current);
 
-  ReceiverLoad rising = receiver_load(cell, "A", found, true, 12e-15, 10e-15);
+  ReceiverLoad rising = receiver_load(cell, "A", found, true, 12e-15, lumped(10e-15));
   EXPECT_DOUBLE_EQ(rising.miller, 2e-15);
   EXPECT_DOUBLE_EQ(rising.ground, 8e-15);
   EXPECT_DOUBLE_EQ(rising.node, 15e-15);
@@ -71,22 +78,41 @@ TEST(ReceiverLoad, SecondStageMillerLoadsTheNodeInsteadOfTheOutput) {
   // the next stage's own node moves with the pin, so its figure of the pin's edge
   Cell cell = receiver_cell({""}, {stage(3e-15, 2e-15, 7e-15, 5e-15), stage(11e-15, 13e-15, 1e-15, 1e-15)});
   ReceiverArc found = receiver_arc(cell, "A");
-  EXPECT_DOUBLE_EQ(receiver_load(cell, "A", found, false, 12e-15, 99e-15).node, 7e-15 + 13e-15);
-  EXPECT_DOUBLE_EQ(receiver_load(cell, "A", found, true, 12e-15, 99e-15).node, 5e-15 + 11e-15);
+  EXPECT_DOUBLE_EQ(receiver_load(cell, "A", found, false, 12e-15, lumped(99e-15)).node, 7e-15 + 13e-15);
+  EXPECT_DOUBLE_EQ(receiver_load(cell, "A", found, true, 12e-15, lumped(99e-15)).node, 5e-15 + 11e-15);
+}
+
+TEST(ReceiverLoad, ResistiveOutputNetGoesBehindItsWire) {
+  Cell cell = receiver_cell({""}, {stage(3e-15, 2e-15, 7e-15, 5e-15)});
+  ReceiverArc found = receiver_arc(cell, "A");
+  PiModel pi;
+  pi.c1 = 17e-15;
+  pi.c2 = 83e-15;
+  pi.r = 4800;
+  pi.total = 100e-15;
+  ReceiverLoad load = receiver_load(cell, "A", found, false, 12e-15, pi);
+  EXPECT_DOUBLE_EQ(load.node, 7e-15 + 17e-15);
+  EXPECT_DOUBLE_EQ(load.wire, 4800);
+  EXPECT_DOUBLE_EQ(load.far, 83e-15);
+
+  ReceiverLoad whole = receiver_load(cell, "A", found, false, 12e-15, lumped(100e-15));
+  EXPECT_DOUBLE_EQ(whole.node, 7e-15 + 100e-15);
+  EXPECT_DOUBLE_EQ(whole.wire, 0);
+  EXPECT_DOUBLE_EQ(whole.far, 0);
 }
 
 TEST(ReceiverLoad, PinJustAboveAndBelowTwiceTheMiller) {
   Cell cell = receiver_cell({""}, {stage(3e-15, 2e-15, 7e-15, 5e-15)});
   ReceiverArc found = receiver_arc(cell, "A");
-  EXPECT_NEAR(receiver_load(cell, "A", found, false, 6.001e-15, 0).ground, 1e-18, 1e-24);
-  EXPECT_THROW(receiver_load(cell, "A", found, false, 5.999e-15, 0), Error);
+  EXPECT_NEAR(receiver_load(cell, "A", found, false, 6.001e-15, lumped(0)).ground, 1e-18, 1e-24);
+  EXPECT_THROW(receiver_load(cell, "A", found, false, 5.999e-15, lumped(0)), Error);
 }
 
 TEST(ReceiverLoad, NoStageModelNamesTheCellAndTheCommand) {
   Cell cell = receiver_cell({""}, {});
   ReceiverArc found = receiver_arc(cell, "A");
   try {
-    receiver_load(cell, "A", found, true, 12e-15, 0);
+    receiver_load(cell, "A", found, true, 12e-15, lumped(0));
     FAIL() << "a receiver without stage models was accepted";
   } catch (const Error& e) {
     std::string text = e.what();
@@ -97,7 +123,7 @@ TEST(ReceiverLoad, NoStageModelNamesTheCellAndTheCommand) {
   StageModel empty = stage(3e-15, 2e-15, 7e-15, 5e-15);
   empty.current = DcCurrent{};
   Cell no_table = receiver_cell({""}, {empty});
-  EXPECT_THROW(receiver_load(no_table, "A", receiver_arc(no_table, "A"), true, 12e-15, 0), Error);
+  EXPECT_THROW(receiver_load(no_table, "A", receiver_arc(no_table, "A"), true, 12e-15, lumped(0)), Error);
 }
 
 TEST(ReceiverArc, DefaultGroupAmongStatesInEitherPlace) {

@@ -510,6 +510,28 @@ TEST(Receiver, FollowerLagSlowsThePinBetweenTheTwoBounds) {
   EXPECT_LT(lagging, with_fixed(12e-15).sinks[0].crossing);
 }
 
+TEST(Receiver, WireBetweenItsBounds) {
+  // a far capacitance behind a short wire is part of the node, and behind an open one it is not there
+  const DcCurrent slow = follower_table(1e-3);
+  ReceiverLoad near_far{&slow, 12e-15, 6e-15, 3e-15, 6e-15, 1e-3, 20e-15};
+  ReceiverLoad joined{&slow, 12e-15, 6e-15, 3e-15, 26e-15};
+  ReceiverLoad open{&slow, 12e-15, 6e-15, 3e-15, 6e-15, 1e15, 20e-15};
+  ReceiverLoad alone{&slow, 12e-15, 6e-15, 3e-15, 6e-15};
+  for (bool rising : {true, false}) {
+    TransientResult shorted = with_receiver(12e-15, near_far, rising);
+    TransientResult whole = with_receiver(12e-15, joined, rising);
+    EXPECT_NEAR(shorted.sinks[0].crossing, whole.sinks[0].crossing, 1e-4 * whole.sinks[0].crossing);
+    EXPECT_NEAR(shorted.sinks[0].slew, whole.sinks[0].slew, 1e-4 * whole.sinks[0].slew);
+    TransientResult opened = with_receiver(12e-15, open, rising);
+    TransientResult bare = with_receiver(12e-15, alone, rising);
+    EXPECT_NEAR(opened.sinks[0].crossing, bare.sinks[0].crossing, 1e-4 * bare.sinks[0].crossing);
+    EXPECT_NEAR(opened.sinks[0].slew, bare.sinks[0].slew, 1e-4 * bare.sinks[0].slew);
+
+    // and the two bounds lie apart
+    EXPECT_GT(std::abs(whole.sinks[0].slew / bare.sinks[0].slew - 1), 0.01);
+  }
+}
+
 TEST(Receiver, PortSinkKeepsItsCapacitance) {
   TransientResult run = with_receiver(12e-15, ReceiverLoad{});
   TransientResult fixed = with_fixed(12e-15);
@@ -531,6 +553,8 @@ TEST(Receiver, BadLoadsAreErrors) {
   EXPECT_THROW(run({ReceiverLoad{&idle, 12e-15, -1e-18, 3e-15, 6e-15}}), Error);
   EXPECT_THROW(run({ReceiverLoad{&idle, 12e-15, 6e-15, -1e-18, 6e-15}}), Error);
   EXPECT_THROW(run({ReceiverLoad{&idle, 12e-15, 6e-15, 3e-15, std::nan("")}}), Error);
+  EXPECT_THROW(run({ReceiverLoad{&idle, 12e-15, 6e-15, 3e-15, 6e-15, -1, 20e-15}}), Error);
+  EXPECT_THROW(run({ReceiverLoad{&idle, 12e-15, 6e-15, 3e-15, 6e-15, 100, -1e-18}}), Error);
 
   // the pin figure taken off must be on the net: 20 fF of wire with 12 fF on top holds 32 fF
   EXPECT_NO_THROW(run({ReceiverLoad{&idle, 31.9e-15, 0, 0, 0}}));
