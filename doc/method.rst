@@ -64,7 +64,7 @@ C_load is what loads r besides its own node capacitance. For a one-stage receive
 
 Each time step solves the RC network, the driver's chain and the receivers together by Newton iterations. Every receiver's node is solved at the present iterate of its sink by a bracketed Newton solve and folded into the sink's row along its tangent dr/dp. The tree is then eliminated towards the driver and the chain solved as before. The iterations stop once no sink moves by more than 1e-9 of the supply. A step whose iterations have not settled after 40 passes is retried at a quarter of its length, and one that does not settle at the smallest step is an error. Receivers' nodes take part in the step control like every other node.
 
-ReceiverSpice.W1TapsAgainstASecondSimulation checks the equations against ngspice on the W1 net (10 kOhm, 0.1 pF in 40 segments, sg13g2_inv_4 receivers driving 10 fF at 1/20 and the far end) with the committed library's first stage as behavioural sources and the pin driven by a 30 ps ramp. ReceiverSpice.W1WithWiresBehindTheReceiversAgainstASecondSimulation does the same with each receiver driving the pi model of 10 kOhm and 0.1 pF in 20 segments with 10 fF at the end. In the run of both tests at commit 8da3b6e, HopDelay and ngspice agreed within 0.01 ps in crossing and slew at both taps. The 1/20 tap's slew was 38.99 ps, against 34.40 ps with the pin's Liberty capacitance alone (-11.8%) and 48.63 ps with the Miller share doubled (+24.7%). With the wires it was 35.83 ps, against 32.95 ps with each wire lumped at r (-8.0%).
+ReceiverSpice.W1TapsAgainstASecondSimulation checks the equations against ngspice on the W1 net (10 kOhm, 0.1 pF in 40 segments, sg13g2_inv_4 receivers driving 10 fF at 1/20 and the far end) with the committed library's first stage as behavioural sources and the pin driven by a 30 ps ramp. ReceiverSpice.W1WithWiresBehindTheReceiversAgainstASecondSimulation does the same with each receiver driving the pi model of 10 kOhm and 0.1 pF in 20 segments with 10 fF at the end. In the run of both tests at commit 7ed26e0, HopDelay and ngspice agreed within 0.01 ps in crossing and slew at both taps. The 1/20 tap's slew was 38.99 ps, against 34.40 ps with the pin's Liberty capacitance alone (-11.8%) and 48.63 ps with the Miller share doubled (+24.7%). With the wires it was 35.83 ps, against 32.95 ps with each wire lumped at r (-8.0%).
 
 Stage models
 ------------
