@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan has seven rounds of findings. The first round (R1 to R10) worked cases in ngspice on the first plan. The second (S1 to S6) read the plan and the specification and simulated nothing. The third (P1 to P5) worked cases in ngspice and small Python models against the plan as changed for the first cells. The fourth (Q1 to Q4) did the same for the matched hand-over, with ngspice references and a Python model of the driver. The fifth (T1 to T5) worked cases with ngspice on the plan changed for the stage models, the sixth (U1 to U5) worked cases with ngspice references on the chain driving the pin from the start of the input edge, and the seventh (V1 to V9) worked cases with ngspice and a Python copy of the grid placement against the per-arc grids. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the later part that will carry it, and that part stands in signoff/pending.
+The plan has eight rounds of findings of its own and the findings of one review of the third plan (W1 to W5). The first round (R1 to R10) worked cases in ngspice on the first plan. The second (S1 to S6) read the plan and the specification and simulated nothing. The third (P1 to P5) worked cases in ngspice and small Python models against the plan as changed for the first cells. The fourth (Q1 to Q4) did the same for the matched hand-over, with ngspice references and a Python model of the driver. The fifth (T1 to T5) worked cases with ngspice on the plan changed for the stage models, the sixth (U1 to U5) worked cases with ngspice references on the chain driving the pin from the start of the input edge, the seventh (V1 to V9) worked cases with ngspice and a Python copy of the grid placement against the per-arc grids, and the eighth (X1 to X5) worked cases with ngspice and behavioural stage models on the receivers in the transient and the capacitances at the switching bias. Each finding below gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the later part that will carry it, and that part stands in signoff/pending.
 
 First round
 -----------
@@ -378,3 +378,45 @@ The plan was changed after the stage models, the chain from the input's start an
      - medium
      - Ranges are set for each corner from its own cases and chains with a 10% margin, and the slow library is budgeted at its range.
      - ``hopdelay cases --lib`` on every corner's library, with step 7 (the liberty slow and fast rows in signoff/pending).
+
+Eighth round
+------------
+
+The plan for light loads put every receiver's first stage into the transient (its pin's Liberty capacitance less twice its Miller share to ground, the Miller capacitance to its node, the node's DC current and capacitance), took every Miller and node capacitance at the stage's switching bias, and gated a light case. One reviewer, given the requirements and the plan, built the plan's models as behavioural sources in ngspice from the library's own tables and ran them against the transistor cells on the light nets, the three lines and own-load playbacks. These runs tested the plan's model, not HopDelay's solver. The library was rebuilt at the switching bias during the review, and the reviewer's own figures at that bias matched it to four digits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - If the stage delay were D(s, Ceff) plus the transient's pin-to-sink time, the r1 and lumped nets would keep the fixed receiver capacitance in their delay, because their pin and sink are nearly one node and Ceff holds the Liberty figure. With each receiver replaced by its pin capacitance the transistor driver's sink on r1 came +5.75% to +7.02% late (sg13g2_inv_4, 0.01 to 4 ns), and on lumped +5.56% and +6.36% at 0.01 ns. The table itself is right for the load it is given (23.59 ps against 23.62 ps in ngspice with that load).
+     - high
+     - None needed for the gated figures. HopDelay's stage delay is the sink's crossing in the transient, with its receivers, and does not pass through D(s, Ceff). IOPATH is the table's D(s, Ceff) with the Liberty capacitance and is not gated, because the split between IOPATH and INTERCONNECT is a convention (on light's r1 net IOPATH reads +6.8% against the pin, INTERCONNECT -3 ps).
+     - The r1 and lumped nets of the light case in the r1 rows (sg13g2_inv_4 stage delay within -2.41% at commit 8616b58).
+   * - X2
+     - A one-stage receiver's node was loaded by its output net lumped. With each sg13g2_inv_4 receiver of W1 driving 10 kOhm and 0.1 pF in 20 sections, the lumped load put the 1/20 tap's slew -12.05% off at 0.01 ns (71.54 ps in ngspice) and r1's far end -6.88% at 1 ns, while the pi model of that net was within +0.45% and -1.58%. No net of the light case had a receiver driving a wire.
+     - high
+     - A one-stage receiver's node drives the O'Brien-Savarino pi model of its output net (C1 at the node, R and C2 behind it, the far node eliminated exactly in each step). The case format takes a wire behind the receivers, and the light case has w1wire and r1wire.
+     - ReceiverSpice.W1WithWiresBehindTheReceiversAgainstASecondSimulation, Receiver.WireBetweenItsBounds, ReceiverLoad.ResistiveOutputNetGoesBehindItsWire, and the w1wire and r1wire nets in the r1 rows.
+   * - X3
+     - "One receiver's pin current compared at one point" was not named, and an instant of pin current is not a sound check. At W1's 1/20 tap the plan's model was -1.4% at the tap's 50% point, -8.7% at its 80% point and +7.1% at the peak, against +15% at 50% for the pin capacitance alone, while the total pin charge is equal by construction. The tap's slew separates the models: -2.60% for the plan, -18.6% for the pin capacitance alone, +13.24% with the Miller share doubled and -10.65% with it halved.
+     - medium
+     - The second simulation is W1's tap crossing and slew, HopDelay against ngspice with the same behavioural receivers, and a copy with the Miller share doubled must miss. W1 is also driven by sg13g2_buf_8 into sg13g2_buf_8 receivers in the light case, for the node of a receiver of two stages.
+     - ReceiverSpice.W1TapsAgainstASecondSimulation (the doubled copy at +24.7%, at commit 7ed26e0), and the w1 net of the light case in the r1 rows for both cells.
+   * - X4
+     - The plan's fallback for the capacitances, their mean along the DC transfer curve, fails the own-load playback it was meant to rescue. sg13g2_buf_8 into 9.4 fF at 1 ns gave +5.37% falling and +3.57% rising in slew with it (last-stage Miller 6.372 fF), against +2.11% and +0.64% at the single switching bias (6.027 fF) and +5.95% and +7.44% with the rail-held values.
+     - low
+     - The fallback was not built. The single switching bias is the definition (doc/characterization.rst).
+     - Cells/Playback.StageModelsAgainstTransistors ("sg13g2_buf_8"), within 5% at 1 ns on both edges.
+   * - X5
+     - The receiver's split of its pin capacitance and its node's starting rail assume an inverting first stage, and a stage marked ``is_inverting : false`` would have been read without a word (found by reading, not run).
+     - low
+     - The Liberty reader refuses a stage group with ``is_inverting`` other than true, with file and line. Every chain of HopDelay alternates its edges stage by stage.
+     - LibertyReader.NonInvertingStageIsRefused.
+
+Parts of the plan held in the reviewer's runs. The capacitances at the switching bias (sg13g2_inv_4 Miller 3.143 fF, 5.8% below the overlap by hand) agreed with the charge step within 0.1% for pushes of 1 to 100 ps and settling times of 10 ps to 1 ns. The charge step measures the same quantity at the same bias, so it can't catch a wrong bias or a swapped edge, and at the switching bias rise equals fall for sg13g2_inv_4 and sg13g2_buf_8's last stage. The bias itself is held against ngspice's own transfer curve by StageCapacitance.SwitchingBiasAgainstTheTransferCurve, for sg13g2_inv_4 only. The pin's share to ground is positive (6.37 fF for sg13g2_inv_4, 4.84 fF for sg13g2_buf_8). With the plan's driver and receivers every row of the first four light nets, both cells, both edges, 0.01 to 4 ns and every tap, was within 5% (worst delay -2.53%, worst slew +2.76%), sg13g2_buf_8 receivers with the next stage's Miller held within 1.45%, and short, line2k and line100 within 0.98%. The behavioural sg13g2_inv_4 driver runs about -2% in delay at 0.01 to 0.03 ns on every light net, which uses half the budget, as HopDelay's own figures show too.
