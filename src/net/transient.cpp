@@ -166,7 +166,6 @@ class Chain {
 // a receiver's stage node beside its sink; along and offset give the node as a linear function of the
 // sink's voltage at the present Newton iterate
 struct ReceiverNode {
-  size_t sink = 0;
   size_t position = 0;
   const DcCurrent* current = nullptr;
   double miller = 0;
@@ -277,7 +276,6 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
                               net.sinks[s].name));
     }
     ReceiverNode node;
-    node.sink = s;
     node.position = tree.resistive ? position_of[net.sinks[s].node] : 0;
     node.current = load.current;
     node.miller = load.miller;
