@@ -1,6 +1,6 @@
 # HopDelay
 
-HopDelay is a delay calculator for the IHP SG13G2 kit, built for one hard stage: a gate driving a long resistive line whose far-end edge is slow and distorted. It reads Liberty, a gate-level Verilog netlist, a small SDC file and SPEF, reduces each net to a pi model, iterates an effective capacitance against the driver's NLDM tables, times the output edge with the linear output estimate of "A Decoupling Technique for CMOS Strong-Coupled Structures", drives the whole RC network with the cell's chain of channel-connected stages (each a DC current table with its node and Miller capacitances) and writes SDF. It characterises its own Liberty with ngspice from the kit's transistor netlists and compares every stage against transistor-level ngspice runs of the same network.
+HopDelay is a delay calculator for the IHP SG13G2 kit, built for one hard stage: a gate driving a long resistive line whose far-end edge is slow and distorted. It reads Liberty, a gate-level Verilog netlist, a small SDC file and SPEF, reduces each net to a pi model, iterates an effective capacitance against the driver's NLDM tables, times the output edge with the linear output estimate of "A Decoupling Technique for CMOS Strong-Coupled Structures", drives the whole RC network with the cell's chain of channel-connected stages (each a DC current table with its node and Miller capacitances), loads every sink with its receiver's first stage, and writes SDF. It characterises its own Liberty with ngspice from the kit's transistor netlists and compares every stage against transistor-level ngspice runs of the same network.
 
 ## Set-up
 
