@@ -167,6 +167,53 @@ Against the 5% gate, sg13g2_inv_4 misses in stage delay on every net except lump
 
 ``hopdelay reference`` ran the eight sessions of light in 28.9 s with three workers. Called with one worker and one cell, as bench r1 calls it, it took 27.1 s for sg13g2_inv_4 and 39.8 s for sg13g2_buf_8 from an empty cache. The reference's time step was checked on w1 with sg13g2_inv_4 alone. Its deck from ``hopdelay reference`` at commit 0b5548b was run again in ngspice with the print step halved and every maximum step divided by four, and no crossing or slew moved by more than 1.32 ps (0.49%, the 1/20 tap's slew at a 1 ns input). The 0.01 and 0.03 ns points moved by at most 0.04 ps. benches/ceff_check.py, called as bench r1 calls it on light alone, gave a ceff_delay_error_pct of 0.0011 (sg13g2_inv_4) and 0.0009 (sg13g2_buf_8).
 
+Nets the method had not seen
+----------------------------
+
+At each review a new seed draws nets that the method had not seen, and the draw is scored, never gated. benches/unseen.py draws them with Python's ``random.Random`` from the seed it is given. Each net is a uniform line of 4, 8, 20 or 48 segments, with a resistance log-uniform from 20 Ohm to 10 kOhm and a capacitance log-uniform from 0.02 pF to 10 pF. Its taps are a non-empty set of 1/4, 1/2, 3/4 and 1, with 1/20 added to the choice on 20 segments, the one count on which it is a node. The receivers' load is log-uniform from 5 fF to 50 fF and the two input slews log-uniform from 0.02 ns to 5 ns. Every value is rounded to three significant digits. Both sg13g2_inv_4 and sg13g2_buf_8 drive every net. A net that ``hopdelay cases --lib`` refuses is drawn again from the same generator, and the number of such nets is printed. The nets are written as one case and run through ``hopdelay reference``, ``hopdelay delay`` and ``hopdelay compare``. Each net and driver cell is scored by its worst error over both output edges, both input slews and every tap. A pair that misses 5% in either figure is written as a ``[[net]]`` table with the cells that missed, to be added to the light case, as r1k45 was.
+
+The figures below come from ``python3 benches/unseen.py --seed 20261220 --nets 30 --lib build/lib/typ/hopdelay_typ.lib --hopdelay build/cmake/hopdelay --work build/unseen --jobs 3`` at commit e080117, with the library from ``make lib`` equal to liberty/hopdelay_typ.lib. No net was refused. The run took 88 s on this machine, 53 s of it in the 60 ngspice sessions of the reference with three workers. Each entry is the signed worst error of the net and cell over both output edges, both input slews and the net's taps.
+
+===  =========  =========  ========  ======================  =======  ==============  ============  =========  ============  =========
+net  R          C          segments  taps                    load     slews (ns)      sg13g2_inv_4             sg13g2_buf_8
+                                                                                      stage delay   sink slew  stage delay   sink slew
+===  =========  =========  ========  ======================  =======  ==============  ============  =========  ============  =========
+n1   873 Ohm    0.557 pF   4         1/2, 3/4, 1             8.42 fF  0.141, 2.76     -0.32         +0.20      +0.97         +0.67
+n2   848 Ohm    0.581 pF   20        1/2, 1                  17.6 fF  0.051, 0.0816   -0.34         +0.04      -0.20         -0.29
+n3   31.5 Ohm   0.0432 pF  8         1/4, 1/2                5.5 fF   0.0596, 0.313   -1.25         +1.07      +0.47         -2.11
+n4   1.23 kOhm  1.47 pF    20        3/4                     9.1 fF   0.119, 0.258    -0.07         +0.19      +0.12         +0.14
+n5   21.5 Ohm   0.613 pF   8         1/4, 1/2, 3/4, 1        7.52 fF  0.105, 0.265    -0.47         -0.12      +0.28         +0.58
+n6   23.6 Ohm   0.291 pF   8         1/4, 3/4, 1             11.4 fF  0.0504, 0.384   -0.71         -0.29      +0.49         +0.18
+n7   690 Ohm    0.0253 pF  8         1/2, 3/4                5.27 fF  0.0223, 3.08    -1.74         -2.02      -0.73         +1.71
+n8   36 Ohm     0.0594 pF  20        3/4                     13.8 fF  0.075, 3.24     -1.17         +0.62      +0.84         +1.23
+n9   1.54 kOhm  0.369 pF   48        1                       11.9 fF  0.11, 0.41      -0.35         +0.05      -0.15         -0.45
+n10  328 Ohm    6.45 pF    48        1/4, 3/4                19.6 fF  0.0681, 2.06    -0.04         +0.14      +0.34         +0.16
+n11  39.7 Ohm   1.88 pF    8         1/4, 1/2, 3/4, 1        13.5 fF  0.0773, 0.129   -0.20         +0.04      -0.06         +0.01
+n12  2.26 kOhm  0.397 pF   4         1/4, 1/2, 3/4, 1        9.12 fF  0.0421, 2.06    -0.48         +0.33      +0.79         -0.46
+n13  86.5 Ohm   6.46 pF    4         1/4, 1/2, 3/4, 1        40.1 fF  0.0766, 0.198   -0.06         +0.08      +0.05         +0.09
+n14  36 Ohm     0.795 pF   20        1/20, 1/4, 1/2, 3/4, 1  9.94 fF  0.374, 3.54     -0.40         +0.19      +1.37         +0.94
+n15  22.5 Ohm   2.17 pF    4         3/4                     30.8 fF  0.115, 0.309    -0.23         +0.07      +0.12         +0.06
+n16  1.33 kOhm  1.89 pF    20        1/20, 1/4, 1/2, 1       27.5 fF  0.0392, 0.166   -0.18         +0.35      -0.19         +0.38
+n17  1.06 kOhm  0.729 pF   4         1/2                     7.18 fF  0.154, 1.9      -0.19         +0.21      +0.74         +0.12
+n18  911 Ohm    2.07 pF    48        1/2, 1                  16.3 fF  0.0384, 0.485   -0.08         +0.16      +0.23         +0.19
+n19  732 Ohm    0.296 pF   20        1/4, 3/4, 1             20.7 fF  0.0204, 0.0343  -0.59         -0.46      -0.46         +1.25
+n20  1.93 kOhm  0.0402 pF  8         1/2                     20.9 fF  0.0647, 3.36    -1.36         +0.94      -0.68         -0.77
+n21  34.3 Ohm   3.96 pF    48        1/2, 1                  5.96 fF  0.738, 2        -0.21         +0.07      +0.46         +0.07
+n22  1.1 kOhm   0.662 pF   4         1/2, 3/4, 1             36.3 fF  0.0403, 0.116   -0.29         -0.09      -0.22         +0.23
+n23  2.42 kOhm  0.0804 pF  20        1/20, 3/4               21.1 fF  0.376, 0.716    -0.74         -0.81      +0.82         -3.89
+n24  673 Ohm    2.89 pF    20        1/2, 1                  16.2 fF  0.273, 0.634    -0.05         +0.17      +0.24         +0.21
+n25  132 Ohm    0.451 pF   4         1/4, 1/2, 3/4, 1        8.32 fF  0.0976, 0.163   -0.57         -0.19      +0.19         +0.72
+n26  431 Ohm    0.439 pF   48        1/2                     10.9 fF  0.0299, 0.665   -0.42         +0.05      +0.57         +0.43
+n27  4.7 kOhm   0.0573 pF  20        1/20, 1/4, 1/2, 3/4     6.32 fF  0.0474, 2.11    -1.66         -1.50      -0.93         +3.53
+n28  289 Ohm    0.598 pF   4         1                       27.6 fF  0.217, 0.617    -0.35         +0.05      +0.50         +0.34
+n29  21.8 Ohm   0.0542 pF  8         3/4                     11.6 fF  0.129, 2.3      -0.91         +0.75      +0.91         -1.11
+n30  2.47 kOhm  0.889 pF   20        1/20, 1/4, 1/2, 3/4     15.3 fF  0.0236, 0.259   -0.58         +0.43      -0.49         -0.45
+===  =========  =========  ========  ======================  =======  ==============  ============  =========  ============  =========
+
+All 60 net and cell pairs lie within 5% in both figures. The median of the pairs' worst magnitudes is 0.44% in stage delay and 0.29% in sink slew, and over all 592 points it is 0.18% and 0.13%. The worst stage delay is -1.74%, sg13g2_inv_4 rising on n7 at a 0.0223 ns input and the 3/4 tap (54.0 ps against 55.0 ps). The worst sink slew is -3.89%, sg13g2_buf_8 rising on n23 at a 0.376 ns input and the 1/20 tap (64.6 ps against 67.2 ps). The four largest stage delay errors and the eight largest sink slew errors fall on nets under 0.1 pF, as on the light case. sg13g2_inv_4's stage delay is early at 286 of its 296 points, by up to 1.74%, and late by at most 0.26% at the others.
+
+This draw holds no resistance above 4.7 kOhm (n27), so it did not come near the W1 net's 10 kOhm, and no line whose RC product exceeds 2.5 ns (n16). Its input slews lie between 0.0204 and 3.54 ns, above the light case's 0.01 ns inputs.
+
 Second Ceff
 -----------
 
