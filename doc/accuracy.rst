@@ -33,17 +33,17 @@ In that signoff run the spec rows read 2.57 (r1_inv_4_stage_delay), 2.2985 (r1_i
 
 The two changes were also run one at a time, each on this machine with ``make delay reference compare`` or the same commands on scratch copies of light's first four nets. Each entry is the worst magnitude over the three lines, then over those four light nets.
 
-==================================================  ===============  ===============  ===============  ===============
-run                                                 sg13g2_inv_4                      sg13g2_buf_8
-                                                    stage delay      sink slew        stage delay      sink slew
-==================================================  ===============  ===============  ===============  ===============
-fixed receiver capacitances, rail-held capacitances 0.50, 7.83       0.94, 18.22      0.18, 3.14       0.57, 9.11
-(commit 083336c and dc99f45)
-receivers, rail-held capacitances (commit 6a1e048)  0.57, 2.36       0.37, 1.56       0.62, 2.42       0.78, 7.36
-capacitances at the switching bias, fixed           0.27, not run    1.00, not run    1.13, not run    1.07, not run
-receiver capacitances (commit 96971fc)
-both (commit 8616b58)                               0.60, 2.57       0.33, 2.30       0.88, 1.15       0.24, 4.46
-==================================================  ===============  ===============  ===============  ===============
+========================================  ============  ============  ============  ============
+run                                       sg13g2_inv_4  sg13g2_inv_4  sg13g2_buf_8  sg13g2_buf_8
+                                          stage delay   sink slew     stage delay   sink slew
+========================================  ============  ============  ============  ============
+fixed pins, rail-held (083336c, dc99f45)  0.50, 7.83    0.94, 18.22   0.18, 3.14    0.57, 9.11
+receivers, rail-held (6a1e048)            0.57, 2.36    0.37, 1.56    0.62, 2.42    0.78, 7.36
+fixed pins, switching bias (96971fc)      0.27          1.00          1.13          1.07
+receivers, switching bias (8616b58)       0.60, 2.57    0.33, 2.30    0.88, 1.15    0.24, 4.46
+========================================  ============  ============  ============  ============
+
+A fixed pin is the receiver pin's Liberty capacitance, and rail-held names the capacitances before commit 0ada9ac. The capacitances at the switching bias with fixed pins were not run on the light nets.
 
 The receivers close the misses of sg13g2_inv_4 on light, and the capacitances at the switching bias close those of sg13g2_buf_8, whose slews on light are up to 7.36% wide with its receivers but rail-held capacitances (1 Ohm net, 4 ns input, 127.4 ps against 118.7 ps). Before both changes the CI run of commit 7cfc185, restricted to two cores, gave the following on the three lines. Its signoff run had ``make compare``'s worst figures.
 
@@ -101,15 +101,15 @@ Light case
 
 The light case (tests/cases/light.toml) holds four light resistive nets under 0.1 pF and one of 0.2 pF. Among them is the W1 net of the design review (doc/design_review.rst), 10 kOhm and 0.1 pF with a tap at 1/20. Each of the first four nets is driven by sg13g2_inv_4 and by sg13g2_buf_8 at input slews of 0.01, 0.03, 1 and 4 ns, and r1k45 at 0.03, 0.7 and 4 ns, with a receiver of the driver's own cell and 10 fF load at each tap. r1k45 stands for a net of 1.45 kOhm and 0.2 pF among the 50 nets that the method had not seen, on which sg13g2_buf_8's sink slew missed by -6.4% at a 0.7 ns input while receivers were fixed capacitances. Its taps are this case's own choice.
 
-======  ========  ========  ========  =========
-net     R         C         segments  taps
-======  ========  ========  ========  =========
-w1      10 kOhm   0.1 pF    40        1/20, 1
-r2k     2 kOhm    0.05 pF   20        1/20, 1
-r1      1 Ohm     0.01 pF   4         1
-lumped  50 Ohm    0.02 pF   4         1
-r1k45   1.45 kOhm 0.2 pF    20        1/20, 1/4, 1
-======  ========  ========  ========  =========
+======  =========  ========  ========  ============
+net     R          C         segments  taps
+======  =========  ========  ========  ============
+w1      10 kOhm    0.1 pF    40        1/20, 1
+r2k     2 kOhm     0.05 pF   20        1/20, 1
+r1      1 Ohm      0.01 pF   4         1
+lumped  50 Ohm     0.02 pF   4         1
+r1k45   1.45 kOhm  0.2 pF    20        1/20, 1/4, 1
+======  =========  ========  ========  ============
 
 The figures below come from ``make lib cases delay reference compare`` at commit 8616b58, with receivers in the transient and the capacitances at the switching bias. Each entry is the signed worst error of the net, cell and output edge over its input slews and taps.
 
