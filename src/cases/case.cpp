@@ -151,9 +151,46 @@ CaseNet parse_net(const toml::table& root, int at, const std::string& source) {
   // receivers
   const auto& receivers_node = required(root, "receivers", source, at);
   const auto& receivers = table_at(receivers_node, "receivers", source);
-  refuse_unknown_keys(receivers, {"load_pf"}, source);
-  net.receiver_load_pf = number(required(receivers, "load_pf", source, line_of(receivers_node)), "load_pf", source);
-  if (net.receiver_load_pf < 0) throw file_error(source, line_of(receivers_node), "load_pf is negative");
+  const int receivers_at = line_of(receivers_node);
+  refuse_unknown_keys(receivers, {"load_pf", "wire_ohm", "wire_pf", "wire_segments"}, source);
+  net.receiver_load_pf = number(required(receivers, "load_pf", source, receivers_at), "load_pf", source);
+  if (net.receiver_load_pf < 0) throw file_error(source, receivers_at, "load_pf is negative");
+
+  // wire behind every receiver, all three keys or none
+  std::string missing;
+  int given = 0;
+  for (const char* key : {"wire_ohm", "wire_pf", "wire_segments"}) {
+    if (receivers.get(key)) {
+      ++given;
+    } else {
+      missing += std::string(missing.empty() ? "" : ", ") + key;
+    }
+  }
+  if (given > 0 && given < 3) {
+    throw file_error(source, receivers_at,
+                     "a receiver wire needs wire_ohm, wire_pf and wire_segments; missing " + missing);
+  }
+  if (given == 3) {
+    auto positive = [&](const char* key) {
+      const toml::node& node = *receivers.get(key);
+      double value = number(node, key, source);
+      if (!(value > 0) || !std::isfinite(value)) {
+        throw file_error(source, line_of(node), std::string(key) + " must be positive");
+      }
+      return value;
+    };
+    CaseLine wire;
+    wire.resistance_ohm = positive("wire_ohm");
+    wire.capacitance_pf = positive("wire_pf");
+    const toml::node& wire_segments = *receivers.get("wire_segments");
+    auto wire_count = wire_segments.value<int64_t>();
+    if (!wire_count || *wire_count < 1 || !wire_segments.is_integer()) {
+      throw file_error(source, line_of(wire_segments), "wire_segments must be a positive integer");
+    }
+    wire.segments = static_cast<int>(*wire_count);
+    wire.taps = {"1"};
+    net.receiver_wire = wire;
+  }
 
   // drivers
   const auto& drivers = array_at(required(root, "driver", source, at), "driver", source);
@@ -285,6 +322,10 @@ LineElements line_elements(const CaseLine& line) {
     elements.capacitors.push_back({node, format_value(end ? end_pf : 2.0 * end_pf)});
   }
   return elements;
+}
+
+double receiver_output_pf(const CaseNet& net) {
+  return net.receiver_load_pf + (net.receiver_wire ? net.receiver_wire->capacitance_pf : 0.0);
 }
 
 std::vector<double> line_elmore(const CaseLine& line, double pin_farads) {
@@ -438,12 +479,36 @@ std::string case_spef(const Case& design) {
     }
     out += "*END\n";
 
-    // capacitor-only receiver loads
+    // receiver loads, capacitor-only or at the far end of a wire
     for (size_t r = 0; r < stage.receivers.size(); ++r) {
       std::string pin = entry.receivers[r] + ":" + output;
-      out += "\n*D_NET " + entry.loads[r] + " " + load_pf + "\n";
+      const auto& wire = stage.net->receiver_wire;
+      if (!wire) {
+        out += "\n*D_NET " + entry.loads[r] + " " + load_pf + "\n";
+        out += "*CONN\n*I " + pin + " O *D " + stage.driver->cell + "\n";
+        out += "*CAP\n1 " + pin + " " + load_pf + "\n";
+        out += "*END\n";
+        continue;
+      }
+      const LineElements wire_elements = line_elements(*wire);
+      std::vector<std::string> wire_nodes;
+      for (int k = 0; k <= wire->segments; ++k) wire_nodes.push_back(entry.loads[r] + ":" + std::to_string(k));
+      wire_nodes[0] = pin;
+
+      out += "\n*D_NET " + entry.loads[r] + " " + format_value(receiver_output_pf(*stage.net)) + "\n";
       out += "*CONN\n*I " + pin + " O *D " + stage.driver->cell + "\n";
-      out += "*CAP\n1 " + pin + " " + load_pf + "\n";
+      out += "*CAP\n";
+      int id = 1;
+      for (const auto& capacitor : wire_elements.capacitors) {
+        out += std::to_string(id++) + " " + wire_nodes[capacitor.node] + " " + capacitor.picofarads + "\n";
+      }
+      out += std::to_string(id) + " " + wire_nodes.back() + " " + load_pf + "\n";
+      out += "*RES\n";
+      id = 1;
+      for (const auto& resistor : wire_elements.resistors) {
+        out += std::to_string(id++) + " " + wire_nodes[resistor.from] + " " + wire_nodes[resistor.to] + " " +
+               resistor.ohms + "\n";
+      }
       out += "*END\n";
     }
   }
@@ -529,6 +594,13 @@ std::vector<std::string> check_case_against_library(const Case& design, const Li
       problems.push_back(fmt::format("{}: Ceff up to the total {:.4g} pF lies outside the load index {:g} .. {:g} pF",
                                      where, total_c * 1e12, loads->low * 1e12, loads->high * 1e12));
       inside = false;
+    }
+
+    // every receiver is the driver's own cell, so its output net meets the same load index
+    const double output_c = receiver_output_pf(*stage.net) * 1e-12;
+    if (!loads->contains(output_c)) {
+      problems.push_back(fmt::format("{}: receiver output net of {:.4g} pF lies outside the load index {:g} .. {:g} pF",
+                                     where, output_c * 1e12, loads->low * 1e12, loads->high * 1e12));
     }
     if (!inside) continue;
 

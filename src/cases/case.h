@@ -1,4 +1,5 @@
 #pragma once
+#include <optional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -28,6 +29,8 @@ struct CaseNet {
   std::vector<CaseDriver> drivers;
   CaseLine line;
   double receiver_load_pf = 0;
+  // a line from each receiver's output pin to load_pf at its far end; its taps are unused
+  std::optional<CaseLine> receiver_wire;
   std::vector<double> input_slews_ns;
 };
 
@@ -60,7 +63,8 @@ struct Stage {
 };
 
 // the line as elements between nodes 0 (driver pin) .. segments (far end); values are formatted
-// once here so that SPEF and the reference deck carry the same text
+// once here so that SPEF and the reference deck carry the same text. A receiver wire is laid out the
+// same way from the receiver's output pin.
 struct LineResistor {
   int from = 0;
   int to = 0;
@@ -83,6 +87,9 @@ Case parse_case(const std::string& text, const std::string& source);
 // node index of every tap; a tap that falls between nodes throws naming the tap and the segment count
 std::vector<int> tap_nodes(const CaseLine& line);
 LineElements line_elements(const CaseLine& line);
+
+// capacitance on each receiver's output net in pF: the wire, if any, and load_pf
+double receiver_output_pf(const CaseNet& net);
 
 // Elmore delay in seconds from the driver pin to every node, with a receiver pin of pin_farads at each tap
 std::vector<double> line_elmore(const CaseLine& line, double pin_farads);

@@ -83,3 +83,26 @@ cell = "sg13g2_inv_4"
 input = "A"
 output = "Y"
 )";
+
+// one driver on a 1 kOhm, 0.2 pF line of two segments with taps at the middle and the far end; every
+// receiver drives a 300 Ohm, 0.06 pF wire of three segments with its 10 fF load at the far end
+inline const char* wired_case = R"(name = "wired"
+input_slews_ns = [0.1]
+
+[line]
+resistance_ohm = 1000
+capacitance_pf = 0.2
+segments = 2
+taps = ["1/2", "1"]
+
+[receivers]
+load_pf = 0.01
+wire_ohm = 300
+wire_pf = 0.06
+wire_segments = 3
+
+[[driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+)";

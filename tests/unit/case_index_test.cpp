@@ -82,10 +82,14 @@ TEST(CaseIndex, LoadJustInsideAndJustPastBothEnds) {
     return hop::check_case_against_library(design, library_with(kWideSlews, loads, 50e-12, 50e-12));
   };
 
-  EXPECT_TRUE(check({kTotal * (1 - 1e-6), 1e-12}).empty());
+  // the receivers' own 10 fF loads lie below both low ends
+  auto inside = check({kTotal * (1 - 1e-6), 1e-12});
+  ASSERT_EQ(inside.size(), 1u);
+  EXPECT_NE(inside[0].find("receiver output net of 0.01 pF"), std::string::npos) << inside[0];
   auto low = check({kTotal * (1 + 1e-6), 1e-12});
-  ASSERT_EQ(low.size(), 1u);
+  ASSERT_EQ(low.size(), 2u);
   EXPECT_NE(low[0].find("total 0.21 pF lies outside the load index"), std::string::npos) << low[0];
+  EXPECT_NE(low[1].find("receiver output net of 0.01 pF lies outside the load index"), std::string::npos) << low[1];
 
   EXPECT_TRUE(check({1e-15, kTotal * (1 + 1e-6)}).empty());
   auto high = check({1e-15, kTotal * (1 - 1e-6)});
@@ -174,10 +178,16 @@ TEST(CaseIndex, NarrowestTableSetsTheRangeInBothOrders) {
 }
 
 TEST(CaseIndex, EveryNetIsCheckedInBothOrders) {
-  // totals of 0.51 pF on near and 1.02 pF on far; a load index that stops just short of one of them
+  // totals of 0.51 pF on near and 1.02 pF on far; a load index that stops just short of one of them.
+  // The receivers' own loads of 10 fF and 20 fF lie below such an index and are left out here.
   hop::Case design = hop::parse_case(two_net_case, "pair.toml");
   auto check = [&](Index loads) {
-    return hop::check_case_against_library(design, library_with(kWideSlews, loads, 50e-12, 50e-12));
+    std::vector<std::string> ceff;
+    for (const auto& problem :
+         hop::check_case_against_library(design, library_with(kWideSlews, loads, 50e-12, 50e-12))) {
+      if (problem.find("receiver output net") == std::string::npos) ceff.push_back(problem);
+    }
+    return ceff;
   };
   EXPECT_TRUE(check({0.51e-12 * (1 - 1e-6), 1.02e-12 * (1 + 1e-6)}).empty());
 
@@ -189,6 +199,52 @@ TEST(CaseIndex, EveryNetIsCheckedInBothOrders) {
   auto near = check({0.51e-12 * (1 + 1e-6), 10e-12});
   ASSERT_EQ(near.size(), 1u);
   EXPECT_NE(near[0].find("stage d_near_inv4_0p1: Ceff up to the total 0.51 pF"), std::string::npos) << near[0];
+}
+
+TEST(CaseIndex, ReceiverWireJustInsideAndJustPastBothEnds) {
+  // the receivers' output nets hold the wire and the 10 fF load, 0.07 pF or 0.51 pF, apart from the
+  // driver's total of 0.21 pF
+  auto wired = [](double wire_pf) {
+    std::string text = fmt::format(R"(name = "short"
+input_slews_ns = [0.1]
+
+[line]
+resistance_ohm = 100
+capacitance_pf = 0.2
+segments = 1
+taps = ["1"]
+
+[receivers]
+load_pf = 0.01
+wire_ohm = 300
+wire_pf = {:g}
+wire_segments = 3
+
+[[driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+)",
+                                   wire_pf);
+    return hop::parse_case(text, "wired.toml");
+  };
+  auto check = [](const hop::Case& design, Index loads) {
+    return hop::check_case_against_library(design, library_with(kWideSlews, loads, 50e-12, 50e-12));
+  };
+
+  const hop::Case light = wired(0.06);
+  EXPECT_TRUE(check(light, {0.07e-12 * (1 - 1e-6), 1e-12}).empty());
+  auto low = check(light, {0.07e-12 * (1 + 1e-6), 1e-12});
+  ASSERT_EQ(low.size(), 1u);
+  EXPECT_NE(low[0].find("stage d_inv4_0p1: receiver output net of 0.07 pF lies outside the load index"),
+            std::string::npos)
+      << low[0];
+
+  const hop::Case heavy = wired(0.5);
+  EXPECT_TRUE(check(heavy, {1e-15, 0.51e-12 * (1 + 1e-6)}).empty());
+  auto high = check(heavy, {1e-15, 0.51e-12 * (1 - 1e-6)});
+  ASSERT_EQ(high.size(), 1u);
+  EXPECT_NE(high[0].find("receiver output net of 0.51 pF lies outside the load index"), std::string::npos) << high[0];
 }
 
 TEST(CaseIndex, ArcWithoutTablesIsAProblem) {

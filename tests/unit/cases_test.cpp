@@ -150,6 +150,97 @@ TEST(Cases, CommittedSingleLineCasesMatchTheGenerator) {
   }
 }
 
+TEST(Cases, ReceiverWireErrorsNameFileAndLine) {
+  auto expect = [](const std::string& text, const std::string& part) {
+    std::string got = hop::error_message([&] { hop::parse_case(text, "w.toml"); });
+    EXPECT_NE(got.find(part), std::string::npos) << got;
+  };
+  EXPECT_TRUE(hop::parse_case(wired_case, "w.toml").nets[0].receiver_wire.has_value());
+
+  // a partial set, at the receivers table
+  expect(replaced(wired_case, "wire_pf = 0.06\n", ""),
+         "w.toml:10: a receiver wire needs wire_ohm, wire_pf and wire_segments; missing wire_pf");
+  expect(replaced(replaced(wired_case, "wire_ohm = 300\n", ""), "wire_pf = 0.06\n", ""),
+         "w.toml:10: a receiver wire needs wire_ohm, wire_pf and wire_segments; missing wire_ohm, wire_pf");
+
+  // values at their own lines
+  expect(replaced(wired_case, "wire_ohm = 300", "wire_ohm = 0"), "w.toml:12: wire_ohm must be positive");
+  expect(replaced(wired_case, "wire_ohm = 300", "wire_ohm = \"300\""), "w.toml:12: wire_ohm must be a number");
+  expect(replaced(wired_case, "wire_pf = 0.06", "wire_pf = -0.06"), "w.toml:13: wire_pf must be positive");
+  expect(replaced(wired_case, "wire_pf = 0.06", "wire_pf = nan"), "w.toml:13: wire_pf must be positive");
+  for (const char* bad : {"0", "-3", "2.5", "3.0", "\"3\""}) {
+    expect(replaced(wired_case, "wire_segments = 3", std::string("wire_segments = ") + bad),
+           "w.toml:14: wire_segments must be a positive integer");
+  }
+  expect(replaced(wired_case, "wire_segments = 3\n", "wire_segments = 3\nwire_ff = 0.01\n"),
+         "w.toml:15: unknown key wire_ff");
+
+  // inside a [[net]], at the far net's receivers table
+  expect(replaced(two_net_case, "load_pf = 0.02\n", "load_pf = 0.02\nwire_ohm = 100\n"),
+         "w.toml:31: a receiver wire needs wire_ohm, wire_pf and wire_segments; missing wire_pf, wire_segments");
+}
+
+TEST(Cases, ReceiverWireInTheSpef) {
+  hop::Case design = hop::parse_case(wired_case, "wired.toml");
+  hop::Parasitics spef = hop::parse_spef(hop::case_spef(design), "wired.spef");
+
+  // 300 Ohm as three of 100 Ohm; 0.06 pF as 0.01 pF at both ends and 0.02 pF at the two inner nodes,
+  // and the 10 fF load on the far node, 0.07 pF in all
+  std::set<std::string> nodes;
+  for (const char* name : {"o_inv4_0p1_1", "o_inv4_0p1_2"}) {
+    const std::string load = name;
+    const std::string pin = "r_inv4_0p1_" + load.substr(load.size() - 1) + ":Y";
+    const hop::SpefNet* net = spef.net(name);
+    ASSERT_NE(net, nullptr) << name;
+    ASSERT_EQ(net->resistors.size(), 3u);
+    ASSERT_EQ(net->capacitors.size(), 5u);
+    EXPECT_NEAR(net->total_cap, 0.07e-12, 1e-24);
+    double capacitance = 0;
+    for (const auto& capacitor : net->capacitors) capacitance += capacitor.value;
+    EXPECT_NEAR(capacitance, 0.07e-12, 1e-24);
+
+    // a chain from the receiver's output pin to the far node
+    const std::vector<std::pair<std::string, std::string>> chain = {
+        {pin, load + ":1"}, {load + ":1", load + ":2"}, {load + ":2", load + ":3"}};
+    for (size_t k = 0; k < 3; ++k) {
+      EXPECT_EQ(net->resistors[k].node_1, chain[k].first);
+      EXPECT_EQ(net->resistors[k].node_2, chain[k].second);
+      EXPECT_NEAR(net->resistors[k].value, 100.0, 1e-9);
+    }
+    const std::vector<std::pair<std::string, double>> caps = {
+        {pin, 0.01e-12},         {load + ":1", 0.02e-12}, {load + ":2", 0.02e-12},
+        {load + ":3", 0.01e-12}, {load + ":3", 0.01e-12}};
+    for (size_t k = 0; k < caps.size(); ++k) {
+      EXPECT_EQ(net->capacitors[k].node_1, caps[k].first);
+      EXPECT_NEAR(net->capacitors[k].value, caps[k].second, 1e-27);
+      nodes.insert(net->capacitors[k].node_1);
+    }
+    ASSERT_EQ(net->connections.size(), 1u);
+  }
+
+  // no node is shared between the two receivers' wires
+  EXPECT_EQ(nodes.size(), 8u);
+}
+
+TEST(Cases, ReceiverWireLeavesTheLineAlone) {
+  std::string bare = replaced(replaced(replaced(wired_case, "wire_ohm = 300\n", ""), "wire_pf = 0.06\n", ""),
+                              "wire_segments = 3\n", "");
+  hop::Case wired = hop::parse_case(wired_case, "wired.toml");
+  hop::Case plain = hop::parse_case(bare, "wired.toml");
+  EXPECT_FALSE(plain.nets[0].receiver_wire.has_value());
+  EXPECT_EQ(hop::case_verilog(wired), hop::case_verilog(plain));
+  EXPECT_EQ(hop::case_sdc(wired), hop::case_sdc(plain));
+
+  // everything up to the first load net is the same text
+  const std::string wired_spef = hop::case_spef(wired), plain_spef = hop::case_spef(plain);
+  const size_t load = plain_spef.find("\n*D_NET *5 ");
+  ASSERT_NE(load, std::string::npos);
+  EXPECT_EQ(wired_spef.substr(0, load), plain_spef.substr(0, load));
+  EXPECT_NE(plain_spef.find("*D_NET *5 0.01\n*CONN\n*I *4:Y O *D sg13g2_inv_4\n*CAP\n1 *4:Y 0.01\n*END\n"),
+            std::string::npos);
+  EXPECT_NE(wired_spef.find("*D_NET *5 0.07\n"), std::string::npos);
+}
+
 TEST(Cases, NetsKeepTheirOwnLinesSlewsAndLoads) {
   hop::Case design = hop::parse_case(two_net_case, "pair.toml");
   ASSERT_EQ(design.nets.size(), 2u);
