@@ -237,12 +237,27 @@ SpiceJob reference_job(const Case& design, const CaseNet& net, const CaseDriver&
     deck += fmt::format("c{} {} 0 {}p\n", capacitor.node, tap_node(capacitor.node), capacitor.picofarads);
   }
 
-  // receivers and their loads
+  // receivers and their loads, at the far end of the receiver wire if the case gives one
   const std::string load = fmt::format("{:.9g}p", net.receiver_load_pf);
   for (size_t k = 0; k < taps.size(); ++k) {
-    std::string out = "out_" + std::to_string(k + 1);
+    const std::string out = "out_" + std::to_string(k + 1);
     deck += call("xreceiver" + std::to_string(k + 1), tap_node(taps[k]), out);
-    deck += fmt::format("cload{} {} 0 {}\n", k + 1, out, load);
+    if (!net.receiver_wire) {
+      deck += fmt::format("cload{} {} 0 {}\n", k + 1, out, load);
+      continue;
+    }
+    auto wire_node = [&](int node) { return node == 0 ? out : out + "_" + std::to_string(node); };
+    const LineElements wire = line_elements(*net.receiver_wire);
+    for (size_t j = 0; j < wire.resistors.size(); ++j) {
+      const auto& resistor = wire.resistors[j];
+      deck += fmt::format("rout{}_{} {} {} {}\n", k + 1, j + 1, wire_node(resistor.from), wire_node(resistor.to),
+                          resistor.ohms);
+    }
+    for (const auto& capacitor : wire.capacitors) {
+      deck += fmt::format("cout{}_{} {} 0 {}p\n", k + 1, capacitor.node, wire_node(capacitor.node),
+                          capacitor.picofarads);
+    }
+    deck += fmt::format("cload{} {} 0 {}\n", k + 1, wire_node(net.receiver_wire->segments), load);
   }
 
   // both input edges in one transient per input slew

@@ -107,6 +107,86 @@ TEST(Reference, DeckLineEqualsTheSpefLine) {
   }
 }
 
+TEST(Reference, DeckWireEqualsTheSpefWire) {
+  hop::Case design = hop::parse_case(wired_case, "wired.toml");
+  const hop::CaseNet& case_net = design.nets[0];
+  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window, ".param vdd=1.2\n",
+                                         netlist, "cells", 1.2);
+
+  // each receiver's output pin out_k, the wire's inner nodes out_k_j and the load at its far end
+  EXPECT_NE(job.deck.find("xreceiver1 out_1 line_1 vdd 0 sg13g2_inv_4\nrout1_1 out_1 out_1_1 100\n"),
+            std::string::npos);
+  EXPECT_NE(job.deck.find("rout2_3 out_2_2 out_2_3 100\ncout2_0 out_2 0 0.01p\n"), std::string::npos);
+  EXPECT_NE(job.deck.find("cout2_3 out_2_3 0 0.01p\ncload2 out_2_3 0 0.01p\n"), std::string::npos);
+
+  // deck elements by SPEF node name
+  using Resistors = std::map<std::pair<std::string, std::string>, double>;
+  using Capacitors = std::multimap<std::string, double>;
+  std::map<int, Resistors> deck_resistors;
+  std::map<int, Capacitors> deck_capacitors;
+  auto spef_name = [](const std::string& node) {
+    const int k = node[4] - '0';
+    if (node.size() == 5) return "r_inv4_0p1_" + std::to_string(k) + ":Y";
+    return "o_inv4_0p1_" + std::to_string(k) + ":" + node.substr(6);
+  };
+  std::istringstream in(job.deck);
+  std::string line;
+  while (std::getline(in, line)) {
+    std::istringstream words(line);
+    std::string name, a, b, value;
+    if (!(words >> name >> a >> b >> value) || a.rfind("out_", 0) != 0) continue;
+    const int k = a[4] - '0';
+    if (name.rfind("rout", 0) == 0) deck_resistors[k][{spef_name(a), spef_name(b)}] = spice_number(value);
+    if (name.rfind("cout", 0) == 0 || name.rfind("cload", 0) == 0) {
+      EXPECT_EQ(b, "0") << line;
+      deck_capacitors[k].emplace(spef_name(a), spice_number(value));
+    }
+  }
+
+  // three of 100 Ohm; 0.01, 0.02, 0.02 and 0.01 pF and the 10 fF load, 0.07 pF in all
+  hop::Parasitics spef = hop::parse_spef(hop::case_spef(design), "wired.spef");
+  ASSERT_EQ(deck_resistors.size(), 2u);
+  for (int k = 1; k <= 2; ++k) {
+    const hop::SpefNet* net = spef.net("o_inv4_0p1_" + std::to_string(k));
+    ASSERT_NE(net, nullptr) << k;
+    Resistors& resistors = deck_resistors[k];
+    Capacitors& capacitors = deck_capacitors[k];
+    ASSERT_EQ(resistors.size(), 3u);
+    ASSERT_EQ(capacitors.size(), 5u);
+    double resistance = 0, capacitance = 0;
+    for (const auto& [nodes, value] : resistors) resistance += value;
+    for (const auto& [node, value] : capacitors) capacitance += value;
+    EXPECT_NEAR(resistance, 300.0, 1e-9);
+    EXPECT_NEAR(capacitance, 0.07e-12, 1e-24);
+    EXPECT_NEAR(net->total_cap, capacitance, 1e-24);
+    EXPECT_EQ(capacitors.count("o_inv4_0p1_" + std::to_string(k) + ":3"), 2u);
+
+    ASSERT_EQ(net->resistors.size(), resistors.size());
+    for (const auto& r : net->resistors) {
+      auto found = resistors.find({r.node_1, r.node_2});
+      ASSERT_NE(found, resistors.end()) << r.node_1 << "-" << r.node_2;
+      EXPECT_NEAR(found->second, r.value, 1e-12 * r.value);
+    }
+    Capacitors spef_capacitors;
+    for (const auto& c : net->capacitors) spef_capacitors.emplace(c.node_1, c.value);
+    ASSERT_EQ(spef_capacitors.size(), capacitors.size());
+    for (auto deck = capacitors.begin(), other = spef_capacitors.begin(); deck != capacitors.end(); ++deck, ++other) {
+      EXPECT_EQ(deck->first, other->first);
+      EXPECT_NEAR(deck->second, other->second, 1e-12 * other->second);
+    }
+  }
+
+  // without the keys every receiver drives its capacitor alone
+  hop::Case bare = hop::parse_case(one_driver_case, "line2k.toml");
+  const std::string plain = hop::reference_job(bare, bare.nets[0], bare.nets[0].drivers[0], line2k_window,
+                                               ".param vdd=1.2\n", netlist, "cells", 1.2)
+                                .deck;
+  EXPECT_EQ(plain.find("rout"), std::string::npos);
+  EXPECT_EQ(plain.find("cout"), std::string::npos);
+  EXPECT_NE(plain.find("cload3 out_3 0 0.01p\nxreceiver4 out_4 line_20 vdd 0 sg13g2_inv_4\ncload4 out_4 0 0.01p\n\n"),
+            std::string::npos);
+}
+
 TEST(Reference, DeckLoopsOverSlewsInOneSession) {
   hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
   const hop::CaseNet& case_net = design.nets[0];
