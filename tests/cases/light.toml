@@ -117,3 +117,57 @@ output = "Y"
 cell = "sg13g2_buf_8"
 input = "A"
 output = "X"
+
+# w1 and r1 with receivers whose output drives a resistive wire (10 kOhm, 0.1 pF in 20 segments, the
+# 0.01 pF load at its far end), which loads the receiver's input pin unlike the same capacitance lumped
+[[net]]
+name = "w1wire"
+input_slews_ns = [0.01, 0.03, 1.0, 4.0]
+
+[net.line]
+resistance_ohm = 10000
+capacitance_pf = 0.1
+segments = 40
+taps = ["1/20", "1"]
+
+[net.receivers]
+load_pf = 0.01
+wire_ohm = 10000
+wire_pf = 0.1
+wire_segments = 20
+
+[[net.driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+
+[[net.driver]]
+cell = "sg13g2_buf_8"
+input = "A"
+output = "X"
+
+[[net]]
+name = "r1wire"
+input_slews_ns = [0.01, 1.0, 4.0]
+
+[net.line]
+resistance_ohm = 1
+capacitance_pf = 0.01
+segments = 4
+taps = ["1"]
+
+[net.receivers]
+load_pf = 0.01
+wire_ohm = 10000
+wire_pf = 0.1
+wire_segments = 20
+
+[[net.driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+
+[[net.driver]]
+cell = "sg13g2_buf_8"
+input = "A"
+output = "X"

@@ -150,6 +150,17 @@ TEST(Cases, CommittedSingleLineCasesMatchTheGenerator) {
   }
 }
 
+TEST(Cases, CommittedLightCaseMatchesTheGenerator) {
+  hop::Case design = hop::read_case("tests/cases/light.toml");
+  ASSERT_EQ(design.nets.size(), 7u);
+  EXPECT_EQ(design.nets[5].name, "w1wire");
+  EXPECT_EQ(design.nets[6].name, "r1wire");
+  for (size_t k = 0; k < design.nets.size(); ++k) EXPECT_EQ(design.nets[k].receiver_wire.has_value(), k >= 5) << k;
+  EXPECT_EQ(slurp("tests/cases/light/design.v"), hop::case_verilog(design));
+  EXPECT_EQ(slurp("tests/cases/light/design.spef"), hop::case_spef(design));
+  EXPECT_EQ(slurp("tests/cases/light/design.sdc"), hop::case_sdc(design));
+}
+
 TEST(Cases, ReceiverWireErrorsNameFileAndLine) {
   auto expect = [](const std::string& text, const std::string& part) {
     std::string got = hop::error_message([&] { hop::parse_case(text, "w.toml"); });
