@@ -48,10 +48,21 @@ key of a net            meaning
 ``input_slews_ns``      input slews, 20% to 80%, in ns
 ``line``                ``resistance_ohm``, ``capacitance_pf``, ``segments``, and ``taps`` as
                         fractions of the length (``"1/20"``, ``"1"``), each on a node
-``receivers``           ``load_pf``, the capacitor on each receiver's output
+``receivers``           ``load_pf``, the capacitor on each receiver's output, and optionally
+                        ``wire_ohm``, ``wire_pf`` and ``wire_segments`` for a wire between that
+                        output and the capacitor
 ``driver``              one table per cell: ``cell``, the arc's ``input`` and ``output`` pins, and
                         ``side_inputs`` tied to 0 or 1
 ======================  ========================================================================
+
+With the wire keys, each receiver's output net is a line of ``wire_segments`` pi segments, laid out
+like the main line, from the receiver's output pin to a far node that holds ``load_pf``. The three
+keys are given together. ``wire_ohm`` and ``wire_pf`` must be positive, and ``wire_segments`` must
+be a positive integer. The wire's inner nodes in the SPEF are named after the load net
+(``o_w1wire_inv4_0p01_1:k``), and the net's total is ``wire_pf`` plus ``load_pf``. Without the keys
+the output net is the capacitor alone. The light case's w1wire and r1wire nets repeat w1 and r1 with
+a 10 kOhm, 0.1 pF wire of 20 segments behind every receiver. They hold the case of a receiver
+whose input pin is loaded through a resistive wire on its output rather than a lumped capacitance.
 
 Stage names are built from the cell without its ``sg13g2_`` prefix and underscores and from the
 input slew with ``p`` for the decimal point. A named net's stages carry the net's name in front.
@@ -68,10 +79,11 @@ load net k         ``o_inv4_0p1_k``            ``o_w1_inv4_0p01_k``
 =================  ==========================  ==============================
 
 An unknown or missing key, a net key at the top level beside ``[[net]]``, an empty ``net`` list,
-two nets of one name, a tap that falls between nodes and two stages of one name are errors that give
-the file and line. With ``--lib``, ``hopdelay cases`` checks every stage of every net against the
-library's index ranges: the input slew, the net's total capacitance as the largest Ceff, and the
-predicted slew at each sink.
+two nets of one name, a tap that falls between nodes, two stages of one name, a partial set of wire
+keys and a wire value that is not positive are errors that give the file and line. With ``--lib``,
+``hopdelay cases`` checks every stage of every net against the library's index ranges: the input
+slew, the net's total capacitance as the largest Ceff, the predicted slew at each sink, and the
+total of each receiver's output net as a load of the receiver's cell.
 
 Deck
 ----
@@ -80,7 +92,9 @@ The model header and the cell netlist are written beside the deck as ``header.sp
 ``cells.spice``. The driver's side inputs are tied to the levels that the case gives. The line is
 written element for element as in the case's SPEF, in pi segments with half a segment's capacitance
 at each end. A receiver of the driver's own cell is placed at every tap on the same input pin, and
-its output drives a capacitor of the net's ``load_pf``.
+its output drives a capacitor of the net's ``load_pf``. With a receiver wire, the output node
+``out_k`` and the inner nodes ``out_k_j`` carry the wire element for element as in the SPEF, and the
+capacitor sits on the far node.
 
 In one transient per input slew the input rises and then falls. Each ramp runs from rail to rail in
 slew / 0.6, so its 20% to 80% time equals the slew. The maximum step is the ramp divided by 33, and
@@ -110,7 +124,8 @@ and at the net's total capacitance, and :math:`E_{max}` is the Elmore delay from
 the far end. The total capacitance is the line's plus the input pin capacitance of every receiver,
 and the Elmore delay counts those pins at their taps. This is the bound that ends HopDelay's own
 transient (doc/method.rst), so the window follows the driver's edge on nearly capacitive nets where
-the line's RC alone would be far too short. No case sets a settling time by hand.
+the line's RC alone would be far too short. No case sets a settling time by hand. Receiver wires
+take no part in the window, and the receivers' outputs are not checked for settling.
 
 The output edge after each input edge is the one that the arc's timing_sense gives, and a non-unate
 arc takes the slower of its two edges. All input slews share the deck's edge times, so each input
