@@ -1,4 +1,4 @@
-# light resistive nets, four under 0.1 pF with the W1 net of the design review (10 kOhm, 0.1 pF, tap at 1/20) among them
+# light resistive nets, the W1 net of the design review (10 kOhm, 0.1 pF, tap at 1/20) among them
 name = "light"
 
 [[net]]
