@@ -362,7 +362,7 @@ The plan was changed after the stage models, the chain from the input's start an
      - The r1 rows held line2k, line100 and short, the lines on which the start and the capacitances were chosen, while nets that the method had not seen missed (the sixth round's 10 kOhm net by 18%) and stood on the list as a probe row with CI green.
      - high
      - A light case of such nets is committed and gated in r1, and the probe row has left the list. A net that the method had not seen and that misses becomes a net of a gated case, as r1k45 did (sg13g2_buf_8 at -6.4% in slew on the 50 nets before this change).
-     - tests/cases/light.toml in the r1 rows of every signoff run. The nets drawn at each review are scored against the same gate.
+     - tests/cases/light.toml in the r1 rows of every signoff run. benches/unseen.py draws nets with a new seed at each review and scores them against the same gate; with seed 20261220, 30 nets and both cells, all 60 pairs were within 5% (doc/accuracy.rst).
    * - W3
      - The budget booked 30 minutes for three libraries against its own projection of 13.5 minutes each, 40.5 minutes, and CI about 58.5 minutes, 1.5 minutes from the limit.
      - high
@@ -402,7 +402,7 @@ The plan for light loads put every receiver's first stage into the transient (it
      - A one-stage receiver's node was loaded by its output net lumped. With each sg13g2_inv_4 receiver of W1 driving 10 kOhm and 0.1 pF in 20 sections, the lumped load put the 1/20 tap's slew -12.05% off at 0.01 ns (71.54 ps in ngspice) and r1's far end -6.88% at 1 ns, while the pi model of that net was within +0.45% and -1.58%. No net of the light case had a receiver driving a wire.
      - high
      - A one-stage receiver's node drives the O'Brien-Savarino pi model of its output net (C1 at the node, R and C2 behind it, the far node eliminated exactly in each step). The case format takes a wire behind the receivers, and the light case has w1wire and r1wire.
-     - ReceiverSpice.W1WithWiresBehindTheReceiversAgainstASecondSimulation, Receiver.WireBetweenItsBounds, ReceiverLoad.ResistiveOutputNetGoesBehindItsWire, and the w1wire and r1wire nets in the r1 rows.
+     - The w1wire and r1wire nets of the light case in the r1 rows: sg13g2_inv_4's worst sink slew +2.12% and -2.91% at commit abf6f6f, against -11.75% and -7.36% with the wire lumped at commit 3654ae0. ReceiverSpice.W1WithWiresBehindTheReceiversAgainstASecondSimulation, Receiver.WireBetweenItsBounds and ReceiverLoad.ResistiveOutputNetGoesBehindItsWire.
    * - X3
      - "One receiver's pin current compared at one point" was not named, and an instant of pin current is not a sound check. At W1's 1/20 tap the plan's model was -1.4% at the tap's 50% point, -8.7% at its 80% point and +7.1% at the peak, against +15% at 50% for the pin capacitance alone, while the total pin charge is equal by construction. The tap's slew separates the models: -2.60% for the plan, -18.6% for the pin capacitance alone, +13.24% with the Miller share doubled and -10.65% with it halved.
      - medium
