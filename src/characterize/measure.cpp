@@ -1,5 +1,6 @@
 #include <fmt/format.h>
 
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <regex>
@@ -47,19 +48,34 @@ bool number(const std::string& word, double& value) {
   }
 }
 
-}  // namespace
+// the lines of a session's output that start with one of the keys, with their words and their place
+struct OutputLine {
+  std::string text;
+  std::vector<std::string> fields;
+  std::string where;
+};
 
-std::vector<PointResult> parse_points(const std::string& output, size_t count, const std::string& job) {
-  std::vector<PointResult> results(count);
-  std::vector<bool> seen(count, false);
+std::vector<OutputLine> output_lines(const std::string& output, const std::string& job,
+                                     std::initializer_list<const char*> keys) {
+  std::vector<OutputLine> lines;
   std::istringstream in(output);
   std::string line;
   int line_number = 0;
   while (std::getline(in, line)) {
     ++line_number;
     auto list = words(line);
-    if (list.empty() || list[0] != "point") continue;
-    std::string where = fmt::format("job {} output line {}", job, line_number);
+    if (list.empty() || std::find(keys.begin(), keys.end(), list[0]) == keys.end()) continue;
+    lines.push_back({line, list, fmt::format("job {} output line {}", job, line_number)});
+  }
+  return lines;
+}
+
+}  // namespace
+
+std::vector<PointResult> parse_points(const std::string& output, size_t count, const std::string& job) {
+  std::vector<PointResult> results(count);
+  std::vector<bool> seen(count, false);
+  for (const auto& [line, list, where] : output_lines(output, job, {"point"})) {
     double index = 0;
     if (list.size() != 8 || !number(list[1], index) || index < 0 || index >= static_cast<double>(count) ||
         index != std::floor(index)) {
@@ -89,14 +105,7 @@ DcCurrent parse_dc_sweep(const std::string& output, const DcGrid& grid, const st
   result.current.assign(n_in * n_out, 0);
   std::vector<bool> seen(n_in * n_out, false);
 
-  std::istringstream in(output);
-  std::string line;
-  int line_number = 0;
-  while (std::getline(in, line)) {
-    ++line_number;
-    auto list = words(line);
-    if (list.empty() || list[0] != "dc") continue;
-    std::string where = fmt::format("job {} output line {}", job, line_number);
+  for (const auto& [line, list, where] : output_lines(output, job, {"dc"})) {
     double v[4];
     if (list.size() != 5) throw Error(fmt::format("{}: garbled dc line '{}'", where, line));
     for (int k = 0; k < 4; ++k) {
@@ -159,14 +168,7 @@ BiasRun parse_bias_run(const std::string& output, const std::string& job) {
   std::array<bool, 2> seen_ac{false, false};
   std::array<bool, 2> seen_charge{false, false};
 
-  std::istringstream in(output);
-  std::string line;
-  int line_number = 0;
-  while (std::getline(in, line)) {
-    ++line_number;
-    auto list = words(line);
-    if (list.empty() || (list[0] != "ac" && list[0] != "charge")) continue;
-    std::string where = fmt::format("job {} output line {}", job, line_number);
+  for (const auto& [line, list, where] : output_lines(output, job, {"ac", "charge"})) {
     bool ac = list[0] == "ac";
     size_t fields = ac ? 5 : 6;
     if (list.size() != fields || (list[1] != "rise" && list[1] != "fall")) {
