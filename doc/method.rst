@@ -60,7 +60,7 @@ A fixed capacitance holds a receiver's charge over the whole swing but not its t
 
 with Cg = C_pin - 2 Cm. The Liberty figure is charge over swing with r swinging the full supply the other way, so Cg + 2 Cm returns it exactly, and a receiver whose Cg would be negative is an error. r starts at the rail opposite to p.
 
-C_load is what loads r besides its own node capacitance. For a one-stage receiver (sg13g2_inv_4) r is the cell's output pin, and its output net is reduced to its own pi model, built like a driver's from the net's SPEF with the Liberty capacitances of its sinks for r's edge and the SDC loads. C1 joins C_load, and R and C2 hang behind r. The far capacitor's node is linear, so each step eliminates it exactly into r's equation. A net without resistance is its whole capacitance at r. Lumping a resistive output net at r would put its whole capacitance on the stage's edge: in the design review a 10 kOhm, 0.1 pF wire behind each receiver of the W1 net moved the 1/20 tap's slew by -12% when lumped, and within 0.5% as a pi model. For a receiver of several stages (sg13g2_buf_8) r is an inner node, and C_load is the next stage's Miller capacitance for that stage's own edge. The next node is taken as held at its rail, because it moves after r and the pin has mostly switched by then. A primary output keeps its SDC load as a fixed capacitance.
+C_load is what loads r besides its own node capacitance. For a one-stage receiver (sg13g2_inv_4) r is the cell's output pin, and its output net is reduced to its own pi model, built like a driver's from the net's SPEF with the Liberty capacitances of its sinks for r's edge and the SDC loads. C1 joins C_load, and R and C2 hang behind r. The far capacitor's node is linear, so each step eliminates it exactly into r's equation. A net without resistance is its whole capacitance at r. Lumping a resistive output net at r would put its whole capacitance on the stage's edge: in the design review a 10 kOhm, 0.1 pF wire behind each receiver of the W1 net moved the 1/20 tap's slew by -12% when lumped, and within 0.5% as a pi model. For a receiver of several stages (sg13g2_buf_8) r is an inner node, and C_load is the next stage's Miller capacitance for that stage's own edge. The next node is taken as held at its rail, because it moves after r and the pin has mostly switched by then. A primary output keeps its SDC load as a fixed capacitance. A receiver without stage models is an error that names its cell and ``hopdelay characterize`` once its net is simulated, while a lumped net is still timed from the tables alone.
 
 Each time step solves the RC network, the driver's chain and the receivers together by Newton iterations. Every receiver's node is solved at the present iterate of its sink by a bracketed Newton solve and folded into the sink's row along its tangent dr/dp. The tree is then eliminated towards the driver and the chain solved as before. The iterations stop once no sink moves by more than 1e-9 of the supply. A step whose iterations have not settled after 40 passes is retried at a quarter of its length, and one that does not settle at the smallest step is an error. Receivers' nodes take part in the step control like every other node.
 

@@ -371,6 +371,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
             std::vector<NetSink> sinks;
             std::vector<SinkLevels> levels;
             std::vector<ReceiverLoad> receivers;
+            std::string receiver_error;
             for (const auto& ref : net.sinks) {
               NetSink sink;
               sink.name = sink_name(ref);
@@ -379,11 +380,20 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
                 const Placed& receiver = placed[static_cast<size_t>(ref.instance)];
                 sink.capacitance = pin_capacitance(*receiver.cell->pin(ref.pin), rising == 1);
                 levels.push_back(sink_levels(receiver.library->header, rising == 1));
-                ReceiverArc found = receiver_arc(*receiver.cell, ref.pin);
-                PiModel output;
-                if (found.arc->stages.size() == 1) output = output_pi(*receiver.instance, *found.output, rising == 0);
-                receivers.push_back(
-                    receiver_load(*receiver.cell, ref.pin, found, rising == 1, sink.capacitance, output));
+                // a receiver without stage models matters only once the net is simulated, so a lumped
+                // net can still be timed from the tables alone
+                try {
+                  ReceiverArc found = receiver_arc(*receiver.cell, ref.pin);
+                  PiModel output;
+                  if (found.arc->stages.size() == 1) {
+                    output = output_pi(*receiver.instance, *found.output, rising == 0);
+                  }
+                  receivers.push_back(
+                      receiver_load(*receiver.cell, ref.pin, found, rising == 1, sink.capacitance, output));
+                } catch (const Error& e) {
+                  if (receiver_error.empty()) receiver_error = e.what();
+                  receivers.emplace_back();
+                }
               } else {
                 sink.capacitance = constraints.port_load(ref.pin) ? sdc_farads(*constraints.port_load(ref.pin), units)
                                                                   : 0.0;
@@ -405,6 +415,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
             request.input_slew = input_slew;
             request.sink_levels = levels;
             request.receivers = receivers;
+            request.receiver_error = receiver_error;
             request.arc_name = fmt::format("{}/{} -> {} {}{}", instance.name, related, pin.name,
                                            rising ? "rise" : "fall", cond.empty() ? "" : " when " + arc->when);
             StageResult stage = time_stage(rc, request, options, count);

@@ -173,6 +173,8 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
     return result;
   }
 
+  if (!request.receiver_error.empty()) throw Error(fmt::format("net {}: {}", net.name, request.receiver_error));
+
   std::vector<double> elmore = elmore_delays(tree);
   double wire = *std::max_element(elmore.begin(), elmore.end());
   result.window_end = estimate.t50 + options.window_factor * (at_total.transition + wire);

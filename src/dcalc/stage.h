@@ -53,6 +53,7 @@ struct StageRequest {
   double input_slew = 0;
   std::vector<SinkLevels> sink_levels;    // in the net's sink order
   std::vector<ReceiverLoad> receivers;    // empty, or in the net's sink order
+  std::string receiver_error;             // why a receiver has no load model; thrown if the net is simulated
   std::string arc_name;                   // for messages
 };
 

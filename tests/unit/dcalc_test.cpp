@@ -450,6 +450,39 @@ TEST(DesignReceivers, OutputNetLoadsTheReceiverNode) {
   EXPECT_LT(receiver_sink_delay(heavy), receiver_sink_delay(light) - 1e-12);
 }
 
+Library library_without_receiver_stages() {
+  Library lib = sample_library(true);
+  for (auto& cell : lib.cells) {
+    if (cell.name != "rcv") continue;
+    for (auto& pin : cell.pins) {
+      for (auto& arc : pin.timing) arc.stages.clear();
+    }
+  }
+  return lib;
+}
+
+TEST(DesignReceivers, ReceiverWithoutStagesFailsOnlyOnASimulatedNet) {
+  try {
+    calculate_delays({library_without_receiver_stages()}, sample_netlist(), sample_constraints(), sample_parasitics(),
+                     StageOptions());
+    FAIL() << "a simulated net with a receiver that has no stage model was accepted";
+  } catch (const Error& e) {
+    std::string text = e.what();
+    EXPECT_NE(text.find("net w"), std::string::npos) << text;
+    EXPECT_NE(text.find("rcv"), std::string::npos) << text;
+    EXPECT_NE(text.find("hopdelay characterize"), std::string::npos) << text;
+  }
+
+  // the same net without resistance is lumped and timed from the tables
+  Parasitics lumped = sample_parasitics();
+  lumped.nets[0].resistors.clear();
+  lumped.nets[0].capacitors = {{"1", "u1:Y", "", 120e-15, false, 3}, {"3", "u2:A", "", 50e-15, false, 5}};
+  DelayResult r = calculate_delays({library_without_receiver_stages()}, sample_netlist(), sample_constraints(),
+                                   lumped, StageOptions());
+  EXPECT_EQ(r.report.receivers_in_transient, 0);
+  EXPECT_EQ(r.report.lumped_nets.size(), 2u);
+}
+
 TEST(DesignReceivers, ReceiverOutputWithoutParasiticsIsAnError) {
   Parasitics missing = sample_parasitics();
   missing.nets.pop_back();
