@@ -377,3 +377,5 @@ In the CI run of commit 26d2099 on two cores the typical library took 77 s at th
 The fault builds go through ccache since commit 7b8c9f8. On commit 2be1556, before that change, ``signoff run signoff/hopdelay.toml --only faults`` on this machine restricted to two cores (``taskset -c 0,1``, after ``make build lib JOBS=2``) took 519 s. Each fault build took 179 to 185 s while two ran side by side, and 82 s for drive_weak alone. ``.ci/run`` on a clean clone of commit 4afb94d under the same restriction took 404 s. Its main build took 161 s through the empty cache, the five fault builds took 3 to 6 s each (132 hits and 3 misses, one for each of the three patches), and signoff took 36 s, 20 s of it for the faults.
 
 In the CI run of commit 7cfc185 on two cores (``taskset -c 0,1``, clean clone, empty HOME), with the per-arc grids of 120 and 88 points, the typical library took 16 s (208 points, the stage sessions 2.5 s of it), the reference 11 s, signoff 28 s and the whole of ``.ci/run`` 306 s. The main build through the empty cache took 172 s and ctest 75 s. doc/characterization.rst gives the budget that these figures project.
+
+In the CI run of commit 03e4400 on two cores under the same conditions, with the light case in bench r1 and the stage capacitances taken in two sessions, the typical library took 25 s, the reference on the four cases 93 s (light's 14 sessions most of it), signoff 271 s (spec 135 s, faults 133 s, side by side) and the whole of ``.ci/run`` 821 s. The main build through the empty cache took 282 s and ctest 122 s (298 tests). Bench r1 runs light's sessions with one worker for each cell, and every fault runs its bench again, which is where signoff's time went.

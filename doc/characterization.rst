@@ -332,6 +332,8 @@ Signoff ran 28 s of wall time against 51 s for its checks, because it runs them 
 projected 14.4 minutes may take about 8 on two cores and the whole run about 54 minutes. The arcs
 check is projected at sg13g2_inv_4's cost a point, and the weak cells' points cost more.
 
+The light case added 82 s to the reference and 243 s to signoff in the CI run of commit 03e4400 (821 s in all, doc/accuracy.rst), because its 14 ngspice sessions run once in ``make reference`` and again in bench r1 for each cell and each fault, one worker a cell. The projection above does not include it.
+
 The cost of a point was measured at both kinds of range with a scratch build that characterised one
 state arc of each weak cell (its first side state) on a 10 by 10 grid, two workers on two cores, each
 run twice. The figures are the children's core-seconds less the stage sessions, per point.
