@@ -35,6 +35,7 @@ struct SinkRow {
 struct DelayReport {
   int nets_timed = 0;
   std::vector<std::string> lumped_nets;
+  std::vector<std::string> tabled_nets;  // lumped and timed from the tables alone, for want of stage models
   std::vector<std::string> coupled_nets;
   int arcs_timed = 0;
   int lookups = 0;

@@ -164,8 +164,9 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
                              limits);
   const LinearEstimate& estimate = result.ceff.estimate;
 
-  // a lumped net switches with its driver pin
-  if (result.pi.lumped) {
+  // a lumped net is simulated like any other, so no step opens at the threshold; without stage models
+  // at its driver or a receiver it switches with the table's figures
+  if (result.pi.lumped && (arc.stages.empty() || !request.receiver_error.empty())) {
     result.driver_crossing = estimate.t50;
     for (size_t s = 0; s < net.sinks.size(); ++s) {
       result.sinks.push_back({estimate.t50, result.ceff.tables.transition});
@@ -212,7 +213,16 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   }
   result.handover = driver.handover;
 
-  TransientResult run = simulate(net, driver, request.sink_levels, levels.output, transient, request.receivers);
+  // a lumped net is integrated as the one node it was reduced to, because a resistance this small makes
+  // the network's equations too stiff to solve in double precision
+  RcNet merged(net.name);
+  if (result.pi.lumped) {
+    size_t node = merged.node("driver");
+    merged.add_capacitance(node, net.total_capacitance());
+    for (const auto& sink : net.sinks) merged.add_sink(sink.name, node);
+  }
+  TransientResult run = simulate(result.pi.lumped ? merged : net, driver, request.sink_levels, levels.output,
+                                 transient, request.receivers);
   result.simulated = true;
   result.steps = run.steps;
   result.receivers = run.receivers;

@@ -70,7 +70,8 @@ struct StageResult {
   bool handover_clamped = false;
 };
 
-// the input's threshold crossing is the time origin; a lumped net takes the table figures at its pins
+// the input's threshold crossing is the time origin; a lumped net takes the table figures at its pins only
+// when the driver's arc or a receiver has no stage models
 StageResult time_stage(const RcNet& net, const StageRequest& request, const StageOptions& options,
                        LookupCount& count);
 

@@ -239,17 +239,19 @@ TEST(Design, RowsAndReport) {
   }
   EXPECT_EQ(driver_rows, 4);
 
-  // the port net is capacitor-only: lumped at y1 = 10 fF, sink at t50 with the table transition
+  // the port net is capacitor-only: lumped at y1 = 10 fF with IOPATH from the table there, and simulated,
+  // so the port switches with the driver pin
   for (const auto& row : r.rows) {
     if (row.instance != "u2") continue;
     EXPECT_EQ(row.sink, "o");
     EXPECT_DOUBLE_EQ(row.ceff, 10e-15);
-    EXPECT_DOUBLE_EQ(row.sink_delay, 40e-12);
-    EXPECT_DOUBLE_EQ(row.sink_slew, 60e-12);
-    EXPECT_DOUBLE_EQ(row.interconnect, 0);
+    EXPECT_DOUBLE_EQ(row.iopath, 40e-12);
+    EXPECT_DOUBLE_EQ(row.sink_delay, row.driver_pin);
+    EXPECT_NEAR(row.interconnect, row.sink_delay - 40e-12, 1e-18);
   }
   EXPECT_EQ(r.report.nets_timed, 2);
   EXPECT_EQ(r.report.lumped_nets, std::vector<std::string>{"o"});
+  EXPECT_TRUE(r.report.tabled_nets.empty());
   EXPECT_TRUE(r.report.coupled_nets.empty());
   EXPECT_EQ(r.report.extrapolated_lookups, 0);
 
@@ -424,8 +426,11 @@ Library library_with_receiver_miller() {
 }
 
 double receiver_sink_delay(const Parasitics& parasitics) {
+  // the sample's flat tables give o's window, and u2's 2 kOhm takes 600 fF far beyond it
+  StageOptions options;
+  options.window_factor = 200;
   DelayResult r = calculate_delays({library_with_receiver_miller()}, sample_netlist(), sample_constraints(),
-                                   parasitics, StageOptions());
+                                   parasitics, options);
   for (const auto& row : r.rows) {
     if (row.instance == "u1" && row.rising) return row.sink_delay;
   }
@@ -481,6 +486,10 @@ TEST(DesignReceivers, ReceiverWithoutStagesFailsOnlyOnASimulatedNet) {
                                    lumped, StageOptions());
   EXPECT_EQ(r.report.receivers_in_transient, 0);
   EXPECT_EQ(r.report.lumped_nets.size(), 2u);
+  EXPECT_EQ(r.report.tabled_nets, r.report.lumped_nets);
+  std::ostringstream out;
+  write_delay_report(r.report, StageOptions(), out);
+  EXPECT_NE(out.str().find("lumped nets timed from the tables alone: 2 (o w)\n"), std::string::npos) << out.str();
 }
 
 TEST(DesignReceivers, ReceiverOutputWithoutParasiticsIsAnError) {

@@ -219,17 +219,74 @@ TEST(DesignEdges, DriverDelayComesFromItsOwnEdgesTable) {
   EXPECT_NEAR(*driver.iopaths[0].fall, fall_delay, 1e-17);
 }
 
-TEST(DesignEdges, LumpedNetTakesItsOwnEdgesTables) {
+// the output of 1 kOhm towards 1.2 V - V_in into 15 fF, driven by a ramp of the input slew, solved in closed
+// form: v = a (s - tau (1 - exp(-s / tau))) along the ramp, then an exponential to the rail
+struct RampResponse {
+  double crossing = 0;
+  double slew = 0;
+};
+
+RampResponse hand_ramp_response(double input_slew) {
+  const double tau = 1e3 * 15e-15, supply = 1.2;
+  const double full = input_slew / 0.6;
+  const double slope = supply / full;
+  const double at_end = slope * (full - tau * (1 - std::exp(-full / tau)));
+  auto v = [&](double s) {
+    if (s <= full) return slope * (s - tau * (1 - std::exp(-s / tau)));
+    return supply - (supply - at_end) * std::exp(-(s - full) / tau);
+  };
+  auto when = [&](double level) {
+    double early = 0, late = full + 50 * tau;
+    for (int pass = 0; pass < 200; ++pass) {
+      double middle = 0.5 * (early + late);
+      (v(middle) < level ? early : late) = middle;
+    }
+    return 0.5 * (early + late);
+  };
+  // the ramp starts half its length before the input's threshold, the time origin
+  return {when(0.6) - 0.5 * full, when(0.8 * supply) - when(0.2 * supply)};
+}
+
+TEST(DesignEdges, LumpedNetIsSimulatedAfterItsOwnEdgesTables) {
   DelayResult result = run_edges();
 
-  // 3 fF + 5 fF + the 7 fF port load, a quarter up the receiver's load index
+  // 3 fF + 5 fF + the 7 fF port load, a quarter up the receiver's load index for IOPATH, and the sink
+  // against the closed form at the input slew that net w delivered
   for (bool rising : {true, false}) {
     const SinkRow& row = row_of(result, "u2", rising);
     EXPECT_EQ(row.sink, "o");
     EXPECT_NEAR(row.ceff, 15e-15, 1e-27);
+    EXPECT_NEAR(row.iopath, rising ? 45e-12 : 32.5e-12, 1e-18) << rising;
+    RampResponse hand = hand_ramp_response(row.input_slew);
+    EXPECT_NEAR(row.sink_delay, hand.crossing, 0.1e-12) << rising;
+    EXPECT_NEAR(row.sink_slew, hand.slew, 0.1e-12) << rising;
+    EXPECT_NEAR(row.interconnect, row.sink_delay - row.iopath, 1e-18) << rising;
+  }
+  EXPECT_TRUE(result.report.tabled_nets.empty());
+}
+
+TEST(DesignEdges, LumpedNetWithoutStageModelsTakesItsOwnEdgesTables) {
+  // the receiver without ccsn_first_stage, so w (made lumped) and o are both timed from the tables
+  std::string library = edges_library;
+  for (size_t from; (from = library.find("ccsn_first_stage", library.find("cell (rcv)"))) != std::string::npos;) {
+    library.erase(from, library.find("}\n      }", from) + 2 - from);
+  }
+  ASSERT_EQ(library.find("dc_current", library.find("cell (rcv)")), std::string::npos) << library;
+  std::string spef = edges_spef;
+  const std::string resistor = "*RES\n1 u1:Y u2:A 2\n";
+  spef.erase(spef.find(resistor), resistor.size());
+  DelayResult result = calculate_delays({parse_liberty(library, "edges.lib")}, parse_verilog(edges_verilog, "edges.v"),
+                                        parse_sdc(edges_sdc, "edges.sdc"), parse_spef(spef, "edges.spef"),
+                                        StageOptions());
+
+  for (bool rising : {true, false}) {
+    const SinkRow& row = row_of(result, "u2", rising);
+    EXPECT_NEAR(row.ceff, 15e-15, 1e-27);
     EXPECT_NEAR(row.sink_delay, rising ? 45e-12 : 32.5e-12, 1e-18) << rising;
     EXPECT_NEAR(row.sink_slew, rising ? 60e-12 : 35e-12, 1e-18) << rising;
+    EXPECT_DOUBLE_EQ(row.interconnect, 0);
   }
+  EXPECT_EQ(result.report.tabled_nets, (std::vector<std::string>{"o", "w"}));
 }
 
 TEST(DesignEdges, MissingFallTransitionIsAnError) {
