@@ -428,21 +428,8 @@ class Characterizer {
                         arcs_[a].stages[k], self[a].back());
     }
 
-    // the next stage's Miller capacitance is the share of a node's own capacitance that the model
-    // couples to the next node, and edges alternate along the chain
     for (size_t a = 0; a < arcs_.size(); ++a) {
-      auto& stages = arcs_[a].stages;
-      for (size_t k = 0; k < stages.size(); ++k) {
-        for (int edge = 0; edge < 2; ++edge) {
-          bool rising = edge == 1;
-          double onward = k + 1 < stages.size() ? stages[k + 1].miller(!rising) : 0;
-          std::string what = fmt::format("{} stage {} {}", arcs_[a].spec->name, k + 1, rising ? "rise" : "fall");
-          double ground = ground_capacitance(self[a][k][edge], stages[k].miller(rising), onward, what);
-          (rising ? stages[k].node_cap_rise : stages[k].node_cap_fall) = ground;
-          log_ += fmt::format("{}: node {:.4g} fF to ground with the next stage's Miller {:.4g} fF\n", what,
-                              ground * 1e15, onward * 1e15);
-        }
-      }
+      assign_node_capacitances(arcs_[a].stages, self[a], arcs_[a].spec->name, log_);
     }
 
     for (auto& arc : arcs_) {

@@ -117,6 +117,12 @@ EdgeCapacitance charge_step_capacitance(const PushCharge& charge, double swing);
 // and the next stage's, so that the three add up to what was measured at the node; negative throws
 double ground_capacitance(double self, double own_miller, double next_miller, const std::string& what);
 
+// node_cap_rise and node_cap_fall of every stage of a chain from its node's whole capacitance (self[k],
+// index 0 the falling edge and 1 the rising), less its own Miller of that edge and the next stage's of
+// the opposite edge; the log gets a line for each stage and edge
+void assign_node_capacitances(std::vector<StageModel>& stages, const std::vector<std::array<double, 2>>& self,
+                              const std::string& cell, std::string& log);
+
 // whether a charge-step figure lies within the fraction of the small-signal one
 bool capacitance_agrees(double small_signal, double charge_step, double fraction = 0.10);
 

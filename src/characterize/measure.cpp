@@ -223,6 +223,27 @@ double ground_capacitance(double self, double own_miller, double next_miller, co
   return ground;
 }
 
+void assign_node_capacitances(std::vector<StageModel>& stages, const std::vector<std::array<double, 2>>& self,
+                              const std::string& cell, std::string& log) {
+  if (self.size() != stages.size()) {
+    throw Error(fmt::format("{}: {} whole node capacitances for {} stages", cell, self.size(), stages.size()));
+  }
+
+  // the next stage's Miller capacitance is the share of a node's own capacitance that the model
+  // couples to the next node, and edges alternate along the chain
+  for (size_t k = 0; k < stages.size(); ++k) {
+    for (int edge = 0; edge < 2; ++edge) {
+      bool rising = edge == 1;
+      double onward = k + 1 < stages.size() ? stages[k + 1].miller(!rising) : 0;
+      std::string what = fmt::format("{} stage {} {}", cell, k + 1, rising ? "rise" : "fall");
+      double ground = ground_capacitance(self[k][edge], stages[k].miller(rising), onward, what);
+      (rising ? stages[k].node_cap_rise : stages[k].node_cap_fall) = ground;
+      log += fmt::format("{}: node {:.4g} fF to ground with the next stage's Miller {:.4g} fF\n", what,
+                         ground * 1e15, onward * 1e15);
+    }
+  }
+}
+
 bool capacitance_agrees(double small_signal, double charge_step, double fraction) {
   return std::abs(charge_step - small_signal) <= fraction * std::abs(small_signal);
 }

@@ -421,6 +421,25 @@ TEST(Capacitance, GroundShareKeepsTheNodeTotal) {
   EXPECT_THROW(hop::ground_capacitance(9e-15, 6e-15, 3.01e-15, "stage"), hop::Error);
 }
 
+TEST(Capacitance, NodeLosesTheNextStagesMillerOfTheOppositeEdge) {
+  // a node that rises drives the next node down, so it loses the next stage's falling Miller share
+  std::vector<hop::StageModel> stages(2);
+  stages[0].miller_fall = 1e-15;
+  stages[0].miller_rise = 2e-15;
+  stages[1].miller_fall = 3e-15;
+  stages[1].miller_rise = 5e-15;
+  std::string log;
+  hop::assign_node_capacitances(stages, {{20e-15, 24e-15}, {30e-15, 34e-15}}, "cell", log);
+  EXPECT_NEAR(stages[0].node_cap_fall, 14e-15, 1e-21);
+  EXPECT_NEAR(stages[0].node_cap_rise, 19e-15, 1e-21);
+  EXPECT_NEAR(stages[1].node_cap_fall, 27e-15, 1e-21);
+  EXPECT_NEAR(stages[1].node_cap_rise, 29e-15, 1e-21);
+
+  EXPECT_THROW(hop::assign_node_capacitances(stages, {{20e-15, 24e-15}}, "cell", log), hop::Error);
+  EXPECT_THROW(hop::assign_node_capacitances(stages, {{5.99e-15, 24e-15}, {30e-15, 34e-15}}, "cell", log),
+               hop::Error);
+}
+
 TEST(Capacitance, AgreementJustInsideAndPastTenPercent) {
   EXPECT_TRUE(hop::capacitance_agrees(10e-15, 10.99e-15));
   EXPECT_FALSE(hop::capacitance_agrees(10e-15, 11.01e-15));
