@@ -405,6 +405,39 @@ TEST(Transient, TwoStageChainIsTheTwoPoleResponse) {
   EXPECT_GT(crossing - tau2 * std::log(2.0), 0.5 * tau1);
 }
 
+TEST(Transient, TwoStageChainWithMillerOnTheLastStage) {
+  // the last stage's Miller capacitance loads the inner node and couples it to the pin, which then
+  // obeys a p'' + b p' + (p - V) / (R1 R2) = 0 with a = Cn Cp - Cm^2 and b = (Cn + Cm) / R2 + Cp / R1.
+  // Right after the input step the pin falls at V Cm / (R1 a).
+  const double r1 = 1e3, c1 = 0.2e-12, r2 = 2e3, c = 1e-12, cm = 0.3e-12, own = 0.1e-12;
+  std::vector<StageModel> chain = one_stage(linear_inverter(r1));
+  chain.push_back(chain[0]);
+  chain[0].node = "net1";
+  chain[0].node_cap_fall = c1;
+  chain[0].node_cap_rise = 5 * c1;
+  chain[1].current = linear_inverter(r2);
+  chain[1].miller_rise = cm;
+  chain[1].miller_fall = 3 * cm;
+  chain[1].node_cap_rise = own;
+  chain[1].node_cap_fall = 4 * own;
+  DriverModel driver = device_only(chain, true, Ramp{kSupply, true, 0, kSupply / 1e-15});
+  TransientOptions options;
+  options.end = 40e-9;
+  double crossing = lumped_crossing(driver, c, 0.5, options);
+
+  const double cn = c1 + cm, cp = c + own + cm;
+  const double a = cn * cp - cm * cm, b = (cn + cm) / r2 + cp / r1;
+  const double root = std::sqrt(b * b - 4 * a / (r1 * r2));
+  const double slow = (-b + root) / (2 * a), fast = (-b - root) / (2 * a);
+  const double dip = -kSupply * cm / (r1 * a);
+  const double slow_part = (dip + kSupply * fast) / (slow - fast);
+  auto pin = [&](double t) {
+    return kSupply + slow_part * std::exp(slow * t) - (kSupply + slow_part) * std::exp(fast * t);
+  };
+  double hand = bisect(pin, 0.5 * kSupply, 0, 20e-9);
+  EXPECT_NEAR(crossing / hand, 1, 1e-3) << crossing << " against " << hand;
+}
+
 TEST(Transient, MillerCapacitanceKicksThePinAgainstItsEdge) {
   // a falling input step couples -V Cm / Ctot into the rising pin, which then charges with R Ctot
   const double r = 1e3, c = 1e-12, cm = 0.3e-12, own = 0.2e-12;
