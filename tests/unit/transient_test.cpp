@@ -226,6 +226,17 @@ TEST(Transient, LevelCountMustMatchSinks) {
   EXPECT_THROW(simulate(net, ramp_only(2e9), {}, 0.5, options), Error);
 }
 
+LibraryHeader plain_header() {
+  LibraryHeader header;
+  header.nom_voltage = kSupply;
+  header.input_threshold_rise = header.input_threshold_fall = 0.5;
+  header.output_threshold_rise = header.output_threshold_fall = 0.5;
+  header.slew_lower_rise = header.slew_lower_fall = 0.2;
+  header.slew_upper_rise = header.slew_upper_fall = 0.8;
+  header.slew_derate = 1;
+  return header;
+}
+
 // a weak driver (10 kohm behind its tables) on 100 ohm and 10 pF in 20 segments: the far end
 // crosses near 69 ns, more than a hundred times the wire's Elmore delay of 0.5 ns
 StageResult weak_driver_stage(const StageOptions& options, LookupCount& count, double delay_scale = 1) {
@@ -258,14 +269,7 @@ StageResult weak_driver_stage(const StageOptions& options, LookupCount& count, d
   arc.rise_transition = transition;
   arc.stages = one_stage(resistor_table(kSupply, rd));
 
-  LibraryHeader header;
-  header.nom_voltage = kSupply;
-  header.input_threshold_rise = header.input_threshold_fall = 0.5;
-  header.output_threshold_rise = header.output_threshold_fall = 0.5;
-  header.slew_lower_rise = header.slew_lower_fall = 0.2;
-  header.slew_upper_rise = header.slew_upper_fall = 0.8;
-  header.slew_derate = 1;
-
+  LibraryHeader header = plain_header();
   StageRequest request;
   request.arc = &arc;
   request.header = &header;
@@ -350,6 +354,36 @@ TEST(Transient, WeakDriverWithTheMatchedHandoverIsTheExponential) {
   EXPECT_NEAR(stage.sinks[0].crossing - rd * c * std::log(2.0), 0.5e-9, 0.1e-9);
   EXPECT_NEAR(stage.sinks[0].slew / (rd * c * std::log(4.0)), 1, 0.01);
   EXPECT_GT(stage.window_end, stage.sinks[0].crossing);
+}
+
+// 2 kohm and 5 pF behind flat tables whose last loads are given; Ceff settles near 0.04 pF
+LookupCount clamped_lookups(double delay_last, double transition_last) {
+  TimingArc arc;
+  arc.related_pin = "A";
+  arc.timing_sense = "negative_unate";
+  arc.cell_rise = Table2{{10e-12, 1e-9}, {0.01e-12, delay_last}, std::vector<double>(4, 0.1e-9)};
+  arc.rise_transition = Table2{{10e-12, 1e-9}, {0.01e-12, transition_last}, std::vector<double>(4, 0.2e-9)};
+  arc.stages = one_stage(resistor_table(kSupply, 1000));
+  LibraryHeader header = plain_header();
+
+  StageRequest request;
+  request.arc = &arc;
+  request.header = &header;
+  request.rising = true;
+  request.input_slew = 0.1e-9;
+  request.sink_levels = {SinkLevels{}};
+  request.arc_name = "A->X rise";
+  LookupCount count;
+  StageResult stage = time_stage(single_rc(2000, 5e-12), request, StageOptions(), count);
+  EXPECT_LT(stage.ceff.ceff, 0.05e-12);
+  return count;
+}
+
+// the first pass starts at the smaller of the two last loads, so only the look-up at the 5 pF total
+// goes past a table
+TEST(Transient, FirstCeffPassInsideBothTablesInEitherOrder) {
+  EXPECT_EQ(clamped_lookups(3e-12, 4e-12).extrapolated, 1);
+  EXPECT_EQ(clamped_lookups(4e-12, 3e-12).extrapolated, 1);
 }
 
 // an inverting stage behaving as r ohm to the rail its input selects
