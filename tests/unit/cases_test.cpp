@@ -105,6 +105,33 @@ TEST(Cases, SpefCarriesTheLineTotals) {
   EXPECT_NEAR(load->capacitors[0].value, 10e-15, 1e-27);
 }
 
+// one segment without resistance: its 3 pF at the driver pin, the receiver joined to it, and no *RES
+TEST(Cases, LineWithoutResistance) {
+  std::string text = replaced(replaced(one_driver_case, "resistance_ohm = 2000", "resistance_ohm = 0"),
+                              "segments = 20\ntaps = [\"1/4\", \"1/2\", \"3/4\", \"1\"]", "segments = 1\ntaps = [\"1\"]");
+  hop::Case design = hop::parse_case(text, "bare.toml");
+  std::string spef_text = hop::case_spef(design);
+  hop::Parasitics spef = hop::parse_spef(spef_text, "bare.spef");
+  const hop::SpefNet* net = spef.net("w_inv4_0p1");
+  ASSERT_NE(net, nullptr);
+  EXPECT_TRUE(net->resistors.empty());
+  ASSERT_EQ(net->capacitors.size(), 1u);
+  EXPECT_EQ(net->capacitors[0].node_1, "d_inv4_0p1:Y");
+  EXPECT_NEAR(net->capacitors[0].value, 3e-12, 1e-24);
+  EXPECT_EQ(net->connections.size(), 2u);
+  EXPECT_EQ(spef_text.find("*RES"), std::string::npos);
+
+  // several segments or a negative resistance are refused
+  EXPECT_NE(hop::error_message([&] {
+              hop::parse_case(replaced(one_driver_case, "resistance_ohm = 2000", "resistance_ohm = 0"), "a.toml");
+            }).find("a.toml:4: a line without resistance is one segment"),
+            std::string::npos);
+  EXPECT_NE(hop::error_message([&] {
+              hop::parse_case(replaced(one_driver_case, "resistance_ohm = 2000", "resistance_ohm = -1"), "b.toml");
+            }).find("b.toml:4: the line needs a resistance of zero or more"),
+            std::string::npos);
+}
+
 TEST(Cases, ReceiversSitAtTheTaps) {
   hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
   hop::Parasitics spef = hop::parse_spef(hop::case_spef(design), "line2k.spef");
@@ -152,10 +179,12 @@ TEST(Cases, CommittedSingleLineCasesMatchTheGenerator) {
 
 TEST(Cases, CommittedLightCaseMatchesTheGenerator) {
   hop::Case design = hop::read_case("tests/cases/light.toml");
-  ASSERT_EQ(design.nets.size(), 7u);
-  EXPECT_EQ(design.nets[5].name, "w1wire");
-  EXPECT_EQ(design.nets[6].name, "r1wire");
-  for (size_t k = 0; k < design.nets.size(); ++k) EXPECT_EQ(design.nets[k].receiver_wire.has_value(), k >= 5) << k;
+  ASSERT_EQ(design.nets.size(), 8u);
+  EXPECT_EQ(design.nets[4].name, "r0");
+  EXPECT_EQ(design.nets[4].line.resistance_ohm, 0);
+  EXPECT_EQ(design.nets[6].name, "w1wire");
+  EXPECT_EQ(design.nets[7].name, "r1wire");
+  for (size_t k = 0; k < design.nets.size(); ++k) EXPECT_EQ(design.nets[k].receiver_wire.has_value(), k >= 6) << k;
   EXPECT_EQ(slurp("tests/cases/light/design.v"), hop::case_verilog(design));
   EXPECT_EQ(slurp("tests/cases/light/design.spef"), hop::case_spef(design));
   EXPECT_EQ(slurp("tests/cases/light/design.sdc"), hop::case_sdc(design));

@@ -10,6 +10,7 @@
 #include "dcalc/design.h"
 #include "dcalc/stage.h"
 #include "liberty/reader.h"
+#include "source_root.h"
 
 namespace hop {
 namespace {
@@ -70,7 +71,7 @@ double threshold_ohms(const Library& library, const Cell& cell, bool rising, dou
 // a net just past the lumped threshold and one just short of it, and one without resistance, time their
 // sink within 0.5% of each other in delay and slew (finding U4 of the design review)
 TEST(LumpedThreshold, NoStepAcrossItWithTheCommittedLibrary) {
-  Library library = read_liberty(std::string(HOP_SOURCE_DIR) + "/liberty/hopdelay_typ.lib");
+  Library library = read_liberty(kSourceRoot + "/liberty/hopdelay_typ.lib");
   double worst_delay = 0, worst_slew = 0;
   for (const char* name : {"sg13g2_inv_4", "sg13g2_buf_8"}) {
     const Cell& cell = *library.cell(name);

@@ -6,6 +6,7 @@
 
 #include "dcalc/design.h"
 #include "liberty/reader.h"
+#include "source_root.h"
 
 namespace {
 
@@ -19,7 +20,7 @@ std::string slurp(const std::string& path) {
 // line100 with the receivers of each driver swapped for the other cell, so that sg13g2_buf_8 takes
 // sg13g2_inv_4's far-end edges (about 10.3 ns rising) and the other way round
 TEST(CommittedLibrary, MixedReceiversOnLine100StayInsideTheIndex) {
-  const std::string root = std::string(HOP_SOURCE_DIR) + "/";
+  const std::string root = kSourceRoot + "/";
   std::string verilog = slurp(root + "tests/cases/line100/design.v");
   std::string spef = slurp(root + "tests/cases/line100/design.spef");
   verilog = std::regex_replace(verilog, std::regex(R"(sg13g2_inv_4 (r_inv4_\w+) \(\.A\((\w+)\), \.Y\()"),

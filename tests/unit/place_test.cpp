@@ -7,6 +7,7 @@
 
 #include "characterize/characterize.h"
 #include "util/error.h"
+#include "source_root.h"
 
 namespace fs = std::filesystem;
 
@@ -19,7 +20,7 @@ class PlaceCommand : public ::testing::Test {
                                            ::testing::UnitTest::GetInstance()->current_test_info()->name());
     fs::create_directories(folder_);
     options_.cells = {"sg13g2_inv_4"};
-    options_.decks = fs::path(HOP_SOURCE_DIR) / "decks";
+    options_.decks = fs::path(kSourceRoot) / "decks";
     options_.grids = folder_ / "grids";
     options_.ranges = folder_ / "ranges.toml";
     options_.out = folder_ / "placed.lib";

@@ -15,6 +15,7 @@
 #include "spice/kit.h"
 #include "spice/runner.h"
 #include "util/error.h"
+#include "source_root.h"
 
 namespace fs = std::filesystem;
 
@@ -92,7 +93,7 @@ class Playback : public ::testing::TestWithParam<std::string> {
   void SetUp() override {
     folder_ = fs::temp_directory_path() / ("hop_playback_" + std::to_string(::getpid()) + "_" + GetParam());
     options_.corner = "typ";
-    options_.decks = fs::path(HOP_SOURCE_DIR) / "decks";
+    options_.decks = fs::path(kSourceRoot) / "decks";
     options_.work_dir = folder_ / "run";
     options_.cache_dir = folder_ / "cache";
     options_.jobs = 1;

@@ -5,11 +5,12 @@
 #include <gtest/gtest.h>
 
 #include "util/error.h"
+#include "source_root.h"
 
 namespace hop {
 
 inline std::string case_file(const std::string& name) {
-  return std::string(HOP_SOURCE_DIR) + "/tests/cases/readers/" + name;
+  return kSourceRoot + "/tests/cases/readers/" + name;
 }
 
 // the message of the error that the action throws, empty when it throws none

@@ -14,6 +14,7 @@
 #include "net/transient.h"
 #include "spice/runner.h"
 #include "util/error.h"
+#include "source_root.h"
 
 namespace fs = std::filesystem;
 
@@ -80,7 +81,7 @@ struct W1Run {
 class ReceiverSpice : public ::testing::Test {
  protected:
   void SetUp() override {
-    library_ = read_liberty(std::string(HOP_SOURCE_DIR) + "/liberty/hopdelay_typ.lib");
+    library_ = read_liberty(kSourceRoot + "/liberty/hopdelay_typ.lib");
     cell_ = library_.cell("sg13g2_inv_4");
     found_ = receiver_arc(*cell_, "A");
     pin_ = cell_->pin("A")->fall_capacitance;

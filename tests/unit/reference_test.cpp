@@ -20,6 +20,7 @@
 #include "spice/runner.h"
 #include "util/error.h"
 #include "verilog/verilog.h"
+#include "source_root.h"
 
 namespace {
 
@@ -105,6 +106,24 @@ TEST(Reference, DeckLineEqualsTheSpefLine) {
     ASSERT_TRUE(spef_capacitors.count(n)) << n;
     EXPECT_NEAR(spef_capacitors[n], value, 1e-12 * value);
   }
+}
+
+// a line without resistance is one node in ngspice: its capacitance at the driver pin and every tap
+// joined to it by a 0 V source
+TEST(Reference, DeckJoinsTheTapsOfALineWithoutResistance) {
+  std::string text = one_driver_case;
+  text.replace(text.find("resistance_ohm = 2000"), 21, "resistance_ohm = 0");
+  text.replace(text.find("segments = 20"), 13, "segments = 1");
+  const std::string taps = "taps = [\"1/4\", \"1/2\", \"3/4\", \"1\"]";
+  text.replace(text.find(taps), taps.size(), "taps = [\"1\"]");
+  hop::Case design = hop::parse_case(text, "bare.toml");
+  const hop::CaseNet& case_net = design.nets[0];
+  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window, ".param vdd=1.2\n",
+                                         netlist, "cells", 1.2);
+  EXPECT_NE(job.deck.find("\nc0 line_0 0 3p\n"), std::string::npos) << job.deck;
+  EXPECT_NE(job.deck.find("\nvshort1 line_0 line_1 0\n"), std::string::npos) << job.deck;
+  EXPECT_NE(job.deck.find("xreceiver1 out_1 line_1 "), std::string::npos) << job.deck;
+  EXPECT_EQ(job.deck.find("\nr1 "), std::string::npos) << job.deck;
 }
 
 TEST(Reference, DeckWireEqualsTheSpefWire) {
@@ -482,7 +501,7 @@ TEST(Reference, WindowNeedsTheDriversTables) {
 }
 
 TEST(Reference, CommandNeedsItsLibrary) {
-  const std::string case_file = std::string(HOP_SOURCE_DIR) + "/tests/cases/line2k.toml";
+  const std::string case_file = kSourceRoot + "/tests/cases/line2k.toml";
   auto run = [&](const std::vector<std::string>& options) {
     CLI::App app;
     hop::add_reference_command(app);
@@ -551,7 +570,7 @@ class SlowDriver : public ::testing::Test {
 }  // namespace
 
 TEST_F(SlowDriver, SettlesInTheComputedWindowOnly) {
-  hop::Library library = hop::read_liberty(std::string(HOP_SOURCE_DIR) + "/liberty/hopdelay_typ.lib");
+  hop::Library library = hop::read_liberty(kSourceRoot + "/liberty/hopdelay_typ.lib");
   hop::SettlingWindow window = hop::settling_window(design_, design_.nets[0], design_.nets[0].drivers[0], library);
   EXPECT_EQ(rows(window).size(), 8u);
 

@@ -10,6 +10,7 @@
 #include "characterize/characterize.h"
 #include "spice/kit.h"
 #include "spice/runner.h"
+#include "source_root.h"
 
 namespace fs = std::filesystem;
 
@@ -24,7 +25,7 @@ constexpr double kPmosOverlap = kEpsilonOxide * 25.254e-9 / 1.9704e-9;
 
 std::vector<hop::StageModel> inverter_stages(const fs::path& folder) {
   hop::CharacterizeOptions options;
-  options.decks = fs::path(HOP_SOURCE_DIR) / "decks";
+  options.decks = fs::path(kSourceRoot) / "decks";
   options.work_dir = folder / "run";
   options.cache_dir = folder / "cache";
   options.jobs = 1;
