@@ -42,23 +42,29 @@ Bracket bracket(const std::vector<double>& index, double x, const char* axis) {
   return b;
 }
 
-}  // namespace
-
-double lookup(const Table2& table, double x1, double x2, LookupNote* note) {
-  if (table.values.size() != table.index_1.size() * table.index_2.size() || table.values.empty()) {
+double bilinear(const std::vector<double>& index_1, const std::vector<double>& index_2,
+                const std::vector<double>& values, double x1, double x2, LookupNote* note) {
+  if (values.size() != index_1.size() * index_2.size() || values.empty()) {
     throw Error("table values do not match its index sizes");
   }
-  Bracket a = bracket(table.index_1, x1, "index_1");
-  Bracket b = bracket(table.index_2, x2, "index_2");
+  Bracket a = bracket(index_1, x1, "index_1");
+  Bracket b = bracket(index_2, x2, "index_2");
   if (note) note->extrapolated = note->extrapolated || a.outside || b.outside;
 
-  double v00 = table.value(a.low, b.low);
-  double v01 = table.value(a.low, b.low + 1);
-  double v10 = table.value(a.low + 1, b.low);
-  double v11 = table.value(a.low + 1, b.low + 1);
+  size_t columns = index_2.size();
+  double v00 = values[a.low * columns + b.low];
+  double v01 = values[a.low * columns + b.low + 1];
+  double v10 = values[(a.low + 1) * columns + b.low];
+  double v11 = values[(a.low + 1) * columns + b.low + 1];
   double low = v00 + (v01 - v00) * b.fraction;
   double high = v10 + (v11 - v10) * b.fraction;
   return low + (high - low) * a.fraction;
+}
+
+}  // namespace
+
+double lookup(const Table2& table, double x1, double x2, LookupNote* note) {
+  return bilinear(table.index_1, table.index_2, table.values, x1, x2, note);
 }
 
 double lookup1(const std::vector<double>& index, const std::vector<double>& values, double x,
@@ -75,8 +81,8 @@ double DcCurrent::at(double v_in, double v_out) const {
   auto clamp_to = [](const std::vector<double>& index, double x) {
     return std::min(std::max(x, index.front()), index.back());
   };
-  Table2 table{input_voltage, output_voltage, current};
-  return lookup(table, clamp_to(input_voltage, v_in), clamp_to(output_voltage, v_out));
+  return bilinear(input_voltage, output_voltage, current, clamp_to(input_voltage, v_in),
+                  clamp_to(output_voltage, v_out), nullptr);
 }
 
 const Pin* Cell::pin(const std::string& pin_name) const {

@@ -99,5 +99,41 @@ TEST(Lookup, GarbledTableFails) {
   EXPECT_THROW(lookup(one, 1.0, 20.0), Error);
 }
 
+// a non-uniform index on both axes whose corners all differ
+DcCurrent sample_current() {
+  DcCurrent dc;
+  dc.input_voltage = {0.0, 0.5, 0.6, 1.2};
+  dc.output_voltage = {-0.1, 0.3, 1.3};
+  dc.current = {1.0, 0.8, -0.2,
+                0.9, 0.5, -0.4,
+                0.6, 0.1, -0.7,
+                0.2, -0.3, -1.1};
+  return dc;
+}
+
+TEST(DcCurrentLookup, OffGridOnANonUniformIndex) {
+  // input 0.58 is 0.8 of the 0.5 to 0.6 interval, output 0.2 is 0.75 of -0.1 to 0.3
+  // row 0.5 at 0.2: 0.6, row 0.6 at 0.2: 0.225, so 0.6 - 0.8 * 0.375
+  EXPECT_NEAR(sample_current().at(0.58, 0.2), 0.3, 1e-12);
+}
+
+TEST(DcCurrentLookup, LastIntervalOnBothAxes) {
+  // input 1.05 is 0.75 of 0.6 to 1.2, output 1.05 is 0.75 of 0.3 to 1.3
+  // row 0.6 at 1.05: -0.5, row 1.2 at 1.05: -0.9, so -0.5 - 0.75 * 0.4
+  EXPECT_NEAR(sample_current().at(1.05, 1.05), -0.8, 1e-12);
+}
+
+TEST(DcCurrentLookup, ClampsAtTheTableEdges) {
+  EXPECT_DOUBLE_EQ(sample_current().at(1.5, -0.5), 0.2);
+  EXPECT_DOUBLE_EQ(sample_current().at(-0.2, 2.0), -0.2);
+}
+
+TEST(DcCurrentLookup, GarbledTableFails) {
+  DcCurrent short_table = sample_current();
+  short_table.current.pop_back();
+  EXPECT_THROW(short_table.at(0.6, 0.3), Error);
+  EXPECT_THROW(DcCurrent{}.at(0.6, 0.3), Error);
+}
+
 }  // namespace
 }  // namespace hop
