@@ -7,6 +7,6 @@ while k < length(current)
   let current_k = current[k]
   let in_k = sweep_in[k]
   let out_k = sweep_out[k]
-  echo "dc $&k $&in_k $&out_k $&current_k"
+  echo "dc $&in_k $&out_k $&current_k"
   let k = k + 1
 end

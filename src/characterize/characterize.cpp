@@ -64,11 +64,65 @@ double lef_area(const std::filesystem::path& lef, const std::string& cell) {
   throw Error("macro " + cell + " is not in " + lef.string());
 }
 
+std::vector<double> place_dc_axis(const DcAxis& axis) {
+  if (axis.steps < 1 || !std::isfinite(axis.from) || !std::isfinite(axis.to) || !(axis.to > axis.from)) {
+    throw Error(fmt::format("a DC axis from {} to {} V in {} steps is empty", axis.from, axis.to, axis.steps));
+  }
+  int previous = 0;
+  for (const auto& [first, last] : axis.halved) {
+    if (first < previous || last <= first || last > axis.steps) {
+      throw Error(fmt::format("the DC axis band of steps {} to {} does not fit {} steps after step {}", first, last,
+                              axis.steps, previous));
+    }
+    previous = last;
+  }
+
+  // half steps counted from `from`, so that both ends and every coarse point are exact
+  auto at = [&](int half) { return axis.from + (axis.to - axis.from) * half / (2.0 * axis.steps); };
+  std::vector<double> index;
+  size_t band = 0;
+  for (int k = 0; k < axis.steps; ++k) {
+    while (band < axis.halved.size() && k >= axis.halved[band].second) ++band;
+    index.push_back(at(2 * k));
+    if (band < axis.halved.size() && k >= axis.halved[band].first) index.push_back(at(2 * k + 1));
+  }
+  index.push_back(axis.to);
+  return index;
+}
+
+// coarse steps of VDD/48 along the input and VDD/20 along the output, halved from 0.55 to 0.65 V of
+// input, where the transfer curve's gain is above about 2, and from -0.06 to 0.3 V and 0.9 to 1.26 V of
+// output, where the triode region bends the current (figures at 1.2 V)
 DcGrid dc_grid(double vdd) {
-  DcGrid grid;
-  for (int k = 0; k <= 48; ++k) grid.input.push_back(vdd * k / 48.0);
-  for (int k = 0; k <= 24; ++k) grid.output.push_back(-0.1 * vdd + 1.2 * vdd * k / 24.0);
-  return grid;
+  DcAxis input{0, vdd, 48, {{22, 26}}};
+  DcAxis output{-0.1 * vdd, 1.1 * vdd, 24, {{1, 7}, {17, 23}}};
+  return {place_dc_axis(input), place_dc_axis(output)};
+}
+
+std::vector<SweepRun> sweep_runs(const std::vector<double>& index) {
+  if (index.size() < 2) throw Error(fmt::format("a DC index of {} points cannot be swept", index.size()));
+  for (size_t k = 1; k < index.size(); ++k) {
+    if (!(index[k] > index[k - 1])) {
+      throw Error(fmt::format("the DC index does not ascend at point {} ({} V after {} V)", k, index[k],
+                              index[k - 1]));
+    }
+  }
+
+  std::vector<SweepRun> runs;
+  size_t start = 0;
+  while (start < index.size()) {
+    size_t last = start;
+    if (start + 1 < index.size()) {
+      double step = index[start + 1] - index[start];
+      last = start + 1;
+      while (last + 1 < index.size() && std::abs(index[last + 1] - index[last] - step) <= 1e-6 * step) ++last;
+    }
+    double step = last > start ? (index[last] - index[start]) / static_cast<double>(last - start)
+                               : index[start] - index[start - 1];
+    runs.push_back({index[start], step, last - start + 1});
+    start = last + 1;
+  }
+  return runs;
 }
 
 namespace {
@@ -308,16 +362,22 @@ class Characterizer {
   SpiceJob sweep_job(const ArcRun& arc, size_t k) const {
     const ChainStage& stage = arc.chain[k];
     DcGrid grid = dc_grid(corner_.vdd);
-    double in_step = grid.input[1] - grid.input[0];
-    double out_step = grid.output[1] - grid.output[0];
-    std::string sweep = fill_template(
-        stage_dc_,
-        {{"IN_NODE", top_node(arc.subcircuit, stage.input)}, {"OUT_NODE", top_node(arc.subcircuit, stage.output)},
-         {"IN_FROM", num(grid.input.front())}, {"IN_TO", num(grid.input.back() + 0.25 * in_step)},
-         {"IN_STEP", num(in_step)}, {"OUT_FROM", num(grid.output.front())},
-         {"OUT_TO", num(grid.output.back() + 0.25 * out_step)}, {"OUT_STEP", num(out_step)}},
-        (options_.decks / "stage_dc.sp").string());
-    return stage_job(arc, k, "dc", sweep);
+
+    // ngspice's dc takes one step for each source, so every pair of equal-step runs gets its own sweep
+    auto stop = [](const SweepRun& run) { return num(run.from + (static_cast<double>(run.count) - 0.75) * run.step); };
+    std::string sweeps;
+    for (const SweepRun& out : sweep_runs(grid.output)) {
+      for (const SweepRun& in : sweep_runs(grid.input)) {
+        sweeps += fill_template(
+            stage_dc_,
+            {{"IN_NODE", top_node(arc.subcircuit, stage.input)},
+             {"OUT_NODE", top_node(arc.subcircuit, stage.output)}, {"IN_FROM", num(in.from)}, {"IN_TO", stop(in)},
+             {"IN_STEP", num(in.step)}, {"OUT_FROM", num(out.from)}, {"OUT_TO", stop(out)},
+             {"OUT_STEP", num(out.step)}},
+            (options_.decks / "stage_dc.sp").string());
+      }
+    }
+    return stage_job(arc, k, "dc", sweeps);
   }
 
   // small-signal run and push of each edge at the switching bias: output at half the supply, input

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "liberty/library.h"
@@ -57,7 +58,31 @@ struct DcGrid {
   std::vector<double> input;
   std::vector<double> output;
 };
+
+// one axis of the DC table: `steps` equal steps from `from` to `to`, and every step numbered from the
+// first to the last (exclusive) of a band split in two; bands ascend and do not overlap
+struct DcAxis {
+  double from = 0;
+  double to = 0;
+  int steps = 0;
+  std::vector<std::pair<int, int>> halved;
+};
+std::vector<double> place_dc_axis(const DcAxis& axis);
+
+// the DC table's index at a corner: steps halved where the transfer curve's gain is high along the
+// input and near both rails along the output
 DcGrid dc_grid(double vdd);
+
+// a stretch of an index with one step, swept by one ngspice dc source
+struct SweepRun {
+  double from = 0;
+  double step = 0;
+  size_t count = 0;
+};
+
+// an index split into runs of equal steps, each point in exactly one run; an index of fewer than two
+// points or one that does not ascend throws
+std::vector<SweepRun> sweep_runs(const std::vector<double>& index);
 
 // deck text with every @NAME@ replaced; a placeholder left without a value, or a value for none, throws
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
@@ -84,7 +109,7 @@ struct PushCharge {
   double current = 0;
 };
 
-// "dc K V_IN V_OUT I" lines of a stage's DC sweep, every point exactly once
+// "dc V_IN V_OUT I" lines of a stage's DC sweep, each placed by its voltages, every point exactly once
 DcCurrent parse_dc_sweep(const std::string& output, const DcGrid& grid, const std::string& job);
 
 // the input voltage at which the stage's DC current is zero with its output at `output`, on the table's

@@ -97,6 +97,20 @@ std::vector<PointResult> parse_points(const std::string& output, size_t count, c
   return results;
 }
 
+namespace {
+
+// where a swept voltage lies on an index: the value within 0.1 mV of it, or the index's size for none
+size_t index_position(const std::vector<double>& index, double voltage) {
+  constexpr double kTolerance = 1e-4;
+  size_t upper = static_cast<size_t>(std::lower_bound(index.begin(), index.end(), voltage) - index.begin());
+  for (size_t k : {upper, upper - 1}) {
+    if (k < index.size() && std::abs(index[k] - voltage) <= kTolerance) return k;
+  }
+  return index.size();
+}
+
+}  // namespace
+
 DcCurrent parse_dc_sweep(const std::string& output, const DcGrid& grid, const std::string& job) {
   size_t n_in = grid.input.size(), n_out = grid.output.size();
   DcCurrent result;
@@ -106,27 +120,27 @@ DcCurrent parse_dc_sweep(const std::string& output, const DcGrid& grid, const st
   std::vector<bool> seen(n_in * n_out, false);
 
   for (const auto& [line, list, where] : output_lines(output, job, {"dc"})) {
-    double v[4];
-    if (list.size() != 5) throw Error(fmt::format("{}: garbled dc line '{}'", where, line));
-    for (int k = 0; k < 4; ++k) {
+    double v[3];
+    if (list.size() != 4) throw Error(fmt::format("{}: garbled dc line '{}'", where, line));
+    for (int k = 0; k < 3; ++k) {
       if (!number(list[1 + k], v[k])) throw Error(fmt::format("{}: garbled dc line '{}'", where, line));
     }
-    if (v[0] < 0 || v[0] != std::floor(v[0]) || v[0] >= static_cast<double>(n_in * n_out)) {
-      throw Error(fmt::format("{}: DC index {} is outside the {}x{} sweep", where, v[0], n_in, n_out));
+    // the sweeps come in runs of equal steps, so each point is placed by its voltages
+    size_t i = index_position(grid.input, v[0]);
+    size_t j = index_position(grid.output, v[1]);
+    if (i == n_in || j == n_out) {
+      throw Error(fmt::format("{}: DC point at ({}, {}) V is not on the {}x{} index", where, v[0], v[1], n_in, n_out));
     }
-    // the input is the inner sweep
-    size_t k = static_cast<size_t>(v[0]);
-    size_t i = k % n_in, j = k / n_in;
-    if (std::abs(v[1] - grid.input[i]) > 1e-4 || std::abs(v[2] - grid.output[j]) > 1e-4) {
-      throw Error(fmt::format("{}: DC point {} is at ({}, {}) V, expected ({}, {}) V", where, k, v[1], v[2],
-                              grid.input[i], grid.output[j]));
-    }
-    if (seen[k]) throw Error(fmt::format("{}: DC point {} is reported twice", where, k));
+    size_t k = i * n_out + j;
+    if (seen[k]) throw Error(fmt::format("{}: DC point at ({}, {}) V is reported twice", where, v[0], v[1]));
     seen[k] = true;
-    result.current[i * n_out + j] = v[3];
+    result.current[k] = v[2];
   }
   for (size_t k = 0; k < seen.size(); ++k) {
-    if (!seen[k]) throw Error(fmt::format("job {}: DC point {} has no line", job, k));
+    if (!seen[k]) {
+      throw Error(fmt::format("job {}: DC point at ({}, {}) V has no line", job, grid.input[k / n_out],
+                              grid.output[k % n_out]));
+    }
   }
   return result;
 }

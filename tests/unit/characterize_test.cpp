@@ -277,7 +277,7 @@ TEST(Measure, GarbledPointFails) {
 }
 
 std::string sweep_output() {
-  return "dc 0 0 0 1e-3\ndc 1 1.2 0 0\ndc 2 0 0.6 5e-4\ndc 3 1.2 0.6 -5e-4\ndc 4 0 1.2 0\ndc 5 1.2 1.2 -1e-3\n";
+  return "dc 0 0 1e-3\ndc 1.2 0 0\ndc 0 0.6 5e-4\ndc 1.2 0.6 -5e-4\ndc 0 1.2 0\ndc 1.2 1.2 -1e-3\n";
 }
 
 const hop::DcGrid kStageGrid{{0, 1.2}, {0, 0.6, 1.2}};
@@ -297,16 +297,141 @@ TEST(Measure, SweepLines) {
   EXPECT_DOUBLE_EQ(current.current[1 * 3 + 0], 0);
 }
 
+TEST(Measure, SweepLinesOfSeveralRunsOnAHalvedIndex) {
+  // two runs along the output, the second first, as separate dc sweeps print them
+  const hop::DcGrid grid{{0, 0.55, 0.575, 1.2}, {0, 0.3}};
+  std::string out = "dc 0 0.3 4e-4\ndc 0.55 0.3 3e-4\ndc 0.575 0.3 2e-4\ndc 1.2 0.3 -1e-4\n"
+                    "dc 0 0 1e-3\ndc 0.55 0 9e-4\ndc 0.575 0 8e-4\ndc 1.2 0 0\n";
+  auto current = hop::parse_dc_sweep(out, grid, "job");
+  EXPECT_DOUBLE_EQ(current.current[2 * 2 + 0], 8e-4);
+  EXPECT_DOUBLE_EQ(current.current[2 * 2 + 1], 2e-4);
+  EXPECT_DOUBLE_EQ(current.current[1 * 2 + 1], 3e-4);
+  EXPECT_DOUBLE_EQ(current.current[3 * 2 + 1], -1e-4);
+}
+
+TEST(Measure, SweepPointWithinATenthOfAMillivolt) {
+  EXPECT_NO_THROW(hop::parse_dc_sweep(replaced(sweep_output(), "dc 0 0.6", "dc 0 0.60009"), kStageGrid, "job"));
+  EXPECT_NO_THROW(hop::parse_dc_sweep(replaced(sweep_output(), "dc 1.2 0.6", "dc 1.19991 0.6"), kStageGrid, "job"));
+  EXPECT_THROW(hop::parse_dc_sweep(replaced(sweep_output(), "dc 0 0.6", "dc 0 0.60011"), kStageGrid, "job"),
+               hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(replaced(sweep_output(), "dc 1.2 0.6", "dc 1.19989 0.6"), kStageGrid, "job"),
+               hop::Error);
+}
+
 TEST(Measure, MissingOrGarbledSweepLineFails) {
   const hop::DcGrid& grid = kStageGrid;
   std::string out = sweep_output();
-  EXPECT_THROW(hop::parse_dc_sweep(without(out, "dc 1 1.2 0 0"), grid, "job"), hop::Error);
-  EXPECT_THROW(hop::parse_dc_sweep(out + "dc 1 1.2 0 0\n", grid, "job"), hop::Error);
-  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 3 1.2 0.6 -5e-4", "dc 3 1.2 0.6 nan"), grid, "job"),
+  EXPECT_THROW(hop::parse_dc_sweep(without(out, "dc 1.2 0 0"), grid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(out + "dc 1.2 0 0\n", grid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 1.2 0.6 -5e-4", "dc 1.2 0.6 nan"), grid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 1.2 0.6", "dc 1.2 0.7"), grid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 1.2 0.6 -5e-4", "dc 1.2 0.6"), grid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 1.2 0.6 -5e-4", "dc 3 1.2 0.6 -5e-4"), grid, "job"),
                hop::Error);
-  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 3 1.2 0.6", "dc 3 1.2 0.7"), grid, "job"), hop::Error);
-  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 3 1.2 0.6 -5e-4", "dc 3 1.2 0.6"), grid, "job"), hop::Error);
-  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 5 1.2", "dc 6 1.2"), grid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 1.2 1.2", "dc 1.3 1.2"), grid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep(replaced(out, "dc 0 0 1e-3", "dc 0 -0.1 1e-3"), grid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_dc_sweep("", grid, "job"), hop::Error);
+}
+
+TEST(DcIndex, TypicalCornerByHand) {
+  auto grid = hop::dc_grid(1.2);
+  ASSERT_EQ(grid.input.size(), 53u);
+  ASSERT_EQ(grid.output.size(), 37u);
+  EXPECT_DOUBLE_EQ(grid.input.front(), 0);
+  EXPECT_DOUBLE_EQ(grid.input.back(), 1.2);
+  EXPECT_NEAR(grid.output.front(), -0.12, 1e-12);
+  EXPECT_NEAR(grid.output.back(), 1.32, 1e-12);
+
+  // 25 mV up to 0.55 V, 12.5 mV to 0.65 V, then 25 mV again
+  auto input_at = [&](double v) {
+    auto near = [v](double x) { return std::abs(x - v) < 1e-9; };
+    return std::find_if(grid.input.begin(), grid.input.end(), near) - grid.input.begin();
+  };
+  auto k = input_at(0.55);
+  EXPECT_NEAR(grid.input[k - 1], 0.525, 1e-12);
+  EXPECT_NEAR(grid.input[k + 1], 0.5625, 1e-12);
+  k = input_at(0.65);
+  EXPECT_NEAR(grid.input[k - 1], 0.6375, 1e-12);
+  EXPECT_NEAR(grid.input[k + 1], 0.675, 1e-12);
+
+  // 60 mV outside -0.06 to 0.3 V and 0.9 to 1.26 V, 30 mV inside
+  const std::vector<double> low = {-0.12, -0.06, -0.03, 0,    0.03, 0.06, 0.09, 0.12,
+                                   0.15,  0.18,  0.21,  0.24, 0.27, 0.3,  0.36};
+  for (size_t j = 0; j < low.size(); ++j) EXPECT_NEAR(grid.output[j], low[j], 1e-12) << j;
+  const std::vector<double> high = {0.84, 0.9,  0.93, 0.96, 0.99, 1.02, 1.05, 1.08,
+                                    1.11, 1.14, 1.17, 1.2,  1.23, 1.26, 1.32};
+  for (size_t j = 0; j < high.size(); ++j) EXPECT_NEAR(grid.output[22 + j], high[j], 1e-12) << j;
+  EXPECT_NEAR(grid.output[18], 0.6, 1e-12);  // half swing lies on the index
+}
+
+TEST(DcIndex, BandsAtBothEnds) {
+  auto index = hop::place_dc_axis({0, 1, 4, {{0, 1}, {3, 4}}});
+  const std::vector<double> expected = {0, 0.125, 0.25, 0.5, 0.75, 0.875, 1};
+  ASSERT_EQ(index.size(), expected.size());
+  for (size_t k = 0; k < index.size(); ++k) EXPECT_DOUBLE_EQ(index[k], expected[k]);
+  // touching bands halve the same steps as one band
+  EXPECT_EQ(hop::place_dc_axis({0, 1, 4, {{1, 2}, {2, 3}}}), hop::place_dc_axis({0, 1, 4, {{1, 3}}}));
+  EXPECT_EQ(hop::place_dc_axis({0, 1, 4, {}}).size(), 5u);
+}
+
+TEST(DcIndex, BandJustPastTheAxisFails) {
+  EXPECT_THROW(hop::place_dc_axis({0, 1, 4, {{3, 5}}}), hop::Error);
+  EXPECT_THROW(hop::place_dc_axis({0, 1, 4, {{-1, 1}}}), hop::Error);
+}
+
+TEST(DcIndex, GarbledAxisFails) {
+  EXPECT_THROW(hop::place_dc_axis({0, 1, 4, {{2, 2}}}), hop::Error);          // empty band
+  EXPECT_THROW(hop::place_dc_axis({0, 1, 4, {{2, 1}}}), hop::Error);          // reversed
+  EXPECT_THROW(hop::place_dc_axis({0, 1, 4, {{1, 3}, {2, 4}}}), hop::Error);  // overlapping
+  EXPECT_THROW(hop::place_dc_axis({0, 1, 4, {{2, 3}, {0, 1}}}), hop::Error);  // out of order
+  EXPECT_THROW(hop::place_dc_axis({0, 1, 0, {}}), hop::Error);
+  EXPECT_THROW(hop::place_dc_axis({1, 1, 4, {}}), hop::Error);
+  EXPECT_THROW(hop::place_dc_axis({1, 0, 4, {}}), hop::Error);
+  EXPECT_THROW(hop::place_dc_axis({0, std::nan(""), 4, {}}), hop::Error);
+}
+
+TEST(SweepRuns, TypicalIndexByHand) {
+  auto grid = hop::dc_grid(1.2);
+  auto input = hop::sweep_runs(grid.input);
+  ASSERT_EQ(input.size(), 3u);
+  EXPECT_NEAR(input[0].from, 0, 1e-12);
+  EXPECT_NEAR(input[0].step, 0.025, 1e-12);
+  EXPECT_EQ(input[0].count, 23u);
+  EXPECT_NEAR(input[1].from, 0.5625, 1e-12);
+  EXPECT_NEAR(input[1].step, 0.0125, 1e-12);
+  EXPECT_EQ(input[1].count, 8u);
+  EXPECT_NEAR(input[2].from, 0.675, 1e-12);
+  EXPECT_EQ(input[2].count, 22u);
+
+  // the last output point is a run of its own, with the step before it
+  auto output = hop::sweep_runs(grid.output);
+  ASSERT_EQ(output.size(), 5u);
+  const size_t counts[] = {2, 12, 10, 12, 1};
+  const double starts[] = {-0.12, -0.03, 0.36, 0.93, 1.32};
+  const double steps[] = {0.06, 0.03, 0.06, 0.03, 0.06};
+  for (size_t k = 0; k < 5; ++k) {
+    EXPECT_EQ(output[k].count, counts[k]) << k;
+    EXPECT_NEAR(output[k].from, starts[k], 1e-12) << k;
+    EXPECT_NEAR(output[k].step, steps[k], 1e-12) << k;
+  }
+}
+
+TEST(SweepRuns, EveryPointInExactlyOneRun) {
+  const std::vector<double> index = {0, 1, 3, 4, 5, 7};
+  auto runs = hop::sweep_runs(index);
+  std::vector<double> swept;
+  for (const auto& run : runs) {
+    for (size_t k = 0; k < run.count; ++k) swept.push_back(run.from + run.step * static_cast<double>(k));
+  }
+  ASSERT_EQ(swept.size(), index.size());
+  for (size_t k = 0; k < index.size(); ++k) EXPECT_DOUBLE_EQ(swept[k], index[k]);
+}
+
+TEST(SweepRuns, GarbledIndexFails) {
+  EXPECT_THROW(hop::sweep_runs({0.6}), hop::Error);
+  EXPECT_THROW(hop::sweep_runs({}), hop::Error);
+  EXPECT_THROW(hop::sweep_runs({0, 0.5, 0.5, 1}), hop::Error);
+  EXPECT_THROW(hop::sweep_runs({0, 0.5, 0.4, 1}), hop::Error);
 }
 
 // rows of input 0, 0.6 and 1.2 V against outputs 0, 0.6 and 1.2 V, falling along the input
@@ -324,6 +449,15 @@ TEST(SwitchingInput, ZeroOfTheTableByHand) {
   EXPECT_NEAR(hop::switching_input(kFalling, 0.3, "stage"), 0.6 + 0.6 * 0.7 / 1.1, 1e-12);
   // at 1.2 V the first grid point is the zero
   EXPECT_NEAR(hop::switching_input(kFalling, 1.2, "stage"), 0, 1e-12);
+}
+
+TEST(SwitchingInput, ZeroInsideAHalvedStep) {
+  // input steps of 0.3, 0.15, 0.15 and 0.6 V, each row flat along the output: 1 mA, 0.6 mA, 0.1 mA,
+  // -0.2 mA and -1 mA, so the zero lies a third of the way from 0.45 to 0.6 V
+  const hop::DcCurrent current{{0, 0.3, 0.45, 0.6, 1.2},
+                               {0, 1.2},
+                               {1e-3, 1e-3, 6e-4, 6e-4, 1e-4, 1e-4, -2e-4, -2e-4, -1e-3, -1e-3}};
+  EXPECT_NEAR(hop::switching_input(current, 0.6, "stage"), 0.45 + 0.15 / 3, 1e-12);
 }
 
 TEST(SwitchingInput, RisingAndFallingCurvesAlike) {
