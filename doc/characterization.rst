@@ -142,9 +142,9 @@ and a table with no zero or more than one along the input at that output is an e
 ==================  ===========================================================================
 figure              measured
 ==================  ===========================================================================
-DC current          vout's current swept from -10% to 110% of VDD in 25 points against vin from
-                    0 to VDD in 49 points, positive out of the stage into its node
-                    (``decks/stage_dc.sp``)
+DC current          vout's current swept from -10% to 110% of VDD against vin from 0 to VDD on
+                    the 53 by 37 index of the DC table's grid below, positive out of the stage
+                    into its node (``decks/stage_dc.sp``)
 small-signal        at 100 MHz at the switching bias, once for each edge with vnext at that
                     edge's level: vout's own capacitance, and the shares that reach vin and
                     vnext (``decks/stage_ac.sp``)
@@ -217,12 +217,138 @@ below it. The bias itself is checked by StageCapacitance.SwitchingBiasAgainstThe
 runs the unloaded cell's transfer curve in a second session: it crosses half the supply at 0.6059 V,
 against 0.6058 V from the DC table, and the test allows 5 mV.
 
+On the 53 by 37 index of commit 68c4aeb the log of ``make lib JOBS=3`` gives a switching input of
+0.6059 V for every stage, with 0.020 uA, 0.015 uA and 0.041 uA through the transistors at the bias in
+the order above, and the same capacitances to the four digits of the table.
+
 The first stage goes in ``ccsn_first_stage``, the last in ``ccsn_last_stage`` and any middle stage in
 ``hopdelay_ccsn_middle_stage``, all in the arc's timing group. Each carries ``miller_cap_rise`` and
 ``miller_cap_fall`` for the edges of its own output node, and the attributes ``hopdelay_node``,
 ``hopdelay_node_cap_rise`` and ``hopdelay_node_cap_fall`` declared with ``define``. The Liberty
 groups ``ccsn_first_stage`` and ``ccsn_last_stage`` also carry ``is_needed``, ``is_inverting :
 true`` and ``stage_type : both``.
+
+DC table's grid
+---------------
+
+Every stage's DC current table lies on one non-uniform index, written once as the template
+``hopdelay_dc_53x37`` with both index vectors in it. The coarse steps are VDD/48 along the input and
+VDD/20 along the output, and they are halved in three bands whose edges lie on the coarse points.
+The figures below are at 1.2 V, and the bands scale with VDD.
+
+======  ===============  ===========  ==================================  ======
+axis    range            coarse step  halved                              points
+======  ===============  ===========  ==================================  ======
+input   0 to 1.2 V       25 mV        0.55 to 0.65 V                      53
+output  -0.12 to 1.32 V  60 mV        -0.06 to 0.30 V and 0.90 to 1.26 V  37
+======  ===============  ===========  ==================================  ======
+
+The input band holds the steep part of the transfer curve. Along the zero-current curve of a table at
+twice the density the gain exceeds 1 from 0.531 V to 0.669 V of input and about 2 from 0.55 V to
+0.66 V, alike for the three stages of the two cells. The output bands hold the knees near the rails,
+where the triode region bends the current against the output voltage. In that table the midpoint of a
+60 mV output interval lies up to 10.1 uA off the straight line between its ends at 0.09 V (the last
+stage of sg13g2_buf_8), 4.1 uA near 1.14 V and 1.2 uA at mid swing. Half swing (0.6 V) is an index
+point, so the drive currents that set the transient windows are read at grid points.
+
+ngspice's ``dc`` takes one step for each source, so the sweep runs one nested ``dc`` analysis for
+every pair of equal-step runs of the two axes, three along the input and five along the output (the
+last output point is a run of its own), fifteen in one session. Each printed point is placed on the
+index by its two voltages, within 0.1 mV. A point off the index, one printed twice and one missing
+each fail the session.
+
+The index was placed by measuring what the table's resolution moves. A scratch build of commit
+9578483 with the step counts of the old uniform 49 by 25 grid doubled (``hopdelay characterize
+--corner typ --jobs 3``) wrote tables of 97 by 49 points over the same ranges. Their dc_current
+tables and template were spliced into a copy of liberty/hopdelay_typ.lib of that commit, so that only
+the resolution differs. ``hopdelay delay`` of commit 1db3933, run on line2k, line100, short and light
+as ``make delay LIB=...`` runs it, timed the four cases with both libraries. The entries are the
+largest moves of the sink delay and the sink slew from the 49 by 25 table to the twice-dense one, in %
+of the value and in ps.
+
+========================  ============  ======  ============  =============
+cases                     cell          edge    sink delay    sink slew
+========================  ============  ======  ============  =============
+light, 1 and 4 ns inputs  sg13g2_inv_4  fall    +0.27, +0.76  -0.38, -1.67
+light, 1 and 4 ns inputs  sg13g2_inv_4  rise    +0.26, +0.38  -0.38, -0.69
+light, 1 and 4 ns inputs  sg13g2_buf_8  fall    +0.18, +0.42  -0.51, -0.44
+light, 1 and 4 ns inputs  sg13g2_buf_8  rise    +0.22, +0.93  -0.38, -0.37
+light, faster inputs      either        either  +0.10, +0.24  -0.64, -0.46
+line2k                    either        either  -0.14, -1.23  -0.28, -10.11
+line100                   either        either  -0.02, -0.74  -0.09, -3.64
+short                     either        either  +0.08, +0.48  -0.31, -0.58
+========================  ============  ======  ============  =============
+
+The last four rows give the largest move over both cells and edges. Every slew became shorter and
+the delays moved both ways.
+
+The largest slow-input move, sg13g2_buf_8's falling slew at the first tap of w1 (and of w1wire) at a
+1 ns input, 86.18 ps to 85.74 ps, lies past 0.5%, and the faster inputs move as much, so the grid is
+not a matter of the high-gain region alone. A full characterisation at the denser grid moves nothing
+else of weight. The switching input goes from 0.6058 V to 0.6059 V, the Miller and node capacitances
+move in their sixth digit, and the delay tables and pin capacitances stay the same, because the
+transients' windows are read at grid points and their decks do not change.
+
+Tables made of subsets of the twice-dense table's points then showed where the resolution counts,
+each timed on the four cases and held against the twice-dense table on every sink delay and slew. The
+twice-dense input with the coarse output left the moves almost as they were, and the twice-dense
+output with the coarse input brought every figure within 0.14%. The rest lay at the slow inputs, and
+halving the input step from 0.55 V to 0.65 V removed it. The placed grid came from these runs.
+
+======================================================  ========  ===========  ===========  ======
+table                                                   points    light, 1     light,       others
+                                                                  and 4 ns     faster
+======================================================  ========  ===========  ===========  ======
+49 by 25, the old uniform grid                          49 x 25   0.517        0.646        0.308
+twice-dense output, coarse input                        49 x 49   0.136        0.036        0.033
+twice-dense input, coarse output                        97 x 25   0.497        0.646        0.295
+output halved near both rails, coarse input             49 x 37   0.136        0.061        0.060
+the same with the input halved from 0.50 to 0.70 V      57 x 37   0.045        0.058        0.060
+the same with the input halved from 0.55 to 0.65 V      53 x 37   0.056        0.061        0.060
+commit 68c4aeb, its own sweep (``make lib``)            53 x 37   0.056        0.061        0.060
+======================================================  ========  ===========  ===========  ======
+
+Each entry is the largest magnitude of a move in % of the twice-dense figure. The library of commit
+68c4aeb lies within 0.010% of the 53 by 37 subset, although its own sweep reaches the same points
+from other starting solutions. Between the 49 by 25 and the 97 by 49 sweeps the current at a shared point differed by up
+to 0.53 uA (0.07%), which is the spread of ngspice's convergence along a sweep.
+
+The twice-dense table is not the limit. A scratch characterisation at four times the density (193
+by 97, a build of commit 1db3933 with the step counts quadrupled) lay up to 0.127% from the
+twice-dense figures (sg13g2_buf_8's falling slew at the first tap of w1wire at 1 ns, 85.74 ps against
+85.63 ps). The 53 by 37 table lies within 0.165% of the four-times-dense figures, and the 49 by 25
+table within 0.720%. The moves shrink by about four for each halving
+of the step, as the error of bilinear interpolation does.
+
+``make reference JOBS=3`` at commit 1db3933 gave the ngspice reference of the four cases, and
+``make reference`` at commit 68c4aeb found every session in its cache, because the windows did not
+change. On light at the slow inputs the twice-dense table comes closer to ngspice in 47 of 84 sink
+delays and in only 26 of 84 sink slews. The mean magnitude of 100 (HopDelay - ngspice) / ngspice went
+from 0.54% to 0.51% for those delays and from 0.71% to 0.81% for those slews, so the interpolation
+error of the 49 by 25 table had offset part of the model's own error in the slews. The bench figures
+of ``hopdelay compare --cells`` on the four cases, before and after, are:
+
+==========================  ===============  ===============  ===============  ===============
+library                     sg13g2_inv_4     sg13g2_inv_4     sg13g2_buf_8     sg13g2_buf_8
+                            stage delay      sink slew        stage delay      sink slew
+==========================  ===============  ===============  ===============  ===============
+49 by 25, commit 1db3933    3.0675           2.9125           1.1545           4.4576
+53 by 37, commit 68c4aeb    3.0750           2.9350           1.1592           4.7623
+97 by 49, scratch           3.1050           2.9675           1.1856           4.7847
+193 by 97, scratch          3.1075           2.9800           1.2387           4.8518
+==========================  ===============  ===============  ===============  ===============
+
+sg13g2_buf_8's sink slew error is sg13g2_buf_8 rising on light's r1 net at a 1 ns input, 55.32 ps
+against 58.08 ps from ngspice (55.49 ps with the 49 by 25 table). It grows towards 4.9 against the
+gate of 5 as the table converges, so the remaining error lies in the model and not in the table.
+
+The stage sessions of ``make lib JOBS=3`` from an empty cache took 1.7 s at 49 by 25 (commit
+9578483) and 2.2 s at 53 by 37 (commit 68c4aeb), within a characterisation of 15 s and 17 s. The
+scratch runs took 4.0 s at 97 by 49 and 11.6 s at 193 by 97. Each figure is a single run.
+
+Until commit 1db3933 every look-up of a DC current copied the table. ``hopdelay delay`` on the four
+cases took 20 s with the 49 by 25 table and 66 s with the 97 by 49 one, and 2.4 s and 2.7 s after
+that commit, with the same output.
 
 Grids
 -----
