@@ -338,7 +338,8 @@ library                     sg13g2_inv_4     sg13g2_inv_4     sg13g2_buf_8     s
 193 by 97, scratch          3.1075           2.9800           1.2387           4.8518
 ==========================  ===============  ===============  ===============  ===============
 
-sg13g2_buf_8's sink slew error is sg13g2_buf_8 rising on light's r1 net at a 1 ns input, 55.32 ps
+``signoff run signoff/hopdelay.toml -j 3`` at commit fba0fd0 ended in SIGNOFF PASS with the same
+four spec rows. sg13g2_buf_8's sink slew error is sg13g2_buf_8 rising on light's r1 net at a 1 ns input, 55.32 ps
 against 58.08 ps from ngspice (55.49 ps with the 49 by 25 table). It grows towards 4.9 against the
 gate of 5 as the table converges, so the remaining error lies in the model and not in the table.
 

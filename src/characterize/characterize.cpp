@@ -364,7 +364,9 @@ class Characterizer {
     DcGrid grid = dc_grid(corner_.vdd);
 
     // ngspice's dc takes one step for each source, so every pair of equal-step runs gets its own sweep
-    auto stop = [](const SweepRun& run) { return num(run.from + (static_cast<double>(run.count) - 0.75) * run.step); };
+    auto stop = [](const SweepRun& run) {
+      return num(run.from + (static_cast<double>(run.count) - 0.75) * run.step);
+    };
     std::string sweeps;
     for (const SweepRun& out : sweep_runs(grid.output)) {
       for (const SweepRun& in : sweep_runs(grid.input)) {

@@ -129,7 +129,8 @@ DcCurrent parse_dc_sweep(const std::string& output, const DcGrid& grid, const st
     size_t i = index_position(grid.input, v[0]);
     size_t j = index_position(grid.output, v[1]);
     if (i == n_in || j == n_out) {
-      throw Error(fmt::format("{}: DC point at ({}, {}) V is not on the {}x{} index", where, v[0], v[1], n_in, n_out));
+      throw Error(
+          fmt::format("{}: DC point at ({}, {}) V is not on the {}x{} index", where, v[0], v[1], n_in, n_out));
     }
     size_t k = i * n_out + j;
     if (seen[k]) throw Error(fmt::format("{}: DC point at ({}, {}) V is reported twice", where, v[0], v[1]));
