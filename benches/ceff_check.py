@@ -456,6 +456,11 @@ class Library:
 
 def tree_moments(driver, capacitance, resistors):
     """y1, y2, y3 of the driving-point admittance, by path tracing from the driver."""
+    if driver not in capacitance:
+        raise CheckError(f"driver node {driver} is not on the net")
+    # a net without any resistor is one node, as HopDelay reads it
+    if not resistors:
+        return sum(capacitance.values()), 0.0, 0.0
     neighbours = {node: [] for node in capacitance}
     for number, (first, second, ohms) in enumerate(resistors):
         neighbours[first].append((second, ohms, number))

@@ -136,8 +136,11 @@ CaseNet parse_net(const toml::table& root, int at, const std::string& source) {
   auto count = segments.value<int64_t>();
   if (!count || *count < 1) throw file_error(source, line_of(segments), "segments must be a positive integer");
   net.line.segments = static_cast<int>(*count);
-  if (!(net.line.resistance_ohm > 0) || !(net.line.capacitance_pf > 0)) {
-    throw file_error(source, line_no, "the line needs a positive resistance and capacitance");
+  if (!(net.line.resistance_ohm >= 0) || !(net.line.capacitance_pf > 0)) {
+    throw file_error(source, line_no, "the line needs a resistance of zero or more and a positive capacitance");
+  }
+  if (net.line.resistance_ohm == 0 && net.line.segments != 1) {
+    throw file_error(source, line_no, "a line without resistance is one segment");
   }
   const auto& taps = array_at(required(line, "taps", source, line_no), "taps", source);
   for (const auto& tap : taps) net.line.taps.push_back(text(tap, "taps", source));
@@ -315,6 +318,12 @@ LineElements line_elements(const CaseLine& line) {
   const double segment_ohms = line.resistance_ohm / line.segments;
   const double end_pf = line.capacitance_pf / (2.0 * line.segments);
 
+  // a net without resistance holds its capacitance at the driver pin
+  if (line.resistance_ohm == 0) {
+    elements.capacitors.push_back({0, format_value(line.capacitance_pf)});
+    return elements;
+  }
+
   // pi segments: half a segment's capacitance at each of its ends
   for (int k = 1; k <= line.segments; ++k) elements.resistors.push_back({k - 1, k, format_value(segment_ohms)});
   for (int node = 0; node <= line.segments; ++node) {
@@ -471,7 +480,7 @@ std::string case_spef(const Case& design) {
     for (const auto& capacitor : elements.capacitors) {
       out += std::to_string(id++) + " " + node_names[capacitor.node] + " " + capacitor.picofarads + "\n";
     }
-    out += "*RES\n";
+    if (!elements.resistors.empty()) out += "*RES\n";
     id = 1;
     for (const auto& resistor : elements.resistors) {
       out += std::to_string(id++) + " " + node_names[resistor.from] + " " + node_names[resistor.to] + " " +

@@ -64,7 +64,8 @@ struct Stage {
 
 // the line as elements between nodes 0 (driver pin) .. segments (far end); values are formatted
 // once here so that SPEF and the reference deck carry the same text. A receiver wire is laid out the
-// same way from the receiver's output pin.
+// same way from the receiver's output pin. A line without resistance is its whole capacitance at node 0,
+// and the reference joins its taps to that node.
 struct LineResistor {
   int from = 0;
   int to = 0;

@@ -236,6 +236,9 @@ SpiceJob reference_job(const Case& design, const CaseNet& net, const CaseDriver&
   for (const auto& capacitor : elements.capacitors) {
     deck += fmt::format("c{} {} 0 {}p\n", capacitor.node, tap_node(capacitor.node), capacitor.picofarads);
   }
+  if (elements.resistors.empty()) {
+    for (int tap : taps) deck += fmt::format("vshort{0} {1} {2} 0\n", tap, tap_node(0), tap_node(tap));
+  }
 
   // receivers and their loads, at the far end of the receiver wire if the case gives one
   const std::string load = fmt::format("{:.9g}p", net.receiver_load_pf);

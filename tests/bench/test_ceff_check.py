@@ -134,6 +134,12 @@ class MomentsTest(unittest.TestCase):
         with self.assertRaises(check.CheckError):
             check.tree_moments("a", caps, [("a", "b", 1.0), ("b", "c", 1.0), ("c", "a", 1.0)])
 
+    def test_net_without_resistors_is_one_node(self):
+        y = check.tree_moments("a", {"a": 1e-15, "b": 2e-15, "c": 4e-15}, [])
+        self.assertEqual(y, (7e-15, 0.0, 0.0))
+        with self.assertRaises(check.CheckError):
+            check.tree_moments("x", {"a": 1e-15}, [])
+
     def test_floating_node_fails(self):
         with self.assertRaises(check.CheckError):
             check.tree_moments("a", {"a": 1e-15, "b": 1e-15, "c": 1e-15}, [("a", "b", 1.0)])

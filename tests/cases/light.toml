@@ -1,4 +1,4 @@
-# light resistive nets, the W1 net of the design review (10 kOhm, 0.1 pF, tap at 1/20) among them
+# light nets, the W1 net of the design review (10 kOhm, 0.1 pF, tap at 1/20) and one without resistance among them
 name = "light"
 
 [[net]]
@@ -78,6 +78,30 @@ input_slews_ns = [0.01, 0.03, 1.0, 4.0]
 resistance_ohm = 50
 capacitance_pf = 0.02
 segments = 4
+taps = ["1"]
+
+[net.receivers]
+load_pf = 0.01
+
+[[net.driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+
+[[net.driver]]
+cell = "sg13g2_buf_8"
+input = "A"
+output = "X"
+
+# 0.05 pF without resistance, lumped at every slew and simulated as one node
+[[net]]
+name = "r0"
+input_slews_ns = [0.01, 0.03, 1.0, 4.0]
+
+[net.line]
+resistance_ohm = 0
+capacitance_pf = 0.05
+segments = 1
 taps = ["1"]
 
 [net.receivers]
