@@ -321,7 +321,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
   DelayResult result;
   result.sdf.design = top.name;
   std::map<std::pair<std::string, std::string>, SdfInterconnect> interconnects;
-  std::set<std::string> lumped, tabled, coupled, timed;
+  std::set<std::string> lumped, tabled, fixed, coupled, timed;
   LookupCount count;
   size_t done = 0;
 
@@ -372,6 +372,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
             std::vector<SinkLevels> levels;
             std::vector<ReceiverLoad> receivers;
             std::string receiver_error;
+            std::vector<std::string> without_models;
             for (const auto& ref : net.sinks) {
               NetSink sink;
               sink.name = sink_name(ref);
@@ -380,8 +381,8 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
                 const Placed& receiver = placed[static_cast<size_t>(ref.instance)];
                 sink.capacitance = pin_capacitance(*receiver.cell->pin(ref.pin), rising == 1);
                 levels.push_back(sink_levels(receiver.library->header, rising == 1));
-                // a receiver without stage models fails a resistive net, and a lumped net is then timed
-                // from the tables alone
+                // a receiver without stage models fails a resistive net, and loads a lumped one by its
+                // fixed capacitance
                 try {
                   ReceiverArc found = receiver_arc(*receiver.cell, ref.pin);
                   PiModel output;
@@ -392,6 +393,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
                       receiver_load(*receiver.cell, ref.pin, found, rising == 1, sink.capacitance, output));
                 } catch (const Error& e) {
                   if (receiver_error.empty()) receiver_error = e.what();
+                  without_models.push_back(sink.name);
                   receivers.emplace_back();
                 }
               } else {
@@ -422,7 +424,8 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
             ++result.report.arcs_timed;
             timed.insert(*net_name);
             if (stage.pi.lumped) lumped.insert(*net_name);
-            if (stage.pi.lumped && !stage.simulated) tabled.insert(*net_name);
+            if (stage.from_tables) tabled.insert(*net_name);
+            if (stage.simulated) fixed.insert(without_models.begin(), without_models.end());
             result.report.most_passes = std::max(result.report.most_passes, stage.ceff.passes);
             result.report.most_steps = std::max(result.report.most_steps, stage.steps);
             if (stage.handover_clamped) ++result.report.clamped_handovers;
@@ -492,6 +495,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
   result.report.nets_timed = static_cast<int>(timed.size());
   result.report.lumped_nets.assign(lumped.begin(), lumped.end());
   result.report.tabled_nets.assign(tabled.begin(), tabled.end());
+  result.report.fixed_receivers.assign(fixed.begin(), fixed.end());
   result.report.coupled_nets.assign(coupled.begin(), coupled.end());
   result.report.lookups = count.lookups;
   result.report.extrapolated_lookups = count.extrapolated;
@@ -521,6 +525,8 @@ void write_delay_report(const DelayReport& report, const StageOptions& options, 
   out << fmt::format("lumped nets: {} ({})\n", report.lumped_nets.size(), names(report.lumped_nets));
   out << fmt::format("lumped nets timed from the tables alone: {} ({})\n", report.tabled_nets.size(),
                      names(report.tabled_nets));
+  out << fmt::format("receivers without stage models at their Liberty capacitance: {} ({})\n",
+                     report.fixed_receivers.size(), names(report.fixed_receivers));
   out << fmt::format("table look-ups: {}, extrapolated: {}\n", report.lookups, report.extrapolated_lookups);
   out << fmt::format("most Ceff passes: {}, most time steps: {}\n", report.most_passes, report.most_steps);
   out << fmt::format("hand-overs clamped to the earliest start searched: {}\n", report.clamped_handovers);

@@ -35,7 +35,8 @@ struct SinkRow {
 struct DelayReport {
   int nets_timed = 0;
   std::vector<std::string> lumped_nets;
-  std::vector<std::string> tabled_nets;  // lumped and timed from the tables alone, for want of stage models
+  std::vector<std::string> tabled_nets;      // lumped, timed from the tables alone, for want of stage models
+  std::vector<std::string> fixed_receivers;  // sinks of lumped nets loaded by their fixed Liberty capacitance
   std::vector<std::string> coupled_nets;
   int arcs_timed = 0;
   int lookups = 0;

@@ -164,17 +164,22 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
                              limits);
   const LinearEstimate& estimate = result.ceff.estimate;
 
-  // a lumped net is simulated like any other, so no step opens at the threshold; without stage models
-  // at its driver or a receiver it switches with the table's figures
-  if (result.pi.lumped && (arc.stages.empty() || !request.receiver_error.empty())) {
-    result.driver_crossing = estimate.t50;
+  // a lumped net is simulated like any other, so no step opens at the threshold; only a driver without
+  // stage models leaves it to the table's figures
+  result.driver_crossing = estimate.t50;
+  if (result.pi.lumped && arc.stages.empty()) {
+    result.from_tables = true;
     for (size_t s = 0; s < net.sinks.size(); ++s) {
       result.sinks.push_back({estimate.t50, result.ceff.tables.transition});
     }
     return result;
   }
+  if (net.sinks.empty()) return result;
 
-  if (!request.receiver_error.empty()) throw Error(fmt::format("net {}: {}", net.name, request.receiver_error));
+  // a receiver without stage models keeps its fixed capacitance on a lumped net and is refused on others
+  if (!result.pi.lumped && !request.receiver_error.empty()) {
+    throw Error(fmt::format("net {}: {}", net.name, request.receiver_error));
+  }
 
   std::vector<double> elmore = elmore_delays(tree);
   double wire = *std::max_element(elmore.begin(), elmore.end());

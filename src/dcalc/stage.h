@@ -63,7 +63,8 @@ struct StageResult {
   double window_end = 0;
   double driver_crossing = 0;
   std::vector<SinkWaveform> sinks;
-  bool simulated = false;
+  bool simulated = false;    // false for a net without sinks, which needs no transient
+  bool from_tables = false;  // lumped, and its driver has no stage models
   int steps = 0;
   int receivers = 0;
   double handover = 0;
@@ -71,7 +72,7 @@ struct StageResult {
 };
 
 // the input's threshold crossing is the time origin; a lumped net takes the table figures at its pins only
-// when the driver's arc or a receiver has no stage models
+// when the driver's arc has no stage models
 StageResult time_stage(const RcNet& net, const StageRequest& request, const StageOptions& options,
                        LookupCount& count);
 

@@ -194,15 +194,16 @@ void fold_receiver(ReceiverNode& receiver, double pin, double pin_before, double
   const double coupling = order * receiver.miller / h;
   double history = self * receiver.v - coupling * pin_before + keep * current.at(pin_before, receiver.v);
 
-  // the far capacitance behind the wire is eliminated exactly, because its node is linear
+  // the far capacitance behind the wire is eliminated exactly, because its node is linear. The terms
+  // are written so that nothing cancels when the wire's conductance is huge.
   if (receiver.conductance > 0) {
     const double g = receiver.conductance;
     const double far = order * receiver.far / h;
     const double past = keep * g * (receiver.v - receiver.far_v);
     receiver.far_base = (far * receiver.far_v + past) / (far + g);
     receiver.far_along = g / (far + g);
-    self += g * (1 - receiver.far_along);
-    history += g * receiver.far_base - past;
+    self += g * far / (far + g);
+    history += far * (g * receiver.far_v - past) / (far + g);
   }
   const double rhs = history + coupling * pin;
   const double node = solve_driver_node(current, self, rhs, pin, receiver.next, supply, net, time, iterations);

@@ -71,7 +71,7 @@ input = "A"
 output = "X"
 
 [[net]]
-name = "lumped"
+name = "r50"
 input_slews_ns = [0.01, 0.03, 1.0, 4.0]
 
 [net.line]

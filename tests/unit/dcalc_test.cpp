@@ -478,7 +478,8 @@ TEST(DesignReceivers, ReceiverWithoutStagesFailsOnlyOnASimulatedNet) {
     EXPECT_NE(text.find("hopdelay characterize"), std::string::npos) << text;
   }
 
-  // the same net without resistance is lumped and timed from the tables
+  // the same net without resistance is lumped and simulated with u2/A at its Liberty capacitance, and o,
+  // whose driver has no stage models, is timed from the tables
   Parasitics lumped = sample_parasitics();
   lumped.nets[0].resistors.clear();
   lumped.nets[0].capacitors = {{"1", "u1:Y", "", 120e-15, false, 3}, {"3", "u2:A", "", 50e-15, false, 5}};
@@ -486,10 +487,17 @@ TEST(DesignReceivers, ReceiverWithoutStagesFailsOnlyOnASimulatedNet) {
                                    lumped, StageOptions());
   EXPECT_EQ(r.report.receivers_in_transient, 0);
   EXPECT_EQ(r.report.lumped_nets.size(), 2u);
-  EXPECT_EQ(r.report.tabled_nets, r.report.lumped_nets);
+  EXPECT_EQ(r.report.tabled_nets, std::vector<std::string>{"o"});
+  EXPECT_EQ(r.report.fixed_receivers, std::vector<std::string>{"u2/A"});
   std::ostringstream out;
   write_delay_report(r.report, StageOptions(), out);
-  EXPECT_NE(out.str().find("lumped nets timed from the tables alone: 2 (o w)\n"), std::string::npos) << out.str();
+  EXPECT_NE(out.str().find("lumped nets timed from the tables alone: 1 (o)\n"), std::string::npos) << out.str();
+  EXPECT_NE(out.str().find("receivers without stage models at their Liberty capacitance: 1 (u2/A)\n"),
+            std::string::npos)
+      << out.str();
+  for (const auto& row : r.rows) {
+    if (row.instance == "u1") EXPECT_DOUBLE_EQ(row.sink_delay, row.driver_pin);
+  }
 }
 
 TEST(DesignReceivers, ReceiverOutputWithoutParasiticsIsAnError) {

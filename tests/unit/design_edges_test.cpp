@@ -266,7 +266,8 @@ TEST(DesignEdges, LumpedNetIsSimulatedAfterItsOwnEdgesTables) {
 }
 
 TEST(DesignEdges, LumpedNetWithoutStageModelsTakesItsOwnEdgesTables) {
-  // the receiver without ccsn_first_stage, so w (made lumped) and o are both timed from the tables
+  // the receiver without ccsn_first_stage, so o is timed from the tables, and w (made lumped) is simulated
+  // with u2/A at its Liberty capacitance
   std::string library = edges_library;
   for (size_t from; (from = library.find("ccsn_first_stage", library.find("cell (rcv)"))) != std::string::npos;) {
     library.erase(from, library.find("}\n      }", from) + 2 - from);
@@ -286,7 +287,8 @@ TEST(DesignEdges, LumpedNetWithoutStageModelsTakesItsOwnEdgesTables) {
     EXPECT_NEAR(row.sink_slew, rising ? 60e-12 : 35e-12, 1e-18) << rising;
     EXPECT_DOUBLE_EQ(row.interconnect, 0);
   }
-  EXPECT_EQ(result.report.tabled_nets, (std::vector<std::string>{"o", "w"}));
+  EXPECT_EQ(result.report.tabled_nets, std::vector<std::string>{"o"});
+  EXPECT_EQ(result.report.fixed_receivers, std::vector<std::string>{"u2/A"});
 }
 
 TEST(DesignEdges, MissingFallTransitionIsAnError) {

@@ -581,6 +581,7 @@ TEST(Receiver, WireBetweenItsBounds) {
   // a far capacitance behind a short wire is part of the node, and behind an open one it is not there
   const DcCurrent slow = follower_table(1e-3);
   ReceiverLoad near_far{&slow, 12e-15, 6e-15, 3e-15, 6e-15, 1e-3, 20e-15};
+  ReceiverLoad tiny{&slow, 12e-15, 6e-15, 3e-15, 6e-15, 1e-15, 20e-15};
   ReceiverLoad joined{&slow, 12e-15, 6e-15, 3e-15, 26e-15};
   ReceiverLoad open{&slow, 12e-15, 6e-15, 3e-15, 6e-15, 1e15, 20e-15};
   ReceiverLoad alone{&slow, 12e-15, 6e-15, 3e-15, 6e-15};
@@ -589,6 +590,10 @@ TEST(Receiver, WireBetweenItsBounds) {
     TransientResult whole = with_receiver(12e-15, joined, rising);
     EXPECT_NEAR(shorted.sinks[0].crossing, whole.sinks[0].crossing, 1e-4 * whole.sinks[0].crossing);
     EXPECT_NEAR(shorted.sinks[0].slew, whole.sinks[0].slew, 1e-4 * whole.sinks[0].slew);
+    // a femto-ohm wire, where the far node's terms must not cancel
+    TransientResult fused = with_receiver(12e-15, tiny, rising);
+    EXPECT_NEAR(fused.sinks[0].crossing, whole.sinks[0].crossing, 1e-4 * whole.sinks[0].crossing);
+    EXPECT_NEAR(fused.sinks[0].slew, whole.sinks[0].slew, 1e-4 * whole.sinks[0].slew);
     TransientResult opened = with_receiver(12e-15, open, rising);
     TransientResult bare = with_receiver(12e-15, alone, rising);
     EXPECT_NEAR(opened.sinks[0].crossing, bare.sinks[0].crossing, 1e-4 * bare.sinks[0].crossing);
