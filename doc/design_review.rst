@@ -420,3 +420,104 @@ The plan for light loads put every receiver's first stage into the transient (it
      - LibertyReader.NonInvertingStageIsRefused.
 
 Parts of the plan held in the reviewer's runs. The capacitances at the switching bias (sg13g2_inv_4 Miller 3.143 fF, 5.8% below the overlap by hand) agreed with the charge step within 0.1% for pushes of 1 to 100 ps and settling times of 10 ps to 1 ns. The charge step measures the same quantity at the same bias, so it can't catch a wrong bias or a swapped edge, and at the switching bias rise equals fall for sg13g2_inv_4 and sg13g2_buf_8's last stage. The bias itself is held against ngspice's own transfer curve by StageCapacitance.SwitchingBiasAgainstTheTransferCurve, for sg13g2_inv_4 only. The pin's share to ground is positive (6.37 fF for sg13g2_inv_4, 4.84 fF for sg13g2_buf_8). With the plan's driver and receivers every row of the first four light nets, both cells, both edges, 0.01 to 4 ns and every tap, was within 5% (worst delay -2.53%, worst slew +2.76%), sg13g2_buf_8 receivers with the next stage's Miller held within 1.45%, and short, line2k and line100 within 0.98%. The behavioural sg13g2_inv_4 driver runs about -2% in delay at 0.01 to 0.03 ns on every light net, which uses half the budget, as HopDelay's own figures show too.
+
+Ninth round
+-----------
+
+The plan for the lumped threshold (U4) kept Ceff = y1 and IOPATH = D(s, y1) on a lumped net and timed
+its sinks with the same transient as any other net, the chain driving the net's one node with its
+receivers' first stages on it. Only a driver or a receiver without stage models would keep the table
+figures. A lumped net was to join the light case, gated in bench r1, and a unit test was to hold a net
+just below the threshold against one just above. One reviewer, given the requirements and the plan,
+built the plan in a scratch copy of commit 9578483 with probe switches and ran it against the tree,
+against ngspice and against OpenSTA 3.1.0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - The plan's lumped light net (1e-7 Ohm and 0.05 pF in four segments) has no reference. ngspice ran
+       sg13g2_inv_4's session for 16.5 CPU-minutes without a result, and one point alone failed its
+       operating point at 1e-6 Ohm in total and below, while 1 mOhm took 8.4 s for all 16 points.
+       HopDelay lumps that line below 1.4e-6 to 2.2e-5 Ohm, depending on the arc.
+     - high
+     - A case line may have no resistance. It is then one segment whose capacitance sits at the driver
+       pin, its SPEF has no ``*RES`` section and the reference deck joins each tap to the driver pin by
+       a 0 V source. The light case has r0, 0.05 pF without resistance.
+     - Cases.LineWithoutResistance, Reference.DeckJoinsTheTapsOfALineWithoutResistance, and light's r0
+       in the r1 rows.
+   * - Y2
+     - The threshold scales with the driver's table transition, which spans a factor of 15 over the
+       arcs, so one fixed "just below" and "just above" resistance compares lumped with lumped on some
+       of them. At 8.8e-6 Ohm one net was simulated on its falling edge and taken from the tables on its
+       rising edge.
+     - medium
+     - The test takes the resistance of each arc from its own threshold, at 0.99 and 1.01 of it, asserts
+       the lumped flag on each side and adds a net without any resistor. Both edges of a net now take
+       the same path, so a net lumped on one edge only needs no rule of its own.
+     - LumpedThreshold.NoStepAcrossItWithTheCommittedLibrary.
+   * - Y3
+     - With a receiver without stage models, a lumped net took the table figures and the same net just
+       above the threshold stopped with an error. Its other sinks moved by +4.40 ps (+9.4%) when such a
+       receiver was added.
+     - medium
+     - On a lumped net such a receiver is loaded in the transient by its fixed Liberty capacitance and
+       named in the delay report. A resistive net still refuses it, so the step is now between figures
+       and an error. Only a driver without stage models leaves a lumped net to the tables.
+     - DesignReceivers.ReceiverWithoutStagesFailsOnlyOnASimulatedNet and
+       DesignEdges.LumpedNetWithoutStageModelsTakesItsOwnEdgesTables.
+   * - Y4
+     - 3200 arcs on nets without resistance took 0.18 s from the tables and 184 s in the transient,
+       62% of it in copying the DC table on every look-up.
+     - medium
+     - The DC look-up reads the table in place (commit 1db3933, 20 s to 2.4 s for the four cases), and a
+       net without sinks, such as a receiver's output net in the cases, is not simulated.
+     - The committed cases' run times in doc/accuracy.rst.
+   * - Y5
+     - On a 1 fF net without resistance, an sg13g2_inv_4 receiver driving 10 fF, sg13g2_inv_4 rising at
+       a 12 ns input came 5.1% early in stage delay (154.37 ps in ngspice), and 3.7% at 8 ns. The table
+       figures missed by up to 8.7%. The light case stops at 4 ns and 0.05 pF, so no gated case held it.
+     - medium
+     - RESOLUTION_Y5
+     - COVER_Y5
+   * - Y6
+     - A receiver's output net with a tiny resistance is a wire in its pi model, and the far node's terms
+       in each step cancelled as the wire's conductance grew. At 1e-13 Ohm the driven net's sink moved by
+       3.7% in slew, and from 1e-14 Ohm the transient ran out of steps.
+     - low
+     - The far node's terms are written as g far / (far + g), with nothing left to cancel.
+     - Receiver.WireBetweenItsBounds, a femto-ohm wire against the same capacitance joined to the node
+       within 0.01%.
+   * - Y7
+     - On nets without resistance INTERCONNECT ranged from -19.6 ps to +7.4 ps, and 1252 of 1600 entries
+       were negative. OpenSTA 3.1.0 read them and summed them correctly. A gate-level simulator that
+       clamps negative delays to zero would give back D(s, y1) (reasoned, not run).
+     - low
+     - doc/method.rst states that only the sum of IOPATH and INTERCONNECT is timed, and the delay
+       report counts negative entries as before.
+     - CommittedLibrary.LightCaseSinksFollowTheirInputs, every sink of the light case after its input's
+       threshold.
+   * - Y8
+     - A SPEF net without resistors but with capacitance on inner nodes is 62.7 fF to HopDelay, which
+       joins every node, and 12.7 fF to OpenSTA 3.1.0, which counts only the pins' capacitance.
+     - low
+     - The cases write a net without resistance with its capacitance at the driver pin, and
+       doc/method.rst states HopDelay's rule.
+     - Cases.LineWithoutResistance.
+   * - Y9
+     - The light case's net named lumped (50 Ohm, 0.02 pF) is not lumped.
+     - low
+     - It is r50.
+     - Cases.CommittedLightCaseMatchesTheGenerator.
+
+The reviewer found no fault in the continuity itself. The one node and the tree agreed within 0.0004%
+from no resistance to 1 mOhm on the 0.05 pF line, both cells, both edges and 0.01 to 4 ns, and within
+0.37% at 10 Ohm. HopDelay's transient showed no ringing or drift at tiny resistances. Against ngspice
+(1 mOhm in the deck) the plan was within 2.49% in delay and 2.41% in slew on that line, where the table
+figures missed the slew gate (sg13g2_inv_4 rising at 1 ns, 242.96 ps against 256.33 ps).

@@ -16,7 +16,11 @@ near capacitor C1        y1 - C2
 resistor R               -y3^2 / y2^3
 =======================  =====================
 
-A net with no resistance, or with \|y2\| below 1e-9 of y1 times the driver's table transition, is lumped. Its Ceff is y1 and no iteration is run. Coupling capacitors are grounded and every such net is named in the report.
+A net with no resistance, or with \|y2\| below 1e-9 of y1 times the driver's table transition, is lumped. Its Ceff is y1 and no iteration is run, so IOPATH is D(s, y1). Its sinks are then timed by the same transient as on any other net, with the net merged into one node that holds its whole capacitance, because a resistance this small makes the network's equations too stiff for double precision. The figures of a net just below the threshold and one just above therefore agree, and LumpedThreshold.NoStepAcrossItWithTheCommittedLibrary holds them within 0.5% for both cells, both edges and input slews of 0.01, 1 and 4 ns. While lumped nets took the table's figures at y1 (sink at t50 with the table's transition) the same test measured steps of up to 7.18% in delay and 5.21% in slew (a build of commit 897a4c9 with the old branch put back). Only when the driver's arc has no stage models is a lumped net still timed from the tables alone, and the report names each such net. A receiver without stage models on a lumped net keeps its fixed Liberty capacitance in the transient and is named in the report, while on a resistive net it is an error (Receivers). A net without sinks is not simulated. Coupling capacitors are grounded and every such net is named in the report.
+
+A net without any resistor is one node, and every capacitor of its SPEF counts, those on inner nodes too. OpenSTA 3.1.0 counts only the capacitance at the pins of such a net (62.7 fF against 12.7 fF in the design review's ninth round), so the cases write a net without resistance with its capacitance at the driver pin.
+
+On a lumped net INTERCONNECT is the chain's crossing less D(s, y1), which is not zero. In the design review's ninth round it lay between -19.6 ps and +7.4 ps on nets without resistance, mostly below zero. Only IOPATH plus INTERCONNECT is the timed figure, and a tool that clamps a negative INTERCONNECT to zero times such a net from the table at y1 again.
 
 Effective capacitance and the linear estimate
 ---------------------------------------------
@@ -60,7 +64,7 @@ A fixed capacitance holds a receiver's charge over the whole swing but not its t
 
 with Cg = C_pin - 2 Cm. The Liberty figure is charge over swing with r swinging the full supply the other way, so Cg + 2 Cm returns it exactly, and a receiver whose Cg would be negative is an error. r starts at the rail opposite to p.
 
-C_load is what loads r besides its own node capacitance. For a one-stage receiver (sg13g2_inv_4) r is the cell's output pin, and its output net is reduced to its own pi model, built like a driver's from the net's SPEF with the Liberty capacitances of its sinks for r's edge and the SDC loads. C1 joins C_load, and R and C2 hang behind r. The far capacitor's node is linear, so each step eliminates it exactly into r's equation. A net without resistance is its whole capacitance at r. Lumping a resistive output net at r would put its whole capacitance on the stage's edge: in the design review a 10 kOhm, 0.1 pF wire behind each receiver of the W1 net moved the 1/20 tap's slew by -12% when lumped, and within 0.5% as a pi model. For a receiver of several stages (sg13g2_buf_8) r is an inner node, and C_load is the next stage's Miller capacitance for that stage's own edge. The next node is taken as held at its rail, because it moves after r and the pin has mostly switched by then. A primary output keeps its SDC load as a fixed capacitance. A receiver without stage models is an error that names its cell and ``hopdelay characterize`` once its net is simulated, while a lumped net is still timed from the tables alone.
+C_load is what loads r besides its own node capacitance. For a one-stage receiver (sg13g2_inv_4) r is the cell's output pin, and its output net is reduced to its own pi model, built like a driver's from the net's SPEF with the Liberty capacitances of its sinks for r's edge and the SDC loads. C1 joins C_load, and R and C2 hang behind r. The far capacitor's node is linear, so each step eliminates it exactly into r's equation. A net without resistance is its whole capacitance at r. Lumping a resistive output net at r would put its whole capacitance on the stage's edge: in the design review a 10 kOhm, 0.1 pF wire behind each receiver of the W1 net moved the 1/20 tap's slew by -12% when lumped, and within 0.5% as a pi model. For a receiver of several stages (sg13g2_buf_8) r is an inner node, and C_load is the next stage's Miller capacitance for that stage's own edge. The next node is taken as held at its rail, because it moves after r and the pin has mostly switched by then. A primary output keeps its SDC load as a fixed capacitance. A receiver without stage models is an error that names its cell and ``hopdelay characterize`` on a resistive net, while on a lumped net it keeps its fixed Liberty capacitance.
 
 Each time step solves the RC network, the driver's chain and the receivers together by Newton iterations. Every receiver's node is solved at the present iterate of its sink by a bracketed Newton solve and folded into the sink's row along its tangent dr/dp. The tree is then eliminated towards the driver and the chain solved as before. The iterations stop once no sink moves by more than 1e-9 of the supply. A step whose iterations have not settled after 40 passes is retried at a quarter of its length, and one that does not settle at the smallest step is an error. Receivers' nodes take part in the step control like every other node.
 

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <fstream>
 #include <regex>
 #include <sstream>
@@ -51,6 +52,29 @@ TEST(CommittedLibrary, MixedReceiversOnLine100StayInsideTheIndex) {
   EXPECT_GT(slowest, 10e-9);
   EXPECT_GT(result.report.arcs_timed, 8);
   EXPECT_EQ(result.report.extrapolated_lookups, 0);
+}
+
+// every sink of the light case crosses after its input's threshold, so IOPATH plus INTERCONNECT is never
+// negative, on the nets without resistance as well; r0's nets are lumped and r50's are not
+TEST(CommittedLibrary, LightCaseSinksFollowTheirInputs) {
+  const std::string root = kSourceRoot + "/";
+  auto library = hop::read_liberty(root + "liberty/hopdelay_typ.lib");
+  auto result = hop::calculate_delays({library}, hop::parse_verilog(slurp(root + "tests/cases/light/design.v"), "light.v"),
+                                      hop::read_sdc(root + "tests/cases/light/design.sdc"),
+                                      hop::parse_spef(slurp(root + "tests/cases/light/design.spef"), "light.spef"),
+                                      hop::StageOptions());
+  int r0_rows = 0;
+  for (const auto& row : result.rows) {
+    EXPECT_GT(row.sink_delay, 0) << row.instance << " " << row.sink;
+    EXPECT_NEAR(row.iopath + row.interconnect, row.sink_delay, 1e-18) << row.instance;
+    if (row.net.rfind("w_r0_", 0) == 0) ++r0_rows;
+  }
+  EXPECT_EQ(r0_rows, 16);
+  const auto& lumped = result.report.lumped_nets;
+  EXPECT_NE(std::find(lumped.begin(), lumped.end(), "w_r0_inv4_4"), lumped.end());
+  EXPECT_NE(std::find(lumped.begin(), lumped.end(), "w_r0_buf8_0p01"), lumped.end());
+  for (const auto& net : lumped) EXPECT_NE(net.rfind("w_r50_", 0), 0u) << net;
+  EXPECT_TRUE(result.report.tabled_nets.empty());
 }
 
 }  // namespace
