@@ -40,6 +40,17 @@ struct DcCurrent {
   double at(double v_in, double v_out) const;
 };
 
+// quasi-static charge Q(V_in, V_out) held at a first stage's input pin; its change along the pin's and the
+// node's paths is the pin's current
+struct PinCharge {
+  std::vector<double> input_voltage;   // index_1
+  std::vector<double> output_voltage;  // index_2
+  std::vector<double> charge;          // row-major, coulombs
+  bool empty() const { return charge.empty(); }
+  // bilinear inside the index and linear beyond it, because the pin's capacitance does not vanish there
+  double at(double v_in, double v_out) const;
+};
+
 // one channel-connected stage of an arc and side state, driven by the node before it; rise and fall
 // name the edge of the stage's own output node
 struct StageModel {
@@ -49,12 +60,16 @@ struct StageModel {
   double miller_fall = 0;
   double node_cap_rise = 0;    // output node to ground, Miller shares excluded
   double node_cap_fall = 0;
+  PinCharge pin_charge;        // first stage only, empty where not characterised
   double miller(bool rising) const { return rising ? miller_rise : miller_fall; }
   double node_cap(bool rising) const { return rising ? node_cap_rise : node_cap_fall; }
 };
 
 // the library's own group for the stages between ccsn_first_stage and ccsn_last_stage
 constexpr const char* kMiddleStageGroup = "hopdelay_ccsn_middle_stage";
+
+// the library's own group for a first stage's pin charge table
+constexpr const char* kPinChargeGroup = "hopdelay_pin_charge";
 
 struct TimingArc {
   std::string related_pin;

@@ -536,6 +536,30 @@ class Extractor {
     return d;
   }
 
+  // the pin's charge in the library's capacitance unit times its voltage unit
+  PinCharge pin_charge(const Group& stage) const {
+    const Group* table = nullptr;
+    for (const auto& g : stage.groups) {
+      if (g.type != kPinChargeGroup) continue;
+      if (stage.type != "ccsn_first_stage") fail(g.line, fmt::format("{} belongs in ccsn_first_stage", g.type));
+      if (!defined_groups_.count(g.type)) {
+        fail(g.line, fmt::format("{} is used without define_group in the library", g.type));
+      }
+      if (table) fail(g.line, fmt::format("{} has more than one {} table", stage.type, g.type));
+      table = &g;
+    }
+    PinCharge q;
+    if (!table) return q;
+    RawTable r = raw_table(*table);
+    if (r.variable_1 != "input_voltage" || r.variable_2 != "output_voltage") {
+      fail(table->line, fmt::format("{} must be indexed by input_voltage then output_voltage", kPinChargeGroup));
+    }
+    for (double x : r.index_1) q.input_voltage.push_back(x * header_.voltage_unit);
+    for (double x : r.index_2) q.output_voltage.push_back(x * header_.voltage_unit);
+    for (double x : r.values) q.charge.push_back(x * header_.capacitive_load_unit * header_.voltage_unit);
+    return q;
+  }
+
   double capacitance(const Group& g, const std::string& name, bool needed) const {
     if (!needed && !g.attribute(name)) return 0;
     double value = simple_number(g, name) * header_.capacitive_load_unit;
@@ -558,6 +582,7 @@ class Extractor {
     stage.node = simple_text(g, "hopdelay_node");
     stage.node_cap_rise = capacitance(g, "hopdelay_node_cap_rise", false);
     stage.node_cap_fall = capacitance(g, "hopdelay_node_cap_fall", false);
+    stage.pin_charge = pin_charge(g);
     return stage;
   }
 

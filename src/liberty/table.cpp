@@ -99,4 +99,30 @@ const Cell* Library::cell(const std::string& cell_name) const {
   return nullptr;
 }
 
+double PinCharge::at(double v_in, double v_out) const {
+  if (empty()) throw Error("stage has no pin charge table");
+  if (charge.size() != input_voltage.size() * output_voltage.size() || input_voltage.size() < 2 ||
+      output_voltage.size() < 2) {
+    throw Error("pin charge table values do not match its index sizes");
+  }
+  if (!std::isfinite(v_in) || !std::isfinite(v_out)) throw Error("pin charge look-up at a non-finite voltage");
+  auto cell = [](const std::vector<double>& index, double x, double& fraction) {
+    size_t low = static_cast<size_t>(std::upper_bound(index.begin(), index.end(), x) - index.begin());
+    low = std::min(std::max(low, size_t{1}), index.size() - 1) - 1;
+    fraction = (x - index[low]) / (index[low + 1] - index[low]);
+    return low;
+  };
+  double a = 0, b = 0;
+  size_t i = cell(input_voltage, v_in, a);
+  size_t j = cell(output_voltage, v_out, b);
+  size_t columns = output_voltage.size();
+  double v00 = charge[i * columns + j];
+  double v01 = charge[i * columns + j + 1];
+  double v10 = charge[(i + 1) * columns + j];
+  double v11 = charge[(i + 1) * columns + j + 1];
+  double low = v00 + (v01 - v00) * b;
+  double high = v10 + (v11 - v10) * b;
+  return low + (high - low) * a;
+}
+
 }  // namespace hop

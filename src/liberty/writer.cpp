@@ -105,6 +105,14 @@ class Writer {
                                       dc.input_voltage.size(), dc.output_voltage.size()));
             }
             add(current_templates_, "hopdelay_dc", dc.input_voltage, dc.output_voltage);
+            const auto& q = stage.pin_charge;
+            if (q.empty()) continue;
+            if (q.charge.size() != q.input_voltage.size() * q.output_voltage.size()) {
+              throw Error(fmt::format("cell {} pin {}: the pin charge table of stage {} has {} values for a {}x{} "
+                                      "index", cell.name, pin.name, stage.node, q.charge.size(),
+                                      q.input_voltage.size(), q.output_voltage.size()));
+            }
+            add(current_templates_, "hopdelay_dc", q.input_voltage, q.output_voltage);
           }
         }
       }
@@ -148,6 +156,7 @@ class Writer {
     out_ << "  }\n";
     out_ << "  default_operating_conditions : " << lib_.name << ";\n";
     out_ << "  define_group (" << kMiddleStageGroup << ", timing);\n";
+    out_ << "  define_group (" << kPinChargeGroup << ", ccsn_first_stage);\n";
     for (const char* group : {"ccsn_first_stage", kMiddleStageGroup, "ccsn_last_stage"}) {
       out_ << "  define (hopdelay_node, " << group << ", string);\n";
       out_ << "  define (hopdelay_node_cap_rise, " << group << ", float);\n";
@@ -204,6 +213,14 @@ class Writer {
     out_ << "          dc_current (" << tmpl->name << ") {\n";
     write_values("            ", dc.current, dc.output_voltage.size(), header_.current_unit);
     out_ << "          }\n";
+    const auto& q = stage.pin_charge;
+    if (!q.empty()) {
+      if (group != "ccsn_first_stage") throw Error("only a first stage carries a pin charge table");
+      const Template* charge = find(current_templates_, q.input_voltage, q.output_voltage);
+      out_ << "          " << kPinChargeGroup << " (" << charge->name << ") {\n";
+      write_values("            ", q.charge, q.output_voltage.size(), cap * header_.voltage_unit);
+      out_ << "          }\n";
+    }
     out_ << "        }\n";
   }
 

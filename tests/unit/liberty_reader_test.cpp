@@ -293,6 +293,56 @@ TEST(LibertyReader, StageGroupTwiceFails) {
   expect_error([&] { parse_liberty(text, "d.lib"); }, "d.lib", 31, "more than one ccsn_first_stage");
 }
 
+// the library's pin charge group declared, and the line of the first occurrence of a text
+std::string with_pin_charge(const std::string& groups, const std::string& cap = "1, pf") {
+  std::string text = with_stages(groups);
+  text.replace(text.find("capacitive_load_unit (1, pf)"), 28, "capacitive_load_unit (" + cap + ")");
+  text.replace(text.find("  cell (c)"), 0, "  define_group (hopdelay_pin_charge, ccsn_first_stage);\n");
+  return text;
+}
+
+int line_of(const std::string& text, const std::string& what) {
+  return 1 + static_cast<int>(std::count(text.begin(), text.begin() + static_cast<long>(text.find(what)), '\n'));
+}
+
+const std::string kCharge = "hopdelay_pin_charge (v) { values (\"0.001, -0.002\", \"0.003, 0.004\"); } ";
+
+TEST(LibertyReader, PinChargeOfTheFirstStage) {
+  Library lib = parse_liberty(with_pin_charge(stage("ccsn_first_stage", kCharge)), "q.lib");
+  const PinCharge& q = lib.cell("c")->pin("Y")->timing.at(0).stages.at(0).pin_charge;
+  ASSERT_EQ(q.charge.size(), 4u);
+  EXPECT_DOUBLE_EQ(q.input_voltage[1], 1.2);
+  EXPECT_DOUBLE_EQ(q.output_voltage[0], 0);
+  // pC: the library's capacitance unit times its voltage unit
+  EXPECT_DOUBLE_EQ(q.charge[1], -2e-15);
+  EXPECT_DOUBLE_EQ(q.charge[2], 3e-15);
+  Library femto = parse_liberty(with_pin_charge(stage("ccsn_first_stage", kCharge), "1, ff"), "f.lib");
+  EXPECT_DOUBLE_EQ(femto.cell("c")->pin("Y")->timing.at(0).stages.at(0).pin_charge.charge[2], 3e-18);
+
+  // a stage without the table has none
+  Library plain = parse_liberty(with_pin_charge(stage("ccsn_first_stage")), "p.lib");
+  EXPECT_TRUE(plain.cell("c")->pin("Y")->timing.at(0).stages.at(0).pin_charge.empty());
+}
+
+TEST(LibertyReader, PinChargeOutOfPlaceOrGarbledFails) {
+  std::string undeclared = with_stages(stage("ccsn_first_stage", kCharge));
+  expect_error([&] { parse_liberty(undeclared, "u.lib"); }, "u.lib", line_of(undeclared, "hopdelay_pin_charge"),
+               "define_group");
+  std::string later = with_pin_charge(stage("ccsn_first_stage") + stage("ccsn_last_stage", kCharge));
+  expect_error([&] { parse_liberty(later, "l.lib"); }, "l.lib", line_of(later, "hopdelay_pin_charge ("),
+               "belongs in ccsn_first_stage");
+  std::string twice = with_pin_charge(stage("ccsn_first_stage", kCharge + kCharge));
+  expect_error([&] { parse_liberty(twice, "t.lib"); }, "t.lib", line_of(twice, "hopdelay_pin_charge ("),
+               "more than one hopdelay_pin_charge");
+  std::string garbled = with_pin_charge(
+      stage("ccsn_first_stage", "hopdelay_pin_charge (v) { values (\"0.001, 0.0x2\", \"0.003, 0.004\"); } "));
+  EXPECT_THROW(parse_liberty(garbled, "x.lib"), Error);
+  std::string short_table = with_pin_charge(
+      stage("ccsn_first_stage", "hopdelay_pin_charge (v) { values (\"0.001, 0.002\", \"0.003\"); } "));
+  expect_error([&] { parse_liberty(short_table, "s.lib"); }, "s.lib", line_of(short_table, "hopdelay_pin_charge ("),
+               "3 values");
+}
+
 TEST(LibertyReader, NegativeOrMissingMillerFails) {
   std::string negative = with_stages("        ccsn_first_stage () { miller_cap_rise : -0.001; miller_cap_fall : 0.001; "
                                      "dc_current (v) { values (\"1, 2\", \"3, 4\"); } }\n");

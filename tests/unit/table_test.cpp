@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 #include "liberty/library.h"
 #include "util/error.h"
 
@@ -133,6 +135,31 @@ TEST(DcCurrentLookup, GarbledTableFails) {
   short_table.current.pop_back();
   EXPECT_THROW(short_table.at(0.6, 0.3), Error);
   EXPECT_THROW(DcCurrent{}.at(0.6, 0.3), Error);
+}
+
+PinCharge sample_charge() {
+  const DcCurrent dc = sample_current();
+  return PinCharge{dc.input_voltage, dc.output_voltage, dc.current};
+}
+
+TEST(PinChargeLookup, InsideAsTheCurrentTable) {
+  EXPECT_NEAR(sample_charge().at(0.58, 0.2), 0.3, 1e-12);
+  EXPECT_NEAR(sample_charge().at(1.05, 1.05), -0.8, 1e-12);
+}
+
+TEST(PinChargeLookup, ExtrapolatesBeyondTheIndex) {
+  // input 1.5 is 1.5 of the 0.6 to 1.2 interval; rows at output 1.05 are -0.5 and -0.9
+  EXPECT_NEAR(sample_charge().at(1.5, 1.05), -1.1, 1e-12);
+  // input -0.2 is -0.4 of 0 to 0.5, output -0.5 is -1 of -0.1 to 0.3; rows 1.2 and 1.3
+  EXPECT_NEAR(sample_charge().at(-0.2, -0.5), 1.16, 1e-12);
+}
+
+TEST(PinChargeLookup, GarbledTableFails) {
+  PinCharge short_table = sample_charge();
+  short_table.charge.pop_back();
+  EXPECT_THROW(short_table.at(0.6, 0.3), Error);
+  EXPECT_THROW(PinCharge{}.at(0.6, 0.3), Error);
+  EXPECT_THROW(sample_charge().at(std::nan(""), 0.3), Error);
 }
 
 }  // namespace

@@ -159,6 +159,28 @@ TEST(LibertyWriter, NegativeCapacitanceOrNamelessStageFails) {
   EXPECT_THROW(written(lib), hop::Error);
 }
 
+TEST(LibertyWriter, PinChargeReadsBackInCoulombs) {
+  auto lib = small_library();
+  auto& stages = lib.cells[0].pins[1].timing[0].stages;
+  stages[0].pin_charge = {{0, 1.2}, {0, 1.2}, {0, -4e-15, 12e-15, 8e-15}};
+  std::string text = written(lib);
+  EXPECT_NE(text.find("define_group (hopdelay_pin_charge, ccsn_first_stage);"), std::string::npos);
+  EXPECT_NE(text.find("hopdelay_pin_charge (hopdelay_dc_2x2) {"), std::string::npos) << text;
+  hop::Library back = hop::parse_liberty(text, "written.lib");
+  const auto& q = back.cells[0].pin("Y")->timing[0].stages[0].pin_charge;
+  ASSERT_EQ(q.charge.size(), 4u);
+  EXPECT_NEAR(q.charge[1], -4e-15, 1e-24);
+  EXPECT_NEAR(q.charge[2], 12e-15, 1e-24);
+
+  // only the first stage carries one, and its values must fill the index
+  stages.push_back(stages[0]);
+  stages[0].node = "net1";
+  EXPECT_THROW(written(lib), hop::Error);
+  lib = small_library();
+  lib.cells[0].pins[1].timing[0].stages[0].pin_charge = {{0, 1.2}, {0, 1.2}, {0, -4e-15, 12e-15}};
+  EXPECT_THROW(written(lib), hop::Error);
+}
+
 TEST(LibertyWriter, UnknownUnitAndShortTableFail) {
   auto lib = small_library();
   lib.header.time_unit = 3e-9;
