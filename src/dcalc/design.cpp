@@ -167,6 +167,7 @@ ReceiverLoad receiver_load(const Cell& cell, const std::string& pin, const Recei
   const bool node_rising = !pin_rising;
   ReceiverLoad load;
   load.current = &first.current;
+  if (!first.pin_charge.empty()) load.charge = &first.pin_charge;
   load.pin_capacitance = pin_farads;
   load.miller = first.miller(node_rising);
   load.ground = pin_farads - 2 * load.miller;

@@ -168,6 +168,8 @@ class Chain {
 struct ReceiverNode {
   size_t position = 0;
   const DcCurrent* current = nullptr;
+  const PinCharge* charge = nullptr;
+  double charge_before = 0;  // at the step's start
   double miller = 0;
   double total = 0;  // node to ground and Miller
   double v = 0;
@@ -293,7 +295,11 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
       node.total += load.far;
     }
     node.far_v = node.v;
-    capacitance[node.position] += load.ground + load.miller - load.pin_capacitance;
+    node.charge = load.charge;
+    if (node.charge && node.charge->empty()) {
+      throw Error(fmt::format("net {}: receiver at {} has an empty pin charge table", net.name, net.sinks[s].name));
+    }
+    capacitance[node.position] += (node.charge ? 0.0 : load.ground + load.miller) - load.pin_capacitance;
     if (capacitance[node.position] < -1e-21) {
       throw Error(fmt::format("net {}: sink {} holds less capacitance than its receiver pin's {:.4g} F", net.name,
                               net.sinks[s].name, load.pin_capacitance));
@@ -397,6 +403,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
       // sink's row along its tangent, so a net without receivers takes one pass
       for (auto& receiver : receivers) {
         receiver.next = receiver.v;
+        if (receiver.charge) receiver.charge_before = receiver.charge->at(v[receiver.position], receiver.v);
       }
       bool settled = false;
       double inner_change = 0;
@@ -416,6 +423,18 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
           double pin = pass == 0 ? v[receiver.position] : next[receiver.position];
           fold_receiver(receiver, pin, v[receiver.position], order, keep, h, supply, net.name, t1,
                         result.newton_iterations);
+          if (receiver.charge) {
+            // the pin's charge at the step's end, linear in the sink along the node's tangent
+            const PinCharge& q = *receiver.charge;
+            const double node = receiver.next;
+            const double probe = 1e-6 * supply;
+            const double by_pin = (q.at(pin + probe, node) - q.at(pin - probe, node)) / (2 * probe);
+            const double by_node = (q.at(pin, node + probe) - q.at(pin, node - probe)) / (2 * probe);
+            const double slope = by_pin + by_node * receiver.along;
+            diagonal[receiver.position] += order * slope / h;
+            rhs[receiver.position] += order / h * (receiver.charge_before - q.at(pin, node) + slope * pin);
+            continue;
+          }
           double coupling = order * receiver.miller / h;
           diagonal[receiver.position] -= coupling * receiver.along;
           rhs[receiver.position] += coupling * (receiver.offset - receiver.v);

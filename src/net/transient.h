@@ -37,9 +37,11 @@ struct SinkLevels {
   double derate = 1;
 };
 
-// a receiver's first stage at a sink: the pin keeps ground to ground and couples through miller to the
-// stage's output node, which holds node to ground and the stage's DC current against the pin. The net
-// holds the pin's Liberty capacitance at the sink for its moments, and the transient takes it off again.
+// a receiver's first stage at a sink: the pin holds the stage's input charge against the pin and the
+// stage's output node, or without a charge table keeps ground to ground and couples through miller to
+// that node. The node holds node to ground, miller to the pin and the stage's DC current against the
+// pin. The net holds the pin's Liberty capacitance at the sink for its moments, and the transient takes
+// it off again.
 struct ReceiverLoad {
   const DcCurrent* current = nullptr;  // none leaves the sink its fixed capacitance
   double pin_capacitance = 0;
@@ -48,6 +50,7 @@ struct ReceiverLoad {
   double node = 0;
   double wire = 0;  // ohms from the node to a far capacitance, the pi model of the stage's output net
   double far = 0;
+  const PinCharge* charge = nullptr;
 };
 
 struct TransientOptions {

@@ -599,6 +599,46 @@ TEST(Receiver, WireBetweenItsBounds) {
   }
 }
 
+// a pin charge of ground + miller against the pin and -miller against the node, on a coarse index that
+// the pins leave on both sides
+PinCharge linear_charge(double ground, double miller, double scale = 1) {
+  PinCharge q;
+  q.input_voltage = {0, 0.3, 0.9, kSupply};
+  q.output_voltage = {0, 0.6, kSupply};
+  for (double pin : q.input_voltage) {
+    for (double node : q.output_voltage) q.charge.push_back(scale * ((ground + miller) * pin - miller * node));
+  }
+  return q;
+}
+
+TEST(Receiver, LinearPinChargeIsTheCapacitorForm) {
+  const DcCurrent slow = follower_table(1e-4);
+  const PinCharge charge = linear_charge(6e-15, 3e-15);
+  ReceiverLoad capacitors{&slow, 12e-15, 6e-15, 3e-15, 6e-15};
+  ReceiverLoad table = capacitors;
+  table.charge = &charge;
+  for (bool rising : {true, false}) {
+    TransientResult run = with_receiver(12e-15, table, rising);
+    TransientResult reference = with_receiver(12e-15, capacitors, rising);
+    EXPECT_NEAR(run.sinks[0].crossing, reference.sinks[0].crossing, 1e-4 * reference.sinks[0].crossing);
+    EXPECT_NEAR(run.sinks[0].slew, reference.sinks[0].slew, 1e-4 * reference.sinks[0].slew);
+    EXPECT_EQ(run.receivers, 1);
+
+    // the table's capacitances replace the load's own: zero ground and Miller change nothing
+    ReceiverLoad bare = table;
+    bare.ground = 0;
+    bare.miller = 3e-15;
+    EXPECT_NEAR(with_receiver(12e-15, bare, rising).sinks[0].crossing, run.sinks[0].crossing,
+                1e-4 * run.sinks[0].crossing);
+
+    // twice the charge is far away
+    const PinCharge heavy = linear_charge(6e-15, 3e-15, 2);
+    ReceiverLoad doubled = table;
+    doubled.charge = &heavy;
+    EXPECT_GT(with_receiver(12e-15, doubled, rising).sinks[0].slew, 1.2 * run.sinks[0].slew);
+  }
+}
+
 TEST(Receiver, PortSinkKeepsItsCapacitance) {
   TransientResult run = with_receiver(12e-15, ReceiverLoad{});
   TransientResult fixed = with_fixed(12e-15);
@@ -622,6 +662,8 @@ TEST(Receiver, BadLoadsAreErrors) {
   EXPECT_THROW(run({ReceiverLoad{&idle, 12e-15, 6e-15, 3e-15, std::nan("")}}), Error);
   EXPECT_THROW(run({ReceiverLoad{&idle, 12e-15, 6e-15, 3e-15, 6e-15, -1, 20e-15}}), Error);
   EXPECT_THROW(run({ReceiverLoad{&idle, 12e-15, 6e-15, 3e-15, 6e-15, 100, -1e-18}}), Error);
+  const PinCharge no_charge;
+  EXPECT_THROW(run({ReceiverLoad{&idle, 12e-15, 6e-15, 3e-15, 6e-15, 0, 0, &no_charge}}), Error);
 
   // the pin figure taken off must be on the net: 20 fF of wire with 12 fF on top holds 32 fF
   EXPECT_NO_THROW(run({ReceiverLoad{&idle, 31.9e-15, 0, 0, 0}}));
