@@ -138,6 +138,15 @@ constexpr double kPushEnd = 21e-12;
 constexpr double kPushStop = 31e-12;
 constexpr double kPushStep = 0.01e-12;
 
+// the pin charge session moves the output node from the table's first output to its row's level, then
+// the pin from 0 to the supply, each over 1 ns, and integrates the pin's current
+constexpr double kPinOutStart = 0.1e-9;
+constexpr double kPinOutEnd = 1.1e-9;
+constexpr double kPinInStart = 1.2e-9;
+constexpr double kPinInEnd = 2.2e-9;
+constexpr double kPinStop = 2.25e-9;
+constexpr double kPinStep = 2e-12;
+
 std::string num(double value) { return fmt::format("{:.6g}", value); }
 
 std::string read_text(const std::filesystem::path& file) {
@@ -196,6 +205,7 @@ class Characterizer {
     stage_dc_ = read_text(options.decks / "stage_dc.sp");
     stage_ac_ = read_text(options.decks / "stage_ac.sp");
     stage_charge_ = read_text(options.decks / "stage_charge.sp");
+    stage_pin_ = read_text(options.decks / "stage_pin.sp");
     thresholds_ = {0.5, 0.5, 0.5, 0.5, 0.2, 0.8};
     spice_.workers = std::max(1, options.jobs);
     spice_.corner = corner_.name;
@@ -417,6 +427,27 @@ class Characterizer {
     return stage_job(arc, k, "bias", analyses);
   }
 
+  // the first stage's pin charge on the DC table's index, one transient for each output level
+  SpiceJob pin_job(const ArcRun& arc) const {
+    const DcGrid grid = dc_grid(corner_.vdd);
+    std::string analyses;
+    for (double out : grid.output) {
+      std::string samples;
+      for (size_t i = 0; i < grid.input.size(); ++i) {
+        double at = kPinInStart + (kPinInEnd - kPinInStart) * grid.input[i] / corner_.vdd;
+        samples += fmt::format("meas tran q_{0} integ i(vin) from=0 to={1}\nlet pin_q = -q_{0}\n"
+                               "echo \"pin {2} {3} $&pin_q\"\n", i, num(at), num(grid.input[i]), num(out));
+      }
+      analyses += fill_template(stage_pin_,
+                                {{"VDD", num(corner_.vdd)}, {"IN_START", num(kPinInStart)}, {"IN_END", num(kPinInEnd)},
+                                 {"OUT_FROM", num(grid.output.front())}, {"V_OUT", num(out)},
+                                 {"OUT_START", num(kPinOutStart)}, {"OUT_END", num(kPinOutEnd)},
+                                 {"STEP", num(kPinStep)}, {"STOP", num(kPinStop)}, {"SAMPLES", samples}},
+                                (options_.decks / "stage_pin.sp").string());
+    }
+    return stage_job(arc, 0, "pin", analyses);
+  }
+
   std::string stage_name(const ArcRun& arc, size_t k) const {
     const ChainStage& stage = arc.chain[k];
     return fmt::format("{} stage {} ({} -> {})", arc.spec->name, k + 1, stage.input, stage.output);
@@ -481,13 +512,24 @@ class Characterizer {
       bias_jobs.push_back(bias_job(arcs_[a], k, switching.back()));
     }
 
+    for (const auto& arc : arcs_) bias_jobs.push_back(pin_job(arc));
     results = spice(bias_jobs);
     std::vector<std::vector<std::array<double, 2>>> self(arcs_.size());
-    for (size_t j = 0; j < bias_jobs.size(); ++j) {
+    for (size_t j = 0; j < owners.size(); ++j) {
       auto [a, k] = owners[j];
       self[a].emplace_back();
       bias_capacitances(arcs_[a], k, switching[j], parse_bias_run(results[j].output, bias_jobs[j].name),
                         arcs_[a].stages[k], self[a].back());
+    }
+    for (size_t a = 0; a < arcs_.size(); ++a) {
+      size_t j = owners.size() + a;
+      size_t first = static_cast<size_t>(std::find(owners.begin(), owners.end(), std::make_pair(a, size_t{0})) -
+                                         owners.begin());
+      StageModel& stage = arcs_[a].stages.front();
+      stage.pin_charge = parse_pin_charge(results[j].output, grid, bias_jobs[j].name);
+      // the small-signal run takes the same Miller share from the output node's side
+      log_ += check_pin_miller(stage.pin_charge, switching[first], corner_.vdd, stage.miller_fall, stage.miller_rise,
+                               stage_name(arcs_[a], 0));
     }
 
     for (size_t a = 0; a < arcs_.size(); ++a) {
@@ -738,6 +780,8 @@ class Characterizer {
       input.rise_capacitance = caps.rise;
       input.fall_capacitance = caps.fall;
       input.capacitance = worst(caps.rise, caps.fall);
+      check_pin_swing(arc.stages.front().pin_charge, corner_.vdd, caps.rise, caps.fall,
+                      fmt::format("{} pin {}", cell.name, input.name));
       input.max_transition = grids[a].slews.back();
 
       Pin output;
@@ -765,7 +809,7 @@ class Characterizer {
 
   const CharacterizeOptions& options_;
   Corner corner_;
-  std::string transient_, point_, stage_, stage_dc_, stage_ac_, stage_charge_;
+  std::string transient_, point_, stage_, stage_dc_, stage_ac_, stage_charge_, stage_pin_;
   Thresholds thresholds_;
   SpiceOptions spice_;
   std::vector<ArcRun> arcs_;

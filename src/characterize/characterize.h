@@ -112,6 +112,24 @@ struct PushCharge {
 // "dc V_IN V_OUT I" lines of a stage's DC sweep, each placed by its voltages, every point exactly once
 DcCurrent parse_dc_sweep(const std::string& output, const DcGrid& grid, const std::string& job);
 
+// "pin V_IN V_OUT Q" lines of a first stage's pin charge session, coulombs, placed like the DC sweep's
+PinCharge parse_pin_charge(const std::string& output, const DcGrid& grid, const std::string& job);
+
+// the share of the pin's charge that the stage's output node moves, -dQ/dV_out, on the table at one bias
+double pin_charge_miller(const PinCharge& charge, double input, double output);
+
+// the pin's charge over the swing from (0, vdd) to (vdd, 0), divided by vdd
+double pin_charge_swing(const PinCharge& charge, double vdd);
+
+// the table's Miller share at the switching bias (input v_switch, output at half the supply) against the
+// small-signal Miller capacitance of each edge; more than 10% apart throws naming what. Returns the log line.
+std::string check_pin_miller(const PinCharge& charge, double v_switch, double vdd, double miller_fall,
+                             double miller_rise, const std::string& what);
+
+// the table's charge over the swing against the pin's rise and fall capacitance from the transient; more than
+// 2% apart throws naming what
+void check_pin_swing(const PinCharge& charge, double vdd, double rise, double fall, const std::string& what);
+
 // the input voltage at which the stage's DC current is zero with its output at `output`, on the table's
 // bilinear surface; no zero, or more than one, throws naming what
 double switching_input(const DcCurrent& current, double output, const std::string& what);

@@ -111,39 +111,90 @@ size_t index_position(const std::vector<double>& index, double voltage) {
 
 }  // namespace
 
-DcCurrent parse_dc_sweep(const std::string& output, const DcGrid& grid, const std::string& job) {
+namespace {
+
+// "KEY V_IN V_OUT VALUE" lines of one stage session, each placed by its voltages, every point exactly once
+std::vector<double> grid_lines(const std::string& output, const DcGrid& grid, const std::string& job,
+                               const char* key, const char* what) {
   size_t n_in = grid.input.size(), n_out = grid.output.size();
-  DcCurrent result;
-  result.input_voltage = grid.input;
-  result.output_voltage = grid.output;
-  result.current.assign(n_in * n_out, 0);
+  std::vector<double> values(n_in * n_out, 0);
   std::vector<bool> seen(n_in * n_out, false);
 
-  for (const auto& [line, list, where] : output_lines(output, job, {"dc"})) {
+  for (const auto& [line, list, where] : output_lines(output, job, {key})) {
     double v[3];
-    if (list.size() != 4) throw Error(fmt::format("{}: garbled dc line '{}'", where, line));
+    if (list.size() != 4) throw Error(fmt::format("{}: garbled {} line '{}'", where, key, line));
     for (int k = 0; k < 3; ++k) {
-      if (!number(list[1 + k], v[k])) throw Error(fmt::format("{}: garbled dc line '{}'", where, line));
+      if (!number(list[1 + k], v[k])) throw Error(fmt::format("{}: garbled {} line '{}'", where, key, line));
     }
     // the sweeps come in runs of equal steps, so each point is placed by its voltages
     size_t i = index_position(grid.input, v[0]);
     size_t j = index_position(grid.output, v[1]);
     if (i == n_in || j == n_out) {
       throw Error(
-          fmt::format("{}: DC point at ({}, {}) V is not on the {}x{} index", where, v[0], v[1], n_in, n_out));
+          fmt::format("{}: {} point at ({}, {}) V is not on the {}x{} index", where, what, v[0], v[1], n_in, n_out));
     }
     size_t k = i * n_out + j;
-    if (seen[k]) throw Error(fmt::format("{}: DC point at ({}, {}) V is reported twice", where, v[0], v[1]));
+    if (seen[k]) throw Error(fmt::format("{}: {} point at ({}, {}) V is reported twice", where, what, v[0], v[1]));
     seen[k] = true;
-    result.current[k] = v[2];
+    values[k] = v[2];
   }
   for (size_t k = 0; k < seen.size(); ++k) {
     if (!seen[k]) {
-      throw Error(fmt::format("job {}: DC point at ({}, {}) V has no line", job, grid.input[k / n_out],
+      throw Error(fmt::format("job {}: {} point at ({}, {}) V has no line", job, what, grid.input[k / n_out],
                               grid.output[k % n_out]));
     }
   }
+  return values;
+}
+
+}  // namespace
+
+DcCurrent parse_dc_sweep(const std::string& output, const DcGrid& grid, const std::string& job) {
+  DcCurrent result;
+  result.input_voltage = grid.input;
+  result.output_voltage = grid.output;
+  result.current = grid_lines(output, grid, job, "dc", "DC");
   return result;
+}
+
+PinCharge parse_pin_charge(const std::string& output, const DcGrid& grid, const std::string& job) {
+  PinCharge result;
+  result.input_voltage = grid.input;
+  result.output_voltage = grid.output;
+  result.charge = grid_lines(output, grid, job, "pin", "pin charge");
+  return result;
+}
+
+double pin_charge_miller(const PinCharge& charge, double input, double output) {
+  const double probe = 1e-4;
+  return -(charge.at(input, output + probe) - charge.at(input, output - probe)) / (2 * probe);
+}
+
+double pin_charge_swing(const PinCharge& charge, double vdd) {
+  return (charge.at(vdd, 0) - charge.at(0, vdd)) / vdd;
+}
+
+std::string check_pin_miller(const PinCharge& charge, double v_switch, double vdd, double miller_fall,
+                             double miller_rise, const std::string& what) {
+  const double miller = pin_charge_miller(charge, v_switch, 0.5 * vdd);
+  for (double small_signal : {miller_fall, miller_rise}) {
+    if (!capacitance_agrees(small_signal, miller)) {
+      throw Error(fmt::format("{}: the pin charge table's Miller share {:.4g} fF differs from the small-signal "
+                              "{:.4g} fF by more than 10%", what, miller * 1e15, small_signal * 1e15));
+    }
+  }
+  return fmt::format("{}: pin charge {:.4g} fC over the swing, Miller share {:.4g} fF at the switching bias\n", what,
+                     pin_charge_swing(charge, vdd) * vdd * 1e15, miller * 1e15);
+}
+
+void check_pin_swing(const PinCharge& charge, double vdd, double rise, double fall, const std::string& what) {
+  const double swing = pin_charge_swing(charge, vdd);
+  for (double measured : {rise, fall}) {
+    if (!capacitance_agrees(measured, swing, 0.02)) {
+      throw Error(fmt::format("{}: the pin charge table holds {:.4g} fF over the swing against {:.4g} fF from the "
+                              "transient", what, swing * 1e15, measured * 1e15));
+    }
+  }
 }
 
 double switching_input(const DcCurrent& current, double output, const std::string& what) {

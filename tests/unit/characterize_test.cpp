@@ -690,3 +690,59 @@ TEST_F(GridFile, LefArea) {
 }
 
 }  // namespace
+
+namespace {
+
+std::string pin_output() {
+  return "dc 0 0 1e-3\npin 0 0 0\npin 1.2 0 1.2e-14\npin 0 0.6 -1.8e-15\npin 1.2 0.6 1.02e-14\npin 0 1.2 -3.6e-15\n"
+         "pin 1.2 1.2 8.4e-15\n";
+}
+
+// 10 fF against the pin and -3 fF against the node: Miller 3 fF and 13 fF over the swing
+hop::PinCharge linear_pin_charge() {
+  hop::PinCharge q;
+  q.input_voltage = {0, 0.6, 1.2};
+  q.output_voltage = {0, 0.6, 1.2};
+  for (double pin : q.input_voltage) {
+    for (double node : q.output_voltage) q.charge.push_back(10e-15 * pin - 3e-15 * node);
+  }
+  return q;
+}
+
+TEST(Measure, PinChargeLines) {
+  auto q = hop::parse_pin_charge(pin_output(), kStageGrid, "job");
+  EXPECT_DOUBLE_EQ(q.charge[1 * 3 + 1], 1.02e-14);  // pin 1.2 V, node 0.6 V
+  EXPECT_DOUBLE_EQ(q.charge[0 * 3 + 2], -3.6e-15);
+  EXPECT_DOUBLE_EQ(q.input_voltage[1], 1.2);
+
+  std::string out = pin_output();
+  EXPECT_THROW(hop::parse_pin_charge(without(out, "pin 1.2 0 1.2e-14"), kStageGrid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_pin_charge(out + "pin 1.2 0 1.2e-14\n", kStageGrid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_pin_charge(replaced(out, "pin 0 0.6 -1.8e-15", "pin 0 0.6 -1.8x-15"), kStageGrid, "job"),
+               hop::Error);
+  EXPECT_THROW(hop::parse_pin_charge(replaced(out, "pin 0 0.6", "pin 0 0.7"), kStageGrid, "job"), hop::Error);
+  EXPECT_THROW(hop::parse_pin_charge("", kStageGrid, "job"), hop::Error);
+}
+
+TEST(Measure, PinChargeMillerAndSwingByHand) {
+  const hop::PinCharge q = linear_pin_charge();
+  EXPECT_NEAR(hop::pin_charge_miller(q, 0.6059, 0.6), 3e-15, 1e-20);
+  EXPECT_NEAR(hop::pin_charge_swing(q, 1.2), 13e-15, 1e-20);
+}
+
+TEST(Measure, PinChargeChecksAtTheirLimits) {
+  const hop::PinCharge q = linear_pin_charge();
+  EXPECT_NO_THROW(hop::check_pin_miller(q, 0.6, 1.2, 3.29e-15, 2.73e-15, "stage"));
+  EXPECT_THROW(hop::check_pin_miller(q, 0.6, 1.2, 3e-15, 3.34e-15, "stage"), hop::Error);
+  EXPECT_THROW(hop::check_pin_miller(q, 0.6, 1.2, 3.34e-15, 3e-15, "stage"), hop::Error);
+  EXPECT_THROW(hop::check_pin_miller(q, 0.6, 1.2, 3e-15, 2.72e-15, "stage"), hop::Error);
+  EXPECT_NE(hop::check_pin_miller(q, 0.6, 1.2, 3e-15, 3e-15, "stage").find("15.6 fC over the swing"),
+            std::string::npos);
+
+  EXPECT_NO_THROW(hop::check_pin_swing(q, 1.2, 13.25e-15, 12.75e-15, "pin"));
+  EXPECT_THROW(hop::check_pin_swing(q, 1.2, 13e-15, 13.27e-15, "pin"), hop::Error);
+  EXPECT_THROW(hop::check_pin_swing(q, 1.2, 13.27e-15, 13e-15, "pin"), hop::Error);
+  EXPECT_THROW(hop::check_pin_swing(q, 1.2, 12.74e-15, 13e-15, "pin"), hop::Error);
+}
+
+}  // namespace

@@ -49,7 +49,9 @@ RcNet w1_net(double pin_farads) {
 }
 
 // the same network and receivers for ngspice, the pin driven by the same ramp; a receiver with a wire
-// carries the far capacitance of its output net behind it
+// carries the far capacitance of its output net behind it. The pin's charge in pC is the voltage of a node
+// that drives 1 pF, whose current is copied into the pin, so that ngspice integrates it like any capacitor.
+// The node sees the Miller capacitance from a copy of the pin.
 std::string w1_deck(const ReceiverLoad& load, const DcCurrent& current, double ramp_start, double ramp) {
   std::string deck = "* W1 net with behavioural receivers against HopDelay's transient\n";
   deck += fmt::format("vpin n0 0 pwl(0 {0} {1:.6g} {0} {2:.6g} 0)\n", kVdd, ramp_start, ramp_start + ramp);
@@ -58,8 +60,10 @@ std::string w1_deck(const ReceiverLoad& load, const DcCurrent& current, double r
     deck += fmt::format("c{0} n{0} 0 {1:.6g}\n", k, k == kSegments ? 0.5 * kSegmentFarads : kSegmentFarads);
   }
   for (int tap : kTaps) {
-    deck += fmt::format("cg{0} n{0} 0 {1:.6g}\ncm{0} n{0} y{0} {2:.6g}\ncy{0} y{0} 0 {3:.6g}\n", tap, load.ground,
-                        load.miller, load.node);
+    deck += fmt::format("bq{0} q{0} 0 v = {1}\ncq{0} q{0} s{0} 1p\nvq{0} s{0} 0 0\nfq{0} n{0} 0 vq{0} 1\n", tap,
+                        charge_expression(*load.charge, fmt::format("n{}", tap), fmt::format("y{}", tap), 1e-12));
+    deck += fmt::format("ec{0} c{0} 0 n{0} 0 1\ncm{0} c{0} y{0} {1:.6g}\ncy{0} y{0} 0 {2:.6g}\n", tap, load.miller,
+                        load.node);
     deck += fmt::format("b{0} 0 y{0} i = {1}\n", tap, current_expression(current, fmt::format("n{}", tap),
                                                                             fmt::format("y{}", tap)));
     if (load.wire > 0) deck += fmt::format("rw{0} y{0} f{0} {1:.6g}\ncf{0} f{0} 0 {2:.6g}\n", tap, load.wire, load.far);
@@ -152,13 +156,16 @@ TEST_F(ReceiverSpice, W1TapsAgainstASecondSimulation) {
   W1Run spice = ngspice(receiver, "w1_receivers");
   expect_agreement(hopdelay({receiver, receiver}), spice);
 
-  // the near tap's slew with the pin's Liberty capacitance alone, or with the Miller share doubled, lies
+  // the near tap's slew with the pin's Liberty capacitance alone, or with the pin's charge doubled, lies
   // far outside that
+  ASSERT_NE(receiver.charge, nullptr);
   W1Run fixed = hopdelay({});
+  PinCharge twice = *receiver.charge;
+  for (double& q : twice.charge) q *= 2;
   ReceiverLoad doubled = receiver;
-  doubled.miller *= 2;
+  doubled.charge = &twice;
   W1Run heavy = hopdelay({doubled, doubled});
-  std::printf("tap 2 slew: fixed capacitance %.3f ps, Miller doubled %.3f ps\n", fixed.slew[0] * 1e12,
+  std::printf("tap 2 slew: fixed capacitance %.3f ps, pin charge doubled %.3f ps\n", fixed.slew[0] * 1e12,
               heavy.slew[0] * 1e12);
   EXPECT_LT(fixed.slew[0], 0.95 * spice.slew[0]);
   EXPECT_GT(heavy.slew[0], 1.05 * spice.slew[0]);

@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <fmt/format.h>
+#include <map>
 #include <sstream>
 #include <string>
 
@@ -93,6 +94,65 @@ TEST(StageCapacitance, SwitchingBiasAgainstTheTransferCurve) {
   ASSERT_EQ(found, 1) << output;
   std::printf("switching input: DC table %.4f V, transfer curve %.4f V\n", table, curve);
   EXPECT_NEAR(table, curve, 0.005);
+}
+
+// the pin charge table's slopes against a small-signal run of the cell at two biases: one with the output
+// still at its rail while the pin nears its threshold, one past the edge. The pin's own capacitance is
+// about twice the share towards the output, so swapped axes or a factor of 2 can't pass.
+TEST(StageCapacitance, PinChargeAgainstTheSmallSignalRun) {
+  fs::path folder = fs::temp_directory_path() / ("hop_stage_pin_" + std::to_string(::getpid()));
+  auto stages = inverter_stages(folder);
+  ASSERT_EQ(stages.size(), 1u);
+  const hop::PinCharge& q = stages[0].pin_charge;
+  ASSERT_FALSE(q.empty());
+
+  const std::vector<std::pair<double, double>> biases = {{0.55, 1.2}, {1.0, 0.0}};
+  std::string netlist = hop::kit_cell_netlist("sg13g2_inv_4");
+  std::string deck = fmt::format("* pin capacitances of sg13g2_inv_4\n{}{}vdd vdd 0 1.2\n.param pin=0 out=0 flip=0\n"
+                                 "vin in 0 dc {{pin}} ac {{1 - flip}}\nvout out 0 dc {{out}} ac {{flip}}\n"
+                                 "x1 out in vdd 0 sg13g2_inv_4\n.control\nset num_threads=1\n",
+                                 hop::kit_model_header("typ"), netlist);
+  for (size_t b = 0; b < biases.size(); ++b) {
+    for (int flip : {0, 1}) {
+      deck += fmt::format("alterparam pin={}\nalterparam out={}\nalterparam flip={}\nreset\nac lin 1 1e8 1e8\n"
+                          "let c = imag(i(vin)) / (2 * pi * 1e8)\necho \"cap {} {} $&c\"\n",
+                          biases[b].first, biases[b].second, flip, b, flip);
+    }
+  }
+  deck += ".endc\n.end\n";
+  hop::SpiceOptions spice;
+  spice.work_dir = folder / "ac";
+  spice.cache_dir = folder / "cache";
+  spice.workers = 1;
+  std::string output = hop::run_spice({{"pin_capacitance", deck, {}, {}}}, spice)[0].output;
+  fs::remove_all(folder);
+
+  // vin's current: -C_pin with the pin driven, C_miller with the output driven
+  std::map<std::pair<int, int>, double> measured;
+  std::istringstream lines(output);
+  std::string line, word;
+  while (std::getline(lines, line)) {
+    std::istringstream fields(line);
+    int b = 0, flip = 0;
+    double value = 0;
+    if (fields >> word && word == "cap") {
+      ASSERT_TRUE(static_cast<bool>(fields >> b >> flip >> value)) << line;
+      measured[{b, flip}] = value;
+    }
+  }
+  ASSERT_EQ(measured.size(), 4u) << output;
+  for (size_t b = 0; b < biases.size(); ++b) {
+    const auto [pin, out] = biases[b];
+    const double step = 0.006;
+    const double own = (q.at(pin + step, out) - q.at(pin - step, out)) / (2 * step);
+    const double miller = -(q.at(pin, out + step) - q.at(pin, out - step)) / (2 * step);
+    const double own_ac = -measured[{static_cast<int>(b), 0}];
+    const double miller_ac = measured[{static_cast<int>(b), 1}];
+    std::printf("pin %.2f V, output %.2f V: table %.4g and %.4g fF, small-signal %.4g and %.4g fF\n", pin, out,
+                own * 1e15, miller * 1e15, own_ac * 1e15, miller_ac * 1e15);
+    EXPECT_NEAR(own / own_ac, 1, 0.02);
+    EXPECT_NEAR(miller / miller_ac, 1, 0.02);
+  }
 }
 
 }  // namespace
