@@ -177,6 +177,68 @@ Against the 5% gate, sg13g2_inv_4 misses in stage delay on every net except lump
 
 ``hopdelay reference`` ran the eight sessions of the first four nets of light in 28.9 s with three workers, and all 14 sessions of the seven nets in 48.7 s at commit 3654ae0. Called with one worker and one cell, as bench r1 calls it, it took 27.1 s for sg13g2_inv_4 and 39.8 s for sg13g2_buf_8 from an empty cache. The reference's time step was checked on w1 with sg13g2_inv_4 alone. Its deck from ``hopdelay reference`` at commit 0b5548b was run again in ngspice with the print step halved and every maximum step divided by four, and no crossing or slew moved by more than 1.32 ps (0.49%, the 1/20 tap's slew at a 1 ns input). The 0.01 and 0.03 ns points moved by at most 0.04 ps. benches/ceff_check.py, called as bench r1 calls it on light alone, gave a ceff_delay_error_pct of 0.0011 (sg13g2_inv_4) and 0.0009 (sg13g2_buf_8).
 
+Receiver pin charge
+-------------------
+
+A probe of a 1 fF net without resistance, driven by each cell at input slews of 0.01, 8 and 12 ns with a receiver of the driver's own cell and 10 fF behind it, found sg13g2_inv_4 early on its rising edge at slow inputs. Driver and receiver switch at the same input voltage there, so the pin crosses its threshold while the receiver's gain is at its peak. The probe was a scratch case, written with ``hopdelay cases``, timed with ``hopdelay delay`` and compared with ``hopdelay compare`` against ``hopdelay reference --jobs 3``. It is not in tests/cases. Its sg13g2_inv_4 rows at commit e097a07, with receivers in the capacitor form, and at commit 7cfbc8e, with the pin charge table (Method, Receivers), are:
+
+=======  ====  ======================  ======================  ====================  ====================
+input    edge  stage delay e097a07     stage delay 7cfbc8e     sink slew e097a07     sink slew 7cfbc8e
+=======  ====  ======================  ======================  ====================  ====================
+12 ns    rise  146.03 / 154.34, -5.38  154.48 / 154.34, +0.09  918.6 / 920.4, -0.19  919.9 / 920.4, -0.05
+8 ns     rise  157.00 / 163.29, -3.85  163.33 / 163.29, +0.03  673.3 / 675.7, -0.35  675.2 / 675.7, -0.07
+12 ns    fall  349.90 / 353.30, -0.96  351.90 / 353.30, -0.40  912.8 / 920.1, -0.79  922.9 / 920.1, +0.30
+8 ns     fall  291.35 / 294.06, -0.92  292.50 / 294.06, -0.53  667.6 / 674.1, -0.97  676.3 / 674.1, +0.32
+0.01 ns  rise  17.55 / 18.18, -1.57    17.48 / 18.18, -1.76    15.70 / 15.88, -0.44  15.68 / 15.88, -0.49
+0.01 ns  fall  15.25 / 15.98, -1.81    14.98 / 15.98, -2.50    11.26 / 11.14, +0.29  11.07 / 11.14, -0.19
+=======  ====  ======================  ======================  ====================  ====================
+
+Each entry is HopDelay against ngspice in ps, then the error in %. sg13g2_buf_8 stayed within 1.9% in both runs.
+
+The error was decomposed in scratch ngspice decks of the same stage, each with one input edge. The driver was either transistor-level (T) or the library's chain (B, the DC table as a B source and the capacitances as capacitors). The receiver was transistor-level (T), the capacitor form of commit e097a07 (C) or the pin charge table of commit 7cfbc8e (Q). The table gives the driver pin's crossing from the input's in ps. The T and C rows ran with the reference's maximum step, the Q rows with 2 ps. Against a maximum step of 0.5 ps the T rows moved by at most 0.17 ps.
+
+====================  ============  ============  ============  ============  ============
+driver and receiver   12 ns rise    8 ns rise     12 ns fall    0.01 ns rise  0.01 ns fall
+====================  ============  ============  ============  ============  ============
+T and T (reference)   154.34        163.29        353.30        18.18         15.98
+T and C               146.88        158.03        351.85
+B and T               153.66        162.56        351.37
+B and C               146.25        157.30        349.85
+HopDelay, e097a07     146.03        157.00        349.90        17.55         15.25
+T and Q               155.12        164.08        353.76        18.39         16.11
+B and Q               154.47        163.33        351.89        17.48         14.98
+HopDelay, 7cfbc8e     154.48        163.33        351.90        17.48         14.98
+====================  ============  ============  ============  ============  ============
+
+The receiver's capacitor form accounted for 7.5 ps of the 8.3 ps at 12 ns rising and the driver's chain for 0.7 ps. The receiver's pin current, integrated against the pin's voltage, held 0.14 fC more in the transistor run than in the capacitor form when the pin reached 0.6 V, 0.13 fC of it gathered between 0.48 and 0.6 V. A small-signal run of the receiver at 100 MHz on a grid of pin and output voltages (25 mV by 50 mV) gave the pin's own capacitance and its share towards the output. Their integral along the transistor run's trajectory reproduced its pin charge within 0.004 fC. To attribute the miss, each constant of the capacitor form was replaced by its grid in turn, as B sources carrying the capacitances times the time derivatives, with the transistor driver. Against the constants, the share towards the output moved the crossing by +5.79 ps at 12 ns rising, the pin's own capacitance by +2.53 ps and the two together by +8.26 ps. At 8 ns rising these were +4.07, +2.14 and +6.17 ps, and at 12 ns falling +2.29, -0.43 and +1.84 ps. The two capacitances at the output node's side (its own and the share from the pin) moved it by -0.88 ps, -0.75 ps and -0.58 ps. These B sources ran 0.7 ps early against capacitors of the same constant values at a 2 ps step, so the attribution holds to about that. Capacitances taken at other single biases did not serve. Both pin figures taken with the output at its starting rail made the 12 ns rising delay +4.6%, and the Miller share alone there with the swing's charge kept made it -7.5%.
+
+The pin charge table leaves the receiver within 1 ps of the transistor receiver at every input. What remains at 0.01 ns is the driver's chain, whose behavioural run (B and Q) lies 0.9 ps (rising) and 1.1 ps (falling) before the transistor driver's (T and Q).
+
+The four cases were run before and after with the same reference. ``hopdelay delay`` of commit e097a07 with its committed library, and of commit 7cfbc8e with the library of ``make lib JOBS=3``, timed line2k, line100, short and light, and ``hopdelay reference --jobs 3`` of commit e097a07 ran each case once, as ``make reference`` does. ``hopdelay compare`` gave these worst signed errors by case, cell and output edge, before and after:
+
+=======  ==============  =====  =============  =============
+case     cell            edge   stage delay    sink slew
+=======  ==============  =====  =============  =============
+line2k   sg13g2_inv_4    fall   +0.02, -0.02   +0.06, +0.07
+line2k   sg13g2_inv_4    rise   -0.06, +0.01   +0.04, +0.05
+line2k   sg13g2_buf_8    fall   +0.34, +0.33   +0.06, +0.06
+line2k   sg13g2_buf_8    rise   +0.26, +0.29   +0.02, +0.05
+line100  sg13g2_inv_4    fall   -0.11, -0.12   +0.05, +0.06
+line100  sg13g2_inv_4    rise   -0.12, -0.10   +0.06, +0.07
+line100  sg13g2_buf_8    fall   +0.14, +0.13   +0.05, +0.06
+line100  sg13g2_buf_8    rise   +0.11, +0.12   +0.05, +0.06
+short    sg13g2_inv_4    fall   -0.60, -0.66   -0.15, +0.13
+short    sg13g2_inv_4    rise   -0.48, -0.40   -0.11, -0.05
+short    sg13g2_buf_8    fall   +0.94, +0.92   +0.02, -0.04
+short    sg13g2_buf_8    rise   +0.88, +0.90   -0.19, -0.19
+light    sg13g2_inv_4    fall   -2.48, -2.96   -2.72, -1.23
+light    sg13g2_inv_4    rise   -3.08, -2.69   -2.94, -3.09
+light    sg13g2_buf_8    fall   -1.12, -1.32   -3.54, -3.46
+light    sg13g2_buf_8    rise   +1.16, +1.19   -4.76, -4.91
+=======  ==============  =====  =============  =============
+
+``hopdelay compare --cells`` gave the bench figures 3.0750 and 2.9575 (sg13g2_inv_4 stage delay), 2.9350 and 3.0850 (sg13g2_inv_4 sink slew), 1.1592 and 1.3227 (sg13g2_buf_8 stage delay), and 4.7623 and 4.9069 (sg13g2_buf_8 sink slew). Over the 96 sinks of each cell on light, the mean magnitude of the error went from 0.59% to 0.33% for sg13g2_inv_4's sink slews and from 0.99% to 0.95% for its stage delays. For sg13g2_buf_8 it went from 0.56% to 0.56% (stage delay) and from 0.96% to 0.97% (sink slew). sg13g2_inv_4's falling stage delays on light at 0.01 and 0.03 ns moved about 0.5 points earlier, which is the driver's share above: the capacitor form had offset it. sg13g2_buf_8's worst sink slew, rising on r1 at a 1 ns input, moved from -4.76% to -4.91% against the gate of 5, and was not decomposed. signoff was not run on commit 7cfbc8e.
+
 Nets the method had not seen
 ----------------------------
 

@@ -4,7 +4,8 @@ Characterisation
 ``hopdelay characterize`` writes HopDelay's own Liberty library from ngspice runs on the kit's
 transistor netlists (``sg13g2_stdcell.spice``). No table or figure is taken from the kit's Liberty.
 Every stage of every arc and side state gets one ngspice session for its DC sweep and a second for
-its small-signal runs and charge steps, and every arc one session of transients, one for each grid
+its small-signal runs and charge steps, every first stage a third for its pin charge, and every arc
+one session of transients, one for each grid
 point, looping over input slews and loads with ``alterparam`` and ``reset`` after the models are
 loaded once. The stage sessions run first because the last stage's drive currents set the transient
 windows.
@@ -44,6 +45,7 @@ template                      contents
 ``decks/stage_dc.sp``         the DC sweep of one stage
 ``decks/stage_ac.sp``         the small-signal run of one edge at the switching bias
 ``decks/stage_charge.sp``     the charge step of one edge at the switching bias
+``decks/stage_pin.sp``        one output level of a first stage's pin charge session
 ``decks/transient.sp``        the circuit of one arc and side state
 ``decks/transient_point.sp``  the block of one point, repeated inside the control script
 ============================  ==========================================================
@@ -227,6 +229,51 @@ The first stage goes in ``ccsn_first_stage``, the last in ``ccsn_last_stage`` an
 ``hopdelay_node_cap_rise`` and ``hopdelay_node_cap_fall`` declared with ``define``. The Liberty
 groups ``ccsn_first_stage`` and ``ccsn_last_stage`` also carry ``is_needed``, ``is_inverting :
 true`` and ``stage_type : both``.
+
+Pin charge
+----------
+
+A receiver's pin carries the charge of its first stage's gates, and that charge depends on the pin's
+voltage and on the stage's output node (Method, Receivers). Every first stage therefore gets a pin
+charge table Q(V_in, V_out) on the DC table's index, written as the group ``hopdelay_pin_charge`` in
+``ccsn_first_stage`` with the DC table's template. The library declares the group with
+``define_group (hopdelay_pin_charge, ccsn_first_stage)``, and its values are in the library's
+capacitance unit times its voltage unit (pC). Only differences of Q are used, and the table's zero is
+its first point.
+
+The session runs the flattened copy of ``decks/stage.sp`` with one transient for each of the 37 output
+levels (``decks/stage_pin.sp``). With vin at 0 V, vout moves from the first output level (-0.12 V) to the
+row's level between 0.1 ns and 1.1 ns. Then vin ramps from 0 V to VDD between 1.2 ns and 2.2 ns, and
+the charge at each of the 53 input levels is the integral of vin's current from the start to the time
+that vin passes the level. The devices' model is quasi-static, so the charge depends on the two
+voltages only and the ramps' speed does not enter. The print and maximum step is 2 ps. Against a run
+at 1 ps every step of the table along the input moved by at most 0.34% of the largest step, and at
+5 ps by 1.2%.
+
+Two checks fail the characterisation. The table's share towards the output, -dQ/dV_out at the
+switching bias, must lie within 10% of the small-signal Miller capacitance of each edge, which takes
+the same share from the output's side. The charge over the swing, Q(VDD, 0) - Q(0, VDD), divided by
+VDD must lie within 2% of the pin's rise_capacitance and fall_capacitance from the transient point.
+``hopdelay characterize --corner typ --jobs 3`` at commit 7cfbc8e logged these figures:
+
+============  ==========  ======================  ==================  =====================
+cell          stage       charge over the swing   pin capacitance     Miller share at the
+                                                  times VDD           switching bias
+============  ==========  ======================  ==================  =====================
+sg13g2_inv_4  A to Y      15.19 fC                15.19 fC            3.141 fF (3.143 fF)
+sg13g2_buf_8  A to net1   11.63 fC                11.63 fC            2.421 fF (2.422 fF)
+============  ==========  ======================  ==================  =====================
+
+The small-signal Miller capacitance follows in parentheses. StageCapacitance.PinChargeAgainstTheSmallSignalRun
+holds the table's slopes of sg13g2_inv_4 against a small-signal run of the cell at two biases, within
+2%. In its run at commit 7cfbc8e the pin's own capacitance and the share towards the output were
+9.97 and 4.389 fF against 9.98 and 4.387 fF with the pin at 0.55 V and the output at 1.2 V, and 8.808
+and 3.911 fF against 8.806 and 3.91 fF with the pin at 1.0 V and the output at 0 V.
+
+The session costs more than the other two stage sessions together. ``hopdelay characterize --corner typ
+--jobs 3`` from an empty cache took 7.4 s for the stage sessions and 18.9 s in all (43.9 core-seconds)
+at commit 7cfbc8e, against 1.9 s and 14.3 s (38.2 core-seconds) at commit e097a07, each a single run on
+this machine. That is about 3 core-seconds for each first stage.
 
 DC table's grid
 ---------------
@@ -480,7 +527,9 @@ were not run, and the projection takes a221oi_1's 0.40 core-seconds for their 10
 sessions cost 1 to 2.5 core-seconds a state arc. Each stage now has a DC sweep and a short session at
 its switching bias, and sg13g2_inv_4's stage took 1.3 s against 1.5 s for the single session of
 commit 083336c (StageCapacitance.InverterMillerAgainstTheOverlapByHand on this machine). The three libraries therefore pass their 30 minutes by
-10.5, and the whole run reaches about 54 to 61 minutes. sg13g2_a221oi_1 holds 62% of a library's time,
+10.5, and the whole run reaches about 54 to 61 minutes. The pin charge session of every first stage
+(Pin charge above) is not in this projection. At about 3 core-seconds for each of the 36 state arcs it
+adds some 108 core-seconds a library, 5.4 core-minutes over the three corners. sg13g2_a221oi_1 holds 62% of a library's time,
 21 state arcs at 2.5 to 3 times sg13g2_inv_4's cost a point. Its netlist has ten devices against
 sg13g2_inv_4's two, and sg13g2_nand3_1 with six lies between them. Placing its arcs at 88 points would save 269
 core-seconds a library (6.7 minutes over the three corners), and that is decided when its arcs are
@@ -491,7 +540,7 @@ Liberty output
 
 The header carries the units (1 ns, 1 pF, 1 V, 1 mA, 1 kohm, 1 nW), nom_voltage, nom_temperature,
 nom_process, the thresholds (50%, 20% and 80%, derate 1), ``voltage_map`` for VDD and VSS, an
-``operating_conditions`` group, the ``define_group`` line of ``hopdelay_ccsn_middle_stage`` and the
+``operating_conditions`` group, the ``define_group`` lines of ``hopdelay_ccsn_middle_stage`` and ``hopdelay_pin_charge`` and the
 ``define`` lines of the stage attributes. Each cell has its area from the SIZE of its macro in the kit's
 ``sg13g2_stdcell.lef``, ``pg_pin`` groups VDD and VSS named as the netlist's supply ports, and pins
 with direction, function, the capacitances, ``max_capacitance`` on outputs and ``max_transition`` on

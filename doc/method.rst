@@ -53,18 +53,24 @@ The window ends at t50 plus eight times the sum of the driver's table transition
 Receivers
 ---------
 
-A fixed capacitance holds a receiver's charge over the whole swing but not its timing, because part of that charge passes through the Miller capacitance of the receiver's first stage and follows the stage's own output. In the transient every sink that is a cell pin is therefore loaded by the first stage of the receiver's arc from that pin, taken from its ccsn_first_stage. For a cell with side states this is the default group. With p the sink node, r the stage's output node, Cm and Cn the stage's Miller and node capacitance for the edge of r, and C_pin the pin's Liberty capacitance for the edge of p, the sink carries
+A fixed capacitance holds a receiver's charge over the whole swing but not its timing, because part of that charge passes through the Miller capacitance of the receiver's first stage and follows the stage's own output. In the transient every sink that is a cell pin is therefore loaded by the first stage of the receiver's arc from that pin, taken from its ccsn_first_stage. For a cell with side states this is the default group. With p the sink node, r the stage's output node, Q(p, r) the stage's pin charge table, Cm and Cn the stage's Miller and node capacitance for the edge of r, the sink carries
 
-   Cg p' + Cm (p' - r') + (net currents) = 0
+   d Q(p, r) / dt + (net currents) = 0
    (Cn + C_load) r' + Cm (r' - p') = I(p, r)
 
-with Cg = C_pin - 2 Cm. The Liberty figure is charge over swing with r swinging the full supply the other way, so Cg + 2 Cm returns it exactly, and a receiver whose Cg would be negative is an error. r starts at the rail opposite to p.
+Q(p, r) is the charge that the pin holds with its first stage at those two voltages (Characterisation, Pin charge). Its slope along p is the pin's own capacitance and its slope along r the share that r's swing draws through the pin. Both change along the edge, and neither equals its value at the switching bias while r still sits at its rail. For sg13g2_inv_4 with r at 1.2 V the share towards r is 4.34 to 4.46 fF for a pin from 0 to 0.6 V, against 3.14 fF at the switching bias, because the p-channel device conducts with no drain-source voltage and part of its channel couples to r. The pin's own capacitance rises from 9.46 fF to 10.0 fF over the same span, against 9.52 fF from the constant capacitances. A slow pin crosses its threshold before r has moved far, so the constant capacitances left the pin too light just before its threshold. Cm stays a constant on r's side, because the charge that the pin's edge pushes into r moved the stage delay by at most 1 ps in the ngspice decomposition (Accuracy, Receiver pin charge). The table is read bilinearly and extended linearly beyond its index, since a pin that overshoots a rail keeps its gate capacitance. Each time step linearises Q at the present iterate of the sink along the node's tangent dr/dp. r starts at the rail opposite to p.
+
+A first stage without a pin charge table (a library that HopDelay did not write) is loaded in the capacitor form
+
+   Cg p' + Cm (p' - r') + (net currents) = 0
+
+with Cg = C_pin - 2 Cm and C_pin the pin's Liberty capacitance for the edge of p. The Liberty figure is charge over swing with r swinging the full supply the other way, so Cg + 2 Cm returns it exactly, and a receiver whose Cg would be negative is an error. ``hopdelay characterize`` writes the table for every first stage.
 
 C_load is what loads r besides its own node capacitance. For a one-stage receiver (sg13g2_inv_4) r is the cell's output pin, and its output net is reduced to its own pi model, built like a driver's from the net's SPEF with the Liberty capacitances of its sinks for r's edge and the SDC loads. C1 joins C_load, and R and C2 hang behind r. The far capacitor's node is linear, so each step eliminates it exactly into r's equation. A net without resistance is its whole capacitance at r. Lumping a resistive output net at r would put its whole capacitance on the stage's edge: in the design review a 10 kOhm, 0.1 pF wire behind each receiver of the W1 net moved the 1/20 tap's slew by -12% when lumped, and within 0.5% as a pi model. For a receiver of several stages (sg13g2_buf_8) r is an inner node, and C_load is the next stage's Miller capacitance for that stage's own edge. The next node is taken as held at its rail, because it moves after r and the pin has mostly switched by then. A primary output keeps its SDC load as a fixed capacitance. A receiver without stage models is an error that names its cell and ``hopdelay characterize`` once its net is simulated, while a lumped net is still timed from the tables alone.
 
 Each time step solves the RC network, the driver's chain and the receivers together by Newton iterations. Every receiver's node is solved at the present iterate of its sink by a bracketed Newton solve and folded into the sink's row along its tangent dr/dp. The tree is then eliminated towards the driver and the chain solved as before. The iterations stop once no sink moves by more than 1e-9 of the supply. A step whose iterations have not settled after 40 passes is retried at a quarter of its length, and one that does not settle at the smallest step is an error. Receivers' nodes take part in the step control like every other node.
 
-ReceiverSpice.W1TapsAgainstASecondSimulation checks the equations against ngspice on the W1 net (10 kOhm, 0.1 pF in 40 segments, sg13g2_inv_4 receivers driving 10 fF at 1/20 and the far end) with the committed library's first stage as behavioural sources and the pin driven by a 30 ps ramp. ReceiverSpice.W1WithWiresBehindTheReceiversAgainstASecondSimulation does the same with each receiver driving the pi model of 10 kOhm and 0.1 pF in 20 segments with 10 fF at the end. In the run of both tests at commit 7ed26e0, HopDelay and ngspice agreed within 0.01 ps in crossing and slew at both taps. The 1/20 tap's slew was 38.99 ps, against 34.40 ps with the pin's Liberty capacitance alone (-11.8%) and 48.63 ps with the Miller share doubled (+24.7%). With the wires it was 35.83 ps, against 32.95 ps with each wire lumped at r (-8.0%).
+ReceiverSpice.W1TapsAgainstASecondSimulation checks the equations against ngspice on the W1 net (10 kOhm, 0.1 pF in 40 segments, sg13g2_inv_4 receivers driving 10 fF at 1/20 and the far end) with the committed library's first stage as behavioural sources and the pin driven by a 30 ps ramp. In the deck the pin charge table drives a voltage node across 1 pF, and that capacitor's current is copied into the pin, so ngspice integrates the charge with its own capacitor rule. ReceiverSpice.W1WithWiresBehindTheReceiversAgainstASecondSimulation does the same with each receiver driving the pi model of 10 kOhm and 0.1 pF in 20 segments with 10 fF at the end. In the run of both tests at commit 7cfbc8e, HopDelay and ngspice agreed within 0.004 ps in crossing and slew at both taps. The 1/20 tap's slew was 38.90 ps, against 34.40 ps with the pin's Liberty capacitance alone (-11.6%) and 57.42 ps with the pin charge doubled (+47.6%). With the wires it was 35.57 ps, against 32.66 ps with each wire lumped at r (-8.2%). Receiver.LinearPinChargeIsTheCapacitorForm holds a table of Q = (Cg + Cm) p - Cm r to the capacitor form within 0.01%.
 
 Stage models
 ------------
