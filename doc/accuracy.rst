@@ -237,7 +237,7 @@ light    sg13g2_buf_8    fall   -1.12, -1.32   -3.54, -3.46
 light    sg13g2_buf_8    rise   +1.16, +1.19   -4.76, -4.91
 =======  ==============  =====  =============  =============
 
-``hopdelay compare --cells`` gave the bench figures 3.0750 and 2.9575 (sg13g2_inv_4 stage delay), 2.9350 and 3.0850 (sg13g2_inv_4 sink slew), 1.1592 and 1.3227 (sg13g2_buf_8 stage delay), and 4.7623 and 4.9069 (sg13g2_buf_8 sink slew). Over the 96 sinks of each cell on light, the mean magnitude of the error went from 0.59% to 0.33% for sg13g2_inv_4's sink slews and from 0.99% to 0.95% for its stage delays. For sg13g2_buf_8 it went from 0.56% to 0.56% (stage delay) and from 0.96% to 0.97% (sink slew). sg13g2_inv_4's falling stage delays on light at 0.01 and 0.03 ns moved about 0.5 points earlier, which is the driver's share above: the capacitor form had offset it. sg13g2_buf_8's worst sink slew, rising on r1 at a 1 ns input, moved from -4.76% to -4.91% against the gate of 5, and was not decomposed. signoff was not run on commit 7cfbc8e.
+``hopdelay compare --cells`` gave the bench figures 3.0750 and 2.9575 (sg13g2_inv_4 stage delay), 2.9350 and 3.0850 (sg13g2_inv_4 sink slew), 1.1592 and 1.3227 (sg13g2_buf_8 stage delay), and 4.7623 and 4.9069 (sg13g2_buf_8 sink slew). Over the 96 sinks of each cell on light, the mean magnitude of the error went from 0.59% to 0.33% for sg13g2_inv_4's sink slews and from 0.99% to 0.95% for its stage delays. For sg13g2_buf_8 it went from 0.56% to 0.56% (stage delay) and from 0.96% to 0.97% (sink slew). sg13g2_inv_4's falling stage delays on light at 0.01 and 0.03 ns moved about 0.5 points earlier, which is the driver's share above: the capacitor form had offset it. sg13g2_buf_8's worst sink slew, rising on r1 at a 1 ns input, moved from -4.76% to -4.91% against the gate of 5, and was not decomposed. ``signoff run signoff/hopdelay.toml -j 3`` at commit f944890, whose code and library equal those of commit 7cfbc8e, ended in SIGNOFF PASS. Its spec rows read 2.9575 (r1_inv_4_stage_delay), 3.085 (r1_inv_4_sink_slew), 1.3227 (r1_buf_8_stage_delay), 4.9069 (r1_buf_8_sink_slew), 0.0011 (r1_inv_4_ceff) and 0.0009 (r1_buf_8_ceff), and drive_weak was caught by r1_inv_4_stage_delay at 24.113.
 
 Nets the method had not seen
 ----------------------------
