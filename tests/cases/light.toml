@@ -117,6 +117,31 @@ cell = "sg13g2_buf_8"
 input = "A"
 output = "X"
 
+# 1 fF without resistance at the slowest inputs of the index: sg13g2_inv_4 rising at 12 ns came 5.4%
+# early while each receiver's pin held constant capacitances (design review, finding Y5)
+[[net]]
+name = "tiny"
+input_slews_ns = [0.01, 8.0, 12.0]
+
+[net.line]
+resistance_ohm = 0
+capacitance_pf = 0.001
+segments = 1
+taps = ["1"]
+
+[net.receivers]
+load_pf = 0.01
+
+[[net.driver]]
+cell = "sg13g2_inv_4"
+input = "A"
+output = "Y"
+
+[[net.driver]]
+cell = "sg13g2_buf_8"
+input = "A"
+output = "X"
+
 # 1.45 kOhm and 0.2 pF, above the others: sg13g2_buf_8's sink slew missed 5% on such a net at a 0.7 ns
 # input when every receiver was a fixed capacitance
 [[net]]

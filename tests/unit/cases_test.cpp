@@ -179,12 +179,14 @@ TEST(Cases, CommittedSingleLineCasesMatchTheGenerator) {
 
 TEST(Cases, CommittedLightCaseMatchesTheGenerator) {
   hop::Case design = hop::read_case("tests/cases/light.toml");
-  ASSERT_EQ(design.nets.size(), 8u);
+  ASSERT_EQ(design.nets.size(), 9u);
   EXPECT_EQ(design.nets[4].name, "r0");
   EXPECT_EQ(design.nets[4].line.resistance_ohm, 0);
-  EXPECT_EQ(design.nets[6].name, "w1wire");
-  EXPECT_EQ(design.nets[7].name, "r1wire");
-  for (size_t k = 0; k < design.nets.size(); ++k) EXPECT_EQ(design.nets[k].receiver_wire.has_value(), k >= 6) << k;
+  EXPECT_EQ(design.nets[5].name, "tiny");
+  EXPECT_EQ(design.nets[5].input_slews_ns.back(), 12.0);
+  EXPECT_EQ(design.nets[7].name, "w1wire");
+  EXPECT_EQ(design.nets[8].name, "r1wire");
+  for (size_t k = 0; k < design.nets.size(); ++k) EXPECT_EQ(design.nets[k].receiver_wire.has_value(), k >= 7) << k;
   EXPECT_EQ(slurp("tests/cases/light/design.v"), hop::case_verilog(design));
   EXPECT_EQ(slurp("tests/cases/light/design.spef"), hop::case_spef(design));
   EXPECT_EQ(slurp("tests/cases/light/design.sdc"), hop::case_sdc(design));
