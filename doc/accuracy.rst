@@ -180,7 +180,7 @@ Against the 5% gate, sg13g2_inv_4 misses in stage delay on every net except lump
 Receiver pin charge
 -------------------
 
-A probe of a 1 fF net without resistance, driven by each cell at input slews of 0.01, 8 and 12 ns with a receiver of the driver's own cell and 10 fF behind it, found sg13g2_inv_4 early on its rising edge at slow inputs. Driver and receiver switch at the same input voltage there, so the pin crosses its threshold while the receiver's gain is at its peak. The probe was a scratch case, written with ``hopdelay cases``, timed with ``hopdelay delay`` and compared with ``hopdelay compare`` against ``hopdelay reference --jobs 3``. It is not in tests/cases. Its sg13g2_inv_4 rows at commit e097a07, with receivers in the capacitor form, and at commit 7cfbc8e, with the pin charge table (Method, Receivers), are:
+A probe of a 1 fF net without resistance, driven by each cell at input slews of 0.01, 8 and 12 ns with a receiver of the driver's own cell and 10 fF behind it, found sg13g2_inv_4 early on its rising edge at slow inputs. Driver and receiver switch at the same input voltage there, so the pin crosses its threshold while the receiver's gain is at its peak. The probe was a scratch case, written with ``hopdelay cases``, timed with ``hopdelay delay`` and compared with ``hopdelay compare`` against ``hopdelay reference --jobs 3``. It is now the light case's net tiny, gated in bench r1 (design review, finding Y5). Its sg13g2_inv_4 rows at commit e097a07, with receivers in the capacitor form, and at commit 7cfbc8e, with the pin charge table (Method, Receivers), are:
 
 =======  ====  ======================  ======================  ====================  ====================
 input    edge  stage delay e097a07     stage delay 7cfbc8e     sink slew e097a07     sink slew 7cfbc8e

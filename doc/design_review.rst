@@ -484,8 +484,14 @@ against ngspice and against OpenSTA 3.1.0.
        a 12 ns input came 5.1% early in stage delay (154.37 ps in ngspice), and 3.7% at 8 ns. The table
        figures missed by up to 8.7%. The light case stops at 4 ns and 0.05 pF, so no gated case held it.
      - medium
-     - RESOLUTION_Y5
-     - COVER_Y5
+     - An ngspice decomposition put 7.5 ps of the 8 ps in the receiver: its pin's share towards its node is
+       4.3 fF while the node sits at its rail, against 3.14 fF at the switching bias. Each first stage
+       now carries a pin charge table Q(V_pin, V_r), and the pin's current is its change along the edge
+       (doc/method.rst, Receivers). sg13g2_inv_4 rising at 12 ns then came +0.09% (``hopdelay delay``
+       of commit 7cfbc8e against ``hopdelay reference`` of commit e097a07). The light case has net
+       tiny, 1 fF without resistance at 0.01, 8 and 12 ns.
+     - Light's tiny net in the r1 rows, StageCapacitance.PinChargeAgainstTheSmallSignalRun and
+       Receiver.LinearPinChargeIsTheCapacitorForm.
    * - Y6
      - A receiver's output net with a tiny resistance is a wire in its pi model, and the far node's terms
        in each step cancelled as the wire's conductance grew. At 1e-13 Ohm the driven net's sink moved by
