@@ -23,8 +23,9 @@ struct ReferenceRow {
 
 // settling time of a driver's deck after the end of each input ramp, in seconds
 struct SettlingWindow {
-  double after_rise = 0;  // after the rising input edge
-  double after_fall = 0;  // after the falling input edge
+  double after_rise = 0;         // after the rising input edge
+  double after_fall = 0;         // after the falling input edge
+  std::vector<double> fastest;   // least table transition of either output edge, one for each input slew
 };
 
 // eight times the sum of the driver's table transition at the net's total capacitance and the line's
@@ -44,9 +45,9 @@ struct DeckTiming {
 
 DeckTiming deck_timing(const Case& design, const CaseNet& net, const SettlingWindow& window);
 
-// largest time step of the transient at an input slew: 33 points on the input ramp, at most 20 ps;
-// on line2k the crossings lie within 0.2 ps of those with 2 ps steps
-double deck_max_step(double slew);
+// largest time step of the transient at an input slew: 33 points on the input ramp and on the fastest
+// output edge (its table transition over the 20% to 80% span), at most 20 ps
+double deck_max_step(double slew, double fastest_transition);
 
 // supply of a corner (typ, slow, fast)
 double corner_vdd(const std::string& corner);

@@ -2,6 +2,7 @@
 #include <unistd.h>
 
 #include <CLI/CLI.hpp>
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <map>
@@ -26,7 +27,7 @@ namespace {
 
 namespace fs = std::filesystem;
 
-const hop::SettlingWindow line2k_window{40e-9, 50e-9};
+const hop::SettlingWindow line2k_window{40e-9, 50e-9, {0.9e-9, 1.2e-9}};
 
 const char* netlist = ".subckt sg13g2_inv_4 Y A VDD VSS\nXP0 Y A VDD VDD sg13_lv_pmos w=4.48u l=130.00n\n.ends\n";
 
@@ -129,7 +130,8 @@ TEST(Reference, DeckJoinsTheTapsOfALineWithoutResistance) {
 TEST(Reference, DeckWireEqualsTheSpefWire) {
   hop::Case design = hop::parse_case(wired_case, "wired.toml");
   const hop::CaseNet& case_net = design.nets[0];
-  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window, ".param vdd=1.2\n",
+  const hop::SettlingWindow one_slew{40e-9, 50e-9, {0.9e-9}};
+  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], one_slew, ".param vdd=1.2\n",
                                          netlist, "cells", 1.2);
 
   // each receiver's output pin out_k, the wire's inner nodes out_k_j and the load at its far end
@@ -576,10 +578,84 @@ TEST_F(SlowDriver, SettlesInTheComputedWindowOnly) {
 
   // every sink came within 1% of its rail 18.46 ns after the rising input ramp and 27.30 ns after the
   // falling one, from a bisection of these windows on this deck; each shorter window below must fail
-  std::string rising = hop::error_message([&] { rows({18e-9, window.after_fall}); });
+  std::string rising = hop::error_message([&] { rows({18e-9, window.after_fall, window.fastest}); });
   EXPECT_NE(rising.find("not within 1% of the rail"), std::string::npos) << rising;
   EXPECT_NE(rising.find("rising input"), std::string::npos) << rising;
-  std::string falling = hop::error_message([&] { rows({window.after_rise, 27e-9}); });
+  std::string falling = hop::error_message([&] { rows({window.after_rise, 27e-9, window.fastest}); });
   EXPECT_NE(falling.find("not within 1% of the rail"), std::string::npos) << falling;
   EXPECT_NE(falling.find("falling input"), std::string::npos) << falling;
+}
+
+namespace {
+
+// light's r1 net driven by sg13g2_buf_8 at a 1 ns input, whose sink edges of about 55 ps set the step
+const char* r1_case = R"(name = "light"
+
+[[net]]
+name = "r1"
+input_slews_ns = [1.0]
+
+[net.line]
+resistance_ohm = 1
+capacitance_pf = 0.01
+segments = 4
+taps = ["1"]
+
+[net.receivers]
+load_pf = 0.01
+
+[[net.driver]]
+cell = "sg13g2_buf_8"
+input = "A"
+output = "X"
+)";
+
+class ReferenceStep : public SlowDriver {
+ protected:
+  void SetUp() override {
+    SlowDriver::SetUp();
+    design_ = hop::parse_case(r1_case, "light.toml");
+  }
+};
+
+}  // namespace
+
+// a quarter of the step moves no figure by more than 0.5%, while the input ramp's 20 ps step alone moves
+// the sink slews by more than 5%
+TEST_F(ReferenceStep, QuarterStepMovesNoFigure) {
+  hop::Library library = hop::read_liberty(kSourceRoot + "/liberty/hopdelay_typ.lib");
+  hop::SettlingWindow window = hop::settling_window(design_, design_.nets[0], design_.nets[0].drivers[0], library);
+  ASSERT_EQ(window.fastest.size(), 1u);
+  EXPECT_LT(hop::deck_max_step(1e-9, window.fastest[0]), 3e-12);
+  hop::SettlingWindow fine = window;
+  fine.fastest[0] /= 4;
+  hop::SettlingWindow ramp_only = window;
+  ramp_only.fastest[0] = 1e-6;
+  EXPECT_DOUBLE_EQ(hop::deck_max_step(1e-9, ramp_only.fastest[0]), 20e-12);
+
+  const auto step = rows(window), quarter = rows(fine), rough = rows(ramp_only);
+  ASSERT_EQ(step.size(), 2u);
+  ASSERT_EQ(quarter.size(), 2u);
+  ASSERT_EQ(rough.size(), 2u);
+  double worst_rough = 0;
+  for (size_t k = 0; k < step.size(); ++k) {
+    EXPECT_NEAR(step[k].sink_delay_ps / quarter[k].sink_delay_ps, 1, 0.005) << k;
+    EXPECT_NEAR(step[k].sink_slew_ps / quarter[k].sink_slew_ps, 1, 0.005) << k;
+    worst_rough = std::max(worst_rough, std::abs(rough[k].sink_slew_ps / quarter[k].sink_slew_ps - 1));
+  }
+  EXPECT_GT(worst_rough, 0.05);
+}
+
+TEST(Reference, WindowWithoutAnEdgeForEachSlewFails) {
+  hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
+  hop::SettlingWindow short_of_one{40e-9, 50e-9, {0.9e-9}};
+  EXPECT_NE(hop::error_message([&] {
+              hop::reference_job(design, design.nets[0], design.nets[0].drivers[0], short_of_one, ".param vdd=1.2\n",
+                                 netlist, "cells", 1.2);
+            }).find("holds 1 output edges for 2 input slews"),
+            std::string::npos);
+  hop::SettlingWindow zero{40e-9, 50e-9, {0.9e-9, 0}};
+  EXPECT_THROW(hop::reference_job(design, design.nets[0], design.nets[0].drivers[0], zero, ".param vdd=1.2\n",
+                                  netlist, "cells", 1.2),
+               hop::Error);
 }
