@@ -432,6 +432,11 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
             if (stage.handover_clamped) ++result.report.clamped_handovers;
             result.report.receivers_in_transient += stage.receivers;
             if (stage.simulated) {
+              for (const auto& load : receivers) {
+                if (load.current && !load.charge) ++result.report.receivers_without_charge;
+              }
+            }
+            if (stage.simulated) {
               double offset = std::abs(stage.driver_crossing - stage.ceff.estimate.t50);
               result.report.largest_pin_offset = std::max(result.report.largest_pin_offset, offset);
             }
@@ -531,7 +536,8 @@ void write_delay_report(const DelayReport& report, const StageOptions& options, 
   out << fmt::format("table look-ups: {}, extrapolated: {}\n", report.lookups, report.extrapolated_lookups);
   out << fmt::format("most Ceff passes: {}, most time steps: {}\n", report.most_passes, report.most_steps);
   out << fmt::format("hand-overs clamped to the earliest start searched: {}\n", report.clamped_handovers);
-  out << fmt::format("sinks loaded by their receiver's first stage: {}\n", report.receivers_in_transient);
+  out << fmt::format("sinks loaded by their receiver's first stage: {}, of them without a pin charge table: {}\n",
+                     report.receivers_in_transient, report.receivers_without_charge);
   out << fmt::format("INTERCONNECT entries below zero: {}\n", report.negative_interconnects);
   out << fmt::format("largest driver pin offset from t50: {:.1f} ps\n", report.largest_pin_offset * 1e12);
   out << fmt::format("coupled nets grounded: {} ({})\n", report.coupled_nets.size(), names(report.coupled_nets));

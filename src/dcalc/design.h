@@ -45,6 +45,7 @@ struct DelayReport {
   int most_steps = 0;
   int clamped_handovers = 0;
   int receivers_in_transient = 0;  // sink loads taken from the receiver's first stage, over every arc
+  int receivers_without_charge = 0;  // of those, first stages without a pin charge table (capacitor form)
   int negative_interconnects = 0;  // sinks that cross before t50
   double largest_pin_offset = 0;   // |driver pin crossing - t50| over simulated stages, seconds
 };

@@ -443,7 +443,11 @@ TEST(DesignReceivers, CountedInTheReport) {
   EXPECT_EQ(r.report.receivers_in_transient, 4);
   std::ostringstream out;
   write_delay_report(r.report, StageOptions(), out);
-  EXPECT_NE(out.str().find("sinks loaded by their receiver's first stage: 4\n"), std::string::npos) << out.str();
+  // the sample's stages have no pin charge table, so every one is in the capacitor form
+  EXPECT_EQ(r.report.receivers_without_charge, 4);
+  EXPECT_NE(out.str().find("sinks loaded by their receiver's first stage: 4, of them without a pin charge table: 4\n"),
+            std::string::npos)
+      << out.str();
 }
 
 TEST(DesignReceivers, OutputNetLoadsTheReceiverNode) {

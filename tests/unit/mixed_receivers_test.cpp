@@ -75,6 +75,8 @@ TEST(CommittedLibrary, LightCaseSinksFollowTheirInputs) {
   EXPECT_NE(std::find(lumped.begin(), lumped.end(), "w_r0_buf8_0p01"), lumped.end());
   for (const auto& net : lumped) EXPECT_NE(net.rfind("w_r50_", 0), 0u) << net;
   EXPECT_TRUE(result.report.tabled_nets.empty());
+  EXPECT_GT(result.report.receivers_in_transient, 100);
+  EXPECT_EQ(result.report.receivers_without_charge, 0);
 }
 
 }  // namespace
