@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <limits>
 #include <regex>
 #include <sstream>
 
@@ -54,8 +55,9 @@ SettlingWindow settling_window(const Case& design, const CaseNet& net, const Cas
   const std::vector<double> elmore = line_elmore(net.line, pin_c);
   const double wire = *std::max_element(elmore.begin(), elmore.end());
 
-  // worst transition after each input edge
+  // worst transition after each input edge, and the fastest at each slew
   double after_rise = 0, after_fall = 0;
+  std::vector<double> fastest(net.input_slews_ns.size(), std::numeric_limits<double>::infinity());
   int arcs = 0;
   for (const auto& arc : output->timing) {
     if (arc.related_pin != driver.input) continue;
@@ -69,7 +71,8 @@ SettlingWindow settling_window(const Case& design, const CaseNet& net, const Cas
         throw Error(fmt::format("{}: arc {} -> {} of {} has no {} table", source, driver.input, driver.output,
                                 driver.cell, name));
       }
-      for (double slew_ns : net.input_slews_ns) {
+      for (size_t s = 0; s < net.input_slews_ns.size(); ++s) {
+        const double slew_ns = net.input_slews_ns[s];
         double transition = 0;
         try {
           transition = lookup(table, slew_ns * 1e-9, total_c);
@@ -82,6 +85,7 @@ SettlingWindow settling_window(const Case& design, const CaseNet& net, const Cas
         double& opposite = rising ? after_fall : after_rise;
         if (!negative) same = std::max(same, transition);
         if (!positive) opposite = std::max(opposite, transition);
+        fastest[s] = std::min(fastest[s], transition);
       }
     }
   }
@@ -94,6 +98,7 @@ SettlingWindow settling_window(const Case& design, const CaseNet& net, const Cas
   SettlingWindow window;
   window.after_rise = window_factor * (after_rise + wire);
   window.after_fall = window_factor * (after_fall + wire);
+  window.fastest_edge = fastest;
   return window;
 }
 
@@ -111,7 +116,9 @@ DeckTiming deck_timing(const Case& design, const CaseNet& net, const SettlingWin
   return timing;
 }
 
-double deck_max_step(double slew) { return std::min(20e-12, slew / 0.6 / 33.0); }
+double deck_max_step(double slew, double fastest_edge) {
+  return std::min({20e-12, slew / 0.6 / 33.0, fastest_edge / 25.0});
+}
 
 double corner_vdd(const std::string& corner) {
   if (corner == "typ") return 1.2;
@@ -186,6 +193,15 @@ SpiceJob reference_job(const Case& design, const CaseNet& net, const CaseDriver&
                        const std::string& header, const std::string& netlist, const std::string& netlist_source,
                        double vdd) {
   const DeckTiming timing = deck_timing(design, net, window);
+  if (window.fastest_edge.size() != net.input_slews_ns.size()) {
+    throw Error(fmt::format("{}: {} fastest output edges for {} input slews", net_title(design, net),
+                            window.fastest_edge.size(), net.input_slews_ns.size()));
+  }
+  for (double edge : window.fastest_edge) {
+    if (!(edge > 0) || !std::isfinite(edge)) {
+      throw Error(fmt::format("{}: fastest output edge must be positive, not {:.6g} s", net_title(design, net), edge));
+    }
+  }
   const std::vector<int> taps = tap_nodes(net.line);
   const std::vector<std::string> ports = subckt_ports(netlist, driver.cell, netlist_source);
 
@@ -270,7 +286,7 @@ SpiceJob reference_job(const Case& design, const CaseNet& net, const CaseDriver&
   for (size_t s = 0; s < net.input_slews_ns.size(); ++s) {
     deck += fmt::format("alterparam slew={}\nreset\n", seconds(net.input_slews_ns[s] * 1e-9));
     deck += fmt::format("tran 1p {} 0 {}\n", seconds(timing.stop),
-                        seconds(deck_max_step(net.input_slews_ns[s] * 1e-9)));
+                        seconds(deck_max_step(net.input_slews_ns[s] * 1e-9, window.fastest_edge[s])));
     for (int e = 1; e <= 2; ++e) {
       const std::string trigger = e == 1 ? fmt::format("trig v(in) val={} rise=1", half)
                                          : fmt::format("trig v(in) val={} fall=1", half);

@@ -25,12 +25,14 @@ struct ReferenceRow {
 struct SettlingWindow {
   double after_rise = 0;  // after the rising input edge
   double after_fall = 0;  // after the falling input edge
+  std::vector<double> fastest_edge;  // at each input slew of the net, in its order
 };
 
 // eight times the sum of the driver's table transition at the net's total capacitance and the line's
 // largest Elmore delay, the bound of HopDelay's own transient. Each input edge takes the worst over the
-// net's input slews and the output edges that the arc's timing_sense allows. A cell, pin or table that
-// the library lacks throws naming it.
+// net's input slews and the output edges that the arc's timing_sense allows. fastest_edge is the
+// shorter of the rise and fall transitions at the same load for each input slew. A cell, pin or table
+// that the library lacks throws naming it.
 SettlingWindow settling_window(const Case& design, const CaseNet& net, const CaseDriver& driver,
                                const Library& library);
 
@@ -44,9 +46,9 @@ struct DeckTiming {
 
 DeckTiming deck_timing(const Case& design, const CaseNet& net, const SettlingWindow& window);
 
-// largest time step of the transient at an input slew: 33 points on the input ramp, at most 20 ps;
-// on line2k the crossings lie within 0.2 ps of those with 2 ps steps
-double deck_max_step(double slew);
+// largest time step of the transient at an input slew: 33 points on the input ramp and 25 on the
+// fastest output edge, at most 20 ps
+double deck_max_step(double slew, double fastest_edge);
 
 // supply of a corner (typ, slow, fast)
 double corner_vdd(const std::string& corner);

@@ -4,6 +4,7 @@
 #include <CLI/CLI.hpp>
 #include <cmath>
 #include <filesystem>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -26,7 +27,10 @@ namespace {
 
 namespace fs = std::filesystem;
 
-const hop::SettlingWindow line2k_window{40e-9, 50e-9};
+// windows of line2k by hand, with a 1 ns fastest edge at each of the net's slews
+hop::SettlingWindow line2k_window(const hop::CaseNet& net) {
+  return {40e-9, 50e-9, std::vector<double>(net.input_slews_ns.size(), 1e-9)};
+}
 
 const char* netlist = ".subckt sg13g2_inv_4 Y A VDD VSS\nXP0 Y A VDD VDD sg13_lv_pmos w=4.48u l=130.00n\n.ends\n";
 
@@ -62,7 +66,7 @@ std::map<std::string, double> session(double vdd, int slews = 2, int sinks = 4) 
 TEST(Reference, DeckLineEqualsTheSpefLine) {
   hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
   const hop::CaseNet& case_net = design.nets[0];
-  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window, ".param vdd=1.2\n",
+  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window(case_net), ".param vdd=1.2\n",
                                          netlist, "cells", 1.2);
 
   // deck: r<k> line_a line_b ohms, c<k> line_n 0 farads
@@ -118,7 +122,7 @@ TEST(Reference, DeckJoinsTheTapsOfALineWithoutResistance) {
   text.replace(text.find(taps), taps.size(), "taps = [\"1\"]");
   hop::Case design = hop::parse_case(text, "bare.toml");
   const hop::CaseNet& case_net = design.nets[0];
-  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window, ".param vdd=1.2\n",
+  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window(case_net), ".param vdd=1.2\n",
                                          netlist, "cells", 1.2);
   EXPECT_NE(job.deck.find("\nc0 line_0 0 3p\n"), std::string::npos) << job.deck;
   EXPECT_NE(job.deck.find("\nvshort1 line_0 line_1 0\n"), std::string::npos) << job.deck;
@@ -129,7 +133,7 @@ TEST(Reference, DeckJoinsTheTapsOfALineWithoutResistance) {
 TEST(Reference, DeckWireEqualsTheSpefWire) {
   hop::Case design = hop::parse_case(wired_case, "wired.toml");
   const hop::CaseNet& case_net = design.nets[0];
-  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window, ".param vdd=1.2\n",
+  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window(case_net), ".param vdd=1.2\n",
                                          netlist, "cells", 1.2);
 
   // each receiver's output pin out_k, the wire's inner nodes out_k_j and the load at its far end
@@ -197,7 +201,7 @@ TEST(Reference, DeckWireEqualsTheSpefWire) {
 
   // without the keys every receiver drives its capacitor alone
   hop::Case bare = hop::parse_case(one_driver_case, "line2k.toml");
-  const std::string plain = hop::reference_job(bare, bare.nets[0], bare.nets[0].drivers[0], line2k_window,
+  const std::string plain = hop::reference_job(bare, bare.nets[0], bare.nets[0].drivers[0], line2k_window(bare.nets[0]),
                                                ".param vdd=1.2\n", netlist, "cells", 1.2)
                                 .deck;
   EXPECT_EQ(plain.find("rout"), std::string::npos);
@@ -209,7 +213,7 @@ TEST(Reference, DeckWireEqualsTheSpefWire) {
 TEST(Reference, DeckLoopsOverSlewsInOneSession) {
   hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
   const hop::CaseNet& case_net = design.nets[0];
-  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window, ".param vdd=1.2\n",
+  hop::SpiceJob job = hop::reference_job(design, case_net, case_net.drivers[0], line2k_window(case_net), ".param vdd=1.2\n",
                                          netlist, "cells", 1.2);
   EXPECT_NE(job.deck.find("set num_threads=1\n"), std::string::npos);
   EXPECT_NE(job.deck.find("alterparam slew=1e-10\nreset\n"), std::string::npos);
@@ -225,7 +229,7 @@ TEST(Reference, PortsOutsideTheArcFail) {
   const hop::CaseNet& case_net = design.nets[0];
   std::string extra = ".subckt sg13g2_inv_4 Y A\n+ B VDD VSS\n.ends\n";
   EXPECT_EQ(hop::subckt_ports(extra, "sg13g2_inv_4", "x"), (std::vector<std::string>{"Y", "A", "B", "VDD", "VSS"}));
-  EXPECT_THROW(hop::reference_job(design, case_net, case_net.drivers[0], line2k_window, "", extra, "x", 1.2),
+  EXPECT_THROW(hop::reference_job(design, case_net, case_net.drivers[0], line2k_window(case_net), "", extra, "x", 1.2),
                hop::Error);
   EXPECT_THROW(hop::subckt_ports(netlist, "sg13g2_buf_8", "x"), hop::Error);
 }
@@ -384,6 +388,68 @@ TEST(Reference, WindowTakesTheWorstEdgeAndSlew) {
                                          : window("non_unate", rise_table, fall_table);
     EXPECT_NEAR(either.after_rise, long_window, 1e-15) << swapped;
     EXPECT_NEAR(either.after_fall, long_window, 1e-15) << swapped;
+  }
+}
+
+TEST(Reference, FastestEdgeAtEachSlew) {
+  hop::Case design = hop::parse_case(small_case, "small.toml");
+  const hop::CaseNet& case_net = design.nets[0];
+  auto window = [&](const hop::Table2& rise, const hop::Table2& fall) {
+    return hop::settling_window(design, case_net, case_net.drivers[0], timing_library("negative_unate", rise, fall));
+  };
+
+  // at 1.02 pF: rise 4.52 and 2.52 ns, fall 5.52 and 1.02 ns, so rise at the first slew and fall at
+  // the second, whichever table comes first
+  const hop::Table2 rise = transitions({4, 5, 2, 3});
+  const hop::Table2 fall = transitions({5, 6, 0.5, 1.5});
+  for (bool swapped : {false, true}) {
+    hop::SettlingWindow both = swapped ? window(fall, rise) : window(rise, fall);
+    ASSERT_EQ(both.fastest_edge.size(), 2u) << swapped;
+    EXPECT_NEAR(both.fastest_edge[0], 4.52e-9, 1e-15) << swapped;
+    EXPECT_NEAR(both.fastest_edge[1], 1.02e-9, 1e-15) << swapped;
+  }
+  hop::SettlingWindow plain = window(rise_table, fall_table);
+  EXPECT_NEAR(plain.fastest_edge[0], 1.52e-9, 1e-15);
+  EXPECT_NEAR(plain.fastest_edge[1], 1.52e-9, 1e-15);
+}
+
+TEST(Reference, MaxStepByHand) {
+  // 20 ps, the input ramp over 33 or the fastest edge over 25, whichever is least
+  EXPECT_NEAR(hop::deck_max_step(1e-9, 55e-12), 2.2e-12, 1e-20);
+  EXPECT_NEAR(hop::deck_max_step(1e-9, 1e-9), 20e-12, 1e-20);
+  EXPECT_NEAR(hop::deck_max_step(0.01e-9, 55e-12), 0.01e-9 / 0.6 / 33, 1e-20);
+
+  // just past each limit
+  EXPECT_NEAR(hop::deck_max_step(1e-9, 500.001e-12), 20e-12, 1e-20);
+  EXPECT_NEAR(hop::deck_max_step(1e-9, 499.999e-12), 499.999e-12 / 25, 1e-20);
+  EXPECT_NEAR(hop::deck_max_step(0.396001e-9, 1e-9), 20e-12, 1e-20);
+  EXPECT_NEAR(hop::deck_max_step(0.395999e-9, 1e-9), 0.395999e-9 / 0.6 / 33, 1e-20);
+}
+
+TEST(Reference, DeckStepFollowsTheFastestEdge) {
+  hop::Case design = hop::parse_case(two_net_case, "pair.toml");
+  const hop::CaseNet& near = design.nets[0];
+  hop::SettlingWindow window = hop::settling_window(design, near, near.drivers[0],
+                                                    timing_library("negative_unate", rise_table, fall_table));
+
+  // 0.1 ns input: the ramp's 5.05 ps against 1.01 ns / 25, then a 55 ps edge's 2.2 ps
+  auto tran = [&](const hop::SettlingWindow& w) {
+    const std::string deck =
+        hop::reference_job(design, near, near.drivers[0], w, ".param vdd=1.2\n", netlist, "cells", 1.2).deck;
+    const size_t at = deck.find("tran 1p ");
+    return at == std::string::npos ? std::string() : deck.substr(at, deck.find('\n', at) - at);
+  };
+  EXPECT_EQ(tran(window), "tran 1p 2.68733e-08 0 5.05051e-12");
+  window.fastest_edge = {55e-12};
+  EXPECT_EQ(tran(window), "tran 1p 2.68733e-08 0 2.2e-12");
+
+  // one edge for each slew, each positive and finite
+  for (const std::vector<double>& edges : std::vector<std::vector<double>>{
+           {}, {55e-12, 55e-12}, {0}, {-55e-12}, {std::nan("")}, {std::numeric_limits<double>::infinity()}}) {
+    window.fastest_edge = edges;
+    EXPECT_THROW(hop::reference_job(design, near, near.drivers[0], window, ".param vdd=1.2\n", netlist, "cells", 1.2),
+                 hop::Error)
+        << edges.size();
   }
 }
 
@@ -576,10 +642,10 @@ TEST_F(SlowDriver, SettlesInTheComputedWindowOnly) {
 
   // every sink came within 1% of its rail 18.46 ns after the rising input ramp and 27.30 ns after the
   // falling one, from a bisection of these windows on this deck; each shorter window below must fail
-  std::string rising = hop::error_message([&] { rows({18e-9, window.after_fall}); });
+  std::string rising = hop::error_message([&] { rows({18e-9, window.after_fall, window.fastest_edge}); });
   EXPECT_NE(rising.find("not within 1% of the rail"), std::string::npos) << rising;
   EXPECT_NE(rising.find("rising input"), std::string::npos) << rising;
-  std::string falling = hop::error_message([&] { rows({window.after_rise, 27e-9}); });
+  std::string falling = hop::error_message([&] { rows({window.after_rise, 27e-9, window.fastest_edge}); });
   EXPECT_NE(falling.find("not within 1% of the rail"), std::string::npos) << falling;
   EXPECT_NE(falling.find("falling input"), std::string::npos) << falling;
 }
