@@ -239,6 +239,53 @@ light    sg13g2_buf_8    rise   +1.16, +1.19   -4.76, -4.91
 
 ``hopdelay compare --cells`` gave the bench figures 3.0750 and 2.9575 (sg13g2_inv_4 stage delay), 2.9350 and 3.0850 (sg13g2_inv_4 sink slew), 1.1592 and 1.3227 (sg13g2_buf_8 stage delay), and 4.7623 and 4.9069 (sg13g2_buf_8 sink slew). Over the 96 sinks of each cell on light, the mean magnitude of the error went from 0.59% to 0.33% for sg13g2_inv_4's sink slews and from 0.99% to 0.95% for its stage delays. For sg13g2_buf_8 it went from 0.56% to 0.56% (stage delay) and from 0.96% to 0.97% (sink slew). sg13g2_inv_4's falling stage delays on light at 0.01 and 0.03 ns moved about 0.5 points earlier, which is the driver's share above: the capacitor form had offset it. sg13g2_buf_8's worst sink slew, rising on r1 at a 1 ns input, moved from -4.76% to -4.91% against the gate of 5, and was not decomposed. ``signoff run signoff/hopdelay.toml -j 3`` at commit f944890, whose code and library equal those of commit 7cfbc8e, ended in SIGNOFF PASS. Its spec rows read 2.9575 (r1_inv_4_stage_delay), 3.085 (r1_inv_4_sink_slew), 1.3227 (r1_buf_8_stage_delay), 4.9069 (r1_buf_8_sink_slew), 0.0011 (r1_inv_4_ceff) and 0.0009 (r1_buf_8_ceff), and drive_weak was caught by r1_inv_4_stage_delay at 24.113.
 
+Reference time step
+-------------------
+
+Before commit ee751cc the reference's maximum step was set by the input ramp alone, 20 ps at every input slew of 0.4 ns and above. At a 1 ns input sg13g2_buf_8 drives light's r1 net (1 Ohm, 0.01 pF) with an edge of about 55 ps, so ngspice's time points on the sink's 20% to 80% span could lie up to 20 ps apart, and the slew that ``meas`` interpolated between them came out 5.6% too long. That was the bench's worst sg13g2_buf_8 sink slew, rising on r1 at 1 ns, 55.23 ps against 58.08 ps (-4.91%). The maximum step now also holds 25 points on the driver's fastest table edge at the input slew (Reference, Deck).
+
+The figure was decomposed in scratch ngspice decks of r1 with one input edge, written as the reference writes the net, with a receiver of sg13g2_buf_8 driving 10 fF. The driver was transistor-level (T) or the library's two-stage chain (B, each stage's DC table as a B source with its Miller and node capacitances as capacitors). The receiver was transistor-level (T) or its first stage with the pin charge table (Q, as in Accuracy, Receiver pin charge). Every run below the first row had a maximum step of 1 ps, or the reference's 0.505 ps at 0.01 ns. The entries are the sink's slew in ps. The HopDelay row is ``hopdelay delay`` of commit ba1ba30 with the committed library, which commit ee751cc does not change.
+
+=====================================  ==========  ==========  ==========  ============
+driver and receiver                    1 ns rise   1 ns fall   4 ns rise   0.01 ns rise
+=====================================  ==========  ==========  ==========  ============
+T and T, the old reference's step      58.08       57.25       118.66      18.82
+T and T                                54.99       54.24       117.65      18.82
+B and T                                55.33       55.34       117.47      18.91
+T and Q                                54.89       54.17       117.35      18.81
+B and Q                                55.23       55.27       117.17      18.91
+HopDelay                               55.23       55.27       117.18      18.90
+=====================================  ==========  ==========  ==========  ============
+
+The transistor run settles once the maximum step is 2 ps or less. Its slew at 1 ns rising was 58.08, 55.56, 55.20, 55.01, 54.99, 54.99 and 54.99 ps at maximum steps of 20, 10, 5, 2, 1, 0.5 and 0.2 ps, and at 1 ns falling 57.25, 54.80, 54.31, 54.26, 54.24, 54.24 and 54.24 ps. At 4 ns rising it went from 118.66 ps to 117.65 ps. The sink's 50% crossing moved by at most 0.07 ps over the same steps. Against the settled transistor run the model's error at 1 ns rising is +0.45%, of which the driver's chain holds +0.34 ps and the receiver's pin charge -0.10 ps, and HopDelay lies within 0.01 ps of the B and Q run. At 1 ns falling the chain holds +1.10 ps (+2.0%).
+
+The chain was then split by driving each stage with the waveforms of the settled T and T run. With net1 forced to its transistor waveform, the last stage's B model moved the sink slew by +0.05 ps (1 ns rise), +0.72 ps (1 ns fall), +0.08 ps (4 ns rise) and -0.18 ps (0.01 ns rise) from the cell's own last stage, and the sink's 50% crossing by -1.0 ps to -1.7 ps. With X forced, the first stage's B model crossed net1's 50% level 3.14 ps (1 ns rise), 1.70 ps (1 ns fall) and 6.24 ps (4 ns rise) after the transistor stage, and 0.15 ps before it at 0.01 ns. Scaling net1's node capacitance in that run moved the crossing by 5.2 ps a femtofarad at 1 ns and 11.9 ps a femtofarad at 4 ns, so the constant capacitances at the switching bias act as 0.3 fF to 0.6 fF more than the transistors' node of about 22.8 fF up to its midpoint. This lateness is part of sg13g2_buf_8's stage delay error (+0.9% on r1 at 1 and 4 ns rising) and not of its slew. No change to the stage models was made, because the slew error left by the chain is within 2% at every input on r1.
+
+``hopdelay delay``, ``hopdelay reference --jobs 3`` and ``hopdelay compare`` were run on line2k, line100, short and light as ``make delay reference compare JOBS=3`` runs them, with the binaries of commit ba1ba30 (before) and commit ee751cc (after), the committed library for both, and outputs in a scratch folder. HopDelay's output did not change. The decks of line2k and line100 were the same in both runs, because the driver's table edges there exceed 500 ps and 20 ps stays the bound. The worst signed errors by case, cell and output edge, before and after, are:
+
+=======  ==============  =====  =============  =============
+case     cell            edge   stage delay    sink slew
+=======  ==============  =====  =============  =============
+line2k   sg13g2_inv_4    fall   -0.02, -0.02   +0.07, +0.07
+line2k   sg13g2_inv_4    rise   +0.01, +0.01   +0.05, +0.05
+line2k   sg13g2_buf_8    fall   +0.33, +0.33   +0.06, +0.06
+line2k   sg13g2_buf_8    rise   +0.29, +0.29   +0.05, +0.05
+line100  sg13g2_inv_4    fall   -0.12, -0.12   +0.06, +0.06
+line100  sg13g2_inv_4    rise   -0.10, -0.10   +0.07, +0.07
+line100  sg13g2_buf_8    fall   +0.13, +0.13   +0.06, +0.06
+line100  sg13g2_buf_8    rise   +0.12, +0.12   +0.06, +0.06
+short    sg13g2_inv_4    fall   -0.66, -0.66   +0.13, +0.17
+short    sg13g2_inv_4    rise   -0.40, -0.40   -0.05, +0.05
+short    sg13g2_buf_8    fall   +0.92, +1.01   -0.04, +0.62
+short    sg13g2_buf_8    rise   +0.90, +0.98   -0.19, +0.18
+light    sg13g2_inv_4    fall   -2.96, -2.96   -1.23, -1.23
+light    sg13g2_inv_4    rise   -2.69, -2.69   -3.09, -3.09
+light    sg13g2_buf_8    fall   -1.32, -1.32   -3.46, +2.95
+light    sg13g2_buf_8    rise   +1.19, +1.18   -4.91, -2.34
+=======  ==============  =====  =============  =============
+
+``hopdelay compare --cells`` gave the bench figures 2.9575 and 2.9575 (sg13g2_inv_4 stage delay), 3.0850 and 3.0850 (sg13g2_inv_4 sink slew), 1.3227 and 1.3227 (sg13g2_buf_8 stage delay), and 4.9069 and 2.9515 (sg13g2_buf_8 sink slew). sg13g2_buf_8 rising on r1 at 1 ns went from -4.91% to +0.39% (55.23 ps against 55.02 ps) and falling from -3.46% to +1.88%. Its worst sink slew is now falling on r0 at a 1 ns input, 67.1 ps against 65.2 ps (+2.95%), where the old step had given -0.26%, and its worst rising one lies on r2k's first tap at 0.03 ns (-2.34%, unchanged). Over the 96 sinks of sg13g2_buf_8 on light, the signed mean of the sink slew error went from -0.30% to +0.34% and its mean magnitude from 0.97% to 0.87%. The reference of light took 60.3 s before and 57.9 s after with three workers, each a single run. A scratch build of commit ee751cc with every maximum step divided by four ran the reference of light and short again (224 s for light). Against it the new reference's driver pin crossings and sink delays lay within 0.24 ps (0.10%) and its sink slews within 0.47 ps (0.13%, sg13g2_inv_4 falling on w1 at 1 ns), while the old reference's sink slews lay up to 5.62% off (sg13g2_buf_8 rising on r1 at 1 ns) and its sink delays up to 0.37%. line2k and line100 were not run at the finer step.
+
 Nets the method had not seen
 ----------------------------
 

@@ -97,8 +97,13 @@ its output drives a capacitor of the net's ``load_pf``. With a receiver wire, th
 capacitor sits on the far node.
 
 In one transient per input slew the input rises and then falls. Each ramp runs from rail to rail in
-slew / 0.6, so its 20% to 80% time equals the slew. The maximum step is the ramp divided by 33, and
-at most 20 ps.
+slew / 0.6, so its 20% to 80% time equals the slew. The maximum step is the least of 20 ps, the ramp
+divided by 33 and the fastest output edge divided by 25. The fastest edge is the shorter of the
+driver's rise_transition and fall_transition from ``--lib`` at the input slew and the net's total
+capacitance, the load that the settling window takes. ngspice measures a crossing by interpolating
+between its time points, so a slow input on a light net needs the bound from the output edge. On
+light's r1 net, sg13g2_buf_8 rising at a 1 ns input measured a sink slew of 58.08 ps with the ramp's
+20 ps step and 54.99 ps at 1 ps (Accuracy, Reference time step).
 
 =================  ======================================================================
 column             measured
