@@ -389,6 +389,8 @@ library                     sg13g2_inv_4     sg13g2_inv_4     sg13g2_buf_8     s
 four spec rows. sg13g2_buf_8's sink slew error is sg13g2_buf_8 rising on light's r1 net at a 1 ns input, 55.32 ps
 against 58.08 ps from ngspice (55.49 ps with the 49 by 25 table). It grows towards 4.9 against the
 gate of 5 as the table converges, so the remaining error lies in the model and not in the table.
+Most of it was the reference's time step, and at commit ee751cc, with 25 steps on the driver's fastest
+edge, the same point lies at +0.39% (Accuracy, Reference time step).
 
 The stage sessions of ``make lib JOBS=3`` from an empty cache took 1.7 s at 49 by 25 (commit
 9578483) and 2.2 s at 53 by 37 (commit 68c4aeb), within a characterisation of 15 s and 17 s. The
