@@ -55,7 +55,7 @@ SettlingWindow settling_window(const Case& design, const CaseNet& net, const Cas
   const std::vector<double> elmore = line_elmore(net.line, pin_c);
   const double wire = *std::max_element(elmore.begin(), elmore.end());
 
-  // worst transition after each input edge, and the least at each input slew
+  // worst transition after each input edge, and the fastest at each slew
   double after_rise = 0, after_fall = 0;
   std::vector<double> fastest(net.input_slews_ns.size(), std::numeric_limits<double>::infinity());
   int arcs = 0;
@@ -98,7 +98,7 @@ SettlingWindow settling_window(const Case& design, const CaseNet& net, const Cas
   SettlingWindow window;
   window.after_rise = window_factor * (after_rise + wire);
   window.after_fall = window_factor * (after_fall + wire);
-  window.fastest = fastest;
+  window.fastest_edge = fastest;
   return window;
 }
 
@@ -116,8 +116,8 @@ DeckTiming deck_timing(const Case& design, const CaseNet& net, const SettlingWin
   return timing;
 }
 
-double deck_max_step(double slew, double fastest_transition) {
-  return std::min({20e-12, slew / 0.6 / 33.0, fastest_transition / 0.6 / 33.0});
+double deck_max_step(double slew, double fastest_edge) {
+  return std::min({20e-12, slew / 0.6 / 33.0, fastest_edge / 25.0});
 }
 
 double corner_vdd(const std::string& corner) {
@@ -193,14 +193,13 @@ SpiceJob reference_job(const Case& design, const CaseNet& net, const CaseDriver&
                        const std::string& header, const std::string& netlist, const std::string& netlist_source,
                        double vdd) {
   const DeckTiming timing = deck_timing(design, net, window);
-  if (window.fastest.size() != net.input_slews_ns.size()) {
-    throw Error(fmt::format("{}: the settling window holds {} output edges for {} input slews",
-                            net_title(design, net), window.fastest.size(), net.input_slews_ns.size()));
+  if (window.fastest_edge.size() != net.input_slews_ns.size()) {
+    throw Error(fmt::format("{}: {} fastest output edges for {} input slews", net_title(design, net),
+                            window.fastest_edge.size(), net.input_slews_ns.size()));
   }
-  for (double transition : window.fastest) {
-    if (!(transition > 0) || !std::isfinite(transition)) {
-      throw Error(fmt::format("{}: an output transition of {:.6g} s gives no time step", net_title(design, net),
-                              transition));
+  for (double edge : window.fastest_edge) {
+    if (!(edge > 0) || !std::isfinite(edge)) {
+      throw Error(fmt::format("{}: fastest output edge must be positive, not {:.6g} s", net_title(design, net), edge));
     }
   }
   const std::vector<int> taps = tap_nodes(net.line);
@@ -287,7 +286,7 @@ SpiceJob reference_job(const Case& design, const CaseNet& net, const CaseDriver&
   for (size_t s = 0; s < net.input_slews_ns.size(); ++s) {
     deck += fmt::format("alterparam slew={}\nreset\n", seconds(net.input_slews_ns[s] * 1e-9));
     deck += fmt::format("tran 1p {} 0 {}\n", seconds(timing.stop),
-                        seconds(deck_max_step(net.input_slews_ns[s] * 1e-9, window.fastest[s])));
+                        seconds(deck_max_step(net.input_slews_ns[s] * 1e-9, window.fastest_edge[s])));
     for (int e = 1; e <= 2; ++e) {
       const std::string trigger = e == 1 ? fmt::format("trig v(in) val={} rise=1", half)
                                          : fmt::format("trig v(in) val={} fall=1", half);
