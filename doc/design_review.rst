@@ -527,3 +527,74 @@ from no resistance to 1 mOhm on the 0.05 pF line, both cells, both edges and 0.0
 0.37% at 10 Ohm. HopDelay's transient showed no ringing or drift at tiny resistances. Against ngspice
 (1 mOhm in the deck) the plan was within 2.49% in delay and 2.41% in slew on that line, where the table
 figures missed the slew gate (sg13g2_inv_4 rising at 1 ns, 242.96 ps against 256.33 ps).
+
+Tenth round
+-----------
+
+The receivers' pin charge table (finding Y5) was built before its review. One reviewer, given the
+requirement and the model as built, ran it in a scratch copy of commit ba1ba30 against ngspice, with a
+probe that set the reference's maximum step and a copy of the library without the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - The reference's maximum step was the least of 20 ps and the input ramp over 33, so it followed
+       the input slew alone. sg13g2_buf_8 on a 1 Ohm, 0.01 pF net at a 0.4 ns input has sink edges of
+       about 35 ps, and the reference deck gave slews of 39.63 ps and 39.44 ps at that step against
+       34.66 ps and 34.25 ps at 1 ps and at 0.25 ps. The gated worst sink slew of bench r1, sg13g2_buf_8
+       rising on light's r1 net at 1 ns, read 55.2 ps against 58.1 ps, and 55.2 ps against 55.0 ps at
+       1 ps. The 4.91 of r1_buf_8_sink_slew measured the reference's own error.
+     - high
+     - The step also takes 25 points on the fastest output edge, the shorter of the driver's rise and
+       fall table transitions at the net's total capacitance for that input slew (doc/reference.rst).
+       light's r1 net is driven at 0.4 ns as well.
+     - ReferenceStep.QuarterStepMovesNoFigure (a quarter of the step moves light's r1 by under 0.5%,
+       and the ramp's 20 ps step by over 5%) and the step's own tests in tests/unit/reference_test.cpp.
+   * - Z2
+     - Nothing gated the pin charge table. With the tables removed from a copy of the library, only the
+       1 fF net at 12 ns failed (-5.38%), and that net was a scratch probe. No gated point lay above 4 ns
+       or between 0.03 and 1 ns on a light net.
+     - medium
+     - The probe is light's net tiny (0.01, 8 and 12 ns), r1 takes 0.4 ns, and the fault
+       pin_charge_dropped, which leaves every receiver in the capacitor form, must fail
+       r1_inv_4_stage_delay.
+     - The fault pin_charge_dropped in signoff.
+   * - Z3
+     - The characterisation budget was projected at 54 to 61 minutes of CI without the pin sessions
+       (about 3 core-seconds for each first stage, 5.4 core-minutes over three corners) and without the
+       light case's reference and signoff runs (reasoned from doc/characterization.rst).
+     - medium
+     - Not changed here. The CI time of this change is in doc/accuracy.rst, and the budget stays to be
+       settled when the cells of step 3 are placed.
+     - None.
+   * - Z4
+     - A first stage without a pin charge table falls back to the capacitor form without a word. The
+       delay report was the same with and without the tables apart from its look-up count.
+     - low
+     - The delay report counts the receivers without a pin charge table.
+     - DesignReceivers.CountedInTheReport and CommittedLibrary.LightCaseSinksFollowTheirInputs (none on
+       the committed library).
+   * - Z5
+     - The Liberty reader does not repeat the characterisation's checks of the table: its charge over
+       the swing against the pin capacitance, its index, and a positive slope along the pin (reasoned).
+     - low
+     - Not changed here. The characterisation holds the first two before it writes the table.
+     - None.
+   * - Z6
+     - For sg13g2_buf_8 neither the constant Miller capacitance on the node's side nor the look-ups
+       beyond the table's index were examined (reasoned).
+     - low
+     - Not changed here.
+     - None.
+
+The table itself held. The pin current integrated from (0 V, 1.2 V) to (1.2 V, 0 V) along four paths,
+one of them 10 ns long, gave 15.190 fC to 15.194 fC against 15.1906 fC from the table, so the charge has
+no path dependence at this resolution. Its slopes are positive and smooth over the whole index, and the
+gate leakage (72 pA to 86 pA) adds about 1e-4 fC.

@@ -47,9 +47,11 @@ cell = "sg13g2_buf_8"
 input = "A"
 output = "X"
 
+# 0.4 ns is where a reference step of 20 ps made sg13g2_buf_8's sink slews look 8% to 11% narrow
+# (design review, finding Z1)
 [[net]]
 name = "r1"
-input_slews_ns = [0.01, 0.03, 1.0, 4.0]
+input_slews_ns = [0.01, 0.03, 0.4, 1.0, 4.0]
 
 [net.line]
 resistance_ohm = 1

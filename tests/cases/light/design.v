@@ -1,5 +1,5 @@
 // written by hopdelay cases from tests/cases/light.toml
-module light (in_w1_inv4_0p01, in_w1_inv4_0p03, in_w1_inv4_1, in_w1_inv4_4, in_w1_buf8_0p01, in_w1_buf8_0p03, in_w1_buf8_1, in_w1_buf8_4, in_r2k_inv4_0p01, in_r2k_inv4_0p03, in_r2k_inv4_1, in_r2k_inv4_4, in_r2k_buf8_0p01, in_r2k_buf8_0p03, in_r2k_buf8_1, in_r2k_buf8_4, in_r1_inv4_0p01, in_r1_inv4_0p03, in_r1_inv4_1, in_r1_inv4_4, in_r1_buf8_0p01, in_r1_buf8_0p03, in_r1_buf8_1, in_r1_buf8_4, in_r50_inv4_0p01, in_r50_inv4_0p03, in_r50_inv4_1, in_r50_inv4_4, in_r50_buf8_0p01, in_r50_buf8_0p03, in_r50_buf8_1, in_r50_buf8_4, in_r0_inv4_0p01, in_r0_inv4_0p03, in_r0_inv4_1, in_r0_inv4_4, in_r0_buf8_0p01, in_r0_buf8_0p03, in_r0_buf8_1, in_r0_buf8_4, in_tiny_inv4_0p01, in_tiny_inv4_8, in_tiny_inv4_12, in_tiny_buf8_0p01, in_tiny_buf8_8, in_tiny_buf8_12, in_r1k45_inv4_0p03, in_r1k45_inv4_0p7, in_r1k45_inv4_4, in_r1k45_buf8_0p03, in_r1k45_buf8_0p7, in_r1k45_buf8_4, in_w1wire_inv4_0p01, in_w1wire_inv4_0p03, in_w1wire_inv4_1, in_w1wire_inv4_4, in_w1wire_buf8_0p01, in_w1wire_buf8_0p03, in_w1wire_buf8_1, in_w1wire_buf8_4, in_r1wire_inv4_0p01, in_r1wire_inv4_1, in_r1wire_inv4_4, in_r1wire_buf8_0p01, in_r1wire_buf8_1, in_r1wire_buf8_4);
+module light (in_w1_inv4_0p01, in_w1_inv4_0p03, in_w1_inv4_1, in_w1_inv4_4, in_w1_buf8_0p01, in_w1_buf8_0p03, in_w1_buf8_1, in_w1_buf8_4, in_r2k_inv4_0p01, in_r2k_inv4_0p03, in_r2k_inv4_1, in_r2k_inv4_4, in_r2k_buf8_0p01, in_r2k_buf8_0p03, in_r2k_buf8_1, in_r2k_buf8_4, in_r1_inv4_0p01, in_r1_inv4_0p03, in_r1_inv4_0p4, in_r1_inv4_1, in_r1_inv4_4, in_r1_buf8_0p01, in_r1_buf8_0p03, in_r1_buf8_0p4, in_r1_buf8_1, in_r1_buf8_4, in_r50_inv4_0p01, in_r50_inv4_0p03, in_r50_inv4_1, in_r50_inv4_4, in_r50_buf8_0p01, in_r50_buf8_0p03, in_r50_buf8_1, in_r50_buf8_4, in_r0_inv4_0p01, in_r0_inv4_0p03, in_r0_inv4_1, in_r0_inv4_4, in_r0_buf8_0p01, in_r0_buf8_0p03, in_r0_buf8_1, in_r0_buf8_4, in_tiny_inv4_0p01, in_tiny_inv4_8, in_tiny_inv4_12, in_tiny_buf8_0p01, in_tiny_buf8_8, in_tiny_buf8_12, in_r1k45_inv4_0p03, in_r1k45_inv4_0p7, in_r1k45_inv4_4, in_r1k45_buf8_0p03, in_r1k45_buf8_0p7, in_r1k45_buf8_4, in_w1wire_inv4_0p01, in_w1wire_inv4_0p03, in_w1wire_inv4_1, in_w1wire_inv4_4, in_w1wire_buf8_0p01, in_w1wire_buf8_0p03, in_w1wire_buf8_1, in_w1wire_buf8_4, in_r1wire_inv4_0p01, in_r1wire_inv4_1, in_r1wire_inv4_4, in_r1wire_buf8_0p01, in_r1wire_buf8_1, in_r1wire_buf8_4);
   input in_w1_inv4_0p01;
   input in_w1_inv4_0p03;
   input in_w1_inv4_1;
@@ -18,10 +18,12 @@ module light (in_w1_inv4_0p01, in_w1_inv4_0p03, in_w1_inv4_1, in_w1_inv4_4, in_w
   input in_r2k_buf8_4;
   input in_r1_inv4_0p01;
   input in_r1_inv4_0p03;
+  input in_r1_inv4_0p4;
   input in_r1_inv4_1;
   input in_r1_inv4_4;
   input in_r1_buf8_0p01;
   input in_r1_buf8_0p03;
+  input in_r1_buf8_0p4;
   input in_r1_buf8_1;
   input in_r1_buf8_4;
   input in_r50_inv4_0p01;
@@ -118,6 +120,8 @@ module light (in_w1_inv4_0p01, in_w1_inv4_0p03, in_w1_inv4_1, in_w1_inv4_4, in_w
   wire o_r1_inv4_0p01_1;
   wire w_r1_inv4_0p03;
   wire o_r1_inv4_0p03_1;
+  wire w_r1_inv4_0p4;
+  wire o_r1_inv4_0p4_1;
   wire w_r1_inv4_1;
   wire o_r1_inv4_1_1;
   wire w_r1_inv4_4;
@@ -126,6 +130,8 @@ module light (in_w1_inv4_0p01, in_w1_inv4_0p03, in_w1_inv4_1, in_w1_inv4_4, in_w
   wire o_r1_buf8_0p01_1;
   wire w_r1_buf8_0p03;
   wire o_r1_buf8_0p03_1;
+  wire w_r1_buf8_0p4;
+  wire o_r1_buf8_0p4_1;
   wire w_r1_buf8_1;
   wire o_r1_buf8_1_1;
   wire w_r1_buf8_4;
@@ -286,6 +292,8 @@ module light (in_w1_inv4_0p01, in_w1_inv4_0p03, in_w1_inv4_1, in_w1_inv4_4, in_w
   sg13g2_inv_4 r_r1_inv4_0p01_1 (.A(w_r1_inv4_0p01), .Y(o_r1_inv4_0p01_1));
   sg13g2_inv_4 d_r1_inv4_0p03 (.A(in_r1_inv4_0p03), .Y(w_r1_inv4_0p03));
   sg13g2_inv_4 r_r1_inv4_0p03_1 (.A(w_r1_inv4_0p03), .Y(o_r1_inv4_0p03_1));
+  sg13g2_inv_4 d_r1_inv4_0p4 (.A(in_r1_inv4_0p4), .Y(w_r1_inv4_0p4));
+  sg13g2_inv_4 r_r1_inv4_0p4_1 (.A(w_r1_inv4_0p4), .Y(o_r1_inv4_0p4_1));
   sg13g2_inv_4 d_r1_inv4_1 (.A(in_r1_inv4_1), .Y(w_r1_inv4_1));
   sg13g2_inv_4 r_r1_inv4_1_1 (.A(w_r1_inv4_1), .Y(o_r1_inv4_1_1));
   sg13g2_inv_4 d_r1_inv4_4 (.A(in_r1_inv4_4), .Y(w_r1_inv4_4));
@@ -294,6 +302,8 @@ module light (in_w1_inv4_0p01, in_w1_inv4_0p03, in_w1_inv4_1, in_w1_inv4_4, in_w
   sg13g2_buf_8 r_r1_buf8_0p01_1 (.A(w_r1_buf8_0p01), .X(o_r1_buf8_0p01_1));
   sg13g2_buf_8 d_r1_buf8_0p03 (.A(in_r1_buf8_0p03), .X(w_r1_buf8_0p03));
   sg13g2_buf_8 r_r1_buf8_0p03_1 (.A(w_r1_buf8_0p03), .X(o_r1_buf8_0p03_1));
+  sg13g2_buf_8 d_r1_buf8_0p4 (.A(in_r1_buf8_0p4), .X(w_r1_buf8_0p4));
+  sg13g2_buf_8 r_r1_buf8_0p4_1 (.A(w_r1_buf8_0p4), .X(o_r1_buf8_0p4_1));
   sg13g2_buf_8 d_r1_buf8_1 (.A(in_r1_buf8_1), .X(w_r1_buf8_1));
   sg13g2_buf_8 r_r1_buf8_1_1 (.A(w_r1_buf8_1), .X(o_r1_buf8_1_1));
   sg13g2_buf_8 d_r1_buf8_4 (.A(in_r1_buf8_4), .X(w_r1_buf8_4));
