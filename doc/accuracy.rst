@@ -6,30 +6,30 @@ Every figure below names the run that made it. Errors are 100 (HopDelay - ngspic
 Bench r1
 --------
 
-Bench r1 runs every driver cell on line2k, line100, short and light. Since commit 6a1e048 every sink is loaded in the transient by its receiver's first stage (doc/method.rst, Receivers), and since commit 0ada9ac every Miller and node capacitance is taken at the stage's switching bias (doc/characterization.rst). Since commit 7ed26e0 a one-stage receiver's node drives the pi model of its output net. The figures below come from ``make lib cases delay reference compare`` at commit abf6f6f on this machine (eight cores), whose library equals liberty/hopdelay_typ.lib. Each entry is the signed worst error of its case, cell and output edge, over every input slew and tap. ``make signoff`` at the same commit ended in SIGNOFF PASS.
+Bench r1 runs every driver cell on line2k, line100, short and light. Every sink is loaded in the transient by its receiver's first stage (doc/method.rst, Receivers), whose pin takes its current from the stage's pin charge table since commit 7cfbc8e. Every Miller and node capacitance is taken at the stage's switching bias (doc/characterization.rst), every DC table lies on the 53 by 37 index since commit 68c4aeb, and a lumped net is simulated as one node since commit 897a4c9. The reference's time step also follows the driver's fastest output edge since commit ee751cc (Reference time step below). The figures below come from ``make delay reference compare JOBS=4`` at commit 6e80a14 on this machine (eight cores), with build/lib/typ/hopdelay_typ.lib from ``make lib`` equal to liberty/hopdelay_typ.lib. Each entry is the signed worst error of its case, cell and output edge, over every input slew and tap.
 
 =======  ==============  =====  ===========  =========  ======  ============
 case     cell            edge   stage delay  sink slew  iopath  interconnect
 =======  ==============  =====  ===========  =========  ======  ============
-line2k   sg13g2_inv_4    fall   +0.08        +0.33      +2.41   +1.11
-line2k   sg13g2_inv_4    rise   -0.05        +0.13      -9.02   +5.49
-line2k   sg13g2_buf_8    fall   +0.45        +0.20      +31.79  -9.28
-line2k   sg13g2_buf_8    rise   +0.31        +0.19      +23.50  -6.92
-line100  sg13g2_inv_4    fall   -0.11        +0.09      -0.47   +10.54
-line100  sg13g2_inv_4    rise   -0.11        +0.08      -0.28   +6.54
-line100  sg13g2_buf_8    fall   +0.14        +0.11      -1.72   +21.65
-line100  sg13g2_buf_8    rise   +0.12        +0.09      -1.01   +14.74
-short    sg13g2_inv_4    fall   -0.60        -0.10      -1.25   +14.40
-short    sg13g2_inv_4    rise   -0.48        +0.11      -1.26   +14.33
-short    sg13g2_buf_8    fall   +0.88        +0.24      -2.87   +26.17
-short    sg13g2_buf_8    rise   +0.86        +0.19      -2.04   +23.17
-light    sg13g2_inv_4    fall   -2.41        -2.30      +30.63  +88.32
-light    sg13g2_inv_4    rise   -3.07        -2.91      +33.78  +93.93
-light    sg13g2_buf_8    fall   -1.15        -3.25      +10.66  +43.00
-light    sg13g2_buf_8    rise   -1.13        -4.46      +13.74  +50.88
+line2k   sg13g2_inv_4    fall   -0.02        +0.07      +2.41   -1.11
+line2k   sg13g2_inv_4    rise   +0.01        +0.05      -9.02   +5.56
+line2k   sg13g2_buf_8    fall   +0.33        +0.06      +31.79  -9.47
+line2k   sg13g2_buf_8    rise   +0.29        +0.05      +23.50  -6.96
+line100  sg13g2_inv_4    fall   -0.12        +0.06      -0.47   +10.20
+line100  sg13g2_inv_4    rise   -0.10        +0.07      -0.28   +6.81
+line100  sg13g2_buf_8    fall   +0.13        +0.06      -1.72   +21.47
+line100  sg13g2_buf_8    rise   +0.12        +0.06      -1.01   +14.76
+short    sg13g2_inv_4    fall   -0.66        +0.17      -1.26   +14.56
+short    sg13g2_inv_4    rise   -0.40        +0.05      -1.27   +16.23
+short    sg13g2_buf_8    fall   +1.01        +0.62      -2.87   +26.76
+short    sg13g2_buf_8    rise   +0.98        +0.18      -2.04   +23.39
+light    sg13g2_inv_4    fall   -2.96        +1.26      +30.63  +89.59
+light    sg13g2_inv_4    rise   -2.69        -3.09      +33.78  +101.25
+light    sg13g2_buf_8    fall   -1.61        +2.95      +10.66  +44.09
+light    sg13g2_buf_8    rise   +1.18        -2.34      +13.74  +53.14
 =======  ==============  =====  ===========  =========  ======  ============
 
-In that signoff run the spec rows read 3.0675 (r1_inv_4_stage_delay), 2.9125 (r1_inv_4_sink_slew), 1.1545 (r1_buf_8_stage_delay), 4.4576 (r1_buf_8_sink_slew), 0.0011 (r1_inv_4_ceff) and 0.0009 (r1_buf_8_ceff), all against a gate of 5. At commit 8616b58, before w1wire and r1wire, they read 2.57, 2.2985, 1.1545, 4.4576, 0.0011 and 0.0009. The largest sink slew error is sg13g2_buf_8 rising on light's r1 net (1 Ohm, 0.01 pF) at a 1 ns input, 55.5 ps against 58.1 ps. The stage delays of sg13g2_inv_4 on light lie 1 ps or so early throughout, -2.0% to -3.1% of the 40 ps floor.
+``hopdelay compare --cells`` over the four cases of that run gave 2.9575 (sg13g2_inv_4 stage delay), 3.0850 (sg13g2_inv_4 sink slew), 1.6098 (sg13g2_buf_8 stage delay) and 2.9515 (sg13g2_buf_8 sink slew), all against a gate of 5. Before the reference's step followed the output edge, the same figures at commit ba1ba30 were 2.9575, 3.0850, 1.3227 and 4.9069, and at commit abf6f6f 3.0675, 2.9125, 1.1545 and 4.4576. sg13g2_buf_8's worst sink slew then lay on light's r1 net at a 1 ns input, 55.2 ps against 58.1 ps, and against a converged reference it is +0.39%. The stage delays of sg13g2_inv_4 on light lie 1 ps to 1.2 ps early at fast inputs, up to -2.96% of the 40 ps floor.
 
 The two changes were also run one at a time, each on this machine with ``make delay reference compare`` or the same commands on scratch copies of light's first four nets. Each entry is the worst magnitude over the three lines, then over those four light nets.
 
@@ -99,7 +99,7 @@ signoff's own checks passed in both runs: liberty, logic, arcs (24 items), refer
 Light case
 ----------
 
-The light case (tests/cases/light.toml) holds seven light resistive nets. Among them is the W1 net of the design review (doc/design_review.rst), 10 kOhm and 0.1 pF with a tap at 1/20. Every net is driven by sg13g2_inv_4 and by sg13g2_buf_8 at input slews of 0.01, 0.03, 1 and 4 ns (r1k45 at 0.03, 0.7 and 4 ns, r1wire at 0.01, 1 and 4 ns), with a receiver of the driver's own cell and 10 fF load at each tap. In w1wire and r1wire, copies of w1 and r1, every receiver drives its load through a wire of 10 kOhm and 0.1 pF in 20 segments (finding X2 of doc/design_review.rst). r1k45 stands for a net of 1.45 kOhm and 0.2 pF among the 50 nets that the method had not seen, on which sg13g2_buf_8's sink slew missed by -6.4% at a 0.7 ns input while receivers were fixed capacitances. Its taps are this case's own choice.
+The light case (tests/cases/light.toml) holds nine light nets. Among them is the W1 net of the design review (doc/design_review.rst), 10 kOhm and 0.1 pF with a tap at 1/20. Every net is driven by sg13g2_inv_4 and by sg13g2_buf_8 at input slews of 0.01, 0.03, 1 and 4 ns (r1 at 0.4 ns as well, tiny at 0.01, 8 and 12 ns, r1k45 at 0.03, 0.7 and 4 ns, r1wire at 0.01, 1 and 4 ns), with a receiver of the driver's own cell and 10 fF load at each tap. r0 and tiny have no resistance, so they are lumped at every slew and simulated as one node (design review, findings Y1 and Y5). In w1wire and r1wire, copies of w1 and r1, every receiver drives its load through a wire of 10 kOhm and 0.1 pF in 20 segments (finding X2 of doc/design_review.rst). r1k45 stands for a net of 1.45 kOhm and 0.2 pF among the 50 nets that the method had not seen, on which sg13g2_buf_8's sink slew missed by -6.4% at a 0.7 ns input while receivers were fixed capacitances. Its taps are this case's own choice. r50 was named lumped before commit 6e80a14, although it is not lumped.
 
 ======  =========  ========  ========  ============
 net     R          C         segments  taps
@@ -107,48 +107,58 @@ net     R          C         segments  taps
 w1      10 kOhm    0.1 pF    40        1/20, 1
 r2k     2 kOhm     0.05 pF   20        1/20, 1
 r1      1 Ohm      0.01 pF   4         1
-lumped  50 Ohm     0.02 pF   4         1
+r50     50 Ohm     0.02 pF   4         1
+r0      none       0.05 pF   1         1
+tiny    none       0.001 pF  1         1
 r1k45   1.45 kOhm  0.2 pF    20        1/20, 1/4, 1
 w1wire  10 kOhm    0.1 pF    40        1/20, 1
 r1wire  1 Ohm      0.01 pF   4         1
 ======  =========  ========  ========  ============
 
-The figures below come from ``make lib cases delay reference compare`` at commit 8616b58, with receivers in the transient and the capacitances at the switching bias, and for w1wire and r1wire from the same commands at commit abf6f6f, where each one-stage receiver's node drives the pi model of its output net. The first five nets' figures did not change between the two commits. Each entry is the signed worst error of the net, cell and output edge over its input slews and taps, and the entries of w1wire and r1wire are followed in parentheses by those of commit 3654ae0, which lumped the wire at the receiver's node.
+The figures below come from the run of the Bench r1 table above (commit 6e80a14). Each entry is the signed worst error of the net, cell and output edge over its input slews and taps.
 
 ======  ==============  =====  ===========  =========
 net     cell            edge   stage delay  sink slew
 ======  ==============  =====  ===========  =========
-w1      sg13g2_inv_4    fall   -2.11        -2.30
-w1      sg13g2_inv_4    rise   -2.57        -1.59
-w1      sg13g2_buf_8    fall   -0.88        -1.29
-w1      sg13g2_buf_8    rise   -1.13        -2.22
-r2k     sg13g2_inv_4    fall   -2.16        -1.75
-r2k     sg13g2_inv_4    rise   -2.52        -1.37
-r2k     sg13g2_buf_8    fall   -0.69        +1.36
-r2k     sg13g2_buf_8    rise   -0.95        -2.74
-r1      sg13g2_inv_4    fall   -2.20        +0.85
-r1      sg13g2_inv_4    rise   -2.03        -0.32
-r1      sg13g2_buf_8    fall   -1.15        -3.25
-r1      sg13g2_buf_8    rise   -0.91        -4.46
-lumped  sg13g2_inv_4    fall   -2.41        +0.75
-lumped  sg13g2_inv_4    rise   -2.31        -0.24
-lumped  sg13g2_buf_8    fall   -0.98        +1.78
-lumped  sg13g2_buf_8    rise   -0.89        -1.67
-r1k45   sg13g2_inv_4    fall   -0.94        -0.49
-r1k45   sg13g2_inv_4    rise   -1.17        -0.36
-r1k45   sg13g2_buf_8    fall   +0.75        +2.26
-r1k45   sg13g2_buf_8    rise   +1.02        +0.73
-w1wire  sg13g2_inv_4    fall   -2.36        +0.82 (-11.75)
-w1wire  sg13g2_inv_4    rise   -3.07        +2.12 (-10.55)
-w1wire  sg13g2_buf_8    fall   -0.88        -1.27
-w1wire  sg13g2_buf_8    rise   -1.13        -2.21
-r1wire  sg13g2_inv_4    fall   -2.18        -0.69 (-5.79)
-r1wire  sg13g2_inv_4    rise   -2.11        -2.91 (-7.36)
-r1wire  sg13g2_buf_8    fall   -1.15        -3.25
-r1wire  sg13g2_buf_8    rise   -0.91        -4.45
+w1      sg13g2_inv_4    fall   -2.64        -0.40
+w1      sg13g2_inv_4    rise   -2.16        -1.20
+w1      sg13g2_buf_8    fall   -0.99        +1.23
+w1      sg13g2_buf_8    rise   -1.01        -1.51
+r2k     sg13g2_inv_4    fall   -2.67        -0.41
+r2k     sg13g2_inv_4    rise   -2.13        -0.89
+r2k     sg13g2_buf_8    fall   -0.78        +2.36
+r2k     sg13g2_buf_8    rise   +1.03        -2.34
+r1      sg13g2_inv_4    fall   -2.81        +1.26
+r1      sg13g2_inv_4    rise   -2.09        -0.43
+r1      sg13g2_buf_8    fall   -1.32        +2.57
+r1      sg13g2_buf_8    rise   +0.92        +0.92
+r50     sg13g2_inv_4    fall   -2.96        +0.72
+r50     sg13g2_inv_4    rise   -2.27        -0.41
+r50     sg13g2_buf_8    fall   -1.11        +2.20
+r50     sg13g2_buf_8    rise   +0.95        +0.67
+r0      sg13g2_inv_4    fall   -2.94        +0.50
+r0      sg13g2_inv_4    rise   -1.96        -0.22
+r0      sg13g2_buf_8    fall   -0.76        +2.95
+r0      sg13g2_buf_8    rise   +1.09        +1.07
+tiny    sg13g2_inv_4    fall   -2.50        +0.32
+tiny    sg13g2_inv_4    rise   -1.76        -0.48
+tiny    sg13g2_buf_8    fall   -1.61        +1.96
+tiny    sg13g2_buf_8    rise   -0.91        +0.79
+r1k45   sg13g2_inv_4    fall   -1.40        -0.19
+r1k45   sg13g2_inv_4    rise   -0.88        -0.19
+r1k45   sg13g2_buf_8    fall   +0.95        +2.53
+r1k45   sg13g2_buf_8    rise   +1.18        +0.79
+w1wire  sg13g2_inv_4    fall   -2.90        +0.76
+w1wire  sg13g2_inv_4    rise   -2.69        +2.23
+w1wire  sg13g2_buf_8    fall   -0.99        +1.27
+w1wire  sg13g2_buf_8    rise   -1.01        -1.43
+r1wire  sg13g2_inv_4    fall   -2.76        -1.23
+r1wire  sg13g2_inv_4    rise   -2.10        -3.09
+r1wire  sg13g2_buf_8    fall   -1.32        +1.90
+r1wire  sg13g2_buf_8    rise   +0.92        -0.44
 ======  ==============  =====  ===========  =========
 
-Every figure is within 5%. W1's 1/20 tap, the review's case, now lies within -2.6% in stage delay and -2.3% in sink slew for sg13g2_inv_4. The wire behind a one-stage receiver moves sg13g2_inv_4's figures by up to 11% when it is lumped, and the pi model of the receiver's output net brings them within 3.1%. sg13g2_buf_8's receivers are not loaded by their output net, because their first stage drives an inner node, and their figures moved by at most 0.02 with the wire.
+Every figure is within 5%. The stage delays of sg13g2_inv_4 lie early on every net, by 1 ps to 1.2 ps at the fast inputs, which is the driver's chain (Receiver pin charge below). The wire behind a one-stage receiver moves sg13g2_inv_4's figures by up to 11% when it is lumped (commit 3654ae0), and the pi model of the receiver's output net brings them within 3.1%. sg13g2_buf_8's receivers are not loaded by their output net, because their first stage drives an inner node.
 
 Before the two changes, ``make cases delay reference compare CASES="line2k line100 short light" JOBS=3`` at commit dc99f45, with build/lib/typ/hopdelay_typ.lib from ``make lib`` equal to liberty/hopdelay_typ.lib and every sink loaded by its receiver pin's fixed Liberty capacitance, gave the figures below on the first four nets. Each entry is the signed worst error of the net, cell and output edge over the four input slews and the net's taps, and the point of that worst follows in parentheses (input slew in ns, tap, HopDelay against ngspice in ps).
 
@@ -173,7 +183,7 @@ lumped  sg13g2_buf_8    fall   -0.84 (4, 1, 391.0 / 394.3)           +3.93 (0.01
 lumped  sg13g2_buf_8    rise   +0.70 (4, 1, 444.4 / 441.3)           +4.50 (4, 1, 129.1 / 123.5)
 ======  ==============  =====  ====================================  ====================================
 
-Against the 5% gate, sg13g2_inv_4 misses in stage delay on every net except lumped falling, and in sink slew on every net. sg13g2_buf_8 stays within 5% in stage delay everywhere and misses in sink slew on w1 rising and on both edges of r2k. The worst of the case lie at w1's 1/20 tap with sg13g2_inv_4, +7.83% in stage delay and -18.22% in sink slew. The three lines kept the figures of the Bench r1 table above. benches/r1.sh, run by hand at commit 06096e2 with the kit's typical header and cell netlists in place of signoff's, printed stage delay and sink slew figures of 7.8250 and 18.2206 for sg13g2_inv_4 and 3.1371 and 9.1093 for sg13g2_buf_8, so the r1 stage delay and sink slew rows would have failed their gate of 5 on light, except r1_buf_8_stage_delay. On r1k45, ``hopdelay delay`` of commit 083336c with its library gave +3.88 and -4.11 (sg13g2_inv_4 falling), +3.66 and -3.41 (rising), +1.10 and -3.51 (sg13g2_buf_8 falling) and +1.20 and -4.93 (rising), against a scratch reference of the same net from ``hopdelay reference`` of commit 6a1e048.
+Against the 5% gate, sg13g2_inv_4 misses in stage delay on every net except lumped falling, and in sink slew on every net. sg13g2_buf_8 stays within 5% in stage delay everywhere and misses in sink slew on w1 rising and on both edges of r2k. The worst of the case lie at w1's 1/20 tap with sg13g2_inv_4, +7.83% in stage delay and -18.22% in sink slew. The three lines kept their figures of that time. benches/r1.sh, run by hand at commit 06096e2 with the kit's typical header and cell netlists in place of signoff's, printed stage delay and sink slew figures of 7.8250 and 18.2206 for sg13g2_inv_4 and 3.1371 and 9.1093 for sg13g2_buf_8, so the r1 stage delay and sink slew rows would have failed their gate of 5 on light, except r1_buf_8_stage_delay. On r1k45, ``hopdelay delay`` of commit 083336c with its library gave +3.88 and -4.11 (sg13g2_inv_4 falling), +3.66 and -3.41 (rising), +1.10 and -3.51 (sg13g2_buf_8 falling) and +1.20 and -4.93 (rising), against a scratch reference of the same net from ``hopdelay reference`` of commit 6a1e048.
 
 ``hopdelay reference`` ran the eight sessions of the first four nets of light in 28.9 s with three workers, and all 14 sessions of the seven nets in 48.7 s at commit 3654ae0. Called with one worker and one cell, as bench r1 calls it, it took 27.1 s for sg13g2_inv_4 and 39.8 s for sg13g2_buf_8 from an empty cache. The reference's time step was checked on w1 with sg13g2_inv_4 alone. Its deck from ``hopdelay reference`` at commit 0b5548b was run again in ngspice with the print step halved and every maximum step divided by four, and no crossing or slew moved by more than 1.32 ps (0.49%, the 1/20 tap's slew at a 1 ns input). The 0.01 and 0.03 ns points moved by at most 0.04 ps. benches/ceff_check.py, called as bench r1 calls it on light alone, gave a ceff_delay_error_pct of 0.0011 (sg13g2_inv_4) and 0.0009 (sg13g2_buf_8).
 
