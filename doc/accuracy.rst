@@ -80,17 +80,23 @@ sg13g2_buf_8    0.1801       1.1251       0.5682       1.0715
 
 The largest change is sg13g2_buf_8 on short, whose stage delay went from -0.18 to +1.12 (fall) and from +0.09 to +1.13 (rise) and whose sink slew went from -0.57 to -1.07 (rise). On line2k its stage delay went to +0.54 and +0.43. IOPATH did not move, and sg13g2_buf_8's ungated INTERCONNECT figure went from 20.21 to 28.28 (short).
 
-In the signoff runs of commits 8616b58 and abf6f6f the faults were caught as follows, with the same values in both. With the chain driving the pin from the input's start, the Ceff faults move no sink, so they are caught by the second Ceff, and drive_weak, which scales every stage's DC current by 0.85, is caught by the stage delay row. The patch scales the receivers' first stages too, because they share the driver's current tables. The values of the run of commit 7cfc185 follow in parentheses.
+In the signoff run of ``make signoff`` at commit dec8767 (SIGNOFF PASS, spec 110 s, faults 55 s) the faults were caught as follows. With the chain driving the pin from the input's start, the Ceff faults move no sink, so they are caught by the second Ceff, and drive_weak, which scales every stage's DC current by 0.85, is caught by the stage delay row. The patch scales the receivers' first stages too, because they share the driver's current tables. pin_charge_dropped leaves every receiver in the capacitor form and is caught by light's tiny net at 12 ns. The last three are caught by one unit test each, which the fault's command runs in signoff's copy. The values of the runs of commits 8616b58 and abf6f6f follow in parentheses.
 
-==================  =======================  ==================
-fault               row                      value
-==================  =======================  ==================
-pi_swap             r1_inv_4_ceff            264.29 (264.29)
-ceff_total          r1_inv_4_ceff            280.50 (280.50)
-pi_swap_ceff        r1_buf_8_ceff            247.33 (247.33)
-ceff_total_ceff     r1_buf_8_ceff            268.58 (268.58)
-drive_weak          r1_inv_4_stage_delay     23.73 (18.17)
-==================  =======================  ==================
+==================  ==================================================  ==================
+fault               row or test                                         value
+==================  ==================================================  ==================
+pi_swap             r1_inv_4_ceff                                       264.29 (264.29)
+ceff_total          r1_inv_4_ceff                                       280.50 (280.50)
+pi_swap_ceff        r1_buf_8_ceff                                       247.33 (247.33)
+ceff_total_ceff     r1_buf_8_ceff                                       268.58 (268.58)
+drive_weak          r1_inv_4_stage_delay                                24.11 (23.73)
+pin_charge_dropped  r1_inv_4_stage_delay                                5.38
+node_miller_edge    Capacitance.NodeLosesTheNextStagesMillerOfThe...    fails
+inner_miller        Transient.TwoStageChainWithMillerOnTheLastStage     fails
+ceff_clamp_max      Transient.FirstCeffPassInsideBothTablesInEither...  fails
+==================  ==================================================  ==================
+
+The two shortened names are Capacitance.NodeLosesTheNextStagesMillerOfTheOppositeEdge and Transient.FirstCeffPassInsideBothTablesInEitherOrder. In that run the spec rows read 2.9575 (r1_inv_4_stage_delay), 3.0850 (r1_inv_4_sink_slew), 1.6098 (r1_buf_8_stage_delay), 2.9515 (r1_buf_8_sink_slew), 0.0011 (r1_inv_4_ceff) and 0.0009 (r1_buf_8_ceff), and the kit median 7.54%.
 
 The user requires each Ceff fault to shift a sink delay beyond its tolerance, which neither does under this driver. That stands in signoff/pending (roadmap:faults:ceff_sink_delay) until the linear driver's sink delays on line2k are gated.
 
