@@ -504,3 +504,5 @@ The fault builds go through ccache since commit 7b8c9f8. On commit 2be1556, befo
 In the CI run of commit 7cfc185 on two cores (``taskset -c 0,1``, clean clone, empty HOME), with the per-arc grids of 120 and 88 points, the typical library took 16 s (208 points, the stage sessions 2.5 s of it), the reference 11 s, signoff 28 s and the whole of ``.ci/run`` 306 s. The main build through the empty cache took 172 s and ctest 75 s. doc/characterization.rst gives the budget that these figures project.
 
 In the CI run of commit 03e4400 on two cores under the same conditions, with the light case in bench r1 and the stage capacitances taken in two sessions, the typical library took 25 s, the reference on the four cases 93 s (light's 14 sessions most of it), signoff 271 s (spec 135 s, faults 133 s, side by side) and the whole of ``.ci/run`` 821 s. The main build through the empty cache took 282 s and ctest 122 s (298 tests). Bench r1 runs light's sessions with one worker for each cell, and every fault runs its bench again, which is where signoff's time went.
+
+In the CI run of commit 64580cc on two cores under the same conditions, with the nine nets of light, the pin charge sessions and the reference's step on the output edge, ``.ci/run`` took 749 s on a clean clone with an empty HOME. The main build through the empty cache took 243 s, ctest 145 s (335 tests), the typical library 28 s, the reference on the four cases 115 s and signoff 213 s (spec 126 s, faults 84 s, side by side), and it ended in SIGNOFF PASS.
