@@ -14,7 +14,7 @@ TOOK = echo "$(1) took $$(( $$(date +%s) - start )) s"
 # find the cache that the main build filled
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
 
-.PHONY: deps build test lib grids cases delay reference compare run read-all signoff check
+.PHONY: deps build test lib grids cases delay reference compare run read-all yosys signoff check
 
 deps:
 	@start=$$(date +%s); missing=""; \
@@ -86,6 +86,11 @@ read-all:
 	sta -no_init -exit sta/read_all.tcl && \
 	HOP_LIBERTY=committed sta -no_init -exit sta/read_all.tcl && \
 	$(call TOOK,read-all)
+
+yosys:
+	@start=$$(date +%s); \
+	bash yosys/map.sh && \
+	$(call TOOK,yosys)
 
 signoff:
 	@echo "signoff started at $$($(STAMP))"
