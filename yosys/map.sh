@@ -9,6 +9,11 @@ if [ ${#libs[@]} -eq 0 ]; then
   echo "FAIL no Liberty file under build/lib"
   exit 1
 fi
+kit_lib=${PDK_ROOT:-}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+if [ ! -f "$kit_lib" ]; then
+  echo "FAIL the kit's Liberty $kit_lib is missing (is PDK_ROOT set?)"
+  exit 1
+fi
 if ! command -v yosys >/dev/null; then
   echo "FAIL yosys is not on PATH"
   exit 1
@@ -21,6 +26,7 @@ for lib in "${libs[@]}"; do
   rm -rf "$run"
   mkdir -p "$run"
   cp "$here/fanout.v" "$run/"
+  ln -s "$kit_lib" "$run/functions.lib"
 
   # ABC refuses a library with fewer than three cell classes, so a 2-input placeholder is appended to a
   # copy of the library. Its area keeps it out of the mapping, and map.ys fails if it appears.

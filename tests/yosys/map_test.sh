@@ -140,12 +140,22 @@ edited "$work/generic_not/yosys/map.ys" '^abc .* %d$'
 expect fail generic_not 'selection is not empty' bash yosys/map.sh
 logged generic_not '\$_NOT_'
 
+# the written library swaps the two functions, so ABC maps with them and the kit's functions disagree
+sed -e '/cell (sg13g2_inv_4)/,/cell (sg13g2_buf_8)/s/function : "!A";/function : "A";/' \
+  -e '/cell (sg13g2_buf_8)/,$s/function : "A";/function : "!A";/' "$lib" | library swapped
+edited "$work/swapped/build/lib/typ/hopdelay_typ.lib" 'function : "!A"'
+expect fail swapped 'proof did fail' bash "$root/yosys/map.sh"
+
 # the equivalence check reads an inverter function other than the one ABC mapped with
 own_copy inequivalent
 sed 's/function : "!A";/function : "A";/' "$lib" >"$work/inequivalent/check.lib"
-sed -i 's|^read_liberty mapping.lib$|read_liberty ../../../../check.lib|' "$work/inequivalent/yosys/map.ys"
+sed -i 's|^read_liberty -ignore_miss_func functions.lib$|read_liberty ../../../../check.lib|' "$work/inequivalent/yosys/map.ys"
 edited "$work/inequivalent/yosys/map.ys" '^read_liberty \.\./'
 expect fail inequivalent 'proof did fail' bash yosys/map.sh
+
+# no kit to take the cells' functions from
+library no_kit <"$lib"
+expect fail no_kit "the kit's Liberty .* is missing" env PDK_ROOT=/nonexistent bash "$root/yosys/map.sh"
 
 # a script that never proves anything
 own_copy no_proof
