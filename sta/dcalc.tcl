@@ -1,0 +1,75 @@
+# run from the project root:
+#   HOP_CASE=short HOP_LIBRARY=kit HOP_CALCULATOR=arnoldi sta -no_init -no_splash -exit sta/dcalc.tcl
+# HOP_LIBRARY is kit or own, and the sinks go to build/sta/CASE.LIBRARY.CALCULATOR.csv
+
+source [file join [file dirname [info script]] sinks.tcl]
+
+foreach name {HOP_CASE HOP_LIBRARY HOP_CALCULATOR} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    fail "$name is not set"
+  }
+}
+set case $::env(HOP_CASE)
+set library $::env(HOP_LIBRARY)
+set calculator $::env(HOP_CALCULATOR)
+
+switch -- $library {
+  kit {
+    if {![info exists ::env(PDK_ROOT)]} {
+      fail "PDK_ROOT is not set"
+    }
+    set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+  }
+  own {
+    set liberty build/lib/typ/hopdelay_typ.lib
+  }
+  default {
+    fail "HOP_LIBRARY is $library, not kit or own"
+  }
+}
+if {[lsearch -exact [sta::delay_calc_names] $calculator] < 0} {
+  fail "OpenSTA has no delay calculator $calculator ([sta::delay_calc_names])"
+}
+
+# a failed run leaves no file behind
+set out build/sta/$case.$library.$calculator.csv
+file delete $out
+
+set dir tests/cases/$case
+need_files [list $liberty $dir/design.v $dir/design.spef $dir/design.sdc]
+
+run_checked $liberty [list read_liberty $liberty]
+run_checked $dir/design.v [list read_verilog $dir/design.v]
+run_checked "$case link" [list link_design $case]
+run_checked $dir/design.spef [list read_spef $dir/design.spef]
+run_checked $dir/design.sdc [list read_sdc $dir/design.sdc]
+run_checked "delay calculator $calculator" [list set_delay_calculator $calculator]
+run_checked "$case timing" {sta::find_timing_cmd 1}
+run_checked "$case sinks" {set rows [sink_rows]}
+if {[llength $rows] == 0} {
+  fail "$case: no sink"
+}
+set unannotated [unannotated_drivers]
+set missing {}
+foreach row $rows {
+  set driver [lindex $row 8]
+  if {[lsearch -exact $unannotated $driver] >= 0 && [lsearch -exact $missing $driver] < 0} {
+    lappend missing $driver
+  }
+}
+if {[llength $missing] > 0} {
+  fail "$case: the parasitics of the nets driven by [join $missing { }] are missing or leave out load pins"
+}
+
+file mkdir build/sta
+set part $out.part
+set stream [open $part w]
+puts $stream "instance,cell,output_edge,input_slew_ps,sink,driver_pin_ps,sink_delay_ps,sink_slew_ps"
+foreach row $rows {
+  lassign $row instance cell edge input_slew sink driver_pin sink_delay sink_slew
+  puts $stream [join [list $instance $cell $edge [ps $input_slew] $sink [ps $driver_pin] [ps $sink_delay] \
+                        [ps $sink_slew]] ,]
+}
+close $stream
+file rename -force $part $out
+puts "$out: [llength $rows] sinks"
