@@ -14,7 +14,7 @@ TOOK = echo "$(1) took $$(( $$(date +%s) - start )) s"
 # find the cache that the main build filled
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
 
-.PHONY: deps build test lib grids cases delay reference compare run read-all signoff check
+.PHONY: deps build test lib grids cases delay reference compare run read-all sta signoff check
 
 deps:
 	@start=$$(date +%s); missing=""; \
@@ -86,6 +86,19 @@ read-all:
 	sta -no_init -exit sta/read_all.tcl && \
 	HOP_LIBERTY=committed sta -no_init -exit sta/read_all.tcl && \
 	$(call TOOK,read-all)
+
+# every delay calculator that OpenSTA lists but lumped_cap and unit, which do not model the wire
+sta:
+	@mkdir -p build/sta
+	@start=$$(date +%s); \
+	names=$$(echo 'puts [sta::delay_calc_names]' | sta -no_init -no_splash -exit) || exit 1; \
+	calculators=$$(printf '%s\n' $$names | grep -vx -e lumped_cap -e unit); \
+	[ -n "$$calculators" ] || { echo "error: OpenSTA lists no delay calculator but lumped_cap and unit"; exit 1; }; \
+	for case in $(CASES); do for library in kit own; do for calculator in $$calculators; do \
+	  HOP_CASE=$$case HOP_LIBRARY=$$library HOP_CALCULATOR=$$calculator sta -no_init -no_splash -exit sta/dcalc.tcl \
+	    || exit 1; \
+	done; done; done; \
+	$(call TOOK,sta)
 
 signoff:
 	@echo "signoff started at $$($(STAMP))"
