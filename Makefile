@@ -14,7 +14,7 @@ TOOK = echo "$(1) took $$(( $$(date +%s) - start )) s"
 # find the cache that the main build filled
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
 
-.PHONY: deps build test lib grids cases delay reference compare run read-all sta signoff check
+.PHONY: deps build test lib grids cases delay reference compare run read-all sta readback signoff check
 
 deps:
 	@start=$$(date +%s); missing=""; \
@@ -99,6 +99,11 @@ sta:
 	    || exit 1; \
 	done; done; done; \
 	$(call TOOK,sta)
+
+readback:
+	@start=$$(date +%s); \
+	for case in $(CASES); do HOP_CASE=$$case sta -no_init -no_splash -exit sta/sdf_readback.tcl || exit 1; done; \
+	$(call TOOK,readback)
 
 signoff:
 	@echo "signoff started at $$($(STAMP))"
