@@ -87,9 +87,9 @@ read-all:
 	HOP_LIBERTY=committed sta -no_init -exit sta/read_all.tcl && \
 	$(call TOOK,read-all)
 
-# every delay calculator that OpenSTA lists but lumped_cap and unit, which do not model the wire
+# every delay calculator that OpenSTA lists but lumped_cap and unit, which give no wire delay
 sta:
-	@mkdir -p build/sta
+	@rm -rf build/sta && mkdir -p build/sta
 	@start=$$(date +%s); \
 	names=$$(echo 'puts [sta::delay_calc_names]' | sta -no_init -no_splash -exit) || exit 1; \
 	calculators=$$(printf '%s\n' $$names | grep -vx -e lumped_cap -e unit); \
