@@ -49,16 +49,31 @@ run_checked "$case sinks" {set rows [sink_rows]}
 if {[llength $rows] == 0} {
   fail "$case: no sink"
 }
+# OpenSTA leaves the load pins of a net without resistors out of its parasitics, with their capacitance.
+# Its figures on such nets are written as it gives them and the nets are named; any other net whose
+# parasitics are missing or leave out a load pin fails.
 set unannotated [unannotated_drivers]
+set resistorless [resistorless_nets $dir/design.spef]
 set missing {}
+set lumped {}
 foreach row $rows {
   set driver [lindex $row 8]
-  if {[lsearch -exact $unannotated $driver] >= 0 && [lsearch -exact $missing $driver] < 0} {
+  if {[lsearch -exact $unannotated $driver] < 0} continue
+  set net [get_full_name [[get_pins $driver] net]]
+  if {[lsearch -exact $resistorless $net] >= 0} {
+    if {[lsearch -exact $lumped $net] < 0} {
+      lappend lumped $net
+    }
+  } elseif {[lsearch -exact $missing $driver] < 0} {
     lappend missing $driver
   }
 }
 if {[llength $missing] > 0} {
   fail "$case: the parasitics of the nets driven by [join $missing { }] are missing or leave out load pins"
+}
+if {[llength $lumped] > 0} {
+  puts "note: $case $library $calculator: OpenSTA leaves the load pins of [llength $lumped] nets without resistors\
+    out of their parasitics: [join $lumped { }]"
 }
 
 file mkdir build/sta

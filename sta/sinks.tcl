@@ -57,6 +57,51 @@ proc unannotated_drivers {} {
   return $drivers
 }
 
+# nets of a SPEF file that hold no resistor, by their full names
+proc resistorless_nets {spef} {
+  set stream [open $spef r]
+  set names [dict create]
+  set nets {}
+  set net ""
+  set section ""
+  set resistors 0
+  while {[gets $stream line] >= 0} {
+    set fields [regexp -all -inline {\S+} $line]
+    set first [lindex $fields 0]
+    if {$section eq "map" && [regexp {^\*\d+$} $first]} {
+      dict set names $first [lindex $fields 1]
+      continue
+    }
+    switch -glob -- $first {
+      *NAME_MAP { set section map }
+      *D_NET {
+        set net [lindex $fields 1]
+        if {[dict exists $names $net]} {
+          set net [dict get $names $net]
+        }
+        set section ""
+        set resistors 0
+      }
+      *RES { set section res }
+      *CONN - *CAP { set section "" }
+      *END {
+        if {$net ne "" && $resistors == 0} {
+          lappend nets $net
+        }
+        set net ""
+        set section ""
+      }
+      default {
+        if {$section eq "res" && [regexp {^\d+$} $first]} {
+          incr resistors
+        }
+      }
+    }
+  }
+  close $stream
+  return $nets
+}
+
 proc need_files {files} {
   foreach file $files {
     if {![file readable $file]} {

@@ -129,10 +129,16 @@ project warning
 echo "set_input_transition 0.1 [get_ports nosuch]" >>"$work/warning/tests/cases/hand/design.sdc"
 expect fail warning dmp_ceff_elmore "design.sdc"
 
-# without the resistor the receiver's pin has no node, and OpenSTA would drop its capacitance
+# without the resistor the receiver's pin has no node and OpenSTA drops its capacitance, which is written
+# as OpenSTA gives it and named
 project open
 sed -i '/^\*RES$/,/^1 driver:Y receiver:A/d' "$work/open/tests/cases/hand/design.spef"
-expect fail open dmp_ceff_elmore "driver/Y are missing or leave out load pins"
+expect pass open dmp_ceff_elmore "out of their parasitics: mid"
+
+# a net with a resistor that leaves the receiver's pin out fails
+project cut
+sed -i 's/^1 driver:Y receiver:A 0.001$/1 driver:Y mid:1 0.001/' "$work/cut/tests/cases/hand/design.spef"
+expect fail cut dmp_ceff_elmore "driver/Y are missing or leave out load pins"
 
 # a driver with its input left open never switches
 project noarrival
