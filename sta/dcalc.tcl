@@ -1,6 +1,7 @@
 # run from the project root:
 #   HOP_CASE=short HOP_LIBRARY=kit HOP_CALCULATOR=arnoldi sta -no_init -no_splash -exit sta/dcalc.tcl
-# HOP_LIBRARY is kit or own, and the sinks go to build/sta/CASE.LIBRARY.CALCULATOR.csv
+# HOP_LIBRARY is kit or own, and the sinks go to build/sta/CASE.LIBRARY.CALCULATOR.csv; HOP_CASE_DIR,
+# HOP_OWN_LIBRARY and HOP_OUT name another case folder, own library and output folder
 
 source [file join [file dirname [info script]] sinks.tcl]
 
@@ -22,6 +23,9 @@ switch -- $library {
   }
   own {
     set liberty build/lib/typ/hopdelay_typ.lib
+    if {[info exists ::env(HOP_OWN_LIBRARY)] && $::env(HOP_OWN_LIBRARY) ne ""} {
+      set liberty $::env(HOP_OWN_LIBRARY)
+    }
   }
   default {
     fail "HOP_LIBRARY is $library, not kit or own"
@@ -32,10 +36,17 @@ if {[lsearch -exact [sta::delay_calc_names] $calculator] < 0} {
 }
 
 # a failed run leaves no file behind
-set out build/sta/$case.$library.$calculator.csv
+set folder build/sta
+if {[info exists ::env(HOP_OUT)] && $::env(HOP_OUT) ne ""} {
+  set folder $::env(HOP_OUT)
+}
+set out $folder/$case.$library.$calculator.csv
 file delete $out
 
 set dir tests/cases/$case
+if {[info exists ::env(HOP_CASE_DIR)] && $::env(HOP_CASE_DIR) ne ""} {
+  set dir $::env(HOP_CASE_DIR)
+}
 need_files [list $liberty $dir/design.v $dir/design.spef $dir/design.sdc]
 
 run_checked $liberty [list read_liberty $liberty]
@@ -76,7 +87,7 @@ if {[llength $lumped] > 0} {
     out of their parasitics: [join $lumped { }]"
 }
 
-file mkdir build/sta
+file mkdir $folder
 set part $out.part
 set stream [open $part w]
 puts $stream "instance,cell,output_edge,input_slew_ps,sink,driver_pin_ps,sink_delay_ps,sink_slew_ps"
