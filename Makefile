@@ -14,7 +14,7 @@ TOOK = echo "$(1) took $$(( $$(date +%s) - start )) s"
 # find the cache that the main build filled
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
 
-.PHONY: deps build test lib grids cases delay reference compare run read-all signoff check
+.PHONY: deps build test lib grids cases delay reference compare sweep run read-all signoff check
 
 deps:
 	@start=$$(date +%s); missing=""; \
@@ -80,6 +80,28 @@ compare:
 	@start=$$(date +%s); \
 	$(HOP) compare $(foreach case,$(CASES),--hopdelay build/delay/$(case).csv --reference build/reference/$(case).csv) && \
 	$(call TOOK,compare)
+
+# the line2k sweep, run by hand and kept out of CI. Other calculators' per-sink files join the comparison
+# through SWEEP_COLUMNS as --column sweep:NAME=FILE.
+SWEEP := build/sweep
+SWEEP_COLUMNS ?=
+
+sweep: build
+	@[ -f $(LIB) ] || { echo "error: $(LIB) is missing, run make lib"; exit 1; }
+	@echo "sweep started at $$($(STAMP))"
+	@start=$$(date +%s); \
+	python3 benches/sweep_case.py tests/cases/sweep.list --out $(SWEEP)/sweep.toml && \
+	$(HOP) cases $(SWEEP)/sweep.toml --lib $(LIB) && \
+	$(HOP) delay --lib $(LIB) --verilog $(SWEEP)/sweep/design.v --sdc $(SWEEP)/sweep/design.sdc \
+	  --spef $(SWEEP)/sweep/design.spef --sdf $(SWEEP)/delay.sdf --csv $(SWEEP)/delay.csv >$(SWEEP)/delay.log && \
+	$(call TOOK,sweep delay) && \
+	$(HOP) reference --case $(SWEEP)/sweep.toml --lib $(LIB) --corner $(CORNER) --out $(SWEEP)/reference.csv \
+	  --jobs $(JOBS) --work $(SWEEP)/run --cache $(SWEEP)/cache >$(SWEEP)/reference.log && \
+	tail -n 1 $(SWEEP)/reference.log && \
+	$(HOP) compare --hopdelay $(SWEEP)/delay.csv --reference $(SWEEP)/reference.csv --label sweep \
+	  $(SWEEP_COLUMNS) >$(SWEEP)/compare.txt && \
+	sed -n '/^times in ps/,$$p' $(SWEEP)/compare.txt && \
+	$(call TOOK,sweep)
 
 read-all:
 	@start=$$(date +%s); \
