@@ -349,6 +349,82 @@ All 60 net and cell pairs lie within 5% in both figures. The median of the pairs
 
 This draw holds no resistance above 4.7 kOhm (n27), so it did not come near the W1 net's 10 kOhm, and no line whose RC product exceeds 2.5 ns (n16). Its input slews lie between 0.0204 and 3.54 ns, above the light case's 0.01 ns inputs.
 
+line2k sweep
+------------
+
+The sweep runs line2k's line (2 kOhm and 3 pF, taps at 1/4, 1/2, 3/4 and the far end, a receiver of the driver's own cell at each tap) at lengths of 1/4, 1/2 and 1, with the resistance and capacitance scaled by the length. Each length is laid out in 4, 8, 20 and 48 pi segments with receiver loads of 0.01, 0.05 and 0.2 pF, which makes 36 nets. sg13g2_inv_4 (A to Y) and sg13g2_buf_8 (A to X) drive every net at input slews of 0.03, 0.1, 0.3 and 1 ns, so the sweep holds 288 stages, 1152 sinks and 2304 points over both output edges. It is scored against the 5% bound and not gated, and it is not part of ``make check`` or CI.
+
+tests/cases/sweep.list gives one net a line, as its name, its length as a fraction of the line, its segment count and its receiver load in pF. The line, the taps, the input slews and the drivers are given once above the nets. A net is named by its length in percent, its segment count and its load in fF, so l50s20r50 is half the line in 20 segments with 50 fF loads, and l100s20r10 is line2k itself.
+
+``make sweep JOBS=3`` runs the sweep. benches/sweep_case.py writes the list as one case of named nets (build/sweep/sweep.toml), and ``hopdelay cases --lib`` writes design.v, design.spef and design.sdc into build/sweep/sweep and checks every stage against the library's index. ``hopdelay delay`` then writes build/sweep/delay.csv and delay.sdf, ``hopdelay reference --jobs $(JOBS)`` writes build/sweep/reference.csv with its run folders and cache under build/sweep, and ``hopdelay compare`` writes its table to build/sweep/compare.txt and prints the histograms and figures. The Makefile variable SWEEP_COLUMNS is passed on to ``hopdelay compare``, for other calculators' columns as ``--column sweep:NAME=FILE``. Nothing under build/sweep is committed.
+
+The figures below come from ``make sweep JOBS=3`` at commit d4f40a9 on this machine (eight cores, shared with other work), with build/lib/typ/hopdelay_typ.lib equal to liberty/hopdelay_typ.lib. The run took 324 s. The case, its files and ``hopdelay delay`` took 14 s of it and the reference 309.4 s (72 ngspice sessions with three workers, none cached). Every one of the 2304 points lies within 5% in both figures. ``hopdelay compare`` gave a stage_delay_error_pct of 0.7940 and a sink_slew_error_pct of 0.2578, and over all points the mean magnitude of the error is 0.12% in stage delay and 0.05% in sink slew. Each entry below is the signed worst error of the cell and output edge over every net, input slew and tap.
+
+==============  =====  ===========  =========  ======  ============
+cell            edge   stage delay  sink slew  iopath  interconnect
+==============  =====  ===========  =========  ======  ============
+sg13g2_inv_4    fall   -0.33        +0.12      -20.58  +38.20
+sg13g2_inv_4    rise   -0.22        +0.06      -18.85  +31.34
+sg13g2_buf_8    fall   +0.79        -0.26      +38.18  +33.72
+sg13g2_buf_8    rise   +0.70        -0.17      +27.18  +36.02
+==============  =====  ===========  =========  ======  ============
+
+The worst point of each figure is named below by its driver cell, output edge, net, input slew and tap, with the times in ps.
+
+===========  =======  ==============================================  ==================  ==================
+figure       error    point                                           HopDelay, ngspice   driver pin
+===========  =======  ==============================================  ==================  ==================
+stage delay  +0.7940  sg13g2_buf_8 falling on l25s4r200, 1 ns, 1/4    458.275, 454.665    375.307, 371.174
+sink slew    -0.2578  sg13g2_buf_8 falling on l25s8r10, 0.3 ns, 1      415.935, 417.010    261.060, 260.317
+===========  =======  ==============================================  ==================  ==================
+
+The worst stage delay lies at the pin. sg13g2_buf_8's pin crosses 4.13 ps after ngspice's at a 1 ns input, and the sink 3.61 ps after, so the net behind the pin takes 0.52 ps off. At that input the pin is 3.46 to 4.19 ps late on every net of the sweep, and the error is largest at the first taps of the quarter-length lines, whose stage delays are the smallest there (453.5 to 454.7 ps falling). The same point on l25s4r10 and l25s4r50 differs by 0.001 ps, because sg13g2_buf_8's receiver drives an inner node and does not see its load. sg13g2_inv_4's pin is 0.7 to 2.0 ps early at every input slew, as on the light case. The segment count and the receiver load move the sinks, and HopDelay follows both. From 4 to 48 segments ngspice's sink delay moved by up to 23.6 ps and HopDelay's by the same amount within 0.70 ps. From 10 fF to 200 fF of receiver load it moved by up to 18.3 ps (sg13g2_inv_4, whose receiver's Miller capacitance couples the load to the pin) and HopDelay's within 0.43 ps. IOPATH and INTERCONNECT split the stage delay at the pin by convention (Bench r1). IOPATH reaches +38.18% (sg13g2_buf_8 falling on l100s48r10 at 0.03 ns) and INTERCONNECT +38.20% (sg13g2_inv_4 falling on l25s48r200 at 0.03 ns).
+
+As a second run, ``hopdelay reference`` and ``hopdelay delay`` of the same commit on tests/cases/line2k.toml gave rows equal in every field to those of l100s20r10 at its inputs of 0.1 and 1 ns (32 points).
+
+``hopdelay compare`` printed these histograms, each over the 2304 points. Its bars end at 40 marks, so the counts carry the shape.
+
+::
+
+   stage delay error, driver input to sink
+        -0.40 to    -0.20 % | ######################################## 121
+        -0.20 to     0.00 % | ######################################## 1327
+         0.00 to     0.20 % | ######################################## 616
+         0.20 to     0.40 % | ######################################## 112
+         0.40 to     0.60 % | ######################################## 56
+         0.60 to     0.80 % | ######################################## 72
+
+   sink slew error
+        -0.30 to    -0.20 % | ######################                   22
+        -0.20 to    -0.10 % | ######################################## 102
+        -0.10 to     0.00 % | ######################################## 233
+         0.00 to     0.10 % | ######################################## 1854
+         0.10 to     0.20 % | ######################################## 77
+         0.20 to     0.30 % | ################                         16
+
+::
+
+   IOPATH error against the driver pin crossing (not gated)
+       -30.00 to   -20.00 % | ########################                 24
+       -20.00 to   -10.00 % | ######################################## 456
+       -10.00 to     0.00 % | ######################################## 1188
+         0.00 to    10.00 % | ######################################## 276
+        10.00 to    20.00 % | ######################################## 180
+        20.00 to    30.00 % | ######################################## 120
+        30.00 to    40.00 % | ######################################## 60
+
+   INTERCONNECT error against the pin-to-sink time (not gated)
+       -10.00 to    -5.00 % | ######################################## 90
+        -5.00 to     0.00 % | ######################################## 534
+         0.00 to     5.00 % | ######################################## 506
+         5.00 to    10.00 % | ######################################## 168
+        10.00 to    15.00 % | ######################################## 500
+        15.00 to    20.00 % | ######################################## 211
+        20.00 to    25.00 % | ######################################## 124
+        25.00 to    30.00 % | ######################################## 82
+        30.00 to    35.00 % | ######################################## 63
+        35.00 to    40.00 % | ##########################               26
+
 Second Ceff
 -----------
 

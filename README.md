@@ -15,7 +15,7 @@ The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit und
 
 Every C++ compile goes through ccache when it is installed, and `make deps` installs it. The Makefile exports `CCACHE_DIR` as the absolute path of build/ccache, so the fault builds that signoff runs in its copies of the project (under /var/tmp/signoff-*/) share the cache that the main build filled. CMakeLists.txt passes the source tree to ccache as `base_dir`, because each copy lies at another path and its absolute include and source paths would otherwise miss. `signoff run` started outside make needs the same `CCACHE_DIR` to reach that cache. `make check` prints the time of each of its parts as "PART took N s" and ccache's figures after signoff.
 
-Other targets are `make lib` (the typical library into build/lib/typ), `make grids` (places each arc's grid inside the range and point budget of decks/grids/ranges.toml and rewrites the grid files in decks/grids, which are committed), `make test`, `make delay`, `make reference` and `make compare`.
+Other targets are `make lib` (the typical library into build/lib/typ), `make grids` (places each arc's grid inside the range and point budget of decks/grids/ranges.toml and rewrites the grid files in decks/grids, which are committed), `make test`, `make delay`, `make reference` and `make compare`. `make sweep` runs the line2k sweep of lengths, segment counts and receiver loads (Accuracy, line2k sweep) and is not part of `make check`.
 
 ## Commands
 
