@@ -358,7 +358,7 @@ tests/cases/sweep.list gives one net a line, as its name, its length as a fracti
 
 ``make sweep JOBS=3`` runs the sweep. benches/sweep_case.py writes the list as one case of named nets (build/sweep/sweep.toml), and ``hopdelay cases --lib`` writes design.v, design.spef and design.sdc into build/sweep/sweep and checks every stage against the library's index. ``hopdelay delay`` then writes build/sweep/delay.csv and delay.sdf, ``hopdelay reference --jobs $(JOBS)`` writes build/sweep/reference.csv with its run folders and cache under build/sweep, and ``hopdelay compare`` writes its table to build/sweep/compare.txt and prints the histograms and figures. The Makefile variable SWEEP_COLUMNS is passed on to ``hopdelay compare``, for other calculators' columns as ``--column sweep:NAME=FILE``. Nothing under build/sweep is committed.
 
-The figures below come from ``make sweep JOBS=3`` at commit d4f40a9 on this machine (eight cores, shared with other work), with build/lib/typ/hopdelay_typ.lib equal to liberty/hopdelay_typ.lib. The run took 324 s. The case, its files and ``hopdelay delay`` took 14 s of it and the reference 309.4 s (72 ngspice sessions with three workers, none cached). Every one of the 2304 points lies within 5% in both figures. ``hopdelay compare`` gave a stage_delay_error_pct of 0.7940 and a sink_slew_error_pct of 0.2578, and over all points the mean magnitude of the error is 0.12% in stage delay and 0.05% in sink slew. Each entry below is the signed worst error of the cell and output edge over every net, input slew and tap.
+The figures below come from ``make sweep JOBS=3`` at commit d4f40a9 on this machine (eight cores, shared with other work), with build/lib/typ/hopdelay_typ.lib equal to liberty/hopdelay_typ.lib. The run took 324 s. The case, its files and ``hopdelay delay`` took 14 s of it and the reference 309.4 s (72 ngspice sessions with three workers, none cached). ``hopdelay reference`` run again on the same case with an empty cache wrote an identical reference.csv in 344.8 s, with the machine carrying other work. Every one of the 2304 points lies within 5% in both figures. ``hopdelay compare`` gave a stage_delay_error_pct of 0.7940 and a sink_slew_error_pct of 0.2578, and over all points the mean magnitude of the error is 0.12% in stage delay and 0.05% in sink slew. Each entry below is the signed worst error of the cell and output edge over every net, input slew and tap.
 
 ==============  =====  ===========  =========  ======  ============
 cell            edge   stage delay  sink slew  iopath  interconnect
