@@ -7,7 +7,7 @@ import re
 import sys
 from fractions import Fraction
 
-NUMBER = re.compile(r"(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+NUMBER = re.compile(r"([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?")
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9]*")
 PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 SETTINGS = {"name": 1, "line": 2, "taps": None, "slews_ns": None, "driver": 3}
@@ -100,7 +100,7 @@ def parse_list(text, source):
             raise ListError(f"{where}: net name {name} must be a letter followed by letters and digits")
         if name in net_lines:
             raise ListError(f"{where}: net {name} appears twice (first at line {net_lines[name]})")
-        if not segments.isdigit() or int(segments) < 1:
+        if not re.fullmatch("[0-9]+", segments) or int(segments) < 1:
             raise ListError(f"{where}: segments {segments} is not a positive integer")
         net = {"name": name, "length": fraction(length, where), "segments": int(segments),
                "load_pf": number(load, where), "line": number_of_line}
