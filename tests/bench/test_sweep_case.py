@@ -75,7 +75,8 @@ class ParseTest(unittest.TestCase):
 
     def test_garbled_lines_fail(self):
         for garbled in ("a1 1/2 8", "a1 1/2 8 0.01 7", "a1 half 8 0.01", "a1 1/2 8.0 0.01", "a1 1/2 8 -0.01",
-                        "a1 1/0 8 0.01", "a_1 1/2 8 0.01", "1a 1/2 8 0.01", "a1 1/2 8 0.01x", "a1 1/2 8 nan", "a1 1/2 \u00b2 0.01"):
+                        "a1 1/0 8 0.01", "a_1 1/2 8 0.01", "1a 1/2 8 0.01", "a1 1/2 8 0.01x", "a1 1/2 8 nan",
+                        "a1 1/2 \u00b2 0.01"):
             with self.subTest(line=garbled), self.assertRaises(sweep_case.ListError) as raised:
                 parse(garbled + "\n")
             self.assertIn("t.list:6", str(raised.exception))
