@@ -52,6 +52,18 @@ double ceff_for_window(const PiModel& pi, double window) {
   return pi.c1 + pi.c2 * (1 - shielded);
 }
 
+namespace {
+
+// passes on the way may read the tables anywhere, and only the Ceff that the delay is taken at is held
+void check_converged(double ceff, const CeffLimits& limits, const std::string& net, const std::string& arc) {
+  if (ceff > 2 * limits.last_load) {
+    throw Error(fmt::format("net {}, arc {}: Ceff {:.6g} F is beyond twice the tables' last load index {:.6g} F", net,
+                            arc, ceff, limits.last_load));
+  }
+}
+
+}  // namespace
+
 CeffResult iterate_ceff(const PiModel& pi, const EdgeLookup& lookup, double input_time, bool rising,
                         const EdgeLevels& levels, const std::string& net, const std::string& arc,
                         const CeffLimits& limits) {
@@ -59,6 +71,7 @@ CeffResult iterate_ceff(const PiModel& pi, const EdgeLookup& lookup, double inpu
   if (pi.lumped) {
     result.lumped = true;
     result.ceff = pi.total;
+    check_converged(result.ceff, limits, net, arc);
     result.tables = lookup(result.ceff);
     result.estimate = linear_estimate(input_time, result.tables.delay, result.tables.transition, rising, levels);
     return result;
@@ -74,6 +87,7 @@ CeffResult iterate_ceff(const PiModel& pi, const EdgeLookup& lookup, double inpu
     }
 
     if (std::abs(updated - ceff) < limits.tolerance * updated) {
+      check_converged(updated, limits, net, arc);
       result.ceff = updated;
       result.passes = pass;
       result.tables = lookup(updated);

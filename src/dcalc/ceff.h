@@ -59,7 +59,8 @@ struct CeffResult {
 };
 
 // starts at C1 + C2, no higher than the last load index; pass n looks up at the previous value and stops when the change is below the
-// tolerance. Not converging within the passes throws naming net, arc and the last two values.
+// tolerance. Not converging within the passes throws naming net, arc and the last two values, and so
+// does a converged (or lumped) Ceff beyond twice the last load index.
 CeffResult iterate_ceff(const PiModel& pi, const EdgeLookup& lookup, double input_time, bool rising,
                         const EdgeLevels& levels, const std::string& net, const std::string& arc,
                         const CeffLimits& limits = CeffLimits());

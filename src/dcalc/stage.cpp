@@ -73,8 +73,8 @@ EdgeLookup arc_lookup(const TimingArc& arc, bool rising, double input_slew, Look
   return [&delay, &transition, input_slew, &count, last_load, last](double load) mutable {
     if (load == last_load) return last;
     LookupNote note;
-    last.delay = lookup(delay, input_slew, load, &note);
-    last.transition = lookup(transition, input_slew, load, &note);
+    last.delay = lookup(delay, input_slew, load, &note, LoadReach::unlimited);
+    last.transition = lookup(transition, input_slew, load, &note, LoadReach::unlimited);
     last_load = load;
     ++count.lookups;
     if (note.extrapolated) ++count.extrapolated;
@@ -137,6 +137,17 @@ void check_chain(const TimingArc& arc, const StageRequest& request, double suppl
   }
 }
 
+void check_input_slew(const TimingArc& arc, const StageRequest& request, const std::string& net) {
+  const Table2& delay = request.rising ? arc.cell_rise : arc.cell_fall;
+  const Table2& transition = request.rising ? arc.rise_transition : arc.fall_transition;
+  if (delay.index_1.empty() || transition.index_1.empty()) return;
+  double last = std::min(delay.index_1.back(), transition.index_1.back());
+  if (request.input_slew > 2 * last) {
+    throw Error(fmt::format("net {}, arc {}: input slew {:.6g} s is beyond twice the tables' last slew index {:.6g} s",
+                            net, request.arc_name, request.input_slew, last));
+  }
+}
+
 }  // namespace
 
 StageResult time_stage(const RcNet& net, const StageRequest& request, const StageOptions& options,
@@ -149,11 +160,15 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   StageResult result;
   EdgeLookup tables = arc_lookup(arc, request.rising, request.input_slew, count);
   EdgeLevels levels = output_levels(header, request.rising);
+  check_input_slew(arc, request, net.name);
 
+  // the look-up at the total capacitance only sets the lumped threshold and the window's length, so it
+  // may extrapolate past twice the load index (the kit's tables stop well below line2k's 3.05 pF)
   RcTree tree = build_tree(net);
   Moments moments = admittance_moments(tree);
   EdgeTables at_total = tables(moments.y1);
   result.pi = pi_model(moments, at_total.transition, net.name);
+
   CeffLimits limits = options.limits;
   const Table2& delay = request.rising ? arc.cell_rise : arc.cell_fall;
   const Table2& transition = request.rising ? arc.rise_transition : arc.fall_transition;

@@ -72,7 +72,8 @@ struct StageResult {
 };
 
 // the input's threshold crossing is the time origin; a lumped net takes the table figures at its pins only
-// when the driver's arc has no stage models
+// when the driver's arc has no stage models. An input slew or a converged Ceff beyond twice the tables'
+// last index throws naming the net and the arc.
 StageResult time_stage(const RcNet& net, const StageRequest& request, const StageOptions& options,
                        LookupCount& count);
 

@@ -23,9 +23,14 @@ struct LookupNote {
   bool extrapolated = false;
 };
 
+// how far past its last index value the load axis (index_2) of a look-up may reach
+enum class LoadReach { twice, unlimited };
+
 // bilinear inside the grid and linear outside it on either side, which marks the note; a value past
-// twice the last index, or a negative one on an axis that starts at zero or above, throws
-double lookup(const Table2& table, double x1, double x2, LookupNote* note = nullptr);
+// twice the last index (on the load axis only with LoadReach::twice), or a negative one on an axis that
+// starts at zero or above, throws
+double lookup(const Table2& table, double x1, double x2, LookupNote* note = nullptr,
+              LoadReach reach = LoadReach::twice);
 
 // one-axis variant for tables with a single index
 double lookup1(const std::vector<double>& index, const std::vector<double>& values, double x,

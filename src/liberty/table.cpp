@@ -17,11 +17,11 @@ struct Bracket {
   bool outside = false;
 };
 
-Bracket bracket(const std::vector<double>& index, double x, const char* axis) {
+Bracket bracket(const std::vector<double>& index, double x, const char* axis, bool twice = true) {
   if (index.size() < 2) throw Error(fmt::format("table {} has fewer than two index values", axis));
   if (!std::isfinite(x)) throw Error(fmt::format("look-up at a non-finite {} value", axis));
   double last = index.back();
-  if (x > 2 * last) {
+  if (twice && x > 2 * last) {
     throw Error(fmt::format("look-up at {} = {:.6g} is beyond twice the last index value {:.6g}", axis,
                             x, last));
   }
@@ -43,12 +43,13 @@ Bracket bracket(const std::vector<double>& index, double x, const char* axis) {
 }
 
 double bilinear(const std::vector<double>& index_1, const std::vector<double>& index_2,
-                const std::vector<double>& values, double x1, double x2, LookupNote* note) {
+                const std::vector<double>& values, double x1, double x2, LookupNote* note,
+                LoadReach reach = LoadReach::twice) {
   if (values.size() != index_1.size() * index_2.size() || values.empty()) {
     throw Error("table values do not match its index sizes");
   }
   Bracket a = bracket(index_1, x1, "index_1");
-  Bracket b = bracket(index_2, x2, "index_2");
+  Bracket b = bracket(index_2, x2, "index_2", reach == LoadReach::twice);
   if (note) note->extrapolated = note->extrapolated || a.outside || b.outside;
 
   size_t columns = index_2.size();
@@ -63,8 +64,8 @@ double bilinear(const std::vector<double>& index_1, const std::vector<double>& i
 
 }  // namespace
 
-double lookup(const Table2& table, double x1, double x2, LookupNote* note) {
-  return bilinear(table.index_1, table.index_2, table.values, x1, x2, note);
+double lookup(const Table2& table, double x1, double x2, LookupNote* note, LoadReach reach) {
+  return bilinear(table.index_1, table.index_2, table.values, x1, x2, note, reach);
 }
 
 double lookup1(const std::vector<double>& index, const std::vector<double>& values, double x,

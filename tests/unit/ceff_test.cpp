@@ -158,6 +158,47 @@ TEST(Ceff, ChangeJustAboveTheTolerance) {
   EXPECT_EQ(result.passes, 2);
 }
 
+// the hand calculation's Ceff of 1.7357588823 pF against a last load index just above and just below half of it
+TEST(Ceff, ConvergedJustInsideTwiceTheLastLoad) {
+  const double ceff = 1.7357588823428847e-12;
+  EdgeLookup lookup = [](double) { return EdgeTables{0.3e-9, 1.2e-9}; };
+  CeffLimits limits;
+  limits.last_load = 0.5 * ceff * (1 + 1e-4);
+  CeffResult result = iterate_ceff(sample_pi(), lookup, 0, false, kit_levels(), "n", "A->Y", limits);
+  EXPECT_NEAR(result.ceff, ceff, 1e-24);
+}
+
+TEST(Ceff, ConvergedJustPastTwiceTheLastLoadFails) {
+  const double ceff = 1.7357588823428847e-12;
+  EdgeLookup lookup = [](double) { return EdgeTables{0.3e-9, 1.2e-9}; };
+  CeffLimits limits;
+  limits.last_load = 0.5 * ceff * (1 - 1e-4);
+  try {
+    iterate_ceff(sample_pi(), lookup, 0, false, kit_levels(), "line_a", "A->Y fall", limits);
+    FAIL() << "no error";
+  } catch (const Error& e) {
+    std::string message = e.what();
+    EXPECT_NE(message.find("line_a"), std::string::npos) << message;
+    EXPECT_NE(message.find("A->Y fall"), std::string::npos) << message;
+    EXPECT_NE(message.find(fmt::format("{:.6g} F", ceff)), std::string::npos) << message;
+  }
+}
+
+// a pass on the way may look up anywhere: here pass 1 lands at 2.5 times the last load and pass 2 inside
+TEST(Ceff, PassBeyondTwiceTheLastLoadIsAllowed) {
+  std::vector<double> loads;
+  EdgeLookup lookup = [&loads](double load) {
+    loads.push_back(load);
+    return EdgeTables{0.3e-9, loads.size() == 1 ? 100e-9 : 1.2e-9};
+  };
+  CeffLimits limits;
+  limits.last_load = 1.2e-12;
+  CeffResult result = iterate_ceff(sample_pi(), lookup, 0, false, kit_levels(), "n", "A->Y", limits);
+  ASSERT_GE(loads.size(), 2u);
+  EXPECT_GT(loads[1], 2 * limits.last_load);
+  EXPECT_NEAR(result.ceff, 1.7357588823428847e-12, 1e-24);
+}
+
 TEST(Ceff, NotANumberIsAnError) {
   PiModel pi = sample_pi();
   pi.c1 = std::nan("");

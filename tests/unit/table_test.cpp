@@ -92,6 +92,15 @@ TEST(Lookup, JustPastTwiceTheLastIndexFails) {
   EXPECT_THROW(lookup(sample_table(), 2.0, 80.01), Error);
 }
 
+TEST(Lookup, UnlimitedLoadReachExtrapolatesPastTwiceOnTheLoadAxisOnly) {
+  // x2 = 100 on row 2: 29 + (29 - 13) * 60 / 20 = 77
+  LookupNote note;
+  EXPECT_DOUBLE_EQ(lookup(sample_table(), 4.0, 100.0, &note, LoadReach::unlimited), 77.0);
+  EXPECT_TRUE(note.extrapolated);
+  EXPECT_THROW(lookup(sample_table(), 4.0, 100.0), Error);
+  EXPECT_THROW(lookup(sample_table(), 8.001, 20.0, nullptr, LoadReach::unlimited), Error);
+}
+
 TEST(Lookup, GarbledTableFails) {
   Table2 t = sample_table();
   t.values.pop_back();
