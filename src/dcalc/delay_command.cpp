@@ -21,6 +21,7 @@ struct DelayArguments {
   std::string sdf;
   std::string csv;
   std::string report;
+  std::string driver = "two-region";
   std::string handover = "input";
   int max_steps = 20000;
 };
@@ -33,7 +34,11 @@ std::ofstream open_output(const std::string& path) {
 
 void run_delay(const DelayArguments& args) {
   StageOptions options;
+  options.driver = parse_driver(args.driver);
   options.handover = parse_handover(args.handover);
+  if (options.driver == Driver::linear && options.handover != Handover::input) {
+    throw Error("--handover applies to the two-region driver only");
+  }
   if (args.max_steps < 1) throw Error("--max-steps must be at least 1");
   options.max_steps = args.max_steps;
 
@@ -72,6 +77,9 @@ void add_delay_command(CLI::App& app) {
   sub->add_option("--sdf", args->sdf, "SDF to write")->required();
   sub->add_option("--csv", args->csv, "per-sink CSV to write")->required();
   sub->add_option("--report", args->report, "copy of the summary to write");
+  sub->add_option("--driver", args->driver,
+                  "two-region (the arc's stage chain) or linear (the estimate's ramp at Ceff, no current tables)")
+      ->capture_default_str();
   sub->add_option("--handover", args->handover,
                   "start of the stage chain: input, or matched, t50 or t_o after the estimate's ramp")
       ->capture_default_str();

@@ -421,6 +421,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
             request.receiver_error = receiver_error;
             request.arc_name = fmt::format("{}/{} -> {} {}{}", instance.name, related, pin.name,
                                            rising ? "rise" : "fall", cond.empty() ? "" : " when " + arc->when);
+            request.cell = p.cell->name;
             StageResult stage = time_stage(rc, request, options, count);
             ++result.report.arcs_timed;
             timed.insert(*net_name);
@@ -525,7 +526,8 @@ void write_delay_report(const DelayReport& report, const StageOptions& options, 
     for (const auto& name : list) text += (text.empty() ? "" : " ") + name;
     return text.empty() ? std::string("none") : text;
   };
-  out << fmt::format("handover: {}\n", handover_name(options.handover));
+  out << fmt::format("driver: {}\n", driver_name(options.driver));
+  if (options.driver == Driver::two_region) out << fmt::format("handover: {}\n", handover_name(options.handover));
   out << fmt::format("nets timed: {}\n", report.nets_timed);
   out << fmt::format("arcs timed: {}\n", report.arcs_timed);
   out << fmt::format("lumped nets: {} ({})\n", report.lumped_nets.size(), names(report.lumped_nets));

@@ -28,6 +28,20 @@ const char* handover_name(Handover handover) {
   return "?";
 }
 
+Driver parse_driver(const std::string& text) {
+  if (text == "two-region") return Driver::two_region;
+  if (text == "linear") return Driver::linear;
+  throw Error(fmt::format("driver must be two-region or linear, not '{}'", text));
+}
+
+const char* driver_name(Driver driver) {
+  switch (driver) {
+    case Driver::two_region: return "two-region";
+    case Driver::linear: return "linear";
+  }
+  return "?";
+}
+
 double matched_handover(const LinearEstimate& estimate, const EdgeLevels& levels, double ceff, DriverModel driver,
                         const TransientOptions& options, bool& clamped) {
   // the ramp keeps its slope and reaches the anchor level at the trial start
@@ -116,8 +130,9 @@ namespace {
 void check_chain(const TimingArc& arc, const StageRequest& request, double supply, const std::string& net) {
   const auto& stages = arc.stages;
   if (stages.empty()) {
-    throw Error(fmt::format("net {}, arc {}: the arc has no DC current table; characterise the cell with hopdelay "
-                            "characterize", net, request.arc_name));
+    throw Error(fmt::format("net {}, arc {}: cell {} has no DC current tables for the two-region driver; characterise "
+                            "the cell with hopdelay characterize, or time it with --driver linear", net,
+                            request.arc_name, request.cell.empty() ? "?" : request.cell));
   }
   bool inverting = stages.size() % 2 == 1;
   if (inverting != (input_rises(arc, request.rising) != request.rising)) {
@@ -156,6 +171,7 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   const TimingArc& arc = *request.arc;
   const LibraryHeader& header = *request.header;
   const double input_time = 0;
+  const bool linear = options.driver == Driver::linear;
 
   StageResult result;
   EdgeLookup tables = arc_lookup(arc, request.rising, request.input_slew, count);
@@ -169,6 +185,11 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   EdgeTables at_total = tables(moments.y1);
   result.pi = pi_model(moments, at_total.transition, net.name);
 
+  // only a two-region driver without stage models on a lumped net is left to the table's figures, and
+  // any other such driver is refused before its Ceff loop
+  const bool from_tables = !linear && result.pi.lumped && arc.stages.empty();
+  if (!linear && !from_tables && !net.sinks.empty()) check_chain(arc, request, levels.supply, net.name);
+
   CeffLimits limits = options.limits;
   const Table2& delay = request.rising ? arc.cell_rise : arc.cell_fall;
   const Table2& transition = request.rising ? arc.rise_transition : arc.fall_transition;
@@ -179,10 +200,9 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
                              limits);
   const LinearEstimate& estimate = result.ceff.estimate;
 
-  // a lumped net is simulated like any other, so no step opens at the threshold; only a driver without
-  // stage models leaves it to the table's figures
+  // a lumped net is simulated like any other, so no step opens at the threshold
   result.driver_crossing = estimate.t50;
-  if (result.pi.lumped && arc.stages.empty()) {
+  if (from_tables) {
     result.from_tables = true;
     for (size_t s = 0; s < net.sinks.size(); ++s) {
       result.sinks.push_back({estimate.t50, result.ceff.tables.transition});
@@ -191,8 +211,9 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   }
   if (net.sinks.empty()) return result;
 
-  // a receiver without stage models keeps its fixed capacitance on a lumped net and is refused on others
-  if (!result.pi.lumped && !request.receiver_error.empty()) {
+  // a receiver without stage models keeps its fixed capacitance under the linear driver and on a lumped
+  // net, and is refused on the others
+  if (!linear && !result.pi.lumped && !request.receiver_error.empty()) {
     throw Error(fmt::format("net {}: {}", net.name, request.receiver_error));
   }
 
@@ -205,31 +226,33 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   driver.output.rising = request.rising;
   driver.output.start = estimate.ramp_start;
   driver.output.slope = estimate.slope;
-  driver.stages = &arc.stages;
-  driver.input = input_ramp(header, input_rises(arc, request.rising), request.input_slew, input_time);
-  check_chain(arc, request, levels.supply, net.name);
 
   TransientOptions transient;
   transient.end = result.window_end;
   transient.max_steps = options.max_steps;
 
-  switch (options.handover) {
-    case Handover::input:
-      driver.handover = driver.input.start;
-      driver.output.start = driver.input.start;
-      break;
-    case Handover::t50:
-      driver.handover = estimate.t50;
-      break;
-    case Handover::anchor:
-      driver.handover = estimate.anchor;
-      break;
-    case Handover::matched:
-      // the ramp keeps its slope and is moved to reach the anchor level at the hand-over
-      driver.handover = matched_handover(estimate, levels, result.ceff.ceff, driver, transient,
-                                         result.handover_clamped);
-      driver.output.start = estimate.ramp_start + (driver.handover - estimate.anchor);
-      break;
+  // the linear driver keeps the estimate's ramp throughout, with no stages and a hand-over that never comes
+  if (!linear) {
+    driver.stages = &arc.stages;
+    driver.input = input_ramp(header, input_rises(arc, request.rising), request.input_slew, input_time);
+    switch (options.handover) {
+      case Handover::input:
+        driver.handover = driver.input.start;
+        driver.output.start = driver.input.start;
+        break;
+      case Handover::t50:
+        driver.handover = estimate.t50;
+        break;
+      case Handover::anchor:
+        driver.handover = estimate.anchor;
+        break;
+      case Handover::matched:
+        // the ramp keeps its slope and is moved to reach the anchor level at the hand-over
+        driver.handover = matched_handover(estimate, levels, result.ceff.ceff, driver, transient,
+                                           result.handover_clamped);
+        driver.output.start = estimate.ramp_start + (driver.handover - estimate.anchor);
+        break;
+    }
   }
   result.handover = driver.handover;
 

@@ -19,7 +19,16 @@ enum class Handover { input, t50, anchor, matched };
 Handover parse_handover(const std::string& text);
 const char* handover_name(Handover handover);
 
+// what drives the pin. two_region is the arc's stage chain after the hand-over (from the input's start
+// by default). linear is the decoupling paper's estimate at the converged Ceff alone, an ideal ramp from
+// rail to rail that needs no current tables.
+enum class Driver { two_region, linear };
+
+Driver parse_driver(const std::string& text);
+const char* driver_name(Driver driver);
+
 struct StageOptions {
+  Driver driver = Driver::two_region;
   Handover handover = Handover::input;
   CeffLimits limits;
   int max_steps = 20000;
@@ -53,8 +62,9 @@ struct StageRequest {
   double input_slew = 0;
   std::vector<SinkLevels> sink_levels;    // in the net's sink order
   std::vector<ReceiverLoad> receivers;    // empty, or in the net's sink order
-  std::string receiver_error;             // why a receiver has no load model; thrown if the net is simulated
+  std::string receiver_error;             // why a receiver has no load model; thrown on a resistive net by two_region
   std::string arc_name;                   // for messages
+  std::string cell;                       // for messages
 };
 
 struct StageResult {
@@ -72,8 +82,8 @@ struct StageResult {
 };
 
 // the input's threshold crossing is the time origin; a lumped net takes the table figures at its pins only
-// when the driver's arc has no stage models. An input slew or a converged Ceff beyond twice the tables'
-// last index throws naming the net and the arc.
+// when the two-region driver's arc has no stage models. An input slew or a converged Ceff beyond twice
+// the tables' last index throws naming the net and the arc.
 StageResult time_stage(const RcNet& net, const StageRequest& request, const StageOptions& options,
                        LookupCount& count);
 

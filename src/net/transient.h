@@ -19,7 +19,8 @@ struct Ramp {
 };
 
 // the driver pin follows the ramp until handover and the last stage of the arc's chain after it; a
-// handover at the input's start leaves the ramp nothing to drive. Every inner node of the chain is
+// handover at the input's start leaves the ramp nothing to drive, and an infinite one without stages
+// leaves the pin to the ramp throughout. Every inner node of the chain is
 // integrated from the window's start, the first stage driven by the input waveform, and couples to its
 // neighbours through the stages' Miller capacitances.
 struct DriverModel {
