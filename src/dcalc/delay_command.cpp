@@ -24,12 +24,21 @@ struct DelayArguments {
   std::string driver = "two-region";
   std::string handover = "input";
   int max_steps = 20000;
+  std::string waveform;
+  std::string waveform_out;
 };
 
 std::ofstream open_output(const std::string& path) {
   std::ofstream out(path);
   if (!out) throw Error(fmt::format("cannot write {}", path));
   return out;
+}
+
+void write_waveform(const std::vector<WaveformSample>& waveform, const std::string& path) {
+  std::ofstream out = open_output(path);
+  out << "time_ps,volts\n";
+  for (const auto& sample : waveform) out << fmt::format("{:.6f},{:.6f}\n", sample.time * 1e12, sample.volts);
+  if (!out) throw Error(fmt::format("cannot write {}", path));
 }
 
 void run_delay(const DelayArguments& args) {
@@ -41,6 +50,8 @@ void run_delay(const DelayArguments& args) {
   }
   if (args.max_steps < 1) throw Error("--max-steps must be at least 1");
   options.max_steps = args.max_steps;
+  if (args.waveform.empty() != args.waveform_out.empty()) throw Error("--waveform and --waveform-out go together");
+  if (!args.waveform.empty()) options.waveform = parse_waveform_point(args.waveform);
 
   std::vector<Library> libraries;
   for (const auto& path : args.libraries) libraries.push_back(read_liberty(path));
@@ -51,6 +62,7 @@ void run_delay(const DelayArguments& args) {
   // every output is built in full before a file is opened, so a failed net leaves nothing behind
   DelayResult result = calculate_delays(libraries, netlist, constraints, parasitics, options);
 
+  if (options.waveform) write_waveform(result.waveform, args.waveform_out);
   write_sdf(result.sdf, args.sdf);
   {
     std::ofstream csv = open_output(args.csv);
@@ -84,6 +96,8 @@ void add_delay_command(CLI::App& app) {
                   "start of the stage chain: input, or matched, t50 or t_o after the estimate's ramp")
       ->capture_default_str();
   sub->add_option("--max-steps", args->max_steps, "time step limit per transient")->capture_default_str();
+  sub->add_option("--waveform", args->waveform, "INSTANCE:EDGE:SINK whose sink voltage is written, EDGE rise or fall");
+  sub->add_option("--waveform-out", args->waveform_out, "CSV of that waveform (time_ps,volts)");
   sub->callback([args] { run_delay(*args); });
 }
 

@@ -127,6 +127,27 @@ std::vector<const TimingArc*> arcs_to_time(const Cell& cell, const Pin& pin) {
   return arcs;
 }
 
+// the position of the waveform point's sink on this arc's net, or -1
+long recorded_sink(const std::optional<WaveformPoint>& point, const std::string& instance, bool rising,
+                   const std::vector<NetSink>& sinks) {
+  if (!point || point->instance != instance || point->rising != rising) return -1;
+  for (size_t s = 0; s < sinks.size(); ++s) {
+    if (sinks[s].name == point->sink) return static_cast<long>(s);
+  }
+  return -1;
+}
+
+void keep_waveform(const StageResult& stage, const WaveformPoint& point, int arcs,
+                   std::vector<WaveformSample>& waveform) {
+  if (arcs > 1) {
+    throw Error(fmt::format("waveform point {} is reached by more than one arc", waveform_label(point)));
+  }
+  if (!stage.simulated) {
+    throw Error(fmt::format("waveform point {} is timed from the tables without a transient", waveform_label(point)));
+  }
+  waveform = stage.waveform;
+}
+
 }  // namespace
 
 ReceiverArc receiver_arc(const Cell& cell, const std::string& pin) {
@@ -325,6 +346,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
   std::set<std::string> lumped, tabled, fixed, coupled, timed;
   LookupCount count;
   size_t done = 0;
+  int recorded = 0;
 
   while (!ready.empty()) {
     size_t index = ready.front();
@@ -422,7 +444,9 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
             request.arc_name = fmt::format("{}/{} -> {} {}{}", instance.name, related, pin.name,
                                            rising ? "rise" : "fall", cond.empty() ? "" : " when " + arc->when);
             request.cell = p.cell->name;
+            request.recorded_sink = recorded_sink(options.waveform, instance.name, rising == 1, sinks);
             StageResult stage = time_stage(rc, request, options, count);
+            if (request.recorded_sink >= 0) keep_waveform(stage, *options.waveform, ++recorded, result.waveform);
             ++result.report.arcs_timed;
             timed.insert(*net_name);
             if (stage.pi.lumped) lumped.insert(*net_name);
@@ -497,6 +521,9 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
     }
   }
   if (done != placed.size()) throw Error(fmt::format("netlist {} has a combinational loop", netlist.source));
+  if (options.waveform && recorded == 0) {
+    throw Error(fmt::format("waveform point {} is no sink of a timed arc", waveform_label(*options.waveform)));
+  }
 
   for (auto& [key, wire] : interconnects) result.sdf.interconnects.push_back(wire);
   result.report.nets_timed = static_cast<int>(timed.size());

@@ -54,6 +54,7 @@ struct DelayResult {
   std::vector<SinkRow> rows;
   SdfDesign sdf;
   DelayReport report;
+  std::vector<WaveformSample> waveform;  // of the options' waveform point
 };
 
 // the larger of the value held and a new one; empty takes the new one
@@ -85,7 +86,8 @@ ReceiverLoad receiver_load(const Cell& cell, const std::string& pin, const Recei
                            double pin_farads, const PiModel& output);
 
 // links the top module against the libraries, takes the input ports' slews from the constraints
-// (arrival 0) and times every instance output net from its inputs onward
+// (arrival 0) and times every instance output net from its inputs onward. A waveform point in the
+// options that no simulated arc reaches, or that more than one arc reaches, throws.
 DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlist& netlist,
                              const Constraints& constraints, const Parasitics& parasitics,
                              const StageOptions& options);

@@ -42,6 +42,24 @@ const char* driver_name(Driver driver) {
   return "?";
 }
 
+WaveformPoint parse_waveform_point(const std::string& text) {
+  size_t first = text.find(':');
+  size_t second = first == std::string::npos ? first : text.find(':', first + 1);
+  WaveformPoint point;
+  if (second != std::string::npos) {
+    point.instance = text.substr(0, first);
+    point.sink = text.substr(second + 1);
+    std::string edge = text.substr(first + 1, second - first - 1);
+    point.rising = edge == "rise";
+    if (!point.instance.empty() && !point.sink.empty() && (edge == "rise" || edge == "fall")) return point;
+  }
+  throw Error(fmt::format("waveform point '{}' is not INSTANCE:EDGE:SINK with EDGE rise or fall", text));
+}
+
+std::string waveform_label(const WaveformPoint& point) {
+  return fmt::format("{}:{}:{}", point.instance, point.rising ? "rise" : "fall", point.sink);
+}
+
 double matched_handover(const LinearEstimate& estimate, const EdgeLevels& levels, double ceff, DriverModel driver,
                         const TransientOptions& options, bool& clamped) {
   // the ramp keeps its slope and reaches the anchor level at the trial start
@@ -264,6 +282,7 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
     merged.add_capacitance(node, net.total_capacitance());
     for (const auto& sink : net.sinks) merged.add_sink(sink.name, node);
   }
+  transient.recorded_sink = request.recorded_sink;
   TransientResult run = simulate(result.pi.lumped ? merged : net, driver, request.sink_levels, levels.output,
                                  transient, request.receivers);
   result.simulated = true;
@@ -271,6 +290,7 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   result.receivers = run.receivers;
   result.driver_crossing = run.driver_crossing;
   result.sinks = run.sinks;
+  result.waveform = std::move(run.waveform);
   return result;
 }
 

@@ -1,4 +1,5 @@
 #pragma once
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -27,12 +28,25 @@ enum class Driver { two_region, linear };
 Driver parse_driver(const std::string& text);
 const char* driver_name(Driver driver);
 
+// a sink whose pin voltage is kept over its transient: the driving instance, its output edge and the
+// sink as inst/pin or a port
+struct WaveformPoint {
+  std::string instance;
+  bool rising = false;
+  std::string sink;
+};
+
+// INSTANCE:EDGE:SINK with EDGE rise or fall; anything else throws
+WaveformPoint parse_waveform_point(const std::string& text);
+std::string waveform_label(const WaveformPoint& point);
+
 struct StageOptions {
   Driver driver = Driver::two_region;
   Handover handover = Handover::input;
   CeffLimits limits;
   int max_steps = 20000;
   double window_factor = 8;
+  std::optional<WaveformPoint> waveform;
 };
 
 // start of the device region for Handover::matched: the driver's chain into a lumped Ceff crosses the
@@ -65,6 +79,7 @@ struct StageRequest {
   std::string receiver_error;             // why a receiver has no load model; thrown on a resistive net by two_region
   std::string arc_name;                   // for messages
   std::string cell;                       // for messages
+  long recorded_sink = -1;                // the sink whose waveform is kept, none when negative
 };
 
 struct StageResult {
@@ -79,6 +94,7 @@ struct StageResult {
   int receivers = 0;
   double handover = 0;
   bool handover_clamped = false;
+  std::vector<WaveformSample> waveform;  // of the recorded sink
 };
 
 // the input's threshold crossing is the time origin; a lumped net takes the table figures at its pins only

@@ -331,6 +331,13 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
     probes.push_back(probe);
   }
   Level driver_level = make_level(driver_threshold);
+  if (options.recorded_sink >= static_cast<long>(net.sinks.size())) {
+    throw Error(fmt::format("net {}: recorded sink {} of {} sinks", net.name, options.recorded_sink,
+                            net.sinks.size()));
+  }
+  const bool recording = options.recorded_sink >= 0;
+  const size_t recorded = recording ? position_of[net.sinks[static_cast<size_t>(options.recorded_sink)].node] : 0;
+  Level settled_level = make_level(rising ? 0.99 : 0.01);
 
   // time axis; the inner nodes need the whole input edge
   bool device_driver = std::isfinite(driver.handover);
@@ -368,8 +375,9 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
     for (const auto& probe : probes) {
       if (!probe.far.crossed || !probe.threshold.crossed || !probe.near.crossed) return false;
     }
-    return true;
+    return !recording || settled_level.crossed;
   };
+  if (recording) result.waveform.push_back({t, v[recorded]});
 
   while (!finished()) {
     if (t >= end) break;
@@ -491,6 +499,10 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
       probe.far.check(rising, t, v0, t1, v1);
     }
     driver_level.check(rising, t, v[0], t1, next[0]);
+    if (recording) {
+      settled_level.check(rising, t, v[recorded], t1, next[recorded]);
+      result.waveform.push_back({t1, next[recorded]});
+    }
     v.swap(next);
     chain.accept();
     for (auto& receiver : receivers) {

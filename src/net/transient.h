@@ -58,6 +58,12 @@ struct TransientOptions {
   double end = 0;          // the window's end
   int max_steps = 20000;   // accepted time steps
   double step_voltage = 0; // largest node change in one step; 0 takes supply / 256
+  long recorded_sink = -1; // the sink whose voltage is kept at every accepted step, none when negative
+};
+
+struct WaveformSample {
+  double time = 0;
+  double volts = 0;
 };
 
 struct SinkWaveform {
@@ -71,10 +77,12 @@ struct TransientResult {
   int steps = 0;
   int newton_iterations = 0;
   int receivers = 0;                // sinks loaded by their receiver's first stage
+  std::vector<WaveformSample> waveform;  // the recorded sink from the window's start
 };
 
 // trapezoidal integration of the whole network from rest at the driver's starting rail; stops once
-// every sink has passed its far slew level and the driver pin its threshold. receivers is empty or
+// every sink has passed its far slew level and the driver pin its threshold, and a recorded sink 99% of
+// its swing or the window's end. receivers is empty or
 // follows the net's sinks, and each receiver's node starts at the rail opposite its pin. Running out of
 // steps, a Newton solve that does not converge or a sink still short of its far level at the window's
 // end throws naming the net.

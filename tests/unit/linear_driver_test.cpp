@@ -112,6 +112,7 @@ TEST(LinearDriver, RampIntoOneRcIsTheClosedForm) {
     request.input_slew = 0.1e-9;
     request.sink_levels = {sink};
     request.arc_name = "u0/A -> Y";
+    request.recorded_sink = 0;
     LookupCount count;
     StageResult stage = time_stage(one_rc(r, c), request, linear_options(), count);
 
@@ -137,6 +138,17 @@ TEST(LinearDriver, RampIntoOneRcIsTheClosedForm) {
     EXPECT_NEAR(stage.driver_crossing, delay, 1e-16) << what;
     EXPECT_NEAR(stage.sinks.at(0).crossing / crossing, 1, 1e-4) << what;
     EXPECT_NEAR(stage.sinks.at(0).slew / slew, 1, 1e-4) << what;
+
+    // the recorded sink follows the closed form from its rail to 99% of the swing
+    ASSERT_GT(stage.waveform.size(), 20u) << what;
+    double worst = 0;
+    for (const auto& sample : stage.waveform) {
+      double hand = response(sample.time - start);
+      worst = std::max(worst, std::abs(sample.volts - (rising ? hand : kSupply - hand)));
+    }
+    EXPECT_LT(worst, 1e-3 * kSupply) << what;
+    EXPECT_NEAR(stage.waveform.front().volts, rising ? 0 : kSupply, 1e-12) << what;
+    EXPECT_NEAR(stage.waveform.back().volts, rising ? kSupply : 0, 0.011 * kSupply) << what;
   }
 }
 
@@ -280,9 +292,73 @@ class DelayCommand : public ::testing::Test {
   }
 
   std::string csv() const { return (folder_ / "out.csv").string(); }
+  std::string wave() const { return (folder_ / "wave.csv").string(); }
+
+  // the sink_delay_ps column of the row with the given instance, edge and sink
+  double sink_delay_ps(const std::string& instance, const std::string& edge, const std::string& sink) const {
+    std::ifstream in(csv());
+    std::string line;
+    std::getline(in, line);
+    while (std::getline(in, line)) {
+      std::vector<std::string> fields;
+      std::stringstream cells(line);
+      for (std::string field; std::getline(cells, field, ',');) fields.push_back(field);
+      if (fields.size() == 15 && fields[0] == instance && fields[4] == edge && fields[7] == sink) {
+        return std::stod(fields[12]);
+      }
+    }
+    return std::numeric_limits<double>::quiet_NaN();
+  }
 
   fs::path folder_;
 };
+
+// the written samples cross the receiver's threshold where the CSV's row does, on both drivers
+TEST_F(DelayCommand, WaveformCrossesWhereItsRowDoes) {
+  for (const char* driver : {"two-region", "linear"}) {
+    run("line2k", {"--driver", driver, "--waveform", "d_inv4_0p1:fall:r_inv4_0p1_4/A", "--waveform-out", wave()});
+    std::ifstream in(wave());
+    std::string line;
+    ASSERT_TRUE(std::getline(in, line)) << driver;
+    EXPECT_EQ(line, "time_ps,volts");
+    std::vector<std::pair<double, double>> samples;
+    while (std::getline(in, line)) {
+      size_t comma = line.find(',');
+      samples.emplace_back(std::stod(line.substr(0, comma)), std::stod(line.substr(comma + 1)));
+    }
+    ASSERT_GT(samples.size(), 50u) << driver;
+    double crossing = std::numeric_limits<double>::quiet_NaN();
+    for (size_t k = 1; k < samples.size(); ++k) {
+      EXPECT_GT(samples[k].first, samples[k - 1].first) << driver << " sample " << k;
+      auto [t0, v0] = samples[k - 1];
+      auto [t1, v1] = samples[k];
+      if (std::isnan(crossing) && v1 <= 0.6) crossing = t0 + (t1 - t0) * (0.6 - v0) / (v1 - v0);
+    }
+    EXPECT_NEAR(samples.front().second, 1.2, 1e-6) << driver;
+    EXPECT_LT(samples.back().second, 0.013) << driver;
+    EXPECT_NEAR(crossing, sink_delay_ps("d_inv4_0p1", "fall", "r_inv4_0p1_4/A"), 0.01) << driver;
+  }
+}
+
+TEST_F(DelayCommand, WaveformPointThatDoesNotExistFails) {
+  for (const char* point : {"nokit_instance:fall:r_inv4_0p1_1/A", "d_inv4_0p1:fall:r_inv4_1_1/A",
+                            "d_inv4_0p1:falling:r_inv4_0p1_1/A", "d_inv4_0p1:fall", "d_inv4_0p1::r_inv4_0p1_1/A"}) {
+    std::string message = error_message([&] { run("short", {"--waveform", point, "--waveform-out", wave()}); });
+    EXPECT_NE(message.find(point), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(wave())) << point;
+    EXPECT_FALSE(fs::exists(csv())) << point;
+  }
+  EXPECT_NE(error_message([&] { run("short", {"--waveform", "d_inv4_0p1:fall:r_inv4_0p1_1/A"}); }), "");
+}
+
+TEST_F(DelayCommand, WaveformFileThatCannotBeWrittenFails) {
+  const std::string unwritable = (folder_ / "absent" / "wave.csv").string();
+  std::string message = error_message([&] {
+    run("short", {"--driver", "linear", "--waveform", "d_inv4_0p1:rise:r_inv4_0p1_1/A", "--waveform-out", unwritable});
+  });
+  EXPECT_NE(message.find(unwritable), std::string::npos) << message;
+  EXPECT_FALSE(fs::exists(csv()));
+}
 
 TEST_F(DelayCommand, HandoverBelongsToTheTwoRegionDriver) {
   EXPECT_NE(error_message([&] { run("short", {"--driver", "linear", "--handover", "matched"}); }), "");

@@ -70,6 +70,16 @@ TEST(Transient, RcUnderARampMatchesTheExponential) {
   EXPECT_NEAR(run.driver_crossing, 0.25e-9, 1e-15);
 }
 
+TEST(Transient, RecordedSinkMustBeOnTheNet) {
+  TransientOptions options;
+  options.end = 20e-9;
+  options.recorded_sink = 0;
+  DriverModel driver = ramp_only(kSupply / 0.5e-9);
+  EXPECT_EQ(simulate(single_rc(1000, 1e-12), driver, {SinkLevels{}}, 0.5, options).waveform.front().volts, 0);
+  options.recorded_sink = 1;
+  EXPECT_THROW(simulate(single_rc(1000, 1e-12), driver, {SinkLevels{}}, 0.5, options), Error);
+}
+
 TEST(Transient, RcUnderAStepMatchesTheExponential) {
   // a ramp a thousandth of tau long stands in for the step
   const double tau = 1e-9;
