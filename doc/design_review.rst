@@ -183,7 +183,7 @@ Fourth round
 Fifth round
 -----------
 
-The plan was changed after the first cells landed, and one reviewer worked cases with ngspice on the changed plan (findings T1 to T5). T1, T2 and T5 are built with the stage models and T3 with the per-arc grids. T4 (the kit's tables in ``--driver linear``) belongs to a later part and is not built here.
+The plan was changed after the first cells landed, and one reviewer worked cases with ngspice on the changed plan (findings T1 to T5). T1, T2 and T5 are built with the stage models and T3 with the per-arc grids. T4 (the kit's tables in ``--driver linear``) is built now with the linear driver and covered by LinearDriver.KitTablesTimeLine2k.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +209,11 @@ The plan was changed after the first cells landed, and one reviewer worked cases
      - high
      - Each arc's grid is placed inside its own range and point budget (decks/grids/ranges.toml): sg13g2_inv_4 at 120 points (10 by 12) and sg13g2_buf_8 at 88 (11 by 8), 208 points against 920. Fault builds go through ccache, 3 to 6 s each. The CI run of commit 7cfc185 on two cores wrote the typical library in 16 s and ended in 306 s, with signoff's arcs, logic, liberty and reference passing. The weak cells cost 0.28 to 0.40 core-seconds a point in a scratch build, and at these point counts the projection of six cells and three corners is 40.5 minutes of libraries against 30 and 54 to 61 minutes of CI (doc/characterization.rst, Budget).
      - The time of each library and of each part of ``make check`` in every CI log. The projection is measured again when the weak cells are characterised (step 3), where sg13g2_a221oi_1's 21 arcs decide it.
+   * - T4
+     - ``--driver linear`` with the kit's Liberty starts the Ceff loop at C1 + C2 = y1, which is 3.05 pF on line2k and 10.05 pF on line100, beyond twice the kit's last load index (0.6, 2.4 and 4.8 pF for the small cells, sg13g2_inv_4 and sg13g2_buf_8). Every look-up past twice the index was an error, so even sg13g2_inv_4 on line2k was refused. The finding put that Ceff near 0.64 pF, but the built loop converges at 0.73 to 0.91 pF for sg13g2_inv_4 and at 0.61 to 0.65 pF for sg13g2_buf_8.
+     - medium
+     - The loop starts at the last load index as before. Its passes, and the look-up at y1 for the lumped threshold and the window, extrapolate however far they reach, and only the converged Ceff (y1 on a lumped net) and the input slew are held to twice the index, by an error that names the net, the arc and the value. With the kit's Liberty line2k and short are timed. line100 is refused on every driver net (Ceff 8.84 to 9.48 pF) and light on the four drivers of net tiny, whose 8 and 12 ns inputs lie beyond twice the 2.51 ns slew index (Method, Driver and propagation).
+     - LinearDriver.KitTablesTimeLine2k (Ceff 734.58, 844.38, 825.21 and 912.74 fF for sg13g2_inv_4, which benches/ceff_check.py's second loop gave too with the kit's Liberty). Ceff.ConvergedJustInsideTwiceTheLastLoad, Ceff.ConvergedJustPastTwiceTheLastLoadFails, Ceff.PassBeyondTwiceTheLastLoadIsAllowed, LinearDriver.LumpedCeffJustPastTwiceTheIndexFails, LinearDriver.InputSlewJustInsideTwiceTheIndex, LinearDriver.InputSlewJustPastTwiceTheIndexFails and Lookup.UnlimitedLoadReachExtrapolatesPastTwiceOnTheLoadAxisOnly.
    * - T5
      - No check could catch a factor of 2 in the output capacitance, because it is a few femtofarads against hundreds on the short line.
      - medium

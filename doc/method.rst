@@ -16,7 +16,7 @@ near capacitor C1        y1 - C2
 resistor R               -y3^2 / y2^3
 =======================  =====================
 
-A net with no resistance, or with \|y2\| below 1e-9 of y1 times the driver's table transition, is lumped. Its Ceff is y1 and no iteration is run, so IOPATH is D(s, y1). Its sinks are then timed by the same transient as on any other net, with the net merged into one node that holds its whole capacitance, because a resistance this small makes the network's equations too stiff for double precision. The figures of a net just below the threshold and one just above therefore agree, and LumpedThreshold.NoStepAcrossItWithTheCommittedLibrary holds them within 0.5% for both cells, both edges and input slews of 0.01, 1 and 4 ns. While lumped nets took the table's figures at y1 (sink at t50 with the table's transition) the same test measured steps of up to 7.18% in delay and 5.21% in slew (a build of commit 897a4c9 with the old branch put back). Only when the driver's arc has no stage models is a lumped net still timed from the tables alone, and the report names each such net. A receiver without stage models on a lumped net keeps its fixed Liberty capacitance in the transient and is named in the report, while on a resistive net it is an error (Receivers). A net without sinks is not simulated. Coupling capacitors are grounded and every such net is named in the report.
+A net with no resistance, or with \|y2\| below 1e-9 of y1 times the driver's table transition, is lumped. Its Ceff is y1 and no iteration is run, so IOPATH is D(s, y1). Its sinks are then timed by the same transient as on any other net, with the net merged into one node that holds its whole capacitance, because a resistance this small makes the network's equations too stiff for double precision. The figures of a net just below the threshold and one just above therefore agree, and LumpedThreshold.NoStepAcrossItWithTheCommittedLibrary holds them within 0.5% for both cells, both edges and input slews of 0.01, 1 and 4 ns. While lumped nets took the table's figures at y1 (sink at t50 with the table's transition) the same test measured steps of up to 7.18% in delay and 5.21% in slew (a build of commit 897a4c9 with the old branch put back). Only when the two-region driver's arc has no stage models is a lumped net still timed from the tables alone, and the report names each such net. A receiver without stage models on a lumped net keeps its fixed Liberty capacitance in the transient and is named in the report, while on a resistive net it is an error under the two-region driver (Receivers). A net without sinks is not simulated. Coupling capacitors are grounded and every such net is named in the report.
 
 A net without any resistor is one node, and every capacitor of its SPEF counts, those on inner nodes too. OpenSTA 3.1.0 counts only the capacitance at the pins of such a net (62.7 fF against 12.7 fF in the design review's ninth round), so the cases write a net without resistance with its capacitance at the driver pin.
 
@@ -41,7 +41,9 @@ The anchor is the crossing of 0.9 V (falling) or 0.1 V (rising), taken as fracti
 
    Ceff = C1 + C2 [1 - (tau2 / Delta) (1 - exp(-Delta / tau2))]
 
-The loop starts at C1 + C2, or at the tables' last load index when that is smaller, and stops when the change is below 1e-4 of Ceff. A net that has not converged after 30 passes is an error naming the net, the arc and the last two values, and nothing is written. Look-ups outside a table's index extrapolate linearly and are counted. A look-up beyond twice the last index value is an error.
+The loop starts at C1 + C2, or at the tables' last load index when that is smaller, and stops when the change is below 1e-4 of Ceff. A net that has not converged after 30 passes is an error naming the net, the arc and the last two values, and nothing is written. Look-ups outside a table's index extrapolate linearly and are counted. The passes on the way may look up at any load, but a converged Ceff beyond twice the last load index is an error that names the net, the arc and the value, and so is a lumped net's y1 and an input slew beyond twice the last slew index.
+
+The transition at the total capacitance y1, which sets the lumped threshold and the end of the window, is also extrapolated however far y1 lies past the index. A window that comes out long costs nothing on a net that switches, because the transient stops once every sink has passed its far slew level. A net that a rough transition moves across the lumped threshold changes its figures by little, because the threshold has no step (Net reduction). The kit's own tables need this (finding T4 in the design review's fifth round), because their load index stops at 0.3 pF for the small cells, 1.2 pF for sg13g2_inv_4 and 2.4 pF for sg13g2_buf_8, while y1 is 3.05 pF on line2k.
 
 Driver and propagation
 ----------------------
@@ -53,6 +55,27 @@ The nodes of one time step are solved by Gauss-Seidel sweeps, each node by a bra
 The start was chosen on accuracy over line2k, line100 and short (doc/accuracy.rst). The earlier two-region driver let the pin follow a ramp of the estimate's slope up to a hand-over time t_h and handed the pin to the chain at the anchor level. Its matched start chose t_h so that the chain, driving a lumped capacitor equal to Ceff from the anchor level, crossed the output threshold exactly at t50. On a nearly capacitive net that lumped load is too small for the chain after the anchor. Ceff is reckoned by equal charge over the estimate's whole window, and most of the charge that the shielded far capacitance holds back is made up before the anchor, so after it the chain sees almost the whole capacitance. The matched start therefore started the chain 241 to 272 ps late at the 10% level on line100, and the pin and every sink crossed 175 to 220 ps late. Because the stage models reproduce the library's own tables into lumped loads within 0.33%, a start tied to Ceff can only add error. ``hopdelay delay --handover`` keeps the earlier choices (``matched``, ``t50`` and ``t_o``) for comparison. With them the ramp keeps the estimate's slope and is moved in time to reach the anchor level at t_h. The matched t_h is found by bisection between t50 and four estimate windows before the ramp start, and a driver too weak to cross by t50 even from the earliest start is held there and counted in the report.
 
 The window ends at t50 plus eight times the sum of the driver's table transition at the total net capacitance and the largest Elmore delay of the wire. A sink that has not passed its far slew threshold by then is an error. Each sink's crossing of the receiving pin's input threshold and its slew between the slew thresholds, divided by the derate, are read from the solution. The slew handed to the next stage is the sink slew.
+
+On the command line this driver is called ``two-region`` (``hopdelay delay --driver two-region``, the default), after the ramp and chain with a hand-over, of which the chain from the input's start is the case with no ramp region. It refuses a cell without current tables on a resistive net before the Ceff loop, with a message that names the cell and ``hopdelay characterize``.
+
+``hopdelay delay --driver linear`` drives the whole network with the linear estimate alone, as the paper's Sections 3 and 3.2 give it. The pin is an ideal source that leaves its rail at the ramp start t_d of the converged Ceff and runs at \|k_o\| to the other rail, with no stages. It crosses its threshold exactly at t50. IOPATH, INTERCONNECT, the window and the reading of the sinks are those of the default driver, and receivers with stage models load their sinks in the same way. The linear driver needs no current tables, so it also runs with the kit's own Liberty. A receiver without a first stage then keeps its fixed Liberty capacitance on every net and is named in the report, and a lumped net is simulated like any other, its sinks following the ramp. The estimate alone hides the resistive tail that the real driver sees, so this driver serves for comparison and for the kit's tables.
+
+With the kit's Liberty (sg13g2_stdcell_typ_1p20V_25C.lib) the linear driver times line2k and short. line100 is refused on every driver net, where the falling edge's Ceff, the first one timed, converges at 8.84 to 9.48 pF against twice the load index of 2.4 pF (sg13g2_inv_4) and 4.8 pF (sg13g2_buf_8). On light only the four drivers of net tiny at 8 and 12 ns are refused, because their input slew lies beyond twice the slew index of 2.51 ns. Every other net of light is timed. These refusals were found by running each driver of the two cases alone (``hopdelay delay --driver linear`` at commit dfaf56f), since the command stops at the first.
+
+The table gives the worst stage delay and sink slew error of each case against the ngspice reference, in % as ``hopdelay compare`` prints them. The delays come from ``hopdelay delay`` at commit dfaf56f on the committed cases with build/lib/typ/hopdelay_typ.lib or the kit's Liberty, and the reference from ``hopdelay reference`` (build/reference). The linear driver is early on line2k because the ramp ends before the driver's resistive tail, and its sink slews are narrow on every case.
+
+==========  ========================  ========================  ========================
+case        two-region, own library   linear, own library       linear, kit's Liberty
+==========  ========================  ========================  ========================
+line2k      +0.33 / +0.07             -35.22 / -52.18           -33.82 / -52.19
+line100     +0.13 / +0.07             -1.76 / -15.89            refused
+short       +1.01 / +0.62             -3.03 / -27.44            +8.90 / -22.75
+light       -2.96 / -3.09             +27.21 / -63.59           not run (net tiny refused)
+==========  ========================  ========================  ========================
+
+The linear driver's own integration was checked against ngspice driving line2k's RC network, with the kit's pin capacitances at the sinks, from the same ramps (a scratch deck, not committed). Over the 32 sinks of that run at commit dfaf56f the two agreed within 0.0009% in sink delay and 0.0013% in sink slew. LinearDriver.RampIntoOneRcIsTheClosedForm holds the sink of a ramp into one series resistor and grounded capacitor within 0.01% of the closed form in crossing and slew, for both edges with thresholds that differ by edge.
+
+``--waveform INSTANCE:EDGE:SINK --waveform-out FILE`` writes one sink's pin voltage during the transient of the arc that drives it, for either driver. EDGE is the driver's output edge (rise or fall) and SINK the load pin as inst/pin. The CSV has the header ``time_ps,volts`` and one sample for the window's start and one for every accepted step, with time from the driver input's threshold crossing. That transient then goes on until the sink has passed 99% of its swing or the window ends. A point that no simulated arc reaches, a point reached by more than one arc (a cell with several inputs or side states) and a file that can't be written are errors, and then nothing is written.
 
 Receivers
 ---------
@@ -70,7 +93,7 @@ A first stage without a pin charge table (a library that HopDelay did not write)
 
 with Cg = C_pin - 2 Cm and C_pin the pin's Liberty capacitance for the edge of p. The Liberty figure is charge over swing with r swinging the full supply the other way, so Cg + 2 Cm returns it exactly, and a receiver whose Cg would be negative is an error. ``hopdelay characterize`` writes the table for every first stage.
 
-C_load is what loads r besides its own node capacitance. For a one-stage receiver (sg13g2_inv_4) r is the cell's output pin, and its output net is reduced to its own pi model, built like a driver's from the net's SPEF with the Liberty capacitances of its sinks for r's edge and the SDC loads. C1 joins C_load, and R and C2 hang behind r. The far capacitor's node is linear, so each step eliminates it exactly into r's equation. A net without resistance is its whole capacitance at r. Lumping a resistive output net at r would put its whole capacitance on the stage's edge: in the design review a 10 kOhm, 0.1 pF wire behind each receiver of the W1 net moved the 1/20 tap's slew by -12% when lumped, and within 0.5% as a pi model. For a receiver of several stages (sg13g2_buf_8) r is an inner node, and C_load is the next stage's Miller capacitance for that stage's own edge. The next node is taken as held at its rail, because it moves after r and the pin has mostly switched by then. A primary output keeps its SDC load as a fixed capacitance. A receiver without stage models is an error that names its cell and ``hopdelay characterize`` on a resistive net, while on a lumped net it keeps its fixed Liberty capacitance.
+C_load is what loads r besides its own node capacitance. For a one-stage receiver (sg13g2_inv_4) r is the cell's output pin, and its output net is reduced to its own pi model, built like a driver's from the net's SPEF with the Liberty capacitances of its sinks for r's edge and the SDC loads. C1 joins C_load, and R and C2 hang behind r. The far capacitor's node is linear, so each step eliminates it exactly into r's equation. A net without resistance is its whole capacitance at r. Lumping a resistive output net at r would put its whole capacitance on the stage's edge: in the design review a 10 kOhm, 0.1 pF wire behind each receiver of the W1 net moved the 1/20 tap's slew by -12% when lumped, and within 0.5% as a pi model. For a receiver of several stages (sg13g2_buf_8) r is an inner node, and C_load is the next stage's Miller capacitance for that stage's own edge. The next node is taken as held at its rail, because it moves after r and the pin has mostly switched by then. A primary output keeps its SDC load as a fixed capacitance. A receiver without stage models is an error that names its cell and ``hopdelay characterize`` on a resistive net under the two-region driver, while on a lumped net and under the linear driver it keeps its fixed Liberty capacitance.
 
 Each time step solves the RC network, the driver's chain and the receivers together by Newton iterations. Every receiver's node is solved at the present iterate of its sink by a bracketed Newton solve and folded into the sink's row along its tangent dr/dp. The tree is then eliminated towards the driver and the chain solved as before. The iterations stop once no sink moves by more than 1e-9 of the supply. A step whose iterations have not settled after 40 passes is retried at a quarter of its length, and one that does not settle at the smallest step is an error. Receivers' nodes take part in the step control like every other node.
 
@@ -83,11 +106,11 @@ Each arc and side state is a chain of channel-connected stages from the pin to t
 
    Cg_k y_k' + Cm_k (y_k' - u_k') + Cm_(k+1) (y_k' - y_(k+1)') = I_k(u_k, y_k)
 
-where the last term belongs to every stage but the last. At the pin the net's own current is added. Edges alternate along the chain, so each node takes the capacitances of its own edge. A chain whose length does not fit the arc's timing_sense, or a stage whose table does not drive its node the way the edge needs once its input has settled, is an error naming the net and the arc. A cell without stage models is refused with a message that names ``hopdelay characterize``.
+where the last term belongs to every stage but the last. At the pin the net's own current is added. Edges alternate along the chain, so each node takes the capacitances of its own edge. A chain whose length does not fit the arc's timing_sense, or a stage whose table does not drive its node the way the edge needs once its input has settled, is an error naming the net and the arc. The two-region driver refuses a cell without stage models with a message that names the cell and ``hopdelay characterize``.
 
 The chains are found from the kit's transistor netlist as channel-connected blocks, and each stage is swept with its own input node driven in a flattened copy of the cell (doc/characterization.rst). The first stage's table is written in ccsn_first_stage and the last stage's in ccsn_last_stage, in the timing group of the arc's state, and a middle stage goes in hopdelay_ccsn_middle_stage, a group declared with define_group. A one-stage arc has ccsn_first_stage only. Positive current leaves the stage through its output node, which is Liberty's sense for dc_current. No tool here times with these tables, so they are played back in ngspice against the transistor netlist (tests/unit/playback_test.cpp).
 
 SDF
 ---
 
-The SDF carries D(s, Ceff) as IOPATH and the sink crossing minus t50 as INTERCONNECT, with TIMESCALE 1ps. On a resistive net the driver pin's real crossing differs from D(s, Ceff), so the split between IOPATH and INTERCONNECT is a convention, and only their sum to each sink is a physical delay. Arcs with side states are written with COND for each ``when`` and a default entry equal to the slowest state.
+The SDF carries D(s, Ceff) as IOPATH and the sink crossing minus t50 as INTERCONNECT, with TIMESCALE 1ps. On a resistive net the driver pin's real crossing differs from D(s, Ceff), so the split between IOPATH and INTERCONNECT is a convention, and only their sum to each sink is a physical delay. The linear driver's pin crosses at t50, so there INTERCONNECT is the whole time from the pin to the sink. Arcs with side states are written with COND for each ``when`` and a default entry equal to the slowest state.

@@ -23,7 +23,7 @@ Other targets are `make lib` (the typical library into build/lib/typ), `make gri
 |---|---|---|
 | `hopdelay characterize` | kit netlists, decks/, decks/grids | build/lib/CORNER/hopdelay_CORNER.lib |
 | `hopdelay cases` | tests/cases/NAME.toml, and with `--lib` a library whose index must hold every stage | tests/cases/NAME/design.v, design.spef, design.sdc |
-| `hopdelay delay` | Liberty, Verilog, SDC, SPEF | SDF (TIMESCALE 1ps), per-sink CSV |
+| `hopdelay delay` | Liberty, Verilog, SDC, SPEF | SDF (TIMESCALE 1ps), per-sink CSV, and one sink's waveform with `--waveform` |
 | `hopdelay reference` | a case, kit netlists, HopDelay's library for the settling windows | build/reference/NAME.csv from ngspice |
 | `hopdelay compare` | the two CSV files | side-by-side table, error histograms, bench figures |
 
