@@ -28,6 +28,38 @@ const char* handover_name(Handover handover) {
   return "?";
 }
 
+Driver parse_driver(const std::string& text) {
+  if (text == "two-region") return Driver::two_region;
+  if (text == "linear") return Driver::linear;
+  throw Error(fmt::format("driver must be two-region or linear, not '{}'", text));
+}
+
+const char* driver_name(Driver driver) {
+  switch (driver) {
+    case Driver::two_region: return "two-region";
+    case Driver::linear: return "linear";
+  }
+  return "?";
+}
+
+WaveformPoint parse_waveform_point(const std::string& text) {
+  size_t first = text.find(':');
+  size_t second = first == std::string::npos ? first : text.find(':', first + 1);
+  WaveformPoint point;
+  if (second != std::string::npos) {
+    point.instance = text.substr(0, first);
+    point.sink = text.substr(second + 1);
+    std::string edge = text.substr(first + 1, second - first - 1);
+    point.rising = edge == "rise";
+    if (!point.instance.empty() && !point.sink.empty() && (edge == "rise" || edge == "fall")) return point;
+  }
+  throw Error(fmt::format("waveform point '{}' is not INSTANCE:EDGE:SINK with EDGE rise or fall", text));
+}
+
+std::string waveform_label(const WaveformPoint& point) {
+  return fmt::format("{}:{}:{}", point.instance, point.rising ? "rise" : "fall", point.sink);
+}
+
 double matched_handover(const LinearEstimate& estimate, const EdgeLevels& levels, double ceff, DriverModel driver,
                         const TransientOptions& options, bool& clamped) {
   // the ramp keeps its slope and reaches the anchor level at the trial start
@@ -73,8 +105,8 @@ EdgeLookup arc_lookup(const TimingArc& arc, bool rising, double input_slew, Look
   return [&delay, &transition, input_slew, &count, last_load, last](double load) mutable {
     if (load == last_load) return last;
     LookupNote note;
-    last.delay = lookup(delay, input_slew, load, &note);
-    last.transition = lookup(transition, input_slew, load, &note);
+    last.delay = lookup(delay, input_slew, load, &note, LoadReach::unlimited);
+    last.transition = lookup(transition, input_slew, load, &note, LoadReach::unlimited);
     last_load = load;
     ++count.lookups;
     if (note.extrapolated) ++count.extrapolated;
@@ -116,8 +148,9 @@ namespace {
 void check_chain(const TimingArc& arc, const StageRequest& request, double supply, const std::string& net) {
   const auto& stages = arc.stages;
   if (stages.empty()) {
-    throw Error(fmt::format("net {}, arc {}: the arc has no DC current table; characterise the cell with hopdelay "
-                            "characterize", net, request.arc_name));
+    throw Error(fmt::format("net {}, arc {}: cell {} has no DC current tables for the two-region driver; characterise "
+                            "the cell with hopdelay characterize, or time it with --driver linear", net,
+                            request.arc_name, request.cell.empty() ? "?" : request.cell));
   }
   bool inverting = stages.size() % 2 == 1;
   if (inverting != (input_rises(arc, request.rising) != request.rising)) {
@@ -137,6 +170,17 @@ void check_chain(const TimingArc& arc, const StageRequest& request, double suppl
   }
 }
 
+void check_input_slew(const TimingArc& arc, const StageRequest& request, const std::string& net) {
+  const Table2& delay = request.rising ? arc.cell_rise : arc.cell_fall;
+  const Table2& transition = request.rising ? arc.rise_transition : arc.fall_transition;
+  if (delay.index_1.empty() || transition.index_1.empty()) return;
+  double last = std::min(delay.index_1.back(), transition.index_1.back());
+  if (request.input_slew > 2 * last) {
+    throw Error(fmt::format("net {}, arc {}: input slew {:.6g} s is beyond twice the tables' last slew index {:.6g} s",
+                            net, request.arc_name, request.input_slew, last));
+  }
+}
+
 }  // namespace
 
 StageResult time_stage(const RcNet& net, const StageRequest& request, const StageOptions& options,
@@ -145,15 +189,25 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   const TimingArc& arc = *request.arc;
   const LibraryHeader& header = *request.header;
   const double input_time = 0;
+  const bool linear = options.driver == Driver::linear;
 
   StageResult result;
   EdgeLookup tables = arc_lookup(arc, request.rising, request.input_slew, count);
   EdgeLevels levels = output_levels(header, request.rising);
+  check_input_slew(arc, request, net.name);
 
+  // the look-up at the total capacitance only sets the lumped threshold and the window's length, so it
+  // may extrapolate past twice the load index (the kit's tables stop well below line2k's 3.05 pF)
   RcTree tree = build_tree(net);
   Moments moments = admittance_moments(tree);
   EdgeTables at_total = tables(moments.y1);
   result.pi = pi_model(moments, at_total.transition, net.name);
+
+  // only a two-region driver without stage models on a lumped net is left to the table's figures, and
+  // any other such driver is refused before its Ceff loop
+  const bool from_tables = !linear && result.pi.lumped && arc.stages.empty();
+  if (!linear && !from_tables && !net.sinks.empty()) check_chain(arc, request, levels.supply, net.name);
+
   CeffLimits limits = options.limits;
   const Table2& delay = request.rising ? arc.cell_rise : arc.cell_fall;
   const Table2& transition = request.rising ? arc.rise_transition : arc.fall_transition;
@@ -164,10 +218,9 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
                              limits);
   const LinearEstimate& estimate = result.ceff.estimate;
 
-  // a lumped net is simulated like any other, so no step opens at the threshold; only a driver without
-  // stage models leaves it to the table's figures
+  // a lumped net is simulated like any other, so no step opens at the threshold
   result.driver_crossing = estimate.t50;
-  if (result.pi.lumped && arc.stages.empty()) {
+  if (from_tables) {
     result.from_tables = true;
     for (size_t s = 0; s < net.sinks.size(); ++s) {
       result.sinks.push_back({estimate.t50, result.ceff.tables.transition});
@@ -176,8 +229,9 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   }
   if (net.sinks.empty()) return result;
 
-  // a receiver without stage models keeps its fixed capacitance on a lumped net and is refused on others
-  if (!result.pi.lumped && !request.receiver_error.empty()) {
+  // a receiver without stage models keeps its fixed capacitance under the linear driver and on a lumped
+  // net, and is refused on the others
+  if (!linear && !result.pi.lumped && !request.receiver_error.empty()) {
     throw Error(fmt::format("net {}: {}", net.name, request.receiver_error));
   }
 
@@ -190,31 +244,33 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   driver.output.rising = request.rising;
   driver.output.start = estimate.ramp_start;
   driver.output.slope = estimate.slope;
-  driver.stages = &arc.stages;
-  driver.input = input_ramp(header, input_rises(arc, request.rising), request.input_slew, input_time);
-  check_chain(arc, request, levels.supply, net.name);
 
   TransientOptions transient;
   transient.end = result.window_end;
   transient.max_steps = options.max_steps;
 
-  switch (options.handover) {
-    case Handover::input:
-      driver.handover = driver.input.start;
-      driver.output.start = driver.input.start;
-      break;
-    case Handover::t50:
-      driver.handover = estimate.t50;
-      break;
-    case Handover::anchor:
-      driver.handover = estimate.anchor;
-      break;
-    case Handover::matched:
-      // the ramp keeps its slope and is moved to reach the anchor level at the hand-over
-      driver.handover = matched_handover(estimate, levels, result.ceff.ceff, driver, transient,
-                                         result.handover_clamped);
-      driver.output.start = estimate.ramp_start + (driver.handover - estimate.anchor);
-      break;
+  // the linear driver keeps the estimate's ramp throughout, with no stages and a hand-over that never comes
+  if (!linear) {
+    driver.stages = &arc.stages;
+    driver.input = input_ramp(header, input_rises(arc, request.rising), request.input_slew, input_time);
+    switch (options.handover) {
+      case Handover::input:
+        driver.handover = driver.input.start;
+        driver.output.start = driver.input.start;
+        break;
+      case Handover::t50:
+        driver.handover = estimate.t50;
+        break;
+      case Handover::anchor:
+        driver.handover = estimate.anchor;
+        break;
+      case Handover::matched:
+        // the ramp keeps its slope and is moved to reach the anchor level at the hand-over
+        driver.handover = matched_handover(estimate, levels, result.ceff.ceff, driver, transient,
+                                           result.handover_clamped);
+        driver.output.start = estimate.ramp_start + (driver.handover - estimate.anchor);
+        break;
+    }
   }
   result.handover = driver.handover;
 
@@ -226,6 +282,7 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
     merged.add_capacitance(node, net.total_capacitance());
     for (const auto& sink : net.sinks) merged.add_sink(sink.name, node);
   }
+  transient.recorded_sink = request.recorded_sink;
   TransientResult run = simulate(result.pi.lumped ? merged : net, driver, request.sink_levels, levels.output,
                                  transient, request.receivers);
   result.simulated = true;
@@ -233,6 +290,7 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
   result.receivers = run.receivers;
   result.driver_crossing = run.driver_crossing;
   result.sinks = run.sinks;
+  result.waveform = std::move(run.waveform);
   return result;
 }
 

@@ -19,7 +19,8 @@ struct Ramp {
 };
 
 // the driver pin follows the ramp until handover and the last stage of the arc's chain after it; a
-// handover at the input's start leaves the ramp nothing to drive. Every inner node of the chain is
+// handover at the input's start leaves the ramp nothing to drive, and an infinite one without stages
+// leaves the pin to the ramp throughout. Every inner node of the chain is
 // integrated from the window's start, the first stage driven by the input waveform, and couples to its
 // neighbours through the stages' Miller capacitances.
 struct DriverModel {
@@ -57,6 +58,12 @@ struct TransientOptions {
   double end = 0;          // the window's end
   int max_steps = 20000;   // accepted time steps
   double step_voltage = 0; // largest node change in one step; 0 takes supply / 256
+  long recorded_sink = -1; // the sink whose voltage is kept at every accepted step, none when negative
+};
+
+struct WaveformSample {
+  double time = 0;
+  double volts = 0;
 };
 
 struct SinkWaveform {
@@ -70,10 +77,12 @@ struct TransientResult {
   int steps = 0;
   int newton_iterations = 0;
   int receivers = 0;                // sinks loaded by their receiver's first stage
+  std::vector<WaveformSample> waveform;  // the recorded sink from the window's start
 };
 
 // trapezoidal integration of the whole network from rest at the driver's starting rail; stops once
-// every sink has passed its far slew level and the driver pin its threshold. receivers is empty or
+// every sink has passed its far slew level and the driver pin its threshold, and a recorded sink 99% of
+// its swing or the window's end. receivers is empty or
 // follows the net's sinks, and each receiver's node starts at the rail opposite its pin. Running out of
 // steps, a Newton solve that does not converge or a sink still short of its far level at the window's
 // end throws naming the net.
