@@ -559,12 +559,13 @@ std::vector<SpiceResult> run_spice(const std::vector<SpiceJob>& jobs, const Spic
         SpiceResult& result = results[index];
         result.name = job.name;
         const fs::path cached = options.cache_dir / (cache_key(job) + ".out");
-        if (fs::exists(cached)) {
+        if (options.use_cache && fs::exists(cached)) {
           result.output = read_file(cached, job.name);
           result.cached = true;
           continue;
         }
         result.output = run_one(job, folder, options);
+        if (!options.use_cache) continue;
 
         // rename makes the cache entry appear whole or not at all
         const fs::path partial = cached.string() + "." + std::to_string(::getpid()) + folder_name + ".part";

@@ -26,6 +26,7 @@ struct SpiceOptions {
   int workers = 0;                                 // 0: the number of cores
   int timeout_s = 1800;                            // per session; a time-out is a failure
   std::string corner = "typ";                      // selects the process section in the kit header
+  bool use_cache = true;                           // false runs every job and stores no result
 };
 
 // runs every job with one thread each, PDK=ihp-sg13g2 and PDK_ROOT set for the child, and the kit's

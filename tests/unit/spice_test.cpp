@@ -319,6 +319,22 @@ TEST_F(SpiceTest, ResultsInJobOrderAndRepeatIsACacheHit) {
   EXPECT_TRUE(fs::exists(options_.cache_dir / (hop::cache_key(jobs[2]) + ".out")));
 }
 
+// a run that must leave its files runs again although the cache holds its output
+TEST_F(SpiceTest, UncachedRunsAgainAndStoresNothing) {
+  const hop::SpiceJob job = inverter_job("inv_10f");
+  const auto cached = hop::run_spice({job}, options_);
+  const fs::path entry = options_.cache_dir / (hop::cache_key(job) + ".out");
+  ASSERT_TRUE(fs::exists(entry));
+  options_.use_cache = false;
+  const auto again = hop::run_spice({job}, options_);
+  EXPECT_FALSE(again[0].cached);
+  EXPECT_TRUE(fs::exists(options_.work_dir / "w00" / "deck.cir"));
+
+  fs::remove(entry);
+  hop::run_spice({job}, options_);
+  EXPECT_FALSE(fs::exists(entry));
+}
+
 TEST_F(SpiceTest, DuplicateJobNamesThrow) {
   EXPECT_NE(hop::error_message([&] { hop::run_spice({inverter_job("inv"), inverter_job("inv")}, options_); }).find("inv"),
             std::string::npos);
