@@ -191,7 +191,7 @@ std::vector<std::string> subckt_ports(const std::string& netlist, const std::str
 
 SpiceJob reference_job(const Case& design, const CaseNet& net, const CaseDriver& driver, const SettlingWindow& window,
                        const std::string& header, const std::string& netlist, const std::string& netlist_source,
-                       double vdd) {
+                       double vdd, const std::optional<WaveformProbe>& probe) {
   const DeckTiming timing = deck_timing(design, net, window);
   if (window.fastest_edge.size() != net.input_slews_ns.size()) {
     throw Error(fmt::format("{}: {} fastest output edges for {} input slews", net_title(design, net),
@@ -204,6 +204,10 @@ SpiceJob reference_job(const Case& design, const CaseNet& net, const CaseDriver&
   }
   const std::vector<int> taps = tap_nodes(net.line);
   const std::vector<std::string> ports = subckt_ports(netlist, driver.cell, netlist_source);
+  if (probe && (probe->slew >= net.input_slews_ns.size() || std::find(taps.begin(), taps.end(), probe->node) == taps.end())) {
+    throw Error(fmt::format("{}: no sink on node {} at input slew {}", net_title(design, net), probe->node,
+                            probe->slew + 1));
+  }
 
   // one subcircuit call, with the input and output nets given and the side inputs tied
   auto call = [&](const std::string& name, const std::string& input_net, const std::string& output_net) {
@@ -304,6 +308,11 @@ SpiceJob reference_job(const Case& design, const CaseNet& net, const CaseDriver&
         deck += fmt::format("meas tran {} find {} at={}\n", point_name("final", s, e, k), node, settled);
       }
     }
+    if (probe && probe->slew == s) {
+      deck += fmt::format("wrdata {} v({})\n", waveform_file, tap_node(probe->node));
+      deck += fmt::format("meas tran wave_in_e1 when v(in)={} rise=1\n", half);
+      deck += fmt::format("meas tran wave_in_e2 when v(in)={} fall=1\n", half);
+    }
   }
   deck += ".endc\n\n.end\n";
 
@@ -383,6 +392,127 @@ std::string reference_csv(const std::vector<ReferenceRow>& rows) {
                        row.input_slew_ps, row.sink, row.driver_pin_ps, row.sink_delay_ps, row.sink_slew_ps);
   }
   return out;
+}
+
+WaveformPoint parse_waveform_point(const std::string& text) {
+  const size_t first = text.find(':');
+  const size_t second = first == std::string::npos ? first : text.find(':', first + 1);
+  if (second == std::string::npos) throw Error("waveform point " + text + " is not INSTANCE:EDGE:SINK");
+  WaveformPoint point{text.substr(0, first), text.substr(first + 1, second - first - 1), text.substr(second + 1)};
+  if (point.instance.empty() || point.sink.empty()) {
+    throw Error("waveform point " + text + " is not INSTANCE:EDGE:SINK");
+  }
+  if (point.output_edge != "rise" && point.output_edge != "fall") {
+    throw Error("waveform point " + text + ": edge " + point.output_edge + " is neither rise nor fall");
+  }
+  return point;
+}
+
+WaveformTarget find_waveform_point(const Case& design, const WaveformPoint& point) {
+  for (const auto& stage : case_stages(design)) {
+    if (stage.instance != point.instance) continue;
+    for (size_t k = 0; k < stage.receivers.size(); ++k) {
+      if (stage.sink(stage.receivers[k]) != point.sink) continue;
+      WaveformTarget target;
+      target.net = stage.net;
+      target.driver = stage.driver;
+      target.slew = std::find(stage.net->input_slews_ns.begin(), stage.net->input_slews_ns.end(),
+                              stage.input_slew_ns) - stage.net->input_slews_ns.begin();
+      target.receiver = k;
+      target.node = stage.receivers[k].node;
+      return target;
+    }
+    throw Error("case " + design.name + ": driver " + point.instance + " has no sink " + point.sink);
+  }
+  throw Error("case " + design.name + " has no driver instance " + point.instance);
+}
+
+std::vector<std::pair<double, double>> read_wrdata(const std::string& text, const std::string& source) {
+  std::vector<std::pair<double, double>> samples;
+  std::istringstream in(text);
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+    std::istringstream words(line);
+    std::string time_text, volts_text, rest;
+    words >> time_text >> volts_text;
+    if (words >> rest) throw file_error(source, number, "more than a time and a voltage");
+    double time = 0, volts = 0;
+    size_t used_time = 0, used_volts = 0;
+    try {
+      time = std::stod(time_text, &used_time);
+      volts = std::stod(volts_text, &used_volts);
+    } catch (const std::logic_error&) {
+      used_time = 0;
+    }
+    if (!used_time || used_time != time_text.size() || used_volts != volts_text.size() || !std::isfinite(time) ||
+        !std::isfinite(volts)) {
+      throw file_error(source, number, "not a time and a voltage: " + line);
+    }
+    if (!samples.empty() && !(time > samples.back().first)) throw file_error(source, number, "time does not rise");
+    samples.emplace_back(time, volts);
+  }
+  if (samples.size() < 2) throw Error(source + " holds fewer than two samples");
+  return samples;
+}
+
+WaveformWindow waveform_window(const Case& design, const WaveformTarget& target, const WaveformPoint& point,
+                               const SettlingWindow& window, const std::map<std::string, double>& measurements,
+                               const std::string& job) {
+  std::map<std::string, double> values;
+  for (const auto& [name, value] : measurements) values[lower(name)] = value;
+  auto value = [&](const std::string& name) {
+    auto found = values.find(name);
+    if (found == values.end() || !std::isfinite(found->second)) {
+      throw Error("run " + job + " has no measurement " + name + " for the waveform of " + point.instance + " " +
+                  point.sink);
+    }
+    return found->second;
+  };
+
+  const DeckTiming timing = deck_timing(design, *target.net, window);
+  for (int e = 1; e <= 2; ++e) {
+    const double slew = value(point_name("slew", target.slew, e, target.receiver));
+    if ((slew > 0 ? "rise" : "fall") != point.output_edge) continue;
+    WaveformWindow result;
+    result.input_edge = e;
+    result.origin = value(fmt::format("wave_in_e{}", e));
+    // the edge times as the deck prints them, because the sample on the input's breakpoint may lie
+    // just below the unrounded time
+    result.from = std::stod(seconds(e == 1 ? timing.first_edge : timing.second_edge));
+    result.to = std::stod(seconds(e == 1 ? timing.second_edge : timing.stop));
+    return result;
+  }
+  throw Error("run " + job + ": " + point.sink + " has no " + point.output_edge + " edge");
+}
+
+std::string waveform_csv(const std::vector<std::pair<double, double>>& samples, const WaveformWindow& window) {
+  std::string out = "time_ps,volts\n";
+  int count = 0;
+  for (const auto& [time, volts] : samples) {
+    if (time < window.from || time > window.to) continue;
+    out += fmt::format("{:.6f},{:.8f}\n", (time - window.origin) * 1e12, volts);
+    ++count;
+  }
+  if (count < 2) {
+    throw Error(fmt::format("{} samples between {:.6g} s and {:.6g} s, not enough for a waveform", count, window.from,
+                            window.to));
+  }
+  return out;
+}
+
+double first_crossing(const std::vector<std::pair<double, double>>& samples, double level, double after) {
+  for (size_t i = 1; i < samples.size(); ++i) {
+    const auto& [t0, v0] = samples[i - 1];
+    const auto& [t1, v1] = samples[i];
+    if (t1 < after) continue;
+    if ((v0 - level) * (v1 - level) > 0 || v0 == v1) continue;
+    const double time = t0 + (level - v0) / (v1 - v0) * (t1 - t0);
+    if (time >= after) return time;
+  }
+  throw Error(fmt::format("the waveform does not cross {:.6g} V after {:.6g} s", level, after));
 }
 
 }  // namespace hop

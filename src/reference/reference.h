@@ -1,6 +1,8 @@
 #pragma once
 #include <map>
+#include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "cases/case.h"
@@ -60,11 +62,20 @@ double header_vdd(const std::string& header, const std::string& source);
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell,
                                       const std::string& source);
 
+// the line node whose waveform a session writes to waveform_file after its transient at one input slew
+struct WaveformProbe {
+  size_t slew = 0;
+  int node = 0;
+};
+
+inline const std::string waveform_file = "waveform.txt";
+
 // one session for a driver of a net; header and netlist are written beside the deck as header.spice
-// and cells.spice
+// and cells.spice. With a probe the session also measures wave_in_e1 and wave_in_e2, the input's
+// crossings of half the supply on its rising and falling edge.
 SpiceJob reference_job(const Case& design, const CaseNet& net, const CaseDriver& driver, const SettlingWindow& window,
                        const std::string& header, const std::string& netlist, const std::string& netlist_source,
-                       double vdd);
+                       double vdd, const std::optional<WaveformProbe>& probe = std::nullopt);
 
 // rows of one driver cell on one net from its session's measurements; a missing measurement throws
 // naming the point
@@ -73,5 +84,49 @@ std::vector<ReferenceRow> reference_rows(const Case& design, const CaseNet& net,
                                          const std::string& job);
 
 std::string reference_csv(const std::vector<ReferenceRow>& rows);
+
+// a point of a case as INSTANCE:EDGE:SINK, with EDGE the driver output's rise or fall
+struct WaveformPoint {
+  std::string instance;
+  std::string output_edge;
+  std::string sink;
+};
+
+WaveformPoint parse_waveform_point(const std::string& text);
+
+// the stage and receiver of a point; a point that the case lacks throws
+struct WaveformTarget {
+  const CaseNet* net = nullptr;
+  const CaseDriver* driver = nullptr;
+  size_t slew = 0;      // among the net's input slews
+  size_t receiver = 0;  // among the stage's receivers
+  int node = 0;
+};
+
+WaveformTarget find_waveform_point(const Case& design, const WaveformPoint& point);
+
+// time and voltage of each line of a wrdata file of one vector, in s and V; a line that is not two
+// numbers, a time that does not rise or fewer than two samples throw
+std::vector<std::pair<double, double>> read_wrdata(const std::string& text, const std::string& source);
+
+// the part of the session that holds the point's output edge: from the start of its input ramp to the
+// next edge or the end of the run, with time counted from the input's crossing of half the supply
+struct WaveformWindow {
+  int input_edge = 0;  // 1 rising, 2 falling
+  double origin = 0;
+  double from = 0;
+  double to = 0;
+};
+
+// the input edge is the one whose sink slew has the point's sign; a missing measurement throws
+WaveformWindow waveform_window(const Case& design, const WaveformTarget& target, const WaveformPoint& point,
+                               const SettlingWindow& window, const std::map<std::string, double>& measurements,
+                               const std::string& job);
+
+// the samples inside the window as time_ps,volts; a window without two samples throws
+std::string waveform_csv(const std::vector<std::pair<double, double>>& samples, const WaveformWindow& window);
+
+// the first crossing of a level at or after a time, interpolated linearly, in s; none throws
+double first_crossing(const std::vector<std::pair<double, double>>& samples, double level, double after);
 
 }  // namespace hop

@@ -5,6 +5,7 @@
 #include <fstream>
 #include <iostream>
 #include <memory>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -31,6 +32,8 @@ struct ReferenceSettings {
   int jobs = 0;
   std::string work_dir = "build/run";
   std::string cache_dir = "build/cache";
+  std::string waveform;
+  std::string waveform_out;
 };
 
 std::string read_file(const std::string& path, const std::string& what) {
@@ -39,6 +42,41 @@ std::string read_file(const std::string& path, const std::string& what) {
   std::ostringstream buffer;
   buffer << in.rdbuf();
   return buffer.str();
+}
+
+// the probed sink's samples from its run folder, cut to the point's edge
+void write_waveform(const ReferenceSettings& settings, const Case& design, const WaveformPoint& point,
+                    const WaveformTarget& target, const SettlingWindow& window, const std::vector<SpiceResult>& results,
+                    const SpiceJob& job, const SpiceOptions& options, double vdd,
+                    const std::vector<ReferenceRow>& rows) {
+  const SpiceResult* result = nullptr;
+  for (const auto& candidate : results) {
+    if (candidate.name == job.name) result = &candidate;
+  }
+  if (!result) throw Error("no ngspice result for " + job.name);
+  const auto measurements = parse_measurements(result->output, job.name);
+  const WaveformWindow cut = waveform_window(design, target, point, window, measurements, job.name);
+
+  const std::filesystem::path source = options.work_dir / "w00" / waveform_file;
+  const auto samples = read_wrdata(read_file(source.string(), "waveform"), source.string());
+  std::filesystem::path out(settings.waveform_out);
+  if (out.has_parent_path()) std::filesystem::create_directories(out.parent_path());
+  std::ofstream file(out, std::ios::binary);
+  file << waveform_csv(samples, cut);
+  file.close();
+  if (!file) throw Error("cannot write " + settings.waveform_out);
+
+  // the file's 50% crossing beside the CSV's delay
+  const double crossing = (first_crossing(samples, 0.5 * vdd, cut.from) - cut.origin) * 1e12;
+  for (const auto& row : rows) {
+    if (row.instance != point.instance || row.output_edge != point.output_edge || row.sink != point.sink) continue;
+    std::cout << fmt::format("wrote {}: {} {} {}, 50% at {:.3f} ps in the file and {:.3f} ps in the CSV\n",
+                             settings.waveform_out, point.instance, point.output_edge, point.sink, crossing,
+                             row.sink_delay_ps);
+    return;
+  }
+  throw Error("no reference row for the waveform point " + point.instance + " " + point.output_edge + " " +
+              point.sink);
 }
 
 void run_reference(const ReferenceSettings& settings) {
@@ -64,6 +102,18 @@ void run_reference(const ReferenceSettings& settings) {
     if (!found) throw Error("case " + design.name + " has no driver of cell " + cell);
   }
 
+  // the waveform's point, found before any run
+  std::optional<WaveformPoint> point;
+  std::optional<WaveformTarget> target;
+  if (!settings.waveform.empty()) {
+    point = parse_waveform_point(settings.waveform);
+    target = find_waveform_point(design, *point);
+    if (!named.empty() && !named.count(target->driver->cell)) {
+      throw Error("the waveform's driver " + point->instance + " is a " + target->driver->cell +
+                  ", which --cells leaves out");
+    }
+  }
+
   // models and supply
   std::string header;
   std::string header_source;
@@ -79,7 +129,9 @@ void run_reference(const ReferenceSettings& settings) {
       settings.netlist_file.empty() ? std::string() : read_file(settings.netlist_file, "cell netlist");
 
   std::vector<SpiceJob> jobs;
+  std::vector<SettlingWindow> windows;
   std::set<std::string> names;
+  size_t probed = sessions.size();
   for (const auto& session : sessions) {
     const CaseDriver& driver = *session.driver;
     std::string netlist = netlist_text;
@@ -92,10 +144,16 @@ void run_reference(const ReferenceSettings& settings) {
     const std::string label = session.net->name.empty() ? driver.cell : session.net->name + " " + driver.cell;
     std::cout << fmt::format("{}: settling {:.2f} ns after the rising input, {:.2f} ns after the falling input\n",
                              label, window.after_rise * 1e9, window.after_fall * 1e9);
-    SpiceJob job = reference_job(design, *session.net, driver, window, header, netlist, netlist_source, vdd);
+    std::optional<WaveformProbe> probe;
+    if (target && target->net == session.net && target->driver == &driver) {
+      probe = WaveformProbe{target->slew, target->node};
+      probed = jobs.size();
+    }
+    SpiceJob job = reference_job(design, *session.net, driver, window, header, netlist, netlist_source, vdd, probe);
     if (!names.insert(job.name).second) job.name += "_" + std::to_string(jobs.size() + 1);
     names.insert(job.name);
     jobs.push_back(job);
+    windows.push_back(window);
   }
 
   SpiceOptions options;
@@ -103,7 +161,22 @@ void run_reference(const ReferenceSettings& settings) {
   options.cache_dir = settings.cache_dir;
   options.workers = settings.jobs;
   options.corner = settings.corner;
-  const std::vector<SpiceResult> results = run_spice(jobs, options);
+
+  // the session that writes the waveform runs alone and uncached, because the cache keeps no files
+  std::vector<SpiceJob> cached_jobs;
+  for (size_t i = 0; i < jobs.size(); ++i) {
+    if (i != probed) cached_jobs.push_back(jobs[i]);
+  }
+  std::vector<SpiceResult> results;
+  if (!cached_jobs.empty()) results = run_spice(cached_jobs, options);
+  SpiceOptions probe_options = options;
+  probe_options.work_dir = std::filesystem::path(settings.work_dir) / "waveform";
+  probe_options.workers = 1;
+  probe_options.use_cache = false;
+  if (probed < jobs.size()) {
+    const auto probe_results = run_spice({jobs[probed]}, probe_options);
+    results.insert(results.end(), probe_results.begin(), probe_results.end());
+  }
   if (results.size() != jobs.size()) {
     throw Error(fmt::format("{} ngspice sessions asked, {} returned", jobs.size(), results.size()));
   }
@@ -129,6 +202,9 @@ void run_reference(const ReferenceSettings& settings) {
   file.close();
   if (!file) throw Error("cannot write " + settings.out);
 
+  if (probed < jobs.size()) write_waveform(settings, design, *point, *target, windows[probed], results, jobs[probed],
+                                           probe_options, vdd, rows);
+
   const double elapsed =
       std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   std::cout << fmt::format("wrote {}: {} points from {} ngspice sessions ({} cached) in {:.1f} s\n", settings.out,
@@ -152,6 +228,12 @@ void add_reference_command(CLI::App& app) {
   sub->add_option("--jobs", settings->jobs, "ngspice workers (0: the number of cores)");
   sub->add_option("--work", settings->work_dir, "run folders");
   sub->add_option("--cache", settings->cache_dir, "result cache");
+  auto* waveform = sub->add_option("--waveform", settings->waveform,
+                                   "INSTANCE:EDGE:SINK, a point whose sink waveform is written (EDGE: rise or fall "
+                                   "of the driver output)");
+  auto* waveform_out = sub->add_option("--waveform-out", settings->waveform_out, "the waveform as time_ps,volts");
+  waveform->needs(waveform_out);
+  waveform_out->needs(waveform);
   sub->callback([settings] { run_reference(*settings); });
 }
 

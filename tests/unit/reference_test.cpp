@@ -1,3 +1,4 @@
+#include <fmt/format.h>
 #include <gtest/gtest.h>
 #include <unistd.h>
 
@@ -5,8 +6,10 @@
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <limits>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <tuple>
@@ -14,6 +17,7 @@
 #include "case_fixtures.h"
 #include "cases/case.h"
 #include "commands.h"
+#include "compare/compare.h"
 #include "liberty/reader.h"
 #include "reader_checks.h"
 #include "reference/reference.h"
@@ -709,4 +713,194 @@ TEST_F(ReferenceStep, QuarterStepMovesNoFigure) {
     worst_rough = std::max(worst_rough, std::abs(rough[k].sink_slew_ps / quarter[k].sink_slew_ps - 1));
   }
   EXPECT_GT(worst_rough, 0.05);
+}
+
+TEST(Reference, WaveformPointOption) {
+  hop::WaveformPoint point = hop::parse_waveform_point("d_inv4_0p1:fall:r_inv4_0p1_4/A");
+  EXPECT_EQ(point.instance, "d_inv4_0p1");
+  EXPECT_EQ(point.output_edge, "fall");
+  EXPECT_EQ(point.sink, "r_inv4_0p1_4/A");
+  for (const char* bad : {"d_inv4_0p1:down:r_inv4_0p1_4/A", "d_inv4_0p1:fall", ":fall:r_inv4_0p1_4/A",
+                          "d_inv4_0p1:fall:", "d_inv4_0p1::r_inv4_0p1_4/A", ""}) {
+    EXPECT_THROW(hop::parse_waveform_point(bad), hop::Error) << bad;
+  }
+
+  hop::Case design = hop::read_case(kSourceRoot + "/tests/cases/line2k.toml");
+  hop::WaveformTarget target = hop::find_waveform_point(design, point);
+  EXPECT_EQ(target.driver->cell, "sg13g2_inv_4");
+  EXPECT_EQ(target.slew, 0u);
+  EXPECT_EQ(target.receiver, 3u);
+  EXPECT_EQ(target.node, 20);
+  target = hop::find_waveform_point(design, hop::parse_waveform_point("d_buf8_1:rise:r_buf8_1_2/A"));
+  EXPECT_EQ(target.driver->cell, "sg13g2_buf_8");
+  EXPECT_EQ(target.slew, 1u);
+  EXPECT_EQ(target.node, 10);
+  std::string message =
+      hop::error_message([&] { hop::find_waveform_point(design, hop::parse_waveform_point("d_inv4_0p1:fall:r_inv4_0p1_5/A")); });
+  EXPECT_NE(message.find("has no sink r_inv4_0p1_5/A"), std::string::npos) << message;
+  message = hop::error_message([&] { hop::find_waveform_point(design, hop::parse_waveform_point("d_nand3_0p1:fall:r/A")); });
+  EXPECT_NE(message.find("has no driver instance d_nand3_0p1"), std::string::npos) << message;
+}
+
+// a point that the case lacks stops the command before any run folder is made
+TEST(Reference, CommandFindsTheWaveformPointFirst) {
+  const fs::path folder = fs::temp_directory_path() / ("hop_waveform_option_" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  auto run = [&](const std::vector<std::string>& options) {
+    CLI::App app;
+    hop::add_reference_command(app);
+    std::vector<std::string> args = {"hopdelay", "reference", "--case", kSourceRoot + "/tests/cases/line2k.toml",
+                                     "--lib", kSourceRoot + "/liberty/hopdelay_typ.lib", "--out",
+                                     (folder / "line2k.csv").string(), "--work", (folder / "run").string(),
+                                     "--cache", (folder / "cache").string()};
+    args.insert(args.end(), options.begin(), options.end());
+    std::vector<const char*> argv;
+    for (const auto& arg : args) argv.push_back(arg.c_str());
+    app.parse(static_cast<int>(argv.size()), argv.data());
+  };
+  EXPECT_THROW(run({"--waveform", "d_inv4_0p1:fall:r_inv4_0p1_4/A"}), CLI::RequiresError);
+  EXPECT_THROW(run({"--waveform-out", (folder / "wave.csv").string()}), CLI::RequiresError);
+  std::string message = hop::error_message(
+      [&] { run({"--waveform", "d_inv4_0p1:fall:r_inv4_0p1_9/A", "--waveform-out", (folder / "wave.csv").string()}); });
+  EXPECT_NE(message.find("has no sink r_inv4_0p1_9/A"), std::string::npos) << message;
+  message = hop::error_message([&] {
+    run({"--cells", "sg13g2_buf_8", "--waveform", "d_inv4_0p1:fall:r_inv4_0p1_4/A", "--waveform-out",
+         (folder / "wave.csv").string()});
+  });
+  EXPECT_NE(message.find("--cells leaves out"), std::string::npos) << message;
+  EXPECT_FALSE(fs::exists(folder / "run"));
+  EXPECT_FALSE(fs::exists(folder / "cache"));
+  fs::remove_all(folder);
+}
+
+TEST(Reference, DeckWritesTheProbedWaveform) {
+  hop::Case design = hop::parse_case(one_driver_case, "line2k.toml");
+  const hop::CaseNet& case_net = design.nets[0];
+  auto deck = [&](std::optional<hop::WaveformProbe> probe) {
+    return hop::reference_job(design, case_net, case_net.drivers[0], line2k_window(case_net), ".param vdd=1.2\n",
+                              netlist, "cells", 1.2, probe)
+        .deck;
+  };
+  EXPECT_EQ(deck(std::nullopt).find("wrdata"), std::string::npos);
+
+  // after the second slew's transient, not the first
+  const std::string second = deck(hop::WaveformProbe{1, 15});
+  const size_t write = second.find("wrdata waveform.txt v(line_15)\n");
+  ASSERT_NE(write, std::string::npos) << second;
+  EXPECT_EQ(second.find("wrdata", write + 1), std::string::npos);
+  EXPECT_GT(second.rfind("\ntran ", write), second.find("alterparam slew=1e-09"));
+  EXPECT_GT(second.find("alterparam slew=1e-09"), second.find("alterparam slew=1e-10"));
+  EXPECT_NE(second.find("meas tran wave_in_e1 when v(in)=0.6 rise=1\n", write), std::string::npos);
+  EXPECT_NE(second.find("meas tran wave_in_e2 when v(in)=0.6 fall=1\n", write), std::string::npos);
+
+  EXPECT_THROW(deck(hop::WaveformProbe{0, 7}), hop::Error);
+  EXPECT_THROW(deck(hop::WaveformProbe{2, 20}), hop::Error);
+}
+
+// crossings of 0.6 V at 350 ps (falling) and 700 ps (rising, on a sample) in a hand-made file
+TEST(Reference, WaveformFromWrdata) {
+  const std::string source = kSourceRoot + "/tests/cases/waveform/sink.wrdata";
+  std::ifstream in(source);
+  std::stringstream text;
+  text << in.rdbuf();
+  const auto samples = hop::read_wrdata(text.str(), source);
+  ASSERT_EQ(samples.size(), 9u);
+  EXPECT_NEAR(hop::first_crossing(samples, 0.6, 1e-10), 3.5e-10, 1e-22);
+  EXPECT_NEAR(hop::first_crossing(samples, 0.6, 5.5e-10), 7e-10, 1e-22);
+  EXPECT_THROW(hop::first_crossing(samples, 1.5, 0), hop::Error);
+
+  hop::WaveformWindow window;
+  window.origin = 1.5e-10;
+  window.from = 1e-10;
+  window.to = 5e-10;
+  EXPECT_EQ(hop::waveform_csv(samples, window),
+            "time_ps,volts\n-50.000000,1.20000000\n50.000000,1.00000000\n150.000000,0.80000000\n"
+            "250.000000,0.40000000\n350.000000,0.00000000\n");
+  window.from = 8.5e-10;
+  window.to = 9e-10;
+  EXPECT_THROW(hop::waveform_csv(samples, window), hop::Error);
+
+  EXPECT_THROW(hop::read_wrdata(" 1e-10 1.2\n 1e-10 1.1\n", "same.txt"), hop::Error);
+  EXPECT_THROW(hop::read_wrdata(" 1e-10 1.2\n 2e-10\n", "short.txt"), hop::Error);
+  EXPECT_THROW(hop::read_wrdata(" 1e-10 1.2\n 2e-10 1.1 0.3\n", "wide.txt"), hop::Error);
+  EXPECT_THROW(hop::read_wrdata(" 1e-10 1.2\n 2e-10 x\n", "text.txt"), hop::Error);
+  EXPECT_THROW(hop::read_wrdata(" 1e-10 1.2\n", "one.txt"), hop::Error);
+}
+
+// an inverter: the falling output comes from the rising input, its window from the first edge
+TEST(Reference, WaveformWindowFollowsTheEdge) {
+  hop::Case design = hop::read_case(kSourceRoot + "/tests/cases/line2k.toml");
+  const hop::WaveformPoint fall = hop::parse_waveform_point("d_inv4_0p1:fall:r_inv4_0p1_4/A");
+  const hop::WaveformTarget target = hop::find_waveform_point(design, fall);
+  const hop::SettlingWindow window = line2k_window(*target.net);
+  const hop::DeckTiming timing = hop::deck_timing(design, *target.net, window);
+  auto values = session(1.2);
+  values["wave_in_e1"] = 0.28e-9;
+  values["wave_in_e2"] = 42.1e-9;
+
+  hop::WaveformWindow cut = hop::waveform_window(design, target, fall, window, values, "job");
+  EXPECT_EQ(cut.input_edge, 1);
+  EXPECT_DOUBLE_EQ(cut.origin, 0.28e-9);
+  auto printed = [](double seconds) { return std::stod(fmt::format("{:.6g}", seconds)); };
+  EXPECT_DOUBLE_EQ(cut.from, printed(timing.first_edge));
+  EXPECT_DOUBLE_EQ(cut.to, printed(timing.second_edge));
+  EXPECT_NEAR(cut.to, timing.second_edge, 5e-14);
+
+  hop::WaveformPoint rise = fall;
+  rise.output_edge = "rise";
+  cut = hop::waveform_window(design, target, rise, window, values, "job");
+  EXPECT_EQ(cut.input_edge, 2);
+  EXPECT_DOUBLE_EQ(cut.origin, 42.1e-9);
+  EXPECT_DOUBLE_EQ(cut.from, printed(timing.second_edge));
+  EXPECT_DOUBLE_EQ(cut.to, printed(timing.stop));
+
+  values.erase("wave_in_e2");
+  EXPECT_THROW(hop::waveform_window(design, target, rise, window, values, "job"), hop::Error);
+  values.erase("slew_s1_e1_k4");
+  EXPECT_THROW(hop::waveform_window(design, target, fall, window, values, "job"), hop::Error);
+}
+
+// line2k's inverter in ngspice: the written waveform crosses 50% at the CSV's sink delay, and its 20% to
+// 80% time is the CSV's sink slew. The falling output follows the first input edge, the rising one at
+// 1 ns the second.
+TEST(Reference, WaveformOfARealRun) {
+  const fs::path folder = fs::temp_directory_path() / ("hop_waveform_run_" + std::to_string(::getpid()));
+  for (const auto& [point, slew_ps] : {std::pair{"d_inv4_0p1:fall:r_inv4_0p1_4/A", 100.0},
+                                       std::pair{"d_inv4_1:rise:r_inv4_1_2/A", 1000.0}}) {
+    fs::remove_all(folder);
+    CLI::App app;
+    hop::add_reference_command(app);
+    std::vector<std::string> args = {"hopdelay", "reference", "--case", kSourceRoot + "/tests/cases/line2k.toml",
+                                     "--lib", kSourceRoot + "/liberty/hopdelay_typ.lib", "--cells", "sg13g2_inv_4",
+                                     "--out", (folder / "line2k.csv").string(), "--work", (folder / "run").string(),
+                                     "--cache", (folder / "cache").string(), "--jobs", "1", "--waveform", point,
+                                     "--waveform-out", (folder / "wave.csv").string()};
+    std::vector<const char*> argv;
+    for (const auto& arg : args) argv.push_back(arg.c_str());
+    testing::internal::CaptureStdout();
+    app.parse(static_cast<int>(argv.size()), argv.data());
+    testing::internal::GetCapturedStdout();
+
+    const hop::WaveformPoint named = hop::parse_waveform_point(point);
+    double delay = 0, slew = 0;
+    for (const auto& row : hop::read_csv((folder / "line2k.csv").string()).rows) {
+      if (row[0] == named.instance && row[2] == named.output_edge && row[4] == named.sink) {
+        delay = std::stod(row[6]);
+        slew = std::stod(row[7]);
+      }
+    }
+    ASSERT_GT(delay, 0) << point;
+    std::vector<std::pair<double, double>> samples;
+    for (const auto& row : hop::read_csv((folder / "wave.csv").string()).rows) {
+      samples.emplace_back(std::stod(row[0]), std::stod(row[1]));
+    }
+    ASSERT_GT(samples.size(), 100u) << point;
+
+    // the input ramp, slew / 0.6 long, starts half of it before the origin
+    EXPECT_NEAR(samples.front().first, -slew_ps / 0.6 / 2, 0.01) << point;
+    const double low = hop::first_crossing(samples, 0.24, -1e9), high = hop::first_crossing(samples, 0.96, -1e9);
+    EXPECT_NEAR(hop::first_crossing(samples, 0.6, -1e9), delay, 0.01) << point;
+    EXPECT_NEAR(named.output_edge == "rise" ? high - low : low - high, slew, 0.01) << point;
+  }
+  fs::remove_all(folder);
 }
