@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <array>
+#include <cctype>
 #include <cmath>
 #include <fstream>
 #include <map>
@@ -46,6 +47,28 @@ double number(const CsvTable& table, size_t row, size_t column) {
                          ", not a number");
   }
   return value;
+}
+
+using Key = std::tuple<std::string, std::string, std::string>;
+
+// rows by instance, output_edge and sink, refusing repeats; rows of other cells are left out
+std::map<Key, size_t> row_index(const CsvTable& table, const std::set<std::string>& cells) {
+  const size_t instance = table.column("instance"), edge = table.column("output_edge"), sink = table.column("sink"),
+               cell = table.column("cell");
+  std::map<Key, size_t> rows;
+  for (size_t r = 0; r < table.rows.size(); ++r) {
+    const auto& row = table.rows[r];
+    if (row[edge] != "rise" && row[edge] != "fall") {
+      throw file_error(table.source, table.lines[r], "output_edge " + row[edge] + " is neither rise nor fall");
+    }
+    if (!cells.empty() && !cells.count(row[cell])) continue;
+    Key key{row[instance], row[edge], row[sink]};
+    if (!rows.emplace(key, r).second) {
+      throw file_error(table.source, table.lines[r],
+                       "second row for " + row[instance] + " " + row[edge] + " " + row[sink]);
+    }
+  }
+  return rows;
 }
 
 }  // namespace
@@ -93,29 +116,8 @@ CsvTable parse_csv(const std::string& text, const std::string& source) {
 
 std::vector<ComparePoint> join_points(const CsvTable& hopdelay, const CsvTable& reference,
                                       const std::set<std::string>& cells) {
-  using Key = std::tuple<std::string, std::string, std::string>;
-
-  // index each side by its key, refusing repeats
-  auto index = [&cells](const CsvTable& table) {
-    const size_t instance = table.column("instance"), edge = table.column("output_edge"), sink = table.column("sink"),
-                 cell = table.column("cell");
-    std::map<Key, size_t> rows;
-    for (size_t r = 0; r < table.rows.size(); ++r) {
-      const auto& row = table.rows[r];
-      if (row[edge] != "rise" && row[edge] != "fall") {
-        throw file_error(table.source, table.lines[r], "output_edge " + row[edge] + " is neither rise nor fall");
-      }
-      if (!cells.empty() && !cells.count(row[cell])) continue;
-      Key key{row[instance], row[edge], row[sink]};
-      if (!rows.emplace(key, r).second) {
-        throw file_error(table.source, table.lines[r],
-                         "second row for " + row[instance] + " " + row[edge] + " " + row[sink]);
-      }
-    }
-    return rows;
-  };
-  const auto ours = index(hopdelay);
-  const auto theirs = index(reference);
+  const auto ours = row_index(hopdelay, cells);
+  const auto theirs = row_index(reference, cells);
 
   for (const auto& [key, r] : ours) {
     if (!theirs.count(key)) {
@@ -188,9 +190,9 @@ double worst_error_pct(const std::vector<std::pair<double, double>>& pairs) {
   return worst;
 }
 
-std::string histogram(const std::string& title, const std::vector<double>& errors) {
-  std::string out = title + "\n";
-  if (errors.empty()) return out + "  (no points)\n";
+HistogramBins histogram_bins(const std::vector<double>& errors) {
+  HistogramBins result;
+  if (errors.empty()) return result;
   const double low = *std::min_element(errors.begin(), errors.end());
   const double high = *std::max_element(errors.begin(), errors.end());
 
@@ -213,11 +215,31 @@ std::string histogram(const std::string& title, const std::vector<double>& error
     int bin = std::min(bins - 1, std::max(0, static_cast<int>(std::floor((error - first) / width))));
     ++counts[bin];
   }
-  for (int b = 0; b < bins; ++b) {
-    out += fmt::format("  {:8.2f} to {:8.2f} % | {:<40} {}\n", first + b * width, first + (b + 1) * width,
-                       std::string(std::min(counts[b], 40), '#'), counts[b]);
+  result.first = first;
+  result.width = width;
+  result.counts = counts;
+  return result;
+}
+
+std::string histogram(const std::string& title, const std::vector<double>& errors) {
+  std::string out = title + "\n";
+  if (errors.empty()) return out + "  (no points)\n";
+  const HistogramBins bins = histogram_bins(errors);
+  for (size_t b = 0; b < bins.counts.size(); ++b) {
+    const int count = bins.counts[b];
+    out += fmt::format("  {:8.2f} to {:8.2f} % | {:<40} {}\n", bins.first + b * bins.width,
+                       bins.first + (b + 1) * bins.width, std::string(std::min(count, 40), '#'), count);
   }
   return out;
+}
+
+double median_magnitude(const std::vector<double>& errors) {
+  if (errors.empty()) throw Error("no errors to take the median of");
+  std::vector<double> sizes;
+  for (double error : errors) sizes.push_back(std::fabs(error));
+  std::sort(sizes.begin(), sizes.end());
+  const size_t middle = sizes.size() / 2;
+  return sizes.size() % 2 ? sizes[middle] : 0.5 * (sizes[middle - 1] + sizes[middle]);
 }
 
 double signed_worst(const std::vector<double>& errors) {
@@ -273,10 +295,242 @@ std::vector<CompareCase> compare_cases(const std::vector<std::string>& hopdelay,
   return cases;
 }
 
-std::string compare_report(const std::vector<ComparePoint>& points) {
+std::vector<ColumnFile> column_files(const std::vector<std::string>& specs, const std::vector<CompareCase>& cases) {
+  std::set<std::string> labels;
+  for (const auto& item : cases) labels.insert(item.label);
+  std::vector<ColumnFile> files;
+  std::set<std::pair<std::string, std::string>> seen;
+  for (const auto& spec : specs) {
+    const size_t colon = spec.find(':');
+    const size_t equals = spec.find('=');
+    if (colon == std::string::npos || equals == std::string::npos || equals < colon) {
+      throw Error("--column " + spec + " is not CASE:NAME=FILE");
+    }
+    ColumnFile file{spec.substr(0, colon), spec.substr(colon + 1, equals - colon - 1), spec.substr(equals + 1)};
+    if (file.file.empty()) throw Error("--column " + spec + " names no file");
+    if (!labels.count(file.label)) {
+      std::string known;
+      for (const auto& label : labels) known += (known.empty() ? "" : ", ") + label;
+      throw Error("--column " + spec + ": no pair of files is labelled " + file.label + " (cases: " + known + ")");
+    }
+    const bool word = !file.name.empty() && std::isalpha(static_cast<unsigned char>(file.name[0])) &&
+                      std::all_of(file.name.begin(), file.name.end(), [](char c) {
+                        return std::isalnum(static_cast<unsigned char>(c)) || c == '_';
+                      });
+    if (!word) {
+      throw Error("--column " + spec + ": a column name is a letter followed by letters, digits and underscores");
+    }
+    if (file.name == two_region_column) {
+      throw Error("--column " + spec + ": " + two_region_column + " is the column of the --hopdelay files");
+    }
+    if (!seen.insert({file.label, file.name}).second) {
+      throw Error("--column " + spec + ": case " + file.label + " has a file for " + file.name + " already");
+    }
+    files.push_back(file);
+  }
+  return files;
+}
+
+std::vector<std::string> column_order(const std::vector<ColumnFile>& files) {
+  std::vector<std::string> names;
+  for (const auto& file : files) {
+    if (std::find(names.begin(), names.end(), file.name) == names.end()) names.push_back(file.name);
+  }
+  return names;
+}
+
+void join_column(std::vector<ComparePoint>& points, const std::string& label, const std::string& name,
+                 const CsvTable& table, const std::set<std::string>& cells) {
+  const auto rows = row_index(table, cells);
+  const size_t cell = table.column("cell"), slew = table.column("input_slew_ps"),
+               delay = table.column("sink_delay_ps"), sink_slew = table.column("sink_slew_ps");
+
+  std::set<Key> matched;
+  size_t count = 0;
+  for (auto& point : points) {
+    if (point.label != label) continue;
+    ++count;
+    const Key key{point.instance, point.output_edge, point.sink};
+    auto found = rows.find(key);
+    if (found == rows.end()) {
+      throw Error(fmt::format("{}: no row for {} {} {}, a point of case {}", table.source, point.instance,
+                              point.output_edge, point.sink, label));
+    }
+    const size_t r = found->second;
+    if (table.rows[r][cell] != point.cell) {
+      throw file_error(table.source, table.lines[r],
+                       "cell " + table.rows[r][cell] + " where case " + label + " has " + point.cell);
+    }
+    if (std::fabs(number(table, r, slew) - point.input_slew_ps) > 0.5) {
+      throw file_error(table.source, table.lines[r],
+                       fmt::format("input slew {} ps where case {} has {:g} ps", table.rows[r][slew], label,
+                                   point.input_slew_ps));
+    }
+    if (point.columns.count(name)) {
+      throw Error("case " + label + " has a second file for column " + name + ": " + table.source);
+    }
+    point.columns[name] = SinkTimes{number(table, r, delay), number(table, r, sink_slew)};
+    matched.insert(key);
+  }
+  if (!count) throw Error("no points of case " + label + " to join " + table.source + " to");
+  for (const auto& [key, r] : rows) {
+    if (!matched.count(key)) {
+      throw file_error(table.source, table.lines[r],
+                       fmt::format("{} {} {} is not a point of case {}", std::get<0>(key), std::get<1>(key),
+                                   std::get<2>(key), label));
+    }
+  }
+}
+
+namespace {
+
+const SinkTimes* column_times(const ComparePoint& point, const std::string& name, SinkTimes& two_region) {
+  if (name == two_region_column) {
+    two_region = SinkTimes{point.delay, point.slew};
+    return &two_region;
+  }
+  auto found = point.columns.find(name);
+  return found == point.columns.end() ? nullptr : &found->second;
+}
+
+// two columns on the same cases whose times agree within same_column_ps at every point
+bool same_times(const std::vector<ComparePoint>& points, const std::string& one, const std::string& other) {
+  for (const auto& point : points) {
+    SinkTimes first_region, second_region;
+    const SinkTimes* first = column_times(point, one, first_region);
+    const SinkTimes* second = column_times(point, other, second_region);
+    if (!first != !second) return false;
+    if (!first) continue;
+    if (std::fabs(first->delay - second->delay) > same_column_ps) return false;
+    if (std::fabs(first->slew - second->slew) > same_column_ps) return false;
+  }
+  return true;
+}
+
+std::vector<std::string> further_columns(const std::vector<ComparePoint>& points,
+                                         const std::vector<std::string>& columns) {
+  if (!columns.empty()) return columns;
+  std::set<std::string> names;
+  for (const auto& point : points) {
+    for (const auto& entry : point.columns) names.insert(entry.first);
+  }
+  return {names.begin(), names.end()};
+}
+
+}  // namespace
+
+std::vector<ColumnErrors> column_errors(const std::vector<ComparePoint>& points,
+                                        const std::vector<std::string>& columns) {
+  std::vector<std::string> names = {two_region_column};
+  for (const auto& name : columns) {
+    if (std::find(names.begin(), names.end(), name) != names.end()) throw Error("column " + name + " is named twice");
+    names.push_back(name);
+  }
+
+  std::vector<ColumnErrors> result;
+  for (const auto& name : names) {
+    ColumnErrors errors;
+    errors.name = name;
+    for (const auto& point : points) {
+      SinkTimes region;
+      const SinkTimes* times = column_times(point, name, region);
+      if (!times) continue;
+      if (std::find(errors.cases.begin(), errors.cases.end(), point.label) == errors.cases.end()) {
+        errors.cases.push_back(point.label);
+      }
+      errors.delay.push_back(error_pct(times->delay, point.delay_reference));
+      errors.slew.push_back(error_pct(times->slew, point.slew_reference));
+    }
+    if (errors.delay.empty()) throw Error("column " + name + " has no points");
+    for (const auto& kept : result) {
+      if (kept.same_as.empty() && same_times(points, name, kept.name)) {
+        errors.same_as = kept.name;
+        break;
+      }
+    }
+    result.push_back(errors);
+  }
+  return result;
+}
+
+namespace {
+
+// stage delay and sink slew of every column that stands for itself, beside ngspice
+std::string side_by_side(const std::vector<ComparePoint>& points, const std::vector<ColumnErrors>& columns,
+                         bool several) {
+  std::vector<const ColumnErrors*> shown;
+  for (const auto& column : columns) {
+    if (column.same_as.empty()) shown.push_back(&column);
+  }
+
+  std::string out;
+  for (bool delay : {true, false}) {
+    out += delay ? "stage delay, driver input to sink, in ps, and its error in %\n"
+                 : "sink slew, 20% to 80%, in ps, and its error in %\n";
+    if (several) out += fmt::format("{:<10} ", "case");
+    out += fmt::format("{:<14} {:<5} {:<18} | {:>9}", "instance", "edge", "sink", "ngspice");
+    for (const auto* column : shown) {
+      out += fmt::format(" | {:>{}}", column->name, std::max<size_t>(17, column->name.size()));
+    }
+    out += "\n";
+    for (const auto& p : points) {
+      const double reference = delay ? p.delay_reference : p.slew_reference;
+      if (several) out += fmt::format("{:<10} ", p.label);
+      out += fmt::format("{:<14} {:<5} {:<18} | {:9.1f}", p.instance, p.output_edge, p.sink, reference);
+      for (const auto* column : shown) {
+        SinkTimes region;
+        const SinkTimes* times = column_times(p, column->name, region);
+        std::string cell = fmt::format("{:>9} {:>7}", "-", "-");
+        if (times) {
+          const double value = delay ? times->delay : times->slew;
+          cell = fmt::format("{:9.1f} {:7.2f}", value, error_pct(value, reference));
+        }
+        out += fmt::format(" | {:>{}}", cell, std::max<size_t>(17, column->name.size()));
+      }
+      out += "\n";
+    }
+    out += "\n";
+  }
+  out += "errors are 100 (column - ngspice) / max(|ngspice|, 40 ps); - marks a case without a file\n\n";
+
+  for (const auto* column : shown) {
+    if (column->name == two_region_column) continue;
+    out += histogram(column->name + " stage delay error, driver input to sink", column->delay) + "\n";
+    out += histogram(column->name + " sink slew error", column->slew) + "\n";
+  }
+  return out;
+}
+
+std::string column_summary(const std::vector<ColumnErrors>& columns) {
+  size_t width = 12;
+  for (const auto& column : columns) width = std::max(width, column.name.size());
+  std::string out = "median |error| and signed worst error of each column, in %\n";
+  out += fmt::format("  {:<{}} {:>6} {:>12} {:>11} {:>11} {:>10}  {}\n", "column", width, "points", "delay median",
+                     "delay worst", "slew median", "slew worst", "cases");
+  std::string same;
+  for (const auto& column : columns) {
+    if (!column.same_as.empty()) {
+      same += fmt::format("{} gives the same figures as {} at all {} points\n", column.name, column.same_as,
+                          column.delay.size());
+      continue;
+    }
+    std::string cases;
+    for (const auto& label : column.cases) cases += (cases.empty() ? "" : " ") + (label.empty() ? "-" : label);
+    out += fmt::format("  {:<{}} {:>6} {:12.2f} {:11.2f} {:11.2f} {:10.2f}  {}\n", column.name, width,
+                       column.delay.size(), median_magnitude(column.delay), signed_worst(column.delay),
+                       median_magnitude(column.slew), signed_worst(column.slew), cases);
+  }
+  return out + same;
+}
+
+}  // namespace
+
+std::string compare_report(const std::vector<ComparePoint>& points, const std::vector<std::string>& columns) {
   std::set<std::string> labels;
   for (const auto& p : points) labels.insert(p.label);
   const bool several = labels.size() > 1;
+  const std::vector<std::string> further = further_columns(points, columns);
+  const std::vector<ColumnErrors> summaries = column_errors(points, further);
 
   std::string out;
   if (several) out += fmt::format("{:<10} ", "case");
@@ -319,6 +573,9 @@ std::string compare_report(const std::vector<ComparePoint>& points) {
     out += worst_by_cell_and_edge(points) + "\n";
   }
 
+  if (!further.empty()) out += side_by_side(points, summaries, several);
+  out += column_summary(summaries) + "\n";
+
   auto pairs = [&points](double ComparePoint::*value, double ComparePoint::*reference) {
     std::vector<std::pair<double, double>> list;
     for (const auto& p : points) list.emplace_back(p.*value, p.*reference);
@@ -332,6 +589,13 @@ std::string compare_report(const std::vector<ComparePoint>& points) {
                      worst_error_pct(pairs(&ComparePoint::iopath, &ComparePoint::iopath_reference)));
   out += fmt::format("interconnect_error_pct = {:.4f}\n",
                      worst_error_pct(pairs(&ComparePoint::interconnect, &ComparePoint::interconnect_reference)));
+  for (const auto& column : summaries) {
+    if (!column.same_as.empty()) continue;
+    out += fmt::format("column_{}_delay_median_pct = {:.4f}\n", column.name, median_magnitude(column.delay));
+    out += fmt::format("column_{}_delay_worst_pct = {:.4f}\n", column.name, signed_worst(column.delay));
+    out += fmt::format("column_{}_slew_median_pct = {:.4f}\n", column.name, median_magnitude(column.slew));
+    out += fmt::format("column_{}_slew_worst_pct = {:.4f}\n", column.name, signed_worst(column.slew));
+  }
   return out;
 }
 
