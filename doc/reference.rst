@@ -11,20 +11,22 @@ loops over the net's input slews with ``alterparam`` and ``reset``.
    hopdelay reference --case tests/cases/line2k.toml --lib build/lib/typ/hopdelay_typ.lib \
        --corner typ --out build/reference/line2k.csv --jobs 2
 
-=============  =====================================================================
-option         meaning
-=============  =====================================================================
-``--case``     case file (``tests/cases/NAME.toml``)
-``--lib``      HopDelay's Liberty file of the corner, which sets the settling windows (required)
-``--cells``    comma-separated driver cells to run, by default every driver of the case
-``--corner``   typ, slow or fast, for the kit's model header and supply
-``--header``   model header with ``.lib``, ``.temp`` and ``.param vdd`` lines, in place of the kit's
-``--netlist``  cell netlist in place of the kit's
-``--out``      reference CSV
-``--jobs``     ngspice workers, one thread each (0 is the number of cores)
-``--work``     run folders, by default ``build/run``
-``--cache``    result cache, by default ``build/cache``
-=============  =====================================================================
+==================  ======================================================================================
+option              meaning
+==================  ======================================================================================
+``--case``          case file (``tests/cases/NAME.toml``)
+``--lib``           HopDelay's Liberty file of the corner, which sets the settling windows (required)
+``--cells``         comma-separated driver cells to run, by default every driver of the case
+``--corner``        typ, slow or fast, for the kit's model header and supply
+``--header``        model header with ``.lib``, ``.temp`` and ``.param vdd`` lines, in place of the kit's
+``--netlist``       cell netlist in place of the kit's
+``--out``           reference CSV
+``--jobs``          ngspice workers, one thread each (0 is the number of cores)
+``--work``          run folders, by default ``build/run``
+``--cache``         result cache, by default ``build/cache``
+``--waveform``      a point ``INSTANCE:EDGE:SINK`` whose sink waveform is written (Sink waveform below)
+``--waveform-out``  the waveform file, given together with ``--waveform``
+==================  ======================================================================================
 
 Case file
 ---------
@@ -141,3 +143,92 @@ a look-up beyond twice the last index.
 The window only sets the length of the run. Each sink's voltage is read when the window of its edge
 ends, and a sink more than 1% of the supply away from its rail is an error for that point. A missing or non-finite measurement is an error as well,
 and so is a pair of input edges that move the sinks the same way.
+
+Sink waveform
+-------------
+
+With ``--waveform`` and ``--waveform-out``, the session of the point's net and driver cell also
+writes the sink pin's voltage with ``wrdata`` after the transient at the point's input slew, and
+measures the input's crossings of half the supply on both edges (``wave_in_e1``, ``wave_in_e2``).
+That session runs alone in ``WORK/waveform/w00`` and is neither read from the cache nor stored in
+it, because the cache keeps only ngspice's output and not the files a run writes. Its rows in the
+CSV are the same as without the option.
+
+::
+
+   hopdelay reference --case tests/cases/line2k.toml --lib build/lib/typ/hopdelay_typ.lib \
+       --cells sg13g2_inv_4 --out build/waveform/line2k.csv \
+       --waveform d_inv4_0p1:fall:r_inv4_0p1_4/A --waveform-out build/waveform/ngspice.csv
+
+The file has the header ``time_ps,volts`` and one of ngspice's time points on each line. It covers
+the run from the start of the input ramp whose sink edge is the named one to the start of the next
+ramp, or to the end of the run, with both times as the deck prints them. Time is counted from the
+input's 50% crossing on that edge, which is the origin of the CSV's delays, so the file crosses 50%
+at the row's ``sink_delay_ps``. The command prints both crossings. A point that the case lacks,
+or whose driver cell ``--cells`` leaves out, is an error before any run.
+
+Comparison
+----------
+
+``hopdelay compare`` joins each case's HopDelay CSV with its reference CSV by instance, output
+edge and sink, and a row on one side only is an error. The HopDelay file is the column
+``two_region``, HopDelay's default driver. Further calculators are given as
+``--column CASE:NAME=FILE``, where CASE is the label of one pair of files and NAME a letter
+followed by letters, digits and underscores. Such a file is read by its columns instance, cell,
+output_edge, input_slew_ps, sink, sink_delay_ps and sink_slew_ps, so both the delay CSV and the
+reference CSV format serve. It must hold exactly the case's points, each with the case's cell and
+an input slew within 0.5 ps, and ``--cells`` applies to it as to the pairs. A column need not have
+a file for every case.
+
+::
+
+   hopdelay compare --hopdelay build/delay/line2k.csv --reference build/reference/line2k.csv \
+       --column line2k:linear_own=build/delay/line2k.linear.csv \
+       --plot build/plots --waveform ngspice=build/waveform/ngspice.csv
+
+The report holds the following parts. The first four and the figures of the first table below are
+the two_region column's alone, and bench r1 reads them.
+
+=================================  ================================================================
+part                               contents
+=================================  ================================================================
+table                              two_region's stage delay, sink slew, IOPATH and INTERCONNECT
+                                   against ngspice at every point
+histograms                         the errors of those four
+worst by cell and edge             the signed worst of the four for each case, cell and output edge
+side-by-side tables                stage delay and sink slew of every column with its error, "-"
+                                   for a case without a file (only with ``--column``)
+column histograms                  stage delay and sink slew errors of each further column
+summary                            each column's points, median \|error\| and signed worst error
+                                   of stage delay and sink slew, and the cases it stands on
+=================================  ================================================================
+
+Errors are those of error_pct, 100 (value - ngspice) / max(\|ngspice\|, 40 ps). The median of an
+even count is the mean of the middle two. A column whose stage delays and sink slews lie within
+0.0005 ps of an earlier column's at every point, on the same cases, is printed once. It has no
+table column, histogram or figures of its own, and a line states
+"ccs_ceff_own gives the same figures as dmp_ceff_elmore_own at all N points". The earlier column
+is the one named first, and two_region comes before all others.
+
+====================================  =========================================================
+figure                                value
+====================================  =========================================================
+``stage_delay_error_pct``             two_region's worst \|error\| of stage delay
+``sink_slew_error_pct``               two_region's worst \|error\| of sink slew
+``iopath_error_pct``                  two_region's worst \|error\| of IOPATH
+``interconnect_error_pct``            two_region's worst \|error\| of INTERCONNECT
+``column_NAME_delay_median_pct``      the column's median \|error\| of stage delay
+``column_NAME_delay_worst_pct``       the column's signed worst error of stage delay
+``column_NAME_slew_median_pct``       the column's median \|error\| of sink slew
+``column_NAME_slew_worst_pct``        the column's signed worst error of sink slew
+====================================  =========================================================
+
+With ``--plot DIR``, compare writes the bins of every column's stage delay and sink slew
+histograms to ``DIR/histograms.csv`` and its plot script to ``DIR/plot.py``, and runs the script,
+which draws ``DIR/NAME_delay.png`` and ``DIR/NAME_slew.png``. Each ``--waveform LABEL=FILE`` adds
+a time_ps,volts file to ``DIR/waveforms.png``, one curve for each label on one set of axes. The
+script is built into the binary from src/compare/plot.py and runs under ``HOP_PYTHON``, by default
+/usr/bin/python3, which needs the distribution's python3-matplotlib. A waveform file that is not
+time_ps,volts with rising times, an interpreter that cannot start, a failing script or a missing
+PNG file fails the command. The plots are drawn before the report is printed, so a failed plot
+prints no figures.
