@@ -5,7 +5,7 @@ CORNER ?= typ
 CASES ?= line2k line100 short light
 LIB := build/lib/$(CORNER)/hopdelay_$(CORNER).lib
 APT_PACKAGES := cmake g++ make pkg-config rsync git patch python3 ccache libgtest-dev libeigen3-dev libtomlplusplus-dev \
-	libcli11-dev libssl-dev libfmt-dev
+	libcli11-dev libssl-dev libfmt-dev python3-matplotlib
 SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)
 STAMP = date +'%H:%M:%S'
 TOOK = echo "$(1) took $$(( $$(date +%s) - start )) s"
@@ -58,12 +58,24 @@ cases: build
 	if [ -n "$$changed" ]; then echo "error: regenerated cases differ from the committed ones:"; echo "$$changed"; git diff --stat -- tests/cases; exit 1; fi; \
 	$(call TOOK,cases)
 
+# the kit's tables reach twice their index on these cases only (design review T4)
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_CASES ?= line2k short
+
+# the default driver, and the paper's linear driver with the own tables and, where they reach, the kit's
 delay: build
 	@mkdir -p build/delay
 	@start=$$(date +%s); \
 	for case in $(CASES); do \
-	  $(HOP) delay --lib $(LIB) --verilog tests/cases/$$case/design.v --sdc tests/cases/$$case/design.sdc \
-	    --spef tests/cases/$$case/design.spef --sdf build/delay/$$case.sdf --csv build/delay/$$case.csv || exit 1; \
+	  inputs="--verilog tests/cases/$$case/design.v --sdc tests/cases/$$case/design.sdc --spef tests/cases/$$case/design.spef"; \
+	  $(HOP) delay --lib $(LIB) $$inputs --sdf build/delay/$$case.sdf --csv build/delay/$$case.csv || exit 1; \
+	  $(HOP) delay --driver linear --lib $(LIB) $$inputs --sdf build/delay/$$case.linear_own.sdf \
+	    --csv build/delay/$$case.linear_own.csv >build/delay/$$case.linear_own.log || exit 1; \
+	done; \
+	for case in $(filter $(KIT_CASES),$(CASES)); do \
+	  $(HOP) delay --driver linear --lib $(KIT_LIB) --verilog tests/cases/$$case/design.v \
+	    --sdc tests/cases/$$case/design.sdc --spef tests/cases/$$case/design.spef --sdf build/delay/$$case.linear_kit.sdf \
+	    --csv build/delay/$$case.linear_kit.csv >build/delay/$$case.linear_kit.log || exit 1; \
 	done; \
 	$(call TOOK,delay)
 
@@ -76,9 +88,26 @@ reference: build
 	done; \
 	$(call TOOK,reference)
 
+# OpenSTA's delay calculators as sta/dcalc.tcl wrote them, the three that the method is held against first,
+# so that a calculator giving the same figures is named after one of them
+CALCULATORS = $$(echo 'puts [sta::delay_calc_names]' | sta -no_init -no_splash -exit | tr ' ' '\n' | \
+	grep -vx -e lumped_cap -e unit | awk '{ print index("dmp_ceff_elmore dmp_ceff_two_pole arnoldi", $$0) ? 0 : 1, $$0 }' | \
+	sort -k1,1n -s | cut -d' ' -f2)
+
 compare:
 	@start=$$(date +%s); \
-	$(HOP) compare $(foreach case,$(CASES),--hopdelay build/delay/$(case).csv --reference build/reference/$(case).csv) && \
+	calculators=$(CALCULATORS); [ -n "$$calculators" ] || { echo "error: OpenSTA lists no delay calculator"; exit 1; }; \
+	inputs=""; \
+	for case in $(CASES); do \
+	  inputs="$$inputs --hopdelay build/delay/$$case.csv --reference build/reference/$$case.csv --label $$case"; \
+	  inputs="$$inputs --column $$case:linear_own=build/delay/$$case.linear_own.csv"; \
+	  case " $(KIT_CASES) " in *" $$case "*) \
+	    inputs="$$inputs --column $$case:linear_kit=build/delay/$$case.linear_kit.csv";; esac; \
+	  for library in own kit; do for calculator in $$calculators; do \
+	    inputs="$$inputs --column $$case:$${calculator}_$$library=build/sta/$$case.$$library.$$calculator.csv"; \
+	  done; done; \
+	done; \
+	$(HOP) compare $$inputs && \
 	$(call TOOK,compare)
 
 # the line2k sweep, run by hand and kept out of CI. Other calculators' per-sink files join the comparison
@@ -142,10 +171,10 @@ signoff:
 
 run: deps build
 	@[ -f $(LIB) ] || $(MAKE) --no-print-directory lib
-	$(MAKE) --no-print-directory cases delay reference compare
+	$(MAKE) --no-print-directory cases delay reference sta compare
 
 check: deps
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory lib
-	$(MAKE) --no-print-directory cases delay reference compare read-all
+	$(MAKE) --no-print-directory cases delay reference sta compare readback read-all yosys
 	$(MAKE) --no-print-directory signoff

@@ -130,7 +130,7 @@ std::vector<const TimingArc*> arcs_to_time(const Cell& cell, const Pin& pin) {
 // the position of the waveform point's sink on this arc's net, or -1
 long recorded_sink(const std::optional<WaveformPoint>& point, const std::string& instance, bool rising,
                    const std::vector<NetSink>& sinks) {
-  if (!point || point->instance != instance || point->rising != rising) return -1;
+  if (!point || point->instance != instance || point->rising() != rising) return -1;
   for (size_t s = 0; s < sinks.size(); ++s) {
     if (sinks[s].name == point->sink) return static_cast<long>(s);
   }

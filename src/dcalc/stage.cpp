@@ -45,19 +45,16 @@ const char* driver_name(Driver driver) {
 WaveformPoint parse_waveform_point(const std::string& text) {
   size_t first = text.find(':');
   size_t second = first == std::string::npos ? first : text.find(':', first + 1);
-  WaveformPoint point;
   if (second != std::string::npos) {
-    point.instance = text.substr(0, first);
-    point.sink = text.substr(second + 1);
-    std::string edge = text.substr(first + 1, second - first - 1);
-    point.rising = edge == "rise";
-    if (!point.instance.empty() && !point.sink.empty() && (edge == "rise" || edge == "fall")) return point;
+    WaveformPoint point{text.substr(0, first), text.substr(first + 1, second - first - 1), text.substr(second + 1)};
+    bool edge = point.output_edge == "rise" || point.output_edge == "fall";
+    if (!point.instance.empty() && !point.sink.empty() && edge) return point;
   }
   throw Error(fmt::format("waveform point '{}' is not INSTANCE:EDGE:SINK with EDGE rise or fall", text));
 }
 
 std::string waveform_label(const WaveformPoint& point) {
-  return fmt::format("{}:{}:{}", point.instance, point.rising ? "rise" : "fall", point.sink);
+  return fmt::format("{}:{}:{}", point.instance, point.output_edge, point.sink);
 }
 
 double matched_handover(const LinearEstimate& estimate, const EdgeLevels& levels, double ceff, DriverModel driver,

@@ -7,6 +7,7 @@
 #include "liberty/library.h"
 #include "net/rc_net.h"
 #include "net/transient.h"
+#include "util/waveform_point.h"
 
 namespace hop {
 
@@ -27,18 +28,6 @@ enum class Driver { two_region, linear };
 
 Driver parse_driver(const std::string& text);
 const char* driver_name(Driver driver);
-
-// a sink whose pin voltage is kept over its transient: the driving instance, its output edge and the
-// sink as inst/pin or a port
-struct WaveformPoint {
-  std::string instance;
-  bool rising = false;
-  std::string sink;
-};
-
-// INSTANCE:EDGE:SINK with EDGE rise or fall; anything else throws
-WaveformPoint parse_waveform_point(const std::string& text);
-std::string waveform_label(const WaveformPoint& point);
 
 struct StageOptions {
   Driver driver = Driver::two_region;

@@ -394,20 +394,6 @@ std::string reference_csv(const std::vector<ReferenceRow>& rows) {
   return out;
 }
 
-WaveformPoint parse_waveform_point(const std::string& text) {
-  const size_t first = text.find(':');
-  const size_t second = first == std::string::npos ? first : text.find(':', first + 1);
-  if (second == std::string::npos) throw Error("waveform point " + text + " is not INSTANCE:EDGE:SINK");
-  WaveformPoint point{text.substr(0, first), text.substr(first + 1, second - first - 1), text.substr(second + 1)};
-  if (point.instance.empty() || point.sink.empty()) {
-    throw Error("waveform point " + text + " is not INSTANCE:EDGE:SINK");
-  }
-  if (point.output_edge != "rise" && point.output_edge != "fall") {
-    throw Error("waveform point " + text + ": edge " + point.output_edge + " is neither rise nor fall");
-  }
-  return point;
-}
-
 WaveformTarget find_waveform_point(const Case& design, const WaveformPoint& point) {
   for (const auto& stage : case_stages(design)) {
     if (stage.instance != point.instance) continue;

@@ -8,6 +8,7 @@
 #include "cases/case.h"
 #include "liberty/library.h"
 #include "spice/runner.h"
+#include "util/waveform_point.h"
 
 namespace hop {
 
@@ -84,15 +85,6 @@ std::vector<ReferenceRow> reference_rows(const Case& design, const CaseNet& net,
                                          const std::string& job);
 
 std::string reference_csv(const std::vector<ReferenceRow>& rows);
-
-// a point of a case as INSTANCE:EDGE:SINK, with EDGE the driver output's rise or fall
-struct WaveformPoint {
-  std::string instance;
-  std::string output_edge;
-  std::string sink;
-};
-
-WaveformPoint parse_waveform_point(const std::string& text);
 
 // the stage and receiver of a point; a point that the case lacks throws
 struct WaveformTarget {
