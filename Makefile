@@ -14,7 +14,7 @@ TOOK = echo "$(1) took $$(( $$(date +%s) - start )) s"
 # find the cache that the main build filled
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
 
-.PHONY: deps build test lib grids cases delay reference compare sweep run read-all sta readback yosys signoff check
+.PHONY: deps build test lib grids cases delay reference compare plots sweep run read-all sta readback yosys signoff check
 
 deps:
 	@start=$$(date +%s); missing=""; \
@@ -88,15 +88,9 @@ reference: build
 	done; \
 	$(call TOOK,reference)
 
-# OpenSTA's delay calculators as sta/dcalc.tcl wrote them, the three that the method is held against first,
-# so that a calculator giving the same figures is named after one of them
-CALCULATORS = $$(echo 'puts [sta::delay_calc_names]' | sta -no_init -no_splash -exit | tr ' ' '\n' | \
-	grep -vx -e lumped_cap -e unit | awk '{ print index("dmp_ceff_elmore dmp_ceff_two_pole arnoldi", $$0) ? 0 : 1, $$0 }' | \
-	sort -k1,1n -s | cut -d' ' -f2)
-
 compare:
 	@start=$$(date +%s); \
-	calculators=$(CALCULATORS); [ -n "$$calculators" ] || { echo "error: OpenSTA lists no delay calculator"; exit 1; }; \
+	calculators=$$(bash sta/calculators.sh) || exit 1; \
 	inputs=""; \
 	for case in $(CASES); do \
 	  inputs="$$inputs --hopdelay build/delay/$$case.csv --reference build/reference/$$case.csv --label $$case"; \
@@ -107,8 +101,28 @@ compare:
 	    inputs="$$inputs --column $$case:$${calculator}_$$library=build/sta/$$case.$$library.$$calculator.csv"; \
 	  done; done; \
 	done; \
-	$(HOP) compare $$inputs && \
+	$(HOP) compare $$inputs $(COMPARE_OPTIONS) && \
 	$(call TOOK,compare)
+
+# the histograms as PNG files, and the far-end waveforms of one line2k sink from ngspice and both drivers
+PLOT_POINT ?= d_inv4_0p1:fall:r_inv4_0p1_4/A
+PLOTS := build/plots
+
+plots: build
+	@rm -rf $(PLOTS) && mkdir -p $(PLOTS)
+	@start=$$(date +%s); \
+	inputs="--verilog tests/cases/line2k/design.v --sdc tests/cases/line2k/design.sdc --spef tests/cases/line2k/design.spef"; \
+	for driver in two-region linear; do \
+	  $(HOP) delay --driver $$driver --lib $(LIB) $$inputs --sdf $(PLOTS)/$$driver.sdf --csv $(PLOTS)/$$driver.csv \
+	    --waveform $(PLOT_POINT) --waveform-out $(PLOTS)/$$driver.wave.csv >$(PLOTS)/$$driver.log || exit 1; \
+	done; \
+	$(HOP) reference --case tests/cases/line2k.toml --lib $(LIB) --corner $(CORNER) --jobs $(JOBS) \
+	  --cells $$(awk -v i=$$(echo $(PLOT_POINT) | cut -d: -f1) '$$2 == i { print $$1 }' tests/cases/line2k/design.v) \
+	  --out $(PLOTS)/reference.csv --waveform $(PLOT_POINT) --waveform-out $(PLOTS)/ngspice.wave.csv >$(PLOTS)/reference.log || exit 1; \
+	$(MAKE) --no-print-directory compare COMPARE_OPTIONS="--plot $(PLOTS) --waveform ngspice=$(PLOTS)/ngspice.wave.csv \
+	  --waveform two_region=$(PLOTS)/two-region.wave.csv --waveform linear=$(PLOTS)/linear.wave.csv" >$(PLOTS)/compare.txt || exit 1; \
+	ls $(PLOTS)/*.png | wc -l | xargs echo "PNG files in $(PLOTS):"; \
+	$(call TOOK,plots)
 
 # the line2k sweep, run by hand and kept out of CI. Other calculators' per-sink files join the comparison
 # through SWEEP_COLUMNS as --column sweep:NAME=FILE.
@@ -143,13 +157,11 @@ yosys:
 	bash yosys/map.sh && \
 	$(call TOOK,yosys)
 
-# every delay calculator that OpenSTA lists but lumped_cap and unit, which give no wire delay
+# every delay calculator of sta/calculators.sh with the kit's and the own library
 sta:
 	@rm -rf build/sta && mkdir -p build/sta
 	@start=$$(date +%s); \
-	names=$$(echo 'puts [sta::delay_calc_names]' | sta -no_init -no_splash -exit) || exit 1; \
-	calculators=$$(printf '%s\n' $$names | grep -vx -e lumped_cap -e unit); \
-	[ -n "$$calculators" ] || { echo "error: OpenSTA lists no delay calculator but lumped_cap and unit"; exit 1; }; \
+	calculators=$$(bash sta/calculators.sh) || exit 1; \
 	for case in $(CASES); do for library in kit own; do for calculator in $$calculators; do \
 	  HOP_CASE=$$case HOP_LIBRARY=$$library HOP_CALCULATOR=$$calculator sta -no_init -no_splash -exit sta/dcalc.tcl \
 	    || exit 1; \
@@ -176,5 +188,5 @@ run: deps build
 check: deps
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory lib
-	$(MAKE) --no-print-directory cases delay reference sta compare readback read-all yosys
+	$(MAKE) --no-print-directory cases delay reference sta compare plots readback read-all yosys
 	$(MAKE) --no-print-directory signoff
