@@ -124,26 +124,38 @@ plots: build
 	ls $(PLOTS)/*.png | wc -l | xargs echo "PNG files in $(PLOTS):"; \
 	$(call TOOK,plots)
 
-# the line2k sweep, run by hand and kept out of CI. Other calculators' per-sink files join the comparison
-# through SWEEP_COLUMNS as --column sweep:NAME=FILE.
+# the line2k sweep, run by hand and kept out of CI, with the linear driver and OpenSTA's calculators beside
 SWEEP := build/sweep
-SWEEP_COLUMNS ?=
 
 sweep: build
 	@[ -f $(LIB) ] || { echo "error: $(LIB) is missing, run make lib"; exit 1; }
 	@echo "sweep started at $$($(STAMP))"
 	@start=$$(date +%s); \
+	calculators=$$(bash sta/calculators.sh) || exit 1; \
 	python3 benches/sweep_case.py tests/cases/sweep.list --out $(SWEEP)/sweep.toml && \
 	$(HOP) cases $(SWEEP)/sweep.toml --lib $(LIB) && \
-	$(HOP) delay --lib $(LIB) --verilog $(SWEEP)/sweep/design.v --sdc $(SWEEP)/sweep/design.sdc \
-	  --spef $(SWEEP)/sweep/design.spef --sdf $(SWEEP)/delay.sdf --csv $(SWEEP)/delay.csv >$(SWEEP)/delay.log && \
+	inputs="--verilog $(SWEEP)/sweep/design.v --sdc $(SWEEP)/sweep/design.sdc --spef $(SWEEP)/sweep/design.spef" && \
+	$(HOP) delay --lib $(LIB) $$inputs --sdf $(SWEEP)/delay.sdf --csv $(SWEEP)/delay.csv >$(SWEEP)/delay.log && \
+	$(HOP) delay --driver linear --lib $(LIB) $$inputs --sdf $(SWEEP)/linear_own.sdf --csv $(SWEEP)/linear_own.csv \
+	  >$(SWEEP)/linear_own.log && \
+	$(HOP) delay --driver linear --lib $(KIT_LIB) $$inputs --sdf $(SWEEP)/linear_kit.sdf --csv $(SWEEP)/linear_kit.csv \
+	  >$(SWEEP)/linear_kit.log && \
 	$(call TOOK,sweep delay) && \
+	rm -rf $(SWEEP)/sta && \
+	for library in own kit; do for calculator in $$calculators; do echo $$library $$calculator; done; done | \
+	  xargs -P $(JOBS) -L 1 sh -c 'HOP_CASE=sweep HOP_CASE_DIR=$(SWEEP)/sweep HOP_OUT=$(SWEEP)/sta HOP_LIBRARY=$$0 \
+	    HOP_CALCULATOR=$$1 sta -no_init -no_splash -exit sta/dcalc.tcl >$(SWEEP)/sta.$$0.$$1.log || exit 255' && \
+	$(call TOOK,sweep OpenSTA) && \
 	$(HOP) reference --case $(SWEEP)/sweep.toml --lib $(LIB) --corner $(CORNER) --out $(SWEEP)/reference.csv \
 	  --jobs $(JOBS) --work $(SWEEP)/run --cache $(SWEEP)/cache >$(SWEEP)/reference.log && \
 	tail -n 1 $(SWEEP)/reference.log && \
-	$(HOP) compare --hopdelay $(SWEEP)/delay.csv --reference $(SWEEP)/reference.csv --label sweep \
-	  $(SWEEP_COLUMNS) >$(SWEEP)/compare.txt && \
-	sed -n '/^times in ps/,$$p' $(SWEEP)/compare.txt && \
+	columns="--column sweep:linear_own=$(SWEEP)/linear_own.csv --column sweep:linear_kit=$(SWEEP)/linear_kit.csv" && \
+	for library in own kit; do for calculator in $$calculators; do \
+	  columns="$$columns --column sweep:$${calculator}_$$library=$(SWEEP)/sta/sweep.$$library.$$calculator.csv"; \
+	done; done && \
+	$(HOP) compare --hopdelay $(SWEEP)/delay.csv --reference $(SWEEP)/reference.csv --label sweep $$columns \
+	  >$(SWEEP)/compare.txt && \
+	sed -n '/^times in ps/,/^stage delay, driver input/p;/^median |error|/,$$p' $(SWEEP)/compare.txt && \
 	$(call TOOK,sweep)
 
 read-all:

@@ -13,14 +13,9 @@ done
 
 hopdelay=${HOPDELAY:-build/cmake/hopdelay}
 library=build/lib/$SIGNOFF_CORNER/hopdelay_$SIGNOFF_CORNER.lib
-kit_library=${PDK_ROOT:?r1: PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 lines="line2k line100 short light"
-# the kit's tables reach twice their index on these lines only (design review T4)
-kit_lines="line2k short"
 out=$SIGNOFF_DIR/r1
 mkdir -p "$out"
-
-calculators=$(bash sta/calculators.sh)
 
 # logs go to files because signoff reads every "name = value" line on stdout as a figure
 ceff_inputs=()
@@ -36,26 +31,6 @@ for line in $lines; do
 
   ceff_inputs+=(--spef $design/design.spef --delay-csv "$out/$line.delay.csv")
   compare_inputs+=(--hopdelay "$out/$line.delay.csv" --reference "$out/$line.reference.csv" --label $line)
-
-  # the paper's linear driver with the own tables and, where they reach, the kit's
-  "$hopdelay" delay --driver linear --lib "$library" --verilog $design/design.v --sdc $design/design.sdc \
-    --spef $design/design.spef --sdf "$out/$line.linear_own.sdf" --csv "$out/$line.linear_own.csv" \
-    >"$out/$line.linear_own.log"
-  compare_inputs+=(--column "$line:linear_own=$out/$line.linear_own.csv")
-  if [[ " $kit_lines " == *" $line "* ]]; then
-    "$hopdelay" delay --driver linear --lib "$kit_library" --verilog $design/design.v --sdc $design/design.sdc \
-      --spef $design/design.spef --sdf "$out/$line.linear_kit.sdf" --csv "$out/$line.linear_kit.csv" \
-      >"$out/$line.linear_kit.log"
-    compare_inputs+=(--column "$line:linear_kit=$out/$line.linear_kit.csv")
-  fi
-
-  for kind in own kit; do
-    for calculator in $calculators; do
-      HOP_CASE=$line HOP_LIBRARY=$kind HOP_CALCULATOR=$calculator HOP_OWN_LIBRARY=$library HOP_OUT="$out/sta" \
-        sta -no_init -no_splash -exit sta/dcalc.tcl >>"$out/sta.log"
-      compare_inputs+=(--column "$line:${calculator}_$kind=$out/sta/$line.$kind.$calculator.csv")
-    done
-  done
 done
 
 # a second pi model and Ceff loop in Python. It shares only its inputs with HopDelay: the written

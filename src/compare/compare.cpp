@@ -225,10 +225,15 @@ std::string histogram(const std::string& title, const std::vector<double>& error
   std::string out = title + "\n";
   if (errors.empty()) return out + "  (no points)\n";
   const HistogramBins bins = histogram_bins(errors);
+
+  // bars are scaled so that the fullest bin takes 40 marks, and a bin with a point keeps one
+  const int fullest = *std::max_element(bins.counts.begin(), bins.counts.end());
   for (size_t b = 0; b < bins.counts.size(); ++b) {
     const int count = bins.counts[b];
+    int marks = fullest <= 40 ? count : static_cast<int>(std::lround(40.0 * count / fullest));
+    if (count > 0) marks = std::max(marks, 1);
     out += fmt::format("  {:8.2f} to {:8.2f} % | {:<40} {}\n", bins.first + b * bins.width,
-                       bins.first + (b + 1) * bins.width, std::string(std::min(count, 40), '#'), count);
+                       bins.first + (b + 1) * bins.width, std::string(marks, '#'), count);
   }
   return out;
 }

@@ -183,6 +183,15 @@ TEST(Compare, HistogramCountsEveryPoint) {
   EXPECT_EQ(total, 4);
 }
 
+// the fullest of 80 points takes 40 marks and the bin of one point keeps one
+TEST(Compare, HistogramScalesItsBars) {
+  std::vector<double> errors(80, 0.05);
+  errors.push_back(0.95);
+  std::string text = hop::histogram("errors", errors);
+  EXPECT_NE(text.find("| " + std::string(40, '#') + " 80"), std::string::npos) << text;
+  EXPECT_NE(text.find("| #" + std::string(39, ' ') + " 1"), std::string::npos) << text;
+}
+
 namespace hop {
 namespace {
 

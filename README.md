@@ -8,14 +8,23 @@ Two commands set up a fresh machine and run everything. Both install missing apt
 
 | command | what it does |
 |---|---|
-| `make run` | builds, characterises the typical library if it is missing, writes the line2k, line100, short and light cases, runs HopDelay and the ngspice reference on them and prints the side-by-side table with error histograms |
-| `make check` | builds, runs every unit test, characterises the typical library afresh, regenerates the cases and fails on any difference, prints the side-by-side table of the four cases, reads every written file in OpenSTA, and runs `signoff run signoff/hopdelay.toml` |
+| `make run` | builds, characterises the typical library if it is missing, writes the line2k, line100, short and light cases, runs HopDelay's two drivers, OpenSTA's delay calculators and the ngspice reference on them and prints the side-by-side table with error histograms |
+| `make check` | builds, runs every unit test, characterises the typical library afresh, regenerates the cases and fails on any difference, prints the side-by-side table of the four cases with OpenSTA's columns, draws the plots, reads HopDelay's SDF back in OpenSTA, reads every written file in OpenSTA, maps a small design with Yosys, and runs `signoff run signoff/hopdelay.toml` |
 
-The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off tool and is needed by `make check`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every part of the specification not built yet.
+The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. The plots need matplotlib for /usr/bin/python3, which `make deps` installs as python3-matplotlib (`HOP_PYTHON` names another interpreter). `signoff` is the project's sign-off tool and is needed by `make check`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every part of the specification not built yet.
 
 Every C++ compile goes through ccache when it is installed, and `make deps` installs it. The Makefile exports `CCACHE_DIR` as the absolute path of build/ccache, so the fault builds that signoff runs in its copies of the project (under /var/tmp/signoff-*/) share the cache that the main build filled. CMakeLists.txt passes the source tree to ccache as `base_dir`, because each copy lies at another path and its absolute include and source paths would otherwise miss. `signoff run` started outside make needs the same `CCACHE_DIR` to reach that cache. `make check` prints the time of each of its parts as "PART took N s" and ccache's figures after signoff.
 
-Other targets are `make lib` (the typical library into build/lib/typ), `make grids` (places each arc's grid inside the range and point budget of decks/grids/ranges.toml and rewrites the grid files in decks/grids, which are committed), `make test`, `make delay`, `make reference` and `make compare`. `make sweep` runs the line2k sweep of lengths, segment counts and receiver loads (Accuracy, line2k sweep) and is not part of `make check`.
+Other targets are `make lib` (the typical library into build/lib/typ), `make grids` (places each arc's grid inside the range and point budget of decks/grids/ranges.toml and rewrites the grid files in decks/grids, which are committed), `make test`, `make delay`, `make reference` and `make compare`. The parts of `make check` that stand on their own are these.
+
+| target | what it does |
+|---|---|
+| `make sta` | runs sta/dcalc.tcl for every case, with the kit's typical Liberty and the own library, and every delay calculator that OpenSTA lists but lumped_cap and unit, into build/sta/CASE.LIBRARY.CALCULATOR.csv |
+| `make plots` | PNG histograms of every column and the far-end waveforms of one line2k sink (`PLOT_POINT`) from ngspice and both drivers, into build/plots |
+| `make readback` | OpenSTA reads each case's SDF, and its arrival at every sink must equal HopDelay's sum within 0.01 ps |
+| `make yosys` | maps yosys/fanout.v onto every written library with `abc -liberty` and proves it equal to the RTL (yosys/README.md) |
+
+`make sweep` runs the line2k sweep of lengths, segment counts, receiver loads and input slews with the linear driver and OpenSTA beside (Accuracy, line2k sweep) and is not part of `make check`.
 
 ## Commands
 
