@@ -102,6 +102,77 @@ The user requires each Ceff fault to shift a sink delay beyond its tolerance, wh
 
 signoff's own checks passed in both runs: liberty, logic, arcs (24 items), reference (median 7.54% against the kit's typical tables over 412 entries, bound 25%) and rebuilt.
 
+OpenSTA side by side
+--------------------
+
+``make compare`` joins the ngspice reference, HopDelay's default driver (two_region), the paper's linear driver with the own tables (linear_own) and with the kit's typical sg13g2_stdcell tables (linear_kit), and OpenSTA 3.1.0's delay calculators with both libraries. sta/dcalc.tcl reads the same Liberty, Verilog, SPEF and SDC, sets one calculator and writes each sink's arrival from the driver's input and its slew. OpenSTA lists arnoldi, ccs_ceff, dmp_ceff_elmore, dmp_ceff_two_pole, lumped_cap, prima and unit, and every one but lumped_cap and unit is run. ccs_ceff gives the figures of dmp_ceff_elmore at every point, because neither library holds CCS output current tables, and ``hopdelay compare`` prints it once with that fact. prima does the same on line2k, line100, short and the sweep. The kit's tables reach twice their index on line2k and short only, so linear_kit stands on those cases (Method, the linear driver).
+
+The figures below come from ``make delay sta compare`` at commit b285843 on the committed cases, with build/lib/typ/hopdelay_typ.lib equal to liberty/hopdelay_typ.lib and the ngspice reference of ``make reference`` (build/reference). Each entry is the median \|error\| or the signed worst error over the column's points, in %.
+
+=====================  ======  ===========  ===========  ==========  ==========
+column                 points  delay        delay        slew        slew
+                               median       worst        median      worst
+=====================  ======  ===========  ===========  ==========  ==========
+two_region             280     0.33         -2.96        0.18        -3.09
+linear_own             280     2.72         -35.22       12.87       -63.59
+linear_kit             40      13.36        -33.82       23.08       -52.19
+dmp_ceff_elmore_own    280     2.72         +116.91      7.15        +78.83
+dmp_ceff_two_pole_own  280     2.22         -110.94      9.07        -867.98
+arnoldi_own            280     3.86         +48.45       7.78        -100.00
+prima_own              280     3.09         +116.91      7.84        +78.83
+dmp_ceff_elmore_kit    280     8.29         +127.26      10.84       +81.50
+dmp_ceff_two_pole_kit  280     7.65         -107.75      11.31       -848.98
+arnoldi_kit            280     13.10        +90.60       14.33       -100.00
+prima_kit              280     8.01         +127.26      11.54       +81.50
+=====================  ======  ===========  ===========  ==========  ==========
+
+On line2k alone (``make compare CASES=line2k`` of the same run, 32 points) the columns read as follows.
+
+=====================  ===========  ===========  ==========  ==========
+column                 delay        delay        slew        slew
+                       median       worst        median      worst
+=====================  ===========  ===========  ==========  ==========
+two_region             0.02         +0.33        0.04        +0.07
+linear_own             18.86        -35.22       24.10       -52.18
+linear_kit             16.26        -33.82       24.37       -52.19
+dmp_ceff_elmore_own    5.01         +61.67       11.75       +25.14
+dmp_ceff_two_pole_own  12.29        -110.94      21.86       -32.05
+arnoldi_own            13.12        +48.45       13.60       +29.51
+dmp_ceff_elmore_kit    4.89         +64.95       12.38       +30.65
+dmp_ceff_two_pole_kit  10.50        -107.75      19.66       -31.31
+arnoldi_kit            20.81        +56.71       14.48       +29.96
+=====================  ===========  ===========  ==========  ==========
+
+OpenSTA's worst points on line2k lie at the first tap of sg13g2_buf_8 falling at 0.1 ns, where ngspice gives 865.99 ps. dmp_ceff_elmore puts that sink at 1400.02 ps with the own tables and 1428.49 ps with the kit's, and dmp_ceff_two_pole at -94.73 ps and -67.14 ps, before the input's own crossing. The linear driver's worst is the first tap of sg13g2_inv_4 rising at 0.1 ns (1287.42 ps against 1945.38 ps with the kit's tables), because its ramp ends before the driver's resistive tail. On light the Ceff calculators miss most at the near tap of the 10 kOhm net w1: dmp_ceff_elmore gives 76.14 ps against ngspice's 29.38 ps for sg13g2_inv_4 falling at 0.01 ns, and dmp_ceff_two_pole a sink slew of -386.88 ps against 50.38 ps for sg13g2_buf_8 falling. The 14 nets of light without resistors (r0 and tiny) hold their whole capacitance at the driver pin, and OpenSTA leaves their load pins out of its parasitics with their capacitance, which only ``report_parasitic_annotation`` shows. sta/dcalc.tcl writes OpenSTA's figures on those nets as it gives them and names the nets. There arnoldi gives a sink slew of 0, which makes its -100.00%. A net with resistors whose parasitics leave out a load pin fails the run.
+
+``make compare`` prints a histogram of every column's stage delay and sink slew error, and ``make plots`` draws the same histograms as PNG files in build/plots, with the far-end waveforms of line2k's sg13g2_inv_4 falling at 0.1 ns at the far tap from ngspice and both drivers. These two are from line2k at commit b285843.
+
+::
+
+   two_region stage delay error, driver input to sink
+        -0.10 to     0.00 % | #############                            13
+         0.00 to     0.10 % | ###########                              11
+         0.10 to     0.20 % | ######                                   6
+         0.20 to     0.30 % | #                                        1
+         0.30 to     0.40 % | #                                        1
+
+   dmp_ceff_elmore_kit stage delay error, driver input to sink
+       -10.00 to     0.00 % | ###########                              11
+         0.00 to    10.00 % | ###########                              11
+        10.00 to    20.00 % | ####                                     4
+        20.00 to    30.00 % | #                                        1
+        30.00 to    40.00 % | ###                                      3
+        40.00 to    50.00 % |                                          0
+        50.00 to    60.00 % | #                                        1
+        60.00 to    70.00 % | #                                        1
+
+Bench side runs the same columns for each driver cell inside ``signoff run`` and records each column's median and worst as stretch rows without a bound, with a [[goal]] on each.
+
+SDF read-back
+-------------
+
+``make readback`` reads each case's SDF in OpenSTA with the own library and the case's Verilog, and OpenSTA's arrival at every sink and output edge must equal HopDelay's own sink_delay_ps within 0.01 ps. Every CSV row must be found in OpenSTA and every sink in the CSV. At commit b285843 the largest differences were 0.0011 ps on line2k (32 points), 0.0013 ps on line100 (32), 0.0010 ps on short (8) and 0.0011 ps on light (208), which is the rounding of the SDF's three decimals. tests/sta/readback_test.sh fails an SDF with one IOPATH's rise and fall swapped and an entry moved by 0.02 ps, and passes one moved by 0.005 ps.
+
 Light case
 ----------
 
@@ -356,7 +427,7 @@ The sweep runs line2k's line (2 kOhm and 3 pF, taps at 1/4, 1/2, 3/4 and the far
 
 tests/cases/sweep.list gives one net a line, as its name, its length as a fraction of the line, its segment count and its receiver load in pF. The line, the taps, the input slews and the drivers are given once above the nets. A net is named by its length in percent, its segment count and its load in fF, so l50s20r50 is half the line in 20 segments with 50 fF loads, and l100s20r10 is line2k itself.
 
-``make sweep JOBS=3`` runs the sweep. benches/sweep_case.py writes the list as one case of named nets (build/sweep/sweep.toml), and ``hopdelay cases --lib`` writes design.v, design.spef and design.sdc into build/sweep/sweep and checks every stage against the library's index. ``hopdelay delay`` then writes build/sweep/delay.csv and delay.sdf, ``hopdelay reference --jobs $(JOBS)`` writes build/sweep/reference.csv with its run folders and cache under build/sweep, and ``hopdelay compare`` writes its table to build/sweep/compare.txt and prints the histograms and figures. The Makefile variable SWEEP_COLUMNS is passed on to ``hopdelay compare``, for other calculators' columns as ``--column sweep:NAME=FILE``. Nothing under build/sweep is committed.
+``make sweep JOBS=3`` runs the sweep. benches/sweep_case.py writes the list as one case of named nets (build/sweep/sweep.toml), and ``hopdelay cases --lib`` writes design.v, design.spef and design.sdc into build/sweep/sweep and checks every stage against the library's index. ``hopdelay delay`` then writes build/sweep/delay.csv and delay.sdf, the linear driver linear_own.csv and linear_kit.csv, sta/dcalc.tcl one file for each OpenSTA calculator and library under build/sweep/sta, ``hopdelay reference --jobs $(JOBS)`` writes build/sweep/reference.csv with its run folders and cache under build/sweep, and ``hopdelay compare`` writes its table to build/sweep/compare.txt and prints the histograms and each column's figures. Nothing under build/sweep is committed.
 
 The figures below come from ``make sweep JOBS=3`` at commit d4f40a9 on this machine (eight cores, shared with other work), with build/lib/typ/hopdelay_typ.lib equal to liberty/hopdelay_typ.lib. The run took 324 s. The case, its files and ``hopdelay delay`` took 14 s of it and the reference 309.4 s (72 ngspice sessions with three workers, none cached). ``hopdelay reference`` run again on the same case with an empty cache wrote an identical reference.csv in 344.8 s, with the machine carrying other work. Every one of the 2304 points lies within 5% in both figures. ``hopdelay compare`` gave a stage_delay_error_pct of 0.7940 and a sink_slew_error_pct of 0.2578, and over all points the mean magnitude of the error is 0.12% in stage delay and 0.05% in sink slew. Each entry below is the signed worst error of the cell and output edge over every net, input slew and tap.
 
@@ -380,9 +451,28 @@ sink slew    -0.2578  sg13g2_buf_8 falling on l25s8r10, 0.3 ns, 1      415.935, 
 
 The worst stage delay lies at the pin. sg13g2_buf_8's pin crosses 4.13 ps after ngspice's at a 1 ns input, and the sink 3.61 ps after, so the net behind the pin takes 0.52 ps off. At that input the pin is 3.46 to 4.19 ps late on every net of the sweep, and the error is largest at the first taps of the quarter-length lines, whose stage delays are the smallest there (453.5 to 454.7 ps falling). The same point on l25s4r10 and l25s4r50 differs by 0.001 ps, because sg13g2_buf_8's receiver drives an inner node and does not see its load. sg13g2_inv_4's pin is 0.7 to 2.0 ps early at every input slew, as on the light case. The segment count and the receiver load move the sinks, and HopDelay follows both. From 4 to 48 segments ngspice's sink delay moved by up to 23.6 ps and HopDelay's by the same amount within 0.70 ps. From 10 fF to 200 fF of receiver load it moved by up to 18.3 ps (sg13g2_inv_4, whose receiver's Miller capacitance couples the load to the pin) and HopDelay's within 0.43 ps. IOPATH and INTERCONNECT split the stage delay at the pin by convention (Bench r1). IOPATH reaches +38.18% (sg13g2_buf_8 falling on l100s48r10 at 0.03 ns) and INTERCONNECT +38.20% (sg13g2_inv_4 falling on l25s48r200 at 0.03 ns).
 
+``make sweep JOBS=4`` at commit b285843 added the linear driver and OpenSTA's columns, with the reference read from the cache of the run above (the decks are unchanged, so every session was a cache hit). Each entry is over the 2304 points, in %. ccs_ceff and prima gave the figures of dmp_ceff_elmore at every point with both libraries, and the kit's tables timed every net of the sweep.
+
+=====================  ===========  ===========  ==========  ==========
+column                 delay        delay        slew        slew
+                       median       worst        median      worst
+=====================  ===========  ===========  ==========  ==========
+two_region             0.07         +0.79        0.04        -0.26
+linear_own             16.67        -35.95       37.38       -56.43
+linear_kit             12.89        -35.01       36.06       -56.00
+dmp_ceff_elmore_own    2.71         +63.99       9.83        +25.21
+dmp_ceff_two_pole_own  6.40         -114.92      21.69       -32.59
+arnoldi_own            4.93         +50.41       14.22       +29.81
+dmp_ceff_elmore_kit    4.04         +66.76       9.36        +30.68
+dmp_ceff_two_pole_kit  6.29         -112.26      20.25       -31.94
+arnoldi_kit            10.69        +57.03       15.53       +37.39
+=====================  ===========  ===========  ==========  ==========
+
+As on line2k, the Ceff calculators miss most at the first tap of sg13g2_buf_8 falling, here on l100s48r200 at 0.03 ns, where ngspice gives 835.79 ps, dmp_ceff_elmore 1370.61 ps (own tables) and dmp_ceff_two_pole -124.74 ps. arnoldi's worst is at the first tap of sg13g2_inv_4 falling at 1 ns (2877.67 ps against 1832.56 ps with the kit's tables), and the linear driver's at the first tap of sg13g2_inv_4 rising at 0.03 ns.
+
 As a second run, ``hopdelay reference`` and ``hopdelay delay`` of the same commit on tests/cases/line2k.toml gave rows equal in every field to those of l100s20r10 at its inputs of 0.1 and 1 ns (32 points).
 
-``hopdelay compare`` printed these histograms, each over the 2304 points. Its bars end at 40 marks, so the counts carry the shape.
+``hopdelay compare`` of the run at d4f40a9 printed these histograms, each over the 2304 points. Its bars then ended at 40 marks, so the counts carry the shape. Since commit b285843 the fullest bin takes 40 marks and the others are scaled to it.
 
 ::
 
