@@ -18,6 +18,7 @@
 #include "dcalc/design.h"
 #include "dcalc/stage.h"
 #include "liberty/reader.h"
+#include "net_fixtures.h"
 #include "reader_checks.h"
 #include "sdc/sdc.h"
 #include "source_root.h"
@@ -78,23 +79,6 @@ StageOptions linear_options() {
   return options;
 }
 
-// the rising response of an RC to a ramp of the given slope that leaves 0 at s = 0 and stops at the supply
-double rc_ramp_response(double s, double tau, double slope) {
-  double ramp_end = kSupply / slope;
-  if (s <= 0) return 0;
-  if (s <= ramp_end) return slope * (s - tau * (1 - std::exp(-s / tau)));
-  return kSupply - slope * tau * std::expm1(ramp_end / tau) * std::exp(-s / tau);
-}
-
-double first_crossing(const std::function<double(double)>& rising, double level, double high) {
-  double low = 0;
-  for (int i = 0; i < 200; ++i) {
-    double middle = 0.5 * (low + high);
-    (rising(middle) < level ? low : high) = middle;
-  }
-  return 0.5 * (low + high);
-}
-
 // a ramp into 1 kOhm and 0.5 pF, by hand from the tables: slope 0.6 V / (0.8 tau), anchor at 0.9 V
 // (falling) or 0.1 V (rising), ramp start a tenth of the supply before it, and the sink from the closed
 // form read at 40% with slew levels 25% and 75%
@@ -124,7 +108,7 @@ TEST(LinearDriver, RampIntoOneRcIsTheClosedForm) {
     const double start = anchor - 0.1 * kSupply / slope;
     // a falling sink is the rising response mirrored, so its levels are taken from the other rail
     auto swing = [&](double level) { return rising ? level : 1 - level; };
-    auto response = [&](double s) { return rc_ramp_response(s, tau, slope); };
+    auto response = [&](double s) { return rc_ramp_response(s, tau, slope, kSupply); };
     const double crossing = start + first_crossing(response, swing(0.4) * kSupply, 50 * tau);
     const double slew = (first_crossing(response, swing(rising ? 0.75 : 0.25) * kSupply, 50 * tau) -
                          first_crossing(response, swing(rising ? 0.25 : 0.75) * kSupply, 50 * tau)) / 0.8;

@@ -1,4 +1,6 @@
 #pragma once
+#include <cmath>
+#include <functional>
 #include <vector>
 
 #include "liberty/library.h"
@@ -26,6 +28,24 @@ inline std::vector<StageModel> one_stage(const DcCurrent& current) {
   stage.current = current;
   stage.node = "Y";
   return {stage};
+}
+
+// response of an RC to a ramp of slope k from 0 at t = 0 that stops at the supply
+inline double rc_ramp_response(double t, double tau, double slope, double supply) {
+  double ramp_end = supply / slope;
+  if (t <= 0) return 0;
+  if (t <= ramp_end) return slope * (t - tau * (1 - std::exp(-t / tau)));
+  return supply - slope * tau * std::expm1(ramp_end / tau) * std::exp(-t / tau);
+}
+
+// first time a rising function reaches a level, by bisection
+inline double first_crossing(const std::function<double(double)>& rising, double level, double high) {
+  double low = 0;
+  for (int i = 0; i < 200; ++i) {
+    double middle = 0.5 * (low + high);
+    (rising(middle) < level ? low : high) = middle;
+  }
+  return 0.5 * (low + high);
 }
 
 }  // namespace hop

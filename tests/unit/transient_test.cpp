@@ -27,25 +27,6 @@ RcNet single_rc(double r, double c) {
   return net;
 }
 
-// response of an RC to a ramp of slope k from 0 at t = 0 that stops at the supply
-double rc_ramp_response(double t, double tau, double slope) {
-  double ramp_end = kSupply / slope;
-  if (t <= 0) return 0;
-  if (t <= ramp_end) return slope * (t - tau * (1 - std::exp(-t / tau)));
-  return kSupply - slope * tau * std::expm1(ramp_end / tau) * std::exp(-t / tau);
-}
-
-// first time a rising function reaches a level, by bisection
-double crossing(const std::function<double(double)>& f, double level, double high) {
-  double low = 0;
-  for (int i = 0; i < 200; ++i) {
-    double middle = 0.5 * (low + high);
-    if (f(middle) < level) low = middle;
-    else high = middle;
-  }
-  return 0.5 * (low + high);
-}
-
 DriverModel ramp_only(double slope, bool rising = true) {
   DriverModel driver;
   driver.output = Ramp{kSupply, rising, 0, slope};
@@ -60,10 +41,10 @@ TEST(Transient, RcUnderARampMatchesTheExponential) {
   options.end = 20e-9;
   TransientResult run = simulate(net, ramp_only(slope), {SinkLevels{}}, 0.5, options);
 
-  auto v = [&](double t) { return rc_ramp_response(t, tau, slope); };
-  double t50 = crossing(v, 0.5 * kSupply, 20e-9);
-  double t20 = crossing(v, 0.2 * kSupply, 20e-9);
-  double t80 = crossing(v, 0.8 * kSupply, 20e-9);
+  auto v = [&](double t) { return rc_ramp_response(t, tau, slope, kSupply); };
+  double t50 = first_crossing(v, 0.5 * kSupply, 20e-9);
+  double t20 = first_crossing(v, 0.2 * kSupply, 20e-9);
+  double t80 = first_crossing(v, 0.8 * kSupply, 20e-9);
   ASSERT_EQ(run.sinks.size(), 1u);
   EXPECT_NEAR(run.sinks[0].crossing / t50, 1, 1e-4);
   EXPECT_NEAR(run.sinks[0].slew / (t80 - t20), 1, 1e-4);
@@ -88,8 +69,8 @@ TEST(Transient, RcUnderAStepMatchesTheExponential) {
   TransientOptions options;
   options.end = 20e-9;
   TransientResult run = simulate(net, ramp_only(slope), {SinkLevels{}}, 0.5, options);
-  auto v = [&](double t) { return rc_ramp_response(t, tau, slope); };
-  double t50 = crossing(v, 0.5 * kSupply, 20e-9);
+  auto v = [&](double t) { return rc_ramp_response(t, tau, slope, kSupply); };
+  double t50 = first_crossing(v, 0.5 * kSupply, 20e-9);
   EXPECT_NEAR(t50, tau * std::log(2.0) + 0.5e-12, 1e-14);
   EXPECT_NEAR(run.sinks[0].crossing / t50, 1, 1e-4);
   EXPECT_NEAR(run.sinks[0].slew / (tau * std::log(4.0)), 1, 1e-4);
@@ -105,11 +86,11 @@ TEST(Transient, FallingRcAndDerate) {
   TransientResult run = simulate(net, ramp_only(slope, false), {levels}, 0.5, options);
 
   // the falling response is the rising one mirrored about half the supply
-  auto fall = [&](double t) { return kSupply - rc_ramp_response(t, tau, slope); };
+  auto fall = [&](double t) { return kSupply - rc_ramp_response(t, tau, slope, kSupply); };
   auto rise_of_drop = [&](double t) { return kSupply - fall(t); };
-  double t40 = crossing(rise_of_drop, 0.6 * kSupply, 20e-9);
-  double t70 = crossing(rise_of_drop, 0.3 * kSupply, 20e-9);
-  double t10 = crossing(rise_of_drop, 0.9 * kSupply, 20e-9);
+  double t40 = first_crossing(rise_of_drop, 0.6 * kSupply, 20e-9);
+  double t70 = first_crossing(rise_of_drop, 0.3 * kSupply, 20e-9);
+  double t10 = first_crossing(rise_of_drop, 0.9 * kSupply, 20e-9);
   EXPECT_NEAR(run.sinks[0].crossing / t40, 1, 1e-4);
   EXPECT_NEAR(run.sinks[0].slew / ((t10 - t70) / 0.5), 1, 1e-4);
 }
