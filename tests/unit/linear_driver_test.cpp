@@ -62,17 +62,6 @@ LibraryHeader odd_header() {
   return header;
 }
 
-RcNet one_rc(double r, double c) {
-  RcNet net("rc");
-  size_t d = net.node("d");
-  size_t s = net.node("s");
-  net.driver = d;
-  net.add_resistor(d, s, r);
-  net.add_capacitance(s, c);
-  net.add_sink("u1/A", s);
-  return net;
-}
-
 StageOptions linear_options() {
   StageOptions options;
   options.driver = Driver::linear;
@@ -98,7 +87,7 @@ TEST(LinearDriver, RampIntoOneRcIsTheClosedForm) {
     request.arc_name = "u0/A -> Y";
     request.recorded_sink = 0;
     LookupCount count;
-    StageResult stage = time_stage(one_rc(r, c), request, linear_options(), count);
+    StageResult stage = time_stage(single_rc(r, c), request, linear_options(), count);
 
     const double delay = rising ? 200e-12 : 150e-12;
     const double transition = rising ? 300e-12 : 240e-12;
@@ -152,7 +141,7 @@ TEST(LinearDriver, InputSlewJustInsideTwiceTheIndex) {
   TimingArc arc = table_only_arc();
   LibraryHeader header = odd_header();
   LookupCount count;
-  EXPECT_NO_THROW(time_stage(one_rc(1e3, 0.5e-12), slew_request(arc, header, 2e-9 * (1 - 1e-4)), linear_options(),
+  EXPECT_NO_THROW(time_stage(single_rc(1e3, 0.5e-12), slew_request(arc, header, 2e-9 * (1 - 1e-4)), linear_options(),
                              count));
 }
 
@@ -162,7 +151,7 @@ TEST(LinearDriver, InputSlewJustPastTwiceTheIndexFails) {
   LookupCount count;
   const double slew = 2e-9 * (1 + 1e-4);
   std::string message = error_message([&] {
-    time_stage(one_rc(1e3, 0.5e-12), slew_request(arc, header, slew), linear_options(), count);
+    time_stage(single_rc(1e3, 0.5e-12), slew_request(arc, header, slew), linear_options(), count);
   });
   EXPECT_NE(message.find("net rc"), std::string::npos) << message;
   EXPECT_NE(message.find("u0/A -> Y fall"), std::string::npos) << message;

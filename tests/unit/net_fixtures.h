@@ -22,6 +22,18 @@ inline RcNet two_segment_ladder() {
   return net;
 }
 
+// driver -R- sink with C at the sink
+inline RcNet single_rc(double r, double c) {
+  RcNet net("rc");
+  size_t d = net.node("d");
+  size_t s = net.node("s");
+  net.driver = d;
+  net.add_resistor(d, s, r);
+  net.add_capacitance(s, c);
+  net.add_sink("u1/A", s);
+  return net;
+}
+
 // a chain of one stage with no capacitance of its own
 inline std::vector<StageModel> one_stage(const DcCurrent& current) {
   StageModel stage;

@@ -15,18 +15,6 @@ namespace {
 
 constexpr double kSupply = 1.2;
 
-// driver -R- sink with C at the sink
-RcNet single_rc(double r, double c) {
-  RcNet net("rc");
-  size_t d = net.node("d");
-  size_t s = net.node("s");
-  net.driver = d;
-  net.add_resistor(d, s, r);
-  net.add_capacitance(s, c);
-  net.add_sink("u1/A", s);
-  return net;
-}
-
 DriverModel ramp_only(double slope, bool rising = true) {
   DriverModel driver;
   driver.output = Ramp{kSupply, rising, 0, slope};
