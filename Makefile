@@ -182,7 +182,12 @@ sta:
 
 readback:
 	@start=$$(date +%s); \
-	for case in $(CASES); do HOP_CASE=$$case sta -no_init -no_splash -exit sta/sdf_readback.tcl || exit 1; done; \
+	for case in $(CASES); do for driver in "" linear_own; do \
+	  HOP_CASE=$$case HOP_DRIVER=$$driver sta -no_init -no_splash -exit sta/sdf_readback.tcl || exit 1; \
+	done; done; \
+	for case in $(filter $(KIT_CASES),$(CASES)); do \
+	  HOP_CASE=$$case HOP_DRIVER=linear_kit sta -no_init -no_splash -exit sta/sdf_readback.tcl || exit 1; \
+	done; \
 	$(call TOOK,readback)
 
 signoff:

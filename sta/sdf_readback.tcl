@@ -1,6 +1,6 @@
 # run from the project root: HOP_CASE=short sta -no_init -no_splash -exit sta/sdf_readback.tcl
 # the case is timed in OpenSTA on HopDelay's SDF alone, and the arrival at every sink and output edge must
-# equal sink_delay_ps of build/delay/CASE.csv
+# equal sink_delay_ps of build/delay/CASE.csv; HOP_DRIVER=linear_own reads CASE.linear_own.sdf and .csv
 
 source [file join [file dirname [info script]] sinks.tcl]
 
@@ -12,8 +12,12 @@ if {![info exists ::env(HOP_CASE)] || $::env(HOP_CASE) eq ""} {
 set case $::env(HOP_CASE)
 set liberty build/lib/typ/hopdelay_typ.lib
 set verilog tests/cases/$case/design.v
-set sdf build/delay/$case.sdf
-set csv build/delay/$case.csv
+set files build/delay/$case
+if {[info exists ::env(HOP_DRIVER)] && $::env(HOP_DRIVER) ne ""} {
+  set files $files.$::env(HOP_DRIVER)
+}
+set sdf $files.sdf
+set csv $files.csv
 need_files [list $liberty $verilog $sdf $csv]
 
 # hopdelay's rows by instance, output edge and sink
@@ -91,7 +95,7 @@ foreach key [lsort [array names expected]] {
   incr misses
 }
 
-puts [format "readback %s: %d points, largest difference %.4f ps" $case $points $largest]
+puts [format "readback %s: %d points, largest difference %.4f ps" [file tail $files] $points $largest]
 if {$misses > 0} {
   puts "readback $case: [expr {$misses == 1 ? {1 miss} : "$misses misses"}]"
   exit 1

@@ -33,7 +33,7 @@ project() {
 # expect pass|fail NAME [TEXT], where the output must hold TEXT
 expect() {
   local want=$1 name=$2 text=${3:-}
-  (cd "$work/$name" && HOP_CASE=short sta -no_init -no_splash -exit "$root/sta/sdf_readback.tcl" >"$work/$name.log" 2>&1)
+  (cd "$work/$name" && HOP_CASE=short HOP_DRIVER=${driver:-} sta -no_init -no_splash -exit "$root/sta/sdf_readback.tcl" >"$work/$name.log" 2>&1)
   local got=$?
   if { [ "$want" = pass ] && [ $got -ne 0 ]; } || { [ "$want" = fail ] && [ $got -eq 0 ]; } ||
      { [ -n "$text" ] && ! grep -qF -- "$text" "$work/$name.log"; }; then
@@ -121,6 +121,14 @@ expect fail twice "a second row"
 project nosdf
 rm "$work/nosdf/build/delay/short.sdf"
 expect fail nosdf "short.sdf is missing"
+
+# another driver's files stand beside the default ones under its own name
+project linear
+mv "$work/linear/build/delay/short.sdf" "$work/linear/build/delay/short.linear_own.sdf"
+mv "$work/linear/build/delay/short.csv" "$work/linear/build/delay/short.linear_own.csv"
+driver=linear_own expect pass linear "readback short.linear_own: 8 points"
+driver=linear_kit expect fail linear "short.linear_kit.sdf is missing"
+
 project nocsv
 rm "$work/nocsv/build/delay/short.csv"
 expect fail nocsv "short.csv is missing"

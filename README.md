@@ -21,7 +21,7 @@ Other targets are `make lib` (the typical library into build/lib/typ), `make gri
 |---|---|
 | `make sta` | runs sta/dcalc.tcl for every case, with the kit's typical Liberty and the own library, and every delay calculator that OpenSTA lists but lumped_cap and unit, into build/sta/CASE.LIBRARY.CALCULATOR.csv |
 | `make plots` | PNG histograms of every column and the far-end waveforms of one line2k sink (`PLOT_POINT`) from ngspice and both drivers, into build/plots |
-| `make readback` | OpenSTA reads each case's SDF, and its arrival at every sink must equal HopDelay's sum within 0.01 ps |
+| `make readback` | OpenSTA reads each case's SDF of both drivers (the linear driver's with the kit's tables too, on line2k and short), and its arrival at every sink must equal HopDelay's sum within 0.01 ps |
 | `make yosys` | maps yosys/fanout.v onto every written library with `abc -liberty` and proves it equal to the RTL (yosys/README.md) |
 
 `make sweep` runs the line2k sweep of lengths, segment counts, receiver loads and input slews with the linear driver and OpenSTA beside (Accuracy, line2k sweep) and is not part of `make check`.
