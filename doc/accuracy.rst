@@ -171,7 +171,7 @@ Bench side runs the same columns for each driver cell inside ``signoff run`` and
 SDF read-back
 -------------
 
-``make readback`` reads each case's SDF in OpenSTA with the own library and the case's Verilog, and OpenSTA's arrival at every sink and output edge must equal HopDelay's own sink_delay_ps within 0.01 ps. Every CSV row must be found in OpenSTA and every sink in the CSV. At commit b285843 the largest differences were 0.0011 ps on line2k (32 points), 0.0013 ps on line100 (32), 0.0010 ps on short (8) and 0.0011 ps on light (208), which is the rounding of the SDF's three decimals. tests/sta/readback_test.sh fails an SDF with one IOPATH's rise and fall swapped and an entry moved by 0.02 ps, and passes one moved by 0.005 ps. Since commit 72db2b1 the linear driver's SDF of each case is read back too, and the kit's on line2k and short. In that run the largest differences were 0.0011, 0.0010, 0.0010 and 0.0011 ps for the linear driver with the own tables on line2k, line100, short and light, and 0.0012 and 0.0010 ps with the kit's on line2k and short.
+``make readback`` reads each case's SDF in OpenSTA with the own library and the case's Verilog, and OpenSTA's arrival at every sink and output edge must equal HopDelay's own sink_delay_ps within 0.01 ps. Every CSV row must be found in OpenSTA and every sink in the CSV. At commit b285843 the largest differences were 0.0011 ps on line2k (32 points), 0.0013 ps on line100 (32), 0.0010 ps on short (8) and 0.0011 ps on light (208), which is the rounding of the SDF's three decimals. tests/sta/readback_test.sh fails an SDF with one IOPATH's rise and fall swapped and an entry moved by 0.02 ps, and passes one moved by 0.005 ps. Since commit 4575fc6 the linear driver's SDF of each case is read back too, and the kit's on line2k and short. In its run on the build/delay files of b285843 the largest differences were 0.0011, 0.0010, 0.0010 and 0.0011 ps for the linear driver with the own tables on line2k, line100, short and light, and 0.0012 and 0.0010 ps with the kit's on line2k and short.
 
 Light case
 ----------
