@@ -51,11 +51,14 @@ CELL
   # Yosys caches each library converted for ABC under TMPDIR by path and time stamp, not by content, so
   # the cache is kept in the run folder and removed with it. ABC writes its own errors to the console only,
   # so the console is kept beside the log. A Yosys warning can carry a source location in front. Lines from
-  # ABC are left out because its scorr step always warns that the network is combinational.
+  # ABC are left out because its scorr step always warns that the network is combinational. The log is
+  # searched by one awk process: under pipefail, a grep -q that stops reading early can kill the grep in
+  # front of it with SIGPIPE, and the failed pipeline then hides the warning it found.
   mkdir -p "$run/tmp"
   (cd "$run" && TMPDIR=$PWD/tmp yosys -q -l yosys.log -s "$here/map.ys" >console.log 2>&1)
   status=$?
-  if [ $status -ne 0 ] || grep -v '^ABC: ' "$run/yosys.log" | grep -q -E '(^|: )Warning: |^Warnings: ' ||
+  if [ $status -ne 0 ] ||
+    awk '!/^ABC: / && /(^|: )Warning: |^Warnings: / { found = 1 } END { exit !found }' "$run/yosys.log" ||
     ! grep -q 'SAT proof finished - no model found: SUCCESS' "$run/yosys.log"; then
     echo "FAIL $lib: yosys exit $status, log in $run"
     cat "$run/console.log"
