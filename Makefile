@@ -3,9 +3,10 @@ HOP := $(BUILD)/hopdelay
 JOBS ?= $(shell nproc)
 CORNER ?= typ
 CASES ?= line2k line100 short light
+BENCH_STAGES ?= 1000
 LIB := build/lib/$(CORNER)/hopdelay_$(CORNER).lib
 APT_PACKAGES := cmake g++ make pkg-config rsync git patch python3 ccache libgtest-dev libeigen3-dev libtomlplusplus-dev \
-	libcli11-dev libssl-dev libfmt-dev python3-matplotlib
+	libcli11-dev libssl-dev libfmt-dev python3-matplotlib time
 SUDO := $(shell [ "$$(id -u)" -eq 0 ] || echo sudo)
 STAMP = date +'%H:%M:%S'
 TOOK = echo "$(1) took $$(( $$(date +%s) - start )) s"
@@ -14,7 +15,7 @@ TOOK = echo "$(1) took $$(( $$(date +%s) - start )) s"
 # find the cache that the main build filled
 export CCACHE_DIR ?= $(CURDIR)/build/ccache
 
-.PHONY: deps build test lib grids cases delay reference compare plots sweep run read-all sta readback yosys signoff check
+.PHONY: deps build test lib grids cases delay reference compare plots sweep run read-all sta readback yosys bench signoff check
 
 deps:
 	@start=$$(date +%s); missing=""; \
@@ -127,6 +128,13 @@ plots: build
 # the line2k sweep, run by hand and kept out of CI, with the linear driver and OpenSTA's calculators beside
 SWEEP := build/sweep
 
+# a benchmark, not a test: the figures are printed and no time fails it
+bench: build
+	@[ -f $(LIB) ] || { echo "error: $(LIB) is missing, run make lib"; exit 1; }
+	@start=$$(date +%s); \
+	HOP=$(HOP) LIB=$(LIB) bash benches/bench.sh $(BENCH_STAGES) build/bench/chain$(BENCH_STAGES) || exit 1; \
+	$(call TOOK,bench)
+
 sweep: build
 	@[ -f $(LIB) ] || { echo "error: $(LIB) is missing, run make lib"; exit 1; }
 	@echo "sweep started at $$($(STAMP))"
@@ -205,5 +213,5 @@ run: deps build
 check: deps
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory lib
-	$(MAKE) --no-print-directory cases delay reference sta compare plots readback read-all yosys
+	$(MAKE) --no-print-directory cases delay reference sta compare plots readback read-all yosys bench
 	$(MAKE) --no-print-directory signoff

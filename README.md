@@ -9,7 +9,7 @@ Two commands set up a fresh machine and run everything. Both install missing apt
 | command | what it does |
 |---|---|
 | `make run` | builds, characterises the typical library if it is missing, writes the line2k, line100, short and light cases, runs HopDelay's two drivers, OpenSTA's delay calculators and the ngspice reference on them and prints the side-by-side table with error histograms |
-| `make check` | builds, runs every unit test, characterises the typical library afresh, regenerates the cases and fails on any difference, prints the side-by-side table of the four cases with OpenSTA's columns, draws the plots, reads HopDelay's SDF back in OpenSTA, reads every written file in OpenSTA, maps a small design with Yosys, and runs `signoff run signoff/hopdelay.toml` |
+| `make check` | builds, runs every unit test, characterises the typical library afresh, regenerates the cases and fails on any difference, prints the side-by-side table of the four cases with OpenSTA's columns, draws the plots, reads HopDelay's SDF back in OpenSTA, reads every written file in OpenSTA, maps a small design with Yosys, prints the speed bench at 1,000 stages, and runs `signoff run signoff/hopdelay.toml` |
 
 The machine must provide ngspice, OpenSTA (`sta`), Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. The plots need matplotlib for /usr/bin/python3, which `make deps` installs as python3-matplotlib (`HOP_PYTHON` names another interpreter). `signoff` is the project's sign-off tool and is needed by `make check`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every part of the specification not built yet.
 
@@ -23,6 +23,7 @@ Other targets are `make lib` (the typical library into build/lib/typ), `make gri
 | `make plots` | PNG histograms of every column and the far-end waveforms of one line2k sink (`PLOT_POINT`) from ngspice and both drivers, into build/plots |
 | `make readback` | OpenSTA reads each case's SDF of both drivers (the linear driver's with the kit's tables too, on line2k and short), and its arrival at every sink must equal HopDelay's sum within 0.01 ps |
 | `make yosys` | maps yosys/fanout.v onto every written library with `abc -liberty` and proves it equal to the RTL (yosys/README.md) |
+| `make bench` | writes a chain of `BENCH_STAGES` (1,000) sg13g2_inv_4 stages on RC lines, times HopDelay with one thread and with all cores and OpenSTA's dmp_ceff_elmore and arnoldi on it, and prints the time a stage, the peak memory and the ratios to dmp_ceff_elmore (doc/performance.rst); no figure fails it |
 
 `make sweep` runs the line2k sweep of lengths, segment counts, receiver loads and input slews with the linear driver and OpenSTA beside (Accuracy, line2k sweep) and is not part of `make check`.
 
