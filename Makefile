@@ -132,7 +132,9 @@ SWEEP := build/sweep
 bench: build
 	@[ -f $(LIB) ] || { echo "error: $(LIB) is missing, run make lib"; exit 1; }
 	@start=$$(date +%s); \
-	HOP=$(HOP) LIB=$(LIB) bash benches/bench.sh $(BENCH_STAGES) build/bench/chain$(BENCH_STAGES) || exit 1; \
+	for stages in $(BENCH_STAGES); do \
+	  HOP=$(HOP) LIB=$(LIB) bash benches/bench.sh $$stages build/bench/chain$$stages || exit 1; \
+	done; \
 	$(call TOOK,bench)
 
 sweep: build

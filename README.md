@@ -23,7 +23,7 @@ Other targets are `make lib` (the typical library into build/lib/typ), `make gri
 | `make plots` | PNG histograms of every column and the far-end waveforms of one line2k sink (`PLOT_POINT`) from ngspice and both drivers, into build/plots |
 | `make readback` | OpenSTA reads each case's SDF of both drivers (the linear driver's with the kit's tables too, on line2k and short), and its arrival at every sink must equal HopDelay's sum within 0.01 ps |
 | `make yosys` | maps yosys/fanout.v onto every written library with `abc -liberty` and proves it equal to the RTL (yosys/README.md) |
-| `make bench` | writes a chain of `BENCH_STAGES` (1,000) sg13g2_inv_4 stages on RC lines, times HopDelay with one thread and with all cores and OpenSTA's dmp_ceff_elmore and arnoldi on it, and prints the time a stage, the peak memory and the ratios to dmp_ceff_elmore (doc/performance.rst); no figure fails it |
+| `make bench` | writes a chain of sg13g2_inv_4 stages on RC lines for each count in `BENCH_STAGES` (1000), times HopDelay with one thread and with all cores and OpenSTA's dmp_ceff_elmore and arnoldi on it, and prints the time a stage, the peak memory and the ratios to dmp_ceff_elmore (doc/performance.rst); no figure fails it |
 
 `make sweep` runs the line2k sweep of lengths, segment counts, receiver loads and input slews with the linear driver and OpenSTA beside (Accuracy, line2k sweep) and is not part of `make check`.
 
