@@ -57,37 +57,90 @@ std::string waveform_label(const WaveformPoint& point) {
   return fmt::format("{}:{}:{}", point.instance, point.output_edge, point.sink);
 }
 
-double matched_handover(const LinearEstimate& estimate, const EdgeLevels& levels, double ceff, DriverModel driver,
-                        const TransientOptions& options, bool& clamped) {
+MatchedStart matched_handover(const LinearEstimate& estimate, const EdgeLevels& levels, double ceff,
+                              DriverModel driver, const TransientOptions& options, int passes) {
+  MatchedStart result;
+  if (!(ceff > 0) || !std::isfinite(ceff) || !(estimate.window > 0) || !std::isfinite(estimate.window) ||
+      !std::isfinite(estimate.t50)) {
+    throw Error(fmt::format("the hand-over search needs a positive Ceff and estimate window, not {:.4g} F and {:.4g} s",
+                            ceff, estimate.window));
+  }
+
   // the ramp keeps its slope and reaches the anchor level at the trial start
-  auto crossing = [&](double start) {
+  auto miss = [&](double start) {
+    if (result.transients >= passes) {
+      throw Error(fmt::format("the hand-over into a lumped {:.4g} F is not within {:.3g} s after {} lumped transients",
+                              ceff, kHandoverTolerance, passes));
+    }
+    ++result.transients;
     driver.handover = start;
     driver.output.start = estimate.ramp_start + (start - estimate.anchor);
-    return lumped_crossing(driver, ceff, levels.output, options);
+    return lumped_crossing(driver, ceff, levels.output, options) - estimate.t50;
   };
 
-  // a later start gives a later crossing, because two solutions of the same equations never cross
-  double late = estimate.t50;
+  // ends of the search
   double early = estimate.ramp_start - 4 * estimate.window;
-  clamped = false;
-  double earliest = crossing(early);
-  if (!std::isfinite(earliest)) {
+  double late = estimate.t50;
+  double early_miss = miss(early);
+  if (!std::isfinite(early_miss)) {
     throw Error(fmt::format("the stage chain does not take a lumped {:.4g} F across the output threshold by {:.6g} s",
                             ceff, options.end));
   }
-  if (earliest > estimate.t50) {
-    clamped = true;
-    return early;
+  if (early_miss > 0) {
+    result.clamped = true;
+    result.time = early;
+    return result;
   }
-  for (int pass = 0; pass < 48; ++pass) {
-    double middle = 0.5 * (early + late);
-    if (crossing(middle) > estimate.t50) {
-      late = middle;
-    } else {
-      early = middle;
+  double late_miss = miss(late);
+  if (late_miss <= 0) {
+    result.time = late;
+    return result;
+  }
+
+  // Secant steps come in from t50, the first with unit slope because the crossing follows a start after
+  // the input has switched one for one, and the later ones stretched by half so that they pass the root
+  // instead of creeping up on it. The early end enters no step until a trial has crossed by t50. A start
+  // long before the input gives the pin time to relax back to its rail, so the crossing there comes back
+  // to near t50 and says nothing about where the root lies.
+  double slope = 1;
+  double stretch = 1;
+  bool bracketed = false;
+  int kept = 0;
+  std::vector<double> widths;
+  while (late - early > kHandoverTolerance) {
+    double trial = late - stretch * late_miss / slope;
+
+    // once a start has crossed by t50, Illinois: regula falsi that halves the miss of an end kept twice
+    // in a row. The bracket is halved outright when it has not halved in three passes, because a step
+    // in the crossing from the transient's time grid can stall the secant.
+    if (bracketed) {
+      trial = late - late_miss * (late - early) / (late_miss - early_miss);
+      if (widths.size() > 3 && widths.back() > 0.5 * widths[widths.size() - 4]) trial = 0.5 * (early + late);
     }
+    if (!std::isfinite(late_miss) || !(trial > early && trial < late)) trial = 0.5 * (early + late);
+
+    double value = miss(trial);
+    if (value > 0) {
+      double secant = (late_miss - value) / (late - trial);
+      if (!bracketed && std::isfinite(secant) && secant > 0) {
+        slope = secant;
+        stretch = 1.5;
+      }
+      late = trial;
+      late_miss = value;
+      if (kept > 0) early_miss *= 0.5;
+      kept = 1;
+    } else {
+      bracketed = true;
+      early = trial;
+      early_miss = value;
+      if (kept < 0) late_miss *= 0.5;
+      kept = -1;
+    }
+    if (bracketed) widths.push_back(late - early);
   }
-  return 0.5 * (early + late);
+  result.time = 0.5 * (early + late);
+  return result;
 }
 
 EdgeLookup arc_lookup(const TimingArc& arc, bool rising, double input_slew, LookupCount& count) {
@@ -261,12 +314,21 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
       case Handover::anchor:
         driver.handover = estimate.anchor;
         break;
-      case Handover::matched:
+      case Handover::matched: {
+        MatchedStart start;
+        try {
+          start = matched_handover(estimate, levels, result.ceff.ceff, driver, transient);
+        } catch (const Error& error) {
+          throw Error(fmt::format("net {}: {}", net.name, error.what()));
+        }
+        driver.handover = start.time;
+        result.handover_clamped = start.clamped;
+        result.handover_transients = start.transients;
+
         // the ramp keeps its slope and is moved to reach the anchor level at the hand-over
-        driver.handover = matched_handover(estimate, levels, result.ceff.ceff, driver, transient,
-                                           result.handover_clamped);
         driver.output.start = estimate.ramp_start + (driver.handover - estimate.anchor);
         break;
+      }
     }
   }
   result.handover = driver.handover;

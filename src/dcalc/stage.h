@@ -39,10 +39,21 @@ struct StageOptions {
 };
 
 // start of the device region for Handover::matched: the driver's chain into a lumped Ceff crosses the
-// output threshold at t50. clamped is set when even the earliest start searched crosses after t50; a
-// chain that never crosses throws.
-double matched_handover(const LinearEstimate& estimate, const EdgeLevels& levels, double ceff, DriverModel driver,
-                        const TransientOptions& options, bool& clamped);
+// output threshold at t50. The search keeps a bracket [early, late] with the crossing at or before t50
+// at early and after it at late, and stops once the bracket is no wider than kHandoverTolerance.
+// clamped is set when even the earliest start searched crosses after t50. A chain that never crosses
+// throws, and so does a search that would need more than passes lumped transients, both ends included.
+constexpr double kHandoverTolerance = 1e-16;  // s
+constexpr int kHandoverPasses = 24;
+
+struct MatchedStart {
+  double time = 0;
+  bool clamped = false;
+  int transients = 0;  // lumped transients run
+};
+
+MatchedStart matched_handover(const LinearEstimate& estimate, const EdgeLevels& levels, double ceff,
+                              DriverModel driver, const TransientOptions& options, int passes = kHandoverPasses);
 
 struct LookupCount {
   int lookups = 0;
@@ -83,6 +94,7 @@ struct StageResult {
   int receivers = 0;
   double handover = 0;
   bool handover_clamped = false;
+  int handover_transients = 0;
   std::vector<WaveformSample> waveform;  // of the recorded sink
 };
 

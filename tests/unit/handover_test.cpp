@@ -52,7 +52,9 @@ TransientOptions window(const LinearEstimate& estimate) {
 double matched(const LinearEstimate& estimate, const EdgeLevels& levels, double c, const DcCurrent& table,
                const Ramp& input, bool& clamped) {
   auto chain = one_stage(table);
-  return matched_handover(estimate, levels, c, driver_of(chain, estimate, input), window(estimate), clamped);
+  MatchedStart start = matched_handover(estimate, levels, c, driver_of(chain, estimate, input), window(estimate));
+  clamped = start.clamped;
+  return start.time;
 }
 
 TEST(MatchedHandover, RisingAgainstTheExponential) {
@@ -114,8 +116,10 @@ TEST(MatchedHandover, OwnNodeCapacitanceAddsToTheLoad) {
   chain[0].node_cap_rise = own;
   chain[0].node_cap_fall = 4 * own;
   bool clamped = true;
-  double start = matched_handover(estimate, levels, c, driver_of(chain, estimate, settled_input(false)),
-                                  window(estimate), clamped);
+  MatchedStart found = matched_handover(estimate, levels, c, driver_of(chain, estimate, settled_input(false)),
+                                        window(estimate));
+  double start = found.time;
+  clamped = found.clamped;
 
   // the rising edge takes node_cap_rise, not the falling value
   EXPECT_NEAR(start, estimate.t50 - r * (c + own) * std::log(0.9 / 0.55), 1e-13);
