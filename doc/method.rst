@@ -52,7 +52,7 @@ The arc's stage chain (see Stage models below) drives the pin from the start of 
 
 The nodes of one time step are solved by Gauss-Seidel sweeps, each node by a bracketed Newton solve against its neighbours, until no node moves by more than 1e-9 of the supply (at most 200 sweeps). The first step of the chain on the pin is a backward Euler step and the rest are trapezoidal. Steps adapt so that no node moves by more than 1/256 of the supply in one step, and their number is limited (20,000 by default). Running out of steps is an error.
 
-The start was chosen on accuracy over line2k, line100 and short (doc/accuracy.rst). The earlier two-region driver let the pin follow a ramp of the estimate's slope up to a hand-over time t_h and handed the pin to the chain at the anchor level. Its matched start chose t_h so that the chain, driving a lumped capacitor equal to Ceff from the anchor level, crossed the output threshold exactly at t50. On a nearly capacitive net that lumped load is too small for the chain after the anchor. Ceff is reckoned by equal charge over the estimate's whole window, and most of the charge that the shielded far capacitance holds back is made up before the anchor, so after it the chain sees almost the whole capacitance. The matched start therefore started the chain 241 to 272 ps late at the 10% level on line100, and the pin and every sink crossed 175 to 220 ps late. Because the stage models reproduce the library's own tables into lumped loads within 0.33%, a start tied to Ceff can only add error. ``hopdelay delay --handover`` keeps the earlier choices (``matched``, ``t50`` and ``t_o``) for comparison. With them the ramp keeps the estimate's slope and is moved in time to reach the anchor level at t_h. The matched t_h is found by bisection between t50 and four estimate windows before the ramp start, and a driver too weak to cross by t50 even from the earliest start is held there and counted in the report.
+The start was chosen on accuracy over line2k, line100 and short (doc/accuracy.rst). The earlier two-region driver let the pin follow a ramp of the estimate's slope up to a hand-over time t_h and handed the pin to the chain at the anchor level. Its matched start chose t_h so that the chain, driving a lumped capacitor equal to Ceff from the anchor level, crossed the output threshold exactly at t50. On a nearly capacitive net that lumped load is too small for the chain after the anchor. Ceff is reckoned by equal charge over the estimate's whole window, and most of the charge that the shielded far capacitance holds back is made up before the anchor, so after it the chain sees almost the whole capacitance. The matched start therefore started the chain 241 to 272 ps late at the 10% level on line100, and the pin and every sink crossed 175 to 220 ps late. Because the stage models reproduce the library's own tables into lumped loads within 0.33%, a start tied to Ceff can only add error. ``hopdelay delay --handover`` keeps the earlier choices (``matched``, ``t50`` and ``t_o``) for comparison. With them the ramp keeps the estimate's slope and is moved in time to reach the anchor level at t_h. The matched t_h is searched between four estimate windows before the ramp start and t50. The search comes in from t50 by secant steps and, once a trial start crosses by t50, closes the bracket by Illinois steps to 1e-16 s, in at most 24 lumped transients, and more throws naming the net and its Ceff. It does not use the early end of the bracket before a trial has crossed, because the crossing is not monotone in t_h there: from a very early start the pin relaxes back towards its rail, and on line100 the crossing then returns to within about 20 ps of t50 (plain regula falsi between the two ends found a false root at -23.6 ns there). A driver too weak to cross by t50 even from the earliest start is held there and counted in the report. The search took 34 lumped transients over the four arcs of line2k where the earlier 48-pass bisection took 200, and 636 where it took 3,640 on light, with t_h within 1.3e-17 s of the bisection on line2k and within 1.06e-15 s on light (commit f93e87a against the bisection of eab2d34, a scratch build with both searches).
 
 The window ends at t50 plus eight times the sum of the driver's table transition at the total net capacitance and the largest Elmore delay of the wire. A sink that has not passed its far slew threshold by then is an error. Each sink's crossing of the receiving pin's input threshold and its slew between the slew thresholds, divided by the derate, are read from the solution. The slew handed to the next stage is the sink slew.
 
