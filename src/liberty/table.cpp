@@ -77,14 +77,7 @@ double lookup1(const std::vector<double>& index, const std::vector<double>& valu
 }
 
 // the current table is bounded by the rails, so it clamps rather than extrapolates
-double DcCurrent::at(double v_in, double v_out) const {
-  if (empty()) throw Error("arc has no DC current table");
-  auto clamp_to = [](const std::vector<double>& index, double x) {
-    return std::min(std::max(x, index.front()), index.back());
-  };
-  return bilinear(input_voltage, output_voltage, current, clamp_to(input_voltage, v_in),
-                  clamp_to(output_voltage, v_out), nullptr);
-}
+double DcCurrent::at(double v_in, double v_out) const { return VoltageSurface(*this).at(v_in, v_out).value; }
 
 const Pin* Cell::pin(const std::string& pin_name) const {
   for (const auto& p : pins) {
@@ -100,30 +93,89 @@ const Cell* Library::cell(const std::string& cell_name) const {
   return nullptr;
 }
 
-double PinCharge::at(double v_in, double v_out) const {
-  if (empty()) throw Error("stage has no pin charge table");
-  if (charge.size() != input_voltage.size() * output_voltage.size() || input_voltage.size() < 2 ||
-      output_voltage.size() < 2) {
-    throw Error("pin charge table values do not match its index sizes");
+double PinCharge::at(double v_in, double v_out) const { return VoltageSurface(*this).at(v_in, v_out).value; }
+
+VoltageSurface::VoltageSurface(const DcCurrent& table)
+    : VoltageSurface(table.input_voltage, table.output_voltage, table.current, true, "DC current") {}
+
+VoltageSurface::VoltageSurface(const PinCharge& table)
+    : VoltageSurface(table.input_voltage, table.output_voltage, table.charge, false, "pin charge") {}
+
+VoltageSurface::VoltageSurface(const std::vector<double>& input, const std::vector<double>& output,
+                               const std::vector<double>& values, bool clamped, const char* what)
+    : input_(input.data()),
+      output_(output.data()),
+      values_(values.data()),
+      inputs_(input.size()),
+      outputs_(output.size()),
+      clamped_(clamped),
+      what_(what) {
+  if (values.empty()) throw Error(fmt::format("stage has no {} table", what));
+  for (const auto* index : {&input, &output}) {
+    const char* axis = index == &input ? "input_voltage" : "output_voltage";
+    if (index->size() < 2) throw Error(fmt::format("{} table {} has fewer than two values", what, axis));
+    for (size_t k = 0; k < index->size(); ++k) {
+      if (!std::isfinite((*index)[k]) || (k > 0 && !((*index)[k] > (*index)[k - 1]))) {
+        throw Error(fmt::format("{} table {} is not finite and increasing", what, axis));
+      }
+    }
   }
-  if (!std::isfinite(v_in) || !std::isfinite(v_out)) throw Error("pin charge look-up at a non-finite voltage");
-  auto cell = [](const std::vector<double>& index, double x, double& fraction) {
-    size_t low = static_cast<size_t>(std::upper_bound(index.begin(), index.end(), x) - index.begin());
-    low = std::min(std::max(low, size_t{1}), index.size() - 1) - 1;
-    fraction = (x - index[low]) / (index[low + 1] - index[low]);
-    return low;
-  };
-  double a = 0, b = 0;
-  size_t i = cell(input_voltage, v_in, a);
-  size_t j = cell(output_voltage, v_out, b);
-  size_t columns = output_voltage.size();
-  double v00 = charge[i * columns + j];
-  double v01 = charge[i * columns + j + 1];
-  double v10 = charge[(i + 1) * columns + j];
-  double v11 = charge[(i + 1) * columns + j + 1];
+  if (values.size() != inputs_ * outputs_) {
+    throw Error(fmt::format("{} table has {} values for a {} x {} index", what, values.size(), inputs_, outputs_));
+  }
+}
+
+namespace {
+
+// the patch's low index: the last index value at or below x, but the first patch below the index and the
+// last one from its last value up
+size_t patch_of(const double* index, size_t size, double x, size_t& last) {
+  size_t low = last;
+  if ((low == 0 || x >= index[low]) && (low + 2 == size || x < index[low + 1])) return low;
+  last = static_cast<size_t>(std::upper_bound(index + 1, index + size - 1, x) - index) - 1;
+  return last;
+}
+
+}  // namespace
+
+// On a grid line the slopes are those of the patch above it, and on the index's last value those of the
+// patch below. A central difference across the line would give their mean instead.
+Patch VoltageSurface::at(double v_in, double v_out) {
+  if (!std::isfinite(v_in) || !std::isfinite(v_out)) throw Error(fmt::format("{} look-up at a non-finite voltage", what_));
+
+  // clamp the current table, which then has no slope along that axis
+  bool flat_in = false;
+  bool flat_out = false;
+  if (clamped_) {
+    if (v_in < input_[0] || v_in > input_[inputs_ - 1]) {
+      v_in = std::min(std::max(v_in, input_[0]), input_[inputs_ - 1]);
+      flat_in = true;
+    }
+    if (v_out < output_[0] || v_out > output_[outputs_ - 1]) {
+      v_out = std::min(std::max(v_out, output_[0]), output_[outputs_ - 1]);
+      flat_out = true;
+    }
+  }
+
+  size_t i = patch_of(input_, inputs_, v_in, last_input_);
+  size_t j = patch_of(output_, outputs_, v_out, last_output_);
+  double width_in = input_[i + 1] - input_[i];
+  double width_out = output_[j + 1] - output_[j];
+  double a = (v_in - input_[i]) / width_in;
+  double b = (v_out - output_[j]) / width_out;
+  const double* row = values_ + i * outputs_ + j;
+  double v00 = row[0];
+  double v01 = row[1];
+  double v10 = row[outputs_];
+  double v11 = row[outputs_ + 1];
   double low = v00 + (v01 - v00) * b;
   double high = v10 + (v11 - v10) * b;
-  return low + (high - low) * a;
+
+  Patch patch;
+  patch.value = low + (high - low) * a;
+  patch.by_input = flat_in ? 0.0 : (high - low) / width_in;
+  patch.by_output = flat_out ? 0.0 : ((v01 - v00) + ((v11 - v10) - (v01 - v00)) * a) / width_out;
+  return patch;
 }
 
 }  // namespace hop

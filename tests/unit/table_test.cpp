@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <limits>
 
 #include "liberty/library.h"
 #include "util/error.h"
@@ -169,6 +170,124 @@ TEST(PinChargeLookup, GarbledTableFails) {
   EXPECT_THROW(short_table.at(0.6, 0.3), Error);
   EXPECT_THROW(PinCharge{}.at(0.6, 0.3), Error);
   EXPECT_THROW(sample_charge().at(std::nan(""), 0.3), Error);
+}
+
+// every corner differs and so does every difference of neighbours, so a swapped axis, a wrong patch
+// or a missing cross term shows in the slopes
+DcCurrent surface_current() {
+  DcCurrent dc;
+  dc.input_voltage = {0.0, 0.4, 1.2};
+  dc.output_voltage = {-0.2, 0.5, 1.3};
+  dc.current = {2.0, 1.5, 0.3,
+                1.7, 0.9, -0.6,
+                1.1, 0.2, -1.4};
+  return dc;
+}
+
+PinCharge surface_charge() {
+  const DcCurrent dc = surface_current();
+  return PinCharge{dc.input_voltage, dc.output_voltage, dc.current};
+}
+
+void expect_patch(const Patch& patch, double value, double by_input, double by_output) {
+  EXPECT_NEAR(patch.value, value, 1e-12);
+  EXPECT_NEAR(patch.by_input, by_input, 1e-12);
+  EXPECT_NEAR(patch.by_output, by_output, 1e-12);
+}
+
+TEST(VoltageSurface, OffGridInBothAxes) {
+  // input 0.1 is 0.25 of 0 to 0.4, output 0.15 is 0.5 of -0.2 to 0.5
+  // rows at 0.15: 1.75 and 1.3; along the output the rows fall by 0.5 and 0.8 over 0.7
+  DcCurrent dc = surface_current();
+  expect_patch(VoltageSurface(dc).at(0.1, 0.15), 1.6375, -0.45 / 0.4, -0.575 / 0.7);
+  PinCharge q = surface_charge();
+  expect_patch(VoltageSurface(q).at(0.1, 0.15), 1.6375, -0.45 / 0.4, -0.575 / 0.7);
+}
+
+TEST(VoltageSurface, LastPatchOnBothAxes) {
+  // input 0.9 is 0.625 of 0.4 to 1.2, output 1.1 is 0.75 of 0.5 to 1.3
+  // rows at 1.1: -0.225 and -1.0; along the output the rows fall by 1.5 and 1.6 over 0.8
+  DcCurrent dc = surface_current();
+  expect_patch(VoltageSurface(dc).at(0.9, 1.1), -0.709375, -0.775 / 0.8, -1.5625 / 0.8);
+}
+
+TEST(VoltageSurface, GridLineTakesThePatchAboveAndTheLastValueThePatchBelow) {
+  DcCurrent dc = surface_current();
+  VoltageSurface surface(dc);
+  // on input 0.4 the patch from 0.4 to 1.2 gives the slope; the one below would give -0.45 / 0.4
+  expect_patch(surface.at(0.4, 0.15), 1.3, -0.65 / 0.8, -0.8 / 0.7);
+  // on the last input value the patch below still holds
+  expect_patch(surface.at(1.2, 0.15), 0.65, -0.65 / 0.8, -0.9 / 0.7);
+}
+
+TEST(VoltageSurface, CurrentClampsAndLosesItsSlopeJustPastTheIndex) {
+  DcCurrent dc = surface_current();
+  VoltageSurface surface(dc);
+  expect_patch(surface.at(1.2 + 1e-12, 0.15), 0.65, 0.0, -0.9 / 0.7);
+  expect_patch(surface.at(1.5, 0.15), 0.65, 0.0, -0.9 / 0.7);
+  // below the output index the row 0.25 of the way from 2.0 to 1.7
+  expect_patch(surface.at(0.1, -0.5), 1.925, -0.3 / 0.4, 0.0);
+  expect_patch(surface.at(-0.3, 2.0), 0.3, 0.0, 0.0);
+  EXPECT_DOUBLE_EQ(surface.at(1.5, 0.15).value, dc.at(1.5, 0.15));
+}
+
+TEST(VoltageSurface, PinChargeExtendsItsEdgePatches) {
+  PinCharge q = surface_charge();
+  VoltageSurface surface(q);
+  // input 1.5 is 1.375 of 0.4 to 1.2; rows at 0.15 are 1.3 and 0.65
+  expect_patch(surface.at(1.5, 0.15), 0.40625, -0.65 / 0.8, -0.9375 / 0.7);
+  // input -0.2 is -0.5 of 0 to 0.4 and output -0.55 is -0.5 of -0.2 to 0.5; rows there 2.25 and 2.1
+  expect_patch(surface.at(-0.2, -0.55), 2.325, -0.15 / 0.4, -0.35 / 0.7);
+  EXPECT_DOUBLE_EQ(surface.at(1.5, 0.15).value, q.at(1.5, 0.15));
+}
+
+TEST(VoltageSurface, LookUpsInAnyOrderAgreeWithAFreshSurface) {
+  DcCurrent dc = surface_current();
+  VoltageSurface walked(dc);
+  const double points[][2] = {{0.1, 0.15}, {1.1, 1.2}, {0.4, 0.5}, {0.39, 0.49}, {1.2, 1.3}, {0.0, -0.2},
+                              {0.8, 0.9}, {-1.0, 3.0}, {0.41, 0.51}, {0.1, 0.15}};
+  for (const auto& point : points) {
+    Patch fresh = VoltageSurface(dc).at(point[0], point[1]);
+    Patch patch = walked.at(point[0], point[1]);
+    EXPECT_EQ(patch.value, fresh.value);
+    EXPECT_EQ(patch.by_input, fresh.by_input);
+    EXPECT_EQ(patch.by_output, fresh.by_output);
+  }
+}
+
+TEST(VoltageSurface, EmptyOrMisshapenTablesFail) {
+  EXPECT_THROW(VoltageSurface{DcCurrent{}}, Error);
+  EXPECT_THROW(VoltageSurface{PinCharge{}}, Error);
+
+  DcCurrent short_values = surface_current();
+  short_values.current.pop_back();
+  EXPECT_THROW(VoltageSurface{short_values}, Error);
+
+  DcCurrent one_input = surface_current();
+  one_input.input_voltage = {0.0};
+  one_input.current.resize(3);
+  EXPECT_THROW(VoltageSurface{one_input}, Error);
+
+  PinCharge repeated = surface_charge();
+  repeated.output_voltage = {-0.2, 0.5, 0.5};
+  EXPECT_THROW(VoltageSurface{repeated}, Error);
+
+  PinCharge falling = surface_charge();
+  falling.input_voltage = {1.2, 0.4, 0.0};
+  EXPECT_THROW(VoltageSurface{falling}, Error);
+}
+
+TEST(VoltageSurface, NonFiniteVoltagesFail) {
+  DcCurrent dc = surface_current();
+  PinCharge q = surface_charge();
+  const double nan = std::nan("");
+  const double inf = std::numeric_limits<double>::infinity();
+  for (double bad : {nan, inf, -inf}) {
+    EXPECT_THROW(VoltageSurface(dc).at(bad, 0.15), Error);
+    EXPECT_THROW(VoltageSurface(dc).at(0.1, bad), Error);
+    EXPECT_THROW(VoltageSurface(q).at(bad, 0.15), Error);
+    EXPECT_THROW(VoltageSurface(q).at(0.1, bad), Error);
+  }
 }
 
 }  // namespace
