@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <optional>
 
 #include <fmt/format.h>
 
@@ -39,31 +40,54 @@ struct SinkProbe {
   Level far;
 };
 
-double solve_driver_node(const DcCurrent& current, double diagonal, double rhs, double input_voltage,
-                         double guess, double supply, const std::string& net, double time,
-                         int& iterations) {
-  auto residual = [&](double v) { return diagonal * v - rhs - current.at(input_voltage, v); };
+// Newton steps before a bracket is searched even though every step stayed inside the known bounds
+constexpr int kNewtonSteps = 10;
 
-  // bracket the root; the table is bounded, so the residual grows without limit on both sides
-  double low = -supply;
-  double high = 2 * supply;
-  for (int i = 0; i < 60 && residual(low) > 0; ++i) low -= high - low;
-  for (int i = 0; i < 60 && residual(high) < 0; ++i) high += high - low;
-  if (residual(low) > 0 || residual(high) < 0) {
-    throw Error(fmt::format("net {}: no driver pin voltage balances the current table at {:.6g} s", net, time));
-  }
+}  // namespace
 
-  double v = std::min(std::max(guess, low), high);
-  double probe = 1e-6 * supply;
+double solve_node(VoltageSurface& current, double diagonal, double rhs, double input_voltage, double guess,
+                  double supply, const std::string& net, double time, NewtonCount& count, Patch* last) {
+  auto residual = [&](double v) { return diagonal * v - rhs - current.at(input_voltage, v).value; };
+
+  // the residual is known to be negative at low and positive at high
+  double low = -std::numeric_limits<double>::infinity();
+  double high = std::numeric_limits<double>::infinity();
+  bool bracketed = false;
+  auto search_bracket = [&] {
+    // the table is bounded, so the residual grows without limit on both sides
+    double below = -supply;
+    double above = 2 * supply;
+    for (int i = 0; i < 60 && residual(below) > 0; ++i) below -= above - below;
+    for (int i = 0; i < 60 && residual(above) < 0; ++i) above += above - below;
+    if (residual(below) > 0 || residual(above) < 0) {
+      throw Error(fmt::format("net {}: no driver pin voltage balances the current table at {:.6g} s", net, time));
+    }
+    // Newton's own bounds narrow the bracket unless a residual with more than one root set them apart
+    if (std::max(low, below) < std::min(high, above)) {
+      low = std::max(low, below);
+      high = std::min(high, above);
+    } else {
+      low = below;
+      high = above;
+    }
+    bracketed = true;
+    ++count.brackets;
+  };
+
+  double v = guess;
   for (int i = 0; i < 100; ++i) {
-    ++iterations;
-    double value = residual(v);
+    ++count.iterations;
+    Patch patch = current.at(input_voltage, v);
+    if (last) *last = patch;
+    double value = diagonal * v - rhs - patch.value;
     if (value == 0) return v;
     if (value < 0) low = v;
     else high = v;
 
-    double slope = (residual(v + probe) - residual(v - probe)) / (2 * probe);
-    double next = slope > 0 ? v - value / slope : 0.5 * (low + high);
+    double slope = diagonal - patch.by_output;
+    double next = slope > 0 ? v - value / slope : std::numeric_limits<double>::quiet_NaN();
+    if (std::abs(next - v) < 1e-9 * supply) return next;
+    if (!bracketed && (!(next > low && next < high) || i == kNewtonSteps)) search_bracket();
     if (!(next > low && next < high)) next = 0.5 * (low + high);
     if (std::abs(next - v) < 1e-9 * supply || high - low < 1e-12 * supply) return next;
     v = next;
@@ -71,6 +95,8 @@ double solve_driver_node(const DcCurrent& current, double diagonal, double rhs, 
   throw Error(fmt::format("net {}: Newton at the driver pin did not converge in 100 iterations at {:.6g} s", net,
                           time));
 }
+
+namespace {
 
 // the chain's inner nodes and the driver pin; node k is the output of stage k
 class Chain {
@@ -84,6 +110,10 @@ class Chain {
     inner_.resize(n > 0 ? n - 1 : 0);
     for (size_t k = 0; k + 1 < n; ++k) inner_[k] = rising_[k] ? 0.0 : supply;
     next_ = inner_;
+    present_.resize(n);
+    if (!std::isfinite(driver.handover)) return;
+    surfaces_.reserve(n);
+    for (const auto& stage : stages) surfaces_.emplace_back(stage.current);
   }
 
   bool empty() const { return driver_.stages == nullptr || driver_.stages->empty(); }
@@ -100,10 +130,19 @@ class Chain {
   }
   double last_input(const std::vector<double>& nodes, double input) const { return input_of(last(), nodes, input); }
 
+  // every stage's current at the step's start, which no retry or pass of the step changes
+  void start_step(double t0, double pin0) {
+    const double u0 = driver_.input.at(t0);
+    for (size_t k = 0; k < present_.size(); ++k) {
+      double out0 = k < inner_.size() ? inner_[k] : pin0;
+      present_[k] = surfaces_[k].at(input_of(k, inner_, u0), out0).value;
+    }
+  }
+
   // trapezoidal step of the inner nodes and, in the device region, the pin. The pin's own network is
   // folded into pin_diagonal and pin_rhs; Gauss-Seidel sweeps solve each node against its neighbours.
   double step(double h, double t0, double t1, double pin0, double& pin1, bool device, bool euler,
-              double pin_diagonal, double pin_rhs, const std::string& net, int& iterations) {
+              double pin_diagonal, double pin_rhs, const std::string& net, NewtonCount& count) {
     const double order = euler ? 1 : 2;
     const double keep = euler ? 0 : 1;
     const double u0 = driver_.input.at(t0);
@@ -118,21 +157,21 @@ class Chain {
         double out1 = k + 1 < n ? next_[k + 1] : pin1;
         double own = miller(k), onward = miller(k + 1);
         double total = ground(k) + own + onward;
-        double present = keep * stage(k).current.at(in0, inner_[k]);
+        double present = keep * present_[k];
         double diagonal = order * total / h;
         double rhs = order / h * (total * inner_[k] + own * (in1 - in0) + onward * (out1 - out0)) + present;
-        double value = solve(stage(k).current, diagonal, rhs, in1, next_[k], net, t1, iterations);
+        double value = solve_node(surfaces_[k], diagonal, rhs, in1, next_[k], supply_, net, t1, count);
         change = std::max(change, std::abs(value - next_[k]));
         next_[k] = value;
       }
       if (device) {
         size_t k = last();
         double in0 = last_input(inner_, u0), in1 = last_input(next_, u1);
-        double present = keep * stage(k).current.at(in0, pin0);
+        double present = keep * present_[k];
         double caps = pin_capacitance();
         double diagonal = pin_diagonal + order * caps / h;
         double rhs = pin_rhs + present + order / h * (caps * pin0 + pin_miller() * (in1 - in0));
-        double value = solve(stage(k).current, diagonal, rhs, in1, pin1, net, t1, iterations);
+        double value = solve_node(surfaces_[k], diagonal, rhs, in1, pin1, supply_, net, t1, count);
         change = std::max(change, std::abs(value - pin1));
         pin1 = value;
       }
@@ -151,14 +190,11 @@ class Chain {
  private:
   size_t last() const { return driver_.stages->size() - 1; }
 
-  double solve(const DcCurrent& current, double diagonal, double rhs, double input, double guess,
-               const std::string& net, double time, int& iterations) const {
-    return solve_driver_node(current, diagonal, rhs, input, guess, supply_, net, time, iterations);
-  }
-
   const DriverModel& driver_;
   double supply_;
   std::vector<bool> rising_;
+  std::vector<VoltageSurface> surfaces_;
+  std::vector<double> present_;
   std::vector<double> inner_;
   std::vector<double> next_;
 };
@@ -167,9 +203,10 @@ class Chain {
 // sink's voltage at the present Newton iterate
 struct ReceiverNode {
   size_t position = 0;
-  const DcCurrent* current = nullptr;
-  const PinCharge* charge = nullptr;
-  double charge_before = 0;  // at the step's start
+  std::optional<VoltageSurface> current;
+  std::optional<VoltageSurface> charge;
+  double current_before = 0;  // at the step's start
+  double charge_before = 0;
   double miller = 0;
   double total = 0;  // node to ground and Miller
   double v = 0;
@@ -190,11 +227,11 @@ constexpr double kReceiverTolerance = 1e-9;
 // the receiver's node solved exactly at the sink's iterate, with the tangent of the node against the
 // sink there; the trapezoidal charge balance of the node is (Q1 - Q0) order / h = I1 + keep I0
 void fold_receiver(ReceiverNode& receiver, double pin, double pin_before, double order, double keep, double h,
-                   double supply, const std::string& net, double time, int& iterations) {
-  const DcCurrent& current = *receiver.current;
+                   double supply, const std::string& net, double time, NewtonCount& count) {
+  VoltageSurface& current = *receiver.current;
   double self = order * receiver.total / h;
   const double coupling = order * receiver.miller / h;
-  double history = self * receiver.v - coupling * pin_before + keep * current.at(pin_before, receiver.v);
+  double history = self * receiver.v - coupling * pin_before + keep * receiver.current_before;
 
   // the far capacitance behind the wire is eliminated exactly, because its node is linear. The terms
   // are written so that nothing cancels when the wire's conductance is huge.
@@ -208,15 +245,14 @@ void fold_receiver(ReceiverNode& receiver, double pin, double pin_before, double
     history += far * (g * receiver.far_v - past) / (far + g);
   }
   const double rhs = history + coupling * pin;
-  const double node = solve_driver_node(current, self, rhs, pin, receiver.next, supply, net, time, iterations);
-
-  const double probe = 1e-6 * supply;
-  const double by_pin = (current.at(pin + probe, node) - current.at(pin - probe, node)) / (2 * probe);
-  const double by_node = (current.at(pin, node + probe) - current.at(pin, node - probe)) / (2 * probe);
-  const double stiffness = self - by_node;
+  // the tangent takes the slopes at the last Newton iterate, within 1e-9 supply of the node. They set
+  // only how fast the passes converge, not where to.
+  Patch patch;
+  const double node = solve_node(current, self, rhs, pin, receiver.next, supply, net, time, count, &patch);
+  const double stiffness = self - patch.by_output;
   receiver.pin = pin;
   receiver.next = node;
-  receiver.along = stiffness > 0 ? (coupling + by_pin) / stiffness : 0.0;
+  receiver.along = stiffness > 0 ? (coupling + patch.by_input) / stiffness : 0.0;
   receiver.offset = node - receiver.along * pin;
 }
 
@@ -280,7 +316,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
     }
     ReceiverNode node;
     node.position = tree.resistive ? position_of[net.sinks[s].node] : 0;
-    node.current = load.current;
+    node.current.emplace(*load.current);
     node.miller = load.miller;
     node.total = load.node + load.miller;
     node.v = rising ? supply : 0.0;
@@ -296,10 +332,10 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
       node.total += load.far;
     }
     node.far_v = node.v;
-    node.charge = load.charge;
-    if (node.charge && node.charge->empty()) {
+    if (load.charge && load.charge->empty()) {
       throw Error(fmt::format("net {}: receiver at {} has an empty pin charge table", net.name, net.sinks[s].name));
     }
+    if (load.charge) node.charge.emplace(*load.charge);
     capacitance[node.position] += (node.charge ? 0.0 : load.ground + load.miller) - load.pin_capacitance;
     if (capacitance[node.position] < -1e-21) {
       throw Error(fmt::format("net {}: sink {} holds less capacitance than its receiver pin's {:.4g} F", net.name,
@@ -368,6 +404,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
   double t = start;
   TransientResult result;
   result.receivers = static_cast<int>(receivers.size());
+  NewtonCount newton;
 
   auto finished = [&] {
     if (!need_driver) return driver_level.crossed;
@@ -397,6 +434,13 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
     double h = std::min(step, target - t);
     if (target - t - h < 1e-3 * h) h = target - t;
 
+    // the step's start holds for every retry
+    for (auto& receiver : receivers) {
+      receiver.current_before = receiver.current->at(v[receiver.position], receiver.v).value;
+      if (receiver.charge) receiver.charge_before = receiver.charge->at(v[receiver.position], receiver.v).value;
+    }
+    if (device_driver) chain.start_step(t, v[0]);
+
     double largest = 0;
     while (true) {
       double t1 = t + h;
@@ -410,10 +454,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
 
       // Newton on the receivers: each is solved at its sink's present iterate and folded into the
       // sink's row along its tangent, so a net without receivers takes one pass
-      for (auto& receiver : receivers) {
-        receiver.next = receiver.v;
-        if (receiver.charge) receiver.charge_before = receiver.charge->at(v[receiver.position], receiver.v);
-      }
+      for (auto& receiver : receivers) receiver.next = receiver.v;
       bool settled = false;
       double inner_change = 0;
       for (int pass = 0; pass < kReceiverPasses && !settled; ++pass) {
@@ -430,18 +471,13 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
         }
         for (auto& receiver : receivers) {
           double pin = pass == 0 ? v[receiver.position] : next[receiver.position];
-          fold_receiver(receiver, pin, v[receiver.position], order, keep, h, supply, net.name, t1,
-                        result.newton_iterations);
+          fold_receiver(receiver, pin, v[receiver.position], order, keep, h, supply, net.name, t1, newton);
           if (receiver.charge) {
             // the pin's charge at the step's end, linear in the sink along the node's tangent
-            const PinCharge& q = *receiver.charge;
-            const double node = receiver.next;
-            const double probe = 1e-6 * supply;
-            const double by_pin = (q.at(pin + probe, node) - q.at(pin - probe, node)) / (2 * probe);
-            const double by_node = (q.at(pin, node + probe) - q.at(pin, node - probe)) / (2 * probe);
-            const double slope = by_pin + by_node * receiver.along;
+            const Patch q = receiver.charge->at(pin, receiver.next);
+            const double slope = q.by_input + q.by_output * receiver.along;
             diagonal[receiver.position] += order * slope / h;
-            rhs[receiver.position] += order / h * (receiver.charge_before - q.at(pin, node) + slope * pin);
+            rhs[receiver.position] += order / h * (receiver.charge_before - q.value + slope * pin);
             continue;
           }
           double coupling = order * receiver.miller / h;
@@ -461,7 +497,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
         next[0] = current_region ? (pass == 0 ? v[0] : previous_pin) : driver.output.at(t1);
         if (device_driver) {
           inner_change = chain.step(h, t, t1, v[0], next[0], current_region, euler, diagonal[0], rhs[0], net.name,
-                                    result.newton_iterations);
+                                    newton);
         }
         for (size_t p = 1; p < n; ++p) {
           next[p] = (rhs[p] + conductance[p] * next[static_cast<size_t>(parent[p])]) / diagonal[p];
@@ -533,6 +569,8 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
                             driver_level.voltage, end));
   }
   result.driver_crossing = driver_level.crossed ? driver_level.time : std::numeric_limits<double>::infinity();
+  result.newton_iterations = newton.iterations;
+  result.bracket_searches = newton.brackets;
   return result;
 }
 

@@ -76,9 +76,24 @@ struct TransientResult {
   double driver_crossing = 0;       // the driver pin at driver_threshold
   int steps = 0;
   int newton_iterations = 0;
+  int bracket_searches = 0;         // node solves that left Newton's path
   int receivers = 0;                // sinks loaded by their receiver's first stage
   std::vector<WaveformSample> waveform;  // the recorded sink from the window's start
 };
+
+struct NewtonCount {
+  int iterations = 0;
+  int brackets = 0;
+};
+
+// the node voltage v at which diagonal v - rhs equals the stage's current at (input_voltage, v). Newton
+// starts from the guess on the table's own slope. The residual's bracket is searched only once a step
+// leaves the bounds that earlier iterates set, the slope is not positive or ten steps have not converged,
+// and then a step outside the bracket bisects it instead. The result is within 1e-9 supply of the last
+// iterate, whose patch goes to last when it is given. No root or no convergence in 100 iterations throws
+// naming the net and the time.
+double solve_node(VoltageSurface& current, double diagonal, double rhs, double input_voltage, double guess,
+                  double supply, const std::string& net, double time, NewtonCount& count, Patch* last = nullptr);
 
 // trapezoidal integration of the whole network from rest at the driver's starting rail; stops once
 // every sink has passed its far slew level and the driver pin its threshold, and a recorded sink 99% of

@@ -121,6 +121,7 @@ TEST(Transient, CurrentRegionIsAnRcExponential) {
   EXPECT_NEAR(run.sinks[0].slew / (time_of(0.9) - time_of(0.6)), 1, 1e-3);
   EXPECT_NEAR(run.driver_crossing, 0.3e-9, 1e-15);
   EXPECT_GT(run.newton_iterations, 0);
+  EXPECT_EQ(run.bracket_searches, 0);
 }
 
 TEST(Transient, CurrentRegionFalling) {
@@ -476,6 +477,56 @@ TEST(Transient, ChainThatNeverCrossesIsInfinite) {
   TransientOptions options;
   options.end = 10e-9;
   EXPECT_TRUE(std::isinf(lumped_crossing(driver, 1e-12, 0.5, options)));
+}
+
+// one current row for both input values, so the node's residual depends on its own voltage alone
+DcCurrent output_only(const std::vector<double>& output, const std::vector<double>& current) {
+  DcCurrent table;
+  table.input_voltage = {0, kSupply};
+  table.output_voltage = output;
+  table.current = current;
+  table.current.insert(table.current.end(), current.begin(), current.end());
+  return table;
+}
+
+TEST(NodeSolve, HealthyStepTakesTwoLookUps) {
+  // 1 mS v - 0.2 mA = (1.2 - v) / 2 kohm, so v = 0.8 mA / 1.5 mS
+  DcCurrent table = resistor_table(kSupply, 2000);
+  VoltageSurface surface(table);
+  NewtonCount count;
+  double v = solve_node(surface, 1e-3, 2e-4, 0.3, 0.2, kSupply, "n", 0, count);
+  EXPECT_NEAR(v, 0.8 / 1.5, 1e-12);
+  EXPECT_EQ(count.iterations, 2);
+  EXPECT_EQ(count.brackets, 0);
+}
+
+TEST(NodeSolve, NewtonThatLeavesItsBoundsFallsBackToTheBracket) {
+  // v - I(v) rises by 0.5 a volt away from the root at 0.6 V and by 2.5 near it, so Newton from 1.6 V
+  // jumps between -0.2 V and 1.4 V and never nears the root on its own
+  DcCurrent table = output_only({-0.6, 0.4, 0.6, 0.8, 1.8}, {0.4, 0.9, 0.6, 0.3, 0.8});
+  VoltageSurface surface(table);
+  NewtonCount count;
+  double v = solve_node(surface, 1.0, 0.0, 0.3, 1.6, kSupply, "n", 0, count);
+  EXPECT_NEAR(v, 0.6, 1e-12);
+  EXPECT_EQ(count.brackets, 1);
+
+  // from beside the root the same table needs no bracket
+  NewtonCount near;
+  EXPECT_NEAR(solve_node(surface, 1.0, 0.0, 0.3, 0.7, kSupply, "n", 0, near), 0.6, 1e-12);
+  EXPECT_EQ(near.brackets, 0);
+}
+
+TEST(NodeSolve, NoBalancingVoltageFails) {
+  // a constant current into a node without capacitance has no root
+  DcCurrent table = output_only({0, kSupply}, {1e-3, 1e-3});
+  VoltageSurface surface(table);
+  NewtonCount count;
+  try {
+    solve_node(surface, 0.0, 0.0, 0.3, 0.5, kSupply, "n7", 2e-9, count);
+    FAIL() << "no root was found";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("net n7: no driver pin voltage balances"), std::string::npos) << e.what();
+  }
 }
 
 }  // namespace
