@@ -212,6 +212,7 @@ struct ReceiverNode {
   double v = 0;
   double next = 0;
   double pin = 0;     // the sink's voltage that the node was solved at
+  double drift = 0;   // the sink's slope over the last accepted step, V/s
   double along = 0;
   double offset = 0;
   double conductance = 0;  // to the far capacitance of the node's output net, none when 0
@@ -400,7 +401,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
   }
 
   std::vector<double> v(n, rising ? 0.0 : supply);
-  std::vector<double> next(n), diagonal(n), rhs(n);
+  std::vector<double> next(n), diagonal(n), rhs(n), inverse(n), own_diagonal(n), own_rhs(n);
   double t = start;
   TransientResult result;
   result.receivers = static_cast<int>(receivers.size());
@@ -455,22 +456,27 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
       // Newton on the receivers: each is solved at its sink's present iterate and folded into the
       // sink's row along its tangent, so a net without receivers takes one pass
       for (auto& receiver : receivers) receiver.next = receiver.v;
+      // the network's own rows, which every pass starts from
+      for (size_t p = 0; p < n; ++p) {
+        double c = order * capacitance[p] / h;
+        own_diagonal[p] = c + node_conductance[p];
+        own_rhs[p] = c * v[p];
+      }
+      for (size_t p = 1; p < n && !euler; ++p) {
+        size_t q = static_cast<size_t>(parent[p]);
+        double flow = conductance[p] * (v[p] - v[q]);
+        own_rhs[p] -= flow;
+        own_rhs[q] += flow;
+      }
+
       bool settled = false;
       double inner_change = 0;
       for (int pass = 0; pass < kReceiverPasses && !settled; ++pass) {
-        for (size_t p = 0; p < n; ++p) {
-          double c = order * capacitance[p] / h;
-          diagonal[p] = c + node_conductance[p];
-          rhs[p] = c * v[p];
-        }
-        for (size_t p = 1; p < n && !euler; ++p) {
-          size_t q = static_cast<size_t>(parent[p]);
-          double flow = conductance[p] * (v[p] - v[q]);
-          rhs[p] -= flow;
-          rhs[q] += flow;
-        }
+        std::copy(own_diagonal.begin(), own_diagonal.end(), diagonal.begin());
+        std::copy(own_rhs.begin(), own_rhs.end(), rhs.begin());
         for (auto& receiver : receivers) {
-          double pin = pass == 0 ? v[receiver.position] : next[receiver.position];
+          // the first pass extrapolates the last step, which saves a pass on most steps
+          double pin = pass == 0 ? v[receiver.position] + receiver.drift * h : next[receiver.position];
           fold_receiver(receiver, pin, v[receiver.position], order, keep, h, supply, net.name, t1, newton);
           if (receiver.charge) {
             // the pin's charge at the step's end, linear in the sink along the node's tangent
@@ -489,8 +495,9 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
         for (size_t p = n - 1; p >= 1; --p) {
           size_t q = static_cast<size_t>(parent[p]);
           double g = conductance[p];
-          diagonal[q] -= g * g / diagonal[p];
-          rhs[q] += g * rhs[p] / diagonal[p];
+          inverse[p] = 1 / diagonal[p];
+          diagonal[q] -= g * g * inverse[p];
+          rhs[q] += g * rhs[p] * inverse[p];
         }
 
         double previous_pin = next[0];
@@ -500,7 +507,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
                                     newton);
         }
         for (size_t p = 1; p < n; ++p) {
-          next[p] = (rhs[p] + conductance[p] * next[static_cast<size_t>(parent[p])]) / diagonal[p];
+          next[p] = (rhs[p] + conductance[p] * next[static_cast<size_t>(parent[p])]) * inverse[p];
         }
 
         settled = true;
@@ -539,6 +546,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
       settled_level.check(rising, t, v[recorded], t1, next[recorded]);
       result.waveform.push_back({t1, next[recorded]});
     }
+    for (auto& receiver : receivers) receiver.drift = (next[receiver.position] - v[receiver.position]) / h;
     v.swap(next);
     chain.accept();
     for (auto& receiver : receivers) {
