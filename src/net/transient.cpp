@@ -222,6 +222,113 @@ struct ReceiverNode {
   double far_along = 0;
 };
 
+// the tree's nodes in solver order (parents first) reduced to the ones the passes solve: the driver pin, the
+// receivers' sinks and every node where two branches holding them meet. The others are eliminated once a
+// step attempt, a leaf into its parent and a node on a path between two kept nodes into both, which joins
+// them by a conductance of their own, and are recovered from the kept nodes once the passes have settled.
+class Reduction {
+ public:
+  Reduction(const std::vector<long>& parent, const std::vector<double>& conductance, const std::vector<bool>& port)
+      : parent_(parent), conductance_(conductance), kept_(port), child_(parent.size(), -1), up_(parent.size(), 0),
+        link_(parent.size()), diagonal_(parent.size()), rhs_(parent.size()), inverse_(parent.size()),
+        absorbed_link_(parent.size()) {
+    size_t n = parent.size();
+    kept_[0] = true;
+    std::vector<int> branches(n, 0);
+    std::vector<long> branch(n, -1);
+    for (size_t p = n - 1; p >= 1; --p) {
+      size_t q = static_cast<size_t>(parent[p]);
+      if (branches[p] >= 2) kept_[p] = true;
+      if (kept_[p] || branches[p] == 1) {
+        ++branches[q];
+        branch[q] = kept_[p] ? static_cast<long>(p) : branch[p];
+      }
+      if (!kept_[p]) child_[p] = branches[p] == 1 ? branch[p] : -1;
+    }
+    for (size_t p = 1; p < n; ++p) {
+      if (!kept_[p]) continue;
+      size_t q = static_cast<size_t>(parent[p]);
+      while (!kept_[q]) q = static_cast<size_t>(parent[q]);
+      up_[p] = q;
+    }
+    for (size_t p = 1; p < n; ++p) {
+      if (kept_[p]) kept_nodes_.push_back(p);
+    }
+  }
+
+  bool kept(size_t p) const { return kept_[p]; }
+
+  // the network's own rows with every other node eliminated, into diagonal and rhs at the kept nodes
+  void reduce(const std::vector<double>& own_diagonal, const std::vector<double>& own_rhs) {
+    std::copy(own_diagonal.begin(), own_diagonal.end(), diagonal_.begin());
+    std::copy(own_rhs.begin(), own_rhs.end(), rhs_.begin());
+    for (size_t p : kept_nodes_) link_[p] = conductance_[p];
+    for (size_t p = parent_.size() - 1; p >= 1; --p) {
+      if (kept_[p]) continue;
+      size_t q = static_cast<size_t>(parent_[p]);
+      double g = conductance_[p];
+      inverse_[p] = 1 / diagonal_[p];
+      diagonal_[q] -= g * g * inverse_[p];
+      rhs_[q] += g * rhs_[p] * inverse_[p];
+      if (child_[p] < 0) continue;
+      size_t c = static_cast<size_t>(child_[p]);
+      double gc = link_[c];
+      absorbed_link_[p] = gc;
+      diagonal_[c] -= gc * gc * inverse_[p];
+      rhs_[c] += gc * rhs_[p] * inverse_[p];
+      link_[c] = gc * g * inverse_[p];
+    }
+  }
+
+  void start_pass(std::vector<double>& diagonal, std::vector<double>& rhs) const {
+    diagonal[0] = diagonal_[0];
+    rhs[0] = rhs_[0];
+    for (size_t p : kept_nodes_) {
+      diagonal[p] = diagonal_[p];
+      rhs[p] = rhs_[p];
+    }
+  }
+
+  // the kept nodes into the driver pin's row
+  void eliminate(std::vector<double>& diagonal, std::vector<double>& rhs, std::vector<double>& inverse) const {
+    for (auto it = kept_nodes_.rbegin(); it != kept_nodes_.rend(); ++it) {
+      size_t p = *it;
+      double g = link_[p];
+      inverse[p] = 1 / diagonal[p];
+      diagonal[up_[p]] -= g * g * inverse[p];
+      rhs[up_[p]] += g * rhs[p] * inverse[p];
+    }
+  }
+
+  // the kept nodes from the pin, with the inverses and rhs that eliminate left
+  void substitute(const std::vector<double>& rhs, const std::vector<double>& inverse, std::vector<double>& v) const {
+    for (size_t p : kept_nodes_) v[p] = (rhs[p] + link_[p] * v[up_[p]]) * inverse[p];
+  }
+
+  // the eliminated nodes from the kept ones
+  void recover(std::vector<double>& v) const {
+    for (size_t p = 1; p < parent_.size(); ++p) {
+      if (kept_[p]) continue;
+      double sum = rhs_[p] + conductance_[p] * v[static_cast<size_t>(parent_[p])];
+      if (child_[p] >= 0) sum += absorbed_link_[p] * v[static_cast<size_t>(child_[p])];
+      v[p] = sum * inverse_[p];
+    }
+  }
+
+ private:
+  const std::vector<long>& parent_;
+  const std::vector<double>& conductance_;
+  std::vector<bool> kept_;
+  std::vector<long> child_;   // the kept node below an eliminated one on a path, none when -1
+  std::vector<size_t> up_;    // the kept node above a kept one
+  std::vector<double> link_;  // conductance from a kept node to up_
+  std::vector<size_t> kept_nodes_;  // kept nodes but the pin, parents first
+  std::vector<double> diagonal_;
+  std::vector<double> rhs_;
+  std::vector<double> inverse_;
+  std::vector<double> absorbed_link_;  // conductance to child_ when the node was eliminated
+};
+
 constexpr int kReceiverPasses = 40;
 constexpr double kReceiverTolerance = 1e-9;
 
@@ -351,6 +458,9 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
     node_conductance[p] += conductance[p];
     node_conductance[static_cast<size_t>(parent[p])] += conductance[p];
   }
+  std::vector<bool> port(n, false);
+  for (const auto& receiver : receivers) port[receiver.position] = true;
+  Reduction reduction(parent, conductance, port);
 
   // probes
   auto make_level = [&](double fraction) {
@@ -468,12 +578,12 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
         own_rhs[p] -= flow;
         own_rhs[q] += flow;
       }
+      reduction.reduce(own_diagonal, own_rhs);
 
       bool settled = false;
       double inner_change = 0;
       for (int pass = 0; pass < kReceiverPasses && !settled; ++pass) {
-        std::copy(own_diagonal.begin(), own_diagonal.end(), diagonal.begin());
-        std::copy(own_rhs.begin(), own_rhs.end(), rhs.begin());
+        reduction.start_pass(diagonal, rhs);
         for (auto& receiver : receivers) {
           // the first pass extrapolates the last step, which saves a pass on most steps
           double pin = pass == 0 ? v[receiver.position] + receiver.drift * h : next[receiver.position];
@@ -491,14 +601,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
           rhs[receiver.position] += coupling * (receiver.offset - receiver.v);
         }
 
-        // eliminate leaves towards the driver
-        for (size_t p = n - 1; p >= 1; --p) {
-          size_t q = static_cast<size_t>(parent[p]);
-          double g = conductance[p];
-          inverse[p] = 1 / diagonal[p];
-          diagonal[q] -= g * g * inverse[p];
-          rhs[q] += g * rhs[p] * inverse[p];
-        }
+        reduction.eliminate(diagonal, rhs, inverse);
 
         double previous_pin = next[0];
         next[0] = current_region ? (pass == 0 ? v[0] : previous_pin) : driver.output.at(t1);
@@ -506,9 +609,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
           inner_change = chain.step(h, t, t1, v[0], next[0], current_region, euler, diagonal[0], rhs[0], net.name,
                                     newton);
         }
-        for (size_t p = 1; p < n; ++p) {
-          next[p] = (rhs[p] + conductance[p] * next[static_cast<size_t>(parent[p])]) * inverse[p];
-        }
+        reduction.substitute(rhs, inverse, next);
 
         settled = true;
         for (auto& receiver : receivers) {
@@ -518,6 +619,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
         }
       }
 
+      reduction.recover(next);
       largest = inner_change;
       for (size_t p = 0; p < n; ++p) largest = std::max(largest, std::abs(next[p] - v[p]));
       for (const auto& receiver : receivers) largest = std::max(largest, std::abs(receiver.next - receiver.v));

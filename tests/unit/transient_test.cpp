@@ -580,6 +580,54 @@ TEST(Receiver, IdleStageIsTheCapacitiveDivider) {
   }
 }
 
+// d -100- a -200- b, b -300- c1 -100- s1 -500- tail, c1 -400- stub, b -150- c2 -250- s2, with sinks at s1, s2
+// and the branch node b; a, c1 and c2 lie on paths between sinks and stub and tail hang off them
+RcNet branching_net(double sink_farads) {
+  RcNet net("branching");
+  net.driver = net.node("d");
+  auto wire = [&](const char* from, const char* to, double ohms, double farads) {
+    size_t node = net.node(to);
+    net.add_resistor(net.node(from), node, ohms);
+    net.add_capacitance(node, farads);
+  };
+  wire("d", "a", 100, 2e-15);
+  wire("a", "b", 200, 1e-15);
+  wire("b", "c1", 300, 2e-15);
+  wire("c1", "s1", 100, 3e-15);
+  wire("s1", "tail", 500, 1e-15);
+  wire("c1", "stub", 400, 1e-15);
+  wire("b", "c2", 150, 1e-15);
+  wire("c2", "s2", 250, 2e-15);
+  for (const char* sink : {"s1", "s2", "b"}) {
+    net.add_capacitance(net.node(sink), sink_farads);
+    net.add_sink(std::string(sink) + "/A", net.node(sink));
+  }
+  return net;
+}
+
+TEST(Receiver, IdleStagesOnABranchingNetAreTheirDividers) {
+  // the passes solve only the driver, the three sinks and b, and recover the other nodes, while the
+  // fixed capacitances leave every node to the elimination, so both ways of solving must agree
+  const DcCurrent idle = follower_table(0);
+  ReceiverLoad load{&idle, 12e-15, 5e-15, 3e-15, 6e-15};
+  const double seen = 5e-15 + 3e-15 * 6e-15 / 9e-15;
+  std::vector<SinkLevels> levels(3);
+  TransientOptions options;
+  options.end = 2e-9;
+  for (bool rising : {true, false}) {
+    DriverModel driver = ramp_only(kSupply / 50e-12, rising);
+    TransientResult run = simulate(branching_net(12e-15), driver, levels, 0.5, options, {load, load, load});
+    TransientResult fixed = simulate(branching_net(seen), driver, levels, 0.5, options);
+    ASSERT_EQ(run.sinks.size(), 3u);
+    EXPECT_EQ(run.steps, fixed.steps);
+    for (size_t s = 0; s < 3; ++s) {
+      EXPECT_NEAR(run.sinks[s].crossing, fixed.sinks[s].crossing, 1e-6 * fixed.sinks[s].crossing) << s;
+      EXPECT_NEAR(run.sinks[s].slew, fixed.sinks[s].slew, 1e-6 * fixed.sinks[s].slew) << s;
+    }
+    EXPECT_GT(fixed.sinks[0].crossing, fixed.sinks[2].crossing);
+  }
+}
+
 TEST(Receiver, StiffFollowerIsTheLibertyCapacitance) {
   // a node that follows the inverted pin at once gives the pin ground + 2 miller, the Liberty figure
   const DcCurrent stiff = follower_table(1.0);
