@@ -56,38 +56,6 @@ struct PinCharge {
   double at(double v_in, double v_out) const;
 };
 
-// a voltage table's value at a point and the slopes of the bilinear patch that holds it, per volt
-struct Patch {
-  double value = 0;
-  double by_input = 0;
-  double by_output = 0;
-};
-
-// a DC current or pin charge table checked once on construction, for look-ups in inner loops. It refers
-// to the table's own vectors, which must outlive it unchanged. A current table clamps at the ends of its
-// index and has no slope along an axis beyond them; a pin charge table extends its edge patches.
-// Each look-up starts its search at the last patch, so a surface belongs to one thread.
-class VoltageSurface {
- public:
-  explicit VoltageSurface(const DcCurrent& table);
-  explicit VoltageSurface(const PinCharge& table);
-  Patch at(double v_in, double v_out);
-
- private:
-  VoltageSurface(const std::vector<double>& input, const std::vector<double>& output,
-                 const std::vector<double>& values, bool clamped, const char* what);
-
-  const double* input_;
-  const double* output_;
-  const double* values_;
-  size_t inputs_;
-  size_t outputs_;
-  bool clamped_;
-  const char* what_;
-  size_t last_input_ = 0;
-  size_t last_output_ = 0;
-};
-
 // one channel-connected stage of an arc and side state, driven by the node before it; rise and fall
 // name the edge of the stage's own output node
 struct StageModel {

@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "liberty/library.h"
+#include "liberty/surface.h"
 #include "net/rc_net.h"
 
 namespace hop {

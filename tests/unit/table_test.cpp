@@ -4,6 +4,7 @@
 #include <limits>
 
 #include "liberty/library.h"
+#include "liberty/surface.h"
 #include "util/error.h"
 
 namespace hop {
