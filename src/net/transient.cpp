@@ -256,8 +256,6 @@ class Reduction {
     }
   }
 
-  bool kept(size_t p) const { return kept_[p]; }
-
   // the network's own rows with every other node eliminated, into diagonal and rhs at the kept nodes
   void reduce(const std::vector<double>& own_diagonal, const std::vector<double>& own_rhs) {
     std::copy(own_diagonal.begin(), own_diagonal.end(), diagonal_.begin());
@@ -563,10 +561,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
       const double order = euler ? 1 : 2;
       const double keep = euler ? 0 : 1;
 
-      // Newton on the receivers: each is solved at its sink's present iterate and folded into the
-      // sink's row along its tangent, so a net without receivers takes one pass
-      for (auto& receiver : receivers) receiver.next = receiver.v;
-      // the network's own rows, which every pass starts from
+      // the network's own rows, reduced once for every pass
       for (size_t p = 0; p < n; ++p) {
         double c = order * capacitance[p] / h;
         own_diagonal[p] = c + node_conductance[p];
@@ -580,6 +575,9 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
       }
       reduction.reduce(own_diagonal, own_rhs);
 
+      // Newton on the receivers: each is solved at its sink's present iterate and folded into the
+      // sink's row along its tangent, so a net without receivers takes one pass
+      for (auto& receiver : receivers) receiver.next = receiver.v;
       bool settled = false;
       double inner_change = 0;
       for (int pass = 0; pass < kReceiverPasses && !settled; ++pass) {
