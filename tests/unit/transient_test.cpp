@@ -121,6 +121,7 @@ TEST(Transient, CurrentRegionIsAnRcExponential) {
   EXPECT_NEAR(run.sinks[0].slew / (time_of(0.9) - time_of(0.6)), 1, 1e-3);
   EXPECT_NEAR(run.driver_crossing, 0.3e-9, 1e-15);
   EXPECT_GT(run.newton_iterations, 0);
+  EXPECT_EQ(run.bracket_searches, 0);
 }
 
 TEST(Transient, CurrentRegionFalling) {
@@ -478,6 +479,56 @@ TEST(Transient, ChainThatNeverCrossesIsInfinite) {
   EXPECT_TRUE(std::isinf(lumped_crossing(driver, 1e-12, 0.5, options)));
 }
 
+// one current row for both input values, so the node's residual depends on its own voltage alone
+DcCurrent output_only(const std::vector<double>& output, const std::vector<double>& current) {
+  DcCurrent table;
+  table.input_voltage = {0, kSupply};
+  table.output_voltage = output;
+  table.current = current;
+  table.current.insert(table.current.end(), current.begin(), current.end());
+  return table;
+}
+
+TEST(NodeSolve, HealthyStepTakesTwoLookUps) {
+  // 1 mS v - 0.2 mA = (1.2 - v) / 2 kohm, so v = 0.8 mA / 1.5 mS
+  DcCurrent table = resistor_table(kSupply, 2000);
+  VoltageSurface surface(table);
+  NewtonCount count;
+  double v = solve_node(surface, 1e-3, 2e-4, 0.3, 0.2, kSupply, "n", 0, count);
+  EXPECT_NEAR(v, 0.8 / 1.5, 1e-12);
+  EXPECT_EQ(count.iterations, 2);
+  EXPECT_EQ(count.brackets, 0);
+}
+
+TEST(NodeSolve, NewtonThatLeavesItsBoundsFallsBackToTheBracket) {
+  // v - I(v) rises by 0.5 a volt away from the root at 0.6 V and by 2.5 near it, so Newton from 1.6 V
+  // jumps between -0.2 V and 1.4 V and never nears the root on its own
+  DcCurrent table = output_only({-0.6, 0.4, 0.6, 0.8, 1.8}, {0.4, 0.9, 0.6, 0.3, 0.8});
+  VoltageSurface surface(table);
+  NewtonCount count;
+  double v = solve_node(surface, 1.0, 0.0, 0.3, 1.6, kSupply, "n", 0, count);
+  EXPECT_NEAR(v, 0.6, 1e-12);
+  EXPECT_EQ(count.brackets, 1);
+
+  // from beside the root the same table needs no bracket
+  NewtonCount near;
+  EXPECT_NEAR(solve_node(surface, 1.0, 0.0, 0.3, 0.7, kSupply, "n", 0, near), 0.6, 1e-12);
+  EXPECT_EQ(near.brackets, 0);
+}
+
+TEST(NodeSolve, NoBalancingVoltageFails) {
+  // a constant current into a node without capacitance has no root
+  DcCurrent table = output_only({0, kSupply}, {1e-3, 1e-3});
+  VoltageSurface surface(table);
+  NewtonCount count;
+  try {
+    solve_node(surface, 0.0, 0.0, 0.3, 0.5, kSupply, "n7", 2e-9, count);
+    FAIL() << "no root was found";
+  } catch (const Error& e) {
+    EXPECT_NE(std::string(e.what()).find("net n7: no driver pin voltage balances"), std::string::npos) << e.what();
+  }
+}
+
 }  // namespace
 }  // namespace hop
 
@@ -526,6 +577,54 @@ TEST(Receiver, IdleStageIsTheCapacitiveDivider) {
     EXPECT_NEAR(run.sinks[0].crossing, fixed.sinks[0].crossing, 2e-4 * fixed.sinks[0].crossing);
     EXPECT_NEAR(run.sinks[0].slew, fixed.sinks[0].slew, 2e-4 * fixed.sinks[0].slew);
     EXPECT_EQ(run.receivers, 1);
+  }
+}
+
+// d -100- a -200- b, b -300- c1 -100- s1 -500- tail, c1 -400- stub, b -150- c2 -250- s2, with sinks at s1, s2
+// and the branch node b; a, c1 and c2 lie on paths between sinks and stub and tail hang off them
+RcNet branching_net(double sink_farads) {
+  RcNet net("branching");
+  net.driver = net.node("d");
+  auto wire = [&](const char* from, const char* to, double ohms, double farads) {
+    size_t node = net.node(to);
+    net.add_resistor(net.node(from), node, ohms);
+    net.add_capacitance(node, farads);
+  };
+  wire("d", "a", 100, 2e-15);
+  wire("a", "b", 200, 1e-15);
+  wire("b", "c1", 300, 2e-15);
+  wire("c1", "s1", 100, 3e-15);
+  wire("s1", "tail", 500, 1e-15);
+  wire("c1", "stub", 400, 1e-15);
+  wire("b", "c2", 150, 1e-15);
+  wire("c2", "s2", 250, 2e-15);
+  for (const char* sink : {"s1", "s2", "b"}) {
+    net.add_capacitance(net.node(sink), sink_farads);
+    net.add_sink(std::string(sink) + "/A", net.node(sink));
+  }
+  return net;
+}
+
+TEST(Receiver, IdleStagesOnABranchingNetAreTheirDividers) {
+  // the passes solve only the driver, the three sinks and b, and recover the other nodes, while the
+  // fixed capacitances leave every node to the elimination, so both ways of solving must agree
+  const DcCurrent idle = follower_table(0);
+  ReceiverLoad load{&idle, 12e-15, 5e-15, 3e-15, 6e-15};
+  const double seen = 5e-15 + 3e-15 * 6e-15 / 9e-15;
+  std::vector<SinkLevels> levels(3);
+  TransientOptions options;
+  options.end = 2e-9;
+  for (bool rising : {true, false}) {
+    DriverModel driver = ramp_only(kSupply / 50e-12, rising);
+    TransientResult run = simulate(branching_net(12e-15), driver, levels, 0.5, options, {load, load, load});
+    TransientResult fixed = simulate(branching_net(seen), driver, levels, 0.5, options);
+    ASSERT_EQ(run.sinks.size(), 3u);
+    EXPECT_EQ(run.steps, fixed.steps);
+    for (size_t s = 0; s < 3; ++s) {
+      EXPECT_NEAR(run.sinks[s].crossing, fixed.sinks[s].crossing, 1e-6 * fixed.sinks[s].crossing) << s;
+      EXPECT_NEAR(run.sinks[s].slew, fixed.sinks[s].slew, 1e-6 * fixed.sinks[s].slew) << s;
+    }
+    EXPECT_GT(fixed.sinks[0].crossing, fixed.sinks[2].crossing);
   }
 }
 
