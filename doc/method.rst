@@ -50,7 +50,7 @@ Driver and propagation
 
 The arc's stage chain (see Stage models below) drives the pin from the start of the arc's own input ramp. At that time the pin and every inner node of the chain stand at their starting rails, and the whole RC network, not the pi model, is integrated together with the chain's inner nodes. The linear estimate and Ceff give t50 = D(s, Ceff), which is written as IOPATH and sets the end of the window, but they do not shape the pin's waveform. This is also the paper's use of the estimate: there it stands in only for the copy of the output that is fed back into the holding inverter, while the output itself is solved from its own node equation (Section 3, eq. (2)). Neither sg13g2_inv_4 nor sg13g2_buf_8 has such a feedback stage.
 
-The nodes of one time step are solved by Gauss-Seidel sweeps, each node by a bracketed Newton solve against its neighbours, until no node moves by more than 1e-9 of the supply (at most 200 sweeps). The first step of the chain on the pin is a backward Euler step and the rest are trapezoidal. Steps adapt so that no node moves by more than 1/256 of the supply in one step, and their number is limited (20,000 by default). Running out of steps is an error.
+The nodes of one time step are solved by Gauss-Seidel sweeps, each node by Newton's method against its neighbours, until no node moves by more than 1e-9 of the supply (at most 200 sweeps). A node's Newton solve starts from the last iterate and takes the slope of the bilinear patch of the DC current table that the iterate lies in (on a grid line the patch above it, and on the last index value the patch below). It searches a bracket of the root only when a step leaves the bounds that earlier iterates have set, when the slope is not positive, or after 10 steps without convergence. The first step of the chain on the pin is a backward Euler step and the rest are trapezoidal. Steps adapt so that no node moves by more than 1/256 of the supply in one step, and their number is limited (20,000 by default). Running out of steps is an error.
 
 The start was chosen on accuracy over line2k, line100 and short (doc/accuracy.rst). The earlier two-region driver let the pin follow a ramp of the estimate's slope up to a hand-over time t_h and handed the pin to the chain at the anchor level. Its matched start chose t_h so that the chain, driving a lumped capacitor equal to Ceff from the anchor level, crossed the output threshold exactly at t50. On a nearly capacitive net that lumped load is too small for the chain after the anchor. Ceff is reckoned by equal charge over the estimate's whole window, and most of the charge that the shielded far capacitance holds back is made up before the anchor, so after it the chain sees almost the whole capacitance. The matched start therefore started the chain 241 to 272 ps late at the 10% level on line100, and the pin and every sink crossed 175 to 220 ps late. Because the stage models reproduce the library's own tables into lumped loads within 0.33%, a start tied to Ceff can only add error. ``hopdelay delay --handover`` keeps the earlier choices (``matched``, ``t50`` and ``t_o``) for comparison. With them the ramp keeps the estimate's slope and is moved in time to reach the anchor level at t_h. The matched t_h is searched between four estimate windows before the ramp start and t50. The search comes in from t50 by secant steps and, once a trial start crosses by t50, closes the bracket by Illinois steps to 1e-16 s, in at most 24 lumped transients, and more throws naming the net and its Ceff. It does not use the early end of the bracket before a trial has crossed, because the crossing is not monotone in t_h there: from a very early start the pin relaxes back towards its rail, and on line100 the crossing then returns to within about 20 ps of t50 (plain regula falsi between the two ends found a false root at -23.6 ns there). A driver too weak to cross by t50 even from the earliest start is held there and counted in the report. The search took 34 lumped transients over the four arcs of line2k where the earlier 48-pass bisection took 200, and 636 where it took 3,640 on light, with t_h within 1.3e-17 s of the bisection on line2k and within 1.06e-15 s on light (commit f93e87a against the bisection of eab2d34, a scratch build with both searches).
 
@@ -95,7 +95,7 @@ with Cg = C_pin - 2 Cm and C_pin the pin's Liberty capacitance for the edge of p
 
 C_load is what loads r besides its own node capacitance. For a one-stage receiver (sg13g2_inv_4) r is the cell's output pin, and its output net is reduced to its own pi model, built like a driver's from the net's SPEF with the Liberty capacitances of its sinks for r's edge and the SDC loads. C1 joins C_load, and R and C2 hang behind r. The far capacitor's node is linear, so each step eliminates it exactly into r's equation. A net without resistance is its whole capacitance at r. Lumping a resistive output net at r would put its whole capacitance on the stage's edge: in the design review a 10 kOhm, 0.1 pF wire behind each receiver of the W1 net moved the 1/20 tap's slew by -12% when lumped, and within 0.5% as a pi model. For a receiver of several stages (sg13g2_buf_8) r is an inner node, and C_load is the next stage's Miller capacitance for that stage's own edge. The next node is taken as held at its rail, because it moves after r and the pin has mostly switched by then. A primary output keeps its SDC load as a fixed capacitance. A receiver without stage models is an error that names its cell and ``hopdelay characterize`` on a resistive net under the two-region driver, while on a lumped net and under the linear driver it keeps its fixed Liberty capacitance.
 
-Each time step solves the RC network, the driver's chain and the receivers together by Newton iterations. Every receiver's node is solved at the present iterate of its sink by a bracketed Newton solve and folded into the sink's row along its tangent dr/dp. The tree is then eliminated towards the driver and the chain solved as before. The iterations stop once no sink moves by more than 1e-9 of the supply. A step whose iterations have not settled after 40 passes is retried at a quarter of its length, and one that does not settle at the smallest step is an error. Receivers' nodes take part in the step control like every other node.
+Each time step solves the RC network, the driver's chain and the receivers together by Newton iterations. Every receiver's node is solved at the present iterate of its sink by the same Newton solve and folded into the sink's row along its tangent dr/dp, whose partial derivatives come from the same patch. Before the passes, each step attempt reduces the tree to the driver pin, the sinks and the nodes where branches meet, so each pass eliminates only that small tree towards the driver and solves the chain as before, and the other nodes are recovered once the passes have settled. The first pass starts each sink from the value extrapolated along the last step. The iterations stop once no sink moves by more than 1e-9 of the supply. A step whose iterations have not settled after 40 passes is retried at a quarter of its length, and one that does not settle at the smallest step is an error. Receivers' nodes take part in the step control like every other node.
 
 ReceiverSpice.W1TapsAgainstASecondSimulation checks the equations against ngspice on the W1 net (10 kOhm, 0.1 pF in 40 segments, sg13g2_inv_4 receivers driving 10 fF at 1/20 and the far end) with the committed library's first stage as behavioural sources and the pin driven by a 30 ps ramp. In the deck the pin charge table drives a voltage node across 1 pF, and that capacitor's current is copied into the pin, so ngspice integrates the charge with its own capacitor rule. ReceiverSpice.W1WithWiresBehindTheReceiversAgainstASecondSimulation does the same with each receiver driving the pi model of 10 kOhm and 0.1 pF in 20 segments with 10 fF at the end. In the run of both tests at commit 7cfbc8e, HopDelay and ngspice agreed within 0.004 ps in crossing and slew at both taps. The 1/20 tap's slew was 38.90 ps, against 34.40 ps with the pin's Liberty capacitance alone (-11.6%) and 57.42 ps with the pin charge doubled (+47.6%). With the wires it was 35.57 ps, against 32.66 ps with each wire lumped at r (-8.2%). Receiver.LinearPinChargeIsTheCapacitorForm holds a table of Q = (Cg + Cm) p - Cm r to the capacitor form within 0.01%.
 
