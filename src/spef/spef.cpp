@@ -4,6 +4,7 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <istream>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -19,11 +20,24 @@ bool SpefNet::has_coupling() const {
   return false;
 }
 
+void Parasitics::index_nets() {
+  net_index.clear();
+  net_index.reserve(nets.size());
+  for (size_t k = 0; k < nets.size(); ++k) net_index.emplace(nets[k].name, k);
+  indexed_nets = nets.size();
+}
+
 const SpefNet* Parasitics::net(const std::string& name) const {
-  for (const auto& n : nets) {
-    if (n.name == name) return &n;
+  // a net added, removed or renamed since the index was built would be missed or misplaced
+  if (indexed_nets != nets.size()) {
+    throw Error(fmt::format("{}: the net index holds {} nets but the parasitics hold {}", source, indexed_nets,
+                            nets.size()));
   }
-  return nullptr;
+  auto found = net_index.find(name);
+  if (found == net_index.end()) return nullptr;
+  const SpefNet& net = nets[found->second];
+  if (net.name != name) throw Error(fmt::format("{}: the net index is stale at net {}", source, name));
+  return &net;
 }
 
 namespace {
@@ -35,30 +49,38 @@ std::string upper(std::string s) {
 
 class SpefParser {
  public:
-  SpefParser(const std::string& text, const std::string& source) : source_(source) {
-    split_lines(text);
-    result_.source = source;
-  }
+  SpefParser(std::istream& in, const std::string& source) : in_(in), source_(source) { result_.source = source; }
 
   Parasitics run() {
-    size_t i = 0;
-    header(i);
-    while (i < lines_.size()) {
-      const auto& words = lines_[i].words;
-      const std::string& key = words[0];
-      if (key == "*NAME_MAP") {
-        name_map(i);
-      } else if (key == "*PORTS") {
-        ports(i);
-      } else if (key == "*D_NET") {
-        net(i);
-      } else if (key == "*R_NET") {
-        fail(lines_[i].number, "reduced nets (*R_NET) are not supported");
-      } else {
-        fail(lines_[i].number, fmt::format("unexpected '{}'", lines_[i].text));
+    try {
+      advance();
+      first_ = at_end_ ? 1 : line_.number;
+      header();
+      while (!at_end_) {
+        const std::string& key = line_.words[0];
+        if (key == "*NAME_MAP") {
+          name_map();
+        } else if (key == "*PORTS") {
+          ports();
+        } else if (key == "*D_NET") {
+          net();
+        } else if (key == "*R_NET") {
+          fail(line_.number, "reduced nets (*R_NET) are not supported");
+        } else {
+          fail(line_.number, fmt::format("unexpected '{}'", line_.text));
+        }
       }
+    } catch (const Error&) {
+      // an unreadable line or an open comment further on is reported ahead of a content error, as it was
+      // when the whole file was split into lines first
+      if (!reading_failed_) {
+        while (!at_end_) advance();
+      }
+      throw;
     }
-    return result_;
+    result_.nets.shrink_to_fit();
+    result_.index_nets();
+    return std::move(result_);
   }
 
  private:
@@ -70,42 +92,50 @@ class SpefParser {
 
   [[noreturn]] void fail(int line, const std::string& message) const { throw file_error(source_, line, message); }
 
-  void split_lines(const std::string& text) {
-    std::istringstream in(text);
+  [[noreturn]] void fail_reading(int line, const std::string& message) {
+    reading_failed_ = true;
+    fail(line, message);
+  }
+
+  // the next line that holds words, with comments taken out
+  void advance() {
     std::string raw;
-    int number = 0;
-    bool in_comment = false;
-    int comment_line = 0;
-    while (std::getline(in, raw)) {
-      ++number;
+    while (std::getline(in_, raw)) {
+      ++number_;
       if (!raw.empty() && raw.back() == '\r') raw.pop_back();
       std::string clean;
       for (size_t p = 0; p < raw.size(); ++p) {
-        if (in_comment) {
+        if (in_comment_) {
           if (raw.compare(p, 2, "*/") == 0) {
-            in_comment = false;
+            in_comment_ = false;
             ++p;
           }
           continue;
         }
         if (raw.compare(p, 2, "/*") == 0) {
-          in_comment = true;
-          comment_line = number;
+          in_comment_ = true;
+          comment_line_ = number_;
           ++p;
           continue;
         }
         if (raw.compare(p, 2, "//") == 0) break;
         clean += raw[p];
       }
-      Line line{number, clean, words(clean, number)};
-      size_t b = line.text.find_first_not_of(" \t");
-      line.text = b == std::string::npos ? std::string() : line.text.substr(b);
-      if (!line.words.empty()) lines_.push_back(std::move(line));
+      std::vector<std::string> found = words(clean, number_);
+      if (found.empty()) continue;
+      size_t b = clean.find_first_not_of(" \t");
+      line_.number = number_;
+      line_.text = b == std::string::npos ? std::string() : clean.substr(b);
+      line_.words = std::move(found);
+      last_ = number_;
+      return;
     }
-    if (in_comment) fail(comment_line, "unterminated comment");
+    if (in_.bad()) fail_reading(number_, "cannot read the file past this line");
+    if (in_comment_) fail_reading(comment_line_, "unterminated comment");
+    at_end_ = true;
   }
 
-  std::vector<std::string> words(const std::string& text, int number) const {
+  std::vector<std::string> words(const std::string& text, int number) {
     std::vector<std::string> out;
     size_t p = 0;
     while (p < text.size()) {
@@ -113,7 +143,7 @@ class SpefParser {
         ++p;
       } else if (text[p] == '"') {
         size_t close = text.find('"', p + 1);
-        if (close == std::string::npos) fail(number, "unterminated string");
+        if (close == std::string::npos) fail_reading(number, "unterminated string");
         out.push_back(text.substr(p + 1, close - p - 1));
         p = close + 1;
       } else {
@@ -160,16 +190,15 @@ class SpefParser {
     return line.words[1][0];
   }
 
-  void header(size_t& i) {
+  void header() {
     const std::map<std::string, double> time{{"S", 1}, {"MS", 1e-3}, {"US", 1e-6}, {"NS", 1e-9}, {"PS", 1e-12}, {"FS", 1e-15}};
     const std::map<std::string, double> cap{{"F", 1}, {"MF", 1e-3}, {"UF", 1e-6}, {"NF", 1e-9}, {"PF", 1e-12}, {"FF", 1e-15}};
     const std::map<std::string, double> res{{"OHM", 1}, {"KOHM", 1e3}, {"MOHM", 1e6}};
     const std::map<std::string, double> ind{{"HENRY", 1}, {"MH", 1e-3}, {"UH", 1e-6}};
     bool seen_spef = false;
     bool seen_design = false;
-    int first = lines_.empty() ? 1 : lines_.front().number;
-    for (; i < lines_.size(); ++i) {
-      const Line& line = lines_[i];
+    for (; !at_end_; advance()) {
+      const Line& line = line_;
       const std::string& key = line.words[0];
       auto text = [&]() {
         if (line.words.size() != 2) fail(line.number, fmt::format("{} needs one value", key));
@@ -210,8 +239,8 @@ class SpefParser {
         break;
       }
     }
-    int at = i < lines_.size() ? lines_[i].number : (lines_.empty() ? 1 : lines_.back().number);
-    if (!seen_spef) fail(first, "missing *SPEF header line");
+    int at = at_end_ ? last_ : line_.number;
+    if (!seen_spef) fail(first_, "missing *SPEF header line");
     if (!seen_design) fail(at, "header has no *DESIGN");
     if (result_.time_unit <= 0) fail(at, "header has no *T_UNIT");
     if (result_.capacitance_unit <= 0) fail(at, "header has no *C_UNIT");
@@ -223,10 +252,10 @@ class SpefParser {
            word == "*CONN" || word == "*CAP" || word == "*RES" || word == "*INDUC" || word == "*END";
   }
 
-  void name_map(size_t& i) {
-    if (lines_[i].words.size() != 1) fail(lines_[i].number, "*NAME_MAP takes no arguments");
-    for (++i; i < lines_.size() && !is_section(lines_[i].words[0]); ++i) {
-      const Line& line = lines_[i];
+  void name_map() {
+    if (line_.words.size() != 1) fail(line_.number, "*NAME_MAP takes no arguments");
+    for (advance(); !at_end_ && !is_section(line_.words[0]); advance()) {
+      const Line& line = line_;
       if (line.words.size() != 2 || line.words[0].size() < 2 || line.words[0][0] != '*') {
         fail(line.number, fmt::format("bad name map entry '{}'", line.text));
       }
@@ -271,10 +300,10 @@ class SpefParser {
     return word[0];
   }
 
-  void ports(size_t& i) {
-    if (lines_[i].words.size() != 1) fail(lines_[i].number, "*PORTS takes no arguments");
-    for (++i; i < lines_.size() && !is_section(lines_[i].words[0]); ++i) {
-      const Line& line = lines_[i];
+  void ports() {
+    if (line_.words.size() != 1) fail(line_.number, "*PORTS takes no arguments");
+    for (advance(); !at_end_ && !is_section(line_.words[0]); advance()) {
+      const Line& line = line_;
       if (line.words.size() != 2) fail(line.number, fmt::format("bad port entry '{}'", line.text));
       result_.ports.push_back(SpefPort{name(line.words[0], line.number), direction(line.words[1], line.number)});
     }
@@ -306,20 +335,23 @@ class SpefParser {
     net.connections.push_back(std::move(c));
   }
 
-  void net(size_t& i) {
-    const Line& head = lines_[i];
+  void net() {
+    const Line& head = line_;
     if (head.words.size() != 3) fail(head.number, "*D_NET needs a net name and a total capacitance");
     SpefNet net;
     net.name = name(head.words[1], head.number);
     net.total_cap = number(head.words[2], head.number) * result_.capacitance_unit;
     net.line = head.number;
     std::string section;
-    for (++i; i < lines_.size(); ++i) {
-      const Line& line = lines_[i];
+    for (advance(); !at_end_; advance()) {
+      const Line& line = line_;
       const std::string& key = line.words[0];
       if (key == "*END") {
         if (line.words.size() != 1) fail(line.number, "*END takes no arguments");
-        ++i;
+        advance();
+        net.connections.shrink_to_fit();
+        net.capacitors.shrink_to_fit();
+        net.resistors.shrink_to_fit();
         result_.nets.push_back(std::move(net));
         return;
       }
@@ -357,11 +389,19 @@ class SpefParser {
         fail(line.number, fmt::format("unexpected '{}' in net {}", line.text, net.name));
       }
     }
-    fail(lines_.empty() ? head.number : lines_.back().number, fmt::format("net {} has no *END", net.name));
+    fail(last_, fmt::format("net {} has no *END", net.name));
   }
 
+  std::istream& in_;
   std::string source_;
-  std::vector<Line> lines_;
+  Line line_;
+  int number_ = 0;
+  int first_ = 1;
+  int last_ = 1;
+  bool at_end_ = false;
+  bool in_comment_ = false;
+  int comment_line_ = 0;
+  bool reading_failed_ = false;
   std::map<std::string, std::string> names_;
   Parasitics result_;
 };
@@ -369,15 +409,14 @@ class SpefParser {
 }  // namespace
 
 Parasitics parse_spef(const std::string& text, const std::string& source) {
-  return SpefParser(text, source).run();
+  std::istringstream in(text);
+  return SpefParser(in, source).run();
 }
 
 Parasitics read_spef(const std::string& path) {
   std::ifstream in(path, std::ios::binary);
   if (!in) throw file_error(path, 0, "cannot open SPEF file");
-  std::stringstream buffer;
-  buffer << in.rdbuf();
-  return parse_spef(buffer.str(), path);
+  return SpefParser(in, path).run();
 }
 
 }  // namespace hop

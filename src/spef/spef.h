@@ -1,5 +1,6 @@
 #pragma once
 #include <string>
+#include <unordered_map>
 #include <vector>
 
 namespace hop {
@@ -66,6 +67,12 @@ struct Parasitics {
   double inductance_unit = 0;   // henries
   std::vector<SpefPort> ports;
   std::vector<SpefNet> nets;
+
+  // position of each name's first net. The readers build it, and parasitics put together or changed by
+  // hand call index_nets() again, because net() throws when the count of nets no longer matches.
+  std::unordered_map<std::string, size_t> net_index;
+  size_t indexed_nets = 0;
+  void index_nets();
   const SpefNet* net(const std::string& name) const;
 };
 

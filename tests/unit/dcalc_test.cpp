@@ -129,6 +129,7 @@ Parasitics sample_parasitics(bool with_coupling = false) {
   o.connections = {{"u2:Y", false, 'O', 0, "rcv", 10}, {"o", true, 'O', 0, "", 11}};
   o.capacitors = {{"1", "u2:Y", "", 4e-15, false, 12}, {"2", "o", "", 6e-15, false, 13}};
   p.nets = {w, o};
+  p.index_nets();
   return p;
 }
 
@@ -349,6 +350,7 @@ TEST(Design, MissingTransitionIsAnError) {
 TEST(Design, MissingParasiticsIsAnError) {
   Parasitics p = sample_parasitics();
   p.nets.erase(p.nets.begin());
+  p.index_nets();
   try {
     calculate_delays({sample_library(true)}, sample_netlist(), sample_constraints(), p, StageOptions());
     FAIL() << "no error";
@@ -507,6 +509,7 @@ TEST(DesignReceivers, ReceiverWithoutStagesFailsOnlyOnASimulatedNet) {
 TEST(DesignReceivers, ReceiverOutputWithoutParasiticsIsAnError) {
   Parasitics missing = sample_parasitics();
   missing.nets.pop_back();
+  missing.index_nets();
   try {
     calculate_delays({library_with_receiver_miller()}, sample_netlist(), sample_constraints(), missing,
                      StageOptions());

@@ -5,6 +5,7 @@
 
 #include "spef/spef.h"
 #include "reader_checks.h"
+#include "source_root.h"
 #include "util/error.h"
 
 namespace hop {
@@ -141,6 +142,55 @@ TEST(Spef, Errors) {
   bad_unit.replace(bad_unit.find("OHM"), 3, "MILLIOHM");
   expect_error([&] { parse_spef(bad_unit, "u.spef"); }, "u.spef", 8, "unknown unit");
   expect_error([&] { parse_spef("*DESIGN \"top\"\n", "h.spef"); }, "h.spef", 1, "*SPEF");
+}
+
+TEST(Spef, IndexFindsEveryNet) {
+  Parasitics p = read_spef(kSourceRoot + "/tests/cases/light/design.spef");
+  ASSERT_GT(p.nets.size(), 100u);
+  for (const auto& net : p.nets) EXPECT_EQ(p.net(net.name), &net) << net.name;
+  EXPECT_EQ(p.net("no_such_net"), nullptr);
+  EXPECT_EQ(p.net(""), nullptr);
+  EXPECT_EQ(p.net(p.nets.front().name + " "), nullptr);
+}
+
+// a second *D_NET of a name is read, and look-ups find the first
+TEST(Spef, RepeatedNetNameFindsTheFirst) {
+  Parasitics p = parse_spef(head + "*D_NET n 1\n*CAP\n1 n:1 1\n*END\n*D_NET n 2\n*CAP\n1 n:1 2\n*END\n", "dup.spef");
+  ASSERT_EQ(p.nets.size(), 2u);
+  EXPECT_EQ(p.net("n"), &p.nets[0]);
+  EXPECT_DOUBLE_EQ(p.net("n")->total_cap, 1e-12);
+}
+
+TEST(Spef, StaleIndexFails) {
+  Parasitics p = read_spef(case_file("design.spef"));
+  ASSERT_NE(p.net("out"), nullptr);
+  p.nets.erase(p.nets.begin());
+  EXPECT_THROW(p.net("out"), Error);
+  p.index_nets();
+  EXPECT_EQ(p.net("out"), &p.nets[0]);
+  EXPECT_EQ(p.net("mid"), nullptr);
+
+  p.nets[0].name = "other";
+  EXPECT_THROW(p.net("out"), Error);
+  p.index_nets();
+  EXPECT_EQ(p.net("other"), &p.nets[0]);
+
+  Parasitics by_hand;
+  by_hand.nets.resize(1);
+  by_hand.nets[0].name = "w";
+  EXPECT_THROW(by_hand.net("w"), Error);
+  by_hand.index_nets();
+  EXPECT_EQ(by_hand.net("w"), &by_hand.nets[0]);
+}
+
+// an open comment or an unreadable line further on is reported ahead of an earlier bad value
+TEST(Spef, ReadingErrorsComeFirst) {
+  const std::string bad_value = head + "*D_NET n 1\n*CAP\n1 n:1 x\n*END\n";
+  expect_error([&] { parse_spef(bad_value, "v.spef"); }, "v.spef", 11, "not a number");
+  expect_error([&] { parse_spef(bad_value + "/* open\n*D_NET m 1\n", "c.spef"); }, "c.spef", 13,
+               "unterminated comment");
+  expect_error([&] { parse_spef(bad_value + "*D_NET \"m 1\n/* open\n", "q.spef"); }, "q.spef", 13,
+               "unterminated string");
 }
 
 }  // namespace
