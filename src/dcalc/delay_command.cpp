@@ -1,6 +1,7 @@
 #include <fstream>
 #include <iostream>
 #include <memory>
+#include <thread>
 
 #include <fmt/format.h>
 
@@ -13,6 +14,11 @@ namespace hop {
 
 namespace {
 
+int default_jobs() {
+  unsigned cores = std::thread::hardware_concurrency();
+  return cores > 0 ? static_cast<int>(cores) : 1;
+}
+
 struct DelayArguments {
   std::vector<std::string> libraries;
   std::string verilog;
@@ -24,6 +30,7 @@ struct DelayArguments {
   std::string driver = "two-region";
   std::string handover = "input";
   int max_steps = 20000;
+  int jobs = default_jobs();
   std::string waveform;
   std::string waveform_out;
 };
@@ -50,6 +57,7 @@ void run_delay(const DelayArguments& args) {
   }
   if (args.max_steps < 1) throw Error("--max-steps must be at least 1");
   options.max_steps = args.max_steps;
+  if (args.jobs < 1) throw Error("--jobs must be at least 1");
   if (args.waveform.empty() != args.waveform_out.empty()) throw Error("--waveform and --waveform-out go together");
   if (!args.waveform.empty()) options.waveform = parse_waveform_point(args.waveform);
 
@@ -60,7 +68,8 @@ void run_delay(const DelayArguments& args) {
   Parasitics parasitics = read_spef(args.spef);
 
   // every output is built in full before a file is opened, so a failed net leaves nothing behind
-  DelayResult result = calculate_delays(libraries, netlist, constraints, parasitics, options);
+  DelayResult result =
+      calculate_delays(libraries, netlist, constraints, parasitics, options, static_cast<size_t>(args.jobs));
 
   if (options.waveform) write_waveform(result.waveform, args.waveform_out);
   write_sdf(result.sdf, args.sdf);
@@ -96,6 +105,7 @@ void add_delay_command(CLI::App& app) {
                   "start of the stage chain: input, or matched, t50 or t_o after the estimate's ramp")
       ->capture_default_str();
   sub->add_option("--max-steps", args->max_steps, "time step limit per transient")->capture_default_str();
+  sub->add_option("--jobs", args->jobs, "threads timing the arcs, all cores by default")->capture_default_str();
   sub->add_option("--waveform", args->waveform, "INSTANCE:EDGE:SINK whose sink voltage is written, EDGE rise or fall");
   sub->add_option("--waveform-out", args->waveform_out, "CSV of that waveform (time_ps,volts)");
   sub->callback([args] { run_delay(*args); });

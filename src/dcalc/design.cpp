@@ -2,10 +2,17 @@
 
 #include <algorithm>
 #include <array>
+#include <condition_variable>
 #include <deque>
+#include <exception>
 #include <map>
+#include <memory>
+#include <mutex>
+#include <queue>
 #include <set>
 #include <sstream>
+#include <thread>
+#include <unordered_map>
 
 #include <fmt/format.h>
 
@@ -137,6 +144,40 @@ long recorded_sink(const std::optional<WaveformPoint>& point, const std::string&
   return -1;
 }
 
+std::string sdf_condition(const TimingArc& arc) {
+  return arc.when.empty() ? "" : (arc.sdf_cond.empty() ? arc.when : arc.sdf_cond);
+}
+
+// one arc and output edge of an instance, timed on its own
+struct StageTask {
+  size_t position = 0;  // of the instance in the serial order
+  const Pin* pin = nullptr;
+  const std::string* net_name = nullptr;
+  const NetNode* net = nullptr;
+  const SpefNet* spef = nullptr;
+  const TimingArc* arc = nullptr;
+  const std::string* related = nullptr;
+  bool rising = false;
+};
+
+// what a task leaves for the merge, which takes the tasks in the serial order
+struct StageOutcome {
+  std::exception_ptr error;
+  StageResult stage;
+  std::vector<SinkRow> rows;
+  std::vector<std::string> without_models;
+  int receivers_without_charge = 0;
+  bool coupled = false;
+  bool recorded = false;
+  LookupCount count;
+};
+
+struct SinkSlew {
+  EdgeSlews* held = nullptr;
+  bool rising = false;
+  double slew = 0;
+};
+
 void keep_waveform(const StageResult& stage, const WaveformPoint& point, int arcs,
                    std::vector<WaveformSample>& waveform) {
   if (arcs > 1) {
@@ -214,23 +255,31 @@ ReceiverLoad receiver_load(const Cell& cell, const std::string& pin, const Recei
 
 DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlist& netlist,
                              const Constraints& constraints, const Parasitics& parasitics,
-                             const StageOptions& options) {
+                             const StageOptions& options, size_t jobs) {
   if (libraries.empty()) throw Error("no Liberty library given");
+  if (jobs < 1) throw Error("the delay calculation needs at least one thread");
   const Module& top = netlist.top();
   const LibraryHeader& units = libraries.front().header;
 
-  // link
+  // link, each cell name looked up once
   std::vector<Placed> placed;
+  placed.reserve(top.instances.size());
+  std::unordered_map<std::string, Placed> linked;
   for (const auto& instance : top.instances) {
-    Placed p;
-    p.instance = &instance;
-    for (const auto& library : libraries) {
-      if (const Cell* cell = library.cell(instance.cell)) {
-        p.cell = cell;
-        p.library = &library;
-        break;
+    auto known = linked.find(instance.cell);
+    if (known == linked.end()) {
+      Placed found;
+      for (const auto& library : libraries) {
+        if (const Cell* cell = library.cell(instance.cell)) {
+          found.cell = cell;
+          found.library = &library;
+          break;
+        }
       }
+      known = linked.emplace(instance.cell, found).first;
     }
+    Placed p = known->second;
+    p.instance = &instance;
     if (!p.cell) {
       throw file_error(netlist.source, instance.line,
                        fmt::format("instance {}: cell {} is in no library given", instance.name, instance.cell));
@@ -307,8 +356,12 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
     return pi_model(admittance_moments(build_tree(rc)), 0.0, rc.name);
   };
 
-  // input ports, arrival 0
+  // input ports, arrival 0; every sink has its entry before the pool starts, so that tasks only look up
   std::map<std::string, EdgeSlews> slews;
+  for (const auto& [name, net] : nets) {
+    if (!net.driver) continue;
+    for (const auto& sink : net.sinks) slews[sink_name(sink)];
+  }
   for (const auto& port : top.inputs) {
     const NetNode& net = nets[port];
     if (net.sinks.empty()) continue;
@@ -335,192 +388,373 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
       fanout[static_cast<size_t>(net.driver->instance)].push_back(static_cast<size_t>(sink.instance));
     }
   }
-  std::deque<size_t> ready;
-  for (size_t i = 0; i < placed.size(); ++i) {
-    if (waiting[i] == 0) ready.push_back(i);
+  std::vector<size_t> order;
+  std::vector<size_t> position(placed.size(), placed.size());
+  {
+    std::vector<int> left = waiting;
+    std::deque<size_t> ready;
+    for (size_t i = 0; i < placed.size(); ++i) {
+      if (left[i] == 0) ready.push_back(i);
+    }
+    while (!ready.empty()) {
+      size_t index = ready.front();
+      ready.pop_front();
+      position[index] = order.size();
+      order.push_back(index);
+      for (size_t next : fanout[index]) {
+        if (--left[next] == 0) ready.push_back(next);
+      }
+    }
   }
+
+  // tasks in the serial order, up to the first instance that cannot be listed
+  std::vector<StageTask> tasks;
+  std::vector<size_t> first_task(order.size() + 1, 0);
+  std::unordered_map<const TimingArc*, std::vector<std::string>> related_pins;
+  std::exception_ptr listing_error;
+  for (size_t k = 0; k < order.size(); ++k) {
+    first_task[k] = tasks.size();
+    if (listing_error) continue;
+    const Placed& p = placed[order[k]];
+    const Instance& instance = *p.instance;
+    try {
+      for (const auto& pin : p.cell->pins) {
+        if (pin.direction != "output") continue;
+        const std::string* net_name = instance.net(pin.name);
+        if (!net_name || net_name->empty()) continue;
+        const NetNode& net = nets.at(*net_name);
+        const SpefNet* spef = parasitics.net(*net_name);
+        if (!spef) {
+          throw Error(fmt::format("{}: net {} driven by {}/{} has no parasitics", parasitics.source, *net_name,
+                                  instance.name, pin.name));
+        }
+        for (const TimingArc* arc : arcs_to_time(*p.cell, pin)) {
+          auto words = related_pins.find(arc);
+          if (words == related_pins.end()) words = related_pins.emplace(arc, split_words(arc->related_pin)).first;
+          for (const std::string& related : words->second) {
+            const std::string* input_net = instance.net(related);
+            if (!input_net || input_net->empty()) continue;
+            for (int rising = 0; rising < 2; ++rising) {
+              const Table2& delay_table = rising ? arc->cell_rise : arc->cell_fall;
+              const Table2& transition_table = rising ? arc->rise_transition : arc->fall_transition;
+              if (delay_table.empty() && transition_table.empty()) continue;
+              tasks.push_back({k, &pin, net_name, &net, spef, arc, &related, rising == 1});
+            }
+          }
+        }
+      }
+    } catch (...) {
+      listing_error = std::current_exception();
+    }
+  }
+  first_task[order.size()] = tasks.size();
+
+  // one arc and edge; reads only the slews of the instance's own inputs, which are complete
+  auto time_task = [&](const StageTask& task, StageOutcome& out, std::vector<SinkSlew>& sink_slews) {
+    const Placed& p = placed[order[task.position]];
+    const Instance& instance = *p.instance;
+    const LibraryHeader& header = p.library->header;
+    const TimingArc* arc = task.arc;
+    const Pin& pin = *task.pin;
+    const NetNode& net = *task.net;
+    const std::string& related = *task.related;
+    const int rising = task.rising ? 1 : 0;
+    const std::string cond = sdf_condition(*arc);
+
+    bool input_rising = input_rises(*arc, rising == 1);
+    auto slew = slews.find(instance.name + "/" + related);
+    if (slew == slews.end() || !slew->second[input_rising]) {
+      throw Error(fmt::format("instance {}: no input slew reached pin {}", instance.name, related));
+    }
+    double input_slew = *slew->second[input_rising];
+
+    // sinks with this edge's pin capacitance
+    std::vector<NetSink> sinks;
+    std::vector<SinkLevels> levels;
+    std::vector<ReceiverLoad> receivers;
+    std::string receiver_error;
+    for (const auto& ref : net.sinks) {
+      NetSink sink;
+      sink.name = sink_name(ref);
+      sink.node = spef_node(ref);
+      if (ref.instance >= 0) {
+        const Placed& receiver = placed[static_cast<size_t>(ref.instance)];
+        sink.capacitance = pin_capacitance(*receiver.cell->pin(ref.pin), rising == 1);
+        levels.push_back(sink_levels(receiver.library->header, rising == 1));
+        // a receiver without stage models fails a resistive net, and loads a lumped one by its
+        // fixed capacitance
+        try {
+          ReceiverArc found = receiver_arc(*receiver.cell, ref.pin);
+          PiModel output;
+          if (found.arc->stages.size() == 1) {
+            output = output_pi(*receiver.instance, *found.output, rising == 0);
+          }
+          receivers.push_back(receiver_load(*receiver.cell, ref.pin, found, rising == 1, sink.capacitance, output));
+        } catch (const Error& e) {
+          if (receiver_error.empty()) receiver_error = e.what();
+          out.without_models.push_back(sink.name);
+          receivers.emplace_back();
+        }
+      } else {
+        sink.capacitance = constraints.port_load(ref.pin) ? sdc_farads(*constraints.port_load(ref.pin), units)
+                                                          : 0.0;
+        levels.push_back(sink_levels(header, rising == 1));
+        receivers.emplace_back();
+      }
+      sinks.push_back(sink);
+    }
+    const std::string& net_name = *task.net_name;
+    double net_load = constraints.net_load(net_name) ? sdc_farads(*constraints.net_load(net_name), units) : 0.0;
+    RcNet rc = build_rc_net(*task.spef, instance.name + ":" + pin.name, sinks, net_load, &out.coupled);
+
+    StageRequest request;
+    request.arc = arc;
+    request.header = &header;
+    request.rising = rising == 1;
+    request.input_slew = input_slew;
+    request.sink_levels = levels;
+    request.receivers = receivers;
+    request.receiver_error = receiver_error;
+    request.arc_name = fmt::format("{}/{} -> {} {}{}", instance.name, related, pin.name, rising ? "rise" : "fall",
+                                   cond.empty() ? "" : " when " + arc->when);
+    request.cell = p.cell->name;
+    request.recorded_sink = recorded_sink(options.waveform, instance.name, rising == 1, sinks);
+    out.recorded = request.recorded_sink >= 0;
+    out.stage = time_stage(rc, request, options, out.count);
+    const StageResult& stage = out.stage;
+    if (stage.simulated) {
+      for (const auto& load : receivers) {
+        if (load.current && !load.charge) ++out.receivers_without_charge;
+      }
+    }
+
+    double t50 = stage.ceff.estimate.t50;
+    double iopath = stage.ceff.tables.delay;
+    for (size_t s = 0; s < net.sinks.size(); ++s) {
+      const SinkWaveform& wave = stage.sinks[s];
+      SinkRow row;
+      row.instance = instance.name;
+      row.cell = p.cell->name;
+      row.related_pin = related;
+      row.pin = pin.name;
+      row.rising = rising == 1;
+      row.input_slew = input_slew;
+      row.net = net_name;
+      row.sink = sinks[s].name;
+      row.ceff = stage.ceff.ceff;
+      row.iopath = iopath;
+      row.t50 = t50;
+      row.driver_pin = stage.driver_crossing;
+      row.sink_delay = wave.crossing;
+      row.sink_slew = wave.slew;
+      row.interconnect = wave.crossing - t50;
+
+      // the next stage sees the largest slew of any arc into this sink
+      auto held = slews.find(row.sink);
+      if (held == slews.end()) throw Error(fmt::format("net {}: sink {} has no slew entry", net_name, row.sink));
+      sink_slews.push_back({&held->second, row.rising, row.sink_slew});
+      out.rows.push_back(std::move(row));
+    }
+  };
+
+  // the pool; the lock guards everything below it and the slew values
+  std::mutex mutex;
+  std::condition_variable work;
+  std::condition_variable finished_one;
+  std::priority_queue<size_t, std::vector<size_t>, std::greater<size_t>> queue;
+  std::vector<std::unique_ptr<StageOutcome>> outcomes(tasks.size());
+  std::vector<std::vector<SinkSlew>> task_slews(tasks.size());
+  std::vector<char> finished(tasks.size(), 0);
+  std::vector<size_t> tasks_left(order.size());
+  for (size_t k = 0; k < order.size(); ++k) tasks_left[k] = first_task[k + 1] - first_task[k];
+  std::vector<int> fanin_left = waiting;
+  size_t taken = 0;
+  size_t first_failure = tasks.size();
+  bool stop = false;
+  std::exception_ptr fault;
+
+  // an instance whose tasks are all done passes its slews on, in the serial order of its tasks, and then
+  // frees its fan-out
+  auto release = [&](size_t start) {
+    std::vector<size_t> pending{start};
+    while (!pending.empty()) {
+      size_t k = pending.back();
+      pending.pop_back();
+      if (tasks_left[k] > 0) {
+        for (size_t t = first_task[k]; t < first_task[k + 1]; ++t) queue.push(t);
+        continue;
+      }
+      for (size_t t = first_task[k]; t < first_task[k + 1]; ++t) {
+        for (const SinkSlew& slew : task_slews[t]) keep_larger((*slew.held)[slew.rising], slew.slew);
+        std::vector<SinkSlew>().swap(task_slews[t]);
+      }
+      for (size_t next : fanout[order[k]]) {
+        if (--fanin_left[next] == 0) pending.push_back(position[next]);
+      }
+    }
+  };
+  for (size_t k = 0; k < order.size(); ++k) {
+    if (waiting[order[k]] == 0) release(k);
+  }
+
+  // a task past a failed one is never merged, so it is skipped
+  auto worker = [&] {
+    std::unique_lock<std::mutex> lock(mutex);
+    while (true) {
+      work.wait(lock, [&] { return stop || !queue.empty() || taken == tasks.size(); });
+      if (stop || queue.empty()) return;
+      size_t t = queue.top();
+      queue.pop();
+      ++taken;
+      bool skip = t > first_failure;
+      lock.unlock();
+
+      auto outcome = std::make_unique<StageOutcome>();
+      std::vector<SinkSlew> sink_slews;
+      if (!skip) {
+        try {
+          time_task(tasks[t], *outcome, sink_slews);
+        } catch (...) {
+          outcome->error = std::current_exception();
+          sink_slews.clear();
+        }
+      }
+
+      lock.lock();
+      if (outcome->error) first_failure = std::min(first_failure, t);
+      outcomes[t] = std::move(outcome);
+      task_slews[t] = std::move(sink_slews);
+      finished[t] = 1;
+      try {
+        if (--tasks_left[tasks[t].position] == 0) release(tasks[t].position);
+      } catch (...) {
+        if (!fault) fault = std::current_exception();
+        stop = true;
+      }
+      work.notify_all();
+      finished_one.notify_one();
+    }
+  };
 
   DelayResult result;
   result.sdf.design = top.name;
   std::map<std::pair<std::string, std::string>, SdfInterconnect> interconnects;
   std::set<std::string> lumped, tabled, fixed, coupled, timed;
-  LookupCount count;
-  size_t done = 0;
   int recorded = 0;
+  SdfCell sdf_cell;
+  size_t cell_position = order.size();
+  std::map<std::pair<std::string, std::string>, SdfIopath> iopaths;  // (from, cond)
+  auto close_cell = [&] {
+    for (auto& [key, iopath] : iopaths) sdf_cell.iopaths.push_back(iopath);
+    if (!sdf_cell.iopaths.empty()) result.sdf.cells.push_back(std::move(sdf_cell));
+    sdf_cell = SdfCell();
+    iopaths.clear();
+  };
 
-  while (!ready.empty()) {
-    size_t index = ready.front();
-    ready.pop_front();
-    ++done;
-    const Placed& p = placed[index];
+  // the merge, in the serial order
+  auto merge = [&](const StageTask& task, StageOutcome& out) {
+    if (out.error) std::rethrow_exception(out.error);
+    const StageResult& stage = out.stage;
+    const Placed& p = placed[order[task.position]];
     const Instance& instance = *p.instance;
-    const LibraryHeader& header = p.library->header;
+    const std::string& net_name = *task.net_name;
+    const int rising = task.rising ? 1 : 0;
+    if (out.recorded) keep_waveform(stage, *options.waveform, ++recorded, result.waveform);
 
-    SdfCell sdf_cell;
-    sdf_cell.cell_type = p.cell->name;
-    sdf_cell.instance = instance.name;
-    std::map<std::pair<std::string, std::string>, SdfIopath> iopaths;  // (from, cond)
+    if (task.position != cell_position) {
+      close_cell();
+      cell_position = task.position;
+      sdf_cell.cell_type = p.cell->name;
+      sdf_cell.instance = instance.name;
+    }
 
-    for (const auto& pin : p.cell->pins) {
-      if (pin.direction != "output") continue;
-      const std::string* net_name = instance.net(pin.name);
-      if (!net_name || net_name->empty()) continue;
-      const NetNode& net = nets[*net_name];
-      const SpefNet* spef = parasitics.net(*net_name);
-      if (!spef) {
-        throw Error(fmt::format("{}: net {} driven by {}/{} has no parasitics", parasitics.source, *net_name,
-                                instance.name, pin.name));
-      }
+    ++result.report.arcs_timed;
+    timed.insert(net_name);
+    if (out.coupled) coupled.insert(net_name);
+    if (stage.pi.lumped) lumped.insert(net_name);
+    if (stage.from_tables) tabled.insert(net_name);
+    if (stage.simulated) fixed.insert(out.without_models.begin(), out.without_models.end());
+    result.report.most_passes = std::max(result.report.most_passes, stage.ceff.passes);
+    result.report.most_steps = std::max(result.report.most_steps, stage.steps);
+    if (stage.handover_clamped) ++result.report.clamped_handovers;
+    result.report.receivers_in_transient += stage.receivers;
+    result.report.receivers_without_charge += out.receivers_without_charge;
+    if (stage.simulated) {
+      double offset = std::abs(stage.driver_crossing - stage.ceff.estimate.t50);
+      result.report.largest_pin_offset = std::max(result.report.largest_pin_offset, offset);
+    }
+    result.report.lookups += out.count.lookups;
+    result.report.extrapolated_lookups += out.count.extrapolated;
 
-      for (const TimingArc* arc : arcs_to_time(*p.cell, pin)) {
-        for (const std::string& related : split_words(arc->related_pin)) {
-          const std::string* input_net = instance.net(related);
-          if (!input_net || input_net->empty()) continue;
-          std::string cond = arc->when.empty() ? "" : (arc->sdf_cond.empty() ? arc->when : arc->sdf_cond);
+    // IOPATH, and the default entry as the slowest state
+    const std::string& related = *task.related;
+    const std::string cond = sdf_condition(*task.arc);
+    double iopath = stage.ceff.tables.delay;
+    auto& entry = iopaths[{related, cond}];
+    entry.from = related;
+    entry.to = task.pin->name;
+    entry.cond = cond;
+    keep_larger(rising ? entry.rise : entry.fall, iopath);
+    if (!cond.empty()) {
+      auto& fallback = iopaths[{related, ""}];
+      fallback.from = related;
+      fallback.to = task.pin->name;
+      keep_larger(rising ? fallback.rise : fallback.fall, iopath);
+    }
 
-          for (int rising = 0; rising < 2; ++rising) {
-            const Table2& delay_table = rising ? arc->cell_rise : arc->cell_fall;
-            const Table2& transition_table = rising ? arc->rise_transition : arc->fall_transition;
-            if (delay_table.empty() && transition_table.empty()) continue;
+    for (auto& row : out.rows) {
+      if (row.interconnect < 0) ++result.report.negative_interconnects;
+      std::string from = instance.name + "/" + task.pin->name;
+      auto& wire = interconnects[{from, row.sink}];
+      wire.from = from;
+      wire.to = row.sink;
+      keep_larger(rising ? wire.rise : wire.fall, row.interconnect);
+      result.rows.push_back(std::move(row));
+    }
+  };
 
-            bool input_rising = input_rises(*arc, rising == 1);
-            auto slew = slews.find(instance.name + "/" + related);
-            if (slew == slews.end() || !slew->second[input_rising]) {
-              throw Error(fmt::format("instance {}: no input slew reached pin {}", instance.name, related));
-            }
-            double input_slew = *slew->second[input_rising];
+  size_t row_count = 0;
+  for (const auto& task : tasks) row_count += task.net->sinks.size();
+  result.rows.reserve(row_count);
 
-            // sinks with this edge's pin capacitance
-            std::vector<NetSink> sinks;
-            std::vector<SinkLevels> levels;
-            std::vector<ReceiverLoad> receivers;
-            std::string receiver_error;
-            std::vector<std::string> without_models;
-            for (const auto& ref : net.sinks) {
-              NetSink sink;
-              sink.name = sink_name(ref);
-              sink.node = spef_node(ref);
-              if (ref.instance >= 0) {
-                const Placed& receiver = placed[static_cast<size_t>(ref.instance)];
-                sink.capacitance = pin_capacitance(*receiver.cell->pin(ref.pin), rising == 1);
-                levels.push_back(sink_levels(receiver.library->header, rising == 1));
-                // a receiver without stage models fails a resistive net, and loads a lumped one by its
-                // fixed capacitance
-                try {
-                  ReceiverArc found = receiver_arc(*receiver.cell, ref.pin);
-                  PiModel output;
-                  if (found.arc->stages.size() == 1) {
-                    output = output_pi(*receiver.instance, *found.output, rising == 0);
-                  }
-                  receivers.push_back(
-                      receiver_load(*receiver.cell, ref.pin, found, rising == 1, sink.capacitance, output));
-                } catch (const Error& e) {
-                  if (receiver_error.empty()) receiver_error = e.what();
-                  without_models.push_back(sink.name);
-                  receivers.emplace_back();
-                }
-              } else {
-                sink.capacitance = constraints.port_load(ref.pin) ? sdc_farads(*constraints.port_load(ref.pin), units)
-                                                                  : 0.0;
-                levels.push_back(sink_levels(header, rising == 1));
-                receivers.emplace_back();
-              }
-              sinks.push_back(sink);
-            }
-            double net_load = constraints.net_load(*net_name) ? sdc_farads(*constraints.net_load(*net_name), units)
-                                                             : 0.0;
-            bool has_coupling = false;
-            RcNet rc = build_rc_net(*spef, instance.name + ":" + pin.name, sinks, net_load, &has_coupling);
-            if (has_coupling) coupled.insert(*net_name);
-
-            StageRequest request;
-            request.arc = arc;
-            request.header = &header;
-            request.rising = rising == 1;
-            request.input_slew = input_slew;
-            request.sink_levels = levels;
-            request.receivers = receivers;
-            request.receiver_error = receiver_error;
-            request.arc_name = fmt::format("{}/{} -> {} {}{}", instance.name, related, pin.name,
-                                           rising ? "rise" : "fall", cond.empty() ? "" : " when " + arc->when);
-            request.cell = p.cell->name;
-            request.recorded_sink = recorded_sink(options.waveform, instance.name, rising == 1, sinks);
-            StageResult stage = time_stage(rc, request, options, count);
-            if (request.recorded_sink >= 0) keep_waveform(stage, *options.waveform, ++recorded, result.waveform);
-            ++result.report.arcs_timed;
-            timed.insert(*net_name);
-            if (stage.pi.lumped) lumped.insert(*net_name);
-            if (stage.from_tables) tabled.insert(*net_name);
-            if (stage.simulated) fixed.insert(without_models.begin(), without_models.end());
-            result.report.most_passes = std::max(result.report.most_passes, stage.ceff.passes);
-            result.report.most_steps = std::max(result.report.most_steps, stage.steps);
-            if (stage.handover_clamped) ++result.report.clamped_handovers;
-            result.report.receivers_in_transient += stage.receivers;
-            if (stage.simulated) {
-              for (const auto& load : receivers) {
-                if (load.current && !load.charge) ++result.report.receivers_without_charge;
-              }
-            }
-            if (stage.simulated) {
-              double offset = std::abs(stage.driver_crossing - stage.ceff.estimate.t50);
-              result.report.largest_pin_offset = std::max(result.report.largest_pin_offset, offset);
-            }
-
-            // IOPATH, and the default entry as the slowest state
-            double t50 = stage.ceff.estimate.t50;
-            double iopath = stage.ceff.tables.delay;
-            auto& entry = iopaths[{related, cond}];
-            entry.from = related;
-            entry.to = pin.name;
-            entry.cond = cond;
-            keep_larger(rising ? entry.rise : entry.fall, iopath);
-            if (!cond.empty()) {
-              auto& fallback = iopaths[{related, ""}];
-              fallback.from = related;
-              fallback.to = pin.name;
-              keep_larger(rising ? fallback.rise : fallback.fall, iopath);
-            }
-
-            for (size_t s = 0; s < net.sinks.size(); ++s) {
-              const SinkWaveform& wave = stage.sinks[s];
-              SinkRow row;
-              row.instance = instance.name;
-              row.cell = p.cell->name;
-              row.related_pin = related;
-              row.pin = pin.name;
-              row.rising = rising == 1;
-              row.input_slew = input_slew;
-              row.net = *net_name;
-              row.sink = sinks[s].name;
-              row.ceff = stage.ceff.ceff;
-              row.iopath = iopath;
-              row.t50 = t50;
-              row.driver_pin = stage.driver_crossing;
-              row.sink_delay = wave.crossing;
-              row.sink_slew = wave.slew;
-              row.interconnect = wave.crossing - t50;
-              if (row.interconnect < 0) ++result.report.negative_interconnects;
-              result.rows.push_back(row);
-
-              // the next stage sees the largest slew of any arc into this sink
-              keep_larger(slews[row.sink][rising], wave.slew);
-              auto& wire = interconnects[{instance.name + "/" + pin.name, row.sink}];
-              wire.from = instance.name + "/" + pin.name;
-              wire.to = row.sink;
-              keep_larger(rising ? wire.rise : wire.fall, row.interconnect);
-            }
-          }
+  size_t thread_count = std::min(jobs, std::max<size_t>(tasks.size(), 1));
+  std::vector<std::thread> threads;
+  std::exception_ptr error;
+  try {
+    for (size_t n = 0; n < thread_count; ++n) threads.emplace_back(worker);
+    std::unique_lock<std::mutex> lock(mutex);
+    size_t next = 0;
+    while (next < tasks.size() && !error) {
+      finished_one.wait(lock, [&] { return finished[next] || fault; });
+      if (fault) break;
+      size_t end = next;
+      while (end < tasks.size() && finished[end]) ++end;
+      lock.unlock();
+      for (; next < end && !error; ++next) {
+        std::unique_ptr<StageOutcome> outcome = std::move(outcomes[next]);
+        try {
+          merge(tasks[next], *outcome);
+        } catch (...) {
+          error = std::current_exception();
         }
       }
+      lock.lock();
     }
-
-    for (auto& [key, iopath] : iopaths) sdf_cell.iopaths.push_back(iopath);
-    if (!sdf_cell.iopaths.empty()) result.sdf.cells.push_back(sdf_cell);
-    for (size_t next : fanout[index]) {
-      if (--waiting[next] == 0) ready.push_back(next);
-    }
+  } catch (...) {
+    if (!error) error = std::current_exception();
   }
-  if (done != placed.size()) throw Error(fmt::format("netlist {} has a combinational loop", netlist.source));
+  {
+    std::lock_guard<std::mutex> lock(mutex);
+    stop = true;
+  }
+  work.notify_all();
+  for (auto& thread : threads) thread.join();
+  if (fault) std::rethrow_exception(fault);
+  if (error) std::rethrow_exception(error);
+  if (listing_error) std::rethrow_exception(listing_error);
+  close_cell();
+
+  if (order.size() != placed.size()) throw Error(fmt::format("netlist {} has a combinational loop", netlist.source));
   if (options.waveform && recorded == 0) {
     throw Error(fmt::format("waveform point {} is no sink of a timed arc", waveform_label(*options.waveform)));
   }
@@ -531,8 +765,6 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
   result.report.tabled_nets.assign(tabled.begin(), tabled.end());
   result.report.fixed_receivers.assign(fixed.begin(), fixed.end());
   result.report.coupled_nets.assign(coupled.begin(), coupled.end());
-  result.report.lookups = count.lookups;
-  result.report.extrapolated_lookups = count.extrapolated;
   return result;
 }
 

@@ -88,9 +88,11 @@ ReceiverLoad receiver_load(const Cell& cell, const std::string& pin, const Recei
 // links the top module against the libraries, takes the input ports' slews from the constraints
 // (arrival 0) and times every instance output net from its inputs onward. A waveform point in the
 // options that no simulated arc reaches, or that more than one arc reaches, throws.
+// jobs threads time the arcs and edges of every instance whose fan-in is done. The result, and the error
+// thrown when arcs fail, are those of one thread taking the instances in the order they became ready.
 DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlist& netlist,
                              const Constraints& constraints, const Parasitics& parasitics,
-                             const StageOptions& options);
+                             const StageOptions& options, size_t jobs = 1);
 
 void write_sink_csv(const std::vector<SinkRow>& rows, std::ostream& out);
 void write_delay_report(const DelayReport& report, const StageOptions& options, std::ostream& out);

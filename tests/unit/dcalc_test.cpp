@@ -143,9 +143,17 @@ Constraints sample_constraints() {
   return c;
 }
 
-DelayResult run(bool slow_state_first) {
+DelayResult run(bool slow_state_first, size_t jobs = 1, const StageOptions& options = StageOptions()) {
   return calculate_delays({sample_library(slow_state_first)}, sample_netlist(), sample_constraints(),
-                          sample_parasitics(), StageOptions());
+                          sample_parasitics(), options, jobs);
+}
+
+std::string written(const DelayResult& r) {
+  std::ostringstream out;
+  write_sink_csv(r.rows, out);
+  write_sdf(r.sdf, out);
+  write_delay_report(r.report, StageOptions(), out);
+  return out.str();
 }
 
 TEST(KeepLarger, BothOrders) {
@@ -381,6 +389,49 @@ TEST(Design, WrongSignCurrentTableIsAnError) {
     FAIL() << "no error";
   } catch (const Error& e) {
     EXPECT_NE(std::string(e.what()).find("DC current table"), std::string::npos);
+  }
+}
+
+// u1's two states and two edges are four tasks, merged into one default entry, interconnect and slew
+TEST(Design, StatesMergeAlikeOnManyThreads) {
+  for (bool slow_first : {true, false}) {
+    std::string serial = written(run(slow_first));
+    EXPECT_EQ(written(run(slow_first, 4)), serial) << slow_first;
+    EXPECT_EQ(written(run(slow_first, 8)), serial) << slow_first;
+  }
+}
+
+TEST(Design, WaveformPointOnManyThreads) {
+  StageOptions options;
+  options.waveform = parse_waveform_point("u2:fall:o");
+  DelayResult serial = run(true, 1, options);
+  ASSERT_GT(serial.waveform.size(), 10u);
+  DelayResult parallel = run(true, 8, options);
+  ASSERT_EQ(parallel.waveform.size(), serial.waveform.size());
+  for (size_t k = 0; k < serial.waveform.size(); ++k) {
+    EXPECT_EQ(parallel.waveform[k].time, serial.waveform[k].time) << k;
+    EXPECT_EQ(parallel.waveform[k].volts, serial.waveform[k].volts) << k;
+  }
+}
+
+// both states of u1 reach u2/A on the falling edge
+TEST(Design, WaveformPointOfTwoArcsFailsOnAnyThreadCount) {
+  StageOptions options;
+  options.waveform = parse_waveform_point("u1:fall:u2/A");
+  std::string serial;
+  try {
+    run(true, 1, options);
+  } catch (const Error& e) {
+    serial = e.what();
+  }
+  EXPECT_NE(serial.find("u1:fall:u2/A is reached by more than one arc"), std::string::npos) << serial;
+  for (size_t jobs : {2, 8}) {
+    try {
+      run(true, jobs, options);
+      ADD_FAILURE() << "no error on " << jobs << " threads";
+    } catch (const Error& e) {
+      EXPECT_EQ(std::string(e.what()), serial) << jobs;
+    }
   }
 }
 
