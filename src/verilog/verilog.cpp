@@ -177,13 +177,20 @@ class Parser {
     return n;
   }
 
-  void declare(Module& m, std::set<std::string>& declared, const std::string& kind, const std::string& net, int line) {
-    if (!declared.insert(net).second && kind != "wire") {
+  struct Declared {
+    std::set<std::string> nets;
+    std::set<std::string> wires;
+    std::set<std::string> ports;  // with a direction
+  };
+
+  void declare(Module& m, Declared& declared, const std::string& kind, const std::string& net, int line) {
+    if (!declared.nets.insert(net).second && kind != "wire") {
       throw file_error(source_, line, fmt::format("{} is declared twice", net));
     }
     if (kind == "input") m.inputs.push_back(net);
     else if (kind == "output") m.outputs.push_back(net);
-    else if (std::find(m.wires.begin(), m.wires.end(), net) == m.wires.end()) m.wires.push_back(net);
+    else if (declared.wires.insert(net).second) m.wires.push_back(net);
+    if (kind != "wire") declared.ports.insert(net);
   }
 
   Module module() {
@@ -191,7 +198,7 @@ class Parser {
     m.line = current_.line;
     advance();
     m.name = name();
-    std::set<std::string> declared;
+    Declared declared;
 
     // port list, plain or with directions
     if (is("(")) {
@@ -238,13 +245,13 @@ class Parser {
     advance();
 
     for (const auto& p : m.ports) {
-      if (!m.is_input(p) && !m.is_output(p)) throw file_error(source_, m.line, fmt::format("port {} has no direction", p));
+      if (!declared.ports.count(p)) throw file_error(source_, m.line, fmt::format("port {} has no direction", p));
     }
     std::set<std::string> instance_names;
     for (const auto& i : m.instances) {
       if (!instance_names.insert(i.name).second) throw file_error(source_, i.line, fmt::format("instance {} is defined twice", i.name));
       for (const auto& c : i.connections) {
-        if (!c.second.empty() && !declared.count(c.second)) {
+        if (!c.second.empty() && !declared.nets.count(c.second)) {
           throw file_error(source_, i.line, fmt::format("net {} on {}.{} is not declared", c.second, i.name, c.first));
         }
       }

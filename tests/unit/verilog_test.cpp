@@ -82,6 +82,20 @@ TEST(Verilog, Errors) {
   expect_error([&] { parse_verilog("module t ();\n/* open\nendmodule\n", "o.v"); }, "o.v", 2, "unterminated comment");
 }
 
+// a wire given again, or given for a port, is listed once among the wires
+TEST(Verilog, RepeatedWireIsListedOnce) {
+  Netlist n = parse_verilog("module t (a, y);\n  input a;\n  output y;\n  wire m, y;\n  wire m;\n"
+                            "  inv_a u1 (.A(a), .Y(m));\n  inv_a u2 (.A(m), .Y(y));\nendmodule\n",
+                            "w.v");
+  const Module& top = n.top();
+  EXPECT_EQ(top.wires, (std::vector<std::string>{"m", "y"}));
+  EXPECT_EQ(top.outputs, (std::vector<std::string>{"y"}));
+  expect_error([&] { parse_verilog("module t (a);\n  wire a;\nendmodule\n", "w2.v"); }, "w2.v", 1,
+               "port a has no direction");
+  expect_error([&] { parse_verilog("module t (a);\n  input a;\n  output a;\nendmodule\n", "w3.v"); }, "w3.v", 3,
+               "a is declared twice");
+}
+
 TEST(Verilog, TopMustBeUnique) {
   Netlist n = parse_verilog("module a ();\nendmodule\nmodule b ();\nendmodule\n", "two.v");
   EXPECT_THROW(n.top(), Error);
