@@ -30,11 +30,11 @@ RcNet build_rc_net(const SpefNet& spef, const std::string& driver_node, const st
   std::set<std::string> own;
   for (const auto& connection : spef.connections) own.insert(connection.name);
   for (const auto& c : spef.capacitors) {
-    if (!c.coupling) own.insert(c.node_1);
+    if (!c.coupling) own.insert(spef.node(c.node_1));
   }
   for (const auto& r : spef.resistors) {
-    own.insert(r.node_1);
-    own.insert(r.node_2);
+    own.insert(spef.node(r.node_1));
+    own.insert(spef.node(r.node_2));
   }
   auto node_of = [&](const std::string& name) { return net.node(name); };
 
@@ -42,21 +42,25 @@ RcNet build_rc_net(const SpefNet& spef, const std::string& driver_node, const st
   for (const auto& connection : spef.connections) node_of(connection.name);
   if (coupled) *coupled = false;
   for (const auto& c : spef.capacitors) {
+    const std::string& node_1 = spef.node(c.node_1);
     if (!c.coupling) {
-      net.add_capacitance(node_of(c.node_1), c.value);
+      net.add_capacitance(node_of(node_1), c.value);
       continue;
     }
     // coupling capacitors are grounded at this net's end
     if (coupled) *coupled = true;
-    bool first = own.count(c.node_1) > 0;
-    bool second = own.count(c.node_2) > 0;
+    const std::string& node_2 = spef.node(c.node_2);
+    bool first = own.count(node_1) > 0;
+    bool second = own.count(node_2) > 0;
     if (!first && !second) {
       throw Error(fmt::format("net {}: coupling capacitor {} joins {} and {}, neither on this net", spef.name, c.id,
-                              c.node_1, c.node_2));
+                              node_1, node_2));
     }
-    net.add_capacitance(node_of(first ? c.node_1 : c.node_2), c.value);
+    net.add_capacitance(node_of(first ? node_1 : node_2), c.value);
   }
-  for (const auto& r : spef.resistors) net.add_resistor(node_of(r.node_1), node_of(r.node_2), r.value);
+  for (const auto& r : spef.resistors) {
+    net.add_resistor(node_of(spef.node(r.node_1)), node_of(spef.node(r.node_2)), r.value);
+  }
 
   for (const auto& sink : sinks) {
     if (!own.count(sink.node)) {

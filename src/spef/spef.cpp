@@ -3,9 +3,10 @@
 #include <cctype>
 #include <cmath>
 #include <fstream>
-#include <map>
 #include <istream>
+#include <map>
 #include <sstream>
+#include <unordered_map>
 
 #include <fmt/format.h>
 
@@ -18,6 +19,13 @@ bool SpefNet::has_coupling() const {
     if (c.coupling) return true;
   }
   return false;
+}
+
+const std::string& SpefNet::node(uint32_t position) const {
+  if (position >= nodes.size()) {
+    throw Error(fmt::format("net {}: node {} is past the net's {} nodes", name, position, nodes.size()));
+  }
+  return nodes[position];
 }
 
 void Parasitics::index_nets() {
@@ -342,6 +350,12 @@ class SpefParser {
     net.name = name(head.words[1], head.number);
     net.total_cap = number(head.words[2], head.number) * result_.capacitance_unit;
     net.line = head.number;
+    std::unordered_map<std::string, uint32_t> positions;
+    auto node = [&](const std::string& word, int line) {
+      auto [found, added] = positions.emplace(name(word, line), static_cast<uint32_t>(net.nodes.size()));
+      if (added) net.nodes.push_back(found->first);
+      return found->second;
+    };
     std::string section;
     for (advance(); !at_end_; advance()) {
       const Line& line = line_;
@@ -350,6 +364,7 @@ class SpefParser {
         if (line.words.size() != 1) fail(line.number, "*END takes no arguments");
         advance();
         net.connections.shrink_to_fit();
+        net.nodes.shrink_to_fit();
         net.capacitors.shrink_to_fit();
         net.resistors.shrink_to_fit();
         result_.nets.push_back(std::move(net));
@@ -371,9 +386,9 @@ class SpefParser {
         if (w.size() != 3 && w.size() != 4) fail(line.number, fmt::format("bad capacitor '{}'", line.text));
         SpefCapacitor c;
         c.id = w[0];
-        c.node_1 = name(w[1], line.number);
+        c.node_1 = node(w[1], line.number);
         if (w.size() == 4) {
-          c.node_2 = name(w[2], line.number);
+          c.node_2 = node(w[2], line.number);
           c.coupling = true;
         }
         c.value = number(w.back(), line.number) * result_.capacitance_unit;
@@ -382,7 +397,7 @@ class SpefParser {
       } else if (section == "*RES") {
         const auto& w = line.words;
         if (w.size() != 4) fail(line.number, fmt::format("bad resistor '{}'", line.text));
-        SpefResistor r{w[0], name(w[1], line.number), name(w[2], line.number),
+        SpefResistor r{w[0], node(w[1], line.number), node(w[2], line.number),
                        number(w[3], line.number) * result_.resistance_unit, line.number};
         net.resistors.push_back(std::move(r));
       } else {

@@ -1,4 +1,5 @@
 #pragma once
+#include <cstdint>
 #include <string>
 #include <unordered_map>
 #include <vector>
@@ -22,19 +23,20 @@ struct SpefConnection {
   int line = 0;
 };
 
+// capacitors and resistors name their nodes by position in the net's nodes, which holds each name once
 struct SpefCapacitor {
   std::string id;
-  std::string node_1;
-  std::string node_2;     // empty for a grounded capacitor
+  uint32_t node_1 = 0;
+  uint32_t node_2 = 0;    // set for a coupling capacitor only
   double value = 0;       // farads
-  bool coupling = false;  // true when node_2 is set
+  bool coupling = false;
   int line = 0;
 };
 
 struct SpefResistor {
   std::string id;
-  std::string node_1;
-  std::string node_2;
+  uint32_t node_1 = 0;
+  uint32_t node_2 = 0;
   double value = 0;  // ohms
   int line = 0;
 };
@@ -43,10 +45,13 @@ struct SpefNet {
   std::string name;
   double total_cap = 0;  // farads
   std::vector<SpefConnection> connections;
+  std::vector<std::string> nodes;
   std::vector<SpefCapacitor> capacitors;
   std::vector<SpefResistor> resistors;
   int line = 0;
   bool has_coupling() const;
+  // the name at a position of nodes; a position past the end throws
+  const std::string& node(uint32_t position) const;
 };
 
 struct Parasitics {

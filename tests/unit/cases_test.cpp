@@ -116,7 +116,7 @@ TEST(Cases, LineWithoutResistance) {
   ASSERT_NE(net, nullptr);
   EXPECT_TRUE(net->resistors.empty());
   ASSERT_EQ(net->capacitors.size(), 1u);
-  EXPECT_EQ(net->capacitors[0].node_1, "d_inv4_0p1:Y");
+  EXPECT_EQ(net->node(net->capacitors[0].node_1), "d_inv4_0p1:Y");
   EXPECT_NEAR(net->capacitors[0].value, 3e-12, 1e-24);
   EXPECT_EQ(net->connections.size(), 2u);
   EXPECT_EQ(spef_text.find("*RES"), std::string::npos);
@@ -140,7 +140,7 @@ TEST(Cases, ReceiversSitAtTheTaps) {
 
   // walk the chain of resistors from the driver pin and count segments to each receiver pin
   std::map<std::string, std::string> next;
-  for (const auto& resistor : net->resistors) next[resistor.node_1] = resistor.node_2;
+  for (const auto& resistor : net->resistors) next[net->node(resistor.node_1)] = net->node(resistor.node_2);
   std::map<std::string, int> depth;
   std::string node = "d_inv4_1:Y";
   for (int k = 0; k <= 20; ++k) {
@@ -245,17 +245,17 @@ TEST(Cases, ReceiverWireInTheSpef) {
     const std::vector<std::pair<std::string, std::string>> chain = {
         {pin, load + ":1"}, {load + ":1", load + ":2"}, {load + ":2", load + ":3"}};
     for (size_t k = 0; k < 3; ++k) {
-      EXPECT_EQ(net->resistors[k].node_1, chain[k].first);
-      EXPECT_EQ(net->resistors[k].node_2, chain[k].second);
+      EXPECT_EQ(net->node(net->resistors[k].node_1), chain[k].first);
+      EXPECT_EQ(net->node(net->resistors[k].node_2), chain[k].second);
       EXPECT_NEAR(net->resistors[k].value, 100.0, 1e-9);
     }
     const std::vector<std::pair<std::string, double>> caps = {
         {pin, 0.01e-12},         {load + ":1", 0.02e-12}, {load + ":2", 0.02e-12},
         {load + ":3", 0.01e-12}, {load + ":3", 0.01e-12}};
     for (size_t k = 0; k < caps.size(); ++k) {
-      EXPECT_EQ(net->capacitors[k].node_1, caps[k].first);
+      EXPECT_EQ(net->node(net->capacitors[k].node_1), caps[k].first);
       EXPECT_NEAR(net->capacitors[k].value, caps[k].second, 1e-27);
-      nodes.insert(net->capacitors[k].node_1);
+      nodes.insert(net->node(net->capacitors[k].node_1));
     }
     ASSERT_EQ(net->connections.size(), 1u);
   }

@@ -120,14 +120,15 @@ Parasitics sample_parasitics(bool with_coupling = false) {
   SpefNet w;
   w.name = "w";
   w.connections = {{"u1:Y", false, 'O', 0, "drv", 1}, {"u2:A", false, 'I', 0, "", 2}};
-  w.capacitors = {{"1", "u1:Y", "", 20e-15, false, 3}, {"2", "w:1", "", 100e-15, false, 4},
-                  {"3", "u2:A", "", 50e-15, false, 5}};
-  if (with_coupling) w.capacitors.push_back({"4", "w:1", "x:7", 30e-15, true, 6});
-  w.resistors = {{"1", "u1:Y", "w:1", 500, 7}, {"2", "w:1", "u2:A", 500, 8}};
+  w.nodes = {"u1:Y", "w:1", "u2:A", "x:7"};
+  w.capacitors = {{"1", 0, 0, 20e-15, false, 3}, {"2", 1, 0, 100e-15, false, 4}, {"3", 2, 0, 50e-15, false, 5}};
+  if (with_coupling) w.capacitors.push_back({"4", 1, 3, 30e-15, true, 6});
+  w.resistors = {{"1", 0, 1, 500, 7}, {"2", 1, 2, 500, 8}};
   SpefNet o;
   o.name = "o";
   o.connections = {{"u2:Y", false, 'O', 0, "rcv", 10}, {"o", true, 'O', 0, "", 11}};
-  o.capacitors = {{"1", "u2:Y", "", 4e-15, false, 12}, {"2", "o", "", 6e-15, false, 13}};
+  o.nodes = {"u2:Y", "o"};
+  o.capacitors = {{"1", 0, 0, 4e-15, false, 12}, {"2", 1, 0, 6e-15, false, 13}};
   p.nets = {w, o};
   p.index_nets();
   return p;
@@ -293,6 +294,22 @@ TEST(Design, CouplingIsGroundedAndReported) {
                                          sample_parasitics(true), StageOptions());
   EXPECT_EQ(coupled.report.coupled_nets, std::vector<std::string>{"w"});
   EXPECT_GT(coupled.rows[0].ceff, plain.rows[0].ceff);
+}
+
+TEST(Design, CouplingCapacitorOffTheNetIsAnError) {
+  SpefNet w = sample_parasitics(true).nets[0];
+  EXPECT_NO_THROW(build_rc_net(w, "u1:Y", {{"u2/A", "u2:A", 5e-15}}, 0, nullptr));
+  w.nodes.push_back("y:8");
+  w.capacitors.back().node_1 = 4;
+  std::string message;
+  try {
+    build_rc_net(w, "u1:Y", {{"u2/A", "u2:A", 5e-15}}, 0, nullptr);
+  } catch (const Error& e) {
+    message = e.what();
+  }
+  EXPECT_EQ(message, "net w: coupling capacitor 4 joins y:8 and x:7, neither on this net");
+  w.capacitors.back().node_1 = 5;
+  EXPECT_THROW(build_rc_net(w, "u1:Y", {{"u2/A", "u2:A", 5e-15}}, 0, nullptr), Error);
 }
 
 TEST(Design, PinCapacitanceIsAdded) {
@@ -539,7 +556,7 @@ TEST(DesignReceivers, ReceiverWithoutStagesFailsOnlyOnASimulatedNet) {
   // whose driver has no stage models, is timed from the tables
   Parasitics lumped = sample_parasitics();
   lumped.nets[0].resistors.clear();
-  lumped.nets[0].capacitors = {{"1", "u1:Y", "", 120e-15, false, 3}, {"3", "u2:A", "", 50e-15, false, 5}};
+  lumped.nets[0].capacitors = {{"1", 0, 0, 120e-15, false, 3}, {"3", 2, 0, 50e-15, false, 5}};
   DelayResult r = calculate_delays({library_without_receiver_stages()}, sample_netlist(), sample_constraints(),
                                    lumped, StageOptions());
   EXPECT_EQ(r.report.receivers_in_transient, 0);

@@ -100,8 +100,10 @@ TEST(Reference, DeckLineEqualsTheSpefLine) {
   };
   std::map<std::pair<int, int>, double> spef_resistors;
   std::map<int, double> spef_capacitors;
-  for (const auto& r : net->resistors) spef_resistors[{spef_node(r.node_1), spef_node(r.node_2)}] = r.value;
-  for (const auto& c : net->capacitors) spef_capacitors[spef_node(c.node_1)] = c.value;
+  for (const auto& r : net->resistors) {
+    spef_resistors[{spef_node(net->node(r.node_1)), spef_node(net->node(r.node_2))}] = r.value;
+  }
+  for (const auto& c : net->capacitors) spef_capacitors[spef_node(net->node(c.node_1))] = c.value;
 
   ASSERT_EQ(deck_resistors.size(), 20u);
   ASSERT_EQ(deck_capacitors.size(), 21u);
@@ -191,12 +193,12 @@ TEST(Reference, DeckWireEqualsTheSpefWire) {
 
     ASSERT_EQ(net->resistors.size(), resistors.size());
     for (const auto& r : net->resistors) {
-      auto found = resistors.find({r.node_1, r.node_2});
-      ASSERT_NE(found, resistors.end()) << r.node_1 << "-" << r.node_2;
+      auto found = resistors.find({net->node(r.node_1), net->node(r.node_2)});
+      ASSERT_NE(found, resistors.end()) << net->node(r.node_1) << "-" << net->node(r.node_2);
       EXPECT_NEAR(found->second, r.value, 1e-12 * r.value);
     }
     Capacitors spef_capacitors;
-    for (const auto& c : net->capacitors) spef_capacitors.emplace(c.node_1, c.value);
+    for (const auto& c : net->capacitors) spef_capacitors.emplace(net->node(c.node_1), c.value);
     ASSERT_EQ(spef_capacitors.size(), capacitors.size());
     for (auto deck = capacitors.begin(), other = spef_capacitors.begin(); deck != capacitors.end(); ++deck, ++other) {
       EXPECT_EQ(deck->first, other->first);

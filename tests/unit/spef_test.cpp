@@ -59,20 +59,19 @@ TEST(Spef, NetWithNameMap) {
   EXPECT_DOUBLE_EQ(mid->connections[1].load, 3e-15);
 
   ASSERT_EQ(mid->capacitors.size(), 4u);
-  EXPECT_EQ(mid->capacitors[0].node_1, "mid:1");
-  EXPECT_TRUE(mid->capacitors[0].node_2.empty());
+  EXPECT_EQ(mid->node(mid->capacitors[0].node_1), "mid:1");
   EXPECT_FALSE(mid->capacitors[0].coupling);
   EXPECT_DOUBLE_EQ(mid->capacitors[0].value, 10e-15);
-  EXPECT_EQ(mid->capacitors[1].node_1, "u1:Y");
+  EXPECT_EQ(mid->node(mid->capacitors[1].node_1), "u1:Y");
   EXPECT_TRUE(mid->capacitors[2].coupling);
-  EXPECT_EQ(mid->capacitors[2].node_2, "out:1");
+  EXPECT_EQ(mid->node(mid->capacitors[2].node_2), "out:1");
   EXPECT_DOUBLE_EQ(mid->capacitors[2].value, 0.5e-15);
   EXPECT_TRUE(mid->has_coupling());
 
   // 2 at R_UNIT 1 KOHM is 2000 ohm
   ASSERT_EQ(mid->resistors.size(), 2u);
-  EXPECT_EQ(mid->resistors[0].node_1, "u1:Y");
-  EXPECT_EQ(mid->resistors[0].node_2, "mid:1");
+  EXPECT_EQ(mid->node(mid->resistors[0].node_1), "u1:Y");
+  EXPECT_EQ(mid->node(mid->resistors[0].node_2), "mid:1");
   EXPECT_DOUBLE_EQ(mid->resistors[0].value, 2000.0);
   EXPECT_DOUBLE_EQ(mid->resistors[1].value, 500.0);
   EXPECT_EQ(mid->resistors[1].line, 37);
@@ -82,8 +81,8 @@ TEST(Spef, NetWithNameMap) {
   EXPECT_TRUE(out->connections[0].is_port);
   EXPECT_EQ(out->connections[0].name, "out");
   EXPECT_EQ(out->connections[1].name, "u2:X");
-  EXPECT_EQ(out->capacitors[0].node_1, "out");
-  EXPECT_EQ(out->capacitors[1].node_2, "mid:1");
+  EXPECT_EQ(out->node(out->capacitors[0].node_1), "out");
+  EXPECT_EQ(out->node(out->capacitors[1].node_2), "mid:1");
 }
 
 TEST(Spef, OtherUnitsAndDelimiter) {
@@ -96,7 +95,7 @@ TEST(Spef, OtherUnitsAndDelimiter) {
   const SpefNet& n = p.nets.at(0);
   EXPECT_DOUBLE_EQ(n.total_cap, 2e-15);
   EXPECT_EQ(n.connections[0].name, "u:A");
-  EXPECT_EQ(n.capacitors[0].node_1, "n:1");
+  EXPECT_EQ(n.node(n.capacitors[0].node_1), "n:1");
   EXPECT_DOUBLE_EQ(n.capacitors[1].value, 1e-15);
   EXPECT_DOUBLE_EQ(n.resistors[0].value, 2.5);
 }
@@ -109,7 +108,7 @@ TEST(Spef, EscapedNames) {
   EXPECT_EQ(n.name, "a[0]");
   EXPECT_EQ(n.connections[0].name, "a[0]");
   EXPECT_EQ(n.connections[1].name, "u[1]:A");
-  EXPECT_EQ(n.capacitors[0].node_1, "a[0]:2");
+  EXPECT_EQ(n.node(n.capacitors[0].node_1), "a[0]:2");
 }
 
 TEST(Spef, MissingFile) {
@@ -142,6 +141,16 @@ TEST(Spef, Errors) {
   bad_unit.replace(bad_unit.find("OHM"), 3, "MILLIOHM");
   expect_error([&] { parse_spef(bad_unit, "u.spef"); }, "u.spef", 8, "unknown unit");
   expect_error([&] { parse_spef("*DESIGN \"top\"\n", "h.spef"); }, "h.spef", 1, "*SPEF");
+}
+
+// mid names four nodes, one of them only by its coupling capacitor
+TEST(Spef, NodeNamesAreHeldOnce) {
+  Parasitics p = read_spef(case_file("design.spef"));
+  const SpefNet* mid = p.net("mid");
+  ASSERT_NE(mid, nullptr);
+  EXPECT_EQ(mid->nodes, (std::vector<std::string>{"mid:1", "u1:Y", "out:1", "u2:A"}));
+  EXPECT_EQ(mid->resistors[0].node_2, mid->capacitors[0].node_1);
+  EXPECT_THROW(mid->node(4), Error);
 }
 
 TEST(Spef, IndexFindsEveryNet) {
