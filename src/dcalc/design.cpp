@@ -563,7 +563,6 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
 
   // the pool; the lock guards everything below it and the slew values
   std::mutex mutex;
-  std::condition_variable work;
   std::condition_variable finished_one;
   std::priority_queue<size_t, std::vector<size_t>, std::greater<size_t>> queue;
   std::vector<std::unique_ptr<StageOutcome>> outcomes(tasks.size());
@@ -577,15 +576,32 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
   bool stop = false;
   std::exception_ptr fault;
 
+  // an idle worker sleeps on its own signal, and new work wakes the worker that went idle last, because
+  // its core still holds the tables in cache
+  size_t thread_count = std::min(jobs, std::max<size_t>(tasks.size(), 1));
+  std::vector<std::condition_variable> signals(thread_count);
+  std::vector<char> woken(thread_count, 0);
+  std::vector<size_t> idle;
+  auto wake = [&](size_t count) {
+    for (; count > 0 && !idle.empty(); --count) {
+      size_t w = idle.back();
+      idle.pop_back();
+      woken[w] = 1;
+      signals[w].notify_one();
+    }
+  };
+
   // an instance whose tasks are all done passes its slews on, in the serial order of its tasks, and then
-  // frees its fan-out
+  // frees its fan-out; gives the count of tasks queued
   auto release = [&](size_t start) {
+    size_t queued = 0;
     std::vector<size_t> pending{start};
     while (!pending.empty()) {
       size_t k = pending.back();
       pending.pop_back();
       if (tasks_left[k] > 0) {
         for (size_t t = first_task[k]; t < first_task[k + 1]; ++t) queue.push(t);
+        queued += tasks_left[k];
         continue;
       }
       for (size_t t = first_task[k]; t < first_task[k + 1]; ++t) {
@@ -596,17 +612,24 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
         if (--fanin_left[next] == 0) pending.push_back(position[next]);
       }
     }
+    return queued;
   };
   for (size_t k = 0; k < order.size(); ++k) {
     if (waiting[order[k]] == 0) release(k);
   }
 
   // a task past a failed one is never merged, so it is skipped
-  auto worker = [&] {
+  auto worker = [&](size_t w) {
     std::unique_lock<std::mutex> lock(mutex);
     while (true) {
-      work.wait(lock, [&] { return stop || !queue.empty() || taken == tasks.size(); });
-      if (stop || queue.empty()) return;
+      if (stop) return;
+      if (queue.empty()) {
+        if (taken == tasks.size()) return;
+        woken[w] = 0;
+        idle.push_back(w);
+        signals[w].wait(lock, [&] { return woken[w] || stop; });
+        continue;
+      }
       size_t t = queue.top();
       queue.pop();
       ++taken;
@@ -630,12 +653,13 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
       task_slews[t] = std::move(sink_slews);
       finished[t] = 1;
       try {
-        if (--tasks_left[tasks[t].position] == 0) release(tasks[t].position);
+        // this worker takes one of the new tasks itself
+        size_t queued = --tasks_left[tasks[t].position] == 0 ? release(tasks[t].position) : 0;
+        if (queued > 1) wake(queued - 1);
       } catch (...) {
         if (!fault) fault = std::current_exception();
         stop = true;
       }
-      work.notify_all();
       finished_one.notify_one();
     }
   };
@@ -721,11 +745,10 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
   for (const auto& task : tasks) row_count += task.net->sinks.size();
   result.rows.reserve(row_count);
 
-  size_t thread_count = std::min(jobs, std::max<size_t>(tasks.size(), 1));
   std::vector<std::thread> threads;
   std::exception_ptr error;
   try {
-    for (size_t n = 0; n < thread_count; ++n) threads.emplace_back(worker);
+    for (size_t w = 0; w < thread_count; ++w) threads.emplace_back(worker, w);
     std::unique_lock<std::mutex> lock(mutex);
     size_t next = 0;
     while (next < tasks.size() && !error) {
@@ -750,8 +773,8 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
   {
     std::lock_guard<std::mutex> lock(mutex);
     stop = true;
+    wake(idle.size());
   }
-  work.notify_all();
   for (auto& thread : threads) thread.join();
   if (fault) std::rethrow_exception(fault);
   if (error) std::rethrow_exception(error);
