@@ -744,6 +744,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
   size_t row_count = 0;
   for (const auto& task : tasks) row_count += task.net->sinks.size();
   result.rows.reserve(row_count);
+  result.sdf.cells.reserve(order.size());
 
   std::vector<std::thread> threads;
   std::exception_ptr error;
@@ -786,7 +787,8 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
     throw Error(fmt::format("waveform point {} is no sink of a timed arc", waveform_label(*options.waveform)));
   }
 
-  for (auto& [key, wire] : interconnects) result.sdf.interconnects.push_back(wire);
+  result.sdf.interconnects.reserve(interconnects.size());
+  for (auto& [key, wire] : interconnects) result.sdf.interconnects.push_back(std::move(wire));
   result.report.nets_timed = static_cast<int>(timed.size());
   result.report.lumped_nets.assign(lumped.begin(), lumped.end());
   result.report.tabled_nets.assign(tabled.begin(), tabled.end());
