@@ -1,5 +1,7 @@
 #pragma once
+#include <cstdint>
 #include <string>
+#include <unordered_map>
 #include <vector>
 
 namespace hop {
@@ -21,19 +23,20 @@ struct SpefConnection {
   int line = 0;
 };
 
+// capacitors and resistors name their nodes by position in the net's nodes, which holds each name once
 struct SpefCapacitor {
   std::string id;
-  std::string node_1;
-  std::string node_2;     // empty for a grounded capacitor
+  uint32_t node_1 = 0;
+  uint32_t node_2 = 0;    // set for a coupling capacitor only
   double value = 0;       // farads
-  bool coupling = false;  // true when node_2 is set
+  bool coupling = false;
   int line = 0;
 };
 
 struct SpefResistor {
   std::string id;
-  std::string node_1;
-  std::string node_2;
+  uint32_t node_1 = 0;
+  uint32_t node_2 = 0;
   double value = 0;  // ohms
   int line = 0;
 };
@@ -42,10 +45,13 @@ struct SpefNet {
   std::string name;
   double total_cap = 0;  // farads
   std::vector<SpefConnection> connections;
+  std::vector<std::string> nodes;
   std::vector<SpefCapacitor> capacitors;
   std::vector<SpefResistor> resistors;
   int line = 0;
   bool has_coupling() const;
+  // the name at a position of nodes; a position past the end throws
+  const std::string& node(uint32_t position) const;
 };
 
 struct Parasitics {
@@ -66,6 +72,12 @@ struct Parasitics {
   double inductance_unit = 0;   // henries
   std::vector<SpefPort> ports;
   std::vector<SpefNet> nets;
+
+  // position of each name's first net. The readers build it, and parasitics put together or changed by
+  // hand call index_nets() again, because net() throws when the count of nets no longer matches.
+  std::unordered_map<std::string, size_t> net_index;
+  size_t indexed_nets = 0;
+  void index_nets();
   const SpefNet* net(const std::string& name) const;
 };
 

@@ -120,15 +120,17 @@ Parasitics sample_parasitics(bool with_coupling = false) {
   SpefNet w;
   w.name = "w";
   w.connections = {{"u1:Y", false, 'O', 0, "drv", 1}, {"u2:A", false, 'I', 0, "", 2}};
-  w.capacitors = {{"1", "u1:Y", "", 20e-15, false, 3}, {"2", "w:1", "", 100e-15, false, 4},
-                  {"3", "u2:A", "", 50e-15, false, 5}};
-  if (with_coupling) w.capacitors.push_back({"4", "w:1", "x:7", 30e-15, true, 6});
-  w.resistors = {{"1", "u1:Y", "w:1", 500, 7}, {"2", "w:1", "u2:A", 500, 8}};
+  w.nodes = {"u1:Y", "w:1", "u2:A", "x:7"};
+  w.capacitors = {{"1", 0, 0, 20e-15, false, 3}, {"2", 1, 0, 100e-15, false, 4}, {"3", 2, 0, 50e-15, false, 5}};
+  if (with_coupling) w.capacitors.push_back({"4", 1, 3, 30e-15, true, 6});
+  w.resistors = {{"1", 0, 1, 500, 7}, {"2", 1, 2, 500, 8}};
   SpefNet o;
   o.name = "o";
   o.connections = {{"u2:Y", false, 'O', 0, "rcv", 10}, {"o", true, 'O', 0, "", 11}};
-  o.capacitors = {{"1", "u2:Y", "", 4e-15, false, 12}, {"2", "o", "", 6e-15, false, 13}};
+  o.nodes = {"u2:Y", "o"};
+  o.capacitors = {{"1", 0, 0, 4e-15, false, 12}, {"2", 1, 0, 6e-15, false, 13}};
   p.nets = {w, o};
+  p.index_nets();
   return p;
 }
 
@@ -142,9 +144,17 @@ Constraints sample_constraints() {
   return c;
 }
 
-DelayResult run(bool slow_state_first) {
+DelayResult run(bool slow_state_first, size_t jobs = 1, const StageOptions& options = StageOptions()) {
   return calculate_delays({sample_library(slow_state_first)}, sample_netlist(), sample_constraints(),
-                          sample_parasitics(), StageOptions());
+                          sample_parasitics(), options, jobs);
+}
+
+std::string written(const DelayResult& r) {
+  std::ostringstream out;
+  write_sink_csv(r.rows, out);
+  write_sdf(r.sdf, out);
+  write_delay_report(r.report, StageOptions(), out);
+  return out.str();
 }
 
 TEST(KeepLarger, BothOrders) {
@@ -286,6 +296,22 @@ TEST(Design, CouplingIsGroundedAndReported) {
   EXPECT_GT(coupled.rows[0].ceff, plain.rows[0].ceff);
 }
 
+TEST(Design, CouplingCapacitorOffTheNetIsAnError) {
+  SpefNet w = sample_parasitics(true).nets[0];
+  EXPECT_NO_THROW(build_rc_net(w, "u1:Y", {{"u2/A", "u2:A", 5e-15}}, 0, nullptr));
+  w.nodes.push_back("y:8");
+  w.capacitors.back().node_1 = 4;
+  std::string message;
+  try {
+    build_rc_net(w, "u1:Y", {{"u2/A", "u2:A", 5e-15}}, 0, nullptr);
+  } catch (const Error& e) {
+    message = e.what();
+  }
+  EXPECT_EQ(message, "net w: coupling capacitor 4 joins y:8 and x:7, neither on this net");
+  w.capacitors.back().node_1 = 5;
+  EXPECT_THROW(build_rc_net(w, "u1:Y", {{"u2/A", "u2:A", 5e-15}}, 0, nullptr), Error);
+}
+
 TEST(Design, PinCapacitanceIsAdded) {
   SpefNet w = sample_parasitics().nets[0];
   bool has_coupling = true;
@@ -349,6 +375,7 @@ TEST(Design, MissingTransitionIsAnError) {
 TEST(Design, MissingParasiticsIsAnError) {
   Parasitics p = sample_parasitics();
   p.nets.erase(p.nets.begin());
+  p.index_nets();
   try {
     calculate_delays({sample_library(true)}, sample_netlist(), sample_constraints(), p, StageOptions());
     FAIL() << "no error";
@@ -379,6 +406,49 @@ TEST(Design, WrongSignCurrentTableIsAnError) {
     FAIL() << "no error";
   } catch (const Error& e) {
     EXPECT_NE(std::string(e.what()).find("DC current table"), std::string::npos);
+  }
+}
+
+// u1's two states and two edges are four tasks, merged into one default entry, interconnect and slew
+TEST(Design, StatesMergeAlikeOnManyThreads) {
+  for (bool slow_first : {true, false}) {
+    std::string serial = written(run(slow_first));
+    EXPECT_EQ(written(run(slow_first, 4)), serial) << slow_first;
+    EXPECT_EQ(written(run(slow_first, 8)), serial) << slow_first;
+  }
+}
+
+TEST(Design, WaveformPointOnManyThreads) {
+  StageOptions options;
+  options.waveform = parse_waveform_point("u2:fall:o");
+  DelayResult serial = run(true, 1, options);
+  ASSERT_GT(serial.waveform.size(), 10u);
+  DelayResult parallel = run(true, 8, options);
+  ASSERT_EQ(parallel.waveform.size(), serial.waveform.size());
+  for (size_t k = 0; k < serial.waveform.size(); ++k) {
+    EXPECT_EQ(parallel.waveform[k].time, serial.waveform[k].time) << k;
+    EXPECT_EQ(parallel.waveform[k].volts, serial.waveform[k].volts) << k;
+  }
+}
+
+// both states of u1 reach u2/A on the falling edge
+TEST(Design, WaveformPointOfTwoArcsFailsOnAnyThreadCount) {
+  StageOptions options;
+  options.waveform = parse_waveform_point("u1:fall:u2/A");
+  std::string serial;
+  try {
+    run(true, 1, options);
+  } catch (const Error& e) {
+    serial = e.what();
+  }
+  EXPECT_NE(serial.find("u1:fall:u2/A is reached by more than one arc"), std::string::npos) << serial;
+  for (size_t jobs : {2, 8}) {
+    try {
+      run(true, jobs, options);
+      ADD_FAILURE() << "no error on " << jobs << " threads";
+    } catch (const Error& e) {
+      EXPECT_EQ(std::string(e.what()), serial) << jobs;
+    }
   }
 }
 
@@ -486,7 +556,7 @@ TEST(DesignReceivers, ReceiverWithoutStagesFailsOnlyOnASimulatedNet) {
   // whose driver has no stage models, is timed from the tables
   Parasitics lumped = sample_parasitics();
   lumped.nets[0].resistors.clear();
-  lumped.nets[0].capacitors = {{"1", "u1:Y", "", 120e-15, false, 3}, {"3", "u2:A", "", 50e-15, false, 5}};
+  lumped.nets[0].capacitors = {{"1", 0, 0, 120e-15, false, 3}, {"3", 2, 0, 50e-15, false, 5}};
   DelayResult r = calculate_delays({library_without_receiver_stages()}, sample_netlist(), sample_constraints(),
                                    lumped, StageOptions());
   EXPECT_EQ(r.report.receivers_in_transient, 0);
@@ -507,6 +577,7 @@ TEST(DesignReceivers, ReceiverWithoutStagesFailsOnlyOnASimulatedNet) {
 TEST(DesignReceivers, ReceiverOutputWithoutParasiticsIsAnError) {
   Parasitics missing = sample_parasitics();
   missing.nets.pop_back();
+  missing.index_nets();
   try {
     calculate_delays({library_with_receiver_miller()}, sample_netlist(), sample_constraints(), missing,
                      StageOptions());

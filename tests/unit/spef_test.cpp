@@ -5,6 +5,7 @@
 
 #include "spef/spef.h"
 #include "reader_checks.h"
+#include "source_root.h"
 #include "util/error.h"
 
 namespace hop {
@@ -58,20 +59,19 @@ TEST(Spef, NetWithNameMap) {
   EXPECT_DOUBLE_EQ(mid->connections[1].load, 3e-15);
 
   ASSERT_EQ(mid->capacitors.size(), 4u);
-  EXPECT_EQ(mid->capacitors[0].node_1, "mid:1");
-  EXPECT_TRUE(mid->capacitors[0].node_2.empty());
+  EXPECT_EQ(mid->node(mid->capacitors[0].node_1), "mid:1");
   EXPECT_FALSE(mid->capacitors[0].coupling);
   EXPECT_DOUBLE_EQ(mid->capacitors[0].value, 10e-15);
-  EXPECT_EQ(mid->capacitors[1].node_1, "u1:Y");
+  EXPECT_EQ(mid->node(mid->capacitors[1].node_1), "u1:Y");
   EXPECT_TRUE(mid->capacitors[2].coupling);
-  EXPECT_EQ(mid->capacitors[2].node_2, "out:1");
+  EXPECT_EQ(mid->node(mid->capacitors[2].node_2), "out:1");
   EXPECT_DOUBLE_EQ(mid->capacitors[2].value, 0.5e-15);
   EXPECT_TRUE(mid->has_coupling());
 
   // 2 at R_UNIT 1 KOHM is 2000 ohm
   ASSERT_EQ(mid->resistors.size(), 2u);
-  EXPECT_EQ(mid->resistors[0].node_1, "u1:Y");
-  EXPECT_EQ(mid->resistors[0].node_2, "mid:1");
+  EXPECT_EQ(mid->node(mid->resistors[0].node_1), "u1:Y");
+  EXPECT_EQ(mid->node(mid->resistors[0].node_2), "mid:1");
   EXPECT_DOUBLE_EQ(mid->resistors[0].value, 2000.0);
   EXPECT_DOUBLE_EQ(mid->resistors[1].value, 500.0);
   EXPECT_EQ(mid->resistors[1].line, 37);
@@ -81,8 +81,8 @@ TEST(Spef, NetWithNameMap) {
   EXPECT_TRUE(out->connections[0].is_port);
   EXPECT_EQ(out->connections[0].name, "out");
   EXPECT_EQ(out->connections[1].name, "u2:X");
-  EXPECT_EQ(out->capacitors[0].node_1, "out");
-  EXPECT_EQ(out->capacitors[1].node_2, "mid:1");
+  EXPECT_EQ(out->node(out->capacitors[0].node_1), "out");
+  EXPECT_EQ(out->node(out->capacitors[1].node_2), "mid:1");
 }
 
 TEST(Spef, OtherUnitsAndDelimiter) {
@@ -95,7 +95,7 @@ TEST(Spef, OtherUnitsAndDelimiter) {
   const SpefNet& n = p.nets.at(0);
   EXPECT_DOUBLE_EQ(n.total_cap, 2e-15);
   EXPECT_EQ(n.connections[0].name, "u:A");
-  EXPECT_EQ(n.capacitors[0].node_1, "n:1");
+  EXPECT_EQ(n.node(n.capacitors[0].node_1), "n:1");
   EXPECT_DOUBLE_EQ(n.capacitors[1].value, 1e-15);
   EXPECT_DOUBLE_EQ(n.resistors[0].value, 2.5);
 }
@@ -108,7 +108,7 @@ TEST(Spef, EscapedNames) {
   EXPECT_EQ(n.name, "a[0]");
   EXPECT_EQ(n.connections[0].name, "a[0]");
   EXPECT_EQ(n.connections[1].name, "u[1]:A");
-  EXPECT_EQ(n.capacitors[0].node_1, "a[0]:2");
+  EXPECT_EQ(n.node(n.capacitors[0].node_1), "a[0]:2");
 }
 
 TEST(Spef, MissingFile) {
@@ -141,6 +141,65 @@ TEST(Spef, Errors) {
   bad_unit.replace(bad_unit.find("OHM"), 3, "MILLIOHM");
   expect_error([&] { parse_spef(bad_unit, "u.spef"); }, "u.spef", 8, "unknown unit");
   expect_error([&] { parse_spef("*DESIGN \"top\"\n", "h.spef"); }, "h.spef", 1, "*SPEF");
+}
+
+// mid names four nodes, one of them only by its coupling capacitor
+TEST(Spef, NodeNamesAreHeldOnce) {
+  Parasitics p = read_spef(case_file("design.spef"));
+  const SpefNet* mid = p.net("mid");
+  ASSERT_NE(mid, nullptr);
+  EXPECT_EQ(mid->nodes, (std::vector<std::string>{"mid:1", "u1:Y", "out:1", "u2:A"}));
+  EXPECT_EQ(mid->resistors[0].node_2, mid->capacitors[0].node_1);
+  EXPECT_THROW(mid->node(4), Error);
+}
+
+TEST(Spef, IndexFindsEveryNet) {
+  Parasitics p = read_spef(kSourceRoot + "/tests/cases/light/design.spef");
+  ASSERT_GT(p.nets.size(), 100u);
+  for (const auto& net : p.nets) EXPECT_EQ(p.net(net.name), &net) << net.name;
+  EXPECT_EQ(p.net("no_such_net"), nullptr);
+  EXPECT_EQ(p.net(""), nullptr);
+  EXPECT_EQ(p.net(p.nets.front().name + " "), nullptr);
+}
+
+// a second *D_NET of a name is read, and look-ups find the first
+TEST(Spef, RepeatedNetNameFindsTheFirst) {
+  Parasitics p = parse_spef(head + "*D_NET n 1\n*CAP\n1 n:1 1\n*END\n*D_NET n 2\n*CAP\n1 n:1 2\n*END\n", "dup.spef");
+  ASSERT_EQ(p.nets.size(), 2u);
+  EXPECT_EQ(p.net("n"), &p.nets[0]);
+  EXPECT_DOUBLE_EQ(p.net("n")->total_cap, 1e-12);
+}
+
+TEST(Spef, StaleIndexFails) {
+  Parasitics p = read_spef(case_file("design.spef"));
+  ASSERT_NE(p.net("out"), nullptr);
+  p.nets.erase(p.nets.begin());
+  EXPECT_THROW(p.net("out"), Error);
+  p.index_nets();
+  EXPECT_EQ(p.net("out"), &p.nets[0]);
+  EXPECT_EQ(p.net("mid"), nullptr);
+
+  p.nets[0].name = "other";
+  EXPECT_THROW(p.net("out"), Error);
+  p.index_nets();
+  EXPECT_EQ(p.net("other"), &p.nets[0]);
+
+  Parasitics by_hand;
+  by_hand.nets.resize(1);
+  by_hand.nets[0].name = "w";
+  EXPECT_THROW(by_hand.net("w"), Error);
+  by_hand.index_nets();
+  EXPECT_EQ(by_hand.net("w"), &by_hand.nets[0]);
+}
+
+// an open comment or an unreadable line further on is reported ahead of an earlier bad value
+TEST(Spef, ReadingErrorsComeFirst) {
+  const std::string bad_value = head + "*D_NET n 1\n*CAP\n1 n:1 x\n*END\n";
+  expect_error([&] { parse_spef(bad_value, "v.spef"); }, "v.spef", 11, "not a number");
+  expect_error([&] { parse_spef(bad_value + "/* open\n*D_NET m 1\n", "c.spef"); }, "c.spef", 13,
+               "unterminated comment");
+  expect_error([&] { parse_spef(bad_value + "*D_NET \"m 1\n/* open\n", "q.spef"); }, "q.spef", 13,
+               "unterminated string");
 }
 
 }  // namespace
