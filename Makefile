@@ -69,12 +69,12 @@ delay: build
 	@start=$$(date +%s); \
 	for case in $(CASES); do \
 	  inputs="--verilog tests/cases/$$case/design.v --sdc tests/cases/$$case/design.sdc --spef tests/cases/$$case/design.spef"; \
-	  $(HOP) delay --lib $(LIB) $$inputs --sdf build/delay/$$case.sdf --csv build/delay/$$case.csv || exit 1; \
-	  $(HOP) delay --driver linear --lib $(LIB) $$inputs --sdf build/delay/$$case.linear_own.sdf \
+	  $(HOP) delay --jobs $(JOBS) --lib $(LIB) $$inputs --sdf build/delay/$$case.sdf --csv build/delay/$$case.csv || exit 1; \
+	  $(HOP) delay --jobs $(JOBS) --driver linear --lib $(LIB) $$inputs --sdf build/delay/$$case.linear_own.sdf \
 	    --csv build/delay/$$case.linear_own.csv >build/delay/$$case.linear_own.log || exit 1; \
 	done; \
 	for case in $(filter $(KIT_CASES),$(CASES)); do \
-	  $(HOP) delay --driver linear --lib $(KIT_LIB) --verilog tests/cases/$$case/design.v \
+	  $(HOP) delay --jobs $(JOBS) --driver linear --lib $(KIT_LIB) --verilog tests/cases/$$case/design.v \
 	    --sdc tests/cases/$$case/design.sdc --spef tests/cases/$$case/design.spef --sdf build/delay/$$case.linear_kit.sdf \
 	    --csv build/delay/$$case.linear_kit.csv >build/delay/$$case.linear_kit.log || exit 1; \
 	done; \
@@ -114,7 +114,7 @@ plots: build
 	@start=$$(date +%s); \
 	inputs="--verilog tests/cases/line2k/design.v --sdc tests/cases/line2k/design.sdc --spef tests/cases/line2k/design.spef"; \
 	for driver in two-region linear; do \
-	  $(HOP) delay --driver $$driver --lib $(LIB) $$inputs --sdf $(PLOTS)/$$driver.sdf --csv $(PLOTS)/$$driver.csv \
+	  $(HOP) delay --jobs $(JOBS) --driver $$driver --lib $(LIB) $$inputs --sdf $(PLOTS)/$$driver.sdf --csv $(PLOTS)/$$driver.csv \
 	    --waveform $(PLOT_POINT) --waveform-out $(PLOTS)/$$driver.wave.csv >$(PLOTS)/$$driver.log || exit 1; \
 	done; \
 	$(HOP) reference --case tests/cases/line2k.toml --lib $(LIB) --corner $(CORNER) --jobs $(JOBS) \
@@ -145,10 +145,10 @@ sweep: build
 	python3 benches/sweep_case.py tests/cases/sweep.list --out $(SWEEP)/sweep.toml && \
 	$(HOP) cases $(SWEEP)/sweep.toml --lib $(LIB) && \
 	inputs="--verilog $(SWEEP)/sweep/design.v --sdc $(SWEEP)/sweep/design.sdc --spef $(SWEEP)/sweep/design.spef" && \
-	$(HOP) delay --lib $(LIB) $$inputs --sdf $(SWEEP)/delay.sdf --csv $(SWEEP)/delay.csv >$(SWEEP)/delay.log && \
-	$(HOP) delay --driver linear --lib $(LIB) $$inputs --sdf $(SWEEP)/linear_own.sdf --csv $(SWEEP)/linear_own.csv \
+	$(HOP) delay --jobs $(JOBS) --lib $(LIB) $$inputs --sdf $(SWEEP)/delay.sdf --csv $(SWEEP)/delay.csv >$(SWEEP)/delay.log && \
+	$(HOP) delay --jobs $(JOBS) --driver linear --lib $(LIB) $$inputs --sdf $(SWEEP)/linear_own.sdf --csv $(SWEEP)/linear_own.csv \
 	  >$(SWEEP)/linear_own.log && \
-	$(HOP) delay --driver linear --lib $(KIT_LIB) $$inputs --sdf $(SWEEP)/linear_kit.sdf --csv $(SWEEP)/linear_kit.csv \
+	$(HOP) delay --jobs $(JOBS) --driver linear --lib $(KIT_LIB) $$inputs --sdf $(SWEEP)/linear_kit.sdf --csv $(SWEEP)/linear_kit.csv \
 	  >$(SWEEP)/linear_kit.log && \
 	$(call TOOK,sweep delay) && \
 	rm -rf $(SWEEP)/sta && \

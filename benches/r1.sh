@@ -22,7 +22,7 @@ ceff_inputs=()
 compare_inputs=()
 for line in $lines; do
   design=tests/cases/$line
-  "$hopdelay" delay --lib "$library" --verilog $design/design.v --sdc $design/design.sdc \
+  "$hopdelay" delay --jobs 1 --lib "$library" --verilog $design/design.v --sdc $design/design.sdc \
     --spef $design/design.spef --sdf "$out/$line.sdf" --csv "$out/$line.delay.csv" >"$out/$line.delay.log"
 
   "$hopdelay" reference --case tests/cases/$line.toml --lib "$library" --cells "$cell" --corner "$SIGNOFF_CORNER" \

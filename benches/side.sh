@@ -28,7 +28,7 @@ compare_inputs=()
 for line in $lines; do
   design=tests/cases/$line
   inputs=(--verilog $design/design.v --sdc $design/design.sdc --spef $design/design.spef)
-  "$hopdelay" delay --lib "$library" "${inputs[@]}" --sdf "$out/$line.sdf" --csv "$out/$line.delay.csv" \
+  "$hopdelay" delay --jobs 1 --lib "$library" "${inputs[@]}" --sdf "$out/$line.sdf" --csv "$out/$line.delay.csv" \
     >"$out/$line.delay.log"
   "$hopdelay" reference --case tests/cases/$line.toml --lib "$library" --cells "$cell" --corner "$SIGNOFF_CORNER" \
     --header "$SIGNOFF_HEADER" --netlist "$SIGNOFF_NETLIST" --out "$out/$line.reference.csv" \
@@ -36,11 +36,11 @@ for line in $lines; do
   compare_inputs+=(--hopdelay "$out/$line.delay.csv" --reference "$out/$line.reference.csv" --label $line)
 
   # the paper's linear driver with the own tables and, where they reach, the kit's
-  "$hopdelay" delay --driver linear --lib "$library" "${inputs[@]}" --sdf "$out/$line.linear_own.sdf" \
+  "$hopdelay" delay --jobs 1 --driver linear --lib "$library" "${inputs[@]}" --sdf "$out/$line.linear_own.sdf" \
     --csv "$out/$line.linear_own.csv" >"$out/$line.linear_own.log"
   compare_inputs+=(--column "$line:linear_own=$out/$line.linear_own.csv")
   if [[ " $kit_lines " == *" $line "* ]]; then
-    "$hopdelay" delay --driver linear --lib "$kit_library" "${inputs[@]}" --sdf "$out/$line.linear_kit.sdf" \
+    "$hopdelay" delay --jobs 1 --driver linear --lib "$kit_library" "${inputs[@]}" --sdf "$out/$line.linear_kit.sdf" \
       --csv "$out/$line.linear_kit.csv" >"$out/$line.linear_kit.log"
     compare_inputs+=(--column "$line:linear_kit=$out/$line.linear_kit.csv")
   fi

@@ -258,7 +258,7 @@ def main(argv):
     checked([args.hopdelay, "reference", "--case", case, "--lib", args.lib, "--corner", args.corner,
              "--out", reference, "--jobs", str(args.jobs), "--work", os.path.join(work, "run"),
              "--cache", os.path.join(work, "cache")], os.path.join(work, "reference.log"))
-    checked([args.hopdelay, "delay", "--lib", args.lib, "--verilog", f"{design}/design.v",
+    checked([args.hopdelay, "delay", "--jobs", "1", "--lib", args.lib, "--verilog", f"{design}/design.v",
              "--sdc", f"{design}/design.sdc", "--spef", f"{design}/design.spef",
              "--sdf", os.path.join(work, "delay.sdf"), "--csv", delay], os.path.join(work, "delay.log"))
     text = checked([args.hopdelay, "compare", "--hopdelay", delay, "--reference", reference, "--label", "unseen"],

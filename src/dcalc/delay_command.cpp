@@ -105,7 +105,7 @@ void add_delay_command(CLI::App& app) {
                   "start of the stage chain: input, or matched, t50 or t_o after the estimate's ramp")
       ->capture_default_str();
   sub->add_option("--max-steps", args->max_steps, "time step limit per transient")->capture_default_str();
-  sub->add_option("--jobs", args->jobs, "threads timing the arcs, all cores by default")->capture_default_str();
+  sub->add_option("--jobs", args->jobs, "threads timing the arcs, all cores by default and at most four a core")->capture_default_str();
   sub->add_option("--waveform", args->waveform, "INSTANCE:EDGE:SINK whose sink voltage is written, EDGE rise or fall");
   sub->add_option("--waveform-out", args->waveform_out, "CSV of that waveform (time_ps,volts)");
   sub->callback([args] { run_delay(*args); });

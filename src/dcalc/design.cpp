@@ -578,7 +578,9 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
 
   // an idle worker sleeps on its own signal, and new work wakes the worker that went idle last, because
   // its core still holds the tables in cache
-  size_t thread_count = std::min(jobs, std::max<size_t>(tasks.size(), 1));
+  // more threads than four a core only cost their stacks and switches, so a larger request is cut there
+  size_t cores = std::max<size_t>(std::thread::hardware_concurrency(), 1);
+  size_t thread_count = std::min({jobs, std::max<size_t>(tasks.size(), 1), 4 * cores});
   std::vector<std::condition_variable> signals(thread_count);
   std::vector<char> woken(thread_count, 0);
   std::vector<size_t> idle;
@@ -749,7 +751,19 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
   std::vector<std::thread> threads;
   std::exception_ptr error;
   try {
-    for (size_t w = 0; w < thread_count; ++w) threads.emplace_back(worker, w);
+    // a worker that throws outside its task (an allocation failing, say) stops the pool rather than the program
+    auto guarded = [&](size_t w) {
+      try {
+        worker(w);
+      } catch (...) {
+        std::lock_guard<std::mutex> lock(mutex);
+        if (!fault) fault = std::current_exception();
+        stop = true;
+        wake(idle.size());
+        finished_one.notify_one();
+      }
+    };
+    for (size_t w = 0; w < thread_count; ++w) threads.emplace_back(guarded, w);
     std::unique_lock<std::mutex> lock(mutex);
     size_t next = 0;
     while (next < tasks.size() && !error) {

@@ -73,6 +73,35 @@ done
 cmp -s "$work/slow.1/stderr.txt" "$work/slow.8/stderr.txt" || fail "slow inputs: 8 threads report another error"
 echo "ok   first error of the serial order"
 
+# a slow failure ahead of a quick one: w_inv4_0p1 runs out of 1,000 steps long after d_buf8_1's input slew
+# is refused, and the serial order still names w_inv4_0p1
+sed -e 's/^set_input_transition 1 \[get_ports in_buf8_1\]$/set_input_transition 30 [get_ports in_buf8_1]/' \
+  "$root/tests/cases/line2k/design.sdc" >"$work/late.sdc"
+for jobs in 1 8; do
+  out=$work/late.$jobs
+  mkdir -p "$out"
+  if "$hopdelay" delay --lib "$library" --verilog "$root/tests/cases/line2k/design.v" --sdc "$work/late.sdc" \
+    --spef "$root/tests/cases/line2k/design.spef" --sdf "$out/out.sdf" --csv "$out/out.csv" --max-steps 1000 \
+    --jobs "$jobs" >"$out/stdout.txt" 2>"$out/stderr.txt"; then
+    fail "the slow failure on $jobs threads passed"
+  fi
+  grep -q 'net w_inv4_0p1: .*ran out of 1000 time steps' "$out/stderr.txt" ||
+    fail "the slow failure on $jobs threads: $(cat "$out/stderr.txt")"
+  [ ! -e "$out/out.sdf" ] || fail "the slow failure on $jobs threads wrote the SDF"
+done
+echo "ok   a slow first failure ahead of a quick later one"
+
+# a request far past the cores is cut to four threads a core and changes nothing
+out=$work/chain200.many
+if ! run "$work/chain200" "$out" 100000; then
+  fail "chain200 on --jobs 100000: $(cat "$out/stderr.txt")"
+else
+  for file in out.sdf out.csv report.txt stdout.txt; do
+    cmp -s "$work/chain200.1/$file" "$out/$file" || fail "chain200: $file on --jobs 100000 differs from 1 thread"
+  done
+fi
+echo "ok   --jobs 100000"
+
 for jobs in 0 -1; do
   out=$work/none.$jobs
   if run "$root/tests/cases/short" "$out" "$jobs"; then

@@ -16,7 +16,7 @@ fi
 
 # hopdelay's output on short with the committed library
 case_dir=$root/tests/cases/short
-if ! "$hopdelay" delay --lib "$root/liberty/hopdelay_typ.lib" --verilog "$case_dir/design.v" --sdc "$case_dir/design.sdc" \
+if ! "$hopdelay" delay --jobs 1 --lib "$root/liberty/hopdelay_typ.lib" --verilog "$case_dir/design.v" --sdc "$case_dir/design.sdc" \
     --spef "$case_dir/design.spef" --sdf "$work/short.sdf" --csv "$work/short.csv" >"$work/delay.log" 2>&1; then
   echo "FAIL hopdelay delay on short"
   cat "$work/delay.log"

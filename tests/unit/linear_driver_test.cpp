@@ -254,7 +254,8 @@ class DelayCommand : public ::testing::Test {
     const std::string cases = kSourceRoot + "/tests/cases/" + name + "/";
     CLI::App app;
     add_delay_command(app);
-    std::vector<std::string> args = {"hopdelay", "delay", "--lib", kSourceRoot + "/liberty/hopdelay_typ.lib",
+    std::vector<std::string> args = {"hopdelay", "delay", "--jobs", "1", "--lib",
+                                     kSourceRoot + "/liberty/hopdelay_typ.lib",
                                      "--verilog", cases + "design.v", "--sdc", cases + "design.sdc", "--spef",
                                      cases + "design.spef", "--sdf", (folder_ / "out.sdf").string(), "--csv",
                                      csv()};
