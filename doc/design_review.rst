@@ -603,3 +603,112 @@ The table itself held. The pin current integrated from (0 V, 1.2 V) to (1.2 V, 0
 one of them 10 ns long, gave 15.190 fC to 15.194 fC against 15.1906 fC from the table, so the charge has
 no path dependence at this resolution. Its slopes are positive and smooth over the whole index, and the
 gate leakage (72 pA to 86 pA) adds about 1e-4 fC.
+
+Eleventh round
+--------------
+
+The speed work of ``make bench`` (doc/performance.rst) changed the transient's look-ups and node solves, the matched hand-over's search, the SPEF reader and the order in which arcs are timed. One reviewer, given the requirements and the plan, read the code of the three branches that built it and ran scratch copies of them (one built with ThreadSanitizer) against the CSVs of commit eab2d34 on the four cases with every hand-over, on the 1,000-stage chain and on the 36-net sweep case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - A Newton loop that tests its bounds before convergence reads a step that lands on the root, and so
+       on a bound, as leaving the bracket. On light, 374,734 of 1.69 M solves then searched a full
+       bracket, and the iterations rose to 10.9 M against 5.16 M with the earlier finite differences.
+     - low
+     - The built solve tests convergence first. It takes 1.53 iterations a solve on the chain and no
+       bracket search.
+     - NodeSolve.HealthyStepTakesTwoLookUps and NodeSolve.NewtonThatLeavesItsBoundsFallsBackToTheBracket.
+   * - K2
+     - A slope 2 or 3 times too steep keeps every figure of the four cases within 0.001 ps and only
+       doubles the iterations, and a slope half as steep fails line2k, line100 and light by
+       non-convergence, so the figures cannot show a slope fault.
+     - medium
+     - The slopes are checked by hand against the bilinear patch.
+     - VoltageSurface.OffGridInBothAxes, LastPatchOnBothAxes and
+       GridLineTakesThePatchAboveAndTheLastValueThePatchBelow, on a table whose four corners differ.
+   * - K3
+     - A DC current table that rises with the output voltage steeper than the step's diagonal would
+       give a node several roots, and Newton from the guess and a bracket could settle on different ones.
+       No patch of the own library rises (3 tables of 53 by 36 patches).
+     - low (latent)
+     - Not changed here.
+     - None.
+   * - K4
+     - The lumped crossing is U-shaped in the hand-over time, because a start long before the input lets
+       the pin relax to its rail. On line100 d_inv4_1 falling it changes sign five times, and plain
+       Illinois between the bracket's ends gave t_h = -23,639 ps against the bisection's 1,440.6 ps,
+       which moved line100's matched figures by 221.2 ps. line2k alone did not move.
+     - high
+     - The search comes in from t50 and uses the early end only once a trial has crossed by t50.
+       It agreed with the bisection within 1.7e-5 ps on the four cases and 5.0e-5 ps on the 324
+       unclamped searches of the sweep. Every case and hand-over is compared with eab2d34.
+     - MatchedHandover.StartsLongBeforeTheInputDoNotDrawTheSearch and
+       SecantFindsTheBisectionsStartInAFewTransients.
+   * - K5
+     - A clamped matched search can have an answer. The clamp is taken when the earliest start crosses
+       after t50, but because of the U shape every clamped search on line2k, line100 and short, and 31
+       of 63 on light, has later starts that cross before t50. line2k d_buf8_0p1 falling is clamped to
+       -710.8 ps while a start at 122.0 ps matches. Taking those starts would move matched sink delays by
+       up to 30.0 ps on line2k and 203.2 ps on line100.
+     - medium (``--handover matched`` only, from before this change)
+     - Not changed here, so that the matched figures stay those of eab2d34. The default hand-over at the
+       input's start has no search.
+     - None.
+   * - K6
+     - Below about 1e-3 ps the lumped crossing steps with the time grid. On light d_r2k_inv4_0p03 rising
+       the search and the bisection stop on different sign changes, 1.06e-3 ps apart, ten times the
+       search's 1e-16 s. The figures move by at most 0.001 ps.
+     - low
+     - Stated in doc/method.rst. The search's own tolerance stays 1e-16 s.
+     - The matched runs of the four cases against eab2d34.
+   * - K7
+     - An error test whose two failures both come at once cannot tell the first failure in the serial
+       order from the first in time. line2k with ``--max-steps 1000`` and in_buf8_1 at 30 ns fails
+       w_inv4_0p1 after about 1,000 steps and d_buf8_1 at once.
+     - medium
+     - The pool reports the first failure in the serial order.
+     - tests/dcalc/jobs_test.sh (a slow first failure ahead of a quick later one) and
+       Jobs.FirstErrorInTheSerialOrderIsReported.
+   * - K8
+     - Every finished task woke every idle worker. On the 1,000-stage chain 64 threads took 6.14 s
+       against 5.75 s on one thread.
+     - medium
+     - A new task wakes one idle worker, the one that went idle last.
+     - The bench's row of all cores against one thread.
+   * - K9
+     - ``--jobs`` started one thread per task up to the request, so ``--jobs 100000`` on the 10,000-stage
+       chain would start 20,000 threads, and an allocation failing in a worker outside its task would
+       end the program (read in the code).
+     - low
+     - Requests are cut at four threads a core, and a worker's own failure stops the pool and is
+       reported.
+     - tests/dcalc/jobs_test.sh (``--jobs 100000`` gives the output of one thread). The failing
+       allocation has no test.
+   * - K10
+     - The default of all cores reached every make target and test that runs ``hopdelay delay``.
+     - low
+     - The Makefile passes ``JOBS`` and the tests and benches that do not test threads pass ``--jobs 1``.
+     - None.
+   * - K11
+     - The bench's first plan timed each tool once with its start included. OpenSTA's start is 0.08 s
+       and 34 MB, a quarter of its run at 1,000 stages, one read_spef took 1.33 s and then 1.08 s, and
+       OpenSTA ran on one thread against HopDelay on all.
+     - medium
+     - The bench takes the median of three runs, prints the cost of a stage beyond a one-stage chain,
+       and runs OpenSTA with ``-threads`` beside.
+     - tests/bench/bench_test.sh.
+   * - K12
+     - The goal of OpenSTA's time a stage cannot be met by this plan. At 1/256 of the supply a step the
+       chain takes about 333 steps an edge, and parity needs about 0.4 us a step against 1.3 us.
+       Threads give at most a factor of 2 on a chain.
+     - medium
+     - The miss stands in signoff/pending with its ratios.
+     - ``make bench``.
