@@ -64,9 +64,9 @@ After these changes, the transient's own loop is about 34% of a single-threaded 
 Threads
 -------
 
-``hopdelay delay --jobs N`` orders the instances once from the input ports, as one thread would, and lists a task for every instance, arc, related pin and output edge in that order. N worker threads take the lowest-numbered ready task. An instance's tasks become ready once every instance driving its inputs is done, and its sink slews are passed on in task order before its fan-out is released. The main thread merges finished tasks in the serial order, so the rows, SDF, summary, waveform point and the error reported are those of one thread. When tasks fail, the error of the first in the serial order is reported and no file is written. A request for more than four threads a core is cut there.
+``hopdelay delay --jobs N`` orders the instances once from the input ports, as one thread would, and lists a task for every instance, arc, related pin and output edge in that order. N worker threads take the lowest-numbered ready task. An instance's tasks become ready once every instance driving its inputs is done, and its sink slews are passed on in task order before its fan-out is released. The main thread merges finished tasks in the serial order, so the rows, SDF, summary, waveform point and the error reported are those of one thread. When tasks fail, the error of the first in the serial order is reported and no file is written. A request for more than four threads a core is cut there. The Makefile passes ``JOBS``, and the tests and benches that do not test threads pass ``--jobs 1``.
 
-A wider design gains more. The case of the line2k sweep (``make sweep``, 36 nets, 288 stages and 1,152 sinks) took 1.85 s on one thread, 1.15 s on two and 0.44 s on eight, the median of three runs each of ``hopdelay delay`` at commit 0d1c8fd, with identical SDF and CSV. The Makefile passes ``JOBS``, and the tests and benches that do not test threads pass ``--jobs 1``.
+A wider design gains more. The case of the line2k sweep (``make sweep``, 36 nets, 288 stages and 1,152 sinks) took 1.85 s on one thread, 1.15 s on two and 0.44 s on eight, the median of three runs each of ``hopdelay delay`` at commit 0d1c8fd, with identical SDF and CSV.
 
 The goal
 --------
