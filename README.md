@@ -33,7 +33,7 @@ Other targets are `make lib` (the typical library into build/lib/typ), `make gri
 |---|---|---|
 | `hopdelay characterize` | kit netlists, decks/, decks/grids | build/lib/CORNER/hopdelay_CORNER.lib |
 | `hopdelay cases` | tests/cases/NAME.toml, and with `--lib` a library whose index must hold every stage | tests/cases/NAME/design.v, design.spef, design.sdc |
-| `hopdelay delay` | Liberty, Verilog, SDC, SPEF | SDF (TIMESCALE 1ps), per-sink CSV, and with `--waveform INSTANCE:EDGE:SINK --waveform-out FILE` that sink's waveform as time_ps,volts |
+| `hopdelay delay` | Liberty, Verilog, SDC, SPEF | SDF (TIMESCALE 1ps) and per-sink CSV, byte-identical for any `--jobs` (threads, all cores by default), and with `--waveform INSTANCE:EDGE:SINK --waveform-out FILE` that sink's waveform as time_ps,volts |
 | `hopdelay reference` | a case, kit netlists, HopDelay's library for the settling windows | build/reference/NAME.csv from ngspice, and with `--waveform INSTANCE:EDGE:SINK --waveform-out FILE` that sink's waveform as time_ps,volts |
 | `hopdelay compare` | HopDelay's and ngspice's CSV files of each case, and other calculators' files given as `--column CASE:NAME=FILE` | side-by-side tables, error histograms, each column's median and worst error, bench figures, and with `--plot DIR` the histograms and the `--waveform LABEL=FILE` sink waveforms as PNG files |
 
