@@ -631,7 +631,7 @@ The speed work of ``make bench`` (doc/performance.rst) changed the transient's l
        doubles the iterations, and a slope half as steep fails line2k, line100 and light by
        non-convergence, so the figures cannot show a slope fault.
      - medium
-     - The slopes are checked by hand against the bilinear patch.
+     - The tests compare the slopes with values worked from the four corners of the bilinear patch.
      - VoltageSurface.OffGridInBothAxes, LastPatchOnBothAxes and
        GridLineTakesThePatchAboveAndTheLastValueThePatchBelow, on a table whose four corners differ.
    * - K3

@@ -4,18 +4,9 @@
 
 source [file join [file dirname [info script]] sinks.tcl]
 
-foreach name {HOP_BENCH_DIR HOP_CALCULATOR HOP_LIBERTY} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    fail "$name is not set"
-  }
-}
-set dir $::env(HOP_BENCH_DIR)
-set calculator $::env(HOP_CALCULATOR)
-set liberty $::env(HOP_LIBERTY)
+lassign [need_env {HOP_BENCH_DIR HOP_CALCULATOR HOP_LIBERTY}] dir calculator liberty
 need_files [list $liberty $dir/design.v $dir/design.spef $dir/design.sdc]
-if {[lsearch -exact [sta::delay_calc_names] $calculator] < 0} {
-  fail "OpenSTA has no delay calculator $calculator ([sta::delay_calc_names])"
-}
+need_calculator $calculator
 
 run_checked $liberty [list read_liberty $liberty]
 run_checked $dir/design.v [list read_verilog $dir/design.v]

@@ -5,14 +5,7 @@
 
 source [file join [file dirname [info script]] sinks.tcl]
 
-foreach name {HOP_CASE HOP_LIBRARY HOP_CALCULATOR} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    fail "$name is not set"
-  }
-}
-set case $::env(HOP_CASE)
-set library $::env(HOP_LIBRARY)
-set calculator $::env(HOP_CALCULATOR)
+lassign [need_env {HOP_CASE HOP_LIBRARY HOP_CALCULATOR}] case library calculator
 
 switch -- $library {
   kit {
@@ -31,9 +24,7 @@ switch -- $library {
     fail "HOP_LIBRARY is $library, not kit or own"
   }
 }
-if {[lsearch -exact [sta::delay_calc_names] $calculator] < 0} {
-  fail "OpenSTA has no delay calculator $calculator ([sta::delay_calc_names])"
-}
+need_calculator $calculator
 
 # a failed run leaves no file behind
 set folder build/sta

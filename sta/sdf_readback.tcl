@@ -6,10 +6,7 @@ source [file join [file dirname [info script]] sinks.tcl]
 
 set limit_ps 0.01
 
-if {![info exists ::env(HOP_CASE)] || $::env(HOP_CASE) eq ""} {
-  fail "HOP_CASE is not set"
-}
-set case $::env(HOP_CASE)
+set case [need_env HOP_CASE]
 set liberty build/lib/typ/hopdelay_typ.lib
 set verilog tests/cases/$case/design.v
 set files build/delay/$case

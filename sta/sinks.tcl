@@ -102,6 +102,24 @@ proc resistorless_nets {spef} {
   return $nets
 }
 
+# the values of environment variables that must be set and not empty
+proc need_env {names} {
+  set values {}
+  foreach name $names {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+      fail "$name is not set"
+    }
+    lappend values $::env($name)
+  }
+  return $values
+}
+
+proc need_calculator {calculator} {
+  if {[lsearch -exact [sta::delay_calc_names] $calculator] < 0} {
+    fail "OpenSTA has no delay calculator $calculator ([sta::delay_calc_names])"
+  }
+}
+
 proc need_files {files} {
   foreach file $files {
     if {![file readable $file]} {

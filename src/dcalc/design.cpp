@@ -620,7 +620,7 @@ DelayResult calculate_delays(const std::vector<Library>& libraries, const Netlis
     if (waiting[order[k]] == 0) release(k);
   }
 
-  // a task past a failed one is never merged, so it is skipped
+  // a task after a failed one would not be merged and is skipped
   auto worker = [&](size_t w) {
     std::unique_lock<std::mutex> lock(mutex);
     while (true) {
