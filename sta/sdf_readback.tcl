@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] sinks.tcl]
 
 set limit_ps 0.01
 
-set case [need_env HOP_CASE]
+lassign [need_env HOP_CASE] case
 set liberty build/lib/typ/hopdelay_typ.lib
 set verilog tests/cases/$case/design.v
 set files build/delay/$case
