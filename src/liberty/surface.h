@@ -53,7 +53,7 @@ inline size_t VoltageSurface::patch_of(const double* index, size_t size, double 
 
 // On a grid line the slopes are those of the patch above it, and on the index's last value those of the
 // patch below. A central difference across the line would give their mean instead.
-inline Patch VoltageSurface::at(double v_in, double v_out) {
+[[gnu::always_inline]] inline Patch VoltageSurface::at(double v_in, double v_out) {
   if (!std::isfinite(v_in) || !std::isfinite(v_out)) fail_non_finite();
 
   // clamp the current table, which then has no slope along that axis
