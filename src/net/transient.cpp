@@ -105,10 +105,16 @@ class Chain {
     if (driver.stages == nullptr) return;
     const auto& stages = *driver.stages;
     size_t n = stages.size();
-    rising_.resize(n);
-    for (size_t k = 0; k < n; ++k) rising_[k] = driver.output.rising == ((n - 1 - k) % 2 == 0);
+    miller_.resize(n);
+    ground_.resize(n);
     inner_.resize(n > 0 ? n - 1 : 0);
-    for (size_t k = 0; k + 1 < n; ++k) inner_[k] = rising_[k] ? 0.0 : supply;
+    for (size_t k = 0; k < n; ++k) {
+      bool rising = driver.output.rising == ((n - 1 - k) % 2 == 0);
+      miller_[k] = stages[k].miller(rising);
+      ground_[k] = stages[k].node_cap(rising);
+      if (k + 1 < n) inner_[k] = rising ? 0.0 : supply;
+    }
+    if (n > 0) pin_capacitance_ = ground_[n - 1] + miller_[n - 1];
     next_ = inner_;
     present_.resize(n);
     if (!std::isfinite(driver.handover)) return;
@@ -116,14 +122,11 @@ class Chain {
     for (const auto& stage : stages) surfaces_.emplace_back(stage.current);
   }
 
-  bool empty() const { return driver_.stages == nullptr || driver_.stages->empty(); }
-  const StageModel& stage(size_t k) const { return (*driver_.stages)[k]; }
-  double miller(size_t k) const { return stage(k).miller(rising_[k]); }
-  double ground(size_t k) const { return stage(k).node_cap(rising_[k]); }
+  bool empty() const { return ground_.empty(); }
 
   // capacitance that the last stage adds at the driver pin, and its Miller share towards its input
-  double pin_capacitance() const { return empty() ? 0 : ground(last()) + miller(last()); }
-  double pin_miller() const { return empty() ? 0 : miller(last()); }
+  double pin_capacitance() const { return pin_capacitance_; }
+  double pin_miller() const { return empty() ? 0 : miller_[last()]; }
 
   double input_of(size_t k, const std::vector<double>& nodes, double input) const {
     return k == 0 ? input : nodes[k - 1];
@@ -148,15 +151,15 @@ class Chain {
     const double u0 = driver_.input.at(t0);
     const double u1 = driver_.input.at(t1);
     const size_t n = inner_.size();
-    next_ = inner_;
+    std::copy(inner_.begin(), inner_.end(), next_.begin());
     for (int sweep = 0; sweep < 200; ++sweep) {
       double change = 0;
       for (size_t k = 0; k < n; ++k) {
         double in0 = input_of(k, inner_, u0), in1 = input_of(k, next_, u1);
         double out0 = k + 1 < n ? inner_[k + 1] : pin0;
         double out1 = k + 1 < n ? next_[k + 1] : pin1;
-        double own = miller(k), onward = miller(k + 1);
-        double total = ground(k) + own + onward;
+        double own = miller_[k], onward = miller_[k + 1];
+        double total = ground_[k] + own + onward;
         double present = keep * present_[k];
         double diagonal = order * total / h;
         double rhs = order / h * (total * inner_[k] + own * (in1 - in0) + onward * (out1 - out0)) + present;
@@ -188,11 +191,13 @@ class Chain {
   void accept() { inner_.swap(next_); }
 
  private:
-  size_t last() const { return driver_.stages->size() - 1; }
+  size_t last() const { return ground_.size() - 1; }
 
   const DriverModel& driver_;
   double supply_;
-  std::vector<bool> rising_;
+  std::vector<double> miller_;
+  std::vector<double> ground_;
+  double pin_capacitance_ = 0;
   std::vector<VoltageSurface> surfaces_;
   std::vector<double> present_;
   std::vector<double> inner_;
@@ -229,40 +234,43 @@ struct ReceiverNode {
 class Reduction {
  public:
   Reduction(const std::vector<long>& parent, const std::vector<double>& conductance, const std::vector<bool>& port)
-      : parent_(parent), conductance_(conductance), kept_(port), child_(parent.size(), -1), up_(parent.size(), 0),
+      : parent_(parent), conductance_(conductance), child_(parent.size(), -1), up_(parent.size(), 0),
         link_(parent.size()), diagonal_(parent.size()), rhs_(parent.size()), inverse_(parent.size()),
         absorbed_link_(parent.size()) {
     size_t n = parent.size();
-    kept_[0] = true;
+    std::vector<bool> kept = port;
+    kept[0] = true;
     std::vector<int> branches(n, 0);
     std::vector<long> branch(n, -1);
     for (size_t p = n - 1; p >= 1; --p) {
       size_t q = static_cast<size_t>(parent[p]);
-      if (branches[p] >= 2) kept_[p] = true;
-      if (kept_[p] || branches[p] == 1) {
+      if (branches[p] >= 2) kept[p] = true;
+      if (kept[p] || branches[p] == 1) {
         ++branches[q];
-        branch[q] = kept_[p] ? static_cast<long>(p) : branch[p];
+        branch[q] = kept[p] ? static_cast<long>(p) : branch[p];
       }
-      if (!kept_[p]) child_[p] = branches[p] == 1 ? branch[p] : -1;
+      if (!kept[p]) child_[p] = branches[p] == 1 ? branch[p] : -1;
     }
     for (size_t p = 1; p < n; ++p) {
-      if (!kept_[p]) continue;
+      if (!kept[p]) continue;
       size_t q = static_cast<size_t>(parent[p]);
-      while (!kept_[q]) q = static_cast<size_t>(parent[q]);
+      while (!kept[q]) q = static_cast<size_t>(parent[q]);
       up_[p] = q;
     }
     for (size_t p = 1; p < n; ++p) {
-      if (kept_[p]) kept_nodes_.push_back(p);
+      if (kept[p]) kept_nodes_.push_back(p);
+      else eliminated_.push_back(p);
     }
   }
 
-  // the network's own rows with every other node eliminated, into diagonal and rhs at the kept nodes
-  void reduce(const std::vector<double>& own_diagonal, const std::vector<double>& own_rhs) {
-    std::copy(own_diagonal.begin(), own_diagonal.end(), diagonal_.begin());
-    std::copy(own_rhs.begin(), own_rhs.end(), rhs_.begin());
+  // the network's own rows with every other node eliminated, into diagonal and rhs at the kept nodes; the
+  // rows are taken over, and the vectors given back hold no row
+  void reduce(std::vector<double>& own_diagonal, std::vector<double>& own_rhs) {
+    diagonal_.swap(own_diagonal);
+    rhs_.swap(own_rhs);
     for (size_t p : kept_nodes_) link_[p] = conductance_[p];
-    for (size_t p = parent_.size() - 1; p >= 1; --p) {
-      if (kept_[p]) continue;
+    for (auto it = eliminated_.rbegin(); it != eliminated_.rend(); ++it) {
+      size_t p = *it;
       size_t q = static_cast<size_t>(parent_[p]);
       double g = conductance_[p];
       inverse_[p] = 1 / diagonal_[p];
@@ -305,8 +313,7 @@ class Reduction {
 
   // the eliminated nodes from the kept ones
   void recover(std::vector<double>& v) const {
-    for (size_t p = 1; p < parent_.size(); ++p) {
-      if (kept_[p]) continue;
+    for (size_t p : eliminated_) {
       double sum = rhs_[p] + conductance_[p] * v[static_cast<size_t>(parent_[p])];
       if (child_[p] >= 0) sum += absorbed_link_[p] * v[static_cast<size_t>(child_[p])];
       v[p] = sum * inverse_[p];
@@ -316,11 +323,11 @@ class Reduction {
  private:
   const std::vector<long>& parent_;
   const std::vector<double>& conductance_;
-  std::vector<bool> kept_;
   std::vector<long> child_;   // the kept node below an eliminated one on a path, none when -1
   std::vector<size_t> up_;    // the kept node above a kept one
   std::vector<double> link_;  // conductance from a kept node to up_
   std::vector<size_t> kept_nodes_;  // kept nodes but the pin, parents first
+  std::vector<size_t> eliminated_;  // parents first
   std::vector<double> diagonal_;
   std::vector<double> rhs_;
   std::vector<double> inverse_;
@@ -566,8 +573,7 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
         double c = order * capacitance[p] / h;
         own_diagonal[p] = c + node_conductance[p];
         own_rhs[p] = c * v[p];
-      }
-      for (size_t p = 1; p < n && !euler; ++p) {
+        if (p == 0 || euler) continue;
         size_t q = static_cast<size_t>(parent[p]);
         double flow = conductance[p] * (v[p] - v[q]);
         own_rhs[p] -= flow;
