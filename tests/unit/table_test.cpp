@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <array>
 #include <cmath>
 #include <limits>
 
@@ -254,6 +255,50 @@ TEST(VoltageSurface, LookUpsInAnyOrderAgreeWithAFreshSurface) {
     EXPECT_EQ(patch.by_input, fresh.by_input);
     EXPECT_EQ(patch.by_output, fresh.by_output);
   }
+}
+
+// a walk one patch at a time up and down both axes of a finer grid, onto grid lines, onto the index's
+// ends and past them, so that the search from a neighbouring patch meets every case
+TEST(VoltageSurface, WalkAcrossNeighbouringPatchesAgreesWithAFreshSurface) {
+  DcCurrent dc;
+  dc.input_voltage = {0.0, 0.2, 0.3, 0.55, 0.9, 1.2};
+  dc.output_voltage = {-0.1, 0.25, 0.4, 0.8, 1.3};
+  for (size_t i = 0; i < dc.input_voltage.size(); ++i) {
+    for (size_t j = 0; j < dc.output_voltage.size(); ++j) {
+      double x = static_cast<double>(i);
+      double y = static_cast<double>(j);
+      dc.current.push_back(0.3 * x * x - 0.7 * y + 0.11 * x * y * y);
+    }
+  }
+  const PinCharge q{dc.input_voltage, dc.output_voltage, dc.current};
+  std::vector<double> inputs = {-0.3, 0.0, 0.1, 0.2, 0.25, 0.3, 0.4, 0.55, 0.7, 0.9, 1.0, 1.2, 1.4};
+  std::vector<double> outputs = {-0.4, -0.1, 0.1, 0.25, 0.3, 0.4, 0.6, 0.8, 1.0, 1.3, 1.6};
+  std::vector<std::array<double, 2>> walk;
+  for (size_t k = 0; k < inputs.size(); ++k) walk.push_back({inputs[k], outputs[k % outputs.size()]});
+  for (size_t k = inputs.size(); k-- > 0;) walk.push_back({inputs[k], outputs[(inputs.size() - k) % outputs.size()]});
+  walk.push_back({0.2, 1.3});
+  walk.push_back({0.55, -0.1});
+
+  VoltageSurface walked_current(dc);
+  VoltageSurface walked_charge(q);
+  for (const auto& point : walk) {
+    Patch fresh = VoltageSurface(dc).at(point[0], point[1]);
+    Patch patch = walked_current.at(point[0], point[1]);
+    EXPECT_EQ(patch.value, fresh.value) << point[0] << " " << point[1];
+    EXPECT_EQ(patch.by_input, fresh.by_input) << point[0] << " " << point[1];
+    EXPECT_EQ(patch.by_output, fresh.by_output) << point[0] << " " << point[1];
+    fresh = VoltageSurface(q).at(point[0], point[1]);
+    patch = walked_charge.at(point[0], point[1]);
+    EXPECT_EQ(patch.value, fresh.value) << point[0] << " " << point[1];
+    EXPECT_EQ(patch.by_input, fresh.by_input) << point[0] << " " << point[1];
+    EXPECT_EQ(patch.by_output, fresh.by_output) << point[0] << " " << point[1];
+  }
+
+  // on a grid line the patch above it, reached from the patch below
+  VoltageSurface surface(dc);
+  surface.at(0.25, 0.3);
+  Patch line = surface.at(0.3, 0.3);
+  EXPECT_NEAR(line.by_input, (dc.at(0.55, 0.3) - dc.at(0.3, 0.3)) / 0.25, 1e-12);
 }
 
 TEST(VoltageSurface, EmptyOrMisshapenTablesFail) {
