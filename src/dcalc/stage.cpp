@@ -342,8 +342,10 @@ StageResult time_stage(const RcNet& net, const StageRequest& request, const Stag
     for (const auto& sink : net.sinks) merged.add_sink(sink.name, node);
   }
   transient.recorded_sink = request.recorded_sink;
-  TransientResult run = simulate(result.pi.lumped ? merged : net, driver, request.sink_levels, levels.output,
-                                 transient, request.receivers);
+  TransientResult run = result.pi.lumped ? simulate(merged, driver, request.sink_levels, levels.output, transient,
+                                                    request.receivers)
+                                         : simulate(net, tree, driver, request.sink_levels, levels.output, transient,
+                                                    request.receivers);
   result.simulated = true;
   result.steps = run.steps;
   result.receivers = run.receivers;

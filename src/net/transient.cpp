@@ -369,9 +369,9 @@ void fold_receiver(ReceiverNode& receiver, double pin, double pin_before, double
   receiver.offset = node - receiver.along * pin;
 }
 
-TransientResult integrate(const RcNet& net, const DriverModel& driver, const std::vector<SinkLevels>& levels,
-                          double driver_threshold, const TransientOptions& options, bool need_driver,
-                          const std::vector<ReceiverLoad>& loads) {
+TransientResult integrate(const RcNet& net, const RcTree& tree, const DriverModel& driver,
+                          const std::vector<SinkLevels>& levels, double driver_threshold,
+                          const TransientOptions& options, bool need_driver, const std::vector<ReceiverLoad>& loads) {
   if (levels.size() != net.sinks.size()) {
     throw Error(fmt::format("net {}: {} sink levels for {} sinks", net.name, levels.size(), net.sinks.size()));
   }
@@ -393,7 +393,6 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
     }
   }
   const bool rising = driver.output.rising;
-  RcTree tree = build_tree(net);
   Chain chain(driver, supply);
 
   // solver positions follow the tree order; a capacitor-only net is one node
@@ -693,14 +692,23 @@ TransientResult integrate(const RcNet& net, const DriverModel& driver, const std
 TransientResult simulate(const RcNet& net, const DriverModel& driver, const std::vector<SinkLevels>& levels,
                          double driver_threshold, const TransientOptions& options,
                          const std::vector<ReceiverLoad>& receivers) {
-  return integrate(net, driver, levels, driver_threshold, options, true, receivers);
+  return integrate(net, build_tree(net), driver, levels, driver_threshold, options, true, receivers);
+}
+
+TransientResult simulate(const RcNet& net, const RcTree& tree, const DriverModel& driver,
+                         const std::vector<SinkLevels>& levels, double driver_threshold, const TransientOptions& options,
+                         const std::vector<ReceiverLoad>& receivers) {
+  if (tree.net != net.name || tree.parent.size() != net.size()) {
+    throw Error(fmt::format("net {}: the transient was given the tree of net {}", net.name, tree.net));
+  }
+  return integrate(net, tree, driver, levels, driver_threshold, options, true, receivers);
 }
 
 double lumped_crossing(const DriverModel& driver, double capacitance, double driver_threshold,
                        const TransientOptions& options) {
   RcNet lumped("lumped");
   lumped.add_capacitance(lumped.node("driver"), capacitance);
-  return integrate(lumped, driver, {}, driver_threshold, options, false, {}).driver_crossing;
+  return integrate(lumped, build_tree(lumped), driver, {}, driver_threshold, options, false, {}).driver_crossing;
 }
 
 }  // namespace hop

@@ -106,6 +106,11 @@ TransientResult simulate(const RcNet& net, const DriverModel& driver, const std:
                          double driver_threshold, const TransientOptions& options,
                          const std::vector<ReceiverLoad>& receivers = {});
 
+// the same on the net's tree from build_tree; a tree of another net or size throws
+TransientResult simulate(const RcNet& net, const RcTree& tree, const DriverModel& driver,
+                         const std::vector<SinkLevels>& levels, double driver_threshold, const TransientOptions& options,
+                         const std::vector<ReceiverLoad>& receivers = {});
+
 // the same driver into a lumped capacitor: the time its pin crosses the threshold (a fraction of the
 // supply), or infinity when it has not crossed by the window's end
 double lumped_crossing(const DriverModel& driver, double capacitance, double driver_threshold,

@@ -628,6 +628,28 @@ TEST(Receiver, IdleStagesOnABranchingNetAreTheirDividers) {
   }
 }
 
+TEST(Receiver, GivenTreeGivesTheSameRunAndATreeOfAnotherNetFails) {
+  const DcCurrent follower = follower_table(1e-4);
+  ReceiverLoad load{&follower, 12e-15, 5e-15, 3e-15, 6e-15};
+  std::vector<SinkLevels> levels(3);
+  TransientOptions options;
+  options.end = 2e-9;
+  RcNet net = branching_net(12e-15);
+  DriverModel driver = ramp_only(kSupply / 50e-12);
+  TransientResult built = simulate(net, driver, levels, 0.5, options, {load, load, load});
+  TransientResult given = simulate(net, build_tree(net), driver, levels, 0.5, options, {load, load, load});
+  EXPECT_EQ(given.steps, built.steps);
+  for (size_t s = 0; s < 3; ++s) {
+    EXPECT_EQ(given.sinks[s].crossing, built.sinks[s].crossing) << s;
+    EXPECT_EQ(given.sinks[s].slew, built.sinks[s].slew) << s;
+  }
+
+  RcNet other = single_rc(1000, 1e-12);
+  EXPECT_THROW(simulate(net, build_tree(other), driver, levels, 0.5, options, {load, load, load}), Error);
+  other.name = net.name;
+  EXPECT_THROW(simulate(net, build_tree(other), driver, levels, 0.5, options, {load, load, load}), Error);
+}
+
 TEST(Receiver, StiffFollowerIsTheLibertyCapacitance) {
   // a node that follows the inverted pin at once gives the pin ground + 2 miller, the Liberty figure
   const DcCurrent stiff = follower_table(1.0);
