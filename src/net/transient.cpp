@@ -43,36 +43,39 @@ struct SinkProbe {
 // Newton steps before a bracket is searched even though every step stayed inside the known bounds
 constexpr int kNewtonSteps = 10;
 
+// narrows low and high to a bracket of the residual's root, searched outward from the rails
+[[gnu::noinline]] void search_bracket(VoltageSurface& current, double diagonal, double rhs, double input_voltage,
+                                      double supply, const std::string& net, double time, double& low,
+                                      double& high) {
+  auto residual = [&](double v) { return diagonal * v - rhs - current.at(input_voltage, v).value; };
+
+  // the table is bounded, so the residual grows without limit on both sides
+  double below = -supply;
+  double above = 2 * supply;
+  for (int i = 0; i < 60 && residual(below) > 0; ++i) below -= above - below;
+  for (int i = 0; i < 60 && residual(above) < 0; ++i) above += above - below;
+  if (residual(below) > 0 || residual(above) < 0) {
+    throw Error(fmt::format("net {}: no driver pin voltage balances the current table at {:.6g} s", net, time));
+  }
+  // Newton's own bounds narrow the bracket unless a residual with more than one root set them apart
+  if (std::max(low, below) < std::min(high, above)) {
+    low = std::max(low, below);
+    high = std::min(high, above);
+  } else {
+    low = below;
+    high = above;
+  }
+}
+
 }  // namespace
 
 double solve_node(VoltageSurface& current, double diagonal, double rhs, double input_voltage, double guess,
                   double supply, const std::string& net, double time, NewtonCount& count, Patch* last) {
-  auto residual = [&](double v) { return diagonal * v - rhs - current.at(input_voltage, v).value; };
-
   // the residual is known to be negative at low and positive at high
   double low = -std::numeric_limits<double>::infinity();
   double high = std::numeric_limits<double>::infinity();
   bool bracketed = false;
-  auto search_bracket = [&] {
-    // the table is bounded, so the residual grows without limit on both sides
-    double below = -supply;
-    double above = 2 * supply;
-    for (int i = 0; i < 60 && residual(below) > 0; ++i) below -= above - below;
-    for (int i = 0; i < 60 && residual(above) < 0; ++i) above += above - below;
-    if (residual(below) > 0 || residual(above) < 0) {
-      throw Error(fmt::format("net {}: no driver pin voltage balances the current table at {:.6g} s", net, time));
-    }
-    // Newton's own bounds narrow the bracket unless a residual with more than one root set them apart
-    if (std::max(low, below) < std::min(high, above)) {
-      low = std::max(low, below);
-      high = std::min(high, above);
-    } else {
-      low = below;
-      high = above;
-    }
-    bracketed = true;
-    ++count.brackets;
-  };
+  const double tolerance = 1e-9 * supply;
 
   double v = guess;
   for (int i = 0; i < 100; ++i) {
@@ -86,10 +89,14 @@ double solve_node(VoltageSurface& current, double diagonal, double rhs, double i
 
     double slope = diagonal - patch.by_output;
     double next = slope > 0 ? v - value / slope : std::numeric_limits<double>::quiet_NaN();
-    if (std::abs(next - v) < 1e-9 * supply) return next;
-    if (!bracketed && (!(next > low && next < high) || i == kNewtonSteps)) search_bracket();
+    if (std::abs(next - v) < tolerance) return next;
+    if (!bracketed && (!(next > low && next < high) || i == kNewtonSteps)) {
+      search_bracket(current, diagonal, rhs, input_voltage, supply, net, time, low, high);
+      bracketed = true;
+      ++count.brackets;
+    }
     if (!(next > low && next < high)) next = 0.5 * (low + high);
-    if (std::abs(next - v) < 1e-9 * supply || high - low < 1e-12 * supply) return next;
+    if (std::abs(next - v) < tolerance || high - low < 1e-12 * supply) return next;
     v = next;
   }
   throw Error(fmt::format("net {}: Newton at the driver pin did not converge in 100 iterations at {:.6g} s", net,
