@@ -25,26 +25,28 @@ A chain is a narrow design. Each stage has a rising and a falling output edge, a
 Figures
 -------
 
-The run was ``make bench BENCH_STAGES="1000 10000"`` at commit 0d1c8fd on this machine (eight cores, no other job running), with OpenSTA 3.1.0. Times are in microseconds a stage, memory in MB.
+The run was ``REPEAT=5 make bench BENCH_STAGES="1000 10000"`` at commit b76e1e2 on this machine (eight cores, no other job running), with OpenSTA 3.1.0. Times are in microseconds a stage, memory in MB.
 
 =======  ====================================  ==========  =======  =======  ===========  ============
 stages   run                                   a stage     further  peak MB  time ratio   memory ratio
 =======  ====================================  ==========  =======  =======  ===========  ============
-1,000    hopdelay --jobs 1                     742.0       718.7    10.8     2.16         0.28
-1,000    hopdelay --jobs 8                     696.0       676.7    10.7     2.03         0.28
-1,000    opensta dmp_ceff_elmore               343.0       266.3    38.7     1.00         1.00
-1,000    opensta dmp_ceff_elmore -threads 8    215.0       136.1    38.8     0.63         1.00
-1,000    opensta arnoldi                       276.0       196.2    38.2     0.80         0.99
-10,000   hopdelay --jobs 1                     849.3       847.5    44.9     2.97         0.51
-10,000   hopdelay --jobs 8                     633.8       631.4    44.8     2.22         0.51
-10,000   opensta dmp_ceff_elmore               285.8       278.1    87.2     1.00         1.00
-10,000   opensta dmp_ceff_elmore -threads 8    180.9       172.2    87.3     0.63         1.00
-10,000   opensta arnoldi                       179.4       173.4    81.2     0.63         0.93
+1,000    hopdelay --jobs 1                     758.0       742.7    10.8     2.09         0.28
+1,000    hopdelay --jobs 8                     586.0       561.6    10.7     1.62         0.28
+1,000    opensta dmp_ceff_elmore               362.0       275.3    38.9     1.00         1.00
+1,000    opensta dmp_ceff_elmore -threads 8    317.0       225.2    38.8     0.88         1.00
+1,000    opensta arnoldi                       326.0       243.2    38.2     0.90         0.98
+10,000   hopdelay --jobs 1                     717.4       716.1    45.0     2.61         0.52
+10,000   hopdelay --jobs 8                     510.5       509.1    45.0     1.86         0.52
+10,000   opensta dmp_ceff_elmore               274.8       269.3    87.3     1.00         1.00
+10,000   opensta dmp_ceff_elmore -threads 8    270.4       264.7    87.3     0.98         1.00
+10,000   opensta arnoldi                       158.1       152.6    81.2     0.58         0.93
 =======  ====================================  ==========  =======  =======  ===========  ============
+
+Wall times on this machine vary by up to half between runs of the same binary. The same bench with three runs a figure, just before at the same commit, gave 3.63 (one thread) and 2.30 (eight) at 10,000 stages, with 835.0 us a stage for HopDelay and 230.3 us for dmp_ceff_elmore, and arnoldi above is faster than dmp_ceff_elmore although both read and write the same. Instruction counts do not vary. Under ``valgrind --tool=callgrind`` at the same commit HopDelay (``--jobs 1``) ran 2,936.7 million instructions on the 1,000-stage chain and 27.8 million on the one-stage chain, and OpenSTA's dmp_ceff_elmore 788.9 million and 138.2 million, so a further stage costs 2.91 million instructions in HopDelay against 0.65 million in OpenSTA, 4.47 times as many.
 
 HopDelay's memory grows by 3.8 KB a stage and OpenSTA's by 5.5 KB. The worst arrival at the output port of the 10,000-stage chain was 6,155,912 ps from HopDelay, 6,182,316 ps from dmp_ceff_elmore and 6,768,925 ps from arnoldi.
 
-At 100,000 stages, from ``REPEAT=1 make bench BENCH_STAGES=100000`` at the same commit (one run each), HopDelay took 853.5 us a stage on one thread and 570.2 us on eight, with 389.0 MB, against 230.3 us and 572.8 MB for dmp_ceff_elmore, 177.9 us with eight threads and 170.4 us for arnoldi. The ratios were 3.71 and 2.48 in time and 0.68 in memory.
+At 100,000 stages, from ``REPEAT=1 make bench BENCH_STAGES=100000`` at commit b76e1e2 (one run each), HopDelay took 761.9 us a stage on one thread and 569.0 us on eight, with 389.1 MB, against 226.3 us and 572.8 MB for dmp_ceff_elmore, 169.2 us for dmp_ceff_elmore with eight threads and 163.4 us for arnoldi. The ratios were 3.37 and 2.51 in time and 0.68 in memory.
 
 Before this work, one run at commit 6301014 took 72 s (20 MB) at 1,000 stages and 745 s (144 MB) at 10,000, and the same chain took 5.12 s and 60.7 s at commit eab2d34 (one run each, ``/usr/bin/time``).
 
@@ -59,7 +61,9 @@ The two-region driver takes about 333 time steps an edge on this chain, because 
 - Nets are found through an index built after the SPEF is parsed, and the Verilog reader checks its declared wires in a set. The reader's linear search had taken 51 s of a 100,000-stage run.
 - The SPEF reader reads line by line, moves the parsed nets out, and names the nodes of each capacitor and resistor by their position in the net's own list of names. Peak memory at 10,000 stages fell from 141.6 MB to about 46 MB.
 
-After these changes, the transient's own loop is about 34% of a single-threaded run on the 1,000-stage chain, the table look-ups 23% and the node solves 10% (perf at commit 0d1c8fd).
+- The look-up is inlined into the transient, the reduction walks its eliminated nodes from a list and takes the network's rows over instead of copying them, the chain keeps its stages' capacitances, and the transient takes the tree that the stage has already built. Under callgrind a 100-stage chain went from 368.3 to 314.9 million instructions (commits 814a30e and e3a802c), with every output byte-identical.
+
+After these changes, the transient with its inlined look-ups is about 47% of a single-threaded run on the 1,000-stage chain and the node solves 23% (perf at commit e3a802c). The chain took 666,000 time steps, 1,346,347 passes and 4,122,338 Newton iterations over its 2,000 edges.
 
 Threads
 -------
@@ -71,4 +75,4 @@ A wider design gains more. The case of the line2k sweep (``make sweep``, 36 nets
 The goal
 --------
 
-The goal is that at 10,000 stages HopDelay on one thread takes at most OpenSTA dmp_ceff_elmore's time a stage, less with all cores, and at most its peak memory. Memory is met (0.51 of OpenSTA's). Time is not met: 2.97 times on one thread and 2.22 times on eight, in the run above. At the present step count, parity would need about 0.4 microseconds a time step against the 1.3 now, and threads add at most a factor of 2 on a chain. The miss stands in signoff/pending as bench:speed:chain_10k with these ratios.
+The goal is that at 10,000 stages HopDelay on one thread takes at most OpenSTA dmp_ceff_elmore's time a stage, less with all cores, and at most its peak memory. Memory is met (0.52 of OpenSTA's). Time is not met: 2.61 times on one thread and 1.86 times on eight in the run above, 3.63 and 2.30 in the run before it, and 4.47 times in instructions for a further stage. At the present step count, parity would need about 0.4 microseconds a time step against the 1.1 now, and threads add at most a factor of 2 on a chain. The miss stands in signoff/pending as bench:speed:chain_10k with these ratios.
