@@ -104,14 +104,18 @@ for name in opensta_dmp_ceff_elmore opensta_arnoldi opensta_dmp_ceff_elmore_all;
   fi
 done
 
+# the table's own failure is printed with the rest, not left in the file
+table=$(bash benches/bench_table.sh "$folder" "$stages" "$jobs")
+status=$?
 {
   echo "chain of $stages sg13g2_inv_4 stages, 10 x (50 ohm, 0.05 pF) a stage, $lib"
   echo "hopdelay $(git rev-parse --short HEAD 2>/dev/null || echo unknown), $("$sta" -version 2>/dev/null | head -n 1 | sed 's/^/OpenSTA /'), $(nproc) cores, median of $repeat runs"
-  bash benches/bench_table.sh "$folder" "$stages" "$jobs" || exit 1
-  echo "us and KB further: (run - run of one stage) / (stages - 1); time, further and memory are ratios to"
-  echo "opensta dmp_ceff_elmore on one thread"
-  echo "the SDF and CSV of both hopdelay runs are identical"
+  echo "$table"
+  if [ $status -eq 0 ]; then
+    echo "us and KB further: (run - run of one stage) / (stages - 1); time, further and memory are ratios to"
+    echo "opensta dmp_ceff_elmore on one thread"
+    echo "the SDF and CSV of both hopdelay runs are identical"
+  fi
 } >"$folder/bench.txt"
-status=$?
 cat "$folder/bench.txt"
 exit $status

@@ -118,7 +118,7 @@ cat >"$work/sta.sh" <<'STA'
 [ "${1:-}" = -version ] && { echo 3.1.0; exit 0; }
 # a longer chain takes longer, so that the further stages of the stand-in cost time
 sleep "0.$(grep -c '^  sg13g2_inv_4 u' "$HOP_BENCH_DIR/design.v")"
-[ -n "${NO_ARRIVAL:-}" ] || echo "arrival at out: 12.500 ps"
+[ -n "${NO_ARRIVAL:-}" ] || echo "arrival at out: ${ARRIVAL:-12.500} ps"
 STA
 printf '#!/usr/bin/env bash\nexit 1\n' >"$work/broken.sh"
 chmod +x "$work/hop.sh" "$work/sta.sh" "$work/broken.sh"
@@ -127,6 +127,8 @@ stand_ins=(env HOP="$work/hop.sh" STA="$work/sta.sh" LIB="$work/lib.lib" JOBS=4 
 expect pass run_two '^hopdelay --jobs 4 .* 55\.000$' "${stand_ins[@]}" REPEAT=3 bash benches/bench.sh 2 "$work/run"
 expect fail run_differ 'sdf of --jobs 4 differs' "${stand_ins[@]}" DIFFER=1 bash benches/bench.sh 2 "$work/run"
 expect fail run_no_arrival 'gives no arrival' "${stand_ins[@]}" NO_ARRIVAL=1 bash benches/bench.sh 2 "$work/run"
+expect fail run_garbled_arrival 'FAIL the figures or arrival of opensta_dmp_ceff_elmore' "${stand_ins[@]}" ARRIVAL=1.2.3 \
+  bash benches/bench.sh 2 "$work/run"
 expect fail run_wrong_rows '4 rows for 3 stages' "${stand_ins[@]}" bash benches/bench.sh 3 "$work/run"
 expect fail run_broken_tool 'hopdelay_1 in .* exited with 1' "${stand_ins[@]}" HOP="$work/broken.sh" bash benches/bench.sh 2 "$work/run"
 expect fail run_no_binary 'is missing' "${stand_ins[@]}" HOP="$work/nothing" bash benches/bench.sh 2 "$work/run"
