@@ -113,4 +113,4 @@ The chains are found from the kit's transistor netlist as channel-connected bloc
 SDF
 ---
 
-The SDF carries D(s, Ceff) as IOPATH and the sink crossing minus t50 as INTERCONNECT, with TIMESCALE 1ps. On a resistive net the driver pin's real crossing differs from D(s, Ceff), so the split between IOPATH and INTERCONNECT is a convention, and only their sum to each sink is a physical delay. The linear driver's pin crosses at t50, so there INTERCONNECT is the whole time from the pin to the sink. Arcs with side states are written with COND for each ``when`` and a default entry equal to the slowest state.
+The SDF carries D(s, Ceff) as IOPATH and the sink crossing minus t50 as INTERCONNECT, with TIMESCALE 1ps. On a resistive net the driver pin's real crossing differs from D(s, Ceff), so the split between IOPATH and INTERCONNECT is a convention, and only their sum to each sink is a physical delay. A receiver's own IOPATH is its table delay at the slew of its sink, as if the sink were a ramp. The far-end edge is no ramp: at a tap of a long line it carries the line's resistive tail, and a light lumped sink is pulled past the rail by the receiver's own output through its Miller capacitance. Whole paths through receivers therefore miss the 10% path bound on the tiny, r2k and w1 nets of the light case, and will until receivers are timed from the far-end waveform, which is not built yet (roadmap:receivers:distorted_waveform). The linear driver's pin crosses at t50, so there INTERCONNECT is the whole time from the pin to the sink. Arcs with side states are written with COND for each ``when`` and a default entry equal to the slowest state.
